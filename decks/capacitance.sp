@@ -1,0 +1,17 @@
+* ustrip pin capacitance: {cell} pin {pin}, charge into the pin over the swing
+.lib "{models}" {section}
+.include "{netlist}"
+.option temp={temp} tnom={temp} gmin={gmin}
+
+{circuit}
+
+.control
+set num_threads=1
+tran {step} {stop} 0 {step}
+echo "point = {point}"
+meas tran m_rise integ i(v_rise_{pin}) from={rise_from} to={rise_to}
+meas tran m_fall integ i(v_fall_{pin}) from={fall_from} to={fall_to}
+echo "charge_rise = $&m_rise"
+echo "charge_fall = $&m_fall"
+.endc
+.end

@@ -1,0 +1,28 @@
+* ustrip delay, slew and energy: {cell} {arc}
+* Each row of the arc is its own instance with its own supply, so one
+* transient gives every row of a point. The loop walks the (slew, load) points.
+.lib "{models}" {section}
+.include "{netlist}"
+.option temp={temp} tnom={temp} gmin={gmin}
+.param ramp=10p cload=1f
+
+{circuit}
+
+.control
+set num_threads=1
+set ramps = ( {ramps} )
+set loads = ( {loads} )
+set stops = ( {stops} )
+set steps = ( {steps} )
+set labels = ( {labels} )
+foreach k {indices}
+  alterparam ramp = $ramps[$k]
+  alterparam cload = $loads[$k]
+  reset
+  tran $steps[$k] $stops[$k] 0 $steps[$k]
+  echo "point = $labels[$k]"
+{measures}
+  destroy all
+end
+.endc
+.end

@@ -1,0 +1,12 @@
+pub mod error;
+
+pub mod units;
+pub mod table;
+pub mod cells;
+pub mod spice;
+pub mod liberty;
+pub mod characterize;
+pub mod extract;
+pub mod pending;
+
+pub use error::{Error, Result};

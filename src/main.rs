@@ -1,0 +1,242 @@
+use std::path::{Path, PathBuf};
+use std::process::ExitCode;
+use std::time::Instant;
+
+use clap::{Parser, Subcommand};
+
+use ustrip::cells::Cell;
+use ustrip::characterize::{self, CellModel, Corner, Setup};
+use ustrip::liberty::{self, kit_liberty_path, read_kit_header};
+use ustrip::spice::Runner;
+use ustrip::units::{FF, PS};
+use ustrip::{err, extract, Result};
+
+/// The cells of the first release, in the order they are built.
+const DESIGN_CELLS: &[&str] = &[
+    "sky130_fd_sc_hd__clkinv_2",
+    "sky130_fd_sc_hd__dfrtp_4",
+    "sky130_fd_sc_hd__sdfxtp_1",
+    "sky130_fd_sc_hd__edfxtp_1",
+    "sky130_fd_sc_hd__dlxtp_1",
+    "sky130_fd_sc_hd__dlclkp_2",
+];
+
+const KIT: &str = "sky130hd";
+
+#[derive(Parser)]
+#[command(name = "ustrip", about = "Interconnect and cell timing models for sky130")]
+struct Cli {
+    #[command(subcommand)]
+    command: Command,
+}
+
+#[derive(Subcommand)]
+enum Command {
+    /// Extract the kit's cell layouts with Magic, capacitance only
+    ExtractCells {
+        /// cells to extract (default: every cell of the design)
+        cells: Vec<String>,
+    },
+    /// Characterise cells into build/lib/CORNER/ustrip_CORNER.lib
+    Characterize {
+        #[arg(long)]
+        corner: String,
+        /// cells to characterise (default: every file in cells/)
+        #[arg(long = "cell")]
+        cells: Vec<String>,
+    },
+    /// Second simulations of figures that the sign-off compares only roughly
+    HandCheck {
+        #[arg(long)]
+        corner: String,
+        #[arg(long)]
+        cell: String,
+    },
+    /// Fail when an accuracy gate stands in the pending list
+    CheckPending {
+        #[arg(default_value = "signoff/pending")]
+        path: PathBuf,
+    },
+}
+
+fn pdk_root() -> Result<PathBuf> {
+    let root = std::env::var("PDK_ROOT").map_err(|_| err!("PDK_ROOT is not set"))?;
+    Ok(PathBuf::from(root))
+}
+
+fn load_corner(name: &str) -> Result<Corner> {
+    let pdk_root = pdk_root()?;
+    let kit_lib = kit_liberty_path(&pdk_root, KIT, name)?;
+    let text = std::fs::read_to_string(&kit_lib).map_err(|e| err!("can't read {}: {e}", kit_lib.display()))?;
+    let header = read_kit_header(&text).map_err(|e| err!("{}: {e}", kit_lib.display()))?;
+    let models = pdk_root.join("sky130A/libs.tech/combined/sky130.lib.spice");
+    if !models.is_file() {
+        return Err(err!("device models {} are missing", models.display()));
+    }
+    Ok(Corner {
+        name: name.to_string(),
+        section: name.to_string(),
+        vdd: header.nom_voltage,
+        temp: header.nom_temperature,
+        header,
+        models,
+    })
+}
+
+fn absolute(path: &str) -> Result<PathBuf> {
+    std::fs::canonicalize(path).map_err(|e| err!("{path}: {e}"))
+}
+
+fn cell_files(names: &[String]) -> Result<Vec<PathBuf>> {
+    if !names.is_empty() {
+        return Ok(names.iter().map(|n| Path::new("cells").join(format!("{n}.toml"))).collect());
+    }
+    let mut files: Vec<PathBuf> = std::fs::read_dir("cells")
+        .map_err(|e| err!("can't read cells/: {e}"))?
+        .filter_map(|entry| entry.ok().map(|e| e.path()))
+        .filter(|p| p.extension().is_some_and(|x| x == "toml"))
+        .collect();
+    files.sort();
+    Ok(files)
+}
+
+fn children_cpu_seconds() -> f64 {
+    let mut usage: libc::rusage = unsafe { std::mem::zeroed() };
+    let seconds = |t: libc::timeval| t.tv_sec as f64 + t.tv_usec as f64 * 1e-6;
+    let mut total = 0.0;
+    for who in [libc::RUSAGE_SELF, libc::RUSAGE_CHILDREN] {
+        if unsafe { libc::getrusage(who, &mut usage) } == 0 {
+            total += seconds(usage.ru_utime) + seconds(usage.ru_stime);
+        }
+    }
+    total
+}
+
+fn extract_cells(cells: &[String]) -> Result<()> {
+    let pdk_root = pdk_root()?;
+    let names: Vec<String> = if cells.is_empty() { DESIGN_CELLS.iter().map(|s| s.to_string()).collect() } else { cells.to_vec() };
+    let mut failed = Vec::new();
+    for cell in &names {
+        match extract::extract_cell(
+            cell,
+            &pdk_root,
+            Path::new("magic/extract_cell.tcl"),
+            Path::new("build/extracted"),
+            Path::new("build/runs/magic"),
+            Path::new(extract::DEFAULT_MAGIC),
+        ) {
+            Ok(path) => eprintln!("extracted {}", path.display()),
+            Err(e) => {
+                eprintln!("error: {e}");
+                failed.push(cell.clone());
+            }
+        }
+    }
+    if failed.is_empty() { Ok(()) } else { Err(err!("extraction failed for {}", failed.join(", "))) }
+}
+
+fn characterize_command(corner_name: &str, cell_names: &[String]) -> Result<()> {
+    let started = Instant::now();
+    let corner = load_corner(corner_name)?;
+    let runner = Runner::new(Path::new("build/runs/characterize"));
+    let setup = Setup { corner: &corner, netlists: absolute("build/extracted")?, decks: PathBuf::from("decks"), runner: &runner };
+    let lef_path = pdk_root()?.join("sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef");
+    let lef = std::fs::read_to_string(&lef_path).map_err(|e| err!("can't read {}: {e}", lef_path.display()))?;
+
+    let mut models: Vec<CellModel> = Vec::new();
+    let mut failed = Vec::new();
+    let mut report_rows = Vec::new();
+    for file in cell_files(cell_names)? {
+        let cell = Cell::load(&file)?;
+        let cpu_before = children_cpu_seconds();
+        let wall_before = Instant::now();
+        match characterize::characterize_cell(&setup, &cell, &lef) {
+            Ok(model) => {
+                for arc in &model.arcs {
+                    let r = &arc.refinement;
+                    let axes = arc.rise.as_ref().or(arc.fall.as_ref()).map(|t| (t.delay.index_1.len(), t.delay.index_2.len())).unwrap_or((0, 0));
+                    report_rows.push(format!(
+                        "| {} | {} to {} | {:.0} | {:.0} | {} by {} | {} | {} | {} | {} |",
+                        cell.name,
+                        arc.arc.related,
+                        arc.arc.pin,
+                        children_cpu_seconds() - cpu_before,
+                        wall_before.elapsed().as_secs_f64(),
+                        axes.0,
+                        axes.1,
+                        r.grid_points,
+                        r.centre_points,
+                        r.rounds,
+                        r.remaining.len()
+                    ));
+                    for (slew, load, figure, ratio) in &r.remaining {
+                        eprintln!(
+                            "note: {} {} to {}: centre at {:.2} ps, {:.3} fF still misses on {figure} ({ratio:.2} of the refinement tolerance)",
+                            cell.name, arc.arc.related, arc.arc.pin, slew / PS, load / FF
+                        );
+                    }
+                }
+                models.push(model);
+            }
+            Err(e) => {
+                eprintln!("error: {e}");
+                failed.push(cell.name.clone());
+            }
+        }
+    }
+
+    let mut command = format!("ustrip characterize --corner {corner_name}");
+    for name in cell_names {
+        command.push_str(&format!(" --cell {name}"));
+    }
+    let note = format!("Device models $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice section {}, cell netlists from build/extracted/.", corner.section);
+    let text = liberty::writer::write_library(&corner, &models, &command, &note);
+    let out_dir = PathBuf::from("build/lib").join(corner_name);
+    std::fs::create_dir_all(&out_dir)?;
+    let out = out_dir.join(format!("ustrip_{corner_name}.lib"));
+    std::fs::write(&out, text)?;
+    eprintln!("wrote {} with {} cells", out.display(), models.len());
+
+    let report = format!(
+        "# Characterisation at {corner_name}\n\nMade by `{command}` on {} workers in {:.0} s of wall time.\n\n\
+         | cell | arc | CPU s | wall s | grid | grid points | centre points | rounds | centres still missing |\n\
+         |---|---|---|---|---|---|---|---|---|\n{}\n",
+        runner.workers,
+        started.elapsed().as_secs_f64(),
+        report_rows.join("\n")
+    );
+    std::fs::create_dir_all("build/reports")?;
+    std::fs::write(format!("build/reports/characterize_{corner_name}.md"), report)?;
+
+    if failed.is_empty() { Ok(()) } else { Err(err!("characterisation failed for {}", failed.join(", "))) }
+}
+
+fn hand_check(corner_name: &str, cell_name: &str) -> Result<()> {
+    let corner = load_corner(corner_name)?;
+    let runner = Runner::new(Path::new("build/runs/hand-check"));
+    let setup = Setup { corner: &corner, netlists: absolute("build/extracted")?, decks: PathBuf::from("decks"), runner: &runner };
+    let cell = Cell::load(&Path::new("cells").join(format!("{cell_name}.toml")))?;
+    let lib_path = PathBuf::from("build/lib").join(corner_name).join(format!("ustrip_{corner_name}.lib"));
+    let lib = std::fs::read_to_string(&lib_path).map_err(|e| err!("can't read {}: {e}", lib_path.display()))?;
+    ustrip::characterize::hand_check_pin_capacitance(&setup, &cell, &lib)
+}
+
+fn main() -> ExitCode {
+    let cli = Cli::parse();
+    let result = match cli.command {
+        Command::ExtractCells { cells } => extract_cells(&cells),
+        Command::Characterize { corner, cells } => characterize_command(&corner, &cells),
+        Command::HandCheck { corner, cell } => hand_check(&corner, &cell),
+        Command::CheckPending { path } => std::fs::read_to_string(&path)
+            .map_err(|e| err!("can't read {}: {e}", path.display()))
+            .and_then(|text| ustrip::pending::check(&text))
+            .map(|rows| eprintln!("{}: {rows} rows, no accuracy gate among them", path.display())),
+    };
+    match result {
+        Ok(()) => ExitCode::SUCCESS,
+        Err(e) => {
+            eprintln!("error: {e}");
+            ExitCode::FAILURE
+        }
+    }
+}

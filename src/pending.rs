@@ -1,0 +1,111 @@
+use crate::{bail, Result};
+
+/// Checks whose figures are accuracy gates: they may never be pending.
+const ACCURACY_CHECKS: &[&str] = &["arcs", "reference"];
+
+/// Spec rows of the accuracy benches.
+const ACCURACY_SPECS: &[&str] = &["solver", "stage", "driver_pin", "ring", "path", "clock_gate_path"];
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct Row {
+    pub key: String,
+    pub reason: String,
+}
+
+/// Reads the pending list: one `KEY reason` row a line, `#` comments.
+pub fn parse(text: &str) -> Result<Vec<Row>> {
+    let mut rows = Vec::new();
+    for (number, line) in text.lines().enumerate() {
+        let line = line.trim();
+        if line.is_empty() || line.starts_with('#') {
+            continue;
+        }
+        let Some((key, reason)) = line.split_once(char::is_whitespace) else {
+            bail!("line {}: '{line}' has no reason", number + 1);
+        };
+        let reason = reason.trim();
+        if reason.is_empty() {
+            bail!("line {}: '{key}' has no reason", number + 1);
+        }
+        if key.split(':').count() < 2 || key.split(':').any(str::is_empty) {
+            bail!("line {}: '{key}' is not a key of the form NAME:CHECK or NAME:CHECK:ITEM", number + 1);
+        }
+        if rows.iter().any(|r: &Row| r.key == key) {
+            bail!("line {}: '{key}' is listed twice", number + 1);
+        }
+        rows.push(Row { key: key.to_string(), reason: reason.to_string() });
+    }
+    Ok(rows)
+}
+
+/// Whether a row would hold an accuracy gate open. A wildcard that could
+/// cover one counts as well.
+pub fn is_accuracy_row(key: &str) -> bool {
+    let parts: Vec<&str> = key.split(':').collect();
+    if parts[0] != "ustrip" && parts[0] != "*" {
+        return false;
+    }
+    let check = parts.get(1).copied().unwrap_or("");
+    if check.contains('*') || ACCURACY_CHECKS.contains(&check) {
+        return true;
+    }
+    if check == "spec" {
+        let item = parts.get(2).copied().unwrap_or("*");
+        let row = item.split('/').next().unwrap_or(item);
+        return row.contains('*') || ACCURACY_SPECS.contains(&row);
+    }
+    false
+}
+
+pub fn check(text: &str) -> Result<usize> {
+    let rows = parse(text)?;
+    let held: Vec<&str> = rows.iter().filter(|r| is_accuracy_row(&r.key)).map(|r| r.key.as_str()).collect();
+    if !held.is_empty() {
+        bail!("accuracy gates stand in the pending list: {}", held.join(", "));
+    }
+    Ok(rows.len())
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn project_rows_and_presence_rows_pass() {
+        let text = "# open items\nustrip:liberty:sky130_fd_sc_hd__dfrtp_4/tt/present  not characterised yet\nunbuilt:ceff  the Ceff iteration is not written\n";
+        assert_eq!(check(text).unwrap(), 2);
+    }
+
+    #[test]
+    fn accuracy_rows_fail() {
+        for key in [
+            "ustrip:arcs",
+            "ustrip:arcs:sky130_fd_sc_hd__clkinv_2/tt/run",
+            "ustrip:reference",
+            "ustrip:spec:stage",
+            "ustrip:spec:driver_pin/tt",
+            "ustrip:spec:*",
+            "ustrip:*",
+            "*:arcs",
+        ] {
+            assert!(check(&format!("{key}  reason\n")).is_err(), "{key}");
+        }
+    }
+
+    #[test]
+    fn rows_next_to_accuracy_rows_pass() {
+        for key in ["ustrip:spec:extraction", "ustrip:liberty", "ustrip:faults", "stage:bench  own key"] {
+            let key = key.split_whitespace().next().unwrap();
+            assert!(check(&format!("{key}  reason\n")).is_ok(), "{key}");
+        }
+    }
+
+    #[test]
+    fn garbled_rows_fail() {
+        assert!(check("ustrip:liberty\n").is_err());
+        assert!(check("ustrip:liberty   \n").is_err());
+        assert!(check("nocolon reason\n").is_err());
+        assert!(check("ustrip::x reason\n").is_err());
+        assert!(check("unbuilt:ceff one\nunbuilt:ceff two\n").is_err());
+    }
+}
