@@ -6,6 +6,7 @@ pub const FF: f64 = 1e-15;
 pub const PF: f64 = 1e-12;
 pub const NW: f64 = 1e-9;
 pub const PJ: f64 = 1e-12;
+pub const FJ: f64 = 1e-15;
 
 /// Log-spaced points from `first` to `last`, both included.
 pub fn log_space(first: f64, last: f64, count: usize) -> Vec<f64> {

@@ -211,3 +211,94 @@ fn write_cell(out: &mut String, model: &CellModel) {
 fn indent(text: &str) -> String {
     text.lines().map(|l| format!("    {l}\n")).collect()
 }
+
+#[cfg(test)]
+mod tests {
+    use std::collections::BTreeMap;
+    use std::path::PathBuf;
+
+    use super::*;
+    use crate::cells::Cell;
+    use crate::characterize::{ArcModel, Refinement};
+    use crate::liberty::{KitHeader, Thresholds};
+    use crate::units::{FF, FJ, PS};
+
+    fn corner() -> Corner {
+        Corner {
+            name: "tt".into(),
+            section: "tt".into(),
+            vdd: 1.8,
+            temp: 25.0,
+            header: KitHeader {
+                thresholds: Thresholds {
+                    input_rise: 50.0,
+                    input_fall: 50.0,
+                    output_rise: 50.0,
+                    output_fall: 50.0,
+                    slew_lower_rise: 20.0,
+                    slew_lower_fall: 20.0,
+                    slew_upper_rise: 80.0,
+                    slew_upper_fall: 80.0,
+                },
+                slew_derate: 1.0,
+                time_unit: "1ns".into(),
+                voltage_unit: "1V".into(),
+                current_unit: "1mA".into(),
+                leakage_power_unit: "1nW".into(),
+                pulling_resistance_unit: "1kohm".into(),
+                capacitive_load_unit: (1.0, "pf".into()),
+                nom_process: 1.0,
+                nom_voltage: 1.8,
+                nom_temperature: 25.0,
+                operating_conditions: "tt_025C_1v80".into(),
+            },
+            models: PathBuf::from("models.spice"),
+        }
+    }
+
+    fn table(values: [[f64; 2]; 2]) -> Table2 {
+        Table2::new(vec![10.0 * PS, 20.0 * PS], vec![1.0 * FF, 4.0 * FF], values.iter().map(|r| r.to_vec()).collect()).unwrap()
+    }
+
+    #[test]
+    fn units_and_edges_land_in_the_right_groups() {
+        let cell = Cell::parse(include_str!("../../cells/sky130_fd_sc_hd__clkinv_2.toml")).unwrap();
+        let arc = cell.arcs[0].clone();
+        let rise = EdgeTables {
+            delay: table([[11.0 * PS, 12.0 * PS], [13.0 * PS, 14.0 * PS]]),
+            slew: table([[21.0 * PS, 22.0 * PS], [23.0 * PS, 24.0 * PS]]),
+            energy: table([[1.0 * FJ, 2.0 * FJ], [3.0 * FJ, 4.0 * FJ]]),
+        };
+        let fall = EdgeTables {
+            delay: table([[31.0 * PS, 32.0 * PS], [33.0 * PS, 34.0 * PS]]),
+            slew: table([[41.0 * PS, 42.0 * PS], [43.0 * PS, 44.0 * PS]]),
+            energy: table([[5.0 * FJ, 6.0 * FJ], [7.0 * FJ, 8.0 * FJ]]),
+        };
+        let model = CellModel {
+            area: 5.0048,
+            ports: ["A", "VGND", "VNB", "VPB", "VPWR", "Y"].iter().map(|s| s.to_string()).collect(),
+            pin_caps: BTreeMap::from([("A".to_string(), (5.5 * FF, 4.8 * FF))]),
+            leakage: vec![("!A".into(), 2.0 * NW), ("A".into(), 4.0 * NW)],
+            arcs: vec![ArcModel { arc, rise: Some(rise), fall: Some(fall), refinement: Refinement::default() }],
+            max_transition: 3.0 * NS,
+            cell,
+        };
+        let text = write_library(&corner(), &[model], "ustrip characterize --corner tt", "test");
+        let group = |name: &str| {
+            let start = text.find(&format!("{name} (")).unwrap();
+            text[start..start + text[start..].find('}').unwrap()].to_string()
+        };
+        assert!(group("cell_rise").contains("\"0.0110000000, 0.0120000000\""), "{}", group("cell_rise"));
+        assert!(group("fall_transition").contains("\"0.0430000000, 0.0440000000\""));
+        assert!(group("cell_rise").contains("index_2 (\"0.0010000000, 0.0040000000\")"));
+        assert!(group("rise_power").contains("\"0.0010000000, 0.0020000000\""));
+        assert!(group("fall_power").contains("\"0.0070000000, 0.0080000000\""));
+        assert!(text.contains("cell_leakage_power : 3.0000000000;"));
+        assert!(text.contains("max_transition : 3.0000000000;"));
+        assert!(text.contains("max_capacitance : 0.0040000000;"));
+        assert!(text.contains("function : \"(!A)\";"));
+        assert_eq!(crate::liberty::pin_attribute(&text, "sky130_fd_sc_hd__clkinv_2", "A", "rise_capacitance").unwrap(), 0.0055);
+        assert_eq!(crate::liberty::pin_attribute(&text, "sky130_fd_sc_hd__clkinv_2", "A", "fall_capacitance").unwrap(), 0.0048);
+        assert!(text.starts_with("/* Written by `ustrip characterize --corner tt`."));
+    }
+}

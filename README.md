@@ -1,0 +1,47 @@
+# USTRIP
+
+USTRIP predicts the delay and slew of a sky130 standard cell driving a resistive net, and writes the
+result as Liberty, SPEF and SDF for OpenSTA and Yosys. Lumped-capacitance timing hides resistive
+shielding on long nets, such as the trunk of a clock-gated register bank or the wires of a ring
+oscillator, and USTRIP is meant to put a defensible number on it. Every figure comes from our own
+ngspice runs on cell netlists that we extract from the kit's layouts.
+
+This release characterises `sky130_fd_sc_hd__clkinv_2` at tt (1.80 V, 25 C) from its truth table into
+`lib/tt/ustrip_tt.lib`. The other five cells of the design, the ss and ff corners and the interconnect
+half (RC extraction, reduction, effective capacitance, the transient solver and the SPEF and SDF
+writers) are not built yet; `signoff/pending` lists each of them.
+
+## Commands
+
+On a fresh machine of the project's kind, two commands set everything up and run.
+
+| command | what it does |
+|---|---|
+| `scripts/main` | checks the tools, builds, extracts the six cells with Magic, characterises every cell file at tt into `build/lib/tt/ustrip_tt.lib`, runs the pin-capacitance hand check and the sign-off |
+| `scripts/test` | the tests as CI runs them (`.ci/run` calls it): unit tests, extraction, the CI sample (every table of clkinv_2), the hand check, the pending-list check and the sign-off, with the time of each step |
+
+The committed `lib/tt/ustrip_tt.lib` is the output of `scripts/main`; copy `build/lib/tt/ustrip_tt.lib`
+over it after a run that changes it. The sign-off holds it to the fresh one.
+
+## Tools
+
+USTRIP uses the tools installed with the machine and calls them as programs: ngspice 45, Magic 8.3,
+OpenSTA, Yosys, Rust (cargo) and the sky130A kit under `$PDK_ROOT` (default `/opt/pdk`).
+
+The project also needs `signoff`, the sign-off command of this machine. `signoff run signoff/ustrip.toml`
+re-simulates every cell of the written library and judges it. Only a run whose last line is
+SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`,
+and that is the state of this release.
+
+## Layout
+
+| path | contents |
+|---|---|
+| `src/` | the crate `ustrip`, a library and the command line |
+| `cells/` | one TOML a cell: pins, functions and the truth-table rows of each arc |
+| `decks/` | SPICE deck templates with `{name}` fields |
+| `magic/` | the Magic script that extracts a kit cell, capacitance only |
+| `signoff/` | sign-off configuration, the locked limits and the pending list |
+| `lib/tt/` | the committed Liberty |
+| `reports/` | short reports, each naming the run that made it |
+| `doc/` | design notes and the design review |
