@@ -52,7 +52,16 @@ reads. A line saying that a measure failed fails the point it stands under, by n
    * - ``leakage.sp``
      - supply power of every static state from an operating point, at gmin 1e-12
    * - ``capacitance_check.sp``
-     - the pin-capacitance hand check: one pulse through an ammeter, integrated over 4 ns a half
+     - hand check of pin capacitance: one pulse through an ammeter, integrated over 4 ns a half
+   * - ``energy_check.sp``
+     - hand check of internal energy: one edge of each row at the middle grid point, the supply charge
+       integrated over at least 10 ns after the edge
+   * - ``leakage_check.sp``
+     - hand check of leakage: supply current of each static state at an operating point, times VDD
+
+The hand checks run after characterisation (``ustrip hand-check``) and read the written Liberty back.
+Their bounds are our own, because the sign-off compares these figures only within a factor of 1.35:
+3 % on pin capacitance, 10 % on internal energy and 10 % on leakage.
 
 Thresholds, the slew derate and the units are read from the header of the kit's Liberty for the corner
 and written unchanged into ours. The input is a straight ramp whose 0 to 100 % time is the table slew

@@ -246,7 +246,7 @@ where
 
 // Decks
 
-fn port_nodes(ports: &[String], prefix: &str, supply: &str) -> String {
+pub fn port_nodes(ports: &[String], prefix: &str, supply: &str) -> String {
     ports
         .iter()
         .map(|port| match port.as_str() {
@@ -272,7 +272,7 @@ fn source(name: &str, node: &str, state: &State, vdd: f64, ramp: &str) -> Result
     })
 }
 
-fn base_fields<'a>(setup: &Setup, cell: &Cell) -> BTreeMap<&'a str, String> {
+pub fn base_fields<'a>(setup: &Setup, cell: &Cell) -> BTreeMap<&'a str, String> {
     let corner = setup.corner;
     let mut fields = BTreeMap::new();
     fields.insert("cell", cell.name.clone());
@@ -553,7 +553,7 @@ pub fn characterize_arc(setup: &Setup, cell: &Cell, ports: &[String], arc: &Arc,
 
 /// Side levels for an input pin: those of the first row that switches it,
 /// else the first leakage state.
-fn side_levels(cell: &Cell, pin: &str) -> BTreeMap<String, State> {
+pub fn side_levels(cell: &Cell, pin: &str) -> BTreeMap<String, State> {
     let row = cell
         .arcs
         .iter()
@@ -898,135 +898,5 @@ rows = [ { A = "R", B = "x", Y = "F" } ]
         let crossed = delay_output(&[("charge_rise", 9e-15), ("charge_fall", -8e-15)]);
         let crossed = JobOutput { points: BTreeMap::from([("A_capacitance".to_string(), crossed.points["p"].clone())]) };
         assert!(capacitance_from(&crossed, "A", 1.8).is_err());
-    }
-}
-
-// Hand check of pin capacitance
-
-/// Allowed gap between the written pin capacitance and the hand check.
-pub const HAND_CHECK_CAPACITANCE: f64 = 0.03;
-
-/// Compares the written rise and fall capacitance with the hand check.
-/// Where the two edges differ by more than twice the bound, written values
-/// swapped between them fail. Where they differ by less, a swap would change
-/// nothing, and the report says so.
-pub fn compare_capacitance(pin: &str, written: (f64, f64), checked: (f64, f64)) -> Result<String> {
-    let mut report = String::new();
-    let mut failed = Vec::new();
-    for (name, w, c) in [("rise", written.0, checked.0), ("fall", written.1, checked.1)] {
-        let error = (w - c) / c;
-        writeln!(report, "{pin} {name}_capacitance: Liberty {:.4} fF, hand check {:.4} fF, {:+.2} %", w / FF, c / FF, error * 100.0).unwrap();
-        if !(error.abs() <= HAND_CHECK_CAPACITANCE) {
-            failed.push(format!("{name} misses by {:+.2} %", error * 100.0));
-        }
-    }
-    let spread = (checked.0 - checked.1).abs() / checked.0.min(checked.1);
-    if spread <= 2.0 * HAND_CHECK_CAPACITANCE {
-        writeln!(report, "{pin}: rise and fall differ by {:.2} %, so a swap between them would not show and would change nothing", spread * 100.0).unwrap();
-    }
-    if failed.is_empty() { Ok(report) } else { bail!("{report}pin {pin}: {}", failed.join(", ")) }
-}
-
-pub fn hand_check_pin_capacitance(setup: &Setup, cell: &Cell, liberty_text: &str) -> Result<()> {
-    let corner = setup.corner;
-    let netlist_path = setup.netlists.join(format!("{}.spice", cell.name));
-    let netlist = std::fs::read_to_string(&netlist_path).map_err(|e| err!("can't read {}: {e}", netlist_path.display()))?;
-    let ports = crate::extract::subckt_ports(&netlist, &cell.name)?;
-    let template = load_template(&setup.decks, "capacitance_check.sp")?;
-    let slew = log_space(FIRST_SLEW, LAST_SLEW, BASE_POINTS)[1];
-    let ramp = ramp_time(slew, &corner.header, Edge::Rise);
-    let width = 4.0 * NS;
-    let delay = 0.2 * NS;
-
-    let mut jobs = Vec::new();
-    let inputs: Vec<String> = cell.inputs().map(|p| p.name.clone()).collect();
-    for pin in &inputs {
-        let sides = side_levels(cell, pin);
-        let mut side_lines = String::new();
-        for input in cell.inputs().filter(|p| &p.name != pin) {
-            let level = matches!(sides.get(&input.name), Some(State::Level(true)));
-            writeln!(side_lines, "v_{0} n_{0} 0 {1}", input.name, if level { spice_number(corner.vdd) } else { "0".into() }).unwrap();
-        }
-        let nodes = ports
-            .iter()
-            .map(|port| match port.as_str() {
-                "VPWR" | "VPB" => "supply".to_string(),
-                "VGND" | "VNB" => "0".to_string(),
-                other => format!("n_{other}"),
-            })
-            .collect::<Vec<_>>()
-            .join(" ");
-        let loads = cell
-            .pins
-            .iter()
-            .filter(|p| p.direction == Direction::Output)
-            .map(|p| format!("c_{0} n_{0} 0 {1}", p.name, spice_number(FIRST_LOAD)))
-            .collect::<Vec<_>>()
-            .join("\n");
-        let half = delay + ramp + width;
-        let stop = 2.0 * half;
-        let mut fields = base_fields(setup, cell);
-        fields.insert("pin", pin.clone());
-        fields.insert("vdd", spice_number(corner.vdd));
-        fields.insert("delay", spice_number(delay));
-        fields.insert("ramp", spice_number(ramp));
-        fields.insert("width", spice_number(width));
-        fields.insert("period", spice_number(4.0 * half));
-        fields.insert("sides", side_lines);
-        fields.insert("ports", nodes);
-        fields.insert("loads", loads);
-        fields.insert("step", spice_number((ramp / 40.0).clamp(0.05 * PS, 5.0 * PS)));
-        fields.insert("stop", spice_number(stop));
-        fields.insert("half", spice_number(half));
-        jobs.push(Job { name: format!("{} pin {pin} hand check", cell.name), deck: fill(&template, &fields)?, points: vec!["check".into()] });
-    }
-
-    let mut failed = Vec::new();
-    for (pin, output) in inputs.iter().zip(setup.runner.run(&jobs)) {
-        let output = output?;
-        // the ammeter reads current into the pin
-        let checked = (output.get("check", "up")? / corner.vdd, -output.get("check", "down")? / corner.vdd);
-        let written = (
-            crate::liberty::pin_attribute(liberty_text, &cell.name, pin, "rise_capacitance")? * crate::units::PF,
-            crate::liberty::pin_attribute(liberty_text, &cell.name, pin, "fall_capacitance")? * crate::units::PF,
-        );
-        match compare_capacitance(pin, written, checked) {
-            Ok(report) => print!("{report}"),
-            Err(e) => failed.push(e.0),
-        }
-    }
-    if failed.is_empty() { Ok(()) } else { bail!("{}: pin capacitance hand check failed:\n{}", cell.name, failed.join("\n")) }
-}
-
-#[cfg(test)]
-mod hand_check_tests {
-    use super::*;
-
-    #[test]
-    fn capacitance_just_inside_and_just_past_the_bound() {
-        let checked = (5.5 * FF, 4.8 * FF);
-        assert!(compare_capacitance("A", (5.5 * FF * 1.0299, 4.8 * FF * 0.9701), checked).is_ok());
-        assert!(compare_capacitance("A", (5.5 * FF * 1.0301, 4.8 * FF), checked).is_err());
-        assert!(compare_capacitance("A", (5.5 * FF, 4.8 * FF * 0.9699), checked).is_err());
-    }
-
-    #[test]
-    fn swapped_edges_and_a_factor_of_two_fail() {
-        let checked = (5.5 * FF, 4.8 * FF);
-        assert!(compare_capacitance("A", (4.8 * FF, 5.5 * FF), checked).is_err());
-        assert!(compare_capacitance("A", (11.0 * FF, 9.6 * FF), checked).is_err());
-        assert!(compare_capacitance("A", (f64::NAN, 4.8 * FF), checked).is_err());
-    }
-
-    #[test]
-    fn equal_edges_pass_and_say_a_swap_would_not_show() {
-        let checked = (5.0 * FF, 4.9 * FF);
-        let report = compare_capacitance("A", (4.9 * FF, 5.0 * FF), checked).unwrap();
-        assert!(report.contains("would not show"), "{report}");
-    }
-
-    #[test]
-    fn a_negative_hand_check_fails() {
-        assert!(compare_capacitance("A", (5.5 * FF, 4.8 * FF), (-5.5 * FF, -4.8 * FF)).is_err());
     }
 }

@@ -8,5 +8,6 @@ pub mod liberty;
 pub mod characterize;
 pub mod extract;
 pub mod pending;
+pub mod checks;
 
 pub use error::{Error, Result};

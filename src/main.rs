@@ -45,7 +45,7 @@ enum Command {
         #[arg(long = "cell")]
         cells: Vec<String>,
     },
-    /// Second simulations of figures that the sign-off compares only roughly
+    /// Second simulations of pin capacitance, energy and leakage, which the sign-off compares only roughly
     HandCheck {
         #[arg(long)]
         corner: String,
@@ -218,7 +218,18 @@ fn hand_check(corner_name: &str, cell_name: &str) -> Result<()> {
     let cell = Cell::load(&Path::new("cells").join(format!("{cell_name}.toml")))?;
     let lib_path = PathBuf::from("build/lib").join(corner_name).join(format!("ustrip_{corner_name}.lib"));
     let lib = std::fs::read_to_string(&lib_path).map_err(|e| err!("can't read {}: {e}", lib_path.display()))?;
-    ustrip::characterize::hand_check_pin_capacitance(&setup, &cell, &lib)
+    let mut failed = Vec::new();
+    for (name, result) in [
+        ("pin capacitance", ustrip::checks::hand_check_pin_capacitance(&setup, &cell, &lib)),
+        ("internal energy", ustrip::checks::hand_check_energy(&setup, &cell, &lib)),
+        ("leakage", ustrip::checks::hand_check_leakage(&setup, &cell, &lib)),
+    ] {
+        if let Err(e) = result {
+            eprintln!("error: {e}");
+            failed.push(name);
+        }
+    }
+    if failed.is_empty() { Ok(()) } else { Err(err!("{cell_name}: hand checks failed: {}", failed.join(", "))) }
 }
 
 fn main() -> ExitCode {

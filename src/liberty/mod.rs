@@ -26,7 +26,8 @@ pub fn pin_attribute(text: &str, cell: &str, pin: &str, attribute: &str) -> Resu
     bail!("{cell} pin {pin}: no {attribute}")
 }
 
-/// Text between the braces of `kind ("name") {`, not including them.
+/// Text between the braces of `kind ("name") {`, not including them. The
+/// name `*` takes any name.
 fn group_body<'a>(text: &'a str, kind: &str, name: &str) -> Option<&'a str> {
     let mut search = 0;
     while let Some(found) = text[search..].find(kind) {
@@ -35,7 +36,7 @@ fn group_body<'a>(text: &'a str, kind: &str, name: &str) -> Option<&'a str> {
         let rest = text[search..].trim_start();
         let Some(rest) = rest.strip_prefix('(') else { continue };
         let Some(close) = rest.find(')') else { continue };
-        if rest[..close].trim().trim_matches('"') != name {
+        if name != "*" && rest[..close].trim().trim_matches('"') != name {
             continue;
         }
         let after = &rest[close + 1..];
@@ -60,6 +61,81 @@ fn group_body<'a>(text: &'a str, kind: &str, name: &str) -> Option<&'a str> {
         return None;
     }
     None
+}
+
+/// A two-axis table of a pin's `internal_power` group for one related pin,
+/// in the Liberty's own units.
+pub fn power_table(text: &str, cell: &str, pin: &str, related: &str, group: &str) -> Result<crate::table::Table2> {
+    let cell_body = group_body(text, "cell", cell).ok_or_else(|| err!("no cell {cell} in the Liberty"))?;
+    let pin_body = group_body(cell_body, "pin", pin).ok_or_else(|| err!("{cell}: no pin {pin} in the Liberty"))?;
+    let mut rest = pin_body;
+    while let Some(power) = group_body(rest, "internal_power", "") {
+        let end = power.as_ptr() as usize - rest.as_ptr() as usize + power.len();
+        if power.contains(&format!("related_pin : \"{related}\"")) {
+            let body = group_body(power, group, "*").ok_or_else(|| err!("{cell} pin {pin}: no {group} from {related}"))?;
+            return read_table(body).map_err(|e| err!("{cell} pin {pin} {group}: {e}"));
+        }
+        rest = &rest[end..];
+    }
+    bail!("{cell} pin {pin}: no internal_power from {related}")
+}
+
+/// `when` and value of each `leakage_power` group of a cell.
+pub fn leakage_values(text: &str, cell: &str) -> Result<Vec<(String, f64)>> {
+    let cell_body = group_body(text, "cell", cell).ok_or_else(|| err!("no cell {cell} in the Liberty"))?;
+    let mut values = Vec::new();
+    let mut rest = cell_body;
+    while let Some(group) = group_body(rest, "leakage_power", "") {
+        let end = group.as_ptr() as usize - rest.as_ptr() as usize + group.len();
+        let mut when = None;
+        let mut value = None;
+        for statement in group.split(';') {
+            if let Some((name, text)) = statement.split_once(':') {
+                match name.trim() {
+                    "when" => when = Some(text.trim().trim_matches('"').to_string()),
+                    "value" => {
+                        value = Some(text.trim().parse::<f64>().map_err(|_| err!("{cell}: leakage value '{}'", text.trim()))?)
+                    }
+                    _ => {}
+                }
+            }
+        }
+        match (when, value) {
+            (Some(when), Some(value)) => values.push((when, value)),
+            _ => bail!("{cell}: a leakage_power group lacks its when or value"),
+        }
+        rest = &rest[end..];
+    }
+    if values.is_empty() {
+        bail!("{cell}: no leakage_power groups");
+    }
+    Ok(values)
+}
+
+fn read_table(body: &str) -> Result<crate::table::Table2> {
+    let list = |name: &str| -> Result<Vec<Vec<f64>>> {
+        let start = body.find(&format!("{name} (")).or_else(|| body.find(&format!("{name}("))).ok_or_else(|| err!("no {name}"))?;
+        let open = start + body[start..].find('(').unwrap();
+        let close = open + body[open..].find(");").ok_or_else(|| err!("{name} is not closed"))?;
+        body[open + 1..close]
+            .split('"')
+            .skip(1)
+            .step_by(2)
+            .map(|row| {
+                row.split(',')
+                    .map(|v| v.trim().parse::<f64>().map_err(|_| err!("{name} holds '{}'", v.trim())))
+                    .collect()
+            })
+            .collect()
+    };
+    let one = |name: &str| -> Result<Vec<f64>> {
+        let mut rows = list(name)?;
+        if rows.len() != 1 {
+            bail!("{name} is not one list");
+        }
+        Ok(rows.remove(0))
+    };
+    crate::table::Table2::new(one("index_1")?, one("index_2")?, list("values")?)
 }
 
 #[cfg(test)]
@@ -87,6 +163,38 @@ mod tests {
         assert_eq!(pin_attribute(LIB, "inv", "A", "rise_capacitance").unwrap(), 0.0052);
         assert_eq!(pin_attribute(LIB, "inv", "A", "fall_capacitance").unwrap(), 0.0049);
         assert_eq!(pin_attribute(LIB, "inv_a", "A", "rise_capacitance").unwrap(), 0.5);
+    }
+
+    const POWER: &str = r#"cell ("inv") {
+        leakage_power () { when : "!A"; value : 6.5; }
+        leakage_power () { when : "A"; value : 17.8; }
+        pin ("Y") {
+            internal_power () {
+                related_pin : "B";
+                rise_power ("energy_2x2") { index_1 ("1, 2"); index_2 ("3, 4"); values ("9, 9", "9, 9"); }
+            }
+            internal_power () {
+                related_pin : "A";
+                fall_power ("energy_2x2") { index_1 ("0.1, 0.2"); index_2 ("0.3, 0.4"); values ("-1, -2", \
+                    "-3, -4"); }
+                rise_power ("energy_2x2") { index_1 ("0.1, 0.2"); index_2 ("0.3, 0.4"); values ("1, 2", "3, 4"); }
+            }
+        }
+    }"#;
+
+    #[test]
+    fn reads_power_tables_and_leakage() {
+        let rise = power_table(POWER, "inv", "Y", "A", "rise_power").unwrap();
+        assert_eq!(rise.values, vec![vec![1.0, 2.0], vec![3.0, 4.0]]);
+        let fall = power_table(POWER, "inv", "Y", "A", "fall_power").unwrap();
+        assert_eq!(fall.values[1][0], -3.0);
+        assert_eq!(fall.index_2, vec![0.3, 0.4]);
+        assert!(power_table(POWER, "inv", "Y", "C", "rise_power").is_err());
+        assert!(power_table(POWER, "inv", "Y", "B", "fall_power").is_err());
+        assert!(power_table(&POWER.replace("\"3, 4\"); }", "\"3, x\"); }"), "inv", "Y", "A", "rise_power").is_err());
+        let leakage = leakage_values(POWER, "inv").unwrap();
+        assert_eq!(leakage, vec![("!A".to_string(), 6.5), ("A".to_string(), 17.8)]);
+        assert!(leakage_values(&POWER.replace("value : 6.5", "value : six"), "inv").is_err());
     }
 
     #[test]

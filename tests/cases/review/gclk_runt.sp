@@ -25,6 +25,10 @@ foreach offset $offsets
   alterparam offset = $offset
   reset
   tran 1p 3.2n 0 1p
+  let hold_cross = 0
+  let setup_cross = 0
+  meas tran hold_cross when v(hold_gclk)=0.9 rise=1
+  meas tran setup_cross when v(setup_gclk)=0.9 rise=1
   meas tran hold_peak max v(hold_gclk) from=0.95n to=2.95n
   meas tran hold_end find v(hold_gclk) at=2.95n
   meas tran setup_peak max v(setup_gclk) from=0.95n to=2.95n
@@ -34,6 +38,8 @@ foreach offset $offsets
   echo "hold_end = $&hold_end"
   echo "setup_peak = $&setup_peak"
   echo "setup_end = $&setup_end"
+  echo "hold_cross = $&hold_cross"
+  echo "setup_cross = $&setup_cross"
   destroy all
 end
 .endc

@@ -1,0 +1,338 @@
+use std::fmt::Write as _;
+
+use crate::cells::{when_of, Cell, Direction, Edge, State};
+use crate::characterize::{base_fields, ramp_time, side_levels, Setup, BASE_POINTS, FIRST_LOAD, FIRST_SLEW, LAST_SLEW};
+use crate::spice::{fill, load_template, Job};
+use crate::units::{log_space, spice_number, FF, NS, NW, PF, PJ, PS};
+use crate::{bail, err, Result};
+
+fn netlist_ports(setup: &Setup, cell: &Cell) -> Result<Vec<String>> {
+    let path = setup.netlists.join(format!("{}.spice", cell.name));
+    let netlist = std::fs::read_to_string(&path).map_err(|e| err!("can't read {}: {e}", path.display()))?;
+    crate::extract::subckt_ports(&netlist, &cell.name)
+}
+
+/// Instance nodes of a check deck: the supply rail, ground and `n_PIN`.
+fn check_nodes(ports: &[String], rail: &str) -> String {
+    ports
+        .iter()
+        .map(|port| match port.as_str() {
+            "VPWR" | "VPB" => rail.to_string(),
+            "VGND" | "VNB" => "0".to_string(),
+            other => format!("n_{other}"),
+        })
+        .collect::<Vec<_>>()
+        .join(" ")
+}
+
+// Pin capacitance
+
+/// Allowed gap between the written pin capacitance and the hand check.
+pub const HAND_CHECK_CAPACITANCE: f64 = 0.03;
+
+/// Compares the written rise and fall capacitance with the hand check.
+/// Where the two edges differ by more than twice the bound, written values
+/// swapped between them fail. Where they differ by less, a swap would change
+/// nothing, and the report says so.
+pub fn compare_capacitance(pin: &str, written: (f64, f64), checked: (f64, f64)) -> Result<String> {
+    let mut report = String::new();
+    let mut failed = Vec::new();
+    for (name, w, c) in [("rise", written.0, checked.0), ("fall", written.1, checked.1)] {
+        let error = (w - c) / c;
+        writeln!(report, "{pin} {name}_capacitance: Liberty {:.4} fF, hand check {:.4} fF, {:+.2} %", w / FF, c / FF, error * 100.0).unwrap();
+        if !(error.abs() <= HAND_CHECK_CAPACITANCE) {
+            failed.push(format!("{name} misses by {:+.2} %", error * 100.0));
+        }
+    }
+    let spread = (checked.0 - checked.1).abs() / checked.0.min(checked.1);
+    if spread <= 2.0 * HAND_CHECK_CAPACITANCE {
+        writeln!(report, "{pin}: rise and fall differ by {:.2} %, so a swap between them would not show and would change nothing", spread * 100.0).unwrap();
+    }
+    if failed.is_empty() { Ok(report) } else { bail!("{report}pin {pin}: {}", failed.join(", ")) }
+}
+
+pub fn hand_check_pin_capacitance(setup: &Setup, cell: &Cell, liberty_text: &str) -> Result<()> {
+    let corner = setup.corner;
+    let ports = netlist_ports(setup, cell)?;
+    let template = load_template(&setup.decks, "capacitance_check.sp")?;
+    let slew = log_space(FIRST_SLEW, LAST_SLEW, BASE_POINTS)[1];
+    let ramp = ramp_time(slew, &corner.header, Edge::Rise);
+    let width = 4.0 * NS;
+    let delay = 0.2 * NS;
+
+    let mut jobs = Vec::new();
+    let inputs: Vec<String> = cell.inputs().map(|p| p.name.clone()).collect();
+    for pin in &inputs {
+        let sides = side_levels(cell, pin);
+        let mut side_lines = String::new();
+        for input in cell.inputs().filter(|p| &p.name != pin) {
+            let level = matches!(sides.get(&input.name), Some(State::Level(true)));
+            writeln!(side_lines, "v_{0} n_{0} 0 {1}", input.name, if level { spice_number(corner.vdd) } else { "0".into() }).unwrap();
+        }
+        let nodes = check_nodes(&ports, "supply");
+        let loads = cell
+            .pins
+            .iter()
+            .filter(|p| p.direction == Direction::Output)
+            .map(|p| format!("c_{0} n_{0} 0 {1}", p.name, spice_number(FIRST_LOAD)))
+            .collect::<Vec<_>>()
+            .join("\n");
+        let half = delay + ramp + width;
+        let stop = 2.0 * half;
+        let mut fields = base_fields(setup, cell);
+        fields.insert("pin", pin.clone());
+        fields.insert("vdd", spice_number(corner.vdd));
+        fields.insert("delay", spice_number(delay));
+        fields.insert("ramp", spice_number(ramp));
+        fields.insert("width", spice_number(width));
+        fields.insert("period", spice_number(4.0 * half));
+        fields.insert("sides", side_lines);
+        fields.insert("ports", nodes);
+        fields.insert("loads", loads);
+        fields.insert("step", spice_number((ramp / 40.0).clamp(0.05 * PS, 5.0 * PS)));
+        fields.insert("stop", spice_number(stop));
+        fields.insert("half", spice_number(half));
+        jobs.push(Job { name: format!("{} pin {pin} hand check", cell.name), deck: fill(&template, &fields)?, points: vec!["check".into()] });
+    }
+
+    let mut failed = Vec::new();
+    for (pin, output) in inputs.iter().zip(setup.runner.run(&jobs)) {
+        let output = output?;
+        // the ammeter reads current into the pin
+        let checked = (output.get("check", "up")? / corner.vdd, -output.get("check", "down")? / corner.vdd);
+        let written = (
+            crate::liberty::pin_attribute(liberty_text, &cell.name, pin, "rise_capacitance")? * PF,
+            crate::liberty::pin_attribute(liberty_text, &cell.name, pin, "fall_capacitance")? * PF,
+        );
+        match compare_capacitance(pin, written, checked) {
+            Ok(report) => print!("{report}"),
+            Err(e) => failed.push(e.0),
+        }
+    }
+    if failed.is_empty() { Ok(()) } else { bail!("{}: pin capacitance hand check failed:\n{}", cell.name, failed.join("\n")) }
+}
+
+#[cfg(test)]
+mod capacitance_tests {
+    use super::*;
+
+    #[test]
+    fn capacitance_just_inside_and_just_past_the_bound() {
+        let checked = (5.5 * FF, 4.8 * FF);
+        assert!(compare_capacitance("A", (5.5 * FF * 1.0299, 4.8 * FF * 0.9701), checked).is_ok());
+        assert!(compare_capacitance("A", (5.5 * FF * 1.0301, 4.8 * FF), checked).is_err());
+        assert!(compare_capacitance("A", (5.5 * FF, 4.8 * FF * 0.9699), checked).is_err());
+    }
+
+    #[test]
+    fn swapped_edges_and_a_factor_of_two_fail() {
+        let checked = (5.5 * FF, 4.8 * FF);
+        assert!(compare_capacitance("A", (4.8 * FF, 5.5 * FF), checked).is_err());
+        assert!(compare_capacitance("A", (11.0 * FF, 9.6 * FF), checked).is_err());
+        assert!(compare_capacitance("A", (f64::NAN, 4.8 * FF), checked).is_err());
+    }
+
+    #[test]
+    fn equal_edges_pass_and_say_a_swap_would_not_show() {
+        let checked = (5.0 * FF, 4.9 * FF);
+        let report = compare_capacitance("A", (4.9 * FF, 5.0 * FF), checked).unwrap();
+        assert!(report.contains("would not show"), "{report}");
+    }
+
+    #[test]
+    fn a_negative_hand_check_fails() {
+        assert!(compare_capacitance("A", (5.5 * FF, 4.8 * FF), (-5.5 * FF, -4.8 * FF)).is_err());
+    }
+}
+
+// Internal energy
+
+/// Our own bound on internal energy against the long-window hand check.
+pub const HAND_CHECK_ENERGY: f64 = 0.10;
+
+/// Relative gap between a written and a checked figure, within `bound`.
+fn within(name: &str, written: f64, checked: f64, bound: f64, unit: &str, report: &mut String) -> bool {
+    let error = (written - checked) / checked.abs();
+    writeln!(report, "{name}: Liberty {written:.6} {unit}, hand check {checked:.6} {unit}, {:+.2} %", error * 100.0).unwrap();
+    error.abs() <= bound
+}
+
+/// Compares the written rise and fall energies of one grid point with the
+/// hand check of each edge.
+pub fn compare_energy(label: &str, written: (f64, f64), checked: (f64, f64)) -> Result<String> {
+    let mut report = String::new();
+    let rise = within(&format!("{label} rise_power"), written.0 / PJ, checked.0 / PJ, HAND_CHECK_ENERGY, "pJ", &mut report);
+    let fall = within(&format!("{label} fall_power"), written.1 / PJ, checked.1 / PJ, HAND_CHECK_ENERGY, "pJ", &mut report);
+    if rise && fall { Ok(report) } else { bail!("{report}{label}: internal energy misses by more than {} %", HAND_CHECK_ENERGY * 100.0) }
+}
+
+pub fn hand_check_energy(setup: &Setup, cell: &Cell, liberty_text: &str) -> Result<()> {
+    let corner = setup.corner;
+    let ports = netlist_ports(setup, cell)?;
+    let template = load_template(&setup.decks, "energy_check.sp")?;
+    let mut failed = Vec::new();
+    for arc in &cell.arcs {
+        let label = format!("{} {} to {}", cell.name, arc.related, arc.pin);
+        let rise_table = crate::liberty::power_table(liberty_text, &cell.name, &arc.pin, &arc.related, "rise_power")?;
+        let fall_table = crate::liberty::power_table(liberty_text, &cell.name, &arc.pin, &arc.related, "fall_power")?;
+
+        // one grid point in the middle of the table
+        let i = rise_table.index_1.len() / 2;
+        let j = rise_table.index_2.len() / 2;
+        let slew = rise_table.index_1[i] * NS;
+        let load = rise_table.index_2[j] * PF;
+        let written = (rise_table.values[i][j] * PJ, fall_table.values[i][j] * PJ);
+        if fall_table.index_1[i] * NS != slew || fall_table.index_2[j] * PF != load {
+            bail!("{label}: rise_power and fall_power have different indices");
+        }
+
+        let mut jobs = Vec::new();
+        let mut edges = Vec::new();
+        for row in &arc.rows {
+            let output_edge = row.get(&arc.pin).and_then(State::single_edge).ok_or_else(|| err!("{label}: row without an output edge"))?;
+            let ramp = ramp_time(slew, &corner.header, Edge::Rise);
+            let edge_time = 0.5 * NS;
+            let stop = edge_time + ramp + 10.0 * NS + 40e3 * load;
+            let high = spice_number(corner.vdd);
+            let mut sources = String::new();
+            for input in cell.inputs() {
+                let line = match &row[&input.name] {
+                    State::Level(level) => format!("v_{0} n_{0} 0 {1}", input.name, if *level { high.as_str() } else { "0" }),
+                    State::Edges(edges) if edges.len() == 1 => {
+                        let (from, to) = if edges[0] == Edge::Rise { ("0", high.as_str()) } else { (high.as_str(), "0") };
+                        format!(
+                            "v_{0} n_{0} 0 pwl(0 {from} {1} {from} {2} {to})",
+                            input.name,
+                            spice_number(edge_time),
+                            spice_number(edge_time + ramp)
+                        )
+                    }
+                    other => bail!("{label}: the energy check takes single edges and levels, not {other:?}"),
+                };
+                writeln!(sources, "{line}").unwrap();
+            }
+            let mut fields = base_fields(setup, cell);
+            fields.insert("arc", format!("{} to {}", arc.related, arc.pin));
+            fields.insert("vdd", high.clone());
+            fields.insert("sources", sources);
+            fields.insert("ports", check_nodes(&ports, "rail"));
+            fields.insert("pin", arc.pin.clone());
+            fields.insert("load", spice_number(load));
+            fields.insert("step", spice_number((ramp.max(2e3 * load) / 100.0).clamp(0.05 * PS, 10.0 * PS)));
+            fields.insert("stop", spice_number(stop));
+            fields.insert("quiet", spice_number(0.8 * edge_time));
+            fields.insert("edge", spice_number(edge_time));
+            jobs.push(Job { name: format!("{label} {:?} energy hand check", output_edge), deck: fill(&template, &fields)?, points: vec!["check".into()] });
+            edges.push((output_edge, stop - edge_time));
+        }
+
+        let mut checked = (None, None);
+        for ((edge, window), output) in edges.into_iter().zip(setup.runner.run(&jobs)) {
+            let output = output?;
+            let charge = output.get("check", "charge")?;
+            let quiet = output.get("check", "quiet")?;
+            let mut energy = corner.vdd * (charge - quiet * window);
+            if edge == Edge::Rise {
+                energy -= load * corner.vdd * corner.vdd;
+            }
+            match edge {
+                Edge::Rise => checked.0 = Some(energy),
+                Edge::Fall => checked.1 = Some(energy),
+            }
+        }
+        let (Some(rise), Some(fall)) = checked else { bail!("{label}: the arc lacks a rising or a falling row") };
+        let point = format!("{label} at {:.2} ps, {:.3} fF", slew / PS, load / FF);
+        match compare_energy(&point, written, (rise, fall)) {
+            Ok(report) => print!("{report}"),
+            Err(e) => failed.push(e.0),
+        }
+    }
+    if failed.is_empty() { Ok(()) } else { bail!("energy hand check failed:\n{}", failed.join("\n")) }
+}
+
+// Leakage
+
+/// Our own bound on leakage against VDD times I(VDD) at the operating point.
+pub const HAND_CHECK_LEAKAGE: f64 = 0.10;
+
+pub fn compare_leakage(when: &str, written: f64, checked: f64) -> Result<String> {
+    let mut report = String::new();
+    if within(&format!("leakage when {when}"), written / NW, checked / NW, HAND_CHECK_LEAKAGE, "nW", &mut report) {
+        Ok(report)
+    } else {
+        bail!("{report}leakage when {when} misses by more than {} %", HAND_CHECK_LEAKAGE * 100.0)
+    }
+}
+
+pub fn hand_check_leakage(setup: &Setup, cell: &Cell, liberty_text: &str) -> Result<()> {
+    let corner = setup.corner;
+    let ports = netlist_ports(setup, cell)?;
+    let template = load_template(&setup.decks, "leakage_check.sp")?;
+    let written = crate::liberty::leakage_values(liberty_text, &cell.name)?;
+    let mut jobs = Vec::new();
+    let mut whens = Vec::new();
+    for state in &cell.leakage {
+        let when = when_of(state);
+        let mut sources = String::new();
+        for input in cell.inputs() {
+            let Some(State::Level(level)) = state.get(&input.name) else {
+                bail!("{}: leakage state {when} has no level for {}", cell.name, input.name);
+            };
+            writeln!(sources, "v_{0} n_{0} 0 {1}", input.name, if *level { spice_number(corner.vdd) } else { "0".into() }).unwrap();
+        }
+        let mut fields = base_fields(setup, cell);
+        fields.insert("when", when.clone());
+        fields.insert("vdd", spice_number(corner.vdd));
+        fields.insert("sources", sources);
+        fields.insert("ports", check_nodes(&ports, "rail"));
+        jobs.push(Job { name: format!("{} leakage {when} hand check", cell.name), deck: fill(&template, &fields)?, points: vec!["check".into()] });
+        whens.push(when);
+    }
+    let mut failed = Vec::new();
+    for (when, output) in whens.iter().zip(setup.runner.run(&jobs)) {
+        // the hand calculation: VDD times the current the supply delivers
+        let checked = corner.vdd * output?.get("check", "current")?;
+        let value = written
+            .iter()
+            .find(|(w, _)| w == when)
+            .map(|(_, v)| v * NW)
+            .ok_or_else(|| err!("{}: the Liberty has no leakage when {when}", cell.name))?;
+        match compare_leakage(when, value, checked) {
+            Ok(report) => print!("{report}"),
+            Err(e) => failed.push(e.0),
+        }
+    }
+    if failed.is_empty() { Ok(()) } else { bail!("{}: leakage hand check failed:\n{}", cell.name, failed.join("\n")) }
+}
+
+#[cfg(test)]
+mod energy_and_leakage_tests {
+    use super::*;
+
+    const FJ: f64 = 1e-15;
+
+    #[test]
+    fn energy_just_inside_and_just_past_the_bound() {
+        let checked = (16.0 * FJ, -2.5 * FJ);
+        assert!(compare_energy("p", (16.0 * FJ * 1.099, -2.5 * FJ * 0.901), checked).is_ok());
+        assert!(compare_energy("p", (16.0 * FJ * 1.101, -2.5 * FJ), checked).is_err());
+        assert!(compare_energy("p", (16.0 * FJ, -2.5 * FJ * 1.101), checked).is_err());
+    }
+
+    #[test]
+    fn swapped_energy_edges_and_garbage_fail() {
+        let checked = (16.0 * FJ, -2.5 * FJ);
+        assert!(compare_energy("p", (-2.5 * FJ, 16.0 * FJ), checked).is_err());
+        assert!(compare_energy("p", (32.0 * FJ, -5.0 * FJ), checked).is_err());
+        assert!(compare_energy("p", (f64::NAN, -2.5 * FJ), checked).is_err());
+    }
+
+    #[test]
+    fn leakage_just_inside_and_just_past_the_bound() {
+        assert!(compare_leakage("A", 17.8e-12 * 1.099, 17.8e-12).is_ok());
+        assert!(compare_leakage("A", 17.8e-12 * 1.101, 17.8e-12).is_err());
+        assert!(compare_leakage("A", 17.8e-12 * 0.899, 17.8e-12).is_err());
+        assert!(compare_leakage("A", 17.8e-9, 17.8e-12).is_err());
+        assert!(compare_leakage("A", f64::NAN, 17.8e-12).is_err());
+    }
+}

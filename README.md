@@ -17,8 +17,8 @@ On a fresh machine of the project's kind, two commands set everything up and run
 
 | command | what it does |
 |---|---|
-| `scripts/main` | checks the tools, builds, extracts the six cells with Magic, characterises every cell file at tt into `build/lib/tt/ustrip_tt.lib`, runs the pin-capacitance hand check and the sign-off |
-| `scripts/test` | the tests as CI runs them (`.ci/run` calls it): unit tests, extraction, the CI sample (every table of clkinv_2), the hand check, the pending-list check and the sign-off, with the time of each step |
+| `scripts/main` | checks the tools, builds, extracts the six cells with Magic, characterises every cell file at tt into `build/lib/tt/ustrip_tt.lib`, runs the hand checks of pin capacitance, energy and leakage, and the sign-off |
+| `scripts/test` | the tests as CI runs them (`.ci/run` calls it): unit tests, extraction, the CI sample (every table of clkinv_2), the hand checks, the pending-list check and the sign-off, with the time of each step |
 
 The committed `lib/tt/ustrip_tt.lib` is the output of `scripts/main`; copy `build/lib/tt/ustrip_tt.lib`
 over it after a run that changes it. The sign-off holds it to the fresh one.
