@@ -354,11 +354,9 @@ pub fn when_of(states: &BTreeMap<String, State>) -> String {
         .join("&")
 }
 
+/// A two-input cell with a free side pin, shared by the tests of this crate.
 #[cfg(test)]
-mod tests {
-    use super::*;
-
-    const NAND: &str = r#"
+pub(crate) const TEST_NAND: &str = r#"
 name = "cell_under_test"
 [[pin]]
 name = "A"
@@ -378,6 +376,12 @@ pin = "Y"
 sense = "negative_unate"
 rows = [ { A = "R", B = "x", Y = "F" } ]
 "#;
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    const NAND: &str = TEST_NAND;
 
     #[test]
     fn parses_a_row_with_a_free_side_pin() {

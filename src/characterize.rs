@@ -203,7 +203,6 @@ where
             }
         }
         missed.sort_by(|a, b| b.3.total_cmp(&a.3));
-        if std::env::var("USTRIP_DEBUG").is_ok() { for m in &missed { eprintln!("round {} miss {:.2} ps {:.3} fF {} {:.2}", report.rounds, m.0 / PS, m.1 / FF, m.2, m.3); } }
 
         let mut added = false;
         for &(s, l, _, _) in &missed {
@@ -789,25 +788,7 @@ mod tests {
 
     #[test]
     fn free_side_pin_gets_an_instance_at_each_level() {
-        let text = r#"
-name = "cell_under_test"
-[[pin]]
-name = "A"
-direction = "input"
-[[pin]]
-name = "B"
-direction = "input"
-[[pin]]
-name = "Y"
-direction = "output"
-function = "!(A&B)"
-[[arc]]
-kind = "combinational"
-related = "A"
-pin = "Y"
-rows = [ { A = "R", B = "x", Y = "F" } ]
-"#;
-        let cell = Cell::parse(text).unwrap();
+        let cell = Cell::parse(crate::cells::TEST_NAND).unwrap();
         let ports: Vec<String> = ["A", "B", "VGND", "VNB", "VPB", "VPWR", "Y"].iter().map(|s| s.to_string()).collect();
         let circuit = delay_circuit(&cell, &ports, &cell.arcs[0], 1.8).unwrap();
         assert!(circuit.contains("v_r0v0_B r0v0_B 0 0\n"), "{circuit}");
@@ -822,27 +803,7 @@ rows = [ { A = "R", B = "x", Y = "F" } ]
 
     #[test]
     fn the_slower_side_level_is_kept_in_either_order() {
-        let cell = Cell::parse(
-            &r#"
-name = "cell_under_test"
-[[pin]]
-name = "A"
-direction = "input"
-[[pin]]
-name = "B"
-direction = "input"
-[[pin]]
-name = "Y"
-direction = "output"
-function = "!(A&B)"
-[[arc]]
-kind = "combinational"
-related = "A"
-pin = "Y"
-rows = [ { A = "R", B = "x", Y = "F" } ]
-"#,
-        )
-        .unwrap();
+        let cell = Cell::parse(crate::cells::TEST_NAND).unwrap();
         let arc = &cell.arcs[0];
         for (first, second, expected) in [(20.0, 30.0, 30.0), (30.0, 20.0, 30.0)] {
             let output = delay_output(&[
