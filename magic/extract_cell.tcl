@@ -1,5 +1,4 @@
-# Flat, capacitance-only extraction of one standard cell for ustrip extract-cells.
-# Reads USTRIP_CELL, USTRIP_WORK (the folder holding a copy of CELL.mag) and USTRIP_OUT.
+# Flat, capacitance-only extraction of one kit cell for ustrip extract-cells
 
 proc extract_cell {cell work out} {
     # Load the copy in the work folder

@@ -1,5 +1,4 @@
-//! The library-level header of the kit's Liberty: thresholds, units and
-//! nominal conditions. Only the part before the first `cell (` group is read.
+// Header of the kit's Liberty: thresholds, units and nominal conditions
 
 use std::collections::HashMap;
 use std::path::{Path, PathBuf};
