@@ -142,3 +142,9 @@ on were found while building the first cell. A row whose part is not built yet n
      - None needed, because such a swap changes nothing. The hand check says so, and still fails a swap
        where the two differ by more than twice its bound.
      - ``ustrip hand-check`` output in CI; unit test ``equal_edges_pass_and_say_a_swap_would_not_show``.
+   * - 19
+     - At ngspice's default gmin of 1e-12, the gmin conductances carry most of the leakage of a small
+       cell: clkinv_2 with A low gives 6.59 pW, of which 0.116 pW remains at 1e-15.
+     - medium
+     - Every deck runs at gmin 1e-15, and ``signoff/ustrip.toml`` gives the sign-off the same option.
+     - The sign-off's leakage items and ``ustrip hand-check`` (leakage against VDD times I(VDD)).

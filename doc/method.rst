@@ -50,7 +50,7 @@ reads. A line saying that a measure failed fails the point it stands under, by n
    * - ``capacitance.sp``
      - charge into an input pin on its rise and its fall, at the second index slew
    * - ``leakage.sp``
-     - supply power of every static state from an operating point, at gmin 1e-12
+     - supply power of every static state from an operating point
    * - ``capacitance_check.sp``
      - hand check of pin capacitance: one pulse through an ammeter, integrated over 4 ns a half
    * - ``energy_check.sp``
@@ -62,6 +62,10 @@ reads. A line saying that a measure failed fails the point it stands under, by n
 The hand checks run after characterisation (``ustrip hand-check``) and read the written Liberty back.
 Their bounds are our own, because the sign-off compares these figures only within a factor of 1.35:
 3 % on pin capacitance, 10 % on internal energy and 10 % on leakage.
+
+Every deck runs at gmin 1e-15, and the sign-off is given the same option. At ngspice's default of
+1e-12 the gmin conductances carry most of the leakage of a small cell: clkinv_2 with A low shows 6.59 pW
+at 1e-12 and 0.116 pW at 1e-15, as the sign-off's own leakage runs of this release report.
 
 Thresholds, the slew derate and the units are read from the header of the kit's Liberty for the corner
 and written unchanged into ours. The input is a straight ramp whose 0 to 100 % time is the table slew

@@ -19,8 +19,10 @@ pub const MAX_AXIS_POINTS: usize = 14;
 pub const REFINE_FRACTION: f64 = 0.025;
 pub const REFINE_FLOOR: f64 = 1.0 * PS;
 
-/// ngspice's default, written here so that leakage states name it.
-pub const GMIN: f64 = 1e-12;
+/// gmin of every deck. At ngspice's default of 1e-12 the gmin conductances
+/// carry most of a small cell's leakage (6.5 of the 6.6 pW of clkinv_2 with A
+/// low), so we use 1e-15 and give the sign-off the same option.
+pub const GMIN: f64 = 1e-15;
 
 /// Time of the input edge; the supply current before it is the leakage of
 /// the starting state.

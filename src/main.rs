@@ -145,23 +145,27 @@ fn characterize_command(corner_name: &str, cell_names: &[String]) -> Result<()> 
 
     let mut models: Vec<CellModel> = Vec::new();
     let mut failed = Vec::new();
-    let mut report_rows = Vec::new();
+    let mut cell_rows = Vec::new();
+    let mut arc_rows = Vec::new();
+    let mut miss_rows = Vec::new();
     for file in cell_files(cell_names)? {
         let cell = Cell::load(&file)?;
         let cpu_before = children_cpu_seconds();
         let wall_before = Instant::now();
         match characterize::characterize_cell(&setup, &cell, &lef) {
             Ok(model) => {
+                cell_rows.push(format!(
+                    "| {} | {:.0} | {:.0} |",
+                    cell.name,
+                    children_cpu_seconds() - cpu_before,
+                    wall_before.elapsed().as_secs_f64()
+                ));
                 for arc in &model.arcs {
                     let r = &arc.refinement;
                     let axes = arc.rise.as_ref().or(arc.fall.as_ref()).map(|t| (t.delay.index_1.len(), t.delay.index_2.len())).unwrap_or((0, 0));
-                    report_rows.push(format!(
-                        "| {} | {} to {} | {:.0} | {:.0} | {} by {} | {} | {} | {} | {} |",
-                        cell.name,
-                        arc.arc.related,
-                        arc.arc.pin,
-                        children_cpu_seconds() - cpu_before,
-                        wall_before.elapsed().as_secs_f64(),
+                    let name = format!("{} {} to {}", cell.name, arc.arc.related, arc.arc.pin);
+                    arc_rows.push(format!(
+                        "| {name} | {} by {} | {} | {} | {} | {} |",
                         axes.0,
                         axes.1,
                         r.grid_points,
@@ -171,9 +175,11 @@ fn characterize_command(corner_name: &str, cell_names: &[String]) -> Result<()> 
                     ));
                     for (slew, load, figure, ratio) in &r.remaining {
                         eprintln!(
-                            "note: {} {} to {}: centre at {:.2} ps, {:.3} fF still misses on {figure} ({ratio:.2} of the refinement tolerance)",
-                            cell.name, arc.arc.related, arc.arc.pin, slew / PS, load / FF
+                            "note: {name}: centre at {:.2} ps, {:.3} fF still misses on {figure} ({ratio:.2} of the refinement tolerance)",
+                            slew / PS,
+                            load / FF
                         );
+                        miss_rows.push(format!("| {name} | {:.2} | {:.3} | {figure} | {ratio:.2} |", slew / PS, load / FF));
                     }
                 }
                 models.push(model);
@@ -197,14 +203,29 @@ fn characterize_command(corner_name: &str, cell_names: &[String]) -> Result<()> 
     std::fs::write(&out, text)?;
     eprintln!("wrote {} with {} cells", out.display(), models.len());
 
-    let report = format!(
-        "# Characterisation at {corner_name}\n\nMade by `{command}` on {} workers in {:.0} s of wall time.\n\n\
-         | cell | arc | CPU s | wall s | grid | grid points | centre points | rounds | centres still missing |\n\
-         |---|---|---|---|---|---|---|---|---|\n{}\n",
+    let mut report = format!(
+        "# Characterisation at {corner_name}\n\nThis report was written by `{command}`, which ran on {} workers \
+         and took {:.0} s of wall time. CPU time counts ngspice and the program together.\n\n\
+         | cell | CPU s | wall s |\n|---|---|---|\n{}\n\n\
+         A grid is slews by loads after refinement. Centre points are the runs at the middle of each grid \
+         cell, which decide the refinement and are not in the tables.\n\n\
+         | arc | grid | grid points | centre points | rounds | centres still missing |\n|---|---|---|---|---|---|\n{}\n",
         runner.workers,
         started.elapsed().as_secs_f64(),
-        report_rows.join("\n")
+        cell_rows.join("\n"),
+        arc_rows.join("\n")
     );
+    if !miss_rows.is_empty() {
+        report.push_str(&format!(
+            "\nThese centres still miss the refinement tolerance (2.5 % or 1 ps) with both axes at their limit. \
+             The last column is the miss as a multiple of the tolerance.\n\n\
+             | arc | slew ps | load fF | figure | miss |\n|---|---|---|---|---|\n{}\n",
+            miss_rows.join("\n")
+        ));
+    }
+    if !failed.is_empty() {
+        report.push_str(&format!("\nFailed and left out of the library: {}.\n", failed.join(", ")));
+    }
     std::fs::create_dir_all("build/reports")?;
     std::fs::write(format!("build/reports/characterize_{corner_name}.md"), report)?;
 
