@@ -24,8 +24,23 @@ delay is the worst over the states that its ``when`` allows. For example, the ri
             { A = "F", Y = "R" } ]
 
 An arc may carry ``init``, an initial phase that sets the stored state by clock or reset pulses before
-each row, never by ``.ic`` on internal nodes, and a leakage list may give the static states of a cell
-with memory. The parser takes both today. The decks for them come with the sequential cells.
+the edge, never by ``.ic`` on internal nodes. It is one table for every row or a list with one table a
+row. The CLK to Q arc of dfrtp_4, for example, clears Q with a RESET_B pulse before the rising row and
+clocks a 1 in before the falling row:
+
+.. code-block:: toml
+
+   init = [ { RESET_B = "FR", D = "1", Q = "0" },
+            { CLK = "RF", D = "1", RESET_B = "1", Q = "1" } ]
+   rows = [ { CLK = "R", D = "1", RESET_B = "1", Q = "R" },
+            { CLK = "R", D = "0", RESET_B = "1", Q = "F" } ]
+
+The pulses of an initial phase are 1 ns apart with 50 ps edges. One step after the last of them every
+pin moves to its level for the row, and the edge comes one step later. An output named in the initial
+phase must then lie within 10 % of VDD of its level, and the supply must draw less than 1 uA, or the
+point fails. Measures start at the edge, so the pulses before it are never taken for it. A test runs
+this arc on the extracted dfrtp_4 (``tests/cases/dfrtp_4_clk_to_q.toml``). Leakage of a state that only
+an initial phase can set is not built yet.
 
 Every row must give a state for each input, the related pin must switch, and in a delay arc only the
 related pin and the output may switch. A row that breaks a rule is an error that names the cell, the

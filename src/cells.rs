@@ -102,8 +102,9 @@ pub struct Arc {
     pub pin: String,
     pub sense: Option<String>,
     pub when: Option<String>,
-    /// Initial phase that sets the stored state, applied before every row.
-    pub init: BTreeMap<String, State>,
+    /// Initial phase of each row, which sets the stored state by clock or
+    /// reset pulses before the edge. Outputs in it give the level it must set.
+    pub init: Vec<BTreeMap<String, State>>,
     pub rows: Vec<BTreeMap<String, State>>,
 }
 
@@ -148,8 +149,22 @@ struct ArcFile {
     sense: Option<String>,
     when: Option<String>,
     #[serde(default)]
-    init: BTreeMap<String, String>,
+    init: InitFile,
     rows: Vec<BTreeMap<String, String>>,
+}
+
+/// One initial phase for every row, or a list with one for each row.
+#[derive(Deserialize)]
+#[serde(untagged)]
+enum InitFile {
+    Shared(BTreeMap<String, String>),
+    PerRow(Vec<BTreeMap<String, String>>),
+}
+
+impl Default for InitFile {
+    fn default() -> Self {
+        InitFile::Shared(BTreeMap::new())
+    }
 }
 
 pub const DELAY_KINDS: &[&str] = &["combinational", "rising_edge", "falling_edge", "clear", "preset"];
@@ -243,9 +258,27 @@ impl Cell {
                 bail!("sense '{sense}' is not a Liberty timing_sense");
             }
         }
-        let init = self.parse_states(&arc.init)?;
         if arc.rows.is_empty() {
             bail!("no rows");
+        }
+        let init_files = match &arc.init {
+            InitFile::Shared(map) => vec![map.clone(); arc.rows.len()],
+            InitFile::PerRow(list) if list.len() == arc.rows.len() => list.clone(),
+            InitFile::PerRow(list) => bail!("{} initial phases for {} rows", list.len(), arc.rows.len()),
+        };
+        let mut init = Vec::new();
+        for (number, phase) in init_files.iter().enumerate() {
+            let states = self.parse_states(phase).map_err(|e| err!("initial phase of row {}: {e}", number + 1))?;
+            for (pin, state) in &states {
+                let output = self.pin(pin).is_some_and(|p| p.direction == Direction::Output);
+                if output && !matches!(state, State::Level(_)) {
+                    bail!("initial phase of row {}: output {pin} can only be given the level it must reach", number + 1);
+                }
+                if *state == State::Free {
+                    bail!("initial phase of row {}: pin {pin} can't be free", number + 1);
+                }
+            }
+            init.push(states);
         }
 
         let mut rows = Vec::new();
@@ -435,6 +468,22 @@ mod tests {
         assert!(slowest(&[None, Some(31e-12)]).is_err());
         assert!(slowest(&[Some(f64::NAN)]).is_err());
         assert!(slowest(&[]).is_err());
+    }
+
+    #[test]
+    fn initial_phases_shared_or_per_row() {
+        let shared = NAND.replace("sense = \"negative_unate\"", "sense = \"negative_unate\"\ninit = { B = \"RF\" }");
+        let cell = Cell::parse(&shared).unwrap();
+        assert_eq!(cell.arcs[0].init, vec![BTreeMap::from([("B".to_string(), State::Edges(vec![Edge::Rise, Edge::Fall]))])]);
+
+        let per_row = NAND.replace("sense = \"negative_unate\"", "sense = \"negative_unate\"\ninit = [ { B = \"1\", Y = \"1\" } ]");
+        let cell = Cell::parse(&per_row).unwrap();
+        assert_eq!(cell.arcs[0].init[0]["Y"], State::Level(true));
+
+        for bad in ["[ { B = \"1\" }, { B = \"0\" } ]", "{ Y = \"R\" }", "{ B = \"x\" }", "{ C = \"1\" }", "{ B = \"2\" }"] {
+            let text = NAND.replace("sense = \"negative_unate\"", &format!("sense = \"negative_unate\"\ninit = {bad}"));
+            assert!(Cell::parse(&text).is_err(), "{bad}");
+        }
     }
 
     #[test]

@@ -24,9 +24,21 @@ pub const REFINE_FLOOR: f64 = 1.0 * PS;
 /// low), so we use 1e-15 and give the sign-off the same option.
 pub const GMIN: f64 = 1e-15;
 
-/// Time of the input edge; the supply current before it is the leakage of
-/// the starting state.
+/// Time of the input edge of an arc with no initial phase; the supply
+/// current before it is the leakage of the starting state.
 const EDGE_TIME: f64 = 50.0 * PS;
+
+/// Spacing and edge time of the pulses of an initial phase.
+const INIT_STEP: f64 = 1.0 * NS;
+const INIT_RAMP: f64 = 50.0 * PS;
+
+/// Largest supply current before the edge that we still take as leakage.
+/// More means the initial phase has not settled, and the energy would be off.
+const QUIET_CURRENT: f64 = 1e-6;
+
+/// Largest distance from a rail, as a share of VDD, at which an output that
+/// the initial phase sets is taken to hold its level.
+const LEVEL_MARGIN: f64 = 0.1;
 
 /// Points in one ngspice run: a round is split into a fixed number of runs,
 /// whatever the machine's core count, so that every machine simulates the
@@ -259,18 +271,96 @@ pub fn port_nodes(ports: &[String], prefix: &str, supply: &str) -> String {
         .join(" ")
 }
 
-fn source(name: &str, node: &str, state: &State, vdd: f64, ramp: &str) -> Result<String> {
-    let high = spice_number(vdd);
-    let t0 = spice_number(EDGE_TIME);
-    Ok(match state {
-        State::Level(level) => format!("{name} {node} 0 {}", if *level { &high } else { "0" }),
-        State::Edges(edges) if edges.len() == 1 => {
-            let (from, to) = if edges[0] == Edge::Rise { ("0", high.as_str()) } else { (high.as_str(), "0") };
-            format!("{name} {node} 0 pwl(0 {from} {t0} {from} '{t0}+{ramp}' {to})")
+/// Stimulus times of an arc: the pulses of the initial phase one
+/// `INIT_STEP` apart, a step in which every pin moves to its level for the
+/// row, and one more step before the edge.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Timeline {
+    pub init_edges: usize,
+    pub settle: Option<f64>,
+    pub edge: f64,
+}
+
+impl Timeline {
+    /// An edge with no initial phase.
+    pub fn plain() -> Timeline {
+        Timeline { init_edges: 0, settle: None, edge: EDGE_TIME }
+    }
+
+    pub fn of(arc: &Arc) -> Timeline {
+        if arc.init.iter().all(BTreeMap::is_empty) {
+            return Timeline::plain();
         }
-        State::Edges(_) => bail!("pulse sequences are not characterised yet"),
+        let init_edges = arc
+            .init
+            .iter()
+            .flat_map(BTreeMap::values)
+            .map(|state| if let State::Edges(edges) = state { edges.len() } else { 0 })
+            .max()
+            .unwrap_or(0);
+        let settle = (init_edges + 1) as f64 * INIT_STEP;
+        Timeline { init_edges, settle: Some(settle), edge: settle + INIT_STEP }
+    }
+
+    /// Window in which the supply current is the leakage of the starting state.
+    fn quiet(&self) -> (f64, f64) {
+        match self.settle {
+            None => (0.0, 0.8 * self.edge),
+            Some(_) => (self.edge - 0.5 * INIT_STEP, self.edge - 0.05 * INIT_STEP),
+        }
+    }
+}
+
+fn level_of(high: bool, vdd: f64) -> String {
+    if high { spice_number(vdd) } else { "0".to_string() }
+}
+
+/// Source of one input pin: its initial phase, if any, then its row state
+/// with the edge at the timeline's edge time and `ramp` (a deck expression)
+/// long.
+fn waveform(name: &str, node: &str, init: Option<&State>, row: &State, timeline: &Timeline, vdd: f64, ramp: &str) -> Result<String> {
+    let row_start = row.initial_level().ok_or_else(|| err!("a free pin reached the deck unexpanded"))?;
+    let mut points: Vec<(String, bool)> = Vec::new();
+    let mut level = match init {
+        Some(state) => state.initial_level().ok_or_else(|| err!("pin {node} is free in the initial phase"))?,
+        None => row_start,
+    };
+    points.push(("0".into(), level));
+
+    // initial phase
+    if let Some(settle) = timeline.settle {
+        if let Some(State::Edges(edges)) = init {
+            for (k, edge) in edges.iter().enumerate() {
+                let at = (k + 1) as f64 * INIT_STEP;
+                points.push((spice_number(at), level));
+                level = *edge == Edge::Rise;
+                points.push((spice_number(at + INIT_RAMP), level));
+            }
+        }
+        if level != row_start {
+            points.push((spice_number(settle), level));
+            level = row_start;
+            points.push((spice_number(settle + INIT_RAMP), level));
+        }
+    }
+
+    // the row
+    match row {
+        State::Level(_) => {}
+        State::Edges(edges) if edges.len() == 1 => {
+            let t0 = spice_number(timeline.edge);
+            points.push((t0.clone(), level));
+            points.push((format!("'{t0}+{ramp}'"), edges[0] == Edge::Rise));
+        }
+        State::Edges(_) => bail!("pulse sequences in a row are not characterised yet"),
         State::Free => bail!("a free pin reached the deck unexpanded"),
-    })
+    }
+
+    if points.iter().all(|(_, l)| *l == points[0].1) {
+        return Ok(format!("{name} {node} 0 {}", level_of(points[0].1, vdd)));
+    }
+    let list: Vec<String> = points.iter().map(|(t, l)| format!("{t} {}", level_of(*l, vdd))).collect();
+    Ok(format!("{name} {node} 0 pwl({})", list.join(" ")))
 }
 
 pub fn base_fields<'a>(setup: &Setup, cell: &Cell) -> BTreeMap<&'a str, String> {
@@ -303,14 +393,23 @@ fn row_edge(arc: &Arc, states: &BTreeMap<String, State>) -> Result<Edge> {
 }
 
 fn delay_circuit(cell: &Cell, ports: &[String], arc: &Arc, vdd: f64) -> Result<String> {
+    let timeline = Timeline::of(arc);
     let mut text = String::new();
     for (r, v, states) in arc_instances(arc) {
         let tag = format!("r{r}v{v}");
         let supply = format!("p_{tag}");
         writeln!(text, "vdd_{tag} {supply} 0 {}", spice_number(vdd)).unwrap();
         for pin in cell.inputs() {
-            let state = &states[&pin.name];
-            writeln!(text, "{}", source(&format!("v_{tag}_{}", pin.name), &format!("{tag}_{}", pin.name), state, vdd, "ramp")?).unwrap();
+            let line = waveform(
+                &format!("v_{tag}_{}", pin.name),
+                &format!("{tag}_{}", pin.name),
+                arc.init[r].get(&pin.name),
+                &states[&pin.name],
+                &timeline,
+                vdd,
+                "ramp",
+            )?;
+            writeln!(text, "{line}").unwrap();
         }
         writeln!(text, "x_{tag} {} {}", port_nodes(ports, &tag, &supply), cell.name).unwrap();
         writeln!(text, "c_{tag} {tag}_{} 0 'cload'", arc.pin).unwrap();
@@ -318,8 +417,11 @@ fn delay_circuit(cell: &Cell, ports: &[String], arc: &Arc, vdd: f64) -> Result<S
     Ok(text)
 }
 
-fn delay_measures(arc: &Arc, header: &KitHeader, vdd: f64) -> Result<String> {
+fn delay_measures(cell: &Cell, arc: &Arc, header: &KitHeader, vdd: f64) -> Result<String> {
     let t = &header.thresholds;
+    let timeline = Timeline::of(arc);
+    let td = spice_number(timeline.edge);
+    let (quiet_from, quiet_to) = timeline.quiet();
     let mut text = String::new();
     for (r, v, states) in arc_instances(arc) {
         let tag = format!("r{r}v{v}");
@@ -341,7 +443,7 @@ fn delay_measures(arc: &Arc, header: &KitHeader, vdd: f64) -> Result<String> {
         let o = word(output_edge);
         writeln!(
             text,
-            "  meas tran m_delay_{tag} trig v({tag}_{}) val={} {}=1 targ {out} val={} {o}=1",
+            "  meas tran m_delay_{tag} trig v({tag}_{}) val={} {}=1 td={td} targ {out} val={} {o}=1 td={td}",
             arc.related,
             spice_number(input_level),
             word(input_edge),
@@ -350,15 +452,31 @@ fn delay_measures(arc: &Arc, header: &KitHeader, vdd: f64) -> Result<String> {
         .unwrap();
         writeln!(
             text,
-            "  meas tran m_slew_{tag} trig {out} val={} {o}=1 targ {out} val={} {o}=1",
+            "  meas tran m_slew_{tag} trig {out} val={} {o}=1 td={td} targ {out} val={} {o}=1 td={td}",
             spice_number(vdd * first / 100.0),
             spice_number(vdd * second / 100.0)
         )
         .unwrap();
-        writeln!(text, "  meas tran m_charge_{tag} integ i(vdd_{tag}) from={} to=$stops[$k]", spice_number(EDGE_TIME)).unwrap();
-        writeln!(text, "  meas tran m_static_{tag} avg i(vdd_{tag}) from=0 to={}", spice_number(0.8 * EDGE_TIME)).unwrap();
+        writeln!(text, "  meas tran m_charge_{tag} integ i(vdd_{tag}) from={td} to=$stops[$k]").unwrap();
+        writeln!(
+            text,
+            "  meas tran m_static_{tag} avg i(vdd_{tag}) from={} to={}",
+            spice_number(quiet_from),
+            spice_number(quiet_to)
+        )
+        .unwrap();
         for name in ["delay", "slew", "charge", "static"] {
             writeln!(text, "  echo \"{name}_{tag} = $&m_{name}_{tag}\"").unwrap();
+        }
+
+        // outputs that the initial phase must have set
+        for (pin, state) in &arc.init[r] {
+            if let (Some(p), State::Level(_)) = (cell.pin(pin), state) {
+                if p.direction == Direction::Output {
+                    writeln!(text, "  meas tran m_init_{tag}_{pin} find v({tag}_{pin}) at={}", spice_number(quiet_to)).unwrap();
+                    writeln!(text, "  echo \"init_{tag}_{pin} = $&m_init_{tag}_{pin}\"").unwrap();
+                }
+            }
         }
     }
     Ok(text)
@@ -369,8 +487,8 @@ fn delay_measures(arc: &Arc, header: &KitHeader, vdd: f64) -> Result<String> {
 /// A step of a hundredth of the slower of input ramp and output edge kept
 /// delay and slew within 0.12 % of a run with five times finer steps and
 /// reltol=1e-5 (six points over the corners of the clkinv_2 grid).
-fn delay_timing(ramp: f64, load: f64) -> (f64, f64) {
-    let stop = EDGE_TIME + ramp + 1.0 * NS + 12e3 * load;
+fn delay_timing(edge: f64, ramp: f64, load: f64) -> (f64, f64) {
+    let stop = edge + ramp + 1.0 * NS + 12e3 * load;
     let output_guess = 2e3 * (load + 2.0 * FF);
     let step = (ramp.max(output_guess) / 100.0).clamp(0.05 * PS, 10.0 * PS);
     (stop, step)
@@ -384,7 +502,7 @@ fn delay_jobs(setup: &Setup, cell: &Cell, ports: &[String], arc: &Arc, points: &
     let corner = setup.corner;
     let template = load_template(&setup.decks, "delay.sp")?;
     let circuit = delay_circuit(cell, ports, arc, corner.vdd)?;
-    let measures = delay_measures(arc, &corner.header, corner.vdd)?;
+    let measures = delay_measures(cell, arc, &corner.header, corner.vdd)?;
     let per_job = points.len().div_ceil(RUNS_PER_ROUND).clamp(MIN_POINTS_PER_JOB, MAX_POINTS_PER_JOB);
 
     let mut jobs = Vec::new();
@@ -401,7 +519,7 @@ fn delay_jobs(setup: &Setup, cell: &Cell, ports: &[String], arc: &Arc, points: &
             if (ramp - ramp_time(slew, &corner.header, Edge::Fall)).abs() > 1e-18 {
                 bail!("rise and fall slew thresholds differ, which the delay deck doesn't handle");
             }
-            let (stop, step) = delay_timing(ramp, load);
+            let (stop, step) = delay_timing(Timeline::of(arc).edge, ramp, load);
             ramps.push(spice_number(ramp));
             loads.push(spice_number(load));
             stops.push(spice_number(stop));
@@ -429,7 +547,7 @@ fn delay_jobs(setup: &Setup, cell: &Cell, ports: &[String], arc: &Arc, points: &
 
 /// Figures of one point from a delay run, the slowest variant of each row
 /// kept and, where rows share an output edge, the slowest row.
-fn point_figures(arc: &Arc, output: &JobOutput, label: &str, load: f64, window: f64, vdd: f64) -> Result<Figures> {
+fn point_figures(cell: &Cell, arc: &Arc, output: &JobOutput, label: &str, load: f64, window: f64, vdd: f64) -> Result<Figures> {
     let mut figures = Figures::default();
     for (r, row) in arc.rows.iter().enumerate() {
         let edge = row_edge(arc, row)?;
@@ -446,6 +564,20 @@ fn point_figures(arc: &Arc, output: &JobOutput, label: &str, load: f64, window: 
             // a slow input into a light load gives a negative delay, which is real
             if slew <= 0.0 {
                 bail!("point {label} row {} variant {}: slew {slew:e} s", r + 1, v + 1);
+            }
+            if static_current.abs() > QUIET_CURRENT {
+                bail!("point {label} row {} variant {}: supply draws {static_current:e} A before the edge, so the cell has not settled", r + 1, v + 1);
+            }
+            for (pin, state) in &arc.init[r] {
+                let (Some(p), State::Level(expected)) = (cell.pin(pin), state) else { continue };
+                if p.direction != Direction::Output {
+                    continue;
+                }
+                let level = output.get(label, &format!("init_{tag}_{pin}")).map_err(named)?;
+                let target = if *expected { vdd } else { 0.0 };
+                if (level - target).abs() > LEVEL_MARGIN * vdd {
+                    bail!("point {label} row {} variant {}: the initial phase left {pin} at {level:.3} V", r + 1, v + 1);
+                }
             }
 
             // supply energy less leakage over the window, less the load's CV2
@@ -488,8 +620,9 @@ fn simulate_arc(setup: &Setup, cell: &Cell, ports: &[String], arc: &Arc, points:
         let label = point_label(slew, load);
         let output = JobOutput { points: BTreeMap::from([(label.clone(), by_label.remove(&label).unwrap_or_default())]) };
         let ramp = ramp_time(slew, &corner.header, Edge::Rise);
-        let (stop, _) = delay_timing(ramp, load);
-        let f = point_figures(arc, &output, &label, load, stop - EDGE_TIME, corner.vdd)
+        let edge = Timeline::of(arc).edge;
+        let (stop, _) = delay_timing(edge, ramp, load);
+        let f = point_figures(cell, arc, &output, &label, load, stop - edge, corner.vdd)
             .map_err(|e| err!("{} {} to {}: {e}", cell.name, arc.related, arc.pin))?;
         figures.push(f);
     }
@@ -520,9 +653,6 @@ fn round_significant(value: f64, digits: i32) -> f64 {
 pub fn characterize_arc(setup: &Setup, cell: &Cell, ports: &[String], arc: &Arc, study_ceff: Option<f64>) -> Result<ArcModel> {
     if !DELAY_KINDS.contains(&arc.kind.as_str()) {
         bail!("{} {} to {}: {} arcs are not characterised yet", cell.name, arc.related, arc.pin, arc.kind);
-    }
-    if !arc.init.is_empty() {
-        bail!("{} {} to {}: initial phases are not characterised yet", cell.name, arc.related, arc.pin);
     }
     let last_load = slew_limited_load(setup, cell, ports, arc)?.max(1.2 * study_ceff.unwrap_or(0.0));
     let slews = log_space(FIRST_SLEW, LAST_SLEW, BASE_POINTS);
@@ -585,7 +715,16 @@ pub fn pin_capacitance_job(setup: &Setup, cell: &Cell, ports: &[String], pin: &s
                     _ => State::Level(false),
                 }
             };
-            writeln!(circuit, "{}", source(&format!("v_{tag}_{}", input.name), &format!("{tag}_{}", input.name), &state, corner.vdd, &spice_number(ramp))?).unwrap();
+            let line = waveform(
+                &format!("v_{tag}_{}", input.name),
+                &format!("{tag}_{}", input.name),
+                None,
+                &state,
+                &Timeline::plain(),
+                corner.vdd,
+                &spice_number(ramp),
+            )?;
+            writeln!(circuit, "{line}").unwrap();
         }
         writeln!(circuit, "x_{tag} {} {}", port_nodes(ports, tag, &supply), cell.name).unwrap();
         for output in cell.pins.iter().filter(|p| p.direction == Direction::Output) {
@@ -639,7 +778,7 @@ pub fn leakage_job(setup: &Setup, cell: &Cell, ports: &[String]) -> Result<Job> 
                 Some(_) => bail!("{}: leakage state {} needs an initial phase, which is not characterised yet", cell.name, number + 1),
                 None => bail!("{}: leakage state {} gives no level for {}", cell.name, number + 1, input.name),
             };
-            writeln!(circuit, "{}", source(&format!("v_{tag}_{}", input.name), &format!("{tag}_{}", input.name), &State::Level(level), corner.vdd, "0")?).unwrap();
+            writeln!(circuit, "v_{tag}_{0} {tag}_{0} 0 {1}", input.name, level_of(level, corner.vdd)).unwrap();
         }
         writeln!(circuit, "x_{tag} {} {}", port_nodes(ports, &tag, &supply), cell.name).unwrap();
         writeln!(measures, "let power_{tag} = -i(vdd_{tag}) * {}", spice_number(corner.vdd)).unwrap();
@@ -818,7 +957,7 @@ mod tests {
                 ("charge_r0v1", -2e-15),
                 ("static_r0v1", 0.0),
             ]);
-            let figures = point_figures(arc, &output, "p", 1.0 * FF, 1.0 * NS, 1.8).unwrap();
+            let figures = point_figures(&cell, arc, &output, "p", 1.0 * FF, 1.0 * NS, 1.8).unwrap();
             let fall = figures.fall.unwrap();
             assert_eq!(fall.delay, expected * PS);
             // energy comes from the slower variant
@@ -826,7 +965,7 @@ mod tests {
             assert!((fall.energy - (-1.8 * expected_charge)).abs() < 1e-20);
         }
         let missing = delay_output(&[("delay_r0v0", 20.0 * PS), ("slew_r0v0", 10.0 * PS), ("charge_r0v0", 0.0), ("static_r0v0", 0.0)]);
-        assert!(point_figures(arc, &missing, "p", 1.0 * FF, 1.0 * NS, 1.8).is_err());
+        assert!(point_figures(&cell, arc, &missing, "p", 1.0 * FF, 1.0 * NS, 1.8).is_err());
     }
 
     #[test]
@@ -845,7 +984,7 @@ mod tests {
         ]);
         let load = 10.0 * FF;
         let window = 1.0 * NS;
-        let figures = point_figures(arc, &output, "p", load, window, 1.8).unwrap();
+        let figures = point_figures(&cell, arc, &output, "p", load, window, 1.8).unwrap();
         let rise = figures.rise.unwrap().energy;
         let fall = figures.fall.unwrap().energy;
         assert!((fall - 1.8 * (1e-15 - 1e-18)).abs() < 1e-21, "{fall:e}");
@@ -861,5 +1000,121 @@ mod tests {
         let crossed = delay_output(&[("charge_rise", 9e-15), ("charge_fall", -8e-15)]);
         let crossed = JobOutput { points: BTreeMap::from([("A_capacitance".to_string(), crossed.points["p"].clone())]) };
         assert!(capacitance_from(&crossed, "A", 1.8).is_err());
+    }
+}
+
+#[cfg(test)]
+mod timeline_tests {
+    use std::path::{Path, PathBuf};
+
+    use super::*;
+    use crate::liberty::{kit_liberty_path, read_kit_header};
+
+    const FLOP: &str = include_str!("../tests/cases/dfrtp_4_clk_to_q.toml");
+
+    #[test]
+    fn initial_pulses_come_before_the_settle_step_and_the_edge() {
+        let cell = Cell::parse(FLOP).unwrap();
+        let arc = &cell.arcs[0];
+        let timeline = Timeline::of(arc);
+        assert_eq!(timeline, Timeline { init_edges: 2, settle: Some(3.0 * NS), edge: 4.0 * NS });
+
+        // row 2: CLK pulses in the initial phase, then rises at the edge
+        let clock = waveform("v", "n", arc.init[1].get("CLK"), &arc.rows[1]["CLK"], &timeline, 1.8, "ramp").unwrap();
+        assert_eq!(
+            clock,
+            "v n 0 pwl(0 0 1.000000e-9 0 1.050000e-9 1.800000e0 2.000000e-9 1.800000e0 2.050000e-9 0 4.000000e-9 0 '4.000000e-9+ramp' 1.800000e0)"
+        );
+        // row 2: D is 1 in the initial phase and moves to 0 in the settle step
+        let data = waveform("v", "n", arc.init[1].get("D"), &arc.rows[1]["D"], &timeline, 1.8, "ramp").unwrap();
+        assert_eq!(data, "v n 0 pwl(0 1.800000e0 3.000000e-9 1.800000e0 3.050000e-9 0)");
+        // row 1: D stays 1 throughout
+        let data = waveform("v", "n", arc.init[0].get("D"), &arc.rows[0]["D"], &timeline, 1.8, "ramp").unwrap();
+        assert_eq!(data, "v n 0 1.800000e0");
+    }
+
+    #[test]
+    fn an_arc_without_an_initial_phase_keeps_the_early_edge() {
+        let cell = Cell::parse(include_str!("../cells/sky130_fd_sc_hd__clkinv_2.toml")).unwrap();
+        assert_eq!(Timeline::of(&cell.arcs[0]), Timeline::plain());
+        let row = &cell.arcs[0].rows[1];
+        let line = waveform("v", "n", None, &row["A"], &Timeline::plain(), 1.8, "ramp").unwrap();
+        assert_eq!(line, "v n 0 pwl(0 1.800000e0 5.000000e-11 1.800000e0 '5.000000e-11+ramp' 0)");
+        assert!(waveform("v", "n", None, &State::Edges(vec![Edge::Rise, Edge::Fall]), &Timeline::plain(), 1.8, "ramp").is_err());
+    }
+
+    fn flop_output(init_level: f64, static_current: f64) -> JobOutput {
+        let mut results = BTreeMap::new();
+        for r in 0..2 {
+            for (name, value) in [("delay", 300e-12), ("slew", 50e-12), ("charge", -20e-15), ("static", static_current), ("init", init_level)] {
+                let key = if name == "init" { format!("init_r{r}v0_Q") } else { format!("{name}_r{r}v0") };
+                results.insert(key, if name == "init" && r == 1 { 1.8 - value } else { value });
+            }
+        }
+        JobOutput { points: BTreeMap::from([("p".to_string(), results)]) }
+    }
+
+    #[test]
+    fn an_unsettled_supply_or_a_wrong_initial_level_fails_the_point() {
+        let cell = Cell::parse(FLOP).unwrap();
+        let arc = &cell.arcs[0];
+        let check = |level: f64, current: f64| point_figures(&cell, arc, &flop_output(level, current), "p", 5.0 * FF, 1.0 * NS, 1.8);
+        assert!(check(0.17, -0.9e-6).is_ok());
+        assert!(check(0.17, -1.1e-6).unwrap_err().0.contains("not settled"));
+        assert!(check(0.19, 0.0).unwrap_err().0.contains("left Q"));
+    }
+
+    fn scratch(name: &str) -> PathBuf {
+        let path = PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("target/test-runs").join(name);
+        let _ = std::fs::remove_dir_all(&path);
+        std::fs::create_dir_all(&path).unwrap();
+        path
+    }
+
+    /// Extracts dfrtp_4 and simulates one point of CLK to Q with the
+    /// initial phases above, and once with a wrong expected level.
+    #[test]
+    fn initial_phases_set_the_flip_flop_before_its_clock() {
+        let root = PathBuf::from(env!("CARGO_MANIFEST_DIR"));
+        let pdk_root = PathBuf::from(std::env::var("PDK_ROOT").expect("PDK_ROOT must be set"));
+        let work = scratch("initial-phase");
+        crate::extract::extract_cell(
+            "sky130_fd_sc_hd__dfrtp_4",
+            &pdk_root,
+            &root.join("magic/extract_cell.tcl"),
+            &work.join("extracted"),
+            &work.join("magic"),
+            Path::new(crate::extract::DEFAULT_MAGIC),
+        )
+        .unwrap();
+        let kit = std::fs::read_to_string(kit_liberty_path(&pdk_root, "sky130hd", "tt").unwrap()).unwrap();
+        let header = read_kit_header(&kit).unwrap();
+        let corner = Corner {
+            name: "tt".into(),
+            section: "tt".into(),
+            vdd: header.nom_voltage,
+            temp: header.nom_temperature,
+            header,
+            models: pdk_root.join("sky130A/libs.tech/combined/sky130.lib.spice"),
+        };
+        let mut runner = Runner::new(&work.join("runs"));
+        runner.quiet = true;
+        let setup = Setup { corner: &corner, netlists: work.join("extracted"), decks: root.join("decks"), runner: &runner };
+        let ports = crate::extract::subckt_ports(
+            &std::fs::read_to_string(work.join("extracted/sky130_fd_sc_hd__dfrtp_4.spice")).unwrap(),
+            "sky130_fd_sc_hd__dfrtp_4",
+        )
+        .unwrap();
+
+        let cell = Cell::parse(FLOP).unwrap();
+        let figures = simulate_arc(&setup, &cell, &ports, &cell.arcs[0], &[(50.0 * PS, 5.0 * FF)]).unwrap();
+        let (rise, fall) = (figures[0].rise.unwrap(), figures[0].fall.unwrap());
+        for delay in [rise.delay, fall.delay] {
+            assert!(delay > 100.0 * PS && delay < 1.0 * NS, "CLK to Q {delay:e} s");
+        }
+
+        let wrong = Cell::parse(&FLOP.replace("D = \"1\", Q = \"0\"", "D = \"1\", Q = \"1\"")).unwrap();
+        let error = simulate_arc(&setup, &wrong, &ports, &wrong.arcs[0], &[(50.0 * PS, 5.0 * FF)]).unwrap_err();
+        assert!(error.0.contains("left Q"), "{error}");
     }
 }
