@@ -1,7 +1,7 @@
 use std::fmt::Write as _;
 
 use crate::cells::{when_of, Cell, Direction, Edge, State};
-use crate::characterize::{base_fields, ramp_time, side_levels, Setup, BASE_POINTS, FIRST_LOAD, FIRST_SLEW, LAST_SLEW};
+use crate::characterize::{base_fields, port_nodes, ramp_time, side_levels, Setup, BASE_POINTS, FIRST_LOAD, FIRST_SLEW, LAST_SLEW};
 use crate::spice::{fill, load_template, Job};
 use crate::units::{log_space, spice_number, FF, NS, NW, PF, PJ, PS};
 use crate::{bail, err, Result};
@@ -12,17 +12,11 @@ fn netlist_ports(setup: &Setup, cell: &Cell) -> Result<Vec<String>> {
     crate::extract::subckt_ports(&netlist, &cell.name)
 }
 
-/// Instance nodes of a check deck: the supply rail, ground and `n_PIN`.
-fn check_nodes(ports: &[String], rail: &str) -> String {
-    ports
-        .iter()
-        .map(|port| match port.as_str() {
-            "VPWR" | "VPB" => rail.to_string(),
-            "VGND" | "VNB" => "0".to_string(),
-            other => format!("n_{other}"),
-        })
-        .collect::<Vec<_>>()
-        .join(" ")
+/// Relative gap between a written and a checked figure, within `bound`.
+fn within(name: &str, written: f64, checked: f64, bound: f64, unit: &str, report: &mut String) -> bool {
+    let error = (written - checked) / checked.abs();
+    writeln!(report, "{name}: Liberty {written:.6} {unit}, hand check {checked:.6} {unit}, {:+.2} %", error * 100.0).unwrap();
+    error.abs() <= bound
 }
 
 // Pin capacitance
@@ -38,10 +32,8 @@ pub fn compare_capacitance(pin: &str, written: (f64, f64), checked: (f64, f64)) 
     let mut report = String::new();
     let mut failed = Vec::new();
     for (name, w, c) in [("rise", written.0, checked.0), ("fall", written.1, checked.1)] {
-        let error = (w - c) / c;
-        writeln!(report, "{pin} {name}_capacitance: Liberty {:.4} fF, hand check {:.4} fF, {:+.2} %", w / FF, c / FF, error * 100.0).unwrap();
-        if !(error.abs() <= HAND_CHECK_CAPACITANCE) {
-            failed.push(format!("{name} misses by {:+.2} %", error * 100.0));
+        if !within(&format!("{pin} {name}_capacitance"), w / FF, c / FF, HAND_CHECK_CAPACITANCE, "fF", &mut report) {
+            failed.push(format!("{name} misses by more than {} %", HAND_CHECK_CAPACITANCE * 100.0));
         }
     }
     let spread = (checked.0 - checked.1).abs() / checked.0.min(checked.1);
@@ -69,7 +61,7 @@ pub fn hand_check_pin_capacitance(setup: &Setup, cell: &Cell, liberty_text: &str
             let level = matches!(sides.get(&input.name), Some(State::Level(true)));
             writeln!(side_lines, "v_{0} n_{0} 0 {1}", input.name, if level { spice_number(corner.vdd) } else { "0".into() }).unwrap();
         }
-        let nodes = check_nodes(&ports, "supply");
+        let nodes = port_nodes(&ports, "n", "supply");
         let loads = cell
             .pins
             .iter()
@@ -150,13 +142,6 @@ mod capacitance_tests {
 /// Our own bound on internal energy against the long-window hand check.
 pub const HAND_CHECK_ENERGY: f64 = 0.10;
 
-/// Relative gap between a written and a checked figure, within `bound`.
-fn within(name: &str, written: f64, checked: f64, bound: f64, unit: &str, report: &mut String) -> bool {
-    let error = (written - checked) / checked.abs();
-    writeln!(report, "{name}: Liberty {written:.6} {unit}, hand check {checked:.6} {unit}, {:+.2} %", error * 100.0).unwrap();
-    error.abs() <= bound
-}
-
 /// Compares the written rise and fall energies of one grid point with the
 /// hand check of each edge.
 pub fn compare_energy(label: &str, written: (f64, f64), checked: (f64, f64)) -> Result<String> {
@@ -215,7 +200,7 @@ pub fn hand_check_energy(setup: &Setup, cell: &Cell, liberty_text: &str) -> Resu
             fields.insert("arc", format!("{} to {}", arc.related, arc.pin));
             fields.insert("vdd", high.clone());
             fields.insert("sources", sources);
-            fields.insert("ports", check_nodes(&ports, "rail"));
+            fields.insert("ports", port_nodes(&ports, "n", "rail"));
             fields.insert("pin", arc.pin.clone());
             fields.insert("load", spice_number(load));
             fields.insert("step", spice_number((ramp.max(2e3 * load) / 100.0).clamp(0.05 * PS, 10.0 * PS)));
@@ -284,7 +269,7 @@ pub fn hand_check_leakage(setup: &Setup, cell: &Cell, liberty_text: &str) -> Res
         fields.insert("when", when.clone());
         fields.insert("vdd", spice_number(corner.vdd));
         fields.insert("sources", sources);
-        fields.insert("ports", check_nodes(&ports, "rail"));
+        fields.insert("ports", port_nodes(&ports, "n", "rail"));
         jobs.push(Job { name: format!("{} leakage {when} hand check", cell.name), deck: fill(&template, &fields)?, points: vec!["check".into()] });
         whens.push(when);
     }
