@@ -78,19 +78,25 @@ on were found while building the first cell. A row whose part is not built yet n
      - The full run is made outside CI and named in the committed Liberty's header.
      - Header of ``lib/tt/ustrip_tt.lib``.
    * - 10
-     - dlclkp_2 with GATE rising just after CLK: GCLK gives a runt pulse and returns to 0, which the
-       "settles to the captured value" hold rule accepts. Setup of GATE falling has the same gap.
+     - dlclkp_2: GATE changing near the CLK rise while the gate is disabled. The review expected a runt
+       GCLK pulse with GATE rising just after CLK. At tt with 100 ps edges and 5 fF that side shows none
+       (GCLK stays at 0.06 % of VDD past -57.9 ps), but the mirrored setup side does: with GATE falling
+       141.7 to 153 ps before CLK, GCLK ends low after peaking at 75 % to 12 % of VDD, which the
+       "settles to the captured value" rule accepts.
      - high
      - Clock-gating setup and hold pass an offset only if GCLK stays below 10 % of VDD through the CLK
-       high phase (``doc/method.rst``, constraints).
-     - Not built yet: ``unbuilt:constraints``. Simulated in ``reports/review_cases.md``.
+       high phase (``doc/method.rst``, constraints). On the setup side this moves the limit from 141.7 to
+       154 ps in the run below.
+     - Not built yet: ``unbuilt:constraints``, ``review:gclk-runt``. Simulated by
+       ``tests/cases/review/gclk_runt.sp``, reported in ``reports/review_cases.md``.
    * - 11
-     - dlxtp_1 setup taken where Q only just settles: Q is then far later than the D to Q table, so a
-       path at the setup limit is optimistic.
+     - dlxtp_1 setup taken where Q only just settles: at tt, Q settles for D 193.5 ps before GATE falls,
+       with a D to Q delay of 900 ps against 364 ps normally, so a path at that limit is optimistic.
      - high
      - Latch setup is the offset at which D to Q delay is 10 % above its value with D 5 ns earlier, and
-       Q must still settle.
-     - Not built yet: ``unbuilt:constraints``. Simulated in ``reports/review_cases.md``.
+       Q must still settle. That gives 206 ps in the run below.
+     - Not built yet: ``unbuilt:constraints``, ``review:latch-setup``. Simulated by
+       ``tests/cases/review/latch_setup.sp``, reported in ``reports/review_cases.md``.
    * - 12
      - The constraint check reruns the same bisection, so a swapped table or a wrong reference edge
        passes. Pulse width and pin capacitance had no bound of our own.
@@ -99,21 +105,23 @@ on were found while building the first cell. A row whose part is not built yet n
        passes, just outside fails. Pulse width the same.
      - Pin capacitance is built: ``ustrip hand-check`` against a separately written pulse deck, 3 %
        bound, unit tests ``swapped_edges_and_a_factor_of_two_fail``. Constraints and pulse width are not
-       built yet: ``unbuilt:constraints``.
+       built yet: ``unbuilt:constraints``, ``review:constraint-checks``.
    * - 13
-     - dfrtp_4 removal measured by moving RESET_B falling: Q is always cleared, or the bench finds the
-       clock-to-Q time instead of a removal limit.
+     - dfrtp_4 removal measured by moving RESET_B falling: Q ends at 0 for every offset, and a
+       first-crossing check returns about 380 ps, the race of reset against clock-to-Q, where the
+       removal found by releasing RESET_B after CLK is 299 ps.
      - high
      - Removal has its own row: RESET_B rises after CLK with D = 1, and the limit is the smallest offset
        at which Q stays low without a glitch.
-     - Not built yet: ``unbuilt:constraints``. Simulated in ``reports/review_cases.md``.
+     - Not built yet: ``unbuilt:constraints``, ``review:removal``. Simulated by
+       ``tests/cases/review/removal.sp``, reported in ``reports/review_cases.md``.
    * - 14
      - A met2 branch that crosses a placed cell to reach its pin: folding drops the wire's R and C over
        the cell, and the stage row cannot see it because model and reference share the folded net.
      - high
      - Fold only the kit cell's own shapes and keep added routing and vias; check on one short net that
        the folded wire capacitance equals the full extraction less the cells-only extraction.
-     - Not built yet: ``unbuilt:wires``.
+     - Not built yet: ``unbuilt:wires``, ``review:folding``.
    * - 15
      - Magic 8.3.629 with ``extract no all`` followed by ``extract do capacitance`` and ``coupling`` gives
        coupling capacitances about 100 times too large (26 fF from A to VPB of clkinv_2). Read through the

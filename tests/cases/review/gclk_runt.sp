@@ -1,7 +1,7 @@
-* dlclkp_2 GCLK runt near the GATE edges, tt 25 C, netlist included from /work/main/build/extracted/sky130_fd_sc_hd__dlclkp_2.spice
+* dlclkp_2 GCLK runt near the GATE edges, tt 25 C, netlist included from ../../../build/extracted/sky130_fd_sc_hd__dlclkp_2.spice
 .lib "/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice" tt
-.include "/work/main/build/extracted/sky130_fd_sc_hd__dlclkp_2.spice"
-.option temp=25 tnom=25 gmin=1e-12
+.include "../../../build/extracted/sky130_fd_sc_hd__dlclkp_2.spice"
+.option temp=25 tnom=25 gmin=1e-15
 .param ramp=100p rise=1n fall=3n offset=0
 
 * clock, high from rise to fall
@@ -20,7 +20,7 @@ c_setup setup_gclk 0 5f
 
 .control
 set num_threads=1
-set offsets = ( OFFSETS )
+set offsets = ( -100p -90p -80p -70p -60p -58p -57.95p -57.93p -57.925p -57.9p -57.5p -50p -40p -30p -20p -10p 0p 10p 20p 30p 40p 50p 60p 70p 80p 90p 100p 110p 120p 130p 140p 141p 141.5p 141.71p 141.72p 141.8p 142p 143p 144p 145p 146p 148p 150p 152p 153p 154p 155p 156p 160p 170p 180p 190p 200p )
 foreach offset $offsets
   alterparam offset = $offset
   reset

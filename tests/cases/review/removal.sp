@@ -1,7 +1,7 @@
-* dfrtp_4 RESET_B release and assertion around CLK rising, tt 25 C, netlist included from /work/main/build/extracted/sky130_fd_sc_hd__dfrtp_4.spice
+* dfrtp_4 RESET_B release and assertion around CLK rising, tt 25 C, netlist included from ../../../build/extracted/sky130_fd_sc_hd__dfrtp_4.spice
 .lib "/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice" tt
-.include "/work/main/build/extracted/sky130_fd_sc_hd__dfrtp_4.spice"
-.option temp=25 tnom=25 gmin=1e-12
+.include "../../../build/extracted/sky130_fd_sc_hd__dfrtp_4.spice"
+.option temp=25 tnom=25 gmin=1e-15
 .param ramp=100p clock=1.5n offset=0
 
 * CLK rises once at clock, D stays high
@@ -22,7 +22,7 @@ c_assert assert_q 0 5f
 
 .control
 set num_threads=1
-set offsets = ( OFFSETS )
+set offsets = ( -300p -250p -200p -150p -100p -50p 0p 50p 100p 150p 200p 250p 275p 290p 295p 298p 299p 300p 350p 370p 380p 390p 400p 450p 500p 600p )
 foreach offset $offsets
   alterparam offset = $offset
   reset
