@@ -156,3 +156,22 @@ on were found while building the first cell. A row whose part is not built yet n
      - medium
      - Every deck runs at gmin 1e-15, and ``signoff/ustrip.toml`` gives the sign-off the same option.
      - The sign-off's leakage items and ``ustrip hand-check`` (leakage against VDD times I(VDD)).
+   * - 20
+     - The architecture gives each arc one initial phase, as in ``init = { RESET_B = "1", D = "1", Q = "0" }``
+       for dfrtp_4 CLK to Q. The falling row of that arc needs Q at 1 before the edge, which no single
+       phase gives both rows.
+     - medium
+     - ``init`` is one table for every row or a list with one table a row. Outputs named in it must
+       reach their level before the edge, or the point fails.
+     - Unit tests ``initial_phases_shared_or_per_row`` and
+       ``an_unsettled_supply_or_a_wrong_initial_level_fails_the_point``; test
+       ``initial_phases_set_the_flip_flop_before_its_clock`` on the extracted dfrtp_4.
+   * - 21
+     - A point's result depends slightly on which points ran before it in the same ngspice process
+       (0.01 of the refinement tolerance between two splits of the clkinv_2 grid). With runs split by the
+       core count, a centre close to the tolerance could add a row on one machine and not on another,
+       and the rebuilt Liberty would not match the committed one.
+     - low
+     - Every round is split into 8 runs whatever the core count, so every machine simulates the same
+       decks.
+     - The sign-off's ``rebuilt`` check in CI.
