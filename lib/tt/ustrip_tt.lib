@@ -52,14 +52,14 @@ library ("ustrip_tt") {
     }
     cell ("sky130_fd_sc_hd__clkinv_2") {
         area : 5.004800;
-        cell_leakage_power : 0.0122155200;
+        cell_leakage_power : 0.0041235275;
         leakage_power () {
             when : "!A";
-            value : 0.0065895400;
+            value : 0.0001159950;
         }
         leakage_power () {
             when : "A";
-            value : 0.0178415000;
+            value : 0.0081310600;
         }
         pg_pin ("VGND") {
             pg_type : "primary_ground";
@@ -110,10 +110,10 @@ library ("ustrip_tt") {
                             "0.0798909000, 0.0838915000, 0.0876204000, 0.0962037000, 0.1038080000, 0.1201850000, 0.1338300000, 0.1616800000, 0.1840670000, 0.2288970000, 0.2679040000, 0.4657560000, 0.9669550000, 2.2373000000", \
                             "0.1030520000, 0.1082710000, 0.1131910000, 0.1244380000, 0.1344930000, 0.1561660000, 0.1742700000, 0.2111730000, 0.2406660000, 0.2991160000, 0.3453410000, 0.5438320000, 1.0449500000, 2.3153200000", \
                             "0.1228900000, 0.1290890000, 0.1348510000, 0.1483150000, 0.1603380000, 0.1863510000, 0.2082280000, 0.2528530000, 0.2885190000, 0.3588810000, 0.4141090000, 0.6221350000, 1.1230300000, 2.3933600000", \
-                            "0.1611540000, 0.1689490000, 0.1763100000, 0.1934850000, 0.2089310000, 0.2427260000, 0.2713500000, 0.3302410000, 0.3774600000, 0.4706230000, 0.5433100000, 0.7964870000, 1.2970500000, 2.5671000000", \
+                            "0.1611540000, 0.1689490000, 0.1763100000, 0.1934850000, 0.2089310000, 0.2427260000, 0.2713500000, 0.3302410000, 0.3774610000, 0.4706230000, 0.5433100000, 0.7964870000, 1.2970500000, 2.5671000000", \
                             "0.1949270000, 0.2040250000, 0.2126450000, 0.2327260000, 0.2508640000, 0.2907770000, 0.3247620000, 0.3952760000, 0.4522070000, 0.5647660000, 0.6526040000, 0.9559420000, 1.4714200000, 2.7409800000", \
                             "0.2622930000, 0.2735720000, 0.2842740000, 0.3093450000, 0.3321210000, 0.3826060000, 0.4259760000, 0.5169500000, 0.5912370000, 0.7395860000, 0.8559120000, 1.2558700000, 1.8602200000, 3.1283200000", \
-                            "0.3238520000, 0.3367860000, 0.3490930000, 0.3780420000, 0.4044150000, 0.4631400000, 0.5138770000, 0.6209800000, 0.7091210000, 0.8866690000, 1.0268200000, 1.5099100000, 2.2317100000, 3.5162900000");
+                            "0.3238520000, 0.3367860000, 0.3490930000, 0.3780430000, 0.4044150000, 0.4631400000, 0.5138770000, 0.6209800000, 0.7091210000, 0.8866690000, 1.0268200000, 1.5099100000, 2.2317100000, 3.5162900000");
                 }
                 rise_transition ("delay_14x14") {
                     index_1 ("0.0050000000, 0.0111234347, 0.0247461600, 0.0550524591, 0.0887634731, 0.1224744871, 0.1974709399, 0.2724673927, 0.4393110220, 0.6061546514, 0.9773294956, 1.3485043397, 2.1742521699, 3.0000000000");
@@ -129,7 +129,7 @@ library ("ustrip_tt") {
                             "0.0671092000, 0.0701533000, 0.0731735000, 0.0798278000, 0.0855863000, 0.0981940000, 0.1085750000, 0.1303460000, 0.1483390000, 0.1864960000, 0.2260730000, 0.4762430000, 1.1881700000, 2.9985600000", \
                             "0.0822404000, 0.0860514000, 0.0897506000, 0.0978481000, 0.1049870000, 0.1202420000, 0.1330700000, 0.1589100000, 0.1798120000, 0.2232150000, 0.2601490000, 0.4883030000, 1.1881700000, 2.9985600000", \
                             "0.1113820000, 0.1163840000, 0.1210190000, 0.1318120000, 0.1414300000, 0.1621950000, 0.1792890000, 0.2138540000, 0.2411870000, 0.2957590000, 0.3401420000, 0.5396400000, 1.1894300000, 2.9985600000", \
-                            "0.1374900000, 0.1432890000, 0.1487460000, 0.1615780000, 0.1731440000, 0.1982230000, 0.2191220000, 0.2614790000, 0.2947530000, 0.3599610000, 0.4117130000, 0.6109200000, 1.2090700000, 2.9985600000", \
+                            "0.1374900000, 0.1432890000, 0.1487460000, 0.1615780000, 0.1731440000, 0.1982230000, 0.2191210000, 0.2614790000, 0.2947530000, 0.3599610000, 0.4117130000, 0.6109200000, 1.2090700000, 2.9985600000", \
                             "0.1900980000, 0.1971790000, 0.2040350000, 0.2201760000, 0.2348530000, 0.2673580000, 0.2950720000, 0.3518610000, 0.3968570000, 0.4841070000, 0.5514670000, 0.7915120000, 1.3089200000, 2.9985600000", \
                             "0.2391160000, 0.2471680000, 0.2548980000, 0.2733290000, 0.2903360000, 0.3284260000, 0.3612670000, 0.4296310000, 0.4845040000, 0.5914200000, 0.6733780000, 0.9562790000, 1.4554000000, 3.0240700000");
                 }
@@ -148,8 +148,8 @@ library ("ustrip_tt") {
                             "0.0527792000, 0.0587375000, 0.0643039000, 0.0773937000, 0.0892186000, 0.1151490000, 0.1373470000, 0.1837000000, 0.2216580000, 0.2984260000, 0.3599610000, 0.5865640000, 1.1102100000, 2.4387300000", \
                             "0.0465155000, 0.0540407000, 0.0611986000, 0.0777960000, 0.0928351000, 0.1260420000, 0.1545130000, 0.2141960000, 0.2631370000, 0.3621350000, 0.4413420000, 0.7248440000, 1.2518700000, 2.5797700000", \
                             "0.0357805000, 0.0445660000, 0.0529023000, 0.0723622000, 0.0899760000, 0.1289860000, 0.1625270000, 0.2330460000, 0.2910410000, 0.4085060000, 0.5025170000, 0.8382250000, 1.3942900000, 2.7211100000", \
-                            "0.0039376700, 0.0148888000, 0.0252907000, 0.0496645000, 0.0718136000, 0.1210110000, 0.1634800000, 0.2532380000, 0.3274170000, 0.4784510000, 0.5996260000, 1.0320000000, 1.7105700000, 3.0365700000", \
-                            "-0.0338531000, -0.0212213000, -0.0091983700, 0.0190390000, 0.0447557000, 0.1020150000, 0.1515740000, 0.2567060000, 0.3439350000, 0.5222280000, 0.6657610000, 1.1788000000, 1.9817600000, 3.3534100000");
+                            "0.0039376800, 0.0148888000, 0.0252908000, 0.0496645000, 0.0718137000, 0.1210110000, 0.1634800000, 0.2532380000, 0.3274170000, 0.4784510000, 0.5996260000, 1.0320000000, 1.7105700000, 3.0365700000", \
+                            "-0.0338531000, -0.0212213000, -0.0091983500, 0.0190390000, 0.0447558000, 0.1020150000, 0.1515740000, 0.2567060000, 0.3439350000, 0.5222280000, 0.6657610000, 1.1788000000, 1.9817600000, 3.3534100000");
                 }
                 fall_transition ("delay_14x14") {
                     index_1 ("0.0050000000, 0.0111234347, 0.0247461600, 0.0550524591, 0.0887634731, 0.1224744871, 0.1974709399, 0.2724673927, 0.4393110220, 0.6061546514, 0.9773294956, 1.3485043397, 2.1742521699, 3.0000000000");
@@ -162,12 +162,12 @@ library ("ustrip_tt") {
                             "0.0272430000, 0.0289212000, 0.0305141000, 0.0341572000, 0.0374622000, 0.0447842000, 0.0511504000, 0.0663398000, 0.0837147000, 0.1329070000, 0.1859120000, 0.4583070000, 1.1490600000, 2.9007000000", \
                             "0.0369015000, 0.0390366000, 0.0410732000, 0.0457515000, 0.0499525000, 0.0590929000, 0.0669899000, 0.0837577000, 0.0983667000, 0.1410290000, 0.1891200000, 0.4583070000, 1.1490600000, 2.9007100000", \
                             "0.0452684000, 0.0478761000, 0.0502680000, 0.0558756000, 0.0608383000, 0.0716529000, 0.0808400000, 0.1001710000, 0.1164610000, 0.1545880000, 0.1983490000, 0.4583150000, 1.1490600000, 2.9007000000", \
-                            "0.0614535000, 0.0649266000, 0.0680224000, 0.0752699000, 0.0817228000, 0.0956795000, 0.1073840000, 0.1319030000, 0.1521060000, 0.1940260000, 0.2308870000, 0.4638260000, 1.1490600000, 2.9007100000", \
-                            "0.0756468000, 0.0798138000, 0.0835133000, 0.0921656000, 0.0998558000, 0.1163850000, 0.1304580000, 0.1593780000, 0.1829880000, 0.2315130000, 0.2715310000, 0.4823550000, 1.1490800000, 2.9007000000", \
+                            "0.0614534000, 0.0649266000, 0.0680224000, 0.0752699000, 0.0817228000, 0.0956795000, 0.1073840000, 0.1319030000, 0.1521060000, 0.1940260000, 0.2308870000, 0.4638260000, 1.1490600000, 2.9007100000", \
+                            "0.0756468000, 0.0798138000, 0.0835133000, 0.0921656000, 0.0998557000, 0.1163850000, 0.1304580000, 0.1593780000, 0.1829880000, 0.2315130000, 0.2715310000, 0.4823550000, 1.1490800000, 2.9007000000", \
                             "0.1035080000, 0.1086210000, 0.1134380000, 0.1245590000, 0.1344810000, 0.1560410000, 0.1741970000, 0.2116420000, 0.2419940000, 0.3033600000, 0.3531070000, 0.5502520000, 1.1557700000, 2.9007000000", \
                             "0.1285440000, 0.1345180000, 0.1401580000, 0.1532260000, 0.1649310000, 0.1904290000, 0.2120940000, 0.2567770000, 0.2929080000, 0.3654830000, 0.4237390000, 0.6388590000, 1.1896400000, 2.9007100000", \
                             "0.1794080000, 0.1868490000, 0.1938520000, 0.2101760000, 0.2249610000, 0.2575310000, 0.2852980000, 0.3431070000, 0.3900330000, 0.4839700000, 0.5586450000, 0.8278870000, 1.3262300000, 2.9053500000", \
-                            "0.2270660000, 0.2354260000, 0.2433680000, 0.2622040000, 0.2793080000, 0.3172770000, 0.3498960000, 0.4182790000, 0.4740810000, 0.5861480000, 0.6749960000, 0.9915550000, 1.5122300000, 2.9610400000");
+                            "0.2270660000, 0.2354260000, 0.2433680000, 0.2622040000, 0.2793080000, 0.3172770000, 0.3498960000, 0.4182780000, 0.4740810000, 0.5861480000, 0.6749960000, 0.9915550000, 1.5122300000, 2.9610400000");
                 }
             }
             internal_power () {
@@ -175,38 +175,38 @@ library ("ustrip_tt") {
                 rise_power ("energy_14x14") {
                     index_1 ("0.0050000000, 0.0111234347, 0.0247461600, 0.0550524591, 0.0887634731, 0.1224744871, 0.1974709399, 0.2724673927, 0.4393110220, 0.6061546514, 0.9773294956, 1.3485043397, 2.1742521699, 3.0000000000");
                     index_2 ("0.0005000000, 0.0008839639, 0.0012679278, 0.0022416048, 0.0032152817, 0.0056843859, 0.0081534901, 0.0144147816, 0.0206760731, 0.0365538041, 0.0524315351, 0.1329588001, 0.3371643132, 0.8550000000");
-                    values ("0.0155895839, 0.0156955588, 0.0157802757, 0.0159303621, 0.0160255485, 0.0161580505, 0.0162244925, 0.0163065266, 0.0163342006, 0.0163658488, 0.0163695970, 0.0164144412, 0.0162579351, 0.0149937990", \
-                            "0.0151879677, 0.0152907386, 0.0153799555, 0.0155581219, 0.0156876884, 0.0158948903, 0.0160128123, 0.0161646864, 0.0162316005, 0.0163069887, 0.0163371968, 0.0163676410, 0.0162579349, 0.0150657988", \
-                            "0.0148362653, 0.0149122882, 0.0149826951, 0.0151381815, 0.0152666679, 0.0155068099, 0.0156679319, 0.0159049460, 0.0160301801, 0.0161808083, 0.0162453964, 0.0163262406, 0.0161067345, 0.0147777984", \
-                            "0.0146238464, 0.0146686213, 0.0147112542, 0.0148102206, 0.0148996470, 0.0150931690, 0.0152478110, 0.0155233451, 0.0156984392, 0.0159412274, 0.0160617955, 0.0162524397, 0.0161229336, 0.0149037975", \
-                            "0.0145869274, 0.0146134143, 0.0146405132, 0.0147059996, 0.0147675260, 0.0149077680, 0.0150307300, 0.0152778241, 0.0154566982, 0.0157374663, 0.0158943945, 0.0161750387, 0.0161265326, 0.0149577965", \
-                            "0.0146095344, 0.0146254733, 0.0146423122, 0.0146852986, 0.0147284650, 0.0148323470, 0.0149268690, 0.0151340031, 0.0152984772, 0.0155832053, 0.0157575935, 0.0160976377, 0.0161085316, 0.0149757955", \
-                            "0.0147388082, 0.0147402031, 0.0147425700, 0.0147533364, 0.0147675228, 0.0148148848, 0.0148665668, 0.0149955808, 0.0151146949, 0.0153609031, 0.0155379913, 0.0159500355, 0.0160491294, 0.0150117932", \
-                            "0.0149229099, 0.0149113989, 0.0149047478, 0.0148910342, 0.0148852406, 0.0148894026, 0.0149090445, 0.0149804586, 0.0150570927, 0.0152458809, 0.0154029891, 0.0158330333, 0.0160023271, 0.0150117910", \
-                            "0.0154255550, 0.0153942259, 0.0153657228, 0.0153127692, 0.0152684556, 0.0152011576, 0.0151621196, 0.0151269737, 0.0151341277, 0.0151976359, 0.0152877841, 0.0156548283, 0.0159033222, 0.0150297860", \
-                            "0.0160016220, 0.0159536609, 0.0159096778, 0.0158155043, 0.0157470707, 0.0156156926, 0.0155271546, 0.0153994887, 0.0153423828, 0.0153072510, 0.0153237792, 0.0155702233, 0.0158277172, 0.0150477811", \
-                            "0.0174309730, 0.0173428899, 0.0172657868, 0.0171005132, 0.0169647596, 0.0167126016, 0.0165313636, 0.0162301777, 0.0160452717, 0.0157944999, 0.0156801681, 0.0156098123, 0.0157647062, 0.0151017700", \
-                            "0.0189831020, 0.0188620789, 0.0187532958, 0.0185189022, 0.0183275286, 0.0179580106, 0.0176905525, 0.0172318666, 0.0169337407, 0.0164849689, 0.0162381571, 0.0158420013, 0.0158042951, 0.0151737590", \
-                            "0.0226763174, 0.0224935543, 0.0223266312, 0.0219581376, 0.0216497640, 0.0210426460, 0.0205915880, 0.0198015221, 0.0192699361, 0.0184165243, 0.0178941325, 0.0167743767, 0.0161714706, 0.0154437345", \
-                            "0.0265531328, 0.0263212298, 0.0261067867, 0.0256263331, 0.0252176995, 0.0243965615, 0.0237745034, 0.0226678175, 0.0219133916, 0.0206787398, 0.0198957080, 0.0180613522, 0.0168194460, 0.0158217099");
+                    values ("0.0155895938, 0.0156955687, 0.0157802857, 0.0159303722, 0.0160255587, 0.0161580610, 0.0162245032, 0.0163065380, 0.0163342128, 0.0163658629, 0.0163696129, 0.0164144665, 0.0162579842, 0.0149939084", \
+                            "0.0151879777, 0.0152907486, 0.0153799656, 0.0155581321, 0.0156876986, 0.0158949009, 0.0160128231, 0.0161645180, 0.0162316128, 0.0163070028, 0.0163372128, 0.0163676664, 0.0162579841, 0.0150659083", \
+                            "0.0148362755, 0.0149122984, 0.0149827054, 0.0151381919, 0.0152664984, 0.0155068207, 0.0156679430, 0.0159049578, 0.0160301926, 0.0161808226, 0.0162454127, 0.0163262662, 0.0161067839, 0.0147779081", \
+                            "0.0146238571, 0.0146686140, 0.0147112650, 0.0148102315, 0.0148996580, 0.0150931803, 0.0152478226, 0.0155233574, 0.0156984522, 0.0159412422, 0.0160618123, 0.0162524658, 0.0161229835, 0.0149039077", \
+                            "0.0145869206, 0.0146134076, 0.0146405245, 0.0147060110, 0.0147675376, 0.0149077798, 0.0150307421, 0.0152778369, 0.0154567117, 0.0157374818, 0.0158944118, 0.0161750654, 0.0161265830, 0.0149579072", \
+                            "0.0146095462, 0.0146254851, 0.0146423241, 0.0146853106, 0.0147284771, 0.0148323594, 0.0149268816, 0.0151340164, 0.0152984913, 0.0155832213, 0.0157576113, 0.0160976649, 0.0161085826, 0.0149759068", \
+                            "0.0147388211, 0.0147402161, 0.0147425831, 0.0147533496, 0.0147675361, 0.0148148984, 0.0148665806, 0.0149955954, 0.0151147102, 0.0153609203, 0.0155380103, 0.0159500639, 0.0160491816, 0.0150119058", \
+                            "0.0149229241, 0.0149113951, 0.0149047620, 0.0148910486, 0.0148852551, 0.0148894173, 0.0149090596, 0.0149804744, 0.0150571092, 0.0152458993, 0.0154030093, 0.0158330629, 0.0160023806, 0.0150119048", \
+                            "0.0154255539, 0.0153942428, 0.0153657398, 0.0153127863, 0.0152684728, 0.0152011751, 0.0151621373, 0.0151269922, 0.0151341470, 0.0151976570, 0.0152878070, 0.0156548606, 0.0159033783, 0.0150299025", \
+                            "0.0160016236, 0.0159536806, 0.0159096975, 0.0158155240, 0.0157470906, 0.0156155328, 0.0155271751, 0.0153995099, 0.0153424047, 0.0153072747, 0.0153238048, 0.0155702584, 0.0158277760, 0.0150479002", \
+                            "0.0174309986, 0.0173429155, 0.0172658125, 0.0171005390, 0.0169647855, 0.0167126278, 0.0165313901, 0.0162302049, 0.0160452997, 0.0157945297, 0.0156801998, 0.0156098533, 0.0157647710, 0.0151018952", \
+                            "0.0189831335, 0.0188621105, 0.0187533275, 0.0185189340, 0.0183275605, 0.0179578628, 0.0176905850, 0.0172318998, 0.0169337746, 0.0164850047, 0.0162381947, 0.0158420483, 0.0158043660, 0.0151738902", \
+                            "0.0226761824, 0.0224935993, 0.0223266763, 0.0219580028, 0.0216498093, 0.0210426916, 0.0205916338, 0.0198015686, 0.0192698035, 0.0184165735, 0.0178941835, 0.0167744371, 0.0161715548, 0.0154438790", \
+                            "0.0265531912, 0.0263211081, 0.0261066651, 0.0256263916, 0.0252175781, 0.0243966204, 0.0237745626, 0.0226678775, 0.0219134523, 0.0206788023, 0.0198957723, 0.0180614259, 0.0168195436, 0.0158218678");
                 }
                 fall_power ("energy_14x14") {
                     index_1 ("0.0050000000, 0.0111234347, 0.0247461600, 0.0550524591, 0.0887634731, 0.1224744871, 0.1974709399, 0.2724673927, 0.4393110220, 0.6061546514, 0.9773294956, 1.3485043397, 2.1742521699, 3.0000000000");
                     index_2 ("0.0005000000, 0.0008839639, 0.0012679278, 0.0022416048, 0.0032152817, 0.0056843859, 0.0081534901, 0.0144147816, 0.0206760731, 0.0365538041, 0.0524315351, 0.1329588001, 0.3371643132, 0.8550000000");
-                    values ("-0.0027583267, -0.0026690467, -0.0025938427, -0.0024517868, -0.0023537949, -0.0022081391, -0.0021318913, -0.0020501538, -0.0020033363, -0.0019660415, -0.0019302228, -0.0019124452, -0.0017508555, -0.0017153123", \
-                            "-0.0033779588, -0.0032667188, -0.0031682768, -0.0029649129, -0.0028118050, -0.0025563132, -0.0024089654, -0.0022276519, -0.0021376703, -0.0020420916, -0.0020020609, -0.0019617292, -0.0019157734, -0.0018816863", \
-                            "-0.0040668369, -0.0039611949, -0.0038627530, -0.0036448270, -0.0034630091, -0.0031233673, -0.0028967835, -0.0025719740, -0.0024039085, -0.0022104998, -0.0021239390, -0.0019931394, -0.0019542215, -0.0019129345", \
-                            "-0.0046252872, -0.0045414073, -0.0044694073, -0.0043154354, -0.0041478554, -0.0038241256, -0.0035796498, -0.0031415843, -0.0028727008, -0.0025320161, -0.0023669573, -0.0020999337, -0.0019714119, -0.0019267408", \
-                            "-0.0048055036, -0.0047617276, -0.0047178797, -0.0045932297, -0.0044756898, -0.0042117560, -0.0039909502, -0.0035537667, -0.0032541212, -0.0028258845, -0.0025979877, -0.0022157101, -0.0020282742, -0.0019548032", \
-                            "-0.0048753440, -0.0048402800, -0.0048045320, -0.0047133621, -0.0046253242, -0.0044165784, -0.0042230606, -0.0038253871, -0.0035350116, -0.0030645648, -0.0027991021, -0.0023164564, -0.0020803846, -0.0019748015", \
-                            "-0.0048527368, -0.0048399928, -0.0048208409, -0.0047725289, -0.0047219670, -0.0045925292, -0.0044688874, -0.0041708619, -0.0039187184, -0.0034523396, -0.0031490049, -0.0025225573, -0.0021727794, -0.0020176064", \
-                            "-0.0047331456, -0.0047342977, -0.0047304997, -0.0047137418, -0.0046857878, -0.0046104940, -0.0045340302, -0.0043178327, -0.0041178712, -0.0037027745, -0.0034013117, -0.0026973741, -0.0022643642, -0.0020561992", \
-                            "-0.0043392535, -0.0043517275, -0.0043661635, -0.0043972316, -0.0044162757, -0.0044340779, -0.0044243761, -0.0043488126, -0.0042481030, -0.0039709763, -0.0037284816, -0.0029959779, -0.0024338181, -0.0021342670", \
-                            "-0.0038104693, -0.0038572153, -0.0038998393, -0.0039644414, -0.0040248135, -0.0041111777, -0.0041573839, -0.0041871744, -0.0041623889, -0.0040205861, -0.0038491014, -0.0031963738, -0.0025722759, -0.0022030649", \
-                            "-0.0024766734, -0.0025536774, -0.0026299254, -0.0027832675, -0.0029094116, -0.0031388218, -0.0032963580, -0.0035297285, -0.0036504730, -0.0037539202, -0.0037431935, -0.0033880058, -0.0027844460, -0.0023255409", \
-                            "-0.0009620476, -0.0010820339, -0.0011863133, -0.0014181588, -0.0016082839, -0.0019696178, -0.0022277380, -0.0026471925, -0.0028971050, -0.0032221503, -0.0033562515, -0.0033420739, -0.0028832341, -0.0024077510", \
-                            "0.0026891335, 0.0025068835, 0.0023401494, 0.0019680534, 0.0016536329, 0.0010288995, 0.0005626363, -0.0002437588, -0.0007678797, -0.0015544774, -0.0019915546, -0.0027381830, -0.0027968071, -0.0024649461", \
-                            "0.0065495664, 0.0063179784, 0.0061032564, 0.0056181923, 0.0052007542, 0.0043506680, 0.0036982398, 0.0025322353, 0.0017471378, 0.0005148332, -0.0002160725, -0.0017151657, -0.0023965322, -0.0023713371");
+                    values ("-0.0027583381, -0.0026690401, -0.0025938541, -0.0024517981, -0.0023538061, -0.0022081321, -0.0021319021, -0.0020501461, -0.0020033281, -0.0019660502, -0.0019302122, -0.0019124463, -0.0017508624, -0.0017153257", \
+                            "-0.0033779521, -0.0032667301, -0.0031682881, -0.0029649061, -0.0028118161, -0.0025563061, -0.0024089581, -0.0022276621, -0.0021376801, -0.0020421002, -0.0020020682, -0.0019617303, -0.0019157766, -0.0018817033", \
+                            "-0.0040668301, -0.0039612061, -0.0038627461, -0.0036448201, -0.0034630201, -0.0031233601, -0.0028967941, -0.0025719841, -0.0024039001, -0.0022104902, -0.0021239462, -0.0019931403, -0.0019542246, -0.0019129333", \
+                            "-0.0046252801, -0.0045414181, -0.0044694181, -0.0043154461, -0.0041478661, -0.0038241361, -0.0035796601, -0.0031415761, -0.0028726922, -0.0025320062, -0.0023669642, -0.0020999343, -0.0019714146, -0.0019267573", \
+                            "-0.0048055141, -0.0047617381, -0.0047178901, -0.0045932221, -0.0044757001, -0.0042117481, -0.0039909601, -0.0035537762, -0.0032541122, -0.0028258922, -0.0025979942, -0.0022157103, -0.0020282766, -0.0019548193", \
+                            "-0.0048753541, -0.0048402721, -0.0048045421, -0.0047133541, -0.0046253341, -0.0044165701, -0.0042230702, -0.0038253962, -0.0035350022, -0.0030645722, -0.0027991082, -0.0023164743, -0.0020803866, -0.0019748173", \
+                            "-0.0048527282, -0.0048400022, -0.0048208502, -0.0047725202, -0.0047219582, -0.0045925382, -0.0044688962, -0.0041708702, -0.0039187262, -0.0034523462, -0.0031490102, -0.0025225743, -0.0021727806, -0.0020176213", \
+                            "-0.0047331542, -0.0047343062, -0.0047305082, -0.0047137322, -0.0046857962, -0.0046105022, -0.0045340202, -0.0043178222, -0.0041178602, -0.0037027802, -0.0034013162, -0.0026973724, -0.0022643646, -0.0020562134", \
+                            "-0.0043392602, -0.0043517342, -0.0043661702, -0.0043972382, -0.0044162822, -0.0044340662, -0.0044243822, -0.0043488182, -0.0042481082, -0.0039709803, -0.0037284843, -0.0029959744, -0.0024338347, -0.0021342794", \
+                            "-0.0038104742, -0.0038572202, -0.0038998442, -0.0039644462, -0.0040248182, -0.0041111642, -0.0041573882, -0.0041871783, -0.0041623743, -0.0040205883, -0.0038491023, -0.0031963684, -0.0025722907, -0.0022030754", \
+                            "-0.0024766743, -0.0025536783, -0.0026299263, -0.0027832683, -0.0029094123, -0.0031388403, -0.0032963583, -0.0035297463, -0.0036504723, -0.0037539364, -0.0037432084, -0.0033880145, -0.0027844388, -0.0023255475", \
+                            "-0.0009620536, -0.0010820398, -0.0011863192, -0.0014181646, -0.0016082896, -0.0019696324, -0.0022277524, -0.0026471884, -0.0028971004, -0.0032221444, -0.0033562625, -0.0033420786, -0.0028832408, -0.0024077536", \
+                            "0.0026891275, 0.0025068775, 0.0023401435, 0.0019680475, 0.0016536253, 0.0010288921, 0.0005626309, -0.0002437656, -0.0007678842, -0.0015544824, -0.0019915566, -0.0027381787, -0.0027968050, -0.0024649577", \
+                            "0.0065495513, 0.0063179633, 0.0061032413, 0.0056181953, 0.0052007393, 0.0043506533, 0.0036982253, 0.0025322393, 0.0017471297, 0.0005148281, -0.0002160782, -0.0017151669, -0.0023965212, -0.0023713399");
                 }
             }
         }
