@@ -196,7 +196,7 @@ fn characterize_command(corner_name: &str, cell_names: &[String]) -> Result<()> 
         command.push_str(&format!(" --cell {name}"));
     }
     let note = format!("Device models $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice section {}, cell netlists from build/extracted/.", corner.section);
-    let text = liberty::writer::write_library(&corner, &models, &command, &note);
+    let text = liberty::writer::write_library(&corner, &models, &command, &note)?;
     let out_dir = PathBuf::from("build/lib").join(corner_name);
     std::fs::create_dir_all(&out_dir)?;
     let out = out_dir.join(format!("ustrip_{corner_name}.lib"));

@@ -138,13 +138,14 @@ pub fn read_kit_header(text: &str) -> Result<KitHeader> {
         }
     }
 
-    let slew_derate = number("slew_derate_from_library")?;
-    if slew_derate <= 0.0 {
-        bail!(
-            "Liberty header: slew_derate_from_library (line {}): {slew_derate} is not above 0",
-            attrs.get("slew_derate_from_library")?.line
-        );
-    }
+    let positive = |name: &str| -> Result<f64> {
+        let x = number(name)?;
+        if x <= 0.0 {
+            bail!("Liberty header: {name} (line {}): {x} is not above 0", attrs.get(name)?.line);
+        }
+        Ok(x)
+    };
+    let slew_derate = positive("slew_derate_from_library")?;
 
     let capacitive_load_unit = {
         let name = "capacitive_load_unit";
@@ -169,13 +170,7 @@ pub fn read_kit_header(text: &str) -> Result<KitHeader> {
         (scale, cap_unit.to_string())
     };
 
-    let nom_voltage = number("nom_voltage")?;
-    if nom_voltage <= 0.0 {
-        bail!(
-            "Liberty header: nom_voltage (line {}): {nom_voltage} is not above 0",
-            attrs.get("nom_voltage")?.line
-        );
-    }
+    let nom_voltage = positive("nom_voltage")?;
 
     let operating_conditions = {
         let name = "default_operating_conditions";

@@ -4,6 +4,7 @@ use std::fmt::Write as _;
 use crate::characterize::{CellModel, Corner, EdgeTables};
 use crate::table::Table2;
 use crate::units::{NS, NW, PF, PJ};
+use crate::{bail, Result};
 
 fn join(values: impl Iterator<Item = f64>) -> String {
     values.map(|v| format!("{v:.10}")).collect::<Vec<_>>().join(", ")
@@ -37,9 +38,31 @@ fn liberty_function(function: &str) -> String {
     }
 }
 
+/// The kit's units, which our header copies, must be the ones our numbers
+/// are scaled to.
+fn check_units(h: &crate::liberty::KitHeader) -> Result<()> {
+    for (name, found, wanted) in [
+        ("time_unit", h.time_unit.as_str(), "1ns"),
+        ("voltage_unit", h.voltage_unit.as_str(), "1V"),
+        ("current_unit", h.current_unit.as_str(), "1mA"),
+        ("leakage_power_unit", h.leakage_power_unit.as_str(), "1nW"),
+        ("pulling_resistance_unit", h.pulling_resistance_unit.as_str(), "1kohm"),
+    ] {
+        if found != wanted {
+            bail!("the kit's {name} is {found}, and the writer scales to {wanted}");
+        }
+    }
+    let (scale, unit) = &h.capacitive_load_unit;
+    if *scale != 1.0 || !unit.eq_ignore_ascii_case("pf") {
+        bail!("the kit's capacitive_load_unit is ({scale}, {unit}), and the writer scales to (1, pf)");
+    }
+    Ok(())
+}
+
 /// Writes one library. `command` is the command line named in the header.
-pub fn write_library(corner: &Corner, cells: &[CellModel], command: &str, run_note: &str) -> String {
+pub fn write_library(corner: &Corner, cells: &[CellModel], command: &str, run_note: &str) -> Result<String> {
     let h = &corner.header;
+    check_units(h)?;
     let t = &h.thresholds;
     let name = format!("ustrip_{}", corner.name);
     let mut out = String::new();
@@ -116,7 +139,7 @@ pub fn write_library(corner: &Corner, cells: &[CellModel], command: &str, run_no
         write_cell(&mut out, cell);
     }
     writeln!(out, "}}").unwrap();
-    out
+    Ok(out)
 }
 
 fn write_cell(out: &mut String, model: &CellModel) {
@@ -283,7 +306,7 @@ mod tests {
             max_transition: 3.0 * NS,
             cell,
         };
-        let text = write_library(&corner(), &[model], "ustrip characterize --corner tt", "test");
+        let text = write_library(&corner(), &[model], "ustrip characterize --corner tt", "test").unwrap();
         let group = |name: &str| {
             let start = text.find(&format!("{name} (")).unwrap();
             text[start..start + text[start..].find('}').unwrap()].to_string()
@@ -300,5 +323,16 @@ mod tests {
         assert_eq!(crate::liberty::pin_attribute(&text, "sky130_fd_sc_hd__clkinv_2", "A", "rise_capacitance").unwrap(), 0.0055);
         assert_eq!(crate::liberty::pin_attribute(&text, "sky130_fd_sc_hd__clkinv_2", "A", "fall_capacitance").unwrap(), 0.0048);
         assert!(text.starts_with("/* Written by `ustrip characterize --corner tt`."));
+    }
+
+    #[test]
+    fn units_other_than_those_we_scale_to_fail() {
+        let mut other = corner();
+        other.header.time_unit = "1ps".into();
+        assert!(write_library(&other, &[], "c", "n").unwrap_err().0.contains("time_unit"));
+        let mut other = corner();
+        other.header.capacitive_load_unit = (1.0, "ff".into());
+        assert!(write_library(&other, &[], "c", "n").is_err());
+        assert!(write_library(&corner(), &[], "c", "n").is_ok());
     }
 }
