@@ -276,7 +276,6 @@ pub fn port_nodes(ports: &[String], prefix: &str, supply: &str) -> String {
 /// row, and one more step before the edge.
 #[derive(Debug, Clone, Copy, PartialEq)]
 pub struct Timeline {
-    pub init_edges: usize,
     pub settle: Option<f64>,
     pub edge: f64,
 }
@@ -284,7 +283,7 @@ pub struct Timeline {
 impl Timeline {
     /// An edge with no initial phase.
     pub fn plain() -> Timeline {
-        Timeline { init_edges: 0, settle: None, edge: EDGE_TIME }
+        Timeline { settle: None, edge: EDGE_TIME }
     }
 
     pub fn of(arc: &Arc) -> Timeline {
@@ -299,7 +298,7 @@ impl Timeline {
             .max()
             .unwrap_or(0);
         let settle = (init_edges + 1) as f64 * INIT_STEP;
-        Timeline { init_edges, settle: Some(settle), edge: settle + INIT_STEP }
+        Timeline { settle: Some(settle), edge: settle + INIT_STEP }
     }
 
     /// Window in which the supply current is the leakage of the starting state.
@@ -504,6 +503,7 @@ fn delay_jobs(setup: &Setup, cell: &Cell, ports: &[String], arc: &Arc, points: &
     let circuit = delay_circuit(cell, ports, arc, corner.vdd)?;
     let measures = delay_measures(cell, arc, &corner.header, corner.vdd)?;
     let per_job = points.len().div_ceil(RUNS_PER_ROUND).clamp(MIN_POINTS_PER_JOB, MAX_POINTS_PER_JOB);
+    let edge = Timeline::of(arc).edge;
 
     let mut jobs = Vec::new();
     for (number, chunk) in points.chunks(per_job).enumerate() {
@@ -519,7 +519,7 @@ fn delay_jobs(setup: &Setup, cell: &Cell, ports: &[String], arc: &Arc, points: &
             if (ramp - ramp_time(slew, &corner.header, Edge::Fall)).abs() > 1e-18 {
                 bail!("rise and fall slew thresholds differ, which the delay deck doesn't handle");
             }
-            let (stop, step) = delay_timing(Timeline::of(arc).edge, ramp, load);
+            let (stop, step) = delay_timing(edge, ramp, load);
             ramps.push(spice_number(ramp));
             loads.push(spice_number(load));
             stops.push(spice_number(stop));
@@ -615,12 +615,12 @@ fn simulate_arc(setup: &Setup, cell: &Cell, ports: &[String], arc: &Arc, points:
             by_label.insert(label.clone(), output.points.get(label).cloned().unwrap_or_default());
         }
     }
+    let edge = Timeline::of(arc).edge;
     let mut figures = Vec::with_capacity(points.len());
     for &(slew, load) in points {
         let label = point_label(slew, load);
         let output = JobOutput { points: BTreeMap::from([(label.clone(), by_label.remove(&label).unwrap_or_default())]) };
         let ramp = ramp_time(slew, &corner.header, Edge::Rise);
-        let edge = Timeline::of(arc).edge;
         let (stop, _) = delay_timing(edge, ramp, load);
         let f = point_figures(cell, arc, &output, &label, load, stop - edge, corner.vdd)
             .map_err(|e| err!("{} {} to {}: {e}", cell.name, arc.related, arc.pin))?;
@@ -812,16 +812,22 @@ pub fn lef_area(lef_text: &str, cell: &str) -> Result<f64> {
     bail!("{cell}: no SIZE in the kit's LEF")
 }
 
-pub fn characterize_cell(setup: &Setup, cell: &Cell, lef_text: &str) -> Result<CellModel> {
-    let netlist_path = setup.netlists.join(format!("{}.spice", cell.name));
-    let netlist = std::fs::read_to_string(&netlist_path)
-        .map_err(|e| err!("{}: can't read {}: {e}", cell.name, netlist_path.display()))?;
+/// Ports of the cell's extracted netlist, in the kit's order, which must
+/// hold every pin of the cell file.
+pub fn netlist_ports(setup: &Setup, cell: &Cell) -> Result<Vec<String>> {
+    let path = setup.netlists.join(format!("{}.spice", cell.name));
+    let netlist = std::fs::read_to_string(&path).map_err(|e| err!("{}: can't read {}: {e}", cell.name, path.display()))?;
     let ports = crate::extract::subckt_ports(&netlist, &cell.name)?;
     for pin in &cell.pins {
         if !ports.contains(&pin.name) {
-            bail!("{}: pin {} is not a port of {}", cell.name, pin.name, netlist_path.display());
+            bail!("{}: pin {} is not a port of {}", cell.name, pin.name, path.display());
         }
     }
+    Ok(ports)
+}
+
+pub fn characterize_cell(setup: &Setup, cell: &Cell, lef_text: &str) -> Result<CellModel> {
+    let ports = netlist_ports(setup, cell)?;
     let area = lef_area(lef_text, &cell.name)?;
 
     // leakage and pin capacitance share one round of runs
@@ -1017,7 +1023,7 @@ mod timeline_tests {
         let cell = Cell::parse(FLOP).unwrap();
         let arc = &cell.arcs[0];
         let timeline = Timeline::of(arc);
-        assert_eq!(timeline, Timeline { init_edges: 2, settle: Some(3.0 * NS), edge: 4.0 * NS });
+        assert_eq!(timeline, Timeline { settle: Some(3.0 * NS), edge: 4.0 * NS });
 
         // row 2: CLK pulses in the initial phase, then rises at the edge
         let clock = waveform("v", "n", arc.init[1].get("CLK"), &arc.rows[1]["CLK"], &timeline, 1.8, "ramp").unwrap();

@@ -1,15 +1,21 @@
 use std::fmt::Write as _;
 
 use crate::cells::{when_of, Cell, Direction, Edge, State};
-use crate::characterize::{base_fields, port_nodes, ramp_time, side_levels, Setup, BASE_POINTS, FIRST_LOAD, FIRST_SLEW, LAST_SLEW};
+use crate::characterize::{base_fields, netlist_ports, port_nodes, ramp_time, side_levels, Setup, BASE_POINTS, FIRST_LOAD, FIRST_SLEW, LAST_SLEW};
 use crate::spice::{fill, load_template, Job};
 use crate::units::{log_space, spice_number, FF, NS, NW, PF, PJ, PS};
 use crate::{bail, err, Result};
 
-fn netlist_ports(setup: &Setup, cell: &Cell) -> Result<Vec<String>> {
-    let path = setup.netlists.join(format!("{}.spice", cell.name));
-    let netlist = std::fs::read_to_string(&path).map_err(|e| err!("can't read {}: {e}", path.display()))?;
-    crate::extract::subckt_ports(&netlist, &cell.name)
+/// Prints the reports of the passing comparisons, and fails with the others.
+fn report_or_fail(title: &str, results: Vec<Result<String>>) -> Result<()> {
+    let mut failed = Vec::new();
+    for result in results {
+        match result {
+            Ok(report) => print!("{report}"),
+            Err(e) => failed.push(e.0),
+        }
+    }
+    if failed.is_empty() { Ok(()) } else { bail!("{title} hand check failed:\n{}", failed.join("\n")) }
 }
 
 /// Relative gap between a written and a checked figure, within `bound`.
@@ -87,7 +93,7 @@ pub fn hand_check_pin_capacitance(setup: &Setup, cell: &Cell, liberty_text: &str
         jobs.push(Job { name: format!("{} pin {pin} hand check", cell.name), deck: fill(&template, &fields)?, points: vec!["check".into()] });
     }
 
-    let mut failed = Vec::new();
+    let mut results = Vec::new();
     for (pin, output) in inputs.iter().zip(setup.runner.run(&jobs)) {
         let output = output?;
         // the ammeter reads current into the pin
@@ -96,12 +102,9 @@ pub fn hand_check_pin_capacitance(setup: &Setup, cell: &Cell, liberty_text: &str
             crate::liberty::pin_attribute(liberty_text, &cell.name, pin, "rise_capacitance")? * PF,
             crate::liberty::pin_attribute(liberty_text, &cell.name, pin, "fall_capacitance")? * PF,
         );
-        match compare_capacitance(pin, written, checked) {
-            Ok(report) => print!("{report}"),
-            Err(e) => failed.push(e.0),
-        }
+        results.push(compare_capacitance(pin, written, checked));
     }
-    if failed.is_empty() { Ok(()) } else { bail!("{}: pin capacitance hand check failed:\n{}", cell.name, failed.join("\n")) }
+    report_or_fail(&format!("{} pin capacitance", cell.name), results)
 }
 
 #[cfg(test)]
@@ -155,7 +158,7 @@ pub fn hand_check_energy(setup: &Setup, cell: &Cell, liberty_text: &str) -> Resu
     let corner = setup.corner;
     let ports = netlist_ports(setup, cell)?;
     let template = load_template(&setup.decks, "energy_check.sp")?;
-    let mut failed = Vec::new();
+    let mut results = Vec::new();
     for arc in &cell.arcs {
         let label = format!("{} {} to {}", cell.name, arc.related, arc.pin);
         let rise_table = crate::liberty::power_table(liberty_text, &cell.name, &arc.pin, &arc.related, "rise_power")?;
@@ -227,12 +230,9 @@ pub fn hand_check_energy(setup: &Setup, cell: &Cell, liberty_text: &str) -> Resu
         }
         let (Some(rise), Some(fall)) = checked else { bail!("{label}: the arc lacks a rising or a falling row") };
         let point = format!("{label} at {:.2} ps, {:.3} fF", slew / PS, load / FF);
-        match compare_energy(&point, written, (rise, fall)) {
-            Ok(report) => print!("{report}"),
-            Err(e) => failed.push(e.0),
-        }
+        results.push(compare_energy(&point, written, (rise, fall)));
     }
-    if failed.is_empty() { Ok(()) } else { bail!("energy hand check failed:\n{}", failed.join("\n")) }
+    report_or_fail(&format!("{} internal energy", cell.name), results)
 }
 
 // Leakage
@@ -273,7 +273,7 @@ pub fn hand_check_leakage(setup: &Setup, cell: &Cell, liberty_text: &str) -> Res
         jobs.push(Job { name: format!("{} leakage {when} hand check", cell.name), deck: fill(&template, &fields)?, points: vec!["check".into()] });
         whens.push(when);
     }
-    let mut failed = Vec::new();
+    let mut results = Vec::new();
     for (when, output) in whens.iter().zip(setup.runner.run(&jobs)) {
         // the hand calculation: VDD times the current the supply delivers
         let checked = corner.vdd * output?.get("check", "current")?;
@@ -282,12 +282,9 @@ pub fn hand_check_leakage(setup: &Setup, cell: &Cell, liberty_text: &str) -> Res
             .find(|(w, _)| w == when)
             .map(|(_, v)| v * NW)
             .ok_or_else(|| err!("{}: the Liberty has no leakage when {when}", cell.name))?;
-        match compare_leakage(when, value, checked) {
-            Ok(report) => print!("{report}"),
-            Err(e) => failed.push(e.0),
-        }
+        results.push(compare_leakage(when, value, checked));
     }
-    if failed.is_empty() { Ok(()) } else { bail!("{}: leakage hand check failed:\n{}", cell.name, failed.join("\n")) }
+    report_or_fail(&format!("{} leakage", cell.name), results)
 }
 
 #[cfg(test)]
@@ -319,5 +316,17 @@ mod energy_and_leakage_tests {
         assert!(compare_leakage("A", 17.8e-12 * 0.899, 17.8e-12).is_err());
         assert!(compare_leakage("A", 17.8e-9, 17.8e-12).is_err());
         assert!(compare_leakage("A", f64::NAN, 17.8e-12).is_err());
+    }
+}
+
+#[cfg(test)]
+mod report_tests {
+    use super::*;
+
+    #[test]
+    fn one_failed_comparison_fails_the_check_and_names_it() {
+        let error = report_or_fail("inv leakage", vec![Ok("fine\n".into()), Err(err!("leakage when A misses"))]).unwrap_err();
+        assert!(error.0.contains("inv leakage") && error.0.contains("when A"), "{error}");
+        assert!(report_or_fail("inv leakage", vec![Ok("fine\n".into())]).is_ok());
     }
 }

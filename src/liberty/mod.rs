@@ -68,25 +68,19 @@ fn group_body<'a>(text: &'a str, kind: &str, name: &str) -> Option<&'a str> {
 pub fn power_table(text: &str, cell: &str, pin: &str, related: &str, group: &str) -> Result<crate::table::Table2> {
     let cell_body = group_body(text, "cell", cell).ok_or_else(|| err!("no cell {cell} in the Liberty"))?;
     let pin_body = group_body(cell_body, "pin", pin).ok_or_else(|| err!("{cell}: no pin {pin} in the Liberty"))?;
-    let mut rest = pin_body;
-    while let Some(power) = group_body(rest, "internal_power", "") {
-        let end = power.as_ptr() as usize - rest.as_ptr() as usize + power.len();
-        if power.contains(&format!("related_pin : \"{related}\"")) {
-            let body = group_body(power, group, "*").ok_or_else(|| err!("{cell} pin {pin}: no {group} from {related}"))?;
-            return read_table(body).map_err(|e| err!("{cell} pin {pin} {group}: {e}"));
-        }
-        rest = &rest[end..];
-    }
-    bail!("{cell} pin {pin}: no internal_power from {related}")
+    let power = unnamed_groups(pin_body, "internal_power")
+        .into_iter()
+        .find(|power| power.contains(&format!("related_pin : \"{related}\"")))
+        .ok_or_else(|| err!("{cell} pin {pin}: no internal_power from {related}"))?;
+    let body = group_body(power, group, "*").ok_or_else(|| err!("{cell} pin {pin}: no {group} from {related}"))?;
+    read_table(body).map_err(|e| err!("{cell} pin {pin} {group}: {e}"))
 }
 
 /// `when` and value of each `leakage_power` group of a cell.
 pub fn leakage_values(text: &str, cell: &str) -> Result<Vec<(String, f64)>> {
     let cell_body = group_body(text, "cell", cell).ok_or_else(|| err!("no cell {cell} in the Liberty"))?;
     let mut values = Vec::new();
-    let mut rest = cell_body;
-    while let Some(group) = group_body(rest, "leakage_power", "") {
-        let end = group.as_ptr() as usize - rest.as_ptr() as usize + group.len();
+    for group in unnamed_groups(cell_body, "leakage_power") {
         let mut when = None;
         let mut value = None;
         for statement in group.split(';') {
@@ -104,12 +98,23 @@ pub fn leakage_values(text: &str, cell: &str) -> Result<Vec<(String, f64)>> {
             (Some(when), Some(value)) => values.push((when, value)),
             _ => bail!("{cell}: a leakage_power group lacks its when or value"),
         }
-        rest = &rest[end..];
     }
     if values.is_empty() {
         bail!("{cell}: no leakage_power groups");
     }
     Ok(values)
+}
+
+/// Bodies of every `kind () {` group in a text, in order.
+fn unnamed_groups<'a>(text: &'a str, kind: &str) -> Vec<&'a str> {
+    let mut groups = Vec::new();
+    let mut rest = text;
+    while let Some(body) = group_body(rest, kind, "") {
+        let end = body.as_ptr() as usize - rest.as_ptr() as usize + body.len();
+        groups.push(body);
+        rest = &rest[end..];
+    }
+    groups
 }
 
 fn read_table(body: &str) -> Result<crate::table::Table2> {
