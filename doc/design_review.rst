@@ -142,7 +142,7 @@ on were found while building the first cell. A row whose part is not built yet n
      - low
      - None within the 14-point limit. The misses are under the specification's 5 %, and the sign-off's
        between-point check passes. Each is printed by the run and counted in the report.
-     - ``reports/characterize.md``.
+     - ``reports/characterize.md``; pending row ``refine:sky130_fd_sc_hd__clkinv_2/tt``.
    * - 18
      - Integrated until the cell settles, the charge into a pin on the rise equals the charge out on the
        fall, so rise and fall capacitance are equal and a swap between them can't be seen.
