@@ -4,6 +4,8 @@ pub mod units;
 pub mod table;
 pub mod cells;
 pub mod spice;
+pub mod kit;
+pub mod model;
 pub mod liberty;
 pub mod characterize;
 pub mod extract;

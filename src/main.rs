@@ -5,8 +5,10 @@ use std::time::Instant;
 use clap::{Parser, Subcommand};
 
 use ustrip::cells::Cell;
-use ustrip::characterize::{self, CellModel, Corner, Setup};
-use ustrip::liberty::{self, kit_liberty_path, read_kit_header};
+use ustrip::characterize::{self, Setup};
+use ustrip::kit::{kit_liberty_path, read_kit_header};
+use ustrip::liberty;
+use ustrip::model::{CellModel, Corner};
 use ustrip::spice::Runner;
 use ustrip::units::{FF, PS};
 use ustrip::{err, extract, Result};

@@ -1,7 +1,4 @@
-pub mod header;
 pub mod writer;
-
-pub use header::{kit_liberty_path, read_kit_header, KitHeader, Thresholds};
 
 use crate::{bail, err, Result};
 

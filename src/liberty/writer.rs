@@ -1,7 +1,7 @@
 use std::collections::BTreeSet;
 use std::fmt::Write as _;
 
-use crate::characterize::{CellModel, Corner, EdgeTables};
+use crate::model::{CellModel, Corner, EdgeTables};
 use crate::table::Table2;
 use crate::units::{NS, NW, PF, PJ};
 use crate::{bail, Result};
@@ -40,7 +40,7 @@ fn liberty_function(function: &str) -> String {
 
 /// The kit's units, which our header copies, must be the ones our numbers
 /// are scaled to.
-fn check_units(h: &crate::liberty::KitHeader) -> Result<()> {
+fn check_units(h: &crate::kit::KitHeader) -> Result<()> {
     for (name, found, wanted) in [
         ("time_unit", h.time_unit.as_str(), "1ns"),
         ("voltage_unit", h.voltage_unit.as_str(), "1V"),
@@ -242,8 +242,8 @@ mod tests {
 
     use super::*;
     use crate::cells::Cell;
-    use crate::characterize::{ArcModel, Refinement};
-    use crate::liberty::{KitHeader, Thresholds};
+    use crate::kit::{KitHeader, Thresholds};
+    use crate::model::{ArcModel, Refinement};
     use crate::units::{FF, FJ, PS};
 
     fn corner() -> Corner {

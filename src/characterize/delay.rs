@@ -1,0 +1,505 @@
+use std::collections::BTreeMap;
+use std::fmt::Write as _;
+
+use crate::cells::{expand_free, slowest, Arc, Cell, Direction, Edge, State, DELAY_KINDS};
+use crate::kit::KitHeader;
+use crate::model::{ArcModel, EdgeFigures, EdgeTables, Figures};
+use crate::spice::{fill, load_template, Job, JobOutput};
+use crate::units::{log_space, spice_number, FF, NS, PS};
+use crate::{bail, err, Result};
+
+use super::grid::{grid_table, refine, BASE_POINTS, FIRST_LOAD, FIRST_SLEW, LAST_SLEW, MAX_OUTPUT_SLEW};
+use super::stimulus::{arc_instances, base_fields, port_nodes, ramp_time, row_edge, waveform, Timeline};
+use super::Setup;
+
+/// Largest supply current before the edge that we still take as leakage.
+/// More means the initial phase has not settled, and the energy would be off.
+const QUIET_CURRENT: f64 = 1e-6;
+
+/// Largest distance from a rail, as a share of VDD, at which an output that
+/// the initial phase sets is taken to hold its level.
+const LEVEL_MARGIN: f64 = 0.1;
+
+/// Points in one ngspice run: a round is split into a fixed number of runs,
+/// whatever the machine's core count, so that every machine simulates the
+/// same decks and rebuilds the same tables. Each run shares its 4.5 s model
+/// load among at least a few points.
+const RUNS_PER_ROUND: usize = 8;
+const MIN_POINTS_PER_JOB: usize = 4;
+const MAX_POINTS_PER_JOB: usize = 40;
+
+fn delay_circuit(cell: &Cell, ports: &[String], arc: &Arc, vdd: f64) -> Result<String> {
+    let timeline = Timeline::of(arc);
+    let mut text = String::new();
+    for (r, v, states) in arc_instances(arc) {
+        let tag = format!("r{r}v{v}");
+        let supply = format!("p_{tag}");
+        writeln!(text, "vdd_{tag} {supply} 0 {}", spice_number(vdd)).unwrap();
+        for pin in cell.inputs() {
+            let line = waveform(
+                &format!("v_{tag}_{}", pin.name),
+                &format!("{tag}_{}", pin.name),
+                arc.init[r].get(&pin.name),
+                &states[&pin.name],
+                &timeline,
+                vdd,
+                "ramp",
+            )?;
+            writeln!(text, "{line}").unwrap();
+        }
+        writeln!(text, "x_{tag} {} {}", port_nodes(ports, &tag, &supply), cell.name).unwrap();
+        writeln!(text, "c_{tag} {tag}_{} 0 'cload'", arc.pin).unwrap();
+    }
+    Ok(text)
+}
+
+fn delay_measures(cell: &Cell, arc: &Arc, header: &KitHeader, vdd: f64) -> Result<String> {
+    let t = &header.thresholds;
+    let timeline = Timeline::of(arc);
+    let td = spice_number(timeline.edge);
+    let (quiet_from, quiet_to) = timeline.quiet();
+    let mut text = String::new();
+    for (r, v, states) in arc_instances(arc) {
+        let tag = format!("r{r}v{v}");
+        let input_edge = states[&arc.related]
+            .single_edge()
+            .ok_or_else(|| err!("related pin {} must switch once in a delay arc", arc.related))?;
+        let output_edge = row_edge(arc, &states)?;
+        let word = |edge: Edge| if edge == Edge::Rise { "rise" } else { "fall" };
+        let input_level = vdd * if input_edge == Edge::Rise { t.input_rise } else { t.input_fall } / 100.0;
+        let (output_level, lower, upper) = match output_edge {
+            Edge::Rise => (t.output_rise, t.slew_lower_rise, t.slew_upper_rise),
+            Edge::Fall => (t.output_fall, t.slew_lower_fall, t.slew_upper_fall),
+        };
+        let out = format!("v({tag}_{})", arc.pin);
+        let (first, second) = match output_edge {
+            Edge::Rise => (lower, upper),
+            Edge::Fall => (upper, lower),
+        };
+        let o = word(output_edge);
+        writeln!(
+            text,
+            "  meas tran m_delay_{tag} trig v({tag}_{}) val={} {}=1 td={td} targ {out} val={} {o}=1 td={td}",
+            arc.related,
+            spice_number(input_level),
+            word(input_edge),
+            spice_number(vdd * output_level / 100.0)
+        )
+        .unwrap();
+        writeln!(
+            text,
+            "  meas tran m_slew_{tag} trig {out} val={} {o}=1 td={td} targ {out} val={} {o}=1 td={td}",
+            spice_number(vdd * first / 100.0),
+            spice_number(vdd * second / 100.0)
+        )
+        .unwrap();
+        writeln!(text, "  meas tran m_charge_{tag} integ i(vdd_{tag}) from={td} to=$stops[$k]").unwrap();
+        writeln!(
+            text,
+            "  meas tran m_static_{tag} avg i(vdd_{tag}) from={} to={}",
+            spice_number(quiet_from),
+            spice_number(quiet_to)
+        )
+        .unwrap();
+        for name in ["delay", "slew", "charge", "static"] {
+            writeln!(text, "  echo \"{name}_{tag} = $&m_{name}_{tag}\"").unwrap();
+        }
+
+        // outputs that the initial phase must have set
+        for (pin, state) in &arc.init[r] {
+            if let (Some(p), State::Level(_)) = (cell.pin(pin), state) {
+                if p.direction == Direction::Output {
+                    writeln!(text, "  meas tran m_init_{tag}_{pin} find v({tag}_{pin}) at={}", spice_number(quiet_to)).unwrap();
+                    writeln!(text, "  echo \"init_{tag}_{pin} = $&m_init_{tag}_{pin}\"").unwrap();
+                }
+            }
+        }
+    }
+    Ok(text)
+}
+
+/// Stop time and largest step of a delay point. The settling allowance is
+/// generous: a point whose output has not crossed by then fails its measure.
+/// A step of a hundredth of the slower of input ramp and output edge kept
+/// delay and slew within 0.12 % of a run with five times finer steps and
+/// reltol=1e-5 (six points over the corners of the clkinv_2 grid).
+fn delay_timing(edge: f64, ramp: f64, load: f64) -> (f64, f64) {
+    let stop = edge + ramp + 1.0 * NS + 12e3 * load;
+    let output_guess = 2e3 * (load + 2.0 * FF);
+    let step = (ramp.max(output_guess) / 100.0).clamp(0.05 * PS, 10.0 * PS);
+    (stop, step)
+}
+
+fn point_label(slew: f64, load: f64) -> String {
+    format!("s{:.4}ps_l{:.5}ff", slew / PS, load / FF)
+}
+
+fn delay_jobs(setup: &Setup, cell: &Cell, ports: &[String], arc: &Arc, points: &[(f64, f64)]) -> Result<Vec<Job>> {
+    let corner = setup.corner;
+    let template = load_template(&setup.decks, "delay.sp")?;
+    let circuit = delay_circuit(cell, ports, arc, corner.vdd)?;
+    let measures = delay_measures(cell, arc, &corner.header, corner.vdd)?;
+    let per_job = points.len().div_ceil(RUNS_PER_ROUND).clamp(MIN_POINTS_PER_JOB, MAX_POINTS_PER_JOB);
+    let edge = Timeline::of(arc).edge;
+
+    let mut jobs = Vec::new();
+    for (number, chunk) in points.chunks(per_job).enumerate() {
+        let mut ramps = Vec::new();
+        let mut loads = Vec::new();
+        let mut stops = Vec::new();
+        let mut steps = Vec::new();
+        let mut labels = Vec::new();
+        for &(slew, load) in chunk {
+            // Rise and fall thresholds are equal in the kit's header; a
+            // difference would need a ramp per edge.
+            let ramp = ramp_time(slew, &corner.header, Edge::Rise);
+            if (ramp - ramp_time(slew, &corner.header, Edge::Fall)).abs() > 1e-18 {
+                bail!("rise and fall slew thresholds differ, which the delay deck doesn't handle");
+            }
+            let (stop, step) = delay_timing(edge, ramp, load);
+            ramps.push(spice_number(ramp));
+            loads.push(spice_number(load));
+            stops.push(spice_number(stop));
+            steps.push(spice_number(step));
+            labels.push(point_label(slew, load));
+        }
+        let mut fields = base_fields(setup, cell);
+        fields.insert("arc", format!("{} to {} ({})", arc.related, arc.pin, arc.kind));
+        fields.insert("circuit", circuit.clone());
+        fields.insert("measures", measures.clone());
+        fields.insert("ramps", ramps.join(" "));
+        fields.insert("loads", loads.join(" "));
+        fields.insert("stops", stops.join(" "));
+        fields.insert("steps", steps.join(" "));
+        fields.insert("labels", labels.join(" "));
+        fields.insert("indices", (1..=chunk.len()).map(|k| k.to_string()).collect::<Vec<_>>().join(" "));
+        jobs.push(Job {
+            name: format!("{} {} to {} part {}", cell.name, arc.related, arc.pin, number + 1),
+            deck: fill(&template, &fields)?,
+            points: labels,
+        });
+    }
+    Ok(jobs)
+}
+
+/// Figures of one point from a delay run, the slowest variant of each row
+/// kept and, where rows share an output edge, the slowest row.
+fn point_figures(cell: &Cell, arc: &Arc, output: &JobOutput, label: &str, load: f64, window: f64, vdd: f64) -> Result<Figures> {
+    let mut figures = Figures::default();
+    for (r, row) in arc.rows.iter().enumerate() {
+        let edge = row_edge(arc, row)?;
+        let mut delays = Vec::new();
+        let mut slews = Vec::new();
+        let mut energies = Vec::new();
+        for v in 0..expand_free(row).len() {
+            let tag = format!("r{r}v{v}");
+            let named = |e: crate::Error| err!("row {} variant {}: {e}", r + 1, v + 1);
+            let delay = output.get(label, &format!("delay_{tag}")).map_err(named)?;
+            let slew = output.get(label, &format!("slew_{tag}")).map_err(named)?;
+            let charge = output.get(label, &format!("charge_{tag}")).map_err(named)?;
+            let static_current = output.get(label, &format!("static_{tag}")).map_err(named)?;
+            // a slow input into a light load gives a negative delay, which is real
+            if slew <= 0.0 {
+                bail!("point {label} row {} variant {}: slew {slew:e} s", r + 1, v + 1);
+            }
+            if static_current.abs() > QUIET_CURRENT {
+                bail!("point {label} row {} variant {}: supply draws {static_current:e} A before the edge, so the cell has not settled", r + 1, v + 1);
+            }
+            for (pin, state) in &arc.init[r] {
+                let (Some(p), State::Level(expected)) = (cell.pin(pin), state) else { continue };
+                if p.direction != Direction::Output {
+                    continue;
+                }
+                let level = output.get(label, &format!("init_{tag}_{pin}")).map_err(named)?;
+                let target = if *expected { vdd } else { 0.0 };
+                if (level - target).abs() > LEVEL_MARGIN * vdd {
+                    bail!("point {label} row {} variant {}: the initial phase left {pin} at {level:.3} V", r + 1, v + 1);
+                }
+            }
+
+            // supply energy less leakage over the window, less the load's CV2
+            let mut energy = -vdd * (charge - static_current * window);
+            if edge == Edge::Rise {
+                energy -= load * vdd * vdd;
+            }
+            delays.push(Some(delay));
+            slews.push(Some(slew));
+            energies.push(energy);
+        }
+        let (worst, delay) = slowest(&delays).map_err(|e| err!("point {label} row {}: {e}", r + 1))?;
+        let (_, slew) = slowest(&slews).map_err(|e| err!("point {label} row {}: {e}", r + 1))?;
+        let figure = EdgeFigures { delay, slew, energy: energies[worst] };
+        let entry = match edge {
+            Edge::Rise => &mut figures.rise,
+            Edge::Fall => &mut figures.fall,
+        };
+        if entry.is_none_or(|old| figure.delay > old.delay) {
+            *entry = Some(figure);
+        }
+    }
+    Ok(figures)
+}
+
+/// Simulates points of an arc and returns their figures in the same order.
+fn simulate_arc(setup: &Setup, cell: &Cell, ports: &[String], arc: &Arc, points: &[(f64, f64)]) -> Result<Vec<Figures>> {
+    let corner = setup.corner;
+    let jobs = delay_jobs(setup, cell, ports, arc, points)?;
+    let outputs = setup.runner.run(&jobs);
+    let mut by_label = BTreeMap::new();
+    for (job, output) in jobs.iter().zip(outputs) {
+        let output = output?;
+        for label in &job.points {
+            by_label.insert(label.clone(), output.points.get(label).cloned().unwrap_or_default());
+        }
+    }
+    let edge = Timeline::of(arc).edge;
+    let mut figures = Vec::with_capacity(points.len());
+    for &(slew, load) in points {
+        let label = point_label(slew, load);
+        let output = JobOutput { points: BTreeMap::from([(label.clone(), by_label.remove(&label).unwrap_or_default())]) };
+        let ramp = ramp_time(slew, &corner.header, Edge::Rise);
+        let (stop, _) = delay_timing(edge, ramp, load);
+        let f = point_figures(cell, arc, &output, &label, load, stop - edge, corner.vdd)
+            .map_err(|e| err!("{} {} to {}: {e}", cell.name, arc.related, arc.pin))?;
+        figures.push(f);
+    }
+    Ok(figures)
+}
+
+/// The load at which the slower output edge reaches `MAX_OUTPUT_SLEW` at the
+/// first index slew, from a straight line through two large loads.
+fn slew_limited_load(setup: &Setup, cell: &Cell, ports: &[String], arc: &Arc) -> Result<f64> {
+    let probes = [200.0 * FF, 600.0 * FF];
+    let figures = simulate_arc(setup, cell, ports, arc, &probes.map(|l| (FIRST_SLEW, l)))?;
+    let worst = |f: &Figures| {
+        [f.rise, f.fall].iter().flatten().map(|e| e.slew).fold(0.0_f64, f64::max)
+    };
+    let (s1, s2) = (worst(&figures[0]), worst(&figures[1]));
+    if !(s2 > s1) {
+        bail!("{} {} to {}: output slew does not grow with load ({s1:e} s, {s2:e} s)", cell.name, arc.related, arc.pin);
+    }
+    let load = probes[0] + (MAX_OUTPUT_SLEW - s1) * (probes[1] - probes[0]) / (s2 - s1);
+    Ok(round_significant(load, 3))
+}
+
+fn round_significant(value: f64, digits: i32) -> f64 {
+    let scale = 10f64.powi(digits - 1 - value.abs().log10().floor() as i32);
+    (value * scale).round() / scale
+}
+
+pub fn characterize_arc(setup: &Setup, cell: &Cell, ports: &[String], arc: &Arc, study_ceff: Option<f64>) -> Result<ArcModel> {
+    if !DELAY_KINDS.contains(&arc.kind.as_str()) {
+        bail!("{} {} to {}: {} arcs are not characterised yet", cell.name, arc.related, arc.pin, arc.kind);
+    }
+    let last_load = slew_limited_load(setup, cell, ports, arc)?.max(1.2 * study_ceff.unwrap_or(0.0));
+    let slews = log_space(FIRST_SLEW, LAST_SLEW, BASE_POINTS);
+    let loads = log_space(FIRST_LOAD, last_load, BASE_POINTS);
+    let (slews, loads, sims, refinement) =
+        refine(slews, loads, |points| simulate_arc(setup, cell, ports, arc, points))?;
+
+    let mut model = ArcModel { arc: arc.clone(), rise: None, fall: None, refinement };
+    for edge in [Edge::Rise, Edge::Fall] {
+        let present = sims.values().next().and_then(|f| f.edge(edge)).is_some();
+        if !present {
+            continue;
+        }
+        let pick = |which: usize| {
+            grid_table(&slews, &loads, &sims, |f| {
+                f.edge(edge).map(|e| [e.delay, e.slew, e.energy][which])
+            })
+        };
+        let tables = EdgeTables { delay: pick(0)?, slew: pick(1)?, energy: pick(2)? };
+        match edge {
+            Edge::Rise => model.rise = Some(tables),
+            Edge::Fall => model.fall = Some(tables),
+        }
+    }
+    Ok(model)
+}
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn free_side_pin_gets_an_instance_at_each_level() {
+        let cell = Cell::parse(crate::cells::TEST_NAND).unwrap();
+        let ports: Vec<String> = ["A", "B", "VGND", "VNB", "VPB", "VPWR", "Y"].iter().map(|s| s.to_string()).collect();
+        let circuit = delay_circuit(&cell, &ports, &cell.arcs[0], 1.8).unwrap();
+        assert!(circuit.contains("v_r0v0_B r0v0_B 0 0\n"), "{circuit}");
+        assert!(circuit.contains("v_r0v1_B r0v1_B 0 1.800000e0\n"), "{circuit}");
+        assert!(circuit.contains("x_r0v1 r0v1_A r0v1_B 0 0 p_r0v1 p_r0v1 r0v1_Y cell_under_test"), "{circuit}");
+    }
+
+    fn delay_output(values: &[(&str, f64)]) -> JobOutput {
+        let results = values.iter().map(|(k, v)| (k.to_string(), *v)).collect();
+        JobOutput { points: BTreeMap::from([("p".to_string(), results)]) }
+    }
+
+    #[test]
+    fn the_slower_side_level_is_kept_in_either_order() {
+        let cell = Cell::parse(crate::cells::TEST_NAND).unwrap();
+        let arc = &cell.arcs[0];
+        for (first, second, expected) in [(20.0, 30.0, 30.0), (30.0, 20.0, 30.0)] {
+            let output = delay_output(&[
+                ("delay_r0v0", first * PS),
+                ("slew_r0v0", 10.0 * PS),
+                ("charge_r0v0", -1e-15),
+                ("static_r0v0", 0.0),
+                ("delay_r0v1", second * PS),
+                ("slew_r0v1", 12.0 * PS),
+                ("charge_r0v1", -2e-15),
+                ("static_r0v1", 0.0),
+            ]);
+            let figures = point_figures(&cell, arc, &output, "p", 1.0 * FF, 1.0 * NS, 1.8).unwrap();
+            let fall = figures.fall.unwrap();
+            assert_eq!(fall.delay, expected * PS);
+            // energy comes from the slower variant
+            let expected_charge = if first > second { -1e-15 } else { -2e-15 };
+            assert!((fall.energy - (-1.8 * expected_charge)).abs() < 1e-20);
+        }
+        let missing = delay_output(&[("delay_r0v0", 20.0 * PS), ("slew_r0v0", 10.0 * PS), ("charge_r0v0", 0.0), ("static_r0v0", 0.0)]);
+        assert!(point_figures(&cell, arc, &missing, "p", 1.0 * FF, 1.0 * NS, 1.8).is_err());
+    }
+
+    #[test]
+    fn rising_energy_excludes_the_load_charge() {
+        let cell = Cell::parse(include_str!("../../cells/sky130_fd_sc_hd__clkinv_2.toml")).unwrap();
+        let arc = &cell.arcs[0];
+        let output = delay_output(&[
+            ("delay_r0v0", 20.0 * PS),
+            ("slew_r0v0", 10.0 * PS),
+            ("charge_r0v0", -1e-15),
+            ("static_r0v0", -1e-9),
+            ("delay_r1v0", 20.0 * PS),
+            ("slew_r1v0", 10.0 * PS),
+            ("charge_r1v0", -20e-15),
+            ("static_r1v0", -1e-9),
+        ]);
+        let load = 10.0 * FF;
+        let window = 1.0 * NS;
+        let figures = point_figures(&cell, arc, &output, "p", load, window, 1.8).unwrap();
+        let rise = figures.rise.unwrap().energy;
+        let fall = figures.fall.unwrap().energy;
+        assert!((fall - 1.8 * (1e-15 - 1e-18)).abs() < 1e-21, "{fall:e}");
+        assert!((rise - (1.8 * (20e-15 - 1e-18) - load * 1.8 * 1.8)).abs() < 1e-21, "{rise:e}");
+    }
+
+}
+
+#[cfg(test)]
+mod timeline_tests {
+    use std::path::{Path, PathBuf};
+
+    use super::*;
+    use crate::kit::{kit_liberty_path, read_kit_header};
+    use crate::model::Corner;
+    use crate::spice::Runner;
+
+    const FLOP: &str = include_str!("../../tests/cases/dfrtp_4_clk_to_q.toml");
+
+    #[test]
+    fn initial_pulses_come_before_the_settle_step_and_the_edge() {
+        let cell = Cell::parse(FLOP).unwrap();
+        let arc = &cell.arcs[0];
+        let timeline = Timeline::of(arc);
+        assert_eq!(timeline, Timeline { settle: Some(3.0 * NS), edge: 4.0 * NS });
+
+        // row 2: CLK pulses in the initial phase, then rises at the edge
+        let clock = waveform("v", "n", arc.init[1].get("CLK"), &arc.rows[1]["CLK"], &timeline, 1.8, "ramp").unwrap();
+        assert_eq!(
+            clock,
+            "v n 0 pwl(0 0 1.000000e-9 0 1.050000e-9 1.800000e0 2.000000e-9 1.800000e0 2.050000e-9 0 4.000000e-9 0 '4.000000e-9+ramp' 1.800000e0)"
+        );
+        // row 2: D is 1 in the initial phase and moves to 0 in the settle step
+        let data = waveform("v", "n", arc.init[1].get("D"), &arc.rows[1]["D"], &timeline, 1.8, "ramp").unwrap();
+        assert_eq!(data, "v n 0 pwl(0 1.800000e0 3.000000e-9 1.800000e0 3.050000e-9 0)");
+        // row 1: D stays 1 throughout
+        let data = waveform("v", "n", arc.init[0].get("D"), &arc.rows[0]["D"], &timeline, 1.8, "ramp").unwrap();
+        assert_eq!(data, "v n 0 1.800000e0");
+    }
+
+    #[test]
+    fn an_arc_without_an_initial_phase_keeps_the_early_edge() {
+        let cell = Cell::parse(include_str!("../../cells/sky130_fd_sc_hd__clkinv_2.toml")).unwrap();
+        assert_eq!(Timeline::of(&cell.arcs[0]), Timeline::plain());
+        let row = &cell.arcs[0].rows[1];
+        let line = waveform("v", "n", None, &row["A"], &Timeline::plain(), 1.8, "ramp").unwrap();
+        assert_eq!(line, "v n 0 pwl(0 1.800000e0 5.000000e-11 1.800000e0 '5.000000e-11+ramp' 0)");
+        assert!(waveform("v", "n", None, &State::Edges(vec![Edge::Rise, Edge::Fall]), &Timeline::plain(), 1.8, "ramp").is_err());
+    }
+
+    fn flop_output(init_level: f64, static_current: f64) -> JobOutput {
+        let mut results = BTreeMap::new();
+        for r in 0..2 {
+            for (name, value) in [("delay", 300e-12), ("slew", 50e-12), ("charge", -20e-15), ("static", static_current), ("init", init_level)] {
+                let key = if name == "init" { format!("init_r{r}v0_Q") } else { format!("{name}_r{r}v0") };
+                results.insert(key, if name == "init" && r == 1 { 1.8 - value } else { value });
+            }
+        }
+        JobOutput { points: BTreeMap::from([("p".to_string(), results)]) }
+    }
+
+    #[test]
+    fn an_unsettled_supply_or_a_wrong_initial_level_fails_the_point() {
+        let cell = Cell::parse(FLOP).unwrap();
+        let arc = &cell.arcs[0];
+        let check = |level: f64, current: f64| point_figures(&cell, arc, &flop_output(level, current), "p", 5.0 * FF, 1.0 * NS, 1.8);
+        assert!(check(0.17, -0.9e-6).is_ok());
+        assert!(check(0.17, -1.1e-6).unwrap_err().0.contains("not settled"));
+        assert!(check(0.19, 0.0).unwrap_err().0.contains("left Q"));
+    }
+
+    fn scratch(name: &str) -> PathBuf {
+        let path = PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("target/test-runs").join(name);
+        let _ = std::fs::remove_dir_all(&path);
+        std::fs::create_dir_all(&path).unwrap();
+        path
+    }
+
+    /// Extracts dfrtp_4 and simulates one point of CLK to Q with the
+    /// initial phases above, and once with a wrong expected level.
+    #[test]
+    fn initial_phases_set_the_flip_flop_before_its_clock() {
+        let root = PathBuf::from(env!("CARGO_MANIFEST_DIR"));
+        let pdk_root = PathBuf::from(std::env::var("PDK_ROOT").expect("PDK_ROOT must be set"));
+        let work = scratch("initial-phase");
+        crate::extract::extract_cell(
+            "sky130_fd_sc_hd__dfrtp_4",
+            &pdk_root,
+            &root.join("magic/extract_cell.tcl"),
+            &work.join("extracted"),
+            &work.join("magic"),
+            Path::new(crate::extract::DEFAULT_MAGIC),
+        )
+        .unwrap();
+        let kit = std::fs::read_to_string(kit_liberty_path(&pdk_root, "sky130hd", "tt").unwrap()).unwrap();
+        let header = read_kit_header(&kit).unwrap();
+        let corner = Corner {
+            name: "tt".into(),
+            section: "tt".into(),
+            vdd: header.nom_voltage,
+            temp: header.nom_temperature,
+            header,
+            models: pdk_root.join("sky130A/libs.tech/combined/sky130.lib.spice"),
+        };
+        let mut runner = Runner::new(&work.join("runs"));
+        runner.quiet = true;
+        let setup = Setup { corner: &corner, netlists: work.join("extracted"), decks: root.join("decks"), runner: &runner };
+        let ports = crate::extract::subckt_ports(
+            &std::fs::read_to_string(work.join("extracted/sky130_fd_sc_hd__dfrtp_4.spice")).unwrap(),
+            "sky130_fd_sc_hd__dfrtp_4",
+        )
+        .unwrap();
+
+        let cell = Cell::parse(FLOP).unwrap();
+        let figures = simulate_arc(&setup, &cell, &ports, &cell.arcs[0], &[(50.0 * PS, 5.0 * FF)]).unwrap();
+        let (rise, fall) = (figures[0].rise.unwrap(), figures[0].fall.unwrap());
+        for delay in [rise.delay, fall.delay] {
+            assert!(delay > 100.0 * PS && delay < 1.0 * NS, "CLK to Q {delay:e} s");
+        }
+
+        let wrong = Cell::parse(&FLOP.replace("D = \"1\", Q = \"0\"", "D = \"1\", Q = \"1\"")).unwrap();
+        let error = simulate_arc(&setup, &wrong, &ports, &wrong.arcs[0], &[(50.0 * PS, 5.0 * FF)]).unwrap_err();
+        assert!(error.0.contains("left Q"), "{error}");
+    }
+}

@@ -1,0 +1,107 @@
+use std::collections::BTreeMap;
+use std::path::PathBuf;
+
+use crate::cells::{when_of, Cell};
+use crate::model::{CellModel, Corner};
+use crate::spice::Runner;
+use crate::{bail, err, Result};
+
+pub mod grid;
+pub mod stimulus;
+pub mod delay;
+pub mod statics;
+
+pub use delay::characterize_arc;
+pub use grid::{BASE_POINTS, FIRST_LOAD, FIRST_SLEW, LAST_SLEW};
+pub use statics::{capacitance_from, leakage_job, pin_capacitance_job, side_levels, CAPACITANCE_SETTLE};
+pub use stimulus::{base_fields, port_nodes, ramp_time};
+
+/// gmin of every deck. At ngspice's default of 1e-12 the gmin conductances
+/// carry most of a small cell's leakage (6.5 of the 6.6 pW of clkinv_2 with A
+/// low), so we use 1e-15 and give the sign-off the same option.
+pub const GMIN: f64 = 1e-15;
+
+pub struct Setup<'a> {
+    pub corner: &'a Corner,
+    pub netlists: PathBuf,
+    pub decks: PathBuf,
+    pub runner: &'a Runner,
+}
+
+// Cell
+
+/// Cell area from the kit's LEF, in square microns.
+pub fn lef_area(lef_text: &str, cell: &str) -> Result<f64> {
+    let mut inside = false;
+    for line in lef_text.lines() {
+        let words: Vec<&str> = line.split_whitespace().collect();
+        match words.as_slice() {
+            ["MACRO", name] => inside = *name == cell,
+            ["SIZE", width, "BY", height, ..] if inside => {
+                let width: f64 = width.parse().map_err(|_| err!("{cell}: LEF SIZE width '{width}'"))?;
+                let height: f64 = height.parse().map_err(|_| err!("{cell}: LEF SIZE height '{height}'"))?;
+                return Ok(width * height);
+            }
+            _ => {}
+        }
+    }
+    bail!("{cell}: no SIZE in the kit's LEF")
+}
+
+/// Ports of the cell's extracted netlist, in the kit's order, which must
+/// hold every pin of the cell file.
+pub fn netlist_ports(setup: &Setup, cell: &Cell) -> Result<Vec<String>> {
+    let path = setup.netlists.join(format!("{}.spice", cell.name));
+    let netlist = std::fs::read_to_string(&path).map_err(|e| err!("{}: can't read {}: {e}", cell.name, path.display()))?;
+    let ports = crate::extract::subckt_ports(&netlist, &cell.name)?;
+    for pin in &cell.pins {
+        if !ports.contains(&pin.name) {
+            bail!("{}: pin {} is not a port of {}", cell.name, pin.name, path.display());
+        }
+    }
+    Ok(ports)
+}
+
+pub fn characterize_cell(setup: &Setup, cell: &Cell, lef_text: &str) -> Result<CellModel> {
+    let ports = netlist_ports(setup, cell)?;
+    let area = lef_area(lef_text, &cell.name)?;
+
+    // leakage and pin capacitance share one round of runs
+    let mut jobs = vec![leakage_job(setup, cell, &ports)?];
+    let inputs: Vec<String> = cell.inputs().map(|p| p.name.clone()).collect();
+    for pin in &inputs {
+        jobs.push(pin_capacitance_job(setup, cell, &ports, pin, CAPACITANCE_SETTLE)?);
+    }
+    let mut outputs = setup.runner.run(&jobs).into_iter();
+    let leak_output = outputs.next().expect("leakage job")?;
+    let mut leakage = Vec::new();
+    for (number, state) in cell.leakage.iter().enumerate() {
+        let power = leak_output.get("leakage", &format!("leakage_s{number}"))?;
+        if !(power > 0.0) {
+            bail!("{}: leakage state {} draws {power:e} W", cell.name, number + 1);
+        }
+        leakage.push((when_of(state), power));
+    }
+    let mut pin_caps = BTreeMap::new();
+    for (pin, output) in inputs.iter().zip(outputs) {
+        pin_caps.insert(pin.clone(), capacitance_from(&output?, pin, setup.corner.vdd)?);
+    }
+
+    let mut arcs = Vec::new();
+    for arc in &cell.arcs {
+        arcs.push(characterize_arc(setup, cell, &ports, arc, None)?);
+    }
+    Ok(CellModel { cell: cell.clone(), area, ports, pin_caps, leakage, arcs, max_transition: LAST_SLEW })
+}
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn lef_area_of_a_macro() {
+        let lef = "MACRO other\n  SIZE 9.0 BY 9.0 ;\nEND other\nMACRO inv\n  CLASS CORE ;\n  SIZE 1.840 BY 2.720 ;\nEND inv\n";
+        assert!((lef_area(lef, "inv").unwrap() - 5.0048).abs() < 1e-12);
+        assert!(lef_area(lef, "nand").is_err());
+        assert!(lef_area(&lef.replace("1.840", "1,84"), "inv").is_err());
+    }
+}
