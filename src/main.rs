@@ -13,7 +13,8 @@ use ustrip::spice::Runner;
 use ustrip::units::{FF, PS};
 use ustrip::{err, extract, Result};
 
-/// The cells of the first release, in the order they are built.
+/// The six cells of the first release, then the two that ABC and the clock
+/// tree need.
 const DESIGN_CELLS: &[&str] = &[
     "sky130_fd_sc_hd__clkinv_2",
     "sky130_fd_sc_hd__dfrtp_4",
@@ -21,6 +22,8 @@ const DESIGN_CELLS: &[&str] = &[
     "sky130_fd_sc_hd__edfxtp_1",
     "sky130_fd_sc_hd__dlxtp_1",
     "sky130_fd_sc_hd__dlclkp_2",
+    "sky130_fd_sc_hd__nand2_1",
+    "sky130_fd_sc_hd__clkbuf_4",
 ];
 
 const KIT: &str = "sky130hd";
