@@ -99,7 +99,10 @@ pub struct Arc {
     /// Liberty timing_type
     pub kind: String,
     pub related: String,
+    /// The output of a delay arc, or the constrained pin of a check
     pub pin: String,
+    /// The output that judges a check
+    pub output: Option<String>,
     pub sense: Option<String>,
     pub when: Option<String>,
     /// Initial phase of each row, which sets the stored state by clock or
@@ -108,13 +111,53 @@ pub struct Arc {
     pub rows: Vec<BTreeMap<String, State>>,
 }
 
+/// A static state for leakage. Outputs in `levels` give the stored state,
+/// which `init` must set.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Static {
+    pub levels: BTreeMap<String, State>,
+    pub init: BTreeMap<String, State>,
+}
+
+/// Edges of one input pin at which the outputs hold, for the pin's own
+/// `internal_power`. Rows of the same edge are averaged.
+#[derive(Debug, Clone, PartialEq)]
+pub struct PinPowerRows {
+    pub pin: String,
+    pub init: Vec<BTreeMap<String, State>>,
+    pub rows: Vec<BTreeMap<String, State>>,
+}
+
+/// The storage of a sequential cell, in Liberty's own terms.
+#[derive(Debug, Clone, PartialEq, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Storage {
+    /// `ff`, `latch` or `clock_gate`
+    pub kind: String,
+    /// the two internal state names, such as IQ and IQ_N
+    #[serde(default)]
+    pub state: Vec<String>,
+    pub clocked_on: Option<String>,
+    pub next_state: Option<String>,
+    pub enable: Option<String>,
+    pub data_in: Option<String>,
+    pub clear: Option<String>,
+    pub preset: Option<String>,
+    /// clock_gating_integrated_cell, such as latch_posedge
+    pub gating: Option<String>,
+    pub clock_pin: Option<String>,
+    pub enable_pin: Option<String>,
+    pub out_pin: Option<String>,
+}
+
 #[derive(Debug, Clone, PartialEq)]
 pub struct Cell {
     pub name: String,
     pub pins: Vec<Pin>,
+    pub storage: Option<Storage>,
     pub arcs: Vec<Arc>,
-    /// Static states for leakage, each with its own initial phase.
-    pub leakage: Vec<BTreeMap<String, State>>,
+    pub power: Vec<PinPowerRows>,
+    pub leakage: Vec<Static>,
 }
 
 // File format
@@ -124,10 +167,30 @@ struct CellFile {
     name: String,
     #[serde(rename = "pin")]
     pins: Vec<PinFile>,
+    storage: Option<Storage>,
     #[serde(default, rename = "arc")]
     arcs: Vec<ArcFile>,
     #[serde(default)]
-    leakage: Vec<BTreeMap<String, String>>,
+    power: Vec<PowerFile>,
+    #[serde(default)]
+    leakage: Vec<StaticFile>,
+}
+
+#[derive(Deserialize)]
+#[serde(deny_unknown_fields)]
+struct PowerFile {
+    pin: String,
+    #[serde(default)]
+    init: InitFile,
+    rows: Vec<BTreeMap<String, String>>,
+}
+
+#[derive(Deserialize)]
+#[serde(deny_unknown_fields)]
+struct StaticFile {
+    state: BTreeMap<String, String>,
+    #[serde(default)]
+    init: BTreeMap<String, String>,
 }
 
 #[derive(Deserialize)]
@@ -146,6 +209,7 @@ struct ArcFile {
     kind: String,
     related: String,
     pin: String,
+    output: Option<String>,
     sense: Option<String>,
     when: Option<String>,
     #[serde(default)]
@@ -168,7 +232,7 @@ impl Default for InitFile {
 }
 
 pub const DELAY_KINDS: &[&str] = &["combinational", "rising_edge", "falling_edge", "clear", "preset"];
-const CONSTRAINT_KINDS: &[&str] = &[
+pub const CONSTRAINT_KINDS: &[&str] = &[
     "setup_rising",
     "setup_falling",
     "hold_rising",
@@ -203,7 +267,11 @@ impl Cell {
             }
             pins.push(Pin { name: pin.name, direction, function: pin.function, clock: pin.clock });
         }
-        let mut cell = Cell { name: file.name, pins, arcs: Vec::new(), leakage: Vec::new() };
+        let mut cell = Cell { name: file.name, pins, storage: None, arcs: Vec::new(), power: Vec::new(), leakage: Vec::new() };
+        if let Some(storage) = file.storage {
+            cell.check_storage(&storage).map_err(|e| err!("{}: storage: {e}", cell.name))?;
+            cell.storage = Some(storage);
+        }
 
         for (number, arc) in file.arcs.into_iter().enumerate() {
             let label = format!("arc {} ({} to {})", number + 1, arc.related, arc.pin);
@@ -211,14 +279,23 @@ impl Cell {
             cell.arcs.push(parsed);
         }
 
+        for (number, power) in file.power.into_iter().enumerate() {
+            let parsed = cell.parse_power(power).map_err(|e| err!("{}: power {}: {e}", cell.name, number + 1))?;
+            cell.power.push(parsed);
+        }
+
         for (number, state) in file.leakage.iter().enumerate() {
-            let states = cell
-                .parse_states(state)
-                .map_err(|e| err!("{}: leakage state {}: {e}", cell.name, number + 1))?;
-            cell.leakage.push(states);
+            let parsed = cell.parse_static(state).map_err(|e| err!("{}: leakage state {}: {e}", cell.name, number + 1))?;
+            if cell.leakage.iter().any(|s| when_of(&s.levels) == when_of(&parsed.levels)) {
+                bail!("{}: leakage state {} repeats {}", cell.name, number + 1, when_of(&parsed.levels));
+            }
+            cell.leakage.push(parsed);
         }
         if cell.leakage.is_empty() {
-            cell.leakage = cell.all_input_levels();
+            if cell.storage.is_some() {
+                bail!("{}: a cell with storage must list its leakage states and their initial phases", cell.name);
+            }
+            cell.leakage = cell.all_input_levels().into_iter().map(|levels| Static { levels, init: BTreeMap::new() }).collect();
         }
         Ok(cell)
     }
@@ -243,6 +320,104 @@ impl Cell {
         Ok(states)
     }
 
+    fn check_storage(&self, storage: &Storage) -> Result<()> {
+        let needed: &[(&str, &Option<String>)] = match storage.kind.as_str() {
+            "ff" => &[("clocked_on", &storage.clocked_on), ("next_state", &storage.next_state)],
+            "latch" => &[("enable", &storage.enable), ("data_in", &storage.data_in)],
+            "clock_gate" => &[
+                ("gating", &storage.gating),
+                ("clock_pin", &storage.clock_pin),
+                ("enable_pin", &storage.enable_pin),
+                ("out_pin", &storage.out_pin),
+            ],
+            other => bail!("kind '{other}' is not ff, latch or clock_gate"),
+        };
+        for (name, value) in needed {
+            if value.is_none() {
+                bail!("a {} needs {name}", storage.kind);
+            }
+        }
+        if storage.kind != "clock_gate" && storage.state.len() != 2 {
+            bail!("a {} needs two state names, such as [\"IQ\", \"IQ_N\"]", storage.kind);
+        }
+        for pin in [&storage.clock_pin, &storage.enable_pin, &storage.out_pin].into_iter().flatten() {
+            if self.pin(pin).is_none() {
+                bail!("no pin {pin}");
+            }
+        }
+        Ok(())
+    }
+
+    fn parse_phases(&self, init: &InitFile, rows: usize) -> Result<Vec<BTreeMap<String, State>>> {
+        let init_files = match init {
+            InitFile::Shared(map) => vec![map.clone(); rows],
+            InitFile::PerRow(list) if list.len() == rows => list.clone(),
+            InitFile::PerRow(list) => bail!("{} initial phases for {} rows", list.len(), rows),
+        };
+        let mut phases = Vec::new();
+        for (number, phase) in init_files.iter().enumerate() {
+            let states = self.parse_phase(phase).map_err(|e| err!("initial phase of row {}: {e}", number + 1))?;
+            phases.push(states);
+        }
+        Ok(phases)
+    }
+
+    fn parse_phase(&self, phase: &BTreeMap<String, String>) -> Result<BTreeMap<String, State>> {
+        let states = self.parse_states(phase)?;
+        for (pin, state) in &states {
+            let output = self.pin(pin).is_some_and(|p| p.direction == Direction::Output);
+            if output && !matches!(state, State::Level(_)) {
+                bail!("output {pin} can only be given the level it must reach");
+            }
+            if *state == State::Free {
+                bail!("pin {pin} can't be free");
+            }
+        }
+        Ok(states)
+    }
+
+    fn parse_power(&self, power: PowerFile) -> Result<PinPowerRows> {
+        if !self.pin(&power.pin).is_some_and(|p| p.direction == Direction::Input) {
+            bail!("{} is not an input pin", power.pin);
+        }
+        if power.rows.is_empty() {
+            bail!("no rows");
+        }
+        let init = self.parse_phases(&power.init, power.rows.len())?;
+        let mut rows = Vec::new();
+        for (number, row) in power.rows.iter().enumerate() {
+            let states = self.parse_states(row).map_err(|e| err!("row {}: {e}", number + 1))?;
+            let named = |text: String| err!("row {}: {text}", number + 1);
+            for pin in &self.pins {
+                let state = states.get(&pin.name);
+                if pin.name == power.pin {
+                    if state.and_then(State::single_edge).is_none() {
+                        return Err(named(format!("{} must rise or fall once", pin.name)));
+                    }
+                } else if !matches!(state, Some(State::Level(_))) {
+                    let role = if pin.direction == Direction::Output { "output" } else { "input" };
+                    return Err(named(format!("{role} {} must hold a level", pin.name)));
+                }
+            }
+            rows.push(states);
+        }
+        Ok(PinPowerRows { pin: power.pin, init, rows })
+    }
+
+    fn parse_static(&self, file: &StaticFile) -> Result<Static> {
+        let levels = self.parse_states(&file.state)?;
+        for pin in self.inputs() {
+            if !matches!(levels.get(&pin.name), Some(State::Level(_))) {
+                bail!("input {} has no level", pin.name);
+            }
+        }
+        if levels.values().any(|s| !matches!(s, State::Level(_))) {
+            bail!("a static state holds levels only");
+        }
+        let init = self.parse_phase(&file.init).map_err(|e| err!("initial phase: {e}"))?;
+        Ok(Static { levels, init })
+    }
+
     fn parse_arc(&self, arc: ArcFile) -> Result<Arc> {
         let delay = DELAY_KINDS.contains(&arc.kind.as_str());
         if !delay && !CONSTRAINT_KINDS.contains(&arc.kind.as_str()) {
@@ -261,25 +436,16 @@ impl Cell {
         if arc.rows.is_empty() {
             bail!("no rows");
         }
-        let init_files = match &arc.init {
-            InitFile::Shared(map) => vec![map.clone(); arc.rows.len()],
-            InitFile::PerRow(list) if list.len() == arc.rows.len() => list.clone(),
-            InitFile::PerRow(list) => bail!("{} initial phases for {} rows", list.len(), arc.rows.len()),
-        };
-        let mut init = Vec::new();
-        for (number, phase) in init_files.iter().enumerate() {
-            let states = self.parse_states(phase).map_err(|e| err!("initial phase of row {}: {e}", number + 1))?;
-            for (pin, state) in &states {
-                let output = self.pin(pin).is_some_and(|p| p.direction == Direction::Output);
-                if output && !matches!(state, State::Level(_)) {
-                    bail!("initial phase of row {}: output {pin} can only be given the level it must reach", number + 1);
-                }
-                if *state == State::Free {
-                    bail!("initial phase of row {}: pin {pin} can't be free", number + 1);
-                }
-            }
-            init.push(states);
+        if delay && arc.output.is_some() {
+            bail!("a delay arc has no judging output; its pin is the output");
         }
+        if !delay {
+            let output = arc.output.as_deref().ok_or_else(|| err!("a {} check needs the output that judges it", arc.kind))?;
+            if !self.pin(output).is_some_and(|p| p.direction == Direction::Output) {
+                bail!("{output} is not an output pin");
+            }
+        }
+        let init = self.parse_phases(&arc.init, arc.rows.len())?;
 
         let mut rows = Vec::new();
         for (number, row) in arc.rows.iter().enumerate() {
@@ -291,6 +457,7 @@ impl Cell {
             kind: arc.kind,
             related: arc.related,
             pin: arc.pin,
+            output: arc.output,
             sense: arc.sense,
             when: arc.when,
             init,
@@ -307,6 +474,9 @@ impl Cell {
         match states.get(&arc.related) {
             Some(State::Edges(_)) => {}
             _ => bail!("related pin {} does not switch", arc.related),
+        }
+        if !delay {
+            return check_constraint_row(arc, states);
         }
         if delay {
             if states.get(&arc.pin).and_then(State::single_edge).is_none() {
@@ -335,6 +505,51 @@ impl Cell {
             })
             .collect()
     }
+}
+
+/// A setup, hold, recovery or removal row moves the related and the
+/// constrained pin once each, and names the judging output's edge (or, for
+/// removal, the level it keeps). A pulse-width row pulses the related pin,
+/// which is also the constrained one, and names the output's edge.
+fn check_constraint_row(arc: &ArcFile, states: &BTreeMap<String, State>) -> Result<()> {
+    let output = arc.output.as_deref().unwrap_or_default();
+    let output_state = states.get(output).ok_or_else(|| err!("output {output} has no state"))?;
+    let related = &states[&arc.related];
+    if arc.kind == "min_pulse_width" {
+        if arc.pin != arc.related {
+            bail!("a pulse width is constrained on its own related pin");
+        }
+        if !matches!(related, State::Edges(edges) if edges.len() == 2) {
+            bail!("pin {} must pulse, as RF or FR", arc.related);
+        }
+        if output_state.single_edge().is_none() {
+            bail!("output {output} must rise or fall once after the pulse");
+        }
+    } else {
+        if arc.pin == arc.related {
+            bail!("a {} check needs a constrained pin other than {}", arc.kind, arc.related);
+        }
+        let wanted = if arc.kind.ends_with("_rising") { Edge::Rise } else { Edge::Fall };
+        if related.single_edge() != Some(wanted) {
+            bail!("related pin {} must {} once for {}", arc.related, if wanted == Edge::Rise { "rise" } else { "fall" }, arc.kind);
+        }
+        if states.get(&arc.pin).and_then(State::single_edge).is_none() {
+            bail!("constrained pin {} must rise or fall once", arc.pin);
+        }
+        let keeps = arc.kind.starts_with("removal");
+        match output_state {
+            State::Level(_) if keeps => {}
+            State::Edges(edges) if !keeps && edges.len() == 1 => {}
+            _ if keeps => bail!("output {output} must keep a level, as removal judges"),
+            _ => bail!("output {output} must rise or fall once"),
+        }
+    }
+    for (pin, state) in states {
+        if pin != &arc.related && pin != &arc.pin && pin != output && matches!(state, State::Edges(_)) {
+            bail!("side pin {pin} switches in a {} row", arc.kind);
+        }
+    }
+    Ok(())
 }
 
 /// Replaces each free side pin by both levels: one row becomes 2^n rows.
@@ -422,7 +637,7 @@ mod tests {
         assert_eq!(cell.arcs.len(), 1);
         assert_eq!(cell.arcs[0].rows[0]["B"], State::Free);
         assert_eq!(cell.leakage.len(), 4);
-        assert_eq!(when_of(&cell.leakage[1]), "A&!B");
+        assert_eq!(when_of(&cell.leakage[1].levels), "A&!B");
     }
 
     #[test]
@@ -492,5 +707,71 @@ mod tests {
         assert_eq!(State::parse("FR").unwrap().initial_level(), Some(true));
         assert!(State::parse("").is_err());
         assert!(State::parse("R F").is_err());
+    }
+}
+
+#[cfg(test)]
+mod sequential_tests {
+    use super::*;
+
+    const FLOP: &str = include_str!("../cells/sky130_fd_sc_hd__dfrtp_4.toml");
+
+    #[test]
+    fn the_flip_flop_reads_with_its_checks_power_and_states() {
+        let cell = Cell::parse(FLOP).unwrap();
+        let storage = cell.storage.as_ref().unwrap();
+        assert_eq!((storage.kind.as_str(), storage.clear.as_deref()), ("ff", Some("!RESET_B")));
+        let kinds: Vec<&str> = cell.arcs.iter().map(|a| a.kind.as_str()).collect();
+        assert_eq!(
+            kinds,
+            ["rising_edge", "clear", "setup_rising", "hold_rising", "recovery_rising", "removal_rising", "min_pulse_width", "min_pulse_width"]
+        );
+        assert_eq!(cell.arcs[2].output.as_deref(), Some("Q"));
+        assert_eq!(cell.power.iter().map(|p| p.pin.as_str()).collect::<Vec<_>>(), ["CLK", "D", "RESET_B"]);
+        assert_eq!(cell.leakage.len(), 12);
+        assert_eq!(when_of(&cell.leakage[3].levels), "CLK&D&!Q&RESET_B");
+    }
+
+    fn replaced(from: &str, to: &str) -> String {
+        assert!(FLOP.contains(from), "{from}");
+        FLOP.replacen(from, to, 1)
+    }
+
+    #[test]
+    fn garbled_checks_fail() {
+        let setup_row = r#"{ CLK = "R", D = "R", RESET_B = "1", Q = "R" },"#;
+        for (bad, says) in [
+            (replaced("kind = \"setup_rising\"\nrelated = \"CLK\"\npin = \"D\"\noutput = \"Q\"", "kind = \"setup_rising\"\nrelated = \"CLK\"\npin = \"D\""), "output that judges"),
+            (replaced(setup_row, r#"{ CLK = "F", D = "R", RESET_B = "1", Q = "R" },"#), "must rise once"),
+            (replaced(setup_row, r#"{ CLK = "R", D = "1", RESET_B = "1", Q = "R" },"#), "constrained pin D"),
+            (replaced(setup_row, r#"{ CLK = "R", D = "R", RESET_B = "1", Q = "1" },"#), "output Q must rise or fall"),
+            (replaced(setup_row, r#"{ CLK = "R", D = "R", RESET_B = "R", Q = "R" },"#), "side pin RESET_B"),
+            (replaced(r#"rows = [ { CLK = "R", RESET_B = "R", D = "1", Q = "0" } ]"#, r#"rows = [ { CLK = "R", RESET_B = "R", D = "1", Q = "F" } ]"#), "keep a level"),
+            (replaced(r#"{ CLK = "RF", D = "1", RESET_B = "1", Q = "R" },"#, r#"{ CLK = "R", D = "1", RESET_B = "1", Q = "R" },"#), "must pulse"),
+            (replaced("output = \"Q\"\ninit = { CLK = \"RF\"", "output = \"D\"\ninit = { CLK = \"RF\""), "not an output"),
+        ] {
+            let error = Cell::parse(&bad).unwrap_err().0;
+            assert!(error.contains(says), "{says}: {error}");
+        }
+    }
+
+    #[test]
+    fn garbled_storage_power_and_states_fail() {
+        for (bad, says) in [
+            (replaced("clocked_on = \"CLK\"\n", ""), "needs clocked_on"),
+            (replaced("kind = \"ff\"", "kind = \"flop\""), "not ff, latch"),
+            (replaced("state = [\"IQ\", \"IQ_N\"]", "state = [\"IQ\"]"), "two state names"),
+            (replaced(r#"{ CLK = "R", D = "0", RESET_B = "1", Q = "0" },"#, r#"{ CLK = "R", D = "0", RESET_B = "1", Q = "F" },"#), "output Q must hold"),
+            (replaced(r#"{ D = "R", CLK = "0", RESET_B = "1", Q = "0" },"#, r#"{ D = "R", CLK = "R", RESET_B = "1", Q = "0" },"#), "input CLK must hold"),
+            (replaced("pin = \"RESET_B\"\ninit = { RESET_B = \"FR\", D = \"0\", Q = \"0\" }", "pin = \"Q\"\ninit = { RESET_B = \"FR\", D = \"0\", Q = \"0\" }"), "not an input"),
+            (replaced(r#"state = { RESET_B = "1", CLK = "0", D = "1", Q = "0" }"#, r#"state = { RESET_B = "1", CLK = "0", D = "0", Q = "0" }"#), "repeats"),
+            (replaced(r#"state = { RESET_B = "0", CLK = "0", D = "0", Q = "0" }"#, r#"state = { RESET_B = "0", CLK = "0", Q = "0" }"#), "input D has no level"),
+            (replaced(r#"state = { RESET_B = "0", CLK = "0", D = "0", Q = "0" }"#, r#"state = { RESET_B = "0", CLK = "R", D = "0", Q = "0" }"#), "no level"),
+        ] {
+            let error = Cell::parse(&bad).unwrap_err().0;
+            assert!(error.contains(says), "{says}: {error}");
+        }
+        let no_states: String = FLOP.split("# Every stored state").next().unwrap().to_string();
+        assert!(Cell::parse(&no_states).unwrap_err().0.contains("must list its leakage states"));
     }
 }

@@ -257,10 +257,10 @@ pub fn hand_check_leakage(setup: &Setup, cell: &Cell, liberty_text: &str) -> Res
     let mut jobs = Vec::new();
     let mut whens = Vec::new();
     for state in &cell.leakage {
-        let when = when_of(state);
+        let when = when_of(&state.levels);
         let mut sources = String::new();
         for input in cell.inputs() {
-            let Some(State::Level(level)) = state.get(&input.name) else {
+            let Some(State::Level(level)) = state.levels.get(&input.name) else {
                 bail!("{}: leakage state {when} has no level for {}", cell.name, input.name);
             };
             writeln!(sources, "v_{0} n_{0} 0 {1}", input.name, if *level { spice_number(corner.vdd) } else { "0".into() }).unwrap();

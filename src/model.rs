@@ -3,7 +3,7 @@ use std::path::PathBuf;
 
 use crate::cells::{Arc, Cell, Edge};
 use crate::kit::KitHeader;
-use crate::table::Table2;
+use crate::table::{Table1, Table2};
 
 pub struct Corner {
     pub name: String,
@@ -61,6 +61,33 @@ pub struct Refinement {
     pub remaining: Vec<(f64, f64, String, f64)>,
 }
 
+/// A constraint table: related_pin_transition by constrained_pin_transition
+/// for setup, hold, recovery and removal, related_pin_transition alone for
+/// a pulse width. Values are signed seconds.
+#[derive(Debug, Clone, PartialEq)]
+pub enum ConstraintTable {
+    One(Table1),
+    Two(Table2),
+}
+
+/// A check of one arc. `rise` is the rise_constraint (the constrained pin
+/// rising, or a high pulse), `fall` the fall_constraint.
+#[derive(Debug, Clone)]
+pub struct ConstraintModel {
+    pub arc: Arc,
+    pub rise: Option<ConstraintTable>,
+    pub fall: Option<ConstraintTable>,
+}
+
+/// Energy of an input pin's own edges at which the outputs hold, over the
+/// pin's input transition, in joules.
+#[derive(Debug, Clone)]
+pub struct PinPower {
+    pub pin: String,
+    pub rise: Table1,
+    pub fall: Table1,
+}
+
 #[derive(Debug, Clone)]
 pub struct CellModel {
     pub cell: Cell,
@@ -71,6 +98,8 @@ pub struct CellModel {
     /// `when` string and leakage power of each static state
     pub leakage: Vec<(String, f64)>,
     pub arcs: Vec<ArcModel>,
+    pub constraints: Vec<ConstraintModel>,
+    pub pin_power: Vec<PinPower>,
     pub max_transition: f64,
 }
 

@@ -38,6 +38,32 @@ impl Table2 {
     }
 }
 
+/// A one-axis table, such as a pulse width over related_pin_transition.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Table1 {
+    pub index_1: Vec<f64>,
+    pub values: Vec<f64>,
+}
+
+impl Table1 {
+    pub fn new(index_1: Vec<f64>, values: Vec<f64>) -> Result<Self> {
+        check_axis("index_1", &index_1)?;
+        if values.len() != index_1.len() {
+            bail!("table holds {} values for {} index points", values.len(), index_1.len());
+        }
+        if values.iter().any(|v| !v.is_finite()) {
+            bail!("table holds a value that is not a number");
+        }
+        Ok(Table1 { index_1, values })
+    }
+
+    /// Linear interpolation inside the axis, and an error outside it.
+    pub fn lookup(&self, x1: f64) -> Result<f64> {
+        let (i, u) = locate("index_1", &self.index_1, x1)?;
+        Ok((1.0 - u) * self.values[i] + u * self.values[i + 1])
+    }
+}
+
 fn check_axis(name: &str, axis: &[f64]) -> Result<()> {
     if axis.len() < 2 {
         bail!("{name} needs at least two points");
@@ -109,6 +135,31 @@ mod tests {
         assert!(t.lookup(2.0, 40.0 * (1.0 + 1e-9)).is_err());
         assert!(t.lookup(1.0 * (1.0 - 1e-9), 20.0).is_err());
         assert!(t.lookup(f64::NAN, 20.0).is_err());
+    }
+
+    fn line() -> Table1 {
+        Table1::new(vec![5.0, 20.0, 100.0], vec![-3.0, 9.0, 41.0]).unwrap()
+    }
+
+    #[test]
+    fn one_axis_on_and_off_the_grid() {
+        let t = line();
+        assert_eq!(t.lookup(5.0).unwrap(), -3.0);
+        assert_eq!(t.lookup(100.0).unwrap(), 41.0);
+        // a fifth of the way across the first interval, and 0.75 of the last
+        assert!((t.lookup(8.0).unwrap() - (-3.0 + 0.2 * 12.0)).abs() < 1e-12);
+        assert!((t.lookup(80.0).unwrap() - (9.0 + 0.75 * 32.0)).abs() < 1e-12);
+    }
+
+    #[test]
+    fn one_axis_outside_or_garbled_fails() {
+        let t = line();
+        assert!(t.lookup(100.0 * (1.0 + 1e-9)).is_err());
+        assert!(t.lookup(4.999).is_err());
+        assert!(t.lookup(f64::NAN).is_err());
+        assert!(Table1::new(vec![1.0, 2.0], vec![1.0]).is_err());
+        assert!(Table1::new(vec![2.0, 1.0], vec![1.0, 2.0]).is_err());
+        assert!(Table1::new(vec![1.0, 2.0], vec![1.0, f64::INFINITY]).is_err());
     }
 
     #[test]

@@ -80,7 +80,7 @@ pub fn characterize_cell(setup: &Setup, cell: &Cell, lef_text: &str) -> Result<C
         if !(power > 0.0) {
             bail!("{}: leakage state {} draws {power:e} W", cell.name, number + 1);
         }
-        leakage.push((when_of(state), power));
+        leakage.push((when_of(&state.levels), power));
     }
     let mut pin_caps = BTreeMap::new();
     for (pin, output) in inputs.iter().zip(outputs) {
@@ -91,7 +91,7 @@ pub fn characterize_cell(setup: &Setup, cell: &Cell, lef_text: &str) -> Result<C
     for arc in &cell.arcs {
         arcs.push(characterize_arc(setup, cell, &ports, arc, None)?);
     }
-    Ok(CellModel { cell: cell.clone(), area, ports, pin_caps, leakage, arcs, max_transition: LAST_SLEW })
+    Ok(CellModel { cell: cell.clone(), area, ports, pin_caps, leakage, arcs, constraints: Vec::new(), pin_power: Vec::new(), max_transition: LAST_SLEW })
 }
 #[cfg(test)]
 mod tests {

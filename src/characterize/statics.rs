@@ -22,7 +22,7 @@ pub fn side_levels(cell: &Cell, pin: &str) -> BTreeMap<String, State> {
         .flat_map(|a| a.rows.first())
         .next()
         .cloned()
-        .unwrap_or_else(|| cell.leakage[0].clone());
+        .unwrap_or_else(|| cell.leakage[0].levels.clone());
     expand_free(&row).remove(0)
 }
 
@@ -103,7 +103,7 @@ pub fn leakage_job(setup: &Setup, cell: &Cell, ports: &[String]) -> Result<Job> 
         let supply = format!("p_{tag}");
         writeln!(circuit, "vdd_{tag} {supply} 0 {}", spice_number(corner.vdd)).unwrap();
         for input in cell.inputs() {
-            let level = match state.get(&input.name) {
+            let level = match state.levels.get(&input.name) {
                 Some(State::Level(level)) => *level,
                 Some(_) => bail!("{}: leakage state {} needs an initial phase, which is not characterised yet", cell.name, number + 1),
                 None => bail!("{}: leakage state {} gives no level for {}", cell.name, number + 1, input.name),

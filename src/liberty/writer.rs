@@ -303,6 +303,8 @@ mod tests {
             pin_caps: BTreeMap::from([("A".to_string(), (5.5 * FF, 4.8 * FF))]),
             leakage: vec![("!A".into(), 2.0 * NW), ("A".into(), 4.0 * NW)],
             arcs: vec![ArcModel { arc, rise: Some(rise), fall: Some(fall), refinement: Refinement::default() }],
+            constraints: Vec::new(),
+            pin_power: Vec::new(),
             max_transition: 3.0 * NS,
             cell,
         };
