@@ -1,5 +1,8 @@
 pub mod writer;
 
+use crate::model::ConstraintTable;
+use crate::table::{Table1, Table2};
+use crate::units::NS;
 use crate::{bail, err, Result};
 
 /// A simple attribute of a pin in a Liberty text, such as `rise_capacitance`.
@@ -62,7 +65,7 @@ fn group_body<'a>(text: &'a str, kind: &str, name: &str) -> Option<&'a str> {
 
 /// A two-axis table of a pin's `internal_power` group for one related pin,
 /// in the Liberty's own units.
-pub fn power_table(text: &str, cell: &str, pin: &str, related: &str, group: &str) -> Result<crate::table::Table2> {
+pub fn power_table(text: &str, cell: &str, pin: &str, related: &str, group: &str) -> Result<Table2> {
     let cell_body = group_body(text, "cell", cell).ok_or_else(|| err!("no cell {cell} in the Liberty"))?;
     let pin_body = group_body(cell_body, "pin", pin).ok_or_else(|| err!("{cell}: no pin {pin} in the Liberty"))?;
     let power = unnamed_groups(pin_body, "internal_power")
@@ -114,30 +117,76 @@ fn unnamed_groups<'a>(text: &'a str, kind: &str) -> Vec<&'a str> {
     groups
 }
 
-fn read_table(body: &str) -> Result<crate::table::Table2> {
-    let list = |name: &str| -> Result<Vec<Vec<f64>>> {
-        let start = body.find(&format!("{name} (")).or_else(|| body.find(&format!("{name}("))).ok_or_else(|| err!("no {name}"))?;
-        let open = start + body[start..].find('(').unwrap();
-        let close = open + body[open..].find(");").ok_or_else(|| err!("{name} is not closed"))?;
-        body[open + 1..close]
-            .split('"')
-            .skip(1)
-            .step_by(2)
-            .map(|row| {
-                row.split(',')
-                    .map(|v| v.trim().parse::<f64>().map_err(|_| err!("{name} holds '{}'", v.trim())))
-                    .collect()
-            })
-            .collect()
+/// Numbers of a table statement such as `values ("1, 2", "3, 4");`, a list
+/// a quoted string.
+fn table_lists(body: &str, name: &str) -> Result<Vec<Vec<f64>>> {
+    let start = body.find(&format!("{name} (")).or_else(|| body.find(&format!("{name}("))).ok_or_else(|| err!("no {name}"))?;
+    let open = start + body[start..].find('(').unwrap();
+    let close = open + body[open..].find(");").ok_or_else(|| err!("{name} is not closed"))?;
+    body[open + 1..close]
+        .split('"')
+        .skip(1)
+        .step_by(2)
+        .map(|row| {
+            row.split(',')
+                .map(|v| v.trim().parse::<f64>().map_err(|_| err!("{name} holds '{}'", v.trim())))
+                .collect()
+        })
+        .collect()
+}
+
+fn table_list(body: &str, name: &str) -> Result<Vec<f64>> {
+    let mut rows = table_lists(body, name)?;
+    if rows.len() != 1 {
+        bail!("{name} is not one list");
+    }
+    Ok(rows.remove(0))
+}
+
+fn read_table(body: &str) -> Result<Table2> {
+    Table2::new(table_list(body, "index_1")?, table_list(body, "index_2")?, table_lists(body, "values")?)
+}
+
+/// One constraint table of a pin's check, `rise_constraint` or
+/// `fall_constraint`, in seconds. A table with no index_2 is a pulse width
+/// over related_pin_transition.
+pub fn constraint_table(text: &str, cell: &str, pin: &str, related: &str, timing_type: &str, group: &str) -> Result<ConstraintTable> {
+    let cell_body = group_body(text, "cell", cell).ok_or_else(|| err!("no cell {cell} in the Liberty"))?;
+    let pin_body = group_body(cell_body, "pin", pin).ok_or_else(|| err!("{cell}: no pin {pin} in the Liberty"))?;
+    let name = format!("{cell} pin {pin} {timing_type} from {related}");
+    let timing = unnamed_groups(pin_body, "timing")
+        .into_iter()
+        .filter(|body| attribute_text(body, "related_pin").as_deref() == Some(related))
+        .find(|body| attribute_text(body, "timing_type").as_deref() == Some(timing_type))
+        .ok_or_else(|| err!("{name}: no such timing group"))?;
+    let body = group_body(timing, group, "*").ok_or_else(|| err!("{name}: no {group}"))?;
+    let seconds = |values: Vec<f64>| values.into_iter().map(|v| v * NS).collect::<Vec<f64>>();
+    let table = if body.contains("index_2") {
+        let table = read_table(body).map_err(|e| err!("{name} {group}: {e}"))?;
+        let values = table.values.into_iter().map(seconds).collect();
+        ConstraintTable::Two(Table2::new(seconds(table.index_1), seconds(table.index_2), values)?)
+    } else {
+        let index = table_list(body, "index_1").map_err(|e| err!("{name} {group}: {e}"))?;
+        let values = table_list(body, "values").map_err(|e| err!("{name} {group}: {e}"))?;
+        ConstraintTable::One(Table1::new(seconds(index), seconds(values)).map_err(|e| err!("{name} {group}: {e}"))?)
     };
-    let one = |name: &str| -> Result<Vec<f64>> {
-        let mut rows = list(name)?;
-        if rows.len() != 1 {
-            bail!("{name} is not one list");
+    Ok(table)
+}
+
+/// The unquoted text of a simple attribute at the top of a group body.
+fn attribute_text(body: &str, attribute: &str) -> Option<String> {
+    let mut depth = 0;
+    for statement in body.split_inclusive([';', '{', '}']) {
+        if depth == 0 {
+            if let Some((name, value)) = statement.trim_end_matches(';').split_once(':') {
+                if name.trim() == attribute {
+                    return Some(value.trim().trim_matches('"').to_string());
+                }
+            }
         }
-        Ok(rows.remove(0))
-    };
-    crate::table::Table2::new(one("index_1")?, one("index_2")?, list("values")?)
+        depth += statement.matches('{').count() as i32 - statement.matches('}').count() as i32;
+    }
+    None
 }
 
 #[cfg(test)]
@@ -205,5 +254,50 @@ mod tests {
         assert!(pin_attribute(LIB, "nand", "A", "rise_capacitance").is_err());
         assert!(pin_attribute(LIB, "inv", "B", "rise_capacitance").is_err());
         assert!(pin_attribute(&LIB.replace("0.0049", "O.0049"), "inv", "A", "fall_capacitance").is_err());
+    }
+
+    const CHECKS: &str = r#"cell ("ff") {
+        pin ("CLK") {
+            timing () {
+                related_pin : "CLK";
+                timing_type : "min_pulse_width";
+                fall_constraint ("pulse_3") { index_1 ("0.01, 0.5, 1.5"); values ("0.21, 0.83, 2.5"); }
+                rise_constraint ("pulse_3") { index_1 ("0.01, 0.5, 1.5"); values ("0.19, 0.8, 2.4"); }
+            }
+        }
+        pin ("D") {
+            timing () {
+                related_pin : "CLK";
+                timing_type : "hold_rising";
+                rise_constraint ("constraint_2x2") { index_1 ("0.01, 1.5"); index_2 ("0.02, 1.0"); values ("-0.03, -0.18", "0.06, -0.08"); }
+            }
+            timing () {
+                related_pin : "CLK";
+                timing_type : "setup_rising";
+                rise_constraint ("constraint_2x2") { index_1 ("0.01, 1.5"); index_2 ("0.02, 1.0"); values ("0.06, 0.25", "-0.04, 0.1"); }
+                fall_constraint ("constraint_2x2") { index_1 ("0.01, 1.5"); index_2 ("0.02, 1.0"); values ("0.1, 0.6", "-0.09, 0.4"); }
+            }
+        }
+    }"#;
+
+    #[test]
+    fn reads_constraint_tables_in_seconds() {
+        let ConstraintTable::Two(setup) = constraint_table(CHECKS, "ff", "D", "CLK", "setup_rising", "fall_constraint").unwrap() else { panic!() };
+        assert_eq!(setup.index_2, vec![0.02 * NS, 1.0 * NS]);
+        assert!((setup.values[1][0] - (-0.09 * NS)).abs() < 1e-21);
+        let ConstraintTable::Two(hold) = constraint_table(CHECKS, "ff", "D", "CLK", "hold_rising", "rise_constraint").unwrap() else { panic!() };
+        assert!((hold.values[0][1] - (-0.18 * NS)).abs() < 1e-21);
+        let ConstraintTable::One(high) = constraint_table(CHECKS, "ff", "CLK", "CLK", "min_pulse_width", "rise_constraint").unwrap() else { panic!() };
+        assert!((high.values[2] - 2.4 * NS).abs() < 1e-21);
+    }
+
+    #[test]
+    fn missing_or_garbled_constraint_tables_fail() {
+        assert!(constraint_table(CHECKS, "ff", "D", "CLK", "hold_rising", "fall_constraint").is_err());
+        assert!(constraint_table(CHECKS, "ff", "D", "CLK", "recovery_rising", "rise_constraint").is_err());
+        assert!(constraint_table(CHECKS, "ff", "D", "RESET_B", "setup_rising", "rise_constraint").is_err());
+        assert!(constraint_table(CHECKS, "ff", "Q", "CLK", "setup_rising", "rise_constraint").is_err());
+        assert!(constraint_table(&CHECKS.replace("\"0.19, 0.8, 2.4\"", "\"0.19, 0.8\""), "ff", "CLK", "CLK", "min_pulse_width", "rise_constraint").is_err());
+        assert!(constraint_table(&CHECKS.replace("-0.09, 0.4", "-0.09, O.4"), "ff", "D", "CLK", "setup_rising", "fall_constraint").is_err());
     }
 }
