@@ -1,7 +1,7 @@
 use std::collections::BTreeMap;
 use std::fmt::Write as _;
 
-use crate::cells::{expand_free, slowest, Arc, Cell, Direction, Edge, State, DELAY_KINDS};
+use crate::cells::{expand_free, slowest, when_of, Arc, Cell, Direction, Edge, State, DELAY_KINDS};
 use crate::kit::KitHeader;
 use crate::model::{ArcModel, EdgeFigures, EdgeTables, Figures};
 use crate::spice::{fill, load_template, Job, JobOutput};
@@ -12,9 +12,15 @@ use super::grid::{grid_table, refine, BASE_POINTS, FIRST_LOAD, FIRST_SLEW, LAST_
 use super::stimulus::{arc_instances, base_fields, port_nodes, ramp_time, row_edge, waveform, Timeline};
 use super::Setup;
 
-/// Largest supply current before the edge that we still take as leakage.
-/// More means the initial phase has not settled, and the energy would be off.
-const QUIET_CURRENT: f64 = 1e-6;
+/// Quiet before the edge: the supply current of the late window may exceed
+/// the starting state's leakage by this multiple plus the floor, and may
+/// have fallen from the earlier window by at most this fraction of itself
+/// plus the floor. The floor covers the slow tail of a flop's internal
+/// nodes (about 0.15 nA 5 ns after its data moved), which biases an energy
+/// by under 0.4 aJ a nanosecond of window; an unsettled phase drew 0.24 uA.
+pub const QUIET_MULTIPLE: f64 = 20.0;
+pub const QUIET_FALL: f64 = 0.5;
+pub const QUIET_FLOOR: f64 = 0.2e-9;
 
 /// Largest distance from a rail, as a share of VDD, at which an output that
 /// the initial phase sets is taken to hold its level.
@@ -57,7 +63,7 @@ fn delay_measures(cell: &Cell, arc: &Arc, header: &KitHeader, vdd: f64) -> Resul
     let t = &header.thresholds;
     let timeline = Timeline::of(arc);
     let td = spice_number(timeline.edge);
-    let (quiet_from, quiet_to) = timeline.quiet();
+    let ((quiet_from, quiet_to), (early_from, early_to)) = timeline.quiet();
     let mut text = String::new();
     for (r, v, states) in arc_instances(arc) {
         let tag = format!("r{r}v{v}");
@@ -101,7 +107,14 @@ fn delay_measures(cell: &Cell, arc: &Arc, header: &KitHeader, vdd: f64) -> Resul
             spice_number(quiet_to)
         )
         .unwrap();
-        for name in ["delay", "slew", "charge", "static"] {
+        writeln!(
+            text,
+            "  meas tran m_early_{tag} avg i(vdd_{tag}) from={} to={}",
+            spice_number(early_from),
+            spice_number(early_to)
+        )
+        .unwrap();
+        for name in ["delay", "slew", "charge", "static", "early"] {
             writeln!(text, "  echo \"{name}_{tag} = $&m_{name}_{tag}\"").unwrap();
         }
 
@@ -120,14 +133,51 @@ fn delay_measures(cell: &Cell, arc: &Arc, header: &KitHeader, vdd: f64) -> Resul
 
 /// Stop time and largest step of a delay point. The settling allowance is
 /// generous: a point whose output has not crossed by then fails its measure.
-/// A step of a hundredth of the slower of input ramp and output edge kept
-/// delay and slew within 0.12 % of a run with five times finer steps and
-/// reltol=1e-5 (six points over the corners of the clkinv_2 grid).
+/// The step is a twenty-fifth of the slower of input ramp and output edge,
+/// at least 1 ps: on dfrtp_4 CLK to Q at 5 ps input slew, a 2 ps step gave
+/// delay and slew within 0.06 % of a 0.05 ps step at 0.5 and 50 fF, in a
+/// fortieth of the time (tests/cases/step_size.sp, reports/characterize.md).
 fn delay_timing(edge: f64, ramp: f64, load: f64) -> (f64, f64) {
     let stop = edge + ramp + 1.0 * NS + 12e3 * load;
     let output_guess = 2e3 * (load + 2.0 * FF);
-    let step = (ramp.max(output_guess) / 100.0).clamp(0.05 * PS, 10.0 * PS);
+    let step = (ramp.max(output_guess) / 25.0).clamp(1.0 * PS, 10.0 * PS);
     (stop, step)
+}
+
+/// Pins and levels just before the row's edge: the inputs' starting levels
+/// and the outputs that the initial phase sets, as a Liberty `when`.
+pub(crate) fn starting_state(cell: &Cell, init: &BTreeMap<String, State>, row: &BTreeMap<String, State>) -> String {
+    let mut levels = BTreeMap::new();
+    for pin in &cell.pins {
+        let level = match pin.direction {
+            Direction::Input => row.get(&pin.name).and_then(State::initial_level),
+            Direction::Output => match init.get(&pin.name) {
+                Some(State::Level(level)) => Some(*level),
+                _ => None,
+            },
+        };
+        if let Some(level) = level {
+            levels.insert(pin.name.clone(), State::Level(level));
+        }
+    }
+    when_of(&levels)
+}
+
+/// Whether the supply has settled before the edge, from the mean supply
+/// current of the late and the early window (ngspice's sign, negative
+/// while the supply delivers) and the leakage current of the state.
+pub fn check_quiet(late: f64, early: f64, leakage: f64) -> Result<()> {
+    let (late, early) = (-late, -early);
+    if !(late.is_finite() && early.is_finite() && leakage.is_finite()) {
+        bail!("quiet window currents {late:e} and {early:e} A, leakage {leakage:e} A");
+    }
+    if late > QUIET_MULTIPLE * leakage + QUIET_FLOOR {
+        bail!("supply draws {late:e} A before the edge against {leakage:e} A of leakage, so the cell has not settled");
+    }
+    if early - late > QUIET_FALL * late.abs() + QUIET_FLOOR {
+        bail!("supply current still falls before the edge ({early:e} A, then {late:e} A), so the cell has not settled");
+    }
+    Ok(())
 }
 
 fn point_label(slew: f64, load: f64) -> String {
@@ -184,7 +234,8 @@ fn delay_jobs(setup: &Setup, cell: &Cell, ports: &[String], arc: &Arc, points: &
 
 /// Figures of one point from a delay run, the slowest variant of each row
 /// kept and, where rows share an output edge, the slowest row.
-fn point_figures(cell: &Cell, arc: &Arc, output: &JobOutput, label: &str, load: f64, window: f64, vdd: f64) -> Result<Figures> {
+#[allow(clippy::too_many_arguments)]
+fn point_figures(cell: &Cell, arc: &Arc, output: &JobOutput, label: &str, load: f64, window: f64, vdd: f64, derate: f64, leakage: &BTreeMap<String, f64>) -> Result<Figures> {
     let mut figures = Figures::default();
     for (r, row) in arc.rows.iter().enumerate() {
         let edge = row_edge(arc, row)?;
@@ -198,13 +249,14 @@ fn point_figures(cell: &Cell, arc: &Arc, output: &JobOutput, label: &str, load: 
             let slew = output.get(label, &format!("slew_{tag}")).map_err(named)?;
             let charge = output.get(label, &format!("charge_{tag}")).map_err(named)?;
             let static_current = output.get(label, &format!("static_{tag}")).map_err(named)?;
+            let early_current = output.get(label, &format!("early_{tag}")).map_err(named)?;
             // a slow input into a light load gives a negative delay, which is real
             if slew <= 0.0 {
                 bail!("point {label} row {} variant {}: slew {slew:e} s", r + 1, v + 1);
             }
-            if static_current.abs() > QUIET_CURRENT {
-                bail!("point {label} row {} variant {}: supply draws {static_current:e} A before the edge, so the cell has not settled", r + 1, v + 1);
-            }
+            let state = starting_state(cell, &arc.init[r], &expand_free(row)[v]);
+            let power = leakage.get(&state).ok_or_else(|| err!("point {label} row {} variant {}: no leakage state {state}", r + 1, v + 1))?;
+            check_quiet(static_current, early_current, power / vdd).map_err(|e| err!("point {label} row {} variant {}: {e}", r + 1, v + 1))?;
             for (pin, state) in &arc.init[r] {
                 let (Some(p), State::Level(expected)) = (cell.pin(pin), state) else { continue };
                 if p.direction != Direction::Output {
@@ -223,7 +275,7 @@ fn point_figures(cell: &Cell, arc: &Arc, output: &JobOutput, label: &str, load: 
                 energy -= load * vdd * vdd;
             }
             delays.push(Some(delay));
-            slews.push(Some(slew));
+            slews.push(Some(slew / derate));
             energies.push(energy);
         }
         let (worst, delay) = slowest(&delays).map_err(|e| err!("point {label} row {}: {e}", r + 1))?;
@@ -241,7 +293,7 @@ fn point_figures(cell: &Cell, arc: &Arc, output: &JobOutput, label: &str, load: 
 }
 
 /// Simulates points of an arc and returns their figures in the same order.
-fn simulate_arc(setup: &Setup, cell: &Cell, ports: &[String], arc: &Arc, points: &[(f64, f64)]) -> Result<Vec<Figures>> {
+fn simulate_arc(setup: &Setup, cell: &Cell, ports: &[String], arc: &Arc, leakage: &BTreeMap<String, f64>, points: &[(f64, f64)]) -> Result<Vec<Figures>> {
     let corner = setup.corner;
     let jobs = delay_jobs(setup, cell, ports, arc, points)?;
     let outputs = setup.runner.run(&jobs);
@@ -259,7 +311,7 @@ fn simulate_arc(setup: &Setup, cell: &Cell, ports: &[String], arc: &Arc, points:
         let output = JobOutput { points: BTreeMap::from([(label.clone(), by_label.remove(&label).unwrap_or_default())]) };
         let ramp = ramp_time(slew, &corner.header, Edge::Rise);
         let (stop, _) = delay_timing(edge, ramp, load);
-        let f = point_figures(cell, arc, &output, &label, load, stop - edge, corner.vdd)
+        let f = point_figures(cell, arc, &output, &label, load, stop - edge, corner.vdd, corner.header.slew_derate, leakage)
             .map_err(|e| err!("{} {} to {}: {e}", cell.name, arc.related, arc.pin))?;
         figures.push(f);
     }
@@ -268,9 +320,9 @@ fn simulate_arc(setup: &Setup, cell: &Cell, ports: &[String], arc: &Arc, points:
 
 /// The load at which the slower output edge reaches `MAX_OUTPUT_SLEW` at the
 /// first index slew, from a straight line through two large loads.
-fn slew_limited_load(setup: &Setup, cell: &Cell, ports: &[String], arc: &Arc) -> Result<f64> {
+fn slew_limited_load(setup: &Setup, cell: &Cell, ports: &[String], arc: &Arc, leakage: &BTreeMap<String, f64>) -> Result<f64> {
     let probes = [200.0 * FF, 600.0 * FF];
-    let figures = simulate_arc(setup, cell, ports, arc, &probes.map(|l| (FIRST_SLEW, l)))?;
+    let figures = simulate_arc(setup, cell, ports, arc, leakage, &probes.map(|l| (FIRST_SLEW, l)))?;
     let worst = |f: &Figures| {
         [f.rise, f.fall].iter().flatten().map(|e| e.slew).fold(0.0_f64, f64::max)
     };
@@ -287,15 +339,17 @@ fn round_significant(value: f64, digits: i32) -> f64 {
     (value * scale).round() / scale
 }
 
-pub fn characterize_arc(setup: &Setup, cell: &Cell, ports: &[String], arc: &Arc, study_ceff: Option<f64>) -> Result<ArcModel> {
+/// Tables of a delay arc. `leakage` gives the leakage power of each static
+/// state by its `when`, against which the supply is judged quiet.
+pub fn characterize_arc(setup: &Setup, cell: &Cell, ports: &[String], arc: &Arc, leakage: &BTreeMap<String, f64>, study_ceff: Option<f64>) -> Result<ArcModel> {
     if !DELAY_KINDS.contains(&arc.kind.as_str()) {
         bail!("{} {} to {}: {} arcs are not characterised yet", cell.name, arc.related, arc.pin, arc.kind);
     }
-    let last_load = slew_limited_load(setup, cell, ports, arc)?.max(1.2 * study_ceff.unwrap_or(0.0));
+    let last_load = slew_limited_load(setup, cell, ports, arc, leakage)?.max(1.2 * study_ceff.unwrap_or(0.0));
     let slews = log_space(FIRST_SLEW, LAST_SLEW, BASE_POINTS);
     let loads = log_space(FIRST_LOAD, last_load, BASE_POINTS);
     let (slews, loads, sims, refinement) =
-        refine(slews, loads, |points| simulate_arc(setup, cell, ports, arc, points))?;
+        refine(slews, loads, |points| simulate_arc(setup, cell, ports, arc, leakage, points))?;
 
     let mut model = ArcModel { arc: arc.clone(), rise: None, fall: None, refinement };
     for edge in [Edge::Rise, Edge::Fall] {

@@ -1,7 +1,7 @@
 use std::collections::BTreeMap;
 use std::path::PathBuf;
 
-use crate::cells::{when_of, Cell};
+use crate::cells::Cell;
 use crate::model::{CellModel, Corner};
 use crate::spice::Runner;
 use crate::{bail, err, Result};
@@ -13,7 +13,7 @@ pub mod statics;
 
 pub use delay::characterize_arc;
 pub use grid::{BASE_POINTS, FIRST_LOAD, FIRST_SLEW, LAST_SLEW};
-pub use statics::{capacitance_from, leakage_job, pin_capacitance_job, side_levels, CAPACITANCE_SETTLE};
+pub use statics::{capacitance_from, leakage_from, leakage_jobs, pin_capacitance_job, side_levels, CAPACITANCE_SETTLE};
 pub use stimulus::{base_fields, port_nodes, ramp_time};
 
 /// gmin of every deck. At ngspice's default of 1e-12 the gmin conductances
@@ -67,29 +67,24 @@ pub fn characterize_cell(setup: &Setup, cell: &Cell, lef_text: &str) -> Result<C
     let area = lef_area(lef_text, &cell.name)?;
 
     // leakage and pin capacitance share one round of runs
-    let mut jobs = vec![leakage_job(setup, cell, &ports)?];
+    let mut jobs = leakage_jobs(setup, cell, &ports)?;
+    let leakage_count = jobs.len();
     let inputs: Vec<String> = cell.inputs().map(|p| p.name.clone()).collect();
     for pin in &inputs {
         jobs.push(pin_capacitance_job(setup, cell, &ports, pin, CAPACITANCE_SETTLE)?);
     }
     let mut outputs = setup.runner.run(&jobs).into_iter();
-    let leak_output = outputs.next().expect("leakage job")?;
-    let mut leakage = Vec::new();
-    for (number, state) in cell.leakage.iter().enumerate() {
-        let power = leak_output.get("leakage", &format!("leakage_s{number}"))?;
-        if !(power > 0.0) {
-            bail!("{}: leakage state {} draws {power:e} W", cell.name, number + 1);
-        }
-        leakage.push((when_of(&state.levels), power));
-    }
+    let leakage_outputs = outputs.by_ref().take(leakage_count).collect::<Result<Vec<_>>>()?;
+    let leakage = leakage_from(cell, &leakage_outputs, setup.corner.vdd)?;
     let mut pin_caps = BTreeMap::new();
     for (pin, output) in inputs.iter().zip(outputs) {
         pin_caps.insert(pin.clone(), capacitance_from(&output?, pin, setup.corner.vdd)?);
     }
 
+    let leakage_by_state: BTreeMap<String, f64> = leakage.iter().cloned().collect();
     let mut arcs = Vec::new();
     for arc in &cell.arcs {
-        arcs.push(characterize_arc(setup, cell, &ports, arc, None)?);
+        arcs.push(characterize_arc(setup, cell, &ports, arc, &leakage_by_state, None)?);
     }
     Ok(CellModel { cell: cell.clone(), area, ports, pin_caps, leakage, arcs, constraints: Vec::new(), pin_power: Vec::new(), max_transition: LAST_SLEW })
 }

@@ -1,13 +1,13 @@
 use std::collections::BTreeMap;
 use std::fmt::Write as _;
 
-use crate::cells::{expand_free, Cell, Direction, Edge, State};
+use crate::cells::{expand_free, when_of, Cell, Direction, Edge, State};
 use crate::spice::{fill, load_template, Job, JobOutput};
 use crate::units::{log_space, spice_number, NS, PS};
-use crate::{bail, Result};
+use crate::{bail, err, Result};
 
 use super::grid::{BASE_POINTS, FIRST_LOAD, FIRST_SLEW, LAST_SLEW};
-use super::stimulus::{base_fields, level_of, port_nodes, ramp_time, waveform, Timeline, EDGE_TIME};
+use super::stimulus::{base_fields, port_nodes, ramp_time, waveform, Timeline, CHECK_SETTLE, EDGE_TIME};
 use super::Setup;
 
 // Pin capacitance
@@ -94,32 +94,113 @@ pub const CAPACITANCE_SETTLE: f64 = 1.0 * NS;
 
 // Leakage
 
-pub fn leakage_job(setup: &Setup, cell: &Cell, ports: &[String]) -> Result<Job> {
+/// Length of a leakage run after an initial phase, and the two windows at
+/// its end whose mean supply currents must agree within `LEAKAGE_SETTLED`.
+/// On dfrtp_4 the current was 2.4 nA 10 ns after the phase, 88 pA at
+/// 300 ns and 11.0 pA at 30 us, against 10 to 11 pA at an operating point.
+pub const LEAKAGE_STOP: f64 = 30e-6;
+pub const LEAKAGE_WINDOW: f64 = 5e-6;
+pub const LEAKAGE_SETTLED: f64 = 0.05;
+
+/// Leakage runs: one operating point for the states that need no initial
+/// phase, and one long transient for those that do. Each state is printed
+/// as `leakage_sN` under the point `leakage`.
+pub fn leakage_jobs(setup: &Setup, cell: &Cell, ports: &[String]) -> Result<Vec<Job>> {
     let corner = setup.corner;
-    let mut circuit = String::new();
-    let mut measures = String::new();
+    let vdd = corner.vdd;
+    let mut plain = (String::new(), String::new());
+    let mut phased = (String::new(), String::new());
     for (number, state) in cell.leakage.iter().enumerate() {
         let tag = format!("s{number}");
         let supply = format!("p_{tag}");
-        writeln!(circuit, "vdd_{tag} {supply} 0 {}", spice_number(corner.vdd)).unwrap();
+        let (circuit, measures) = if state.init.is_empty() { &mut plain } else { &mut phased };
+        writeln!(circuit, "vdd_{tag} {supply} 0 {}", spice_number(vdd)).unwrap();
+        let timeline = Timeline::after(std::slice::from_ref(&state.init), CHECK_SETTLE);
         for input in cell.inputs() {
-            let level = match state.levels.get(&input.name) {
-                Some(State::Level(level)) => *level,
-                Some(_) => bail!("{}: leakage state {} needs an initial phase, which is not characterised yet", cell.name, number + 1),
-                None => bail!("{}: leakage state {} gives no level for {}", cell.name, number + 1, input.name),
-            };
-            writeln!(circuit, "v_{tag}_{0} {tag}_{0} 0 {1}", input.name, level_of(level, corner.vdd)).unwrap();
+            let level = state.levels.get(&input.name).ok_or_else(|| err!("{}: leakage state {} gives no level for {}", cell.name, number + 1, input.name))?;
+            let line = waveform(&format!("v_{tag}_{}", input.name), &format!("{tag}_{}", input.name), state.init.get(&input.name), level, &timeline, vdd, "0")?;
+            writeln!(circuit, "{line}").unwrap();
         }
         writeln!(circuit, "x_{tag} {} {}", port_nodes(ports, &tag, &supply), cell.name).unwrap();
-        writeln!(measures, "let power_{tag} = -i(vdd_{tag}) * {}", spice_number(corner.vdd)).unwrap();
-        writeln!(measures, "echo \"leakage_{tag} = $&power_{tag}\"").unwrap();
+
+        if state.init.is_empty() {
+            writeln!(measures, "let power_{tag} = -i(vdd_{tag}) * {}", spice_number(vdd)).unwrap();
+            writeln!(measures, "echo \"leakage_{tag} = $&power_{tag}\"").unwrap();
+        } else {
+            let late = LEAKAGE_STOP - LEAKAGE_WINDOW;
+            let early = late - LEAKAGE_WINDOW;
+            writeln!(measures, "meas tran m_late_{tag} avg i(vdd_{tag}) from={} to={}", spice_number(late), spice_number(LEAKAGE_STOP)).unwrap();
+            writeln!(measures, "meas tran m_early_{tag} avg i(vdd_{tag}) from={} to={}", spice_number(early), spice_number(late)).unwrap();
+            writeln!(measures, "echo \"leakage_{tag} = $&m_late_{tag}\"").unwrap();
+            writeln!(measures, "echo \"early_{tag} = $&m_early_{tag}\"").unwrap();
+        }
+        for pin in cell.pins.iter().filter(|p| p.direction == Direction::Output) {
+            if let Some(State::Level(_)) = state.levels.get(&pin.name) {
+                let probe = if state.init.is_empty() { format!("let m_level_{tag}_{0} = v({tag}_{0})", pin.name) } else { format!("meas tran m_level_{tag}_{0} find v({tag}_{0}) at={1}", pin.name, spice_number(LEAKAGE_STOP - 1.0 * NS)) };
+                writeln!(measures, "{probe}").unwrap();
+                writeln!(measures, "echo \"level_{tag}_{0} = $&m_level_{tag}_{0}\"", pin.name).unwrap();
+            }
+        }
     }
-    let mut fields = base_fields(setup, cell);
-    fields.insert("circuit", circuit);
-    fields.insert("measures", measures);
-    fields.insert("point", "leakage".to_string());
-    let template = load_template(&setup.decks, "leakage.sp")?;
-    Ok(Job { name: format!("{} leakage", cell.name), deck: fill(&template, &fields)?, points: vec!["leakage".to_string()] })
+
+    let mut jobs = Vec::new();
+    for (circuit, measures, template, name) in [
+        (&plain.0, &plain.1, "leakage.sp", "leakage"),
+        (&phased.0, &phased.1, "leakage_phase.sp", "leakage of stored states"),
+    ] {
+        if circuit.is_empty() {
+            continue;
+        }
+        let mut fields = base_fields(setup, cell);
+        fields.insert("circuit", circuit.clone());
+        fields.insert("measures", measures.clone());
+        fields.insert("point", "leakage".to_string());
+        if template == "leakage_phase.sp" {
+            fields.insert("step", spice_number(1.0 * NS));
+            fields.insert("stop", spice_number(LEAKAGE_STOP));
+            fields.insert("largest", spice_number(100.0 * NS));
+        }
+        let template = load_template(&setup.decks, template)?;
+        jobs.push(Job { name: format!("{} {name}", cell.name), deck: fill(&template, &fields)?, points: vec!["leakage".to_string()] });
+    }
+    Ok(jobs)
+}
+
+/// Leakage power of every state from the leakage runs, in the order of the
+/// cell file. A state whose output is not at the level it names, or whose
+/// supply current still moves at the end of its run, fails.
+pub fn leakage_from(cell: &Cell, outputs: &[JobOutput], vdd: f64) -> Result<Vec<(String, f64)>> {
+    let mut leakage = Vec::new();
+    for (number, state) in cell.leakage.iter().enumerate() {
+        let tag = format!("s{number}");
+        let when = when_of(&state.levels);
+        let named = |e: crate::Error| err!("{}: leakage state {when}: {e}", cell.name);
+        let found = |name: &str| outputs.iter().find_map(|o| o.get("leakage", name).ok()).ok_or_else(|| err!("no result {name}"));
+        let power = if state.init.is_empty() {
+            found(&format!("leakage_{tag}")).map_err(named)?
+        } else {
+            let late = -found(&format!("leakage_{tag}")).map_err(named)?;
+            let early = -found(&format!("early_{tag}")).map_err(named)?;
+            if (early - late).abs() > LEAKAGE_SETTLED * late.abs() {
+                return Err(named(err!("supply current moved from {early:e} to {late:e} A over the last windows")));
+            }
+            late * vdd
+        };
+        if !(power > 0.0) {
+            return Err(named(err!("draws {power:e} W")));
+        }
+        for pin in cell.pins.iter().filter(|p| p.direction == Direction::Output) {
+            if let Some(State::Level(expected)) = state.levels.get(&pin.name) {
+                let level = found(&format!("level_{tag}_{}", pin.name)).map_err(named)?;
+                let target = if *expected { vdd } else { 0.0 };
+                if (level - target).abs() > 0.1 * vdd {
+                    return Err(named(err!("{} is at {level:.3} V", pin.name)));
+                }
+            }
+        }
+        leakage.push((when, power));
+    }
+    Ok(leakage)
 }
 
 #[cfg(test)]

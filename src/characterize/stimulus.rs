@@ -39,12 +39,21 @@ pub fn port_nodes(ports: &[String], prefix: &str, supply: &str) -> String {
 
 /// Stimulus times of an arc: the pulses of the initial phase one
 /// `INIT_STEP` apart, a step in which every pin moves to its level for the
-/// row, and one more step before the edge.
+/// row, and a settling time before the edge.
 #[derive(Debug, Clone, Copy, PartialEq)]
 pub struct Timeline {
     pub settle: Option<f64>,
     pub edge: f64,
 }
+
+/// Settling time after the initial phase of a delay arc. The supply current
+/// of dfrtp_4 was still 0.4 uA half a nanosecond after its data moved, and
+/// under 0.2 nA from 3 ns on, so the energy of a row is not biased by the
+/// phase before it.
+pub const QUIET_SETTLE: f64 = 5.0 * NS;
+
+/// Settling time after the initial phase of a check, which measures no energy.
+pub const CHECK_SETTLE: f64 = 1.0 * NS;
 
 impl Timeline {
     /// An edge with no initial phase.
@@ -52,26 +61,37 @@ impl Timeline {
         Timeline { settle: None, edge: EDGE_TIME }
     }
 
+    /// The timeline of a delay arc, whose energy needs a long settle.
     pub fn of(arc: &Arc) -> Timeline {
-        if arc.init.iter().all(BTreeMap::is_empty) {
+        Timeline::after(&arc.init, QUIET_SETTLE)
+    }
+
+    /// The edge comes `settle` after the step in which the pins take their
+    /// row levels.
+    pub fn after(phases: &[BTreeMap<String, State>], settle: f64) -> Timeline {
+        if phases.iter().all(BTreeMap::is_empty) {
             return Timeline::plain();
         }
-        let init_edges = arc
-            .init
+        let init_edges = phases
             .iter()
             .flat_map(BTreeMap::values)
             .map(|state| if let State::Edges(edges) = state { edges.len() } else { 0 })
             .max()
             .unwrap_or(0);
-        let settle = (init_edges + 1) as f64 * INIT_STEP;
-        Timeline { settle: Some(settle), edge: settle + INIT_STEP }
+        let step = (init_edges + 1) as f64 * INIT_STEP;
+        Timeline { settle: Some(step), edge: step + settle }
     }
 
-    /// Window in which the supply current is the leakage of the starting state.
-    pub(crate) fn quiet(&self) -> (f64, f64) {
+    /// Windows of supply current before the edge: the late one, whose mean
+    /// is taken as the leakage of the starting state, and one a nanosecond
+    /// earlier, which shows whether the current still falls.
+    pub(crate) fn quiet(&self) -> ((f64, f64), (f64, f64)) {
         match self.settle {
-            None => (0.0, 0.8 * self.edge),
-            Some(_) => (self.edge - 0.5 * INIT_STEP, self.edge - 0.05 * INIT_STEP),
+            None => ((0.0, 0.8 * self.edge), (0.0, 0.8 * self.edge)),
+            Some(_) => (
+                (self.edge - 0.5 * NS, self.edge - 0.05 * NS),
+                (self.edge - 1.5 * NS, self.edge - 1.05 * NS),
+            ),
         }
     }
 }
@@ -80,51 +100,79 @@ pub(crate) fn level_of(high: bool, vdd: f64) -> String {
     if high { spice_number(vdd) } else { "0".to_string() }
 }
 
+/// The row's event on one pin: when its first edge starts and how long it
+/// ramps (deck expressions), and for a pulse the width between the
+/// midpoints of its two edges.
+#[derive(Debug, Clone)]
+pub(crate) struct Event {
+    pub at: String,
+    pub ramp: String,
+    pub width: Option<String>,
+}
+
 /// Source of one input pin: its initial phase, if any, then its row state
 /// with the edge at the timeline's edge time and `ramp` (a deck expression)
 /// long.
 pub(crate) fn waveform(name: &str, node: &str, init: Option<&State>, row: &State, timeline: &Timeline, vdd: f64, ramp: &str) -> Result<String> {
+    let event = Event { at: spice_number(timeline.edge), ramp: ramp.to_string(), width: None };
+    waveform_at(name, node, init, row, timeline, vdd, &event)
+}
+
+/// As `waveform`, with the row's event given as expressions. A pulse
+/// narrower than its ramp is cut to a triangle that keeps its width
+/// between midpoints, so a search can narrow it to nothing.
+pub(crate) fn waveform_at(name: &str, node: &str, init: Option<&State>, row: &State, timeline: &Timeline, vdd: f64, event: &Event) -> Result<String> {
     let row_start = row.initial_level().ok_or_else(|| err!("a free pin reached the deck unexpanded"))?;
-    let mut points: Vec<(String, bool)> = Vec::new();
+    let mut points: Vec<(String, String)> = Vec::new();
     let mut level = match init {
         Some(state) => state.initial_level().ok_or_else(|| err!("pin {node} is free in the initial phase"))?,
         None => row_start,
     };
-    points.push(("0".into(), level));
+    points.push(("0".into(), level_of(level, vdd)));
 
     // initial phase
     if let Some(settle) = timeline.settle {
         if let Some(State::Edges(edges)) = init {
             for (k, edge) in edges.iter().enumerate() {
                 let at = (k + 1) as f64 * INIT_STEP;
-                points.push((spice_number(at), level));
+                points.push((spice_number(at), level_of(level, vdd)));
                 level = *edge == Edge::Rise;
-                points.push((spice_number(at + INIT_RAMP), level));
+                points.push((spice_number(at + INIT_RAMP), level_of(level, vdd)));
             }
         }
         if level != row_start {
-            points.push((spice_number(settle), level));
+            points.push((spice_number(settle), level_of(level, vdd)));
             level = row_start;
-            points.push((spice_number(settle + INIT_RAMP), level));
+            points.push((spice_number(settle + INIT_RAMP), level_of(level, vdd)));
         }
     }
 
     // the row
+    let (at, ramp) = (&event.at, &event.ramp);
     match row {
         State::Level(_) => {}
         State::Edges(edges) if edges.len() == 1 => {
-            let t0 = spice_number(timeline.edge);
-            points.push((t0.clone(), level));
-            points.push((format!("'{t0}+{ramp}'"), edges[0] == Edge::Rise));
+            points.push((format!("'{at}'"), level_of(level, vdd)));
+            points.push((format!("'{at}+{ramp}'"), level_of(edges[0] == Edge::Rise, vdd)));
         }
-        State::Edges(_) => bail!("pulse sequences in a row are not characterised yet"),
+        State::Edges(edges) if edges.len() == 2 => {
+            let width = event.width.as_deref().ok_or_else(|| err!("pin {node} pulses, and the pulse has no width"))?;
+            let high = spice_number(vdd);
+            let reach = format!("min(1,({ramp}+{width})/(2*{ramp}))");
+            let turn = if edges[0] == Edge::Rise { format!("'{high}*{reach}'") } else { format!("'{high}*(1-{reach})'") };
+            points.push((format!("'{at}'"), level_of(level, vdd)));
+            points.push((format!("'{at}+min({ramp},({ramp}+{width})/2)'"), turn.clone()));
+            points.push((format!("'{at}+max({width},({ramp}+{width})/2)+10f'"), turn));
+            points.push((format!("'{at}+{width}+{ramp}+20f'"), level_of(level, vdd)));
+        }
+        State::Edges(_) => bail!("pin {node}: only single edges and pulses of two edges are characterised"),
         State::Free => bail!("a free pin reached the deck unexpanded"),
     }
 
-    if points.iter().all(|(_, l)| *l == points[0].1) {
-        return Ok(format!("{name} {node} 0 {}", level_of(points[0].1, vdd)));
+    if points.iter().all(|(_, v)| *v == points[0].1) {
+        return Ok(format!("{name} {node} 0 {}", points[0].1));
     }
-    let list: Vec<String> = points.iter().map(|(t, l)| format!("{t} {}", level_of(*l, vdd))).collect();
+    let list: Vec<String> = points.iter().map(|(t, v)| format!("{t} {v}")).collect();
     Ok(format!("{name} {node} 0 pwl({})", list.join(" ")))
 }
 
