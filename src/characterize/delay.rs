@@ -16,11 +16,13 @@ use super::Setup;
 /// the starting state's leakage by this multiple plus the floor, and may
 /// have fallen from the earlier window by at most this fraction of itself
 /// plus the floor. The floor covers the slow tail of a flop's internal
-/// nodes (about 0.15 nA 5 ns after its data moved), which biases an energy
-/// by under 0.4 aJ a nanosecond of window; an unsettled phase drew 0.24 uA.
+/// nodes, which falls as one over time for microseconds (dfrtp_4 drew
+/// 2.3 nA 5 ns after a reset pulse against 15 pA of leakage) and biases
+/// an energy by under 9 aJ a nanosecond of window. The unsettled phase of
+/// the reading review drew 0.24 uA.
 pub const QUIET_MULTIPLE: f64 = 20.0;
 pub const QUIET_FALL: f64 = 0.5;
-pub const QUIET_FLOOR: f64 = 0.2e-9;
+pub const QUIET_FLOOR: f64 = 5e-9;
 
 /// Largest distance from a rail, as a share of VDD, at which an output that
 /// the initial phase sets is taken to hold its level.
@@ -254,9 +256,6 @@ fn point_figures(cell: &Cell, arc: &Arc, output: &JobOutput, label: &str, load: 
             if slew <= 0.0 {
                 bail!("point {label} row {} variant {}: slew {slew:e} s", r + 1, v + 1);
             }
-            let state = starting_state(cell, &arc.init[r], &expand_free(row)[v]);
-            let power = leakage.get(&state).ok_or_else(|| err!("point {label} row {} variant {}: no leakage state {state}", r + 1, v + 1))?;
-            check_quiet(static_current, early_current, power / vdd).map_err(|e| err!("point {label} row {} variant {}: {e}", r + 1, v + 1))?;
             for (pin, state) in &arc.init[r] {
                 let (Some(p), State::Level(expected)) = (cell.pin(pin), state) else { continue };
                 if p.direction != Direction::Output {
@@ -268,6 +267,9 @@ fn point_figures(cell: &Cell, arc: &Arc, output: &JobOutput, label: &str, load: 
                     bail!("point {label} row {} variant {}: the initial phase left {pin} at {level:.3} V", r + 1, v + 1);
                 }
             }
+            let state = starting_state(cell, &arc.init[r], &expand_free(row)[v]);
+            let power = leakage.get(&state).ok_or_else(|| err!("point {label} row {} variant {}: no leakage state {state}", r + 1, v + 1))?;
+            check_quiet(static_current, early_current, power / vdd).map_err(|e| err!("point {label} row {} variant {}: {e}", r + 1, v + 1))?;
 
             // supply energy less leakage over the window, less the load's CV2
             let mut energy = -vdd * (charge - static_current * window);
@@ -384,9 +386,47 @@ mod tests {
         assert!(circuit.contains("x_r0v1 r0v1_A r0v1_B 0 0 p_r0v1 p_r0v1 r0v1_Y cell_under_test"), "{circuit}");
     }
 
+    /// Figures of one point; each static current is given its early window too.
     fn delay_output(values: &[(&str, f64)]) -> JobOutput {
-        let results = values.iter().map(|(k, v)| (k.to_string(), *v)).collect();
+        let mut results: BTreeMap<String, f64> = values.iter().map(|(k, v)| (k.to_string(), *v)).collect();
+        for (key, value) in values {
+            if let Some(tag) = key.strip_prefix("static_") {
+                results.insert(format!("early_{tag}"), *value);
+            }
+        }
         JobOutput { points: BTreeMap::from([("p".to_string(), results)]) }
+    }
+
+    fn leakage(states: &[&str]) -> BTreeMap<String, f64> {
+        states.iter().map(|s| (s.to_string(), 1e-9)).collect()
+    }
+
+    #[test]
+    fn quiet_just_inside_and_just_past_each_limit() {
+        let leak = 10e-12;
+        let most = QUIET_MULTIPLE * leak + QUIET_FLOOR;
+        assert!(check_quiet(-most * 0.999, -most * 0.999, leak).is_ok());
+        assert!(check_quiet(-most * 1.001, -most * 1.001, leak).unwrap_err().0.contains("not settled"));
+        let late = 3e-9;
+        let fall = QUIET_FALL * late + QUIET_FLOOR;
+        assert!(check_quiet(-late, -(late + fall * 0.999), leak).is_ok());
+        assert!(check_quiet(-late, -(late + fall * 1.001), leak).unwrap_err().0.contains("still falls"));
+        // a current that rises into the edge is no sign of an unsettled phase
+        assert!(check_quiet(-late, 0.0, leak).is_ok());
+        assert!(check_quiet(f64::NAN, -late, leak).is_err());
+        assert!(check_quiet(-late, -late, f64::NAN).is_err());
+        // the dfrtp_4 case of the reading review: 0.24 uA before the edge
+        assert!(check_quiet(-0.24e-6, -0.3e-6, 1.5e-9 / 1.8).is_err());
+    }
+
+    #[test]
+    fn the_starting_state_names_inputs_and_set_outputs() {
+        let cell = Cell::parse(include_str!("../../cells/sky130_fd_sc_hd__dfrtp_4.toml")).unwrap();
+        let arc = &cell.arcs[0];
+        assert_eq!(starting_state(&cell, &arc.init[0], &arc.rows[0]), "!CLK&D&!Q&RESET_B");
+        assert_eq!(starting_state(&cell, &arc.init[1], &arc.rows[1]), "!CLK&!D&Q&RESET_B");
+        let inverter = Cell::parse(include_str!("../../cells/sky130_fd_sc_hd__clkinv_2.toml")).unwrap();
+        assert_eq!(starting_state(&inverter, &BTreeMap::new(), &inverter.arcs[0].rows[1]), "A");
     }
 
     #[test]
@@ -404,7 +444,7 @@ mod tests {
                 ("charge_r0v1", -2e-15),
                 ("static_r0v1", 0.0),
             ]);
-            let figures = point_figures(&cell, arc, &output, "p", 1.0 * FF, 1.0 * NS, 1.8).unwrap();
+            let figures = point_figures(&cell, arc, &output, "p", 1.0 * FF, 1.0 * NS, 1.8, 1.0, &leakage(&["!A&!B", "!A&B"])).unwrap();
             let fall = figures.fall.unwrap();
             assert_eq!(fall.delay, expected * PS);
             // energy comes from the slower variant
@@ -412,7 +452,7 @@ mod tests {
             assert!((fall.energy - (-1.8 * expected_charge)).abs() < 1e-20);
         }
         let missing = delay_output(&[("delay_r0v0", 20.0 * PS), ("slew_r0v0", 10.0 * PS), ("charge_r0v0", 0.0), ("static_r0v0", 0.0)]);
-        assert!(point_figures(&cell, arc, &missing, "p", 1.0 * FF, 1.0 * NS, 1.8).is_err());
+        assert!(point_figures(&cell, arc, &missing, "p", 1.0 * FF, 1.0 * NS, 1.8, 1.0, &leakage(&["!A&!B", "!A&B"])).is_err());
     }
 
     #[test]
@@ -431,11 +471,33 @@ mod tests {
         ]);
         let load = 10.0 * FF;
         let window = 1.0 * NS;
-        let figures = point_figures(&cell, arc, &output, "p", load, window, 1.8).unwrap();
+        let figures = point_figures(&cell, arc, &output, "p", load, window, 1.8, 1.0, &leakage(&["!A", "A"])).unwrap();
         let rise = figures.rise.unwrap().energy;
         let fall = figures.fall.unwrap().energy;
         assert!((fall - 1.8 * (1e-15 - 1e-18)).abs() < 1e-21, "{fall:e}");
         assert!((rise - (1.8 * (20e-15 - 1e-18) - load * 1.8 * 1.8)).abs() < 1e-21, "{rise:e}");
+
+        // a state with no leakage figure can't be judged quiet
+        assert!(point_figures(&cell, arc, &output, "p", load, window, 1.8, 1.0, &leakage(&["A"])).unwrap_err().0.contains("no leakage state !A"));
+    }
+
+    #[test]
+    fn the_written_slew_has_the_derate_divided_out() {
+        let cell = Cell::parse(include_str!("../../cells/sky130_fd_sc_hd__clkinv_2.toml")).unwrap();
+        let arc = &cell.arcs[0];
+        let output = delay_output(&[
+            ("delay_r0v0", 20.0 * PS),
+            ("slew_r0v0", 30.0 * PS),
+            ("charge_r0v0", -1e-15),
+            ("static_r0v0", -1e-12),
+            ("delay_r1v0", 20.0 * PS),
+            ("slew_r1v0", 40.0 * PS),
+            ("charge_r1v0", -2e-15),
+            ("static_r1v0", -1e-12),
+        ]);
+        let figures = point_figures(&cell, arc, &output, "p", 1.0 * FF, 1.0 * NS, 1.8, 0.5, &leakage(&["!A", "A"])).unwrap();
+        assert!((figures.fall.unwrap().slew - 60.0 * PS).abs() < 1e-18);
+        assert!((figures.rise.unwrap().slew - 80.0 * PS).abs() < 1e-18);
     }
 
 }
@@ -448,6 +510,7 @@ mod timeline_tests {
     use crate::kit::{kit_liberty_path, read_kit_header};
     use crate::model::Corner;
     use crate::spice::Runner;
+    use super::super::stimulus::{waveform_at, Event, QUIET_SETTLE};
 
     const FLOP: &str = include_str!("../../tests/cases/dfrtp_4_clk_to_q.toml");
 
@@ -456,13 +519,13 @@ mod timeline_tests {
         let cell = Cell::parse(FLOP).unwrap();
         let arc = &cell.arcs[0];
         let timeline = Timeline::of(arc);
-        assert_eq!(timeline, Timeline { settle: Some(3.0 * NS), edge: 4.0 * NS });
+        assert_eq!(timeline, Timeline { settle: Some(3.0 * NS), edge: 3.0 * NS + QUIET_SETTLE });
 
         // row 2: CLK pulses in the initial phase, then rises at the edge
         let clock = waveform("v", "n", arc.init[1].get("CLK"), &arc.rows[1]["CLK"], &timeline, 1.8, "ramp").unwrap();
         assert_eq!(
             clock,
-            "v n 0 pwl(0 0 1.000000e-9 0 1.050000e-9 1.800000e0 2.000000e-9 1.800000e0 2.050000e-9 0 4.000000e-9 0 '4.000000e-9+ramp' 1.800000e0)"
+            "v n 0 pwl(0 0 1.000000e-9 0 1.050000e-9 1.800000e0 2.000000e-9 1.800000e0 2.050000e-9 0 '8.000000e-9' 0 '8.000000e-9+ramp' 1.800000e0)"
         );
         // row 2: D is 1 in the initial phase and moves to 0 in the settle step
         let data = waveform("v", "n", arc.init[1].get("D"), &arc.rows[1]["D"], &timeline, 1.8, "ramp").unwrap();
@@ -478,14 +541,28 @@ mod timeline_tests {
         assert_eq!(Timeline::of(&cell.arcs[0]), Timeline::plain());
         let row = &cell.arcs[0].rows[1];
         let line = waveform("v", "n", None, &row["A"], &Timeline::plain(), 1.8, "ramp").unwrap();
-        assert_eq!(line, "v n 0 pwl(0 1.800000e0 5.000000e-11 1.800000e0 '5.000000e-11+ramp' 0)");
+        assert_eq!(line, "v n 0 pwl(0 1.800000e0 '5.000000e-11' 1.800000e0 '5.000000e-11+ramp' 0)");
+        // a pulse needs its width
         assert!(waveform("v", "n", None, &State::Edges(vec![Edge::Rise, Edge::Fall]), &Timeline::plain(), 1.8, "ramp").is_err());
     }
 
-    fn flop_output(init_level: f64, static_current: f64) -> JobOutput {
+    #[test]
+    fn a_pulse_keeps_its_width_between_midpoints() {
+        let event = Event { at: "t0".into(), ramp: "rr".into(), width: Some("w".into()) };
+        let high = waveform_at("v", "n", None, &State::Edges(vec![Edge::Rise, Edge::Fall]), &Timeline::plain(), 1.8, &event).unwrap();
+        assert_eq!(
+            high,
+            "v n 0 pwl(0 0 't0' 0 't0+min(rr,(rr+w)/2)' '1.800000e0*min(1,(rr+w)/(2*rr))' 't0+max(w,(rr+w)/2)+10f' '1.800000e0*min(1,(rr+w)/(2*rr))' 't0+w+rr+20f' 0)"
+        );
+        let low = waveform_at("v", "n", None, &State::Edges(vec![Edge::Fall, Edge::Rise]), &Timeline::plain(), 1.8, &event).unwrap();
+        assert!(low.starts_with("v n 0 pwl(0 1.800000e0 't0' 1.800000e0 ") && low.contains("'1.800000e0*(1-min(1,(rr+w)/(2*rr)))'"), "{low}");
+        assert!(waveform_at("v", "n", None, &State::Edges(vec![Edge::Rise, Edge::Fall, Edge::Rise]), &Timeline::plain(), 1.8, &event).is_err());
+    }
+
+    fn flop_output(init_level: f64, static_current: f64, early_current: f64) -> JobOutput {
         let mut results = BTreeMap::new();
         for r in 0..2 {
-            for (name, value) in [("delay", 300e-12), ("slew", 50e-12), ("charge", -20e-15), ("static", static_current), ("init", init_level)] {
+            for (name, value) in [("delay", 300e-12), ("slew", 50e-12), ("charge", -20e-15), ("static", static_current), ("early", early_current), ("init", init_level)] {
                 let key = if name == "init" { format!("init_r{r}v0_Q") } else { format!("{name}_r{r}v0") };
                 results.insert(key, if name == "init" && r == 1 { 1.8 - value } else { value });
             }
@@ -497,10 +574,15 @@ mod timeline_tests {
     fn an_unsettled_supply_or_a_wrong_initial_level_fails_the_point() {
         let cell = Cell::parse(FLOP).unwrap();
         let arc = &cell.arcs[0];
-        let check = |level: f64, current: f64| point_figures(&cell, arc, &flop_output(level, current), "p", 5.0 * FF, 1.0 * NS, 1.8);
-        assert!(check(0.17, -0.9e-6).is_ok());
-        assert!(check(0.17, -1.1e-6).unwrap_err().0.contains("not settled"));
-        assert!(check(0.19, 0.0).unwrap_err().0.contains("left Q"));
+        let leakage = BTreeMap::from([("!CLK&D&!Q&RESET_B".to_string(), 20e-12), ("!CLK&!D&Q&RESET_B".to_string(), 20e-12)]);
+        let check = |level: f64, late: f64, early: f64| {
+            point_figures(&cell, arc, &flop_output(level, late, early), "p", 5.0 * FF, 1.0 * NS, 1.8, 1.0, &leakage)
+        };
+        assert!(check(0.17, -2.3e-9, -2.7e-9).is_ok());
+        assert!(check(0.17, -6e-9, -6e-9).unwrap_err().0.contains("not settled"));
+        // a supply still falling across the quiet window
+        assert!(check(0.17, -2.3e-9, -9e-9).unwrap_err().0.contains("still falls"));
+        assert!(check(0.19, -2.3e-9, -2.3e-9).unwrap_err().0.contains("left Q"));
     }
 
     fn scratch(name: &str) -> PathBuf {
@@ -546,14 +628,17 @@ mod timeline_tests {
         .unwrap();
 
         let cell = Cell::parse(FLOP).unwrap();
-        let figures = simulate_arc(&setup, &cell, &ports, &cell.arcs[0], &[(50.0 * PS, 5.0 * FF)]).unwrap();
+        let leakage_runs = crate::characterize::leakage_jobs(&setup, &cell, &ports).unwrap();
+        let outputs = runner.run(&leakage_runs).into_iter().collect::<Result<Vec<_>>>().unwrap();
+        let leakage: BTreeMap<String, f64> = crate::characterize::leakage_from(&cell, &outputs, corner.vdd).unwrap().into_iter().collect();
+        let figures = simulate_arc(&setup, &cell, &ports, &cell.arcs[0], &leakage, &[(50.0 * PS, 5.0 * FF)]).unwrap();
         let (rise, fall) = (figures[0].rise.unwrap(), figures[0].fall.unwrap());
         for delay in [rise.delay, fall.delay] {
             assert!(delay > 100.0 * PS && delay < 1.0 * NS, "CLK to Q {delay:e} s");
         }
 
         let wrong = Cell::parse(&FLOP.replace("D = \"1\", Q = \"0\"", "D = \"1\", Q = \"1\"")).unwrap();
-        let error = simulate_arc(&setup, &wrong, &ports, &wrong.arcs[0], &[(50.0 * PS, 5.0 * FF)]).unwrap_err();
+        let error = simulate_arc(&setup, &wrong, &ports, &wrong.arcs[0], &leakage, &[(50.0 * PS, 5.0 * FF)]).unwrap_err();
         assert!(error.0.contains("left Q"), "{error}");
     }
 }

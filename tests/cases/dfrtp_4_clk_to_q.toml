@@ -29,3 +29,12 @@ init = [ { RESET_B = "FR", D = "1", Q = "0" },
          { CLK = "RF", D = "1", RESET_B = "1", Q = "1" } ]
 rows = [ { CLK = "R", D = "1", RESET_B = "1", Q = "R" },
          { CLK = "R", D = "0", RESET_B = "1", Q = "F" } ]
+
+# The two states before the edges, for the quiet check
+[[leakage]]
+state = { RESET_B = "1", CLK = "0", D = "1", Q = "0" }
+init = { RESET_B = "FR", D = "1" }
+
+[[leakage]]
+state = { RESET_B = "1", CLK = "0", D = "0", Q = "1" }
+init = { CLK = "RF", D = "1" }
