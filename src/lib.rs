@@ -11,5 +11,6 @@ pub mod characterize;
 pub mod extract;
 pub mod pending;
 pub mod checks;
+pub mod studies;
 
 pub use error::{Error, Result};

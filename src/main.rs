@@ -11,6 +11,7 @@ use ustrip::liberty;
 use ustrip::model::{CellModel, Corner};
 use ustrip::spice::Runner;
 use ustrip::units::{FF, PS};
+use ustrip::studies::{mapping, path};
 use ustrip::{err, extract, Result};
 
 /// The six cells of the first release, then the two that ABC and the clock
@@ -27,6 +28,13 @@ const DESIGN_CELLS: &[&str] = &[
 ];
 
 const KIT: &str = "sky130hd";
+
+const DESIGN_DIR: &str = "build/design";
+
+/// Ideal clock transition and input transition of the timed design. 100 ps
+/// is not a base grid slew, so OpenSTA interpolates.
+const PATH_CLOCK_SLEW: f64 = 100.0 * PS;
+const PATH_INPUT_SLEW: f64 = 100.0 * PS;
 
 #[derive(Parser)]
 #[command(name = "ustrip", about = "Interconnect and cell timing models for sky130")]
@@ -57,6 +65,26 @@ enum Command {
         #[arg(long)]
         cell: String,
     },
+    /// Map the test design onto a Liberty with Yosys, into build/design/
+    MapDesign {
+        #[arg(long, default_value = "build/lib/tt/ustrip_tt.lib")]
+        liberty: PathBuf,
+        #[arg(long, default_value = "tests/cases/designs/lfsr7.v")]
+        design: PathBuf,
+        #[arg(long, default_value = "lfsr7")]
+        top: String,
+    },
+    /// Time the mapped design with OpenSTA and hold its worst register-to-register path to ngspice
+    PathCheck {
+        #[arg(long, default_value = "tt")]
+        corner: String,
+        #[arg(long, default_value = "build/lib/tt/ustrip_tt.lib")]
+        liberty: PathBuf,
+        #[arg(long, default_value = "lfsr7")]
+        top: String,
+        #[arg(long, default_value = "clk")]
+        clock: String,
+    },
     /// Fail when an accuracy gate stands in the pending list
     CheckPending {
         #[arg(default_value = "signoff/pending")]
@@ -70,11 +98,16 @@ fn pdk_root() -> Result<PathBuf> {
 }
 
 fn load_corner(name: &str) -> Result<Corner> {
-    let pdk_root = pdk_root()?;
-    let kit_lib = kit_liberty_path(&pdk_root, KIT, name)?;
-    let text = std::fs::read_to_string(&kit_lib).map_err(|e| err!("can't read {}: {e}", kit_lib.display()))?;
-    let header = read_kit_header(&text).map_err(|e| err!("{}: {e}", kit_lib.display()))?;
-    let models = pdk_root.join("sky130A/libs.tech/combined/sky130.lib.spice");
+    let kit_lib = kit_liberty_path(&pdk_root()?, KIT, name)?;
+    corner_from_header(name, &kit_lib)
+}
+
+/// A corner whose thresholds and conditions come from the header of a
+/// Liberty: the kit's to characterise, our own to check a timed path.
+fn corner_from_header(name: &str, liberty: &Path) -> Result<Corner> {
+    let text = std::fs::read_to_string(liberty).map_err(|e| err!("can't read {}: {e}", liberty.display()))?;
+    let header = read_kit_header(&text).map_err(|e| err!("{}: {e}", liberty.display()))?;
+    let models = pdk_root()?.join("sky130A/libs.tech/combined/sky130.lib.spice");
     if !models.is_file() {
         return Err(err!("device models {} are missing", models.display()));
     }
@@ -258,12 +291,59 @@ fn hand_check(corner_name: &str, cell_name: &str) -> Result<()> {
     if failed.is_empty() { Ok(()) } else { Err(err!("{cell_name}: hand checks failed: {}", failed.join(", "))) }
 }
 
+fn map_design_command(liberty: &Path, design: &Path, top: &str) -> Result<()> {
+    let setup = mapping::MapSetup::new(liberty, design, top, Path::new(DESIGN_DIR));
+    let counts = mapping::map_design(&setup)?;
+    eprintln!("mapped {} onto {} into {}", design.display(), liberty.display(), setup.netlist.display());
+    for (cell, count) in &counts {
+        println!("{cell} = {count}");
+    }
+    eprintln!("CPU time {:.1} s", children_cpu_seconds());
+    Ok(())
+}
+
+fn path_check_command(corner_name: &str, liberty: &Path, top: &str, clock: &str) -> Result<()> {
+    let corner = corner_from_header(corner_name, liberty)?;
+    let netlist_path = Path::new(DESIGN_DIR).join(format!("{top}.v"));
+    let text = std::fs::read_to_string(&netlist_path).map_err(|e| err!("can't read {}: {e}", netlist_path.display()))?;
+    let netlist = mapping::read_netlist(&text).map_err(|e| err!("{}: {e}", netlist_path.display()))?;
+    let library = mapping::liberty_cells(&std::fs::read_to_string(liberty)?).map_err(|e| err!("{}: {e}", liberty.display()))?;
+    mapping::mapped_cells(&netlist, &library).map_err(|e| err!("{}: {e}", netlist_path.display()))?;
+
+    let timing = path::TimingSetup {
+        sta: PathBuf::from(std::env::var("USTRIP_STA").unwrap_or_else(|_| "sta".into())),
+        script: PathBuf::from("tcl/path.tcl"),
+        liberty: liberty.to_path_buf(),
+        netlist: netlist_path.clone(),
+        top: top.to_string(),
+        clock: clock.to_string(),
+        clock_slew: PATH_CLOCK_SLEW,
+        input_slew: PATH_INPUT_SLEW,
+        log: Path::new(DESIGN_DIR).join(format!("{top}_sta.log")),
+    };
+    let (timed, report) = path::time_design(&timing)?;
+    print!("{report}");
+    let sta_cpu = children_cpu_seconds();
+
+    let runner = Runner::new(Path::new("build/runs/path-check"));
+    let setup = path::PathSetup { corner: &corner, netlists: absolute("build/extracted")?, decks: PathBuf::from("decks"), runner: &runner };
+    let cells = path::load_cells(Path::new("cells"), &netlist)?;
+    let result = path::path_check(&setup, &timed, &netlist, &cells);
+    eprintln!("CPU time {:.1} s, of which OpenSTA and the reading before it {sta_cpu:.1} s", children_cpu_seconds());
+    let result = result?;
+    print!("{}", result.table);
+    println!("arrival_error = {:.4}", result.error);
+    Ok(())
+}
+
 fn main() -> ExitCode {
     let cli = Cli::parse();
     let result = match cli.command {
         Command::ExtractCells { cells } => extract_cells(&cells),
         Command::Characterize { corner, cells } => characterize_command(&corner, &cells),
         Command::HandCheck { corner, cell } => hand_check(&corner, &cell),
+        Command::MapDesign { liberty, design, top } => map_design_command(&liberty, &design, &top),
+        Command::PathCheck { corner, liberty, top, clock } => path_check_command(&corner, &liberty, &top, &clock),
         Command::CheckPending { path } => std::fs::read_to_string(&path)
             .map_err(|e| err!("can't read {}: {e}", path.display()))
             .and_then(|text| ustrip::pending::check(&text))

@@ -1,0 +1,19 @@
+# Yosys: map a small design onto one Liberty (yosys -c), paths from the environment
+set liberty $::env(USTRIP_LIBERTY)
+set design $::env(USTRIP_DESIGN)
+set top $::env(USTRIP_TOP)
+set netlist $::env(USTRIP_NETLIST)
+
+yosys read_verilog -defer $design
+yosys read_liberty -lib $liberty
+yosys hierarchy -check -top $top
+yosys synth -top $top -flatten
+
+# registers, then logic
+yosys dfflibmap -liberty $liberty
+yosys abc -liberty $liberty
+yosys opt_clean -purge
+
+yosys stat -liberty $liberty
+yosys check -assert
+yosys write_verilog -noattr -noexpr -nohex -nodec $netlist
