@@ -1,4 +1,4 @@
-# Yosys: map a small design onto one Liberty (yosys -c), paths from the environment
+# Yosys script (yosys -c) that maps a small design onto the Liberty named in the environment
 set liberty $::env(USTRIP_LIBERTY)
 set design $::env(USTRIP_DESIGN)
 set top $::env(USTRIP_TOP)

@@ -1,4 +1,4 @@
-# OpenSTA: worst register-to-register path of a mapped design, paths from the environment
+# OpenSTA script for the worst register-to-register path of a mapped design named in the environment
 set liberty $::env(USTRIP_LIBERTY)
 set netlist $::env(USTRIP_NETLIST)
 set top $::env(USTRIP_TOP)

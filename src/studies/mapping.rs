@@ -222,24 +222,19 @@ fn bits(reader: &mut Reader, widths: &BTreeMap<String, Option<(i64, i64)>>) -> R
         }
         Token::Number(n) => constant_bits(&n),
         Token::Word(name) => {
-            let declared = widths.get(&name).ok_or_else(|| err!("netlist: {name} is not declared"))?;
-            let selected = if reader.is_symbol('[') {
-                Some(reader.range()?)
-            } else {
-                *declared
-            };
-            match (declared, selected) {
-                (None, None) => Ok(vec![name]),
-                (None, Some(_)) => bail!("netlist: {name} is one bit and has no index"),
-                (Some(whole), Some(part)) => {
-                    let allowed = span(*whole);
-                    span(part)
-                        .into_iter()
-                        .map(|k| if allowed.contains(&k) { Ok(format!("{name}[{k}]")) } else { Err(err!("netlist: {name}[{k}] is out of range")) })
-                        .collect()
+            let declared = *widths.get(&name).ok_or_else(|| err!("netlist: {name} is not declared"))?;
+            let Some(whole) = declared else {
+                if reader.is_symbol('[') {
+                    bail!("netlist: {name} is one bit and has no index");
                 }
-                (Some(_), None) => unreachable!(),
-            }
+                return Ok(vec![name]);
+            };
+            let part = if reader.is_symbol('[') { reader.range()? } else { whole };
+            let allowed = span(whole);
+            span(part)
+                .into_iter()
+                .map(|k| if allowed.contains(&k) { Ok(format!("{name}[{k}]")) } else { Err(err!("netlist: {name}[{k}] is out of range")) })
+                .collect()
         }
         other => bail!("netlist: expected a net, found {other:?}"),
     }

@@ -552,7 +552,9 @@ pub fn path_deck(setup: &PathSetup, path: &TimedPath, plan: &Plan, netlist: &Net
     }
 
     let stop = timeline.edge + ramp + (2.0 * NS).max(4.0 * path.arrival);
-    let step = (ramp / 50.0).clamp(0.05 * PS, 1.0 * PS);
+    // On lfsr7 at a 100 ps clock slew, a 4 ps step put the arrival at D
+    // within 0.1 ps of a 0.25 ps step, in a third of the time.
+    let step = (ramp / 40.0).clamp(0.05 * PS, 4.0 * PS);
     let mut fields = BTreeMap::new();
     fields.insert("design", netlist.module.clone());
     fields.insert("start", format!("{}/{}", plan.launch.instance, plan.launch.clock));
