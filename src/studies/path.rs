@@ -378,11 +378,11 @@ pub struct PathSetup<'a> {
     pub runner: &'a Runner,
 }
 
-/// One net of the path in the deck: its node and the edge it must make.
+/// One net of the path in the deck (node `s0`, `s1`, ...) and the edge it
+/// must make.
 #[derive(Debug, Clone, PartialEq)]
 pub struct PathNode {
     pub label: String,
-    pub node: String,
     pub edge: Edge,
     pub sta_arrival: f64,
 }
@@ -456,7 +456,7 @@ pub fn path_deck(setup: &PathSetup, path: &TimedPath, plan: &Plan, netlist: &Net
             Ok(node_of.get(net.as_str()).cloned())
         };
 
-        if is_launch && first_load.as_deref().is_some_and(|p| p != plan.launch.output) {
+        if is_launch && instance.pins.iter().any(|(p, net)| *p != plan.launch.output && node_of.contains_key(net.as_str())) {
             bail!("the launch flop {} takes a path net on an input", instance.name);
         }
         let mut nodes = BTreeMap::new();
@@ -548,7 +548,7 @@ pub fn path_deck(setup: &PathSetup, path: &TimedPath, plan: &Plan, netlist: &Net
             .find(|p| p.name() == label)
             .map(|p| p.arrival)
             .ok_or_else(|| err!("the report has no arrival at {label}"))?;
-        path_nodes.push(PathNode { label, node: format!("s{k}"), edge: *edge, sta_arrival });
+        path_nodes.push(PathNode { label, edge: *edge, sta_arrival });
     }
 
     let stop = timeline.edge + ramp + (2.0 * NS).max(4.0 * path.arrival);
@@ -784,8 +784,8 @@ Path Type: max
     #[test]
     fn nodes_that_start_at_the_wrong_level_fail() {
         let nodes = vec![
-            PathNode { label: "r1/Q".into(), node: "s0".into(), edge: Edge::Rise, sta_arrival: 0.0 },
-            PathNode { label: "u1/Y".into(), node: "s1".into(), edge: Edge::Fall, sta_arrival: 0.0 },
+            PathNode { label: "r1/Q".into(), edge: Edge::Rise, sta_arrival: 0.0 },
+            PathNode { label: "u1/Y".into(), edge: Edge::Fall, sta_arrival: 0.0 },
         ];
         let arrivals = spice_arrivals(&spice_output([0.01, 1.79]), &nodes, 1.8).unwrap();
         assert!((arrivals[1] - 0.5e-9).abs() < 1e-18);
