@@ -26,7 +26,7 @@ pub const QUIET_FLOOR: f64 = 5e-9;
 
 /// Largest distance from a rail, as a share of VDD, at which an output that
 /// the initial phase sets is taken to hold its level.
-const LEVEL_MARGIN: f64 = 0.1;
+pub(crate) const LEVEL_MARGIN: f64 = 0.1;
 
 /// Points in one ngspice run: a round is split into a fixed number of runs,
 /// whatever the machine's core count, so that every machine simulates the
@@ -65,7 +65,6 @@ fn delay_measures(cell: &Cell, arc: &Arc, header: &KitHeader, vdd: f64) -> Resul
     let t = &header.thresholds;
     let timeline = Timeline::of(arc);
     let td = spice_number(timeline.edge);
-    let ((quiet_from, quiet_to), (early_from, early_to)) = timeline.quiet();
     let mut text = String::new();
     for (r, v, states) in arc_instances(arc) {
         let tag = format!("r{r}v{v}");
@@ -101,36 +100,60 @@ fn delay_measures(cell: &Cell, arc: &Arc, header: &KitHeader, vdd: f64) -> Resul
             spice_number(vdd * second / 100.0)
         )
         .unwrap();
-        writeln!(text, "  meas tran m_charge_{tag} integ i(vdd_{tag}) from={td} to=$stops[$k]").unwrap();
-        writeln!(
-            text,
-            "  meas tran m_static_{tag} avg i(vdd_{tag}) from={} to={}",
-            spice_number(quiet_from),
-            spice_number(quiet_to)
-        )
-        .unwrap();
-        writeln!(
-            text,
-            "  meas tran m_early_{tag} avg i(vdd_{tag}) from={} to={}",
-            spice_number(early_from),
-            spice_number(early_to)
-        )
-        .unwrap();
-        for name in ["delay", "slew", "charge", "static", "early"] {
+        for name in ["delay", "slew"] {
             writeln!(text, "  echo \"{name}_{tag} = $&m_{name}_{tag}\"").unwrap();
         }
+        text.push_str(&supply_measures(cell, &arc.init[r], &tag, &timeline));
+    }
+    Ok(text)
+}
 
-        // outputs that the initial phase must have set
-        for (pin, state) in &arc.init[r] {
-            if let (Some(p), State::Level(_)) = (cell.pin(pin), state) {
-                if p.direction == Direction::Output {
-                    writeln!(text, "  meas tran m_init_{tag}_{pin} find v({tag}_{pin}) at={}", spice_number(quiet_to)).unwrap();
-                    writeln!(text, "  echo \"init_{tag}_{pin} = $&m_init_{tag}_{pin}\"").unwrap();
-                }
+/// Measures of supply charge after the edge, of the quiet windows before
+/// it, and of the outputs that the initial phase must have set.
+pub(crate) fn supply_measures(cell: &Cell, init: &BTreeMap<String, State>, tag: &str, timeline: &Timeline) -> String {
+    let ((quiet_from, quiet_to), (early_from, early_to)) = timeline.quiet();
+    let td = spice_number(timeline.edge);
+    let mut text = String::new();
+    writeln!(text, "  meas tran m_charge_{tag} integ i(vdd_{tag}) from={td} to=$stops[$k]").unwrap();
+    for (name, from, to) in [("static", quiet_from, quiet_to), ("early", early_from, early_to)] {
+        writeln!(text, "  meas tran m_{name}_{tag} avg i(vdd_{tag}) from={} to={}", spice_number(from), spice_number(to)).unwrap();
+    }
+    for name in ["charge", "static", "early"] {
+        writeln!(text, "  echo \"{name}_{tag} = $&m_{name}_{tag}\"").unwrap();
+    }
+    for (pin, state) in init {
+        if let (Some(p), State::Level(_)) = (cell.pin(pin), state) {
+            if p.direction == Direction::Output {
+                writeln!(text, "  meas tran m_init_{tag}_{pin} find v({tag}_{pin}) at={}", spice_number(quiet_to)).unwrap();
+                writeln!(text, "  echo \"init_{tag}_{pin} = $&m_init_{tag}_{pin}\"").unwrap();
             }
         }
     }
-    Ok(text)
+    text
+}
+
+/// Supply energy of an event less the leakage over its window, after the
+/// checks that the initial phase set its outputs and that the supply was
+/// quiet before the edge. The load's CV2 is the caller's to take off.
+pub(crate) fn event_energy(cell: &Cell, init: &BTreeMap<String, State>, row: &BTreeMap<String, State>, output: &JobOutput, label: &str, tag: &str, window: f64, vdd: f64, leakage: &BTreeMap<String, f64>) -> Result<f64> {
+    let charge = output.get(label, &format!("charge_{tag}"))?;
+    let static_current = output.get(label, &format!("static_{tag}"))?;
+    let early_current = output.get(label, &format!("early_{tag}"))?;
+    for (pin, state) in init {
+        let (Some(p), State::Level(expected)) = (cell.pin(pin), state) else { continue };
+        if p.direction != Direction::Output {
+            continue;
+        }
+        let level = output.get(label, &format!("init_{tag}_{pin}"))?;
+        let target = if *expected { vdd } else { 0.0 };
+        if (level - target).abs() > LEVEL_MARGIN * vdd {
+            bail!("the initial phase left {pin} at {level:.3} V");
+        }
+    }
+    let state = starting_state(cell, init, row);
+    let power = leakage.get(&state).ok_or_else(|| err!("no leakage state {state}"))?;
+    check_quiet(static_current, early_current, power / vdd)?;
+    Ok(-vdd * (charge - static_current * window))
 }
 
 /// Stop time and largest step of a delay point. The settling allowance is
@@ -139,7 +162,7 @@ fn delay_measures(cell: &Cell, arc: &Arc, header: &KitHeader, vdd: f64) -> Resul
 /// at least 1 ps: on dfrtp_4 CLK to Q at 5 ps input slew, a 2 ps step gave
 /// delay and slew within 0.06 % of a 0.05 ps step at 0.5 and 50 fF, in a
 /// fortieth of the time (tests/cases/step_size.sp, reports/characterize.md).
-fn delay_timing(edge: f64, ramp: f64, load: f64) -> (f64, f64) {
+pub(crate) fn delay_timing(edge: f64, ramp: f64, load: f64) -> (f64, f64) {
     let stop = edge + ramp + 1.0 * NS + 12e3 * load;
     let output_guess = 2e3 * (load + 2.0 * FF);
     let step = (ramp.max(output_guess) / 25.0).clamp(1.0 * PS, 10.0 * PS);
@@ -182,7 +205,7 @@ pub fn check_quiet(late: f64, early: f64, leakage: f64) -> Result<()> {
     Ok(())
 }
 
-fn point_label(slew: f64, load: f64) -> String {
+pub(crate) fn point_label(slew: f64, load: f64) -> String {
     format!("s{:.4}ps_l{:.5}ff", slew / PS, load / FF)
 }
 
@@ -246,33 +269,15 @@ fn point_figures(cell: &Cell, arc: &Arc, output: &JobOutput, label: &str, load: 
         let mut energies = Vec::new();
         for v in 0..expand_free(row).len() {
             let tag = format!("r{r}v{v}");
-            let named = |e: crate::Error| err!("row {} variant {}: {e}", r + 1, v + 1);
+            let named = |e: crate::Error| err!("point {label} row {} variant {}: {e}", r + 1, v + 1);
             let delay = output.get(label, &format!("delay_{tag}")).map_err(named)?;
             let slew = output.get(label, &format!("slew_{tag}")).map_err(named)?;
-            let charge = output.get(label, &format!("charge_{tag}")).map_err(named)?;
-            let static_current = output.get(label, &format!("static_{tag}")).map_err(named)?;
-            let early_current = output.get(label, &format!("early_{tag}")).map_err(named)?;
             // a slow input into a light load gives a negative delay, which is real
             if slew <= 0.0 {
-                bail!("point {label} row {} variant {}: slew {slew:e} s", r + 1, v + 1);
+                return Err(named(err!("slew {slew:e} s")));
             }
-            for (pin, state) in &arc.init[r] {
-                let (Some(p), State::Level(expected)) = (cell.pin(pin), state) else { continue };
-                if p.direction != Direction::Output {
-                    continue;
-                }
-                let level = output.get(label, &format!("init_{tag}_{pin}")).map_err(named)?;
-                let target = if *expected { vdd } else { 0.0 };
-                if (level - target).abs() > LEVEL_MARGIN * vdd {
-                    bail!("point {label} row {} variant {}: the initial phase left {pin} at {level:.3} V", r + 1, v + 1);
-                }
-            }
-            let state = starting_state(cell, &arc.init[r], &expand_free(row)[v]);
-            let power = leakage.get(&state).ok_or_else(|| err!("point {label} row {} variant {}: no leakage state {state}", r + 1, v + 1))?;
-            check_quiet(static_current, early_current, power / vdd).map_err(|e| err!("point {label} row {} variant {}: {e}", r + 1, v + 1))?;
-
-            // supply energy less leakage over the window, less the load's CV2
-            let mut energy = -vdd * (charge - static_current * window);
+            let variant = &expand_free(row)[v];
+            let mut energy = event_energy(cell, &arc.init[r], variant, output, label, &tag, window, vdd, leakage).map_err(named)?;
             if edge == Edge::Rise {
                 energy -= load * vdd * vdd;
             }

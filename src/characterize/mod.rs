@@ -1,7 +1,7 @@
 use std::collections::BTreeMap;
 use std::path::PathBuf;
 
-use crate::cells::Cell;
+use crate::cells::{Cell, DELAY_KINDS};
 use crate::model::{CellModel, Corner};
 use crate::spice::Runner;
 use crate::{bail, err, Result};
@@ -10,6 +10,8 @@ pub mod grid;
 pub mod stimulus;
 pub mod delay;
 pub mod statics;
+pub mod constraint;
+pub mod power;
 
 pub use delay::characterize_arc;
 pub use grid::{BASE_POINTS, FIRST_LOAD, FIRST_SLEW, LAST_SLEW};
@@ -83,10 +85,19 @@ pub fn characterize_cell(setup: &Setup, cell: &Cell, lef_text: &str) -> Result<C
 
     let leakage_by_state: BTreeMap<String, f64> = leakage.iter().cloned().collect();
     let mut arcs = Vec::new();
+    let mut constraints = Vec::new();
     for arc in &cell.arcs {
-        arcs.push(characterize_arc(setup, cell, &ports, arc, &leakage_by_state, None)?);
+        if DELAY_KINDS.contains(&arc.kind.as_str()) {
+            arcs.push(characterize_arc(setup, cell, &ports, arc, &leakage_by_state, None)?);
+        } else {
+            constraints.push(constraint::characterize_check(setup, cell, &ports, arc)?);
+        }
     }
-    Ok(CellModel { cell: cell.clone(), area, ports, pin_caps, leakage, arcs, constraints: Vec::new(), pin_power: Vec::new(), max_transition: LAST_SLEW })
+    let mut pin_power = Vec::new();
+    for rows in &cell.power {
+        pin_power.push(power::characterize_pin_power(setup, cell, &ports, rows, &leakage_by_state)?);
+    }
+    Ok(CellModel { cell: cell.clone(), area, ports, pin_caps, leakage, arcs, constraints, pin_power, max_transition: LAST_SLEW })
 }
 #[cfg(test)]
 mod tests {

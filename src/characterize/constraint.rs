@@ -1,0 +1,346 @@
+use std::collections::BTreeMap;
+use std::fmt::Write as _;
+
+use crate::cells::{Arc, Cell, Direction, Edge, State};
+use crate::kit::Thresholds;
+use crate::model::{ConstraintModel, ConstraintTable};
+use crate::spice::{fill, load_template, Job, JobOutput};
+use crate::table::{Table1, Table2};
+use crate::units::{log_space, spice_number, FF, NS, PS};
+use crate::{bail, err, Result};
+
+use super::grid::{BASE_POINTS, FIRST_SLEW, LAST_SLEW};
+use super::stimulus::{base_fields, port_nodes, ramp_time, waveform_at, Event, Timeline, CHECK_SETTLE};
+use super::Setup;
+
+// Search
+pub const WINDOW: f64 = 2.0 * NS;
+pub const DOUBLINGS: usize = 3;
+pub const HALVINGS: usize = 14;
+
+/// A setup, recovery or hold offset passes while clock to output stays
+/// within this share of its value with the data edge `REFERENCE_OFFSET` away.
+pub const PUSHOUT: f64 = 0.10;
+pub const REFERENCE_OFFSET: f64 = 5.0 * NS;
+
+/// Share of VDD by which a settled output may stray from its rail.
+pub const GLITCH: f64 = 0.10;
+
+/// Load on every output of a check: about one receiver's pin.
+pub const CHECK_LOAD: f64 = 2.0 * FF;
+
+/// Largest step of a search run, and the time every run goes on after its
+/// last edge. A 10 ps step moved dfrtp_4 setup runs by under 0.5 ps of
+/// clock to output against a 1 ps step.
+const CHECK_STEP: f64 = 10.0 * PS;
+const AFTER: f64 = 2.0 * NS;
+
+/// How a kind of check places its two edges and judges an offset.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub enum Rule {
+    /// setup and recovery: the offset is how long the constrained edge comes
+    /// before the related one; the output must settle, and clock to output
+    /// stays within the pushout
+    Before,
+    /// hold: the offset is how long the constrained edge comes after the
+    /// related one; the output must settle and stay, within the pushout
+    After,
+    /// removal: as hold, and the output keeps its level throughout
+    Keep,
+    /// pulse width: the offset is the width; the output must settle and stay
+    Pulse,
+}
+
+impl Rule {
+    pub fn of(kind: &str) -> Result<Rule> {
+        Ok(match kind {
+            "setup_rising" | "setup_falling" | "recovery_rising" | "recovery_falling" => Rule::Before,
+            "hold_rising" | "hold_falling" => Rule::After,
+            "removal_rising" | "removal_falling" => Rule::Keep,
+            "min_pulse_width" => Rule::Pulse,
+            other => bail!("{other} is not a check we characterise"),
+        })
+    }
+
+    fn pushout(self) -> bool {
+        matches!(self, Rule::Before | Rule::After)
+    }
+
+    fn stays(self) -> bool {
+        !matches!(self, Rule::Before)
+    }
+}
+
+/// Slews of a check table: the first, fifth and last of the base grid.
+pub fn check_slews() -> [f64; 3] {
+    let base = log_space(FIRST_SLEW, LAST_SLEW, BASE_POINTS);
+    [base[0], base[4], base[BASE_POINTS - 1]]
+}
+
+/// The table that a row fills: rise_constraint for a rising constrained
+/// pin or a high pulse, fall_constraint otherwise.
+pub fn row_table(arc: &Arc, row: &BTreeMap<String, State>) -> Result<Edge> {
+    match row.get(&arc.pin) {
+        Some(State::Edges(edges)) => Ok(edges[0]),
+        _ => bail!("{} does not switch in a {} row", arc.pin, arc.kind),
+    }
+}
+
+fn word(edge: Edge) -> &'static str {
+    if edge == Edge::Rise { "rise" } else { "fall" }
+}
+
+/// Share of a ramp, from its start, at which it crosses the input threshold.
+fn crossing_share(edge: Edge, thresholds: &Thresholds) -> f64 {
+    match edge {
+        Edge::Rise => thresholds.input_rise / 100.0,
+        Edge::Fall => 1.0 - thresholds.input_fall / 100.0,
+    }
+}
+
+/// The offset is taken between the input-threshold crossings of the two
+/// edges, as Liberty reads it, so each ramp starts that share of itself
+/// before its crossing. A pulse width is taken between the crossings of its
+/// two edges, which the deck's start-to-start width equals only where the
+/// rise and fall thresholds are equal.
+fn check_circuit(cell: &Cell, ports: &[String], arc: &Arc, row: usize, vdd: f64, thresholds: &Thresholds) -> Result<String> {
+    let rule = Rule::of(&arc.kind)?;
+    let states = &arc.rows[row];
+    let timeline = Timeline::after(std::slice::from_ref(&arc.init[row]), CHECK_SETTLE);
+    let t0 = spice_number(timeline.edge);
+    let mut text = String::new();
+    let share = |pin: &str| match &states[pin] {
+        State::Edges(edges) => Ok(crossing_share(edges[0], thresholds)),
+        _ => Err(err!("{pin} does not switch")),
+    };
+    if rule == Rule::Pulse && thresholds.input_rise != thresholds.input_fall {
+        bail!("a pulse width needs equal rise and fall input thresholds");
+    }
+    let (related, constrained) = (share(&arc.related)?, share(&arc.pin)?);
+    let anchor = format!("{t0}+max(rr*{related},rc*{constrained})");
+    let (related_at, constrained_at) = match rule {
+        Rule::Before => (format!("{anchor}+max(off,0)-rr*{related}"), format!("{anchor}+max(-off,0)-rc*{constrained}")),
+        Rule::After | Rule::Keep => (format!("{anchor}+max(-off,0)-rr*{related}"), format!("{anchor}+max(off,0)-rc*{constrained}")),
+        Rule::Pulse => (t0.clone(), t0.clone()),
+    };
+    writeln!(text, "vdd p_check 0 {}", spice_number(vdd)).unwrap();
+    for pin in cell.inputs() {
+        let event = if pin.name == arc.related {
+            Event { at: related_at.clone(), ramp: "rr".into(), width: (rule == Rule::Pulse).then(|| "off".to_string()) }
+        } else {
+            Event { at: constrained_at.clone(), ramp: "rc".into(), width: None }
+        };
+        let line = waveform_at(&format!("v_{}", pin.name), &format!("n_{}", pin.name), arc.init[row].get(&pin.name), &states[&pin.name], &timeline, vdd, &event)?;
+        writeln!(text, "{line}").unwrap();
+    }
+    writeln!(text, "x_check {} {}", port_nodes(ports, "n", "p_check"), cell.name).unwrap();
+    for output in cell.pins.iter().filter(|p| p.direction == Direction::Output) {
+        writeln!(text, "c_{0} n_{0} 0 {1}", output.name, spice_number(CHECK_LOAD)).unwrap();
+    }
+    Ok(text)
+}
+
+/// Levels of the judging output: where the initial phase leaves it, and
+/// where the row must take it.
+fn output_levels(arc: &Arc, row: usize) -> Result<(bool, bool)> {
+    let output = arc.output.as_deref().ok_or_else(|| err!("{} has no judging output", arc.kind))?;
+    let target = match &arc.rows[row][output] {
+        State::Level(level) => *level,
+        State::Edges(edges) if edges.len() == 1 => edges[0] == Edge::Rise,
+        other => bail!("output {output} has the state {other:?}"),
+    };
+    let start = match (arc.init[row].get(output), &arc.rows[row][output]) {
+        (Some(State::Level(level)), _) => *level,
+        (_, State::Level(level)) => *level,
+        (_, State::Edges(edges)) => edges[0] == Edge::Fall,
+        _ => bail!("output {output} has no starting level"),
+    };
+    Ok((start, target))
+}
+
+/// Deck lines that clear `pass` when the output leaves its band after
+/// entering it, and that measure clock to output against the reference.
+fn judge_lines(arc: &Arc, row: usize, rule: Rule, vdd: f64, input_threshold: f64, output_threshold: f64, t0: f64) -> Result<(String, String)> {
+    let (start, target) = output_levels(arc, row)?;
+    let output = arc.output.as_deref().unwrap_or_default();
+    let node = format!("n_{output}");
+    let band = GLITCH * vdd;
+    let td = spice_number(t0 - 1.0 * PS);
+    let mut stay = String::new();
+    if rule.stays() {
+        writeln!(stay, "    if pass = 1").unwrap();
+        if start == target {
+            writeln!(stay, "      let m_enter = {td}").unwrap();
+        } else {
+            let edge = if target { Edge::Rise } else { Edge::Fall };
+            let level = if target { vdd - band } else { band };
+            writeln!(stay, "      meas tran m_enter when v({node})={} {}=1 td={td}", spice_number(level), word(edge)).unwrap();
+        }
+        let (worst, limit, compare) = if target { ("min", vdd - band, "<") } else { ("max", band, ">") };
+        writeln!(stay, "      meas tran m_worst {worst} v({node}) from=$&m_enter to=$&tq").unwrap();
+        writeln!(stay, "      if m_worst {compare} {}", spice_number(limit)).unwrap();
+        writeln!(stay, "        let pass = 0").unwrap();
+        writeln!(stay, "      end").unwrap();
+        write!(stay, "    end").unwrap();
+    }
+    let mut pushout = String::new();
+    if rule.pushout() {
+        let related = match &arc.rows[row][&arc.related] {
+            State::Edges(edges) => edges[0],
+            _ => bail!("related pin {} does not switch", arc.related),
+        };
+        let out_edge = if target { Edge::Rise } else { Edge::Fall };
+        writeln!(pushout, "    if pass = 1").unwrap();
+        writeln!(
+            pushout,
+            "      meas tran m_delay trig v(n_{}) val={} {}=1 td={td} targ v({node}) val={} {}=1 td={td}",
+            arc.related,
+            spice_number(vdd * input_threshold / 100.0),
+            word(related),
+            spice_number(vdd * output_threshold / 100.0),
+            word(out_edge)
+        )
+        .unwrap();
+        writeln!(pushout, "      let dly = m_delay").unwrap();
+        writeln!(pushout, "      if stage > -1 and dly > {} * dref", 1.0 + PUSHOUT).unwrap();
+        writeln!(pushout, "        let pass = 0").unwrap();
+        writeln!(pushout, "      end").unwrap();
+        write!(pushout, "    end").unwrap();
+    }
+    Ok((stay, pushout))
+}
+
+fn point_label(related: f64, constrained: f64) -> String {
+    format!("r{:.4}ps_c{:.4}ps", related / PS, constrained / PS)
+}
+
+/// One search job for each row and related slew.
+pub fn check_jobs(setup: &Setup, cell: &Cell, ports: &[String], arc: &Arc) -> Result<Vec<(usize, f64, Job)>> {
+    let corner = setup.corner;
+    let vdd = corner.vdd;
+    let rule = Rule::of(&arc.kind)?;
+    let template = load_template(&setup.decks, "constraint.sp")?;
+    let thresholds = &corner.header.thresholds;
+    let slews = check_slews();
+    let mut jobs = Vec::new();
+    for row in 0..arc.rows.len() {
+        let related_edge = match &arc.rows[row][&arc.related] {
+            State::Edges(edges) => edges[0],
+            _ => bail!("related pin {} does not switch", arc.related),
+        };
+        let (start, target) = output_levels(arc, row)?;
+        let output_edge = if target { Edge::Rise } else { Edge::Fall };
+        let timeline = Timeline::after(std::slice::from_ref(&arc.init[row]), CHECK_SETTLE);
+        let input_threshold = if related_edge == Edge::Rise { thresholds.input_rise } else { thresholds.input_fall };
+        let output_threshold = if output_edge == Edge::Rise { thresholds.output_rise } else { thresholds.output_fall };
+        let (stay, pushout) = judge_lines(arc, row, rule, vdd, input_threshold, output_threshold, timeline.edge)?;
+        let circuit = check_circuit(cell, ports, arc, row, vdd, thresholds)?;
+        let constrained_slews: &[f64] = if rule == Rule::Pulse { &slews[..1] } else { &slews };
+        for &related in &slews {
+            let mut labels = Vec::new();
+            let mut related_ramps = Vec::new();
+            let mut constrained_ramps = Vec::new();
+            for &constrained in constrained_slews {
+                let constrained = if rule == Rule::Pulse { related } else { constrained };
+                labels.push(point_label(related, constrained));
+                related_ramps.push(spice_number(ramp_time(related, &corner.header, related_edge)));
+                constrained_ramps.push(spice_number(ramp_time(constrained, &corner.header, Edge::Rise)));
+            }
+            let mut fields = base_fields(setup, cell);
+            fields.insert("arc", format!("{} of {} to {}, row {}", arc.kind, arc.pin, arc.related, row + 1));
+            fields.insert("circuit", circuit.clone());
+            fields.insert("related_ramps", related_ramps.join(" "));
+            fields.insert("constrained_ramps", constrained_ramps.join(" "));
+            fields.insert("labels", labels.join(" "));
+            fields.insert("indices", (1..=labels.len()).map(|k| k.to_string()).collect::<Vec<_>>().join(" "));
+            let (low, first_stage) = match rule {
+                Rule::Pulse => (0.0, 0),
+                Rule::Keep => (-WINDOW, 0),
+                Rule::Before | Rule::After => (-WINDOW, -1),
+            };
+            fields.insert("low", spice_number(low));
+            fields.insert("high", spice_number(WINDOW));
+            fields.insert("first_stage", first_stage.to_string());
+            fields.insert("first_offset", spice_number(if first_stage < 0 { REFERENCE_OFFSET } else { low }));
+            fields.insert("t0", spice_number(timeline.edge));
+            fields.insert("after", spice_number(AFTER));
+            fields.insert("step", spice_number(CHECK_STEP));
+            fields.insert("out", format!("n_{}", arc.output.as_deref().unwrap_or_default()));
+            fields.insert("start_probe", spice_number(timeline.edge - 10.0 * PS));
+            fields.insert("start_level", spice_number(if start { vdd } else { 0.0 }));
+            fields.insert("target", spice_number(if target { vdd } else { 0.0 }));
+            fields.insert("band", spice_number(GLITCH * vdd));
+            fields.insert("stay", stay.clone());
+            fields.insert("pushout", pushout.clone());
+            fields.insert("doublings", DOUBLINGS.to_string());
+            fields.insert("halvings", HALVINGS.to_string());
+            let name = format!("{} {} of {} to {} row {} at {:.1} ps", cell.name, arc.kind, arc.pin, arc.related, row + 1, related / PS);
+            jobs.push((row, related, Job { name, deck: fill(&template, &fields)?, points: labels }));
+        }
+    }
+    Ok(jobs)
+}
+
+/// The limit of one searched point: the passing end of the last bracket,
+/// which must have been halved exactly `HALVINGS` times.
+pub fn point_limit(output: &JobOutput, label: &str) -> Result<f64> {
+    let halvings = output.get(label, "halvings")?;
+    let doublings = output.get(label, "doublings")?;
+    if halvings != HALVINGS as f64 {
+        bail!("point {label}: the search stopped after {halvings} halvings, not {HALVINGS}");
+    }
+    if !(0.0..=DOUBLINGS as f64).contains(&doublings) {
+        bail!("point {label}: {doublings} doublings");
+    }
+    let limit = output.get(label, "limit")?;
+    let failing = output.get(label, "failing")?;
+    if !(limit > failing) {
+        bail!("point {label}: the passing offset {limit:e} s is not above the failing one {failing:e} s");
+    }
+    Ok(limit)
+}
+
+/// The larger limit of two rows that fill the same table, in either order.
+pub fn worse(first: Option<f64>, second: f64) -> f64 {
+    first.map_or(second, |f| f.max(second))
+}
+
+/// Runs the searches of one check and builds its rise and fall tables.
+pub fn characterize_check(setup: &Setup, cell: &Cell, ports: &[String], arc: &Arc) -> Result<ConstraintModel> {
+    let rule = Rule::of(&arc.kind)?;
+    let jobs = check_jobs(setup, cell, ports, arc)?;
+    let slews = check_slews();
+    let outputs = setup.runner.run(&jobs.iter().map(|(_, _, job)| job.clone()).collect::<Vec<_>>());
+
+    // limits by table edge, related slew and constrained slew
+    let mut limits: BTreeMap<(bool, usize, usize), f64> = BTreeMap::new();
+    for ((row, related, job), output) in jobs.iter().zip(outputs) {
+        let output = output.map_err(|e| err!("{} {} of {}: {e}", cell.name, arc.kind, arc.pin))?;
+        let edge = row_table(arc, &arc.rows[*row])?;
+        let i = slews.iter().position(|s| s == related).expect("related slew of the grid");
+        for (j, label) in job.points.iter().enumerate() {
+            let limit = point_limit(&output, label).map_err(|e| err!("{} {} of {} row {}: {e}", cell.name, arc.kind, arc.pin, row + 1))?;
+            let key = (edge == Edge::Rise, i, j);
+            limits.insert(key, worse(limits.get(&key).copied(), limit));
+        }
+    }
+
+    let mut model = ConstraintModel { arc: arc.clone(), rise: None, fall: None };
+    for rise in [true, false] {
+        if !limits.keys().any(|k| k.0 == rise) {
+            continue;
+        }
+        let table = if rule == Rule::Pulse {
+            ConstraintTable::One(Table1::new(slews.to_vec(), (0..3).map(|i| limits[&(rise, i, 0)]).collect())?)
+        } else {
+            let values = (0..3).map(|i| (0..3).map(|j| limits[&(rise, i, j)]).collect()).collect();
+            ConstraintTable::Two(Table2::new(slews.to_vec(), slews.to_vec(), values)?)
+        };
+        if rise {
+            model.rise = Some(table);
+        } else {
+            model.fall = Some(table);
+        }
+    }
+    Ok(model)
+}
