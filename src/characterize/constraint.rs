@@ -344,3 +344,148 @@ pub fn characterize_check(setup: &Setup, cell: &Cell, ports: &[String], arc: &Ar
     }
     Ok(model)
 }
+
+#[cfg(test)]
+mod tests {
+    use std::path::PathBuf;
+
+    use super::*;
+    use crate::kit::{kit_liberty_path, read_kit_header};
+    use crate::model::Corner;
+    use crate::spice::Runner;
+
+    #[test]
+    fn the_larger_limit_is_kept_in_either_order() {
+        assert_eq!(worse(Some(-40.0 * PS), -30.0 * PS), -30.0 * PS);
+        assert_eq!(worse(Some(-30.0 * PS), -40.0 * PS), -30.0 * PS);
+        assert_eq!(worse(None, 12.0 * PS), 12.0 * PS);
+    }
+
+    fn searched(values: &[(&str, f64)]) -> JobOutput {
+        let results = values.iter().map(|(k, v)| (k.to_string(), *v)).collect();
+        JobOutput { points: BTreeMap::from([("p".to_string(), results)]) }
+    }
+
+    #[test]
+    fn a_limit_needs_exactly_fourteen_halvings_and_a_bracket() {
+        let good = [("halvings", 14.0), ("doublings", 1.0), ("limit", 71.3e-12), ("failing", 71.0e-12)];
+        assert_eq!(point_limit(&searched(&good), "p").unwrap(), 71.3e-12);
+        let mut thirteen = good;
+        thirteen[0].1 = 13.0;
+        assert!(point_limit(&searched(&thirteen), "p").unwrap_err().0.contains("13 halvings"));
+        let mut fifteen = good;
+        fifteen[0].1 = 15.0;
+        assert!(point_limit(&searched(&fifteen), "p").is_err());
+        let mut four = good;
+        four[1].1 = 4.0;
+        assert!(point_limit(&searched(&four), "p").is_err());
+        let mut crossed = good;
+        crossed[3].1 = 71.5e-12;
+        assert!(point_limit(&searched(&crossed), "p").is_err());
+        assert!(point_limit(&searched(&good[..3]), "p").unwrap_err().0.contains("failing"));
+    }
+
+    #[test]
+    fn rules_and_tables_follow_the_kind_and_edge() {
+        assert_eq!(Rule::of("setup_rising").unwrap(), Rule::Before);
+        assert_eq!(Rule::of("recovery_rising").unwrap(), Rule::Before);
+        assert_eq!(Rule::of("hold_falling").unwrap(), Rule::After);
+        assert_eq!(Rule::of("removal_rising").unwrap(), Rule::Keep);
+        assert_eq!(Rule::of("min_pulse_width").unwrap(), Rule::Pulse);
+        assert!(Rule::of("combinational").is_err());
+        let cell = Cell::parse(include_str!("../../cells/sky130_fd_sc_hd__dfrtp_4.toml")).unwrap();
+        let hold = &cell.arcs[3];
+        assert_eq!(row_table(hold, &hold.rows[0]).unwrap(), Edge::Rise);
+        assert_eq!(row_table(hold, &hold.rows[1]).unwrap(), Edge::Fall);
+        let clock_pulse = &cell.arcs[6];
+        assert_eq!(row_table(clock_pulse, &clock_pulse.rows[1]).unwrap(), Edge::Fall);
+    }
+
+    /// A made-up register whose Q follows a law of the deck's offset, so
+    /// that the search has a limit known in closed form. Q starts a 100 ps
+    /// ramp 300 ps after the clock crosses, later by 60 ps times
+    /// exp(-(off-at)/20 ps). Clock to Q is then 350 ps far from the limit,
+    /// and 10 % more where the exponential is 7/12, at off = at + 20 ps
+    /// ln(12/7). The ramp is slow against the 10 ps step, so its crossing is
+    /// read exactly. Q moves only where `moves` holds.
+    fn law_cell(kind: &str, q_edge: &str, at: f64, moves: &str) -> (String, String) {
+        let (d_edge, clock_at, q_from, q_to) = match (kind, q_edge) {
+            ("setup_rising", _) => ("R", "max(off,0)", "0", "1.8"),
+            (_, "F") => ("R", "max(-off,0)", "1.8", "0"),
+            _ => ("F", "max(-off,0)", "0", "1.8"),
+        };
+        let cell = format!(
+            "name = \"law_flop\"\n[[pin]]\nname = \"CLK\"\ndirection = \"input\"\nclock = true\n[[pin]]\nname = \"D\"\ndirection = \"input\"\n\
+             [[pin]]\nname = \"Q\"\ndirection = \"output\"\nfunction = \"IQ\"\n\
+             [[arc]]\nkind = \"{kind}\"\nrelated = \"CLK\"\npin = \"D\"\noutput = \"Q\"\nrows = [ {{ CLK = \"R\", D = \"{d_edge}\", Q = \"{q_edge}\" }} ]\n"
+        );
+        let crossing = format!("(5e-11+max(rr*0.5,rc*0.5)+{clock_at})");
+        let delay = format!("(300p+60p*exp(-(off-({at:e}))/20p))");
+        let netlist = format!(
+            ".subckt law_flop CLK D VGND VNB VPB VPWR Q\n\
+             bq Q 0 v = '{q_from}+({q_to}-{q_from})*({moves})*min(1,max(0,(time-{crossing}-{delay})/100p))'\n.ends\n"
+        );
+        (cell, netlist)
+    }
+
+    fn law_setup(name: &str, netlist: &str) -> (PathBuf, Corner) {
+        let work = PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("target/test-runs").join(name);
+        let _ = std::fs::remove_dir_all(&work);
+        std::fs::create_dir_all(work.join("netlists")).unwrap();
+        std::fs::write(work.join("netlists/law_flop.spice"), netlist).unwrap();
+        std::fs::write(work.join("models.lib"), ".lib tt\n.endl tt\n").unwrap();
+        let pdk_root = PathBuf::from(std::env::var("PDK_ROOT").expect("PDK_ROOT must be set"));
+        let kit = std::fs::read_to_string(kit_liberty_path(&pdk_root, "sky130hd", "tt").unwrap()).unwrap();
+        let header = read_kit_header(&kit).unwrap();
+        let corner = Corner { name: "tt".into(), section: "tt".into(), vdd: 1.8, temp: 25.0, header, models: work.join("models.lib") };
+        (work, corner)
+    }
+
+    /// Limits of the first job of the law cell's only arc, or its error.
+    fn search(name: &str, kind: &str, q_edge: &str, at: f64, moves: &str) -> Result<Vec<(String, f64)>> {
+        let (cell_text, netlist) = law_cell(kind, q_edge, at, moves);
+        let (work, corner) = law_setup(name, &netlist);
+        let mut runner = Runner::new(&work.join("runs"));
+        runner.quiet = true;
+        let decks = PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("decks");
+        let setup = Setup { corner: &corner, netlists: work.join("netlists"), decks, runner: &runner };
+        let cell = Cell::parse(&cell_text).unwrap();
+        let ports: Vec<String> = ["CLK", "D", "VGND", "VNB", "VPB", "VPWR", "Q"].iter().map(|s| s.to_string()).collect();
+        let (_, _, job) = check_jobs(&setup, &cell, &ports, &cell.arcs[0]).unwrap().remove(0);
+        let job = Job { points: job.points[..1].to_vec(), ..job };
+        let output = runner.run(std::slice::from_ref(&job)).remove(0)?;
+        job.points.iter().map(|label| Ok((label.clone(), point_limit(&output, label)?))).collect()
+    }
+
+    fn shift() -> f64 {
+        20.0 * PS * (12.0_f64 / 7.0).ln()
+    }
+
+    #[test]
+    fn setup_search_finds_the_ten_percent_pushout() {
+        let limits = search("law-setup", "setup_rising", "R", 50.0 * PS, "off>20p").unwrap();
+        let expected = 50.0 * PS + shift();
+        assert!((limits[0].1 - expected).abs() < 0.5 * PS, "{limits:?} against {expected:e}");
+    }
+
+    #[test]
+    fn hold_limits_found_from_either_side() {
+        // a negative limit, where the first midpoint passes, and a positive
+        // one, where it fails, so the two candidates meet in both orders
+        for (name, at) in [("law-hold-negative", -1.2 * NS), ("law-hold-positive", 1.2 * NS)] {
+            let limits = search(name, "hold_rising", "F", at, "1").unwrap();
+            let expected = at + shift();
+            assert!((limits[0].1 - expected).abs() < 0.5 * PS, "{name}: {limits:?} against {expected:e}");
+        }
+    }
+
+    #[test]
+    fn an_unbracketed_point_fails_with_its_name() {
+        // no pushout anywhere, so both ends pass through every doubling
+        let error = search("law-never", "setup_rising", "R", -1.0, "1").unwrap_err().0;
+        assert!(error.contains("not bracketed after 3 doublings") && error.contains("r5.0000ps_c5.0000ps"), "{error}");
+        // passes far out and below zero, fails at the high end
+        let error = search("law-inverted", "setup_rising", "R", -1.0, "max(off<0,off>4.5n)").unwrap_err().0;
+        assert!(error.contains("low end passes"), "{error}");
+    }
+}
