@@ -1,6 +1,9 @@
 use std::fmt::Write as _;
 
-use crate::cells::{when_of, Cell, Direction, Edge, State};
+use std::collections::BTreeMap;
+
+use crate::cells::{expand_free, when_of, Cell, Direction, Edge, State, DELAY_KINDS};
+use crate::characterize::stimulus::{waveform, Timeline, CHECK_SETTLE};
 use crate::characterize::{base_fields, netlist_ports, port_nodes, ramp_time, side_levels, Setup, BASE_POINTS, FIRST_LOAD, FIRST_SLEW, LAST_SLEW};
 use crate::spice::{fill, load_template, Job};
 use crate::units::{log_space, spice_number, FF, NS, NW, PF, PJ, PS};
@@ -146,91 +149,122 @@ mod capacitance_tests {
 pub const HAND_CHECK_ENERGY: f64 = 0.10;
 
 /// Compares the written rise and fall energies of one grid point with the
-/// hand check of each edge.
-pub fn compare_energy(label: &str, written: (f64, f64), checked: (f64, f64)) -> Result<String> {
+/// hand check of each edge. An edge the arc lacks must be absent from both.
+pub fn compare_energy(label: &str, written: [Option<f64>; 2], checked: [Option<f64>; 2]) -> Result<String> {
     let mut report = String::new();
-    let rise = within(&format!("{label} rise_power"), written.0 / PJ, checked.0 / PJ, HAND_CHECK_ENERGY, "pJ", &mut report);
-    let fall = within(&format!("{label} fall_power"), written.1 / PJ, checked.1 / PJ, HAND_CHECK_ENERGY, "pJ", &mut report);
-    if rise && fall { Ok(report) } else { bail!("{report}{label}: internal energy misses by more than {} %", HAND_CHECK_ENERGY * 100.0) }
+    let mut passed = true;
+    for ((name, w), c) in ["rise_power", "fall_power"].into_iter().zip(written).zip(checked) {
+        match (w, c) {
+            (Some(w), Some(c)) => passed &= within(&format!("{label} {name}"), w / PJ, c / PJ, HAND_CHECK_ENERGY, "pJ", &mut report),
+            (None, None) => {}
+            _ => {
+                writeln!(report, "{label} {name}: written {w:?}, checked {c:?}").unwrap();
+                passed = false;
+            }
+        }
+    }
+    if passed { Ok(report) } else { bail!("{report}{label}: internal energy misses by more than {} %", HAND_CHECK_ENERGY * 100.0) }
 }
 
+/// Checks one grid point in the middle of each delay arc's energy tables.
+/// Rows run with their initial phases. Where a row has free side pins,
+/// every variant runs and the one with the slowest delay is compared, as
+/// the characterisation keeps it. An arc with one edge (a clear) is
+/// compared on that edge alone.
 pub fn hand_check_energy(setup: &Setup, cell: &Cell, liberty_text: &str) -> Result<()> {
     let corner = setup.corner;
+    let vdd = corner.vdd;
     let ports = netlist_ports(setup, cell)?;
     let template = load_template(&setup.decks, "energy_check.sp")?;
+    let thresholds = &corner.header.thresholds;
     let mut results = Vec::new();
-    for arc in &cell.arcs {
+    for arc in cell.arcs.iter().filter(|a| DELAY_KINDS.contains(&a.kind.as_str())) {
         let label = format!("{} {} to {}", cell.name, arc.related, arc.pin);
-        let rise_table = crate::liberty::power_table(liberty_text, &cell.name, &arc.pin, &arc.related, "rise_power")?;
-        let fall_table = crate::liberty::power_table(liberty_text, &cell.name, &arc.pin, &arc.related, "fall_power")?;
-
-        // one grid point in the middle of the table
-        let i = rise_table.index_1.len() / 2;
-        let j = rise_table.index_2.len() / 2;
-        let slew = rise_table.index_1[i] * NS;
-        let load = rise_table.index_2[j] * PF;
-        let written = (rise_table.values[i][j] * PJ, fall_table.values[i][j] * PJ);
-        if fall_table.index_1[i] * NS != slew || fall_table.index_2[j] * PF != load {
-            bail!("{label}: rise_power and fall_power have different indices");
-        }
-
-        let mut jobs = Vec::new();
-        let mut edges = Vec::new();
-        for row in &arc.rows {
-            let output_edge = row.get(&arc.pin).and_then(State::single_edge).ok_or_else(|| err!("{label}: row without an output edge"))?;
-            let ramp = ramp_time(slew, &corner.header, Edge::Rise);
-            let edge_time = 0.5 * NS;
-            let stop = edge_time + ramp + 10.0 * NS + 40e3 * load;
-            let high = spice_number(corner.vdd);
-            let mut sources = String::new();
-            for input in cell.inputs() {
-                let line = match &row[&input.name] {
-                    State::Level(level) => format!("v_{0} n_{0} 0 {1}", input.name, if *level { high.as_str() } else { "0" }),
-                    State::Edges(edges) if edges.len() == 1 => {
-                        let (from, to) = if edges[0] == Edge::Rise { ("0", high.as_str()) } else { (high.as_str(), "0") };
-                        format!(
-                            "v_{0} n_{0} 0 pwl(0 {from} {1} {from} {2} {to})",
-                            input.name,
-                            spice_number(edge_time),
-                            spice_number(edge_time + ramp)
-                        )
-                    }
-                    other => bail!("{label}: the energy check takes single edges and levels, not {other:?}"),
-                };
-                writeln!(sources, "{line}").unwrap();
+        let mut written = [None, None];
+        let mut point = None;
+        for (slot, group) in ["rise_power", "fall_power"].into_iter().enumerate() {
+            let wanted = arc.rows.iter().any(|row| row.get(&arc.pin).and_then(State::single_edge) == Some(if slot == 0 { Edge::Rise } else { Edge::Fall }));
+            if !wanted {
+                continue;
             }
-            let mut fields = base_fields(setup, cell);
-            fields.insert("arc", format!("{} to {}", arc.related, arc.pin));
-            fields.insert("vdd", high.clone());
-            fields.insert("sources", sources);
-            fields.insert("ports", port_nodes(&ports, "n", "rail"));
-            fields.insert("pin", arc.pin.clone());
-            fields.insert("load", spice_number(load));
-            fields.insert("step", spice_number((ramp.max(2e3 * load) / 100.0).clamp(0.05 * PS, 10.0 * PS)));
-            fields.insert("stop", spice_number(stop));
-            fields.insert("quiet", spice_number(0.8 * edge_time));
-            fields.insert("edge", spice_number(edge_time));
-            jobs.push(Job { name: format!("{label} {:?} energy hand check", output_edge), deck: fill(&template, &fields)?, points: vec!["check".into()] });
-            edges.push((output_edge, stop - edge_time));
+            let table = crate::liberty::power_table(liberty_text, &cell.name, &arc.pin, &arc.related, group)?;
+            let (i, j) = (table.index_1.len() / 2, table.index_2.len() / 2);
+            let here = (table.index_1[i] * NS, table.index_2[j] * PF);
+            if point.is_some_and(|p| p != here) {
+                bail!("{label}: rise_power and fall_power have different indices");
+            }
+            point = Some(here);
+            written[slot] = Some(table.values[i][j] * PJ);
+        }
+        let (slew, load) = point.ok_or_else(|| err!("{label}: no energy table"))?;
+
+        let timeline = Timeline::of(arc);
+        let ramp = ramp_time(slew, &corner.header, Edge::Rise);
+        let edge_time = timeline.edge;
+        let stop = edge_time + ramp + 10.0 * NS + 40e3 * load;
+        let ((quiet_from, quiet_to), _) = timeline.quiet();
+        let mut jobs = Vec::new();
+        let mut events = Vec::new();
+        for (r, row) in arc.rows.iter().enumerate() {
+            let output_edge = row.get(&arc.pin).and_then(State::single_edge).ok_or_else(|| err!("{label}: row without an output edge"))?;
+            let input_edge = row.get(&arc.related).and_then(State::single_edge).ok_or_else(|| err!("{label}: row without an input edge"))?;
+            for variant in expand_free(row) {
+                let mut sources = String::new();
+                for input in cell.inputs() {
+                    let line = waveform(&format!("v_{}", input.name), &format!("n_{}", input.name), arc.init[r].get(&input.name), &variant[&input.name], &timeline, vdd, &spice_number(ramp))?;
+                    writeln!(sources, "{line}").unwrap();
+                }
+                let input_level = if input_edge == Edge::Rise { thresholds.input_rise } else { thresholds.input_fall };
+                let output_level = if output_edge == Edge::Rise { thresholds.output_rise } else { thresholds.output_fall };
+                let word = |edge: Edge| if edge == Edge::Rise { "rise" } else { "fall" };
+                let mut fields = base_fields(setup, cell);
+                fields.insert("arc", format!("{} to {}", arc.related, arc.pin));
+                fields.insert("vdd", spice_number(vdd));
+                fields.insert("sources", sources);
+                fields.insert("ports", port_nodes(&ports, "n", "rail"));
+                fields.insert("pin", arc.pin.clone());
+                fields.insert("related", arc.related.clone());
+                fields.insert("load", spice_number(load));
+                fields.insert("step", spice_number((ramp.max(2e3 * load) / 100.0).clamp(0.05 * PS, 10.0 * PS)));
+                fields.insert("stop", spice_number(stop));
+                fields.insert("quiet_from", spice_number(quiet_from));
+                fields.insert("quiet_to", spice_number(quiet_to));
+                fields.insert("edge", spice_number(edge_time));
+                fields.insert("input_level", spice_number(vdd * input_level / 100.0));
+                fields.insert("input_edge", word(input_edge).to_string());
+                fields.insert("output_level", spice_number(vdd * output_level / 100.0));
+                fields.insert("output_edge", word(output_edge).to_string());
+                jobs.push(Job { name: format!("{label} row {} {} energy hand check", r + 1, when_of(&variant)), deck: fill(&template, &fields)?, points: vec!["check".into()] });
+                events.push((r, output_edge));
+            }
         }
 
-        let mut checked = (None, None);
-        for ((edge, window), output) in edges.into_iter().zip(setup.runner.run(&jobs)) {
+        // the slowest variant of each row, then the slowest row of each edge
+        let mut rows: BTreeMap<usize, (f64, f64, Edge)> = BTreeMap::new();
+        for ((r, edge), output) in events.into_iter().zip(setup.runner.run(&jobs)) {
             let output = output?;
             let charge = output.get("check", "charge")?;
             let quiet = output.get("check", "quiet")?;
-            let mut energy = corner.vdd * (charge - quiet * window);
+            let delay = output.get("check", "delay")?;
+            let mut energy = vdd * (charge - quiet * (stop - edge_time));
             if edge == Edge::Rise {
-                energy -= load * corner.vdd * corner.vdd;
+                energy -= load * vdd * vdd;
             }
-            match edge {
-                Edge::Rise => checked.0 = Some(energy),
-                Edge::Fall => checked.1 = Some(energy),
+            if rows.get(&r).is_none_or(|(d, _, _)| delay > *d) {
+                rows.insert(r, (delay, energy, edge));
             }
         }
-        let (Some(rise), Some(fall)) = checked else { bail!("{label}: the arc lacks a rising or a falling row") };
+        let mut checked = [None, None];
+        let mut slowest = [f64::NEG_INFINITY; 2];
+        for (delay, energy, edge) in rows.into_values() {
+            let slot = (edge == Edge::Fall) as usize;
+            if delay > slowest[slot] {
+                slowest[slot] = delay;
+                checked[slot] = Some(energy);
+            }
+        }
         let point = format!("{label} at {:.2} ps, {:.3} fF", slew / PS, load / FF);
-        results.push(compare_energy(&point, written, (rise, fall)));
+        results.push(compare_energy(&point, written, checked));
     }
     report_or_fail(&format!("{} internal energy", cell.name), results)
 }
@@ -239,6 +273,12 @@ pub fn hand_check_energy(setup: &Setup, cell: &Cell, liberty_text: &str) -> Resu
 
 /// Our own bound on leakage against VDD times I(VDD) at the operating point.
 pub const HAND_CHECK_LEAKAGE: f64 = 0.10;
+
+/// A stored state can't be chosen at an operating point, so its hand check
+/// reads the supply current at the end of a transient after its initial
+/// phase, twice as long as the characterisation's run and at one instant
+/// instead of a window's mean.
+pub const LEAKAGE_CHECK_STOP: f64 = 2.0 * crate::characterize::statics::LEAKAGE_STOP;
 
 pub fn compare_leakage(when: &str, written: f64, checked: f64) -> Result<String> {
     let mut report = String::new();
@@ -256,21 +296,31 @@ pub fn hand_check_leakage(setup: &Setup, cell: &Cell, liberty_text: &str) -> Res
     let written = crate::liberty::leakage_values(liberty_text, &cell.name)?;
     let mut jobs = Vec::new();
     let mut whens = Vec::new();
+    let phased = load_template(&setup.decks, "leakage_check_phase.sp")?;
     for state in &cell.leakage {
         let when = when_of(&state.levels);
+        let timeline = Timeline::after(std::slice::from_ref(&state.init), CHECK_SETTLE);
         let mut sources = String::new();
         for input in cell.inputs() {
-            let Some(State::Level(level)) = state.levels.get(&input.name) else {
+            let Some(level) = state.levels.get(&input.name) else {
                 bail!("{}: leakage state {when} has no level for {}", cell.name, input.name);
             };
-            writeln!(sources, "v_{0} n_{0} 0 {1}", input.name, if *level { spice_number(corner.vdd) } else { "0".into() }).unwrap();
+            let line = waveform(&format!("v_{}", input.name), &format!("n_{}", input.name), state.init.get(&input.name), level, &timeline, corner.vdd, "0")?;
+            writeln!(sources, "{line}").unwrap();
         }
         let mut fields = base_fields(setup, cell);
         fields.insert("when", when.clone());
         fields.insert("vdd", spice_number(corner.vdd));
         fields.insert("sources", sources);
         fields.insert("ports", port_nodes(&ports, "n", "rail"));
-        jobs.push(Job { name: format!("{} leakage {when} hand check", cell.name), deck: fill(&template, &fields)?, points: vec!["check".into()] });
+        let deck = if state.init.is_empty() {
+            fill(&template, &fields)?
+        } else {
+            fields.insert("stop", spice_number(LEAKAGE_CHECK_STOP));
+            fields.insert("probe", spice_number(LEAKAGE_CHECK_STOP - 1.0 * NS));
+            fill(&phased, &fields)?
+        };
+        jobs.push(Job { name: format!("{} leakage {when} hand check", cell.name), deck, points: vec!["check".into()] });
         whens.push(when);
     }
     let mut results = Vec::new();
@@ -295,18 +345,22 @@ mod energy_and_leakage_tests {
 
     #[test]
     fn energy_just_inside_and_just_past_the_bound() {
-        let checked = (16.0 * FJ, -2.5 * FJ);
-        assert!(compare_energy("p", (16.0 * FJ * 1.099, -2.5 * FJ * 0.901), checked).is_ok());
-        assert!(compare_energy("p", (16.0 * FJ * 1.101, -2.5 * FJ), checked).is_err());
-        assert!(compare_energy("p", (16.0 * FJ, -2.5 * FJ * 1.101), checked).is_err());
+        let checked = [Some(16.0 * FJ), Some(-2.5 * FJ)];
+        assert!(compare_energy("p", [Some(16.0 * FJ * 1.099), Some(-2.5 * FJ * 0.901)], checked).is_ok());
+        assert!(compare_energy("p", [Some(16.0 * FJ * 1.101), Some(-2.5 * FJ)], checked).is_err());
+        assert!(compare_energy("p", [Some(16.0 * FJ), Some(-2.5 * FJ * 1.101)], checked).is_err());
     }
 
     #[test]
     fn swapped_energy_edges_and_garbage_fail() {
-        let checked = (16.0 * FJ, -2.5 * FJ);
-        assert!(compare_energy("p", (-2.5 * FJ, 16.0 * FJ), checked).is_err());
-        assert!(compare_energy("p", (32.0 * FJ, -5.0 * FJ), checked).is_err());
-        assert!(compare_energy("p", (f64::NAN, -2.5 * FJ), checked).is_err());
+        let checked = [Some(16.0 * FJ), Some(-2.5 * FJ)];
+        assert!(compare_energy("p", [Some(-2.5 * FJ), Some(16.0 * FJ)], checked).is_err());
+        assert!(compare_energy("p", [Some(32.0 * FJ), Some(-5.0 * FJ)], checked).is_err());
+        assert!(compare_energy("p", [Some(f64::NAN), Some(-2.5 * FJ)], checked).is_err());
+        // one edge only, as a clear has; an edge on one side alone fails
+        assert!(compare_energy("p", [None, Some(-2.5 * FJ)], [None, Some(-2.5 * FJ)]).is_ok());
+        assert!(compare_energy("p", [Some(16.0 * FJ), Some(-2.5 * FJ)], [None, Some(-2.5 * FJ)]).is_err());
+        assert!(compare_energy("p", [None, Some(-2.5 * FJ)], checked).is_err());
     }
 
     #[test]
