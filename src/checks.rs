@@ -7,7 +7,7 @@ use crate::units::{log_space, spice_number, FF, NS, NW, PF, PJ, PS};
 use crate::{bail, err, Result};
 
 /// Prints the reports of the passing comparisons, and fails with the others.
-fn report_or_fail(title: &str, results: Vec<Result<String>>) -> Result<()> {
+pub(crate) fn report_or_fail(title: &str, results: Vec<Result<String>>) -> Result<()> {
     let mut failed = Vec::new();
     for result in results {
         match result {

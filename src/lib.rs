@@ -13,3 +13,4 @@ pub mod pending;
 pub mod checks;
 
 pub use error::{Error, Result};
+pub mod constraint_checks;

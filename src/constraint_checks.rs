@@ -1,0 +1,727 @@
+use std::collections::BTreeMap;
+use std::fmt::Write as _;
+
+use crate::cells::{expand_free, Arc, Cell, Edge, State, CONSTRAINT_KINDS};
+use crate::characterize::{base_fields, netlist_ports, port_nodes, ramp_time, Setup};
+use crate::checks::report_or_fail;
+use crate::kit::KitHeader;
+use crate::liberty::constraint_table;
+use crate::model::ConstraintTable;
+use crate::spice::{fill, load_template, Job, JobOutput};
+use crate::units::{spice_number, FF, NS, PS};
+use crate::{bail, err, Result};
+
+// Judgement
+pub const PUSHOUT: f64 = 0.10;
+/// Band around a rail, as a fraction of VDD, inside which an output counts as settled.
+pub const GLITCH: f64 = 0.10;
+pub const REFERENCE_OFFSET: f64 = 5.0 * NS;
+const MARGIN_FLOOR: f64 = 5.0 * PS;
+const MARGIN_FRACTION: f64 = 0.05;
+
+/// Load on the judging output in every check run.
+pub const CHECK_LOAD: f64 = 5.0 * FF;
+
+// Stimulus timing
+const INIT_SPACING: f64 = 1.5 * NS;
+const INIT_RAMP: f64 = 100.0 * PS;
+const LEAD: f64 = 1.0 * NS;
+const TAIL: f64 = 3.0 * NS;
+const STEP: f64 = 10.0 * PS;
+
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum Kind {
+    Setup,
+    Hold,
+    Recovery,
+    Removal,
+    PulseWidth,
+}
+
+impl Kind {
+    pub fn of(timing_type: &str) -> Result<Kind> {
+        Ok(match timing_type {
+            "setup_rising" | "setup_falling" => Kind::Setup,
+            "hold_rising" | "hold_falling" => Kind::Hold,
+            "recovery_rising" | "recovery_falling" => Kind::Recovery,
+            "removal_rising" | "removal_falling" => Kind::Removal,
+            "min_pulse_width" => Kind::PulseWidth,
+            other => bail!("'{other}' is not a timing check"),
+        })
+    }
+
+    fn has_reference(self) -> bool {
+        matches!(self, Kind::Setup | Kind::Hold | Kind::Recovery)
+    }
+
+    /// Whether the constrained edge comes before the related one as the offset grows.
+    fn constrained_leads(self) -> bool {
+        matches!(self, Kind::Setup | Kind::Recovery)
+    }
+}
+
+/// How far inside and outside the written value the two runs go.
+pub fn margin(value: f64) -> f64 {
+    (MARGIN_FRACTION * value.abs()).max(MARGIN_FLOOR)
+}
+
+/// Levels of the judging output before and after the event.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Expected {
+    pub vdd: f64,
+    pub from: bool,
+    pub to: bool,
+}
+
+impl Expected {
+    fn rail(&self, high: bool) -> f64 {
+        if high { self.vdd } else { 0.0 }
+    }
+
+    fn band(&self) -> f64 {
+        GLITCH * self.vdd
+    }
+}
+
+/// What the judging output did in one run.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Response {
+    /// voltage when the first edge of the event starts
+    pub start: f64,
+    pub end: f64,
+    /// whether it came inside the band around its final level
+    pub settled: bool,
+    /// largest distance from the final level once inside that band
+    pub excursion: f64,
+    /// from the related edge to the last output crossing toward the final level
+    pub delay: Option<f64>,
+}
+
+impl Response {
+    pub fn read(output: &JobOutput, point: &str, with_delay: bool) -> Result<Response> {
+        let flag = |name: &str| -> Result<bool> {
+            let value = output.get(point, name)?;
+            if value != 0.0 && value != 1.0 {
+                bail!("point {point}: {name} = {value} is not 0 or 1");
+            }
+            Ok(value == 1.0)
+        };
+        let delay = if with_delay && flag("crossed")? { Some(output.get(point, "delay")?) } else { None };
+        Ok(Response {
+            start: output.get(point, "start")?,
+            end: output.get(point, "end")?,
+            settled: flag("settled")?,
+            excursion: output.get(point, "excursion")?,
+            delay,
+        })
+    }
+
+    fn check(&self, expected: &Expected, name: &str) -> Result<()> {
+        for value in [self.start, self.end, self.excursion, self.delay.unwrap_or(0.0)] {
+            if !value.is_finite() {
+                bail!("the {name} run gave {value}");
+            }
+        }
+        if (self.start - expected.rail(expected.from)).abs() > expected.band() {
+            bail!("the {name} run starts with the output at {:.3} V, so its initial phase did not set it", self.start);
+        }
+        Ok(())
+    }
+}
+
+/// Whether a run passes. A run whose figures are missing or make no sense,
+/// or whose reference did not settle, is an error rather than a failure,
+/// because a check that expects a failure must not count it as one.
+pub fn judge(kind: Kind, expected: &Expected, run: &Response, reference: Option<&Response>) -> Result<bool> {
+    run.check(expected, "trial")?;
+    let band = expected.band();
+    let settles = (run.end - expected.rail(expected.to)).abs() <= band;
+    let stays = run.settled && run.excursion <= band;
+    Ok(match kind {
+        Kind::Setup | Kind::Recovery => {
+            let limit = (1.0 + PUSHOUT) * reference_delay(expected, reference)?;
+            settles && run.delay.is_some_and(|d| d <= limit)
+        }
+        Kind::Hold => {
+            let normal = reference_delay(expected, reference)?;
+            stays && run.delay.is_some_and(|d| (d - normal).abs() <= PUSHOUT * normal)
+        }
+        Kind::Removal | Kind::PulseWidth => stays,
+    })
+}
+
+fn reference_delay(expected: &Expected, reference: Option<&Response>) -> Result<f64> {
+    let reference = reference.ok_or_else(|| err!("no reference run"))?;
+    reference.check(expected, "reference")?;
+    let settled = (reference.end - expected.rail(expected.to)).abs() <= expected.band();
+    match reference.delay {
+        Some(delay) if settled && delay > 0.0 => Ok(delay),
+        _ => bail!("the reference run did not settle, so there is no delay to compare with"),
+    }
+}
+
+/// One line of the report. The check passes when the run inside the written
+/// value passes and the run outside fails.
+pub fn verdict(label: &str, value: f64, inside: bool, outside: bool) -> Result<String> {
+    if !value.is_finite() {
+        bail!("{label}: the written value is {value}");
+    }
+    let distance = margin(value);
+    let word = |passes: bool| if passes { "passes" } else { "fails" };
+    let line = format!(
+        "{label}: {:.2} ps, inside ({:.2} ps) {}, outside ({:.2} ps) {}",
+        value / PS,
+        (value + distance) / PS,
+        word(inside),
+        (value - distance) / PS,
+        word(outside)
+    );
+    if inside && !outside { Ok(format!("{line}\n")) } else { bail!("{line}") }
+}
+
+/// A note where the rise and fall values are too close for a swap of the
+/// two tables to show.
+pub fn swap_note(label: &str, rise: f64, fall: f64) -> Option<String> {
+    let apart = (rise - fall).abs();
+    let needed = 2.0 * margin(rise).max(margin(fall));
+    (apart < needed).then(|| {
+        format!("{label}: rise and fall are {:.2} ps apart, less than {:.2} ps, so a swap between them would not show\n", apart / PS, needed / PS)
+    })
+}
+
+// Stimulus
+
+/// Grid point of a check: the related pin's slew, and the constrained pin's
+/// for a check between two pins.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Point {
+    pub related: f64,
+    pub constrained: Option<f64>,
+}
+
+impl Point {
+    pub fn describe(&self) -> String {
+        match self.constrained {
+            Some(constrained) => format!("{:.2} ps by {:.2} ps", self.related / PS, constrained / PS),
+            None => format!("{:.2} ps", self.related / PS),
+        }
+    }
+}
+
+/// A ramp placed so that it crosses the input threshold at `cross`.
+#[derive(Debug, Clone, Copy)]
+struct Ramp {
+    start: f64,
+    end: f64,
+    edge: Edge,
+}
+
+impl Ramp {
+    fn crossing_at(cross: f64, slew: f64, edge: Edge, header: &KitHeader) -> Ramp {
+        let length = ramp_time(slew, header, edge);
+        let before = match edge {
+            Edge::Rise => header.thresholds.input_rise / 100.0,
+            Edge::Fall => 1.0 - header.thresholds.input_fall / 100.0,
+        };
+        let start = cross - before * length;
+        Ramp { start, end: start + length, edge }
+    }
+
+    fn shifted(self, by: f64) -> Ramp {
+        Ramp { start: self.start + by, end: self.end + by, edge: self.edge }
+    }
+}
+
+/// Corners of one or two event ramps of a pin, as fractions of VDD. Two
+/// ramps that overlap make a pulse that turns at their intersection.
+fn event_points(ramps: &[Ramp]) -> Result<Vec<(f64, f64)>> {
+    let level = |edge: Edge, after: bool| if (edge == Edge::Rise) == after { 1.0 } else { 0.0 };
+    match ramps {
+        [one] => Ok(vec![(one.start, level(one.edge, false)), (one.end, level(one.edge, true))]),
+        [first, second] if second.start >= first.end => Ok(vec![
+            (first.start, level(first.edge, false)),
+            (first.end, level(first.edge, true)),
+            (second.start, level(second.edge, false)),
+            (second.end, level(second.edge, true)),
+        ]),
+        [first, second] => {
+            let (up, down) = (first.end - first.start, second.end - second.start);
+            let turn = (1.0 + first.start / up + second.start / down) / (1.0 / up + 1.0 / down);
+            if turn <= first.start || turn >= second.end {
+                bail!("the pulse is too short to simulate");
+            }
+            let swing = (turn - first.start) / up;
+            let from = level(first.edge, false);
+            let peak = from + (level(first.edge, true) - from) * swing;
+            Ok(vec![(first.start, from), (turn, peak), (second.end, from)])
+        }
+        _ => bail!("a pin moves once or pulses once in an event"),
+    }
+}
+
+/// Source of one input pin: its initial phase, its move to the row's level,
+/// and its event ramps.
+fn source(node: &str, init: Option<&State>, row: &State, settle: f64, ramps: &[Ramp], vdd: f64) -> Result<String> {
+    let row_level = row.initial_level().ok_or_else(|| err!("pin {node} is free in a row"))?;
+    let mut level = match init {
+        Some(state) => state.initial_level().ok_or_else(|| err!("pin {node} is free in the initial phase"))?,
+        None => row_level,
+    };
+    let mut points = vec![(0.0, if level { 1.0 } else { 0.0 })];
+
+    // initial phase
+    if let Some(State::Edges(edges)) = init {
+        for (k, edge) in edges.iter().enumerate() {
+            let at = (k + 1) as f64 * INIT_SPACING;
+            points.push((at, if level { 1.0 } else { 0.0 }));
+            level = *edge == Edge::Rise;
+            points.push((at + INIT_RAMP, if level { 1.0 } else { 0.0 }));
+        }
+    }
+    if level != row_level {
+        points.push((settle, if level { 1.0 } else { 0.0 }));
+        points.push((settle + INIT_RAMP, if row_level { 1.0 } else { 0.0 }));
+    }
+
+    // event
+    if !ramps.is_empty() {
+        points.extend(event_points(ramps)?);
+    }
+
+    if points.windows(2).any(|pair| pair[1].0 <= pair[0].0) {
+        bail!("pin {node}: the stimulus times are out of order");
+    }
+    if points.iter().all(|p| p.1 == points[0].1) {
+        return Ok(format!("v_{node} {node} 0 {}", spice_number(points[0].1 * vdd)));
+    }
+    let list: Vec<String> = points.iter().map(|(t, v)| format!("{} {}", spice_number(*t), spice_number(v * vdd))).collect();
+    Ok(format!("v_{node} {node} 0 pwl({})", list.join(" ")))
+}
+
+/// One simulated copy of the cell.
+struct Instance {
+    name: String,
+    states: BTreeMap<String, State>,
+    init: BTreeMap<String, State>,
+    /// event ramps of each input pin, relative to the related edge
+    ramps: BTreeMap<String, Vec<Ramp>>,
+}
+
+impl Instance {
+    fn first_start(&self) -> f64 {
+        self.ramps.values().flatten().map(|r| r.start).fold(f64::INFINITY, f64::min)
+    }
+
+    fn last_end(&self) -> f64 {
+        self.ramps.values().flatten().map(|r| r.end).fold(f64::NEG_INFINITY, f64::max)
+    }
+}
+
+/// The runs of one row variant: its reference, if the kind has one, and one
+/// trial for each offset.
+struct Variant {
+    expected: Expected,
+    reference: Option<String>,
+    trials: Vec<String>,
+}
+
+/// One check kind and edge of an arc at one point, simulated at a list of
+/// offsets in one job.
+pub struct CheckRun {
+    pub job: Job,
+    pub kind: Kind,
+    variants: Vec<Variant>,
+}
+
+impl CheckRun {
+    /// Whether each offset passes in every row variant. The written limit is
+    /// the worst over the variants, so a single failing variant fails the offset.
+    pub fn judge(&self, output: &JobOutput) -> Result<Vec<bool>> {
+        let with_delay = self.kind != Kind::Removal;
+        let mut passes = vec![true; self.variants.first().map_or(0, |v| v.trials.len())];
+        for variant in &self.variants {
+            let reference = match &variant.reference {
+                Some(point) => Some(Response::read(output, point, with_delay)?),
+                None => None,
+            };
+            for (pass, point) in passes.iter_mut().zip(&variant.trials) {
+                let run = Response::read(output, point, with_delay)?;
+                let verdict = judge(self.kind, &variant.expected, &run, reference.as_ref()).map_err(|e| err!("point {point}: {e}"))?;
+                *pass &= verdict;
+            }
+        }
+        Ok(passes)
+    }
+}
+
+type States = BTreeMap<String, State>;
+
+/// Rows of an arc, with their initial phases, whose constrained pin starts
+/// with `edge`: a rising pin or a high pulse for `Edge::Rise`.
+fn rows_of(arc: &Arc, edge: Edge) -> Vec<(&States, &States)> {
+    arc.rows
+        .iter()
+        .zip(&arc.init)
+        .filter(|(row, _)| matches!(row.get(&arc.pin), Some(State::Edges(edges)) if edges[0] == edge))
+        .collect()
+}
+
+/// Builds the job that simulates `offsets` for the rows of one edge of an arc.
+pub fn check_run(setup: &Setup, cell: &Cell, ports: &[String], arc: &Arc, edge: Edge, point: Point, offsets: &[f64]) -> Result<CheckRun> {
+    let kind = Kind::of(&arc.kind)?;
+    let corner = setup.corner;
+    let header = &corner.header;
+    let output = arc.output.as_deref().ok_or_else(|| err!("{} has no judging output", arc.kind))?;
+    let rows = rows_of(arc, edge);
+    if rows.is_empty() {
+        bail!("no row of {} has {} starting with {:?}", arc.kind, arc.pin, edge);
+    }
+    if kind == Kind::PulseWidth && point.constrained.is_some() {
+        bail!("a pulse width has one slew");
+    }
+    let constrained_slew = match kind {
+        Kind::PulseWidth => point.related,
+        _ => point.constrained.ok_or_else(|| err!("a {} check needs the constrained pin's slew", arc.kind))?,
+    };
+
+    let mut instances = Vec::new();
+    let mut variants = Vec::new();
+    for (row, init) in rows {
+        for states in expand_free(row) {
+            let (from, to) = match &states[output] {
+                State::Level(level) => (*level, *level),
+                State::Edges(edges) if edges.len() == 1 => (edges[0] == Edge::Fall, edges[0] == Edge::Rise),
+                other => bail!("output {output} is {other:?} in a row"),
+            };
+            if let Some(State::Level(level)) = init.get(output).filter(|s| **s != State::Level(from)) {
+                bail!("the initial phase sets {output} to {}, but the row starts it at {}", *level as u8, from as u8);
+            }
+            let expected = Expected { vdd: corner.vdd, from, to };
+
+            let ramps_at = |offset: f64| -> Result<BTreeMap<String, Vec<Ramp>>> {
+                let mut ramps = BTreeMap::new();
+                let State::Edges(edges) = &states[&arc.pin] else { bail!("pin {} does not switch", arc.pin) };
+                if kind == Kind::PulseWidth {
+                    if edges.len() != 2 {
+                        bail!("pin {} must pulse once", arc.pin);
+                    }
+                    if offset <= 0.0 {
+                        bail!("a pulse of {:.2} ps can't be simulated", offset / PS);
+                    }
+                    let first = Ramp::crossing_at(0.0, point.related, edges[0], header);
+                    let second = Ramp::crossing_at(offset, point.related, edges[1], header);
+                    ramps.insert(arc.pin.clone(), vec![first, second]);
+                } else {
+                    let related = states[&arc.related].single_edge().ok_or_else(|| err!("pin {} must move once", arc.related))?;
+                    if edges.len() != 1 {
+                        bail!("pin {} must move once", arc.pin);
+                    }
+                    let at = if kind.constrained_leads() { -offset } else { offset };
+                    ramps.insert(arc.related.clone(), vec![Ramp::crossing_at(0.0, point.related, related, header)]);
+                    ramps.insert(arc.pin.clone(), vec![Ramp::crossing_at(at, constrained_slew, edges[0], header)]);
+                }
+                Ok(ramps)
+            };
+
+            let mut variant = Variant { expected, reference: None, trials: Vec::new() };
+            if kind.has_reference() {
+                let name = format!("i{}", instances.len());
+                instances.push(Instance { name: name.clone(), states: states.clone(), init: init.clone(), ramps: ramps_at(REFERENCE_OFFSET)? });
+                variant.reference = Some(name);
+            }
+            for &offset in offsets {
+                let name = format!("i{}", instances.len());
+                instances.push(Instance { name: name.clone(), states: states.clone(), init: init.clone(), ramps: ramps_at(offset)? });
+                variant.trials.push(name);
+            }
+            variants.push(variant);
+        }
+    }
+
+    // timeline shared by every instance
+    let init_edges = instances
+        .iter()
+        .flat_map(|i| i.init.values())
+        .map(|s| if let State::Edges(edges) = s { edges.len() } else { 0 })
+        .max()
+        .unwrap_or(0);
+    let settle = (init_edges + 1) as f64 * INIT_SPACING;
+    let earliest = instances.iter().map(Instance::first_start).fold(0.0, f64::min);
+    let latest = instances.iter().map(Instance::last_end).fold(0.0, f64::max);
+    let event = settle + INIT_RAMP + LEAD - earliest;
+    let stop = event + latest + TAIL;
+
+    // circuit and measures
+    let thresholds = &header.thresholds;
+    let mut circuit = String::new();
+    let mut measures = String::new();
+    for instance in &instances {
+        let name = &instance.name;
+        writeln!(circuit, "* {name}").unwrap();
+        for pin in cell.inputs() {
+            let row = instance.states.get(&pin.name).ok_or_else(|| err!("pin {} has no state in a row", pin.name))?;
+            let ramps: Vec<Ramp> = instance.ramps.get(&pin.name).map(|list| list.iter().map(|r| r.shifted(event)).collect()).unwrap_or_default();
+            if ramps.is_empty() && !matches!(row, State::Level(_)) {
+                bail!("side pin {} switches in a {} row", pin.name, arc.kind);
+            }
+            let line = source(&format!("{name}_{}", pin.name), instance.init.get(&pin.name), row, settle, &ramps, corner.vdd)?;
+            writeln!(circuit, "{line}").unwrap();
+        }
+        writeln!(circuit, "x_{name} {} {}", port_nodes(ports, name, "supply"), cell.name).unwrap();
+        writeln!(circuit, "c_{name} {name}_{output} 0 {}", spice_number(CHECK_LOAD)).unwrap();
+
+        let variant = variants.iter().find(|v| v.reference.as_ref() == Some(name) || v.trials.contains(name)).expect("instance of a variant");
+        let expected = variant.expected;
+        let node = format!("v({name}_{output})");
+        let window = spice_number(event + instance.first_start());
+        writeln!(measures, "echo \"point = {name}\"").unwrap();
+        writeln!(measures, "meas tran m_start_{name} find {node} at={window}").unwrap();
+        writeln!(measures, "echo \"start = $&m_start_{name}\"").unwrap();
+        writeln!(measures, "let distance_{name} = abs({node} - {})", spice_number(expected.rail(expected.to))).unwrap();
+        writeln!(measures, "let inside_{name} = (distance_{name} le {}) * (time ge {window})", spice_number(expected.band())).unwrap();
+        writeln!(measures, "let settled_{name} = vecmax(inside_{name})").unwrap();
+        writeln!(measures, "let since_{name} = vecmin(time * inside_{name} + {} * (1 - inside_{name}))", spice_number(2.0 * stop)).unwrap();
+        writeln!(measures, "let excursion_{name} = vecmax(distance_{name} * (time ge since_{name}))").unwrap();
+        writeln!(measures, "let end_{name} = {node}[last]").unwrap();
+        writeln!(measures, "echo \"settled = $&settled_{name}\"").unwrap();
+        writeln!(measures, "echo \"excursion = $&excursion_{name}\"").unwrap();
+        writeln!(measures, "echo \"end = $&end_{name}\"").unwrap();
+        if kind != Kind::Removal {
+            let (percent, direction, past) = if expected.to { (thresholds.output_rise, "rise", ">") } else { (thresholds.output_fall, "fall", "<") };
+            let threshold = spice_number(percent / 100.0 * corner.vdd);
+            writeln!(measures, "if end_{name} {past} {threshold}").unwrap();
+            writeln!(measures, "  meas tran m_cross_{name} when {node}={threshold} {direction}=last").unwrap();
+            writeln!(measures, "  let delay_{name} = m_cross_{name} - {}", spice_number(event)).unwrap();
+            writeln!(measures, "  echo \"crossed = 1\"").unwrap();
+            writeln!(measures, "  echo \"delay = $&delay_{name}\"").unwrap();
+            writeln!(measures, "else").unwrap();
+            writeln!(measures, "  echo \"crossed = 0\"").unwrap();
+            writeln!(measures, "end").unwrap();
+        }
+    }
+
+    let edge_name = if edge == Edge::Rise { "rise_constraint" } else { "fall_constraint" };
+    let check = format!("{} {} from {} {edge_name} at {}", arc.kind, arc.pin, arc.related, point.describe());
+    let mut fields = base_fields(setup, cell);
+    fields.insert("check", check.clone());
+    fields.insert("vdd", spice_number(corner.vdd));
+    fields.insert("circuit", circuit);
+    fields.insert("measures", measures);
+    fields.insert("step", spice_number(STEP));
+    fields.insert("stop", spice_number(stop));
+    let template = load_template(&setup.decks, "constraint_check.sp")?;
+    let job = Job {
+        name: format!("{} {check} hand check", cell.name),
+        deck: fill(&template, &fields)?,
+        points: instances.iter().map(|i| i.name.clone()).collect(),
+    };
+    Ok(CheckRun { job, kind, variants })
+}
+
+// Hand check
+
+/// The middle grid point of a written table and its value there.
+pub fn middle_point(table: &ConstraintTable) -> (Point, f64) {
+    match table {
+        ConstraintTable::Two(t) => {
+            let (i, j) = (t.index_1.len() / 2, t.index_2.len() / 2);
+            (Point { related: t.index_1[i], constrained: Some(t.index_2[j]) }, t.values[i][j])
+        }
+        ConstraintTable::One(t) => {
+            let i = t.index_1.len() / 2;
+            (Point { related: t.index_1[i], constrained: None }, t.values[i])
+        }
+    }
+}
+
+/// Edges that the rows of an arc give its constrained pin, rise first.
+pub fn edges_of(arc: &Arc) -> Vec<Edge> {
+    [Edge::Rise, Edge::Fall].into_iter().filter(|edge| !rows_of(arc, *edge).is_empty()).collect()
+}
+
+/// Simulates every check of a cell at the middle point of its written table,
+/// just inside and just outside the written value.
+pub fn hand_check_constraints(setup: &Setup, cell: &Cell, liberty_text: &str) -> Result<()> {
+    let ports = netlist_ports(setup, cell)?;
+    let mut runs = Vec::new();
+    let mut results = Vec::new();
+    for arc in cell.arcs.iter().filter(|a| CONSTRAINT_KINDS.contains(&a.kind.as_str())) {
+        let mut written = BTreeMap::new();
+        for edge in edges_of(arc) {
+            let group = if edge == Edge::Rise { "rise_constraint" } else { "fall_constraint" };
+            let label = format!("{} {} {} from {} {group}", cell.name, arc.kind, arc.pin, arc.related);
+            let table = match constraint_table(liberty_text, &cell.name, &arc.pin, &arc.related, &arc.kind, group) {
+                Ok(table) => table,
+                Err(e) => {
+                    results.push(Err(e));
+                    continue;
+                }
+            };
+            let (point, value) = middle_point(&table);
+            let offsets = [value + margin(value), value - margin(value)];
+            match check_run(setup, cell, &ports, arc, edge, point, &offsets) {
+                Ok(run) => runs.push((format!("{label} at {}", point.describe()), value, run)),
+                Err(e) => results.push(Err(err!("{label}: {e}"))),
+            }
+            written.insert(group, (point, value));
+        }
+        if let (Some((rise_point, rise)), Some((fall_point, fall))) = (written.get("rise_constraint"), written.get("fall_constraint")) {
+            let label = format!("{} {} {} from {}", cell.name, arc.kind, arc.pin, arc.related);
+            if rise_point != fall_point {
+                results.push(Err(err!("{label}: rise_constraint and fall_constraint have different indices")));
+            } else if let Some(note) = swap_note(&label, *rise, *fall) {
+                results.push(Ok(note));
+            }
+        }
+    }
+
+    let jobs: Vec<Job> = runs.iter().map(|(_, _, run)| run.job.clone()).collect();
+    for ((label, value, run), output) in runs.iter().zip(setup.runner.run(&jobs)) {
+        let result = output.and_then(|output| run.judge(&output)).and_then(|passes| match passes.as_slice() {
+            [inside, outside] => verdict(label, *value, *inside, *outside),
+            _ => bail!("{label}: expected two runs"),
+        });
+        results.push(result.map_err(|e| if e.0.starts_with(label.as_str()) { e } else { err!("{label}: {e}") }));
+    }
+    report_or_fail(&format!("{} constraints", cell.name), results)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    const VDD: f64 = 1.8;
+    const RISING: Expected = Expected { vdd: VDD, from: false, to: true };
+    const FALLING: Expected = Expected { vdd: VDD, from: true, to: false };
+    const LOW: Expected = Expected { vdd: VDD, from: false, to: false };
+
+    fn rose(delay: f64) -> Response {
+        Response { start: 0.002, end: 1.799, settled: true, excursion: 0.01, delay: Some(delay) }
+    }
+
+    fn fell(delay: f64) -> Response {
+        Response { start: 1.798, end: 0.001, settled: true, excursion: 0.01, delay: Some(delay) }
+    }
+
+    #[test]
+    fn setup_pushout_just_under_passes_and_just_past_fails() {
+        let reference = rose(400.0 * PS);
+        for kind in [Kind::Setup, Kind::Recovery] {
+            assert!(judge(kind, &RISING, &rose(439.9 * PS), Some(&reference)).unwrap());
+            assert!(!judge(kind, &RISING, &rose(440.1 * PS), Some(&reference)).unwrap());
+            assert!(judge(kind, &RISING, &rose(380.0 * PS), Some(&reference)).unwrap());
+        }
+    }
+
+    #[test]
+    fn setup_fails_when_the_output_does_not_settle() {
+        let reference = fell(350.0 * PS);
+        let mut late = fell(360.0 * PS);
+        late.end = 0.181;
+        assert!(!judge(Kind::Setup, &FALLING, &late, Some(&reference)).unwrap());
+        late.end = 0.179;
+        assert!(judge(Kind::Setup, &FALLING, &late, Some(&reference)).unwrap());
+        let stuck = Response { start: 1.798, end: 1.797, settled: false, excursion: 0.0, delay: None };
+        assert!(!judge(Kind::Setup, &FALLING, &stuck, Some(&reference)).unwrap());
+    }
+
+    #[test]
+    fn hold_delay_within_ten_percent_either_way() {
+        let reference = fell(400.0 * PS);
+        assert!(judge(Kind::Hold, &FALLING, &fell(439.9 * PS), Some(&reference)).unwrap());
+        assert!(!judge(Kind::Hold, &FALLING, &fell(440.1 * PS), Some(&reference)).unwrap());
+        assert!(judge(Kind::Hold, &FALLING, &fell(360.1 * PS), Some(&reference)).unwrap());
+        assert!(!judge(Kind::Hold, &FALLING, &fell(359.9 * PS), Some(&reference)).unwrap());
+    }
+
+    #[test]
+    fn glitch_just_under_a_tenth_of_vdd_passes_and_just_past_fails() {
+        let reference = fell(400.0 * PS);
+        let mut run = fell(400.0 * PS);
+        run.excursion = 0.179;
+        assert!(judge(Kind::Hold, &FALLING, &run, Some(&reference)).unwrap());
+        run.excursion = 0.181;
+        assert!(!judge(Kind::Hold, &FALLING, &run, Some(&reference)).unwrap());
+
+        let mut kept = Response { start: 0.001, end: 0.001, settled: true, excursion: 0.179, delay: None };
+        assert!(judge(Kind::Removal, &LOW, &kept, None).unwrap());
+        kept.excursion = 0.181;
+        assert!(!judge(Kind::Removal, &LOW, &kept, None).unwrap());
+
+        let mut pulse = rose(300.0 * PS);
+        pulse.excursion = 0.179;
+        assert!(judge(Kind::PulseWidth, &RISING, &pulse, None).unwrap());
+        pulse.excursion = 0.181;
+        assert!(!judge(Kind::PulseWidth, &RISING, &pulse, None).unwrap());
+        pulse.excursion = 0.0;
+        pulse.settled = false;
+        assert!(!judge(Kind::PulseWidth, &RISING, &pulse, None).unwrap());
+    }
+
+    #[test]
+    fn missing_or_garbled_figures_are_errors_not_failures() {
+        let reference = rose(400.0 * PS);
+        let mut run = rose(420.0 * PS);
+        run.excursion = f64::NAN;
+        assert!(judge(Kind::Hold, &RISING, &run, Some(&reference)).is_err());
+        assert!(judge(Kind::Setup, &RISING, &rose(f64::INFINITY), Some(&reference)).is_err());
+        assert!(judge(Kind::Setup, &RISING, &rose(420.0 * PS), None).is_err());
+        let unsettled = Response { delay: None, ..reference };
+        assert!(judge(Kind::Setup, &RISING, &rose(420.0 * PS), Some(&unsettled)).is_err());
+        // the initial phase left the output at the wrong level
+        assert!(judge(Kind::PulseWidth, &FALLING, &rose(300.0 * PS), None).is_err());
+
+        let text = "point = i0\nstart = 0.001\nend = 1.8\nsettled = 1\nexcursion = 0.01\ncrossed = 1\ndelay = 4e-10\n";
+        let output = crate::spice::parse_output(text, &["i0".into()]).unwrap();
+        assert_eq!(Response::read(&output, "i0", true).unwrap().delay, Some(4e-10));
+        let garbled = crate::spice::parse_output(&text.replace("settled = 1", "settled = 0.5"), &["i0".into()]).unwrap();
+        assert!(Response::read(&garbled, "i0", true).is_err());
+        let missing = crate::spice::parse_output(&text.replace("delay = 4e-10\n", ""), &["i0".into()]).unwrap();
+        assert!(Response::read(&missing, "i0", true).is_err());
+        let no_end = crate::spice::parse_output(&text.replace("end = 1.8\n", ""), &["i0".into()]).unwrap();
+        assert!(Response::read(&no_end, "i0", false).is_err());
+    }
+
+    #[test]
+    fn margin_is_five_ps_below_one_hundred_ps_and_five_percent_above() {
+        assert_eq!(margin(40.0 * PS), 5.0 * PS);
+        assert_eq!(margin(-99.0 * PS), 5.0 * PS);
+        assert!((margin(100.0 * PS) - 5.0 * PS).abs() < 1e-18);
+        assert!((margin(300.0 * PS) - 15.0 * PS).abs() < 1e-18);
+        assert!((margin(-850.0 * PS) - 42.5 * PS).abs() < 1e-18);
+    }
+
+    #[test]
+    fn only_inside_passing_and_outside_failing_passes_the_check() {
+        assert!(verdict("setup", 120.0 * PS, true, false).is_ok());
+        assert!(verdict("setup", 120.0 * PS, false, false).is_err());
+        assert!(verdict("setup", 120.0 * PS, true, true).is_err());
+        assert!(verdict("setup", 120.0 * PS, false, true).is_err());
+        assert!(verdict("setup", f64::NAN, true, false).is_err());
+        let line = verdict("setup", 120.0 * PS, true, false).unwrap();
+        assert!(line.contains("inside (126.00 ps) passes") && line.contains("outside (114.00 ps) fails"), "{line}");
+    }
+
+    #[test]
+    fn close_rise_and_fall_values_get_a_note_in_either_order() {
+        assert!(swap_note("hold", 100.0 * PS, 109.0 * PS).is_some());
+        assert!(swap_note("hold", 109.0 * PS, 100.0 * PS).is_some());
+        assert!(swap_note("hold", 100.0 * PS, 112.0 * PS).is_none());
+        assert!(swap_note("hold", 112.0 * PS, 100.0 * PS).is_none());
+    }
+
+    #[test]
+    fn overlapping_ramps_turn_at_their_intersection() {
+        let up = Ramp { start: 0.0, end: 100.0 * PS, edge: Edge::Rise };
+        let down = Ramp { start: 60.0 * PS, end: 160.0 * PS, edge: Edge::Fall };
+        let points = event_points(&[up, down]).unwrap();
+        assert_eq!(points.len(), 3);
+        assert!((points[1].0 - 80.0 * PS).abs() < 1e-18 && (points[1].1 - 0.8).abs() < 1e-12);
+        let apart = Ramp { start: 150.0 * PS, end: 250.0 * PS, edge: Edge::Fall };
+        assert_eq!(event_points(&[up, apart]).unwrap().len(), 4);
+        let low = [Ramp { edge: Edge::Fall, ..up }, Ramp { edge: Edge::Rise, ..down }];
+        let points = event_points(&low).unwrap();
+        assert_eq!(points[0].1, 1.0);
+        assert!((points[1].1 - 0.2).abs() < 1e-12);
+    }
+}
