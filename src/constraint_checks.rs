@@ -54,7 +54,7 @@ impl Kind {
         matches!(self, Kind::Setup | Kind::Hold | Kind::Recovery)
     }
 
-    /// Whether the constrained edge comes before the related one as the offset grows.
+    /// Whether a larger offset moves the constrained edge earlier.
     fn constrained_leads(self) -> bool {
         matches!(self, Kind::Setup | Kind::Recovery)
     }
@@ -708,6 +708,25 @@ mod tests {
         assert!(swap_note("hold", 109.0 * PS, 100.0 * PS).is_some());
         assert!(swap_note("hold", 100.0 * PS, 112.0 * PS).is_none());
         assert!(swap_note("hold", 112.0 * PS, 100.0 * PS).is_none());
+    }
+
+    #[test]
+    fn the_middle_index_of_each_axis_is_read() {
+        use crate::table::{Table1, Table2};
+        let axis = vec![5.0 * PS, 122.0 * PS, 3.0 * NS];
+        let values = vec![vec![1.0 * PS, 2.0 * PS, 3.0 * PS], vec![4.0 * PS, 5.0 * PS, 6.0 * PS], vec![7.0 * PS, 8.0 * PS, 9.0 * PS]];
+        let two = ConstraintTable::Two(Table2::new(axis.clone(), vec![10.0 * PS, 20.0 * PS], values.iter().map(|r| r[..2].to_vec()).collect()).unwrap());
+        assert_eq!(middle_point(&two), (Point { related: 122.0 * PS, constrained: Some(20.0 * PS) }, 5.0 * PS));
+        let one = ConstraintTable::One(Table1::new(axis, values[2].clone()).unwrap());
+        assert_eq!(middle_point(&one), (Point { related: 122.0 * PS, constrained: None }, 8.0 * PS));
+    }
+
+    #[test]
+    fn only_timing_checks_have_a_kind() {
+        assert_eq!(Kind::of("recovery_rising").unwrap(), Kind::Recovery);
+        assert_eq!(Kind::of("min_pulse_width").unwrap(), Kind::PulseWidth);
+        assert!(Kind::of("rising_edge").is_err());
+        assert!(Kind::of("setup").is_err());
     }
 
     #[test]
