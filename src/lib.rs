@@ -14,3 +14,4 @@ pub mod checks;
 pub mod studies;
 
 pub use error::{Error, Result};
+pub mod constraint_checks;
