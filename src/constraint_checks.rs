@@ -1,6 +1,7 @@
 use std::collections::BTreeMap;
 use std::fmt::Write as _;
 
+use crate::characterize::constraint::{CHECK_LOAD, GLITCH, PUSHOUT, REFERENCE_OFFSET};
 use crate::cells::{expand_free, Arc, Cell, Edge, State, CONSTRAINT_KINDS};
 use crate::characterize::{base_fields, netlist_ports, port_nodes, ramp_time, Setup};
 use crate::checks::report_or_fail;
@@ -8,19 +9,13 @@ use crate::kit::KitHeader;
 use crate::liberty::constraint_table;
 use crate::model::ConstraintTable;
 use crate::spice::{fill, load_template, Job, JobOutput};
-use crate::units::{spice_number, FF, NS, PS};
+use crate::units::{spice_number, NS, PS};
 use crate::{bail, err, Result};
 
 // Judgement
-pub const PUSHOUT: f64 = 0.10;
-/// Band around a rail, as a fraction of VDD, inside which an output counts as settled.
-pub const GLITCH: f64 = 0.10;
-pub const REFERENCE_OFFSET: f64 = 5.0 * NS;
 const MARGIN_FLOOR: f64 = 5.0 * PS;
 const MARGIN_FRACTION: f64 = 0.05;
 
-/// Load on the judging output in every check run.
-pub const CHECK_LOAD: f64 = 5.0 * FF;
 
 // Stimulus timing
 const INIT_SPACING: f64 = 1.5 * NS;

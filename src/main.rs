@@ -64,6 +64,9 @@ enum Command {
         corner: String,
         #[arg(long)]
         cell: String,
+        /// checks to run: capacitance, energy, leakage, constraints (default: all)
+        #[arg(long = "check")]
+        checks: Vec<String>,
     },
     /// Map the test design onto a Liberty with Yosys, into build/design/
     MapDesign {
@@ -270,7 +273,13 @@ fn characterize_command(corner_name: &str, cell_names: &[String]) -> Result<()> 
     if failed.is_empty() { Ok(()) } else { Err(err!("characterisation failed for {}", failed.join(", "))) }
 }
 
-fn hand_check(corner_name: &str, cell_name: &str) -> Result<()> {
+const HAND_CHECKS: &[&str] = &["capacitance", "energy", "leakage", "constraints"];
+
+fn hand_check(corner_name: &str, cell_name: &str, checks: &[String]) -> Result<()> {
+    if let Some(unknown) = checks.iter().find(|c| !HAND_CHECKS.contains(&c.as_str())) {
+        return Err(err!("no hand check '{unknown}' (known: {})", HAND_CHECKS.join(", ")));
+    }
+    let wanted = |name: &str| checks.is_empty() || checks.iter().any(|c| c == name);
     let corner = load_corner(corner_name)?;
     let runner = Runner::new(Path::new("build/runs/hand-check"));
     let setup = Setup { corner: &corner, netlists: absolute("build/extracted")?, decks: PathBuf::from("decks"), runner: &runner };
@@ -278,12 +287,17 @@ fn hand_check(corner_name: &str, cell_name: &str) -> Result<()> {
     let lib_path = PathBuf::from("build/lib").join(corner_name).join(format!("ustrip_{corner_name}.lib"));
     let lib = std::fs::read_to_string(&lib_path).map_err(|e| err!("can't read {}: {e}", lib_path.display()))?;
     let mut failed = Vec::new();
-    for (name, result) in [
-        ("pin capacitance", ustrip::checks::hand_check_pin_capacitance(&setup, &cell, &lib)),
-        ("internal energy", ustrip::checks::hand_check_energy(&setup, &cell, &lib)),
-        ("leakage", ustrip::checks::hand_check_leakage(&setup, &cell, &lib)),
-    ] {
-        if let Err(e) = result {
+    let runs: [(&str, fn(&Setup, &Cell, &str) -> Result<()>); 4] = [
+        ("capacitance", ustrip::checks::hand_check_pin_capacitance),
+        ("energy", ustrip::checks::hand_check_energy),
+        ("leakage", ustrip::checks::hand_check_leakage),
+        ("constraints", ustrip::constraint_checks::hand_check_constraints),
+    ];
+    for (name, run) in runs {
+        if !wanted(name) {
+            continue;
+        }
+        if let Err(e) = run(&setup, &cell, &lib) {
             eprintln!("error: {e}");
             failed.push(name);
         }
@@ -341,7 +355,7 @@ fn main() -> ExitCode {
     let result = match cli.command {
         Command::ExtractCells { cells } => extract_cells(&cells),
         Command::Characterize { corner, cells } => characterize_command(&corner, &cells),
-        Command::HandCheck { corner, cell } => hand_check(&corner, &cell),
+        Command::HandCheck { corner, cell, checks } => hand_check(&corner, &cell, &checks),
         Command::MapDesign { liberty, design, top } => map_design_command(&liberty, &design, &top),
         Command::PathCheck { corner, liberty, top, clock } => path_check_command(&corner, &liberty, &top, &clock),
         Command::CheckPending { path } => std::fs::read_to_string(&path)
