@@ -141,18 +141,6 @@ fn cell_files(names: &[String]) -> Result<Vec<PathBuf>> {
     Ok(files)
 }
 
-fn children_cpu_seconds() -> f64 {
-    let mut usage: libc::rusage = unsafe { std::mem::zeroed() };
-    let seconds = |t: libc::timeval| t.tv_sec as f64 + t.tv_usec as f64 * 1e-6;
-    let mut total = 0.0;
-    for who in [libc::RUSAGE_SELF, libc::RUSAGE_CHILDREN] {
-        if unsafe { libc::getrusage(who, &mut usage) } == 0 {
-            total += seconds(usage.ru_utime) + seconds(usage.ru_stime);
-        }
-    }
-    total
-}
-
 fn extract_cells(cells: &[String]) -> Result<()> {
     let pdk_root = pdk_root()?;
     let names: Vec<String> = if cells.is_empty() { DESIGN_CELLS.iter().map(|s| s.to_string()).collect() } else { cells.to_vec() };
@@ -191,14 +179,14 @@ fn characterize_command(corner_name: &str, cell_names: &[String]) -> Result<()> 
     let mut miss_rows = Vec::new();
     for file in cell_files(cell_names)? {
         let cell = Cell::load(&file)?;
-        let cpu_before = children_cpu_seconds();
+        let cpu_before = ustrip::spice::cpu_seconds();
         let wall_before = Instant::now();
         match characterize::characterize_cell(&setup, &cell, &lef) {
             Ok(model) => {
                 cell_rows.push(format!(
                     "| {} | {:.0} | {:.0} |",
                     cell.name,
-                    children_cpu_seconds() - cpu_before,
+                    ustrip::spice::cpu_seconds() - cpu_before,
                     wall_before.elapsed().as_secs_f64()
                 ));
                 for arc in &model.arcs {
@@ -312,7 +300,7 @@ fn map_design_command(liberty: &Path, design: &Path, top: &str) -> Result<()> {
     for (cell, count) in &counts {
         println!("{cell} = {count}");
     }
-    eprintln!("CPU time {:.1} s", children_cpu_seconds());
+    eprintln!("CPU time {:.1} s", ustrip::spice::cpu_seconds());
     Ok(())
 }
 
@@ -337,13 +325,13 @@ fn path_check_command(corner_name: &str, liberty: &Path, top: &str, clock: &str)
     };
     let (timed, report) = path::time_design(&timing)?;
     print!("{report}");
-    let sta_cpu = children_cpu_seconds();
+    let sta_cpu = ustrip::spice::cpu_seconds();
 
     let runner = Runner::new(Path::new("build/runs/path-check"));
     let setup = path::PathSetup { corner: &corner, netlists: absolute("build/extracted")?, decks: PathBuf::from("decks"), runner: &runner };
     let cells = path::load_cells(Path::new("cells"), &netlist)?;
     let result = path::path_check(&setup, &timed, &netlist, &cells);
-    eprintln!("CPU time {:.1} s, of which OpenSTA and the reading before it {sta_cpu:.1} s", children_cpu_seconds());
+    eprintln!("CPU time {:.1} s, of which OpenSTA and the reading before it {sta_cpu:.1} s", ustrip::spice::cpu_seconds());
     let result = result?;
     print!("{}", result.table);
     println!("arrival_error = {:.4}", result.error);

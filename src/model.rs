@@ -95,12 +95,16 @@ pub struct CellModel {
     pub ports: Vec<String>,
     /// rise and fall capacitance of each input pin
     pub pin_caps: BTreeMap<String, (f64, f64)>,
+    /// the same over the input ramp alone, reported beside the written one
+    pub transition_caps: BTreeMap<String, (f64, f64)>,
     /// `when` string and leakage power of each static state
     pub leakage: Vec<(String, f64)>,
     pub arcs: Vec<ArcModel>,
     pub constraints: Vec<ConstraintModel>,
     pub pin_power: Vec<PinPower>,
     pub max_transition: f64,
+    /// CPU seconds of each step of the characterisation, for the report
+    pub steps: Vec<(String, f64)>,
 }
 
 impl CellModel {

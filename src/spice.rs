@@ -126,6 +126,20 @@ pub fn parse_output(text: &str, expected: &[String]) -> Result<JobOutput> {
     Ok(output)
 }
 
+/// CPU seconds of this process and every child it has waited for, ngspice
+/// runs included.
+pub fn cpu_seconds() -> f64 {
+    let mut usage: libc::rusage = unsafe { std::mem::zeroed() };
+    let seconds = |t: libc::timeval| t.tv_sec as f64 + t.tv_usec as f64 * 1e-6;
+    let mut total = 0.0;
+    for who in [libc::RUSAGE_SELF, libc::RUSAGE_CHILDREN] {
+        if unsafe { libc::getrusage(who, &mut usage) } == 0 {
+            total += seconds(usage.ru_utime) + seconds(usage.ru_stime);
+        }
+    }
+    total
+}
+
 pub struct Runner {
     pub ngspice: PathBuf,
     pub run_root: PathBuf,

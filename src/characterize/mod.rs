@@ -3,7 +3,7 @@ use std::path::PathBuf;
 
 use crate::cells::{Cell, DELAY_KINDS};
 use crate::model::{CellModel, Corner};
-use crate::spice::Runner;
+use crate::spice::{cpu_seconds, Runner};
 use crate::{bail, err, Result};
 
 pub mod grid;
@@ -67,6 +67,13 @@ pub fn netlist_ports(setup: &Setup, cell: &Cell) -> Result<Vec<String>> {
 pub fn characterize_cell(setup: &Setup, cell: &Cell, lef_text: &str) -> Result<CellModel> {
     let ports = netlist_ports(setup, cell)?;
     let area = lef_area(lef_text, &cell.name)?;
+    let mut steps = Vec::new();
+    let mut clock = cpu_seconds();
+    let mut lap = |name: String, steps: &mut Vec<(String, f64)>| {
+        let now = cpu_seconds();
+        steps.push((name, now - clock));
+        clock = now;
+    };
 
     // leakage and pin capacitance share one round of runs
     let mut jobs = leakage_jobs(setup, cell, &ports)?;
@@ -79,9 +86,13 @@ pub fn characterize_cell(setup: &Setup, cell: &Cell, lef_text: &str) -> Result<C
     let leakage_outputs = outputs.by_ref().take(leakage_count).collect::<Result<Vec<_>>>()?;
     let leakage = leakage_from(cell, &leakage_outputs, setup.corner.vdd)?;
     let mut pin_caps = BTreeMap::new();
+    let mut transition_caps = BTreeMap::new();
     for (pin, output) in inputs.iter().zip(outputs) {
-        pin_caps.insert(pin.clone(), capacitance_from(&output?, pin, setup.corner.vdd)?);
+        let output = output?;
+        pin_caps.insert(pin.clone(), capacitance_from(&output, pin, setup.corner.vdd)?);
+        transition_caps.insert(pin.clone(), statics::transition_capacitance_from(&output, pin, setup.corner.vdd)?);
     }
+    lap("leakage and pin capacitance".into(), &mut steps);
 
     let leakage_by_state: BTreeMap<String, f64> = leakage.iter().cloned().collect();
     let mut arcs = Vec::new();
@@ -89,16 +100,20 @@ pub fn characterize_cell(setup: &Setup, cell: &Cell, lef_text: &str) -> Result<C
     for arc in &cell.arcs {
         if DELAY_KINDS.contains(&arc.kind.as_str()) {
             arcs.push(characterize_arc(setup, cell, &ports, arc, &leakage_by_state, None)?);
+            lap(format!("{} {} to {}", arc.kind, arc.related, arc.pin), &mut steps);
         } else {
             constraints.push(constraint::characterize_check(setup, cell, &ports, arc)?);
+            lap(format!("{} of {} to {}", arc.kind, arc.pin, arc.related), &mut steps);
         }
     }
     let mut pin_power = Vec::new();
     for rows in &cell.power {
         pin_power.push(power::characterize_pin_power(setup, cell, &ports, rows, &leakage_by_state)?);
+        lap(format!("energy of {} with the outputs holding", rows.pin), &mut steps);
     }
-    Ok(CellModel { cell: cell.clone(), area, ports, pin_caps, leakage, arcs, constraints, pin_power, max_transition: LAST_SLEW })
+    Ok(CellModel { cell: cell.clone(), area, ports, pin_caps, transition_caps, leakage, arcs, constraints, pin_power, max_transition: LAST_SLEW, steps })
 }
+
 #[cfg(test)]
 mod tests {
     use super::*;

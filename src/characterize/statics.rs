@@ -68,10 +68,10 @@ pub fn pin_capacitance_job(setup: &Setup, cell: &Cell, ports: &[String], pin: &s
     fields.insert("step", spice_number((ramp / 40.0).clamp(0.05 * PS, 5.0 * PS)));
     fields.insert("stop", spice_number(to));
     fields.insert("point", format!("{pin}_capacitance"));
-    for name in ["rise", "fall"] {
-        fields.insert(if name == "rise" { "rise_from" } else { "fall_from" }, spice_number(0.5 * EDGE_TIME));
-        fields.insert(if name == "rise" { "rise_to" } else { "fall_to" }, spice_number(to));
-    }
+    fields.insert("from", spice_number(0.5 * EDGE_TIME));
+    fields.insert("to", spice_number(to));
+    fields.insert("ramp_from", spice_number(EDGE_TIME));
+    fields.insert("ramp_to", spice_number(EDGE_TIME + ramp));
     let template = load_template(&setup.decks, "capacitance.sp")?;
     Ok(Job { name: format!("{} pin {pin} capacitance", cell.name), deck: fill(&template, &fields)?, points: vec![format!("{pin}_capacitance")] })
 }
@@ -80,11 +80,21 @@ pub fn pin_capacitance_job(setup: &Setup, cell: &Cell, ports: &[String], pin: &s
 /// The source delivers charge on the rising edge and takes it back on the
 /// falling one, so a sign the other way means the edges are crossed.
 pub fn capacitance_from(output: &JobOutput, pin: &str, vdd: f64) -> Result<(f64, f64)> {
+    charges_over_swing(output, pin, vdd, "charge")
+}
+
+/// Rise and fall capacitance from the charge over the input ramp alone,
+/// which the report gives beside the written figure.
+pub fn transition_capacitance_from(output: &JobOutput, pin: &str, vdd: f64) -> Result<(f64, f64)> {
+    charges_over_swing(output, pin, vdd, "ramp_charge")
+}
+
+fn charges_over_swing(output: &JobOutput, pin: &str, vdd: f64, name: &str) -> Result<(f64, f64)> {
     let point = format!("{pin}_capacitance");
-    let rise = -output.get(&point, "charge_rise")? / vdd;
-    let fall = output.get(&point, "charge_fall")? / vdd;
+    let rise = -output.get(&point, &format!("{name}_rise"))? / vdd;
+    let fall = output.get(&point, &format!("{name}_fall"))? / vdd;
     if !(rise > 0.0 && fall > 0.0) {
-        bail!("pin {pin}: charge has the wrong sign (rise {rise:e} F, fall {fall:e} F)");
+        bail!("pin {pin}: {name} has the wrong sign (rise {rise:e} F, fall {fall:e} F)");
     }
     Ok((rise, fall))
 }
@@ -215,10 +225,12 @@ mod tests {
 
     #[test]
     fn capacitance_sign_catches_crossed_edges() {
-        let output = delay_output(&[("charge_rise", -9e-15), ("charge_fall", 8e-15)]);
+        let output = delay_output(&[("charge_rise", -9e-15), ("charge_fall", 8e-15), ("ramp_charge_rise", -4.5e-15), ("ramp_charge_fall", 2e-15)]);
         let output = JobOutput { points: BTreeMap::from([("A_capacitance".to_string(), output.points["p"].clone())]) };
         let (rise, fall) = capacitance_from(&output, "A", 1.8).unwrap();
         assert!((rise - 5e-15).abs() < 1e-20 && (fall - 8e-15 / 1.8).abs() < 1e-20);
+        let (rise, fall) = transition_capacitance_from(&output, "A", 1.8).unwrap();
+        assert!((rise - 2.5e-15).abs() < 1e-20 && (fall - 2e-15 / 1.8).abs() < 1e-20);
         let crossed = delay_output(&[("charge_rise", 9e-15), ("charge_fall", -8e-15)]);
         let crossed = JobOutput { points: BTreeMap::from([("A_capacitance".to_string(), crossed.points["p"].clone())]) };
         assert!(capacitance_from(&crossed, "A", 1.8).is_err());
