@@ -16,13 +16,13 @@ use super::Setup;
 /// the starting state's leakage by this multiple plus the floor, and may
 /// have fallen from the earlier window by at most this fraction of itself
 /// plus the floor. The floor covers the slow tail of a flop's internal
-/// nodes, which falls as one over time for microseconds (dfrtp_4 drew
-/// 2.3 nA 5 ns after a reset pulse against 15 pA of leakage) and biases
-/// an energy by under 9 aJ a nanosecond of window. The unsettled phase of
-/// the reading review drew 0.24 uA.
+/// nodes, which lasts microseconds: dfrtp_4 drew 8.4 nA 5 ns after a clock
+/// edge and 1.2 nA 10 ns after a reset pulse, against 10 to 30 pA of
+/// leakage. A current at the floor biases an energy by 18 aJ a nanosecond
+/// of window. The unsettled phase of the reading review drew 0.24 uA.
 pub const QUIET_MULTIPLE: f64 = 20.0;
 pub const QUIET_FALL: f64 = 0.5;
-pub const QUIET_FLOOR: f64 = 5e-9;
+pub const QUIET_FLOOR: f64 = 10e-9;
 
 /// Largest distance from a rail, as a share of VDD, at which an output that
 /// the initial phase sets is taken to hold its level.
@@ -38,7 +38,7 @@ const MAX_POINTS_PER_JOB: usize = 40;
 
 fn delay_circuit(cell: &Cell, ports: &[String], arc: &Arc, vdd: f64) -> Result<String> {
     let timeline = Timeline::of(arc);
-    let mut text = String::new();
+    let mut text = grid_source(timeline.edge);
     for (r, v, states) in arc_instances(arc) {
         let tag = format!("r{r}v{v}");
         let supply = format!("p_{tag}");
@@ -156,12 +156,34 @@ pub(crate) fn event_energy(cell: &Cell, init: &BTreeMap<String, State>, row: &BT
     Ok(-vdd * (charge - static_current * window))
 }
 
-/// Stop time and largest step of a delay point. The settling allowance is
+/// Largest step of a delay run, away from the grid that the step below
+/// sets after the edge, and the number of grid points. On dfrtp_4 CLK to Q
+/// at 5 ps input slew, a 1 ps grid under a 20 ps largest step gave the
+/// delay, slew and charge of a 1 ps largest step to five digits, in under a
+/// third of the time (tests/cases/step_size.sp).
+pub(crate) const QUIET_STEP: f64 = 20.0 * PS;
+const GRID_POINTS: usize = 1500;
+
+/// A source on a node of its own whose corners, every `gstep` from the
+/// edge on, are breakpoints of the transient.
+pub(crate) fn grid_source(edge: f64) -> String {
+    let edge = spice_number(edge);
+    let mut text = String::from("vgrid grid 0 pwl(");
+    for k in 0..GRID_POINTS {
+        if k % 8 == 0 {
+            text.push_str("\n+ ");
+        }
+        write!(text, "'{edge}+{k}*gstep' {} ", k % 2).unwrap();
+    }
+    text.push_str(")\nrgrid grid 0 1meg\n");
+    text
+}
+
+/// Stop time and grid step of a delay point. The settling allowance is
 /// generous: a point whose output has not crossed by then fails its measure.
-/// The step is a twenty-fifth of the slower of input ramp and output edge,
-/// at least 1 ps: on dfrtp_4 CLK to Q at 5 ps input slew, a 2 ps step gave
-/// delay and slew within 0.06 % of a 0.05 ps step at 0.5 and 50 fF, in a
-/// fortieth of the time (tests/cases/step_size.sp, reports/characterize.md).
+/// The grid step is a twenty-fifth of the slower of input ramp and output
+/// edge, at least 1 ps: on dfrtp_4 CLK to Q at 5 ps input slew, a 2 ps step
+/// gave delay and slew within 0.06 % of a 0.05 ps step at 0.5 and 50 fF.
 pub(crate) fn delay_timing(edge: f64, ramp: f64, load: f64) -> (f64, f64) {
     let stop = edge + ramp + 1.0 * NS + 12e3 * load;
     let output_guess = 2e3 * (load + 2.0 * FF);
@@ -247,6 +269,7 @@ fn delay_jobs(setup: &Setup, cell: &Cell, ports: &[String], arc: &Arc, points: &
         fields.insert("stops", stops.join(" "));
         fields.insert("steps", steps.join(" "));
         fields.insert("labels", labels.join(" "));
+        fields.insert("largest", spice_number(QUIET_STEP));
         fields.insert("indices", (1..=chunk.len()).map(|k| k.to_string()).collect::<Vec<_>>().join(" "));
         jobs.push(Job {
             name: format!("{} {} to {} part {}", cell.name, arc.related, arc.pin, number + 1),
@@ -530,7 +553,7 @@ mod timeline_tests {
         let clock = waveform("v", "n", arc.init[1].get("CLK"), &arc.rows[1]["CLK"], &timeline, 1.8, "ramp").unwrap();
         assert_eq!(
             clock,
-            "v n 0 pwl(0 0 1.000000e-9 0 1.050000e-9 1.800000e0 2.000000e-9 1.800000e0 2.050000e-9 0 '8.000000e-9' 0 '8.000000e-9+ramp' 1.800000e0)"
+            "v n 0 pwl(0 0 1.000000e-9 0 1.050000e-9 1.800000e0 2.000000e-9 1.800000e0 2.050000e-9 0 '1.300000e-8' 0 '1.300000e-8+ramp' 1.800000e0)"
         );
         // row 2: D is 1 in the initial phase and moves to 0 in the settle step
         let data = waveform("v", "n", arc.init[1].get("D"), &arc.rows[1]["D"], &timeline, 1.8, "ramp").unwrap();
@@ -584,9 +607,9 @@ mod timeline_tests {
             point_figures(&cell, arc, &flop_output(level, late, early), "p", 5.0 * FF, 1.0 * NS, 1.8, 1.0, &leakage)
         };
         assert!(check(0.17, -2.3e-9, -2.7e-9).is_ok());
-        assert!(check(0.17, -6e-9, -6e-9).unwrap_err().0.contains("not settled"));
+        assert!(check(0.17, -11e-9, -11e-9).unwrap_err().0.contains("not settled"));
         // a supply still falling across the quiet window
-        assert!(check(0.17, -2.3e-9, -9e-9).unwrap_err().0.contains("still falls"));
+        assert!(check(0.17, -2.3e-9, -14e-9).unwrap_err().0.contains("still falls"));
         assert!(check(0.19, -2.3e-9, -2.3e-9).unwrap_err().0.contains("left Q"));
     }
 

@@ -48,9 +48,9 @@ pub struct Timeline {
 
 /// Settling time after the initial phase of a delay arc. The supply current
 /// of dfrtp_4 was still 0.4 uA half a nanosecond after its data moved, and
-/// under 0.2 nA from 3 ns on, so the energy of a row is not biased by the
-/// phase before it.
-pub const QUIET_SETTLE: f64 = 5.0 * NS;
+/// fell to a few nanoamps over the next 10 ns, so the energy of a row is not
+/// biased by the phase before it.
+pub const QUIET_SETTLE: f64 = 10.0 * NS;
 
 /// Settling time after the initial phase of a check, which measures no energy.
 pub const CHECK_SETTLE: f64 = 1.0 * NS;
