@@ -842,10 +842,11 @@ Endpoint: r2 (rising edge-triggered flip-flop clocked by core_clock)
                                     0.64000   data arrival time
 ";
 
-    fn deck_of(netlist_text: &str) -> Result<(String, Vec<PathNode>)> {
+    /// Each test has its own folder, because tests run in parallel.
+    fn deck_of(name: &str, netlist_text: &str) -> Result<(String, Vec<PathNode>)> {
         use crate::kit::{KitHeader, Thresholds};
         let root = PathBuf::from(env!("CARGO_MANIFEST_DIR"));
-        let folder = root.join("target/test-runs/path-deck");
+        let folder = root.join("target/test-runs").join(name);
         std::fs::create_dir_all(&folder).unwrap();
         for (cell, ports) in [
             ("sky130_fd_sc_hd__dfrtp_4", "CLK D RESET_B VGND VNB VPB VPWR Q"),
@@ -890,7 +891,7 @@ Endpoint: r2 (rising edge-triggered flip-flop clocked by core_clock)
 
     #[test]
     fn the_deck_holds_sides_and_loads_every_receiver() {
-        let (deck, nodes) = deck_of(NETLIST).unwrap();
+        let (deck, nodes) = deck_of("path-deck", NETLIST).unwrap();
         let lines: Vec<&str> = deck.lines().collect();
         let instance = |name: &str| lines[lines.iter().position(|l| l.starts_with(&format!("* {name} "))).unwrap() + 1];
         assert!(instance("r1").starts_with("x0 clock launch_D launch_RESET_B 0 0 supply supply s0 "), "{deck}");
@@ -906,8 +907,8 @@ Endpoint: r2 (rising edge-triggered flip-flop clocked by core_clock)
 
     #[test]
     fn a_held_side_pin_on_a_path_net_fails() {
-        let error = deck_of(&NETLIST.replace(".A(n3), .B(q[0])", ".A(q[0]), .B(q[0])")).unwrap_err().0;
+        let error = deck_of("path-held-side", &NETLIST.replace(".A(n3), .B(q[0])", ".A(q[0]), .B(q[0])")).unwrap_err().0;
         assert!(error.contains("side pin u1/A"), "{error}");
-        assert!(deck_of(&NETLIST.replace(".A(n1), .X(n2)", ".A(n3), .X(n2)")).is_err());
+        assert!(deck_of("path-loop", &NETLIST.replace(".A(n1), .X(n2)", ".A(n3), .X(n2)")).is_err());
     }
 }
