@@ -1,8 +1,8 @@
 * ustrip delay, slew and energy: {cell} {arc}
 * Each row of the arc is its own instance with its own supply, so one
 * transient gives every row of a point. The loop walks the (slew, load) points.
-* The largest step is long, and a grid source forces a time point every
-* gstep from the edge on, so the quiet phase before the edge costs little.
+* After an initial phase the largest step is long, and a grid source forces a
+* time point every gstep from the edge on, so the quiet phase costs little.
 .lib "{models}" {section}
 .include "{netlist}"
 .option temp={temp} tnom={temp} gmin={gmin}

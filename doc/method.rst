@@ -36,11 +36,50 @@ clocks a 1 in before the falling row:
             { CLK = "R", D = "0", RESET_B = "1", Q = "F" } ]
 
 The pulses of an initial phase are 1 ns apart with 50 ps edges. One step after the last of them every
-pin moves to its level for the row, and the edge comes one step later. An output named in the initial
-phase must then lie within 10 % of VDD of its level, and the supply must draw less than 1 uA, or the
+pin moves to its level for the row. A delay arc's edge then comes 10 ns later, because its energy needs a
+quiet supply before the edge, and a check's edge 1 ns later, because a check measures no energy. An
+output named in the initial phase must lie within 10 % of VDD of its level before the edge, or the
 point fails. Measures start at the edge, so the pulses before it are never taken for it. A test runs
-this arc on the extracted dfrtp_4 (``tests/cases/dfrtp_4_clk_to_q.toml``). Leakage of a state that only
-an initial phase can set is not built yet.
+this arc on the extracted dfrtp_4 (``tests/cases/dfrtp_4_clk_to_q.toml``).
+
+The supply is judged quiet over the last 0.45 ns before the edge. Its mean current there may exceed the
+leakage of the starting state (the inputs' levels and the outputs that the initial phase sets, looked up
+among the cell's leakage states) by 20 times plus 10 nA, and may have fallen from the window a
+nanosecond earlier by at most half of itself plus 10 nA. The floor is there because a flop's supply
+current falls slowly for microseconds after its last edge: dfrtp_4 drew 8.4 nA 5 ns after a clock edge
+and 1.2 nA 10 ns after a reset pulse, against 10 to 30 pA of leakage. At the floor the bias on an
+energy is 18 aJ for each nanosecond of its window. A phase that has not settled draws far more (the
+reading review saw 0.24 uA).
+
+Sequential cells
+----------------
+
+A cell with a stored state names its storage in Liberty's own terms, and the writer puts it into the
+Liberty as an ``ff`` or ``latch`` group, or as a clock-gating cell with its pin roles and state table:
+
+.. code-block:: toml
+
+   [storage]
+   kind = "ff"
+   state = ["IQ", "IQ_N"]
+   clocked_on = "CLK"
+   next_state = "D"
+   clear = "!RESET_B"
+
+A check (``setup_rising``, ``hold_rising``, ``recovery_rising``, ``removal_rising``,
+``min_pulse_width``) is an arc whose ``pin`` is the constrained pin and whose ``output`` is the output
+that judges it. Its rows give the constrained pin's edge, which picks the table (``rise_constraint`` for
+a rising pin or a high pulse, ``fall_constraint`` otherwise), and the output's edge, or for removal the
+level it must keep. The writer places each timing group under the pin it constrains, and an arc it
+can't place is an error. A ``[[power]]`` list gives edges of an input at which every output holds
+(CLK toggling with D equal to Q), whose energy is written as that input's own ``internal_power``. A cell
+with storage lists every leakage state with the initial phase that sets it.
+
+Leakage of a state that needs an initial phase can't come from an operating point, which settles in
+whichever state it finds (a nodeset on Q did not move it). The state is set by its phase and held for
+30 us with Gear integration, and its leakage is the mean supply current over the last 5 us, which must
+agree with the 5 us before within 5 %. On dfrtp_4 the current was 2.4 nA 10 ns after the phase, 88 pA at
+300 ns and 11.0 pA at 30 us.
 
 Every row must give a state for each input, the related pin must switch, and in a delay arc only the
 related pin and the output may switch. A row that breaks a rule is an error that names the cell, the
@@ -61,18 +100,26 @@ reads. A line saying that a measure failed fails the point it stands under, by n
      - Figures
    * - ``delay.sp``
      - delay, slew and supply charge of every row, one instance and one supply a row, over a list of
-       (slew, load) points
+       (slew, load) points; also the energy of an input's own edges with the outputs holding
+   * - ``constraint.sp``
+     - the bisection of a check, for each constrained slew of one row and related slew
    * - ``capacitance.sp``
-     - charge into an input pin on its rise and its fall, at the second index slew
+     - charge into an input pin on its rise and its fall at the second index slew, over the whole swing
+       and over the input ramp alone
    * - ``leakage.sp``
      - supply power of every static state from an operating point
+   * - ``leakage_phase.sp``
+     - supply power of every stored state, 30 us after its initial phase
    * - ``capacitance_check.sp``
      - hand check of pin capacitance: one pulse through an ammeter, integrated over 4 ns a half
    * - ``energy_check.sp``
-     - hand check of internal energy: one edge of each row at the middle grid point, the supply charge
-       integrated over at least 10 ns after the edge
-   * - ``leakage_check.sp``
-     - hand check of leakage: supply current of each static state at an operating point, times VDD
+     - hand check of internal energy: one edge of each row and side state at the middle grid point, with
+       its initial phase, the supply charge integrated over at least 10 ns after the edge
+   * - ``leakage_check.sp``, ``leakage_check_phase.sp``
+     - hand check of leakage: supply current of each static state at an operating point, or at the end of
+       a 60 us run after its initial phase, times VDD
+   * - ``constraint_check.sp``
+     - hand check of a check: one offset inside and one outside the written limit
 
 The hand checks run after characterisation (``ustrip hand-check``) and read the written Liberty back.
 Their bounds are our own, because the sign-off compares these figures only within a factor of 1.35:
@@ -84,7 +131,14 @@ at 1e-12 and 0.116 pW at 1e-15, as the sign-off's own leakage runs of this relea
 
 Thresholds, the slew derate and the units are read from the header of the kit's Liberty for the corner
 and written unchanged into ours. The input is a straight ramp whose 0 to 100 % time is the table slew
-divided by the slew thresholds' span, times the derate.
+divided by the slew thresholds' span, times the derate. A measured output slew is divided by the derate
+before it is written, because a reader multiplies the table value by it (the kit's derate is 1).
+
+A delay run takes steps of at most 20 ps, and a source on a node of its own forces a time point every
+grid step from the edge on (a twenty-fifth of the slower of input ramp and output edge, 1 to 10 ps).
+``tests/cases/step_size.sp`` compares this on dfrtp_4 CLK to Q at 5 ps input slew with a 0.05 ps
+largest step: delay, slew and charge agree to within 0.01 %, 0.02 % and 0.06 %, at 2.8 s against 105 s
+of analysis for the 0.5 fF load.
 
 The internal energy of an edge is the supply energy from the input edge to the end of the run, less the
 leakage over that window, less ``C_load * VDD^2`` on a rising output. The leakage term uses the supply
@@ -101,24 +155,49 @@ delay or slew misses that run by more than 2.5 % or 1 ps, the row and column thr
 added. The centres are checked again until none misses or both axes hold 14 points. Each round is split
 into 8 ngspice runs whatever the core count, so every machine simulates the same decks.
 
-Constraints (not built yet)
----------------------------
+Checks
+------
 
-These rules hold for the constraint decks of the sequential cells. The cases behind them are rows 10 to
-13 of the design review.
+A check is found by a signed bisection on the offset between the input-threshold crossings of the two
+edges, as Liberty reads it, or on the width of a pulse between its crossings. Every larger offset is
+easier, so a search looks for the smallest offset that passes. It starts from -2 to +2 ns (0 to 2 ns for
+a pulse width), simulates both ends, doubles the window up to 3 times while both ends give the same
+outcome, and then halves the bracket 14 times (0.24 ps for 4 ns). A point that is never bracketed, whose
+low end passes while its high end fails, whose initial phase leaves the output away from its level, or
+whose reference run fails prints a failed line and fails by name. The whole search runs inside one
+ngspice process (``constraint.sp``), so the models load once for a row and a related slew, not once a
+step. The written limit is the passing end of the last bracket.
 
-* Offsets are signed. A search starts from -2 to +2 ns, simulates both ends, doubles the window up to 3
-  times until the outcome differs, and then halves it 14 times. A point that is never bracketed fails.
-* Setup and recovery of a flip-flop: the offset at which clock-to-output delay is 10 % above its value
-  with the data edge 5 ns earlier.
-* Latch setup (dlxtp_1): the offset at which D to Q delay is 10 % above its value with D 5 ns earlier,
-  and Q must still settle to the new D.
-* Clock-gating setup and hold (dlclkp_2): with the gate disabled, an offset passes only if GCLK stays
-  below 10 % of VDD through the whole CLK high phase.
-* Removal (dfrtp_4): RESET_B rises after CLK with D = 1, and the limit is the smallest offset at which Q
-  stays below 10 % of VDD throughout.
-* Every constraint kind and edge is checked at one point by a separately written deck: just inside the
-  written value must pass and just outside must fail. Minimum pulse width is checked the same way.
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - An offset passes when
+   * - setup, recovery
+     - the output settles to the new value, and clock to output is at most 10 % above its value with the
+       data (or RESET_B release) 5 ns earlier
+   * - hold
+     - the output settles to the captured value and stays within 10 % of VDD of it, and clock to output
+       is within 10 % of its value with the data change 5 ns later
+   * - removal
+     - RESET_B rises after CLK with D = 1, and Q stays within 10 % of VDD of 0 throughout
+   * - pulse width
+     - the output reaches its new value and stays within 10 % of VDD of it
+   * - latch setup (dlxtp_1, not built yet)
+     - D to Q is at most 10 % above its value with D 5 ns earlier, and Q settles to the new D
+   * - clock-gate setup and hold (dlclkp_2, not built yet)
+     - as setup and hold, and with the gate disabled GCLK stays below 10 % of VDD through CLK high
+
+Tables are 3 by 3, related slew by constrained slew, on the first, fifth and last base slews (5, 122.5
+and 3000 ps); a pulse width is one axis of related slews. Every output carries 2 fF. A pulse narrower
+than its ramp is cut to a triangle that keeps its width between the crossings, so a search can narrow it
+to nothing. Where two rows fill the same table, the larger limit is kept.
+
+Each check kind and edge is then checked at the middle point of its table by ``ustrip hand-check``,
+in a deck written separately (``constraint_check.sp``, with its own stimulus): the written value 5 ps or
+5 % (whichever is larger) inside the limit must pass, and the same distance outside must fail. Two
+planted faults in the sign-off (a swap of the rise and fall setup tables, a doubled pulse width in the
+built Liberty) must fail that check.
 
 Test wires (not built yet)
 --------------------------

@@ -38,7 +38,7 @@ const MAX_POINTS_PER_JOB: usize = 40;
 
 fn delay_circuit(cell: &Cell, ports: &[String], arc: &Arc, vdd: f64) -> Result<String> {
     let timeline = Timeline::of(arc);
-    let mut text = grid_source(timeline.edge);
+    let mut text = if timeline.settle.is_some() { grid_source(timeline.edge) } else { String::new() };
     for (r, v, states) in arc_instances(arc) {
         let tag = format!("r{r}v{v}");
         let supply = format!("p_{tag}");
@@ -156,11 +156,13 @@ pub(crate) fn event_energy(cell: &Cell, init: &BTreeMap<String, State>, row: &BT
     Ok(-vdd * (charge - static_current * window))
 }
 
-/// Largest step of a delay run, away from the grid that the step below
-/// sets after the edge, and the number of grid points. On dfrtp_4 CLK to Q
-/// at 5 ps input slew, a 1 ps grid under a 20 ps largest step gave the
-/// delay, slew and charge of a 1 ps largest step to five digits, in under a
-/// third of the time (tests/cases/step_size.sp).
+/// Largest step of a run with an initial phase, away from the grid that the
+/// step below sets after the edge, and the number of grid points. On
+/// dfrtp_4 CLK to Q at 5 ps input slew, a 1 ps grid under a 20 ps largest
+/// step gave the delay, slew and charge of a 0.05 ps largest step within
+/// 0.06 %, in a fortieth of the time (tests/cases/step_size.sp). A run with
+/// no initial phase is short, and takes the grid step as its largest step
+/// instead, because breakpoints would slow it down.
 pub(crate) const QUIET_STEP: f64 = 20.0 * PS;
 const GRID_POINTS: usize = 1500;
 
@@ -177,6 +179,11 @@ pub(crate) fn grid_source(edge: f64) -> String {
     }
     text.push_str(")\nrgrid grid 0 1meg\n");
     text
+}
+
+/// The largest step of a delay run, as the deck's `tran` takes it.
+pub(crate) fn largest_step(timeline: &Timeline) -> String {
+    if timeline.settle.is_some() { spice_number(QUIET_STEP) } else { "$steps[$k]".to_string() }
 }
 
 /// Stop time and grid step of a delay point. The settling allowance is
@@ -269,7 +276,7 @@ fn delay_jobs(setup: &Setup, cell: &Cell, ports: &[String], arc: &Arc, points: &
         fields.insert("stops", stops.join(" "));
         fields.insert("steps", steps.join(" "));
         fields.insert("labels", labels.join(" "));
-        fields.insert("largest", spice_number(QUIET_STEP));
+        fields.insert("largest", largest_step(&Timeline::of(arc)));
         fields.insert("indices", (1..=chunk.len()).map(|k| k.to_string()).collect::<Vec<_>>().join(" "));
         jobs.push(Job {
             name: format!("{} {} to {} part {}", cell.name, arc.related, arc.pin, number + 1),

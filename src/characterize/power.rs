@@ -9,14 +9,14 @@ use crate::units::{log_space, spice_number};
 use crate::{bail, err, Result};
 
 use super::constraint::CHECK_LOAD;
-use super::delay::{delay_timing, event_energy, grid_source, point_label, supply_measures, QUIET_STEP};
+use super::delay::{delay_timing, event_energy, grid_source, largest_step, point_label, supply_measures};
 use super::grid::{BASE_POINTS, FIRST_SLEW, LAST_SLEW};
 use super::stimulus::{base_fields, port_nodes, ramp_time, waveform, Timeline};
 use super::Setup;
 
 fn power_circuit(cell: &Cell, ports: &[String], power: &PinPowerRows, vdd: f64) -> Result<(String, String)> {
     let timeline = Timeline::after(&power.init, super::stimulus::QUIET_SETTLE);
-    let mut circuit = grid_source(timeline.edge);
+    let mut circuit = if timeline.settle.is_some() { grid_source(timeline.edge) } else { String::new() };
     let mut measures = String::new();
     for (r, row) in power.rows.iter().enumerate() {
         let tag = format!("r{r}");
@@ -66,7 +66,7 @@ pub fn characterize_pin_power(setup: &Setup, cell: &Cell, ports: &[String], powe
     fields.insert("stops", stops.join(" "));
     fields.insert("steps", steps.join(" "));
     fields.insert("labels", labels.join(" "));
-    fields.insert("largest", spice_number(QUIET_STEP));
+    fields.insert("largest", largest_step(&timeline));
     fields.insert("indices", (1..=slews.len()).map(|k| k.to_string()).collect::<Vec<_>>().join(" "));
     let template = load_template(&setup.decks, "delay.sp")?;
     let job = Job { name: format!("{} pin {} power", cell.name, power.pin), deck: fill(&template, &fields)?, points: labels.clone() };
