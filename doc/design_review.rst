@@ -3,9 +3,9 @@ Design review
 
 Each row is a case in which the design, as first planned, gives a wrong or unchecked figure. Rows 1 to 9
 come from the review of the architecture, which worked the cases from the kit's tables and small models
-without simulation. Rows 10 to 14 are the cases of the second review of the plan (issue 4). Rows from 15
-on were found while building the first cell. A row whose part is not built yet names its pending row in
-``signoff/pending``.
+without simulation. Rows 10 to 14 are the cases of the second review of the plan (issue 4). Rows 15 to
+21 were found while building the first cell, and rows from 22 on while building dfrtp_4. A row whose part
+is not built yet names its pending row in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -43,8 +43,10 @@ on were found while building the first cell. A row whose part is not built yet n
      - high
      - Signed offsets from a -2 to +2 ns window, doubled up to 3 times until bracketed, else the point
        fails. A measure that fails inside a loop fails its point.
-     - The failed-measure part is built: the runner test ``a_deck_whose_measure_fails_fails_with_the_point_name``.
-       The bisection is not built yet: ``unbuilt:constraints``.
+     - Runner test ``a_deck_whose_measure_fails_fails_with_the_point_name``; search tests on a made-up
+       register (``hold_limits_found_from_either_side`` finds a limit of -1.19 ns,
+       ``an_unbracketed_point_fails_with_its_name``); the dfrtp_4 hold tables, most of whose entries are
+       negative (``lib/tt/ustrip_tt.lib``). The latch setup is not built yet: ``unbuilt:latch-checks``.
    * - 5
      - The clock-gate trunk gives about 340 fF of Ceff on dlclkp_2 and 1.8 ns of slew at the dfrtp_4
        clocks, past the kit's axes.
@@ -87,7 +89,7 @@ on were found while building the first cell. A row whose part is not built yet n
      - Clock-gating setup and hold pass an offset only if GCLK stays below 10 % of VDD through the CLK
        high phase (``doc/method.rst``, constraints). On the setup side this moves the limit from 141.7 to
        154 ps in the run below.
-     - Not built yet: ``unbuilt:constraints``, ``review:gclk-runt``. Simulated by
+     - Not built yet: ``unbuilt:clock-gate-checks``, ``review:gclk-runt``. Simulated by
        ``tests/cases/review/gclk_runt.sp``, reported in ``reports/review_cases.md``.
    * - 11
      - dlxtp_1 setup taken where Q only just settles: at tt, Q settles for D 193.5 ps before GATE falls,
@@ -95,7 +97,7 @@ on were found while building the first cell. A row whose part is not built yet n
      - high
      - Latch setup is the offset at which D to Q delay is 10 % above its value with D 5 ns earlier, and
        Q must still settle. That gives 206 ps in the run below.
-     - Not built yet: ``unbuilt:constraints``, ``review:latch-setup``. Simulated by
+     - Not built yet: ``unbuilt:latch-checks``, ``review:latch-setup``. Simulated by
        ``tests/cases/review/latch_setup.sp``, reported in ``reports/review_cases.md``.
    * - 12
      - The constraint check reruns the same bisection, so a swapped table or a wrong reference edge
@@ -103,9 +105,12 @@ on were found while building the first cell. A row whose part is not built yet n
      - high
      - Each constraint kind and edge gets a one-point check in a separately written deck: just inside
        passes, just outside fails. Pulse width the same.
-     - Pin capacitance is built: ``ustrip hand-check`` against a separately written pulse deck, 3 %
-       bound, unit tests ``swapped_edges_and_a_factor_of_two_fail``. Constraints and pulse width are not
-       built yet: ``unbuilt:constraints``, ``review:constraint-checks``.
+     - ``ustrip hand-check``: pin capacitance against a separately written pulse deck (3 %, unit test
+       ``swapped_edges_and_a_factor_of_two_fail``); every dfrtp_4 check kind and edge against
+       ``constraint_check.sp`` in CI. The sign-off's faults ``setup_tables_swapped`` and
+       ``pulse_width_doubled`` must fail that check. At the middle point the check can see a swap of
+       two tables only where they differ by more than twice its margin, and says so where they don't.
+       The latch and clock-gate checks wait for ``review:constraint-checks``.
    * - 13
      - dfrtp_4 removal measured by moving RESET_B falling: Q ends at 0 for every offset, and a
        first-crossing check returns about 380 ps, the race of reset against clock-to-Q, where the
@@ -113,8 +118,8 @@ on were found while building the first cell. A row whose part is not built yet n
      - high
      - Removal has its own row: RESET_B rises after CLK with D = 1, and the limit is the smallest offset
        at which Q stays low without a glitch.
-     - Not built yet: ``unbuilt:constraints``, ``review:removal``. Simulated by
-       ``tests/cases/review/removal.sp``, reported in ``reports/review_cases.md``.
+     - The dfrtp_4 ``removal_rising`` table, checked at its middle point by ``ustrip hand-check`` in CI;
+       the case is still simulated by ``tests/cases/review/removal.sp`` (``reports/review_cases.md``).
    * - 14
      - A met2 branch that crosses a placed cell to reach its pin: folding drops the wire's R and C over
        the cell, and the stage row cannot see it because model and reference share the folded net.
@@ -145,11 +150,15 @@ on were found while building the first cell. A row whose part is not built yet n
      - ``reports/characterize.md``; pending row ``refine:sky130_fd_sc_hd__clkinv_2/tt``.
    * - 18
      - Integrated until the cell settles, the charge into a pin on the rise equals the charge out on the
-       fall, so rise and fall capacitance are equal and a swap between them can't be seen.
+       fall, so rise and fall capacitance are equal by construction (clkinv_2 5.516 fF both) and the swap
+       test can't see a swap between them. It can see a factor of 2 and a wrong sign, and a swap wherever
+       the two edges differ by more than twice its bound, which with this definition happens only where
+       a pin's charge has not settled in its window.
      - low
-     - None needed, because such a swap changes nothing. The hand check says so, and still fails a swap
-       where the two differ by more than twice its bound.
-     - ``ustrip hand-check`` output in CI; unit test ``equal_edges_pass_and_say_a_swap_would_not_show``.
+     - The definition stays until the stage bench can judge which one predicts a receiver's load. The
+       charge over the input ramp alone, which does differ between edges, is reported beside it.
+     - ``ustrip hand-check`` output in CI; unit test ``equal_edges_pass_and_say_a_swap_would_not_show``;
+       ``reports/characterize.md``; pending row ``review:pin-capacitance-window``.
    * - 19
      - At ngspice's default gmin of 1e-12, the gmin conductances carry most of the leakage of a small
        cell: clkinv_2 with A low gives 6.59 pW, of which 0.116 pW remains at 1e-15.
@@ -175,3 +184,46 @@ on were found while building the first cell. A row whose part is not built yet n
      - Every round is split into 8 runs whatever the core count, so every machine simulates the same
        decks.
      - The sign-off's ``rebuilt`` check in CI.
+   * - 22
+     - The initial phase settled for 0.5 ns, and a dfrtp_4 state still drawing 0.24 uA passed the 1 uA
+       quiet limit, which biased its energy by about 0.75 fJ a nanosecond of window.
+     - high
+     - A delay arc settles 10 ns after its phase, and the supply is quiet when its late current is within
+       20 times the state's leakage plus 10 nA and no longer falls. A pure multiple of leakage can't be
+       met: the current of dfrtp_4 falls for microseconds after an edge (8.4 nA 5 ns after a clock edge,
+       1.2 nA 10 ns after a reset pulse, 10 to 30 pA of leakage).
+     - Unit tests ``quiet_just_inside_and_just_past_each_limit`` and
+       ``an_unsettled_supply_or_a_wrong_initial_level_fails_the_point``; the first full run, whose clear
+       arc failed at a 5 ns settle and 5 nA floor.
+   * - 23
+     - An operating point of dfrtp_4 settles in whichever stored state it finds, and a nodeset on Q
+       does not move it, so the leakage of a stored state can't come from an operating point. A short
+       transient reads the slow tail instead (2.4 nA 10 ns after the phase, against 11 pA).
+     - medium
+     - The state is set by its initial phase and held 30 us with Gear integration, and the mean of the
+       last 5 us must agree with the 5 us before within 5 %. The hand check reads one instant at the end
+       of a 60 us run.
+     - ``ustrip hand-check`` (leakage) in CI; the twelve dfrtp_4 states of ``lib/tt/ustrip_tt.lib``.
+   * - 24
+     - A largest step of a hundredth of the edge, at least 0.05 ps, made one dfrtp_4 CLK to Q point with
+       its 13 ns of initial phase and settling cost 105 s of analysis, which would put the flop's grid at
+       CPU hours and past CI's budget.
+     - high
+     - Runs with an initial phase take a 20 ps largest step and a grid of forced time points from the
+       edge on, which kept delay, slew and charge within 0.06 % of the 0.05 ps run at 2.8 s.
+     - ``tests/cases/step_size.sp``; CPU times in ``reports/characterize.md``.
+   * - 25
+     - A check offset taken between the starts of two ramps of different length is not Liberty's: at a
+       3 ns constrained slew the D ramp alone is 5 ns, and the setup came out at 2.78 ns where the
+       crossings are 0.28 ns apart.
+     - high
+     - Offsets are taken between the input-threshold crossings, and each ramp starts its share of
+       itself before its crossing.
+     - The search tests place the made-up register's law on the crossings; the one-point checks use
+       their own stimulus placed the same way and must agree within 5 ps or 5 %.
+   * - 26
+     - The written output slew kept ``slew_derate_from_library``'s factor, which the input ramp applied,
+       so a library with a derate other than 1 would have its slews off by that factor.
+     - medium
+     - The measured slew is divided by the derate before it is written.
+     - Unit test ``the_written_slew_has_the_derate_divided_out``.

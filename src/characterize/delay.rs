@@ -157,14 +157,15 @@ pub(crate) fn event_energy(cell: &Cell, init: &BTreeMap<String, State>, row: &BT
 }
 
 /// Largest step of a run with an initial phase, away from the grid that the
-/// step below sets after the edge, and the number of grid points. On
-/// dfrtp_4 CLK to Q at 5 ps input slew, a 1 ps grid under a 20 ps largest
-/// step gave the delay, slew and charge of a 0.05 ps largest step within
-/// 0.06 %, in a fortieth of the time (tests/cases/step_size.sp). A run with
-/// no initial phase is short, and takes the grid step as its largest step
-/// instead, because breakpoints would slow it down.
-pub(crate) const QUIET_STEP: f64 = 20.0 * PS;
-const GRID_POINTS: usize = 1500;
+/// step below sets after the edge, and the number of grid points, which
+/// cover the output edge at every point of a grid. On dfrtp_4 CLK to Q at
+/// 5 ps input slew, a 1 ps grid under a 50 ps largest step gave the delay,
+/// slew and charge of a 0.05 ps largest step within 0.06 %, in a fortieth of
+/// the time (tests/cases/step_size.sp). A run with no initial phase is
+/// short, and takes the grid step as its largest step instead, because
+/// breakpoints would slow it down.
+pub(crate) const QUIET_STEP: f64 = 50.0 * PS;
+const GRID_POINTS: usize = 600;
 
 /// A source on a node of its own whose corners, every `gstep` from the
 /// edge on, are breakpoints of the transient.

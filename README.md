@@ -6,10 +6,14 @@ shielding on long nets, such as the trunk of a clock-gated register bank or the 
 oscillator, and USTRIP is meant to put a defensible number on it. Every figure comes from our own
 ngspice runs on cell netlists that we extract from the kit's layouts.
 
-This release characterises `sky130_fd_sc_hd__clkinv_2` at tt (1.80 V, 25 C) from its truth table into
-`lib/tt/ustrip_tt.lib`. The other five cells of the design, the ss and ff corners and the interconnect
-half (RC extraction, reduction, effective capacitance, the transient solver and the SPEF and SDF
-writers) are not built yet; `signoff/pending` lists each of them.
+This release characterises four cells at tt (1.80 V, 25 C) from their truth tables into
+`lib/tt/ustrip_tt.lib`: the clock inverter `sky130_fd_sc_hd__clkinv_2`, the reset flip-flop
+`sky130_fd_sc_hd__dfrtp_4` with its setup, hold, recovery, removal and pulse-width checks, and
+`sky130_fd_sc_hd__nand2_1` and `sky130_fd_sc_hd__clkbuf_4`, which Yosys's ABC needs to map a design.
+Yosys maps a small register design onto that library, and OpenSTA's register-to-register path of the
+result is held to ngspice within 10 %. The other four cells of the design, the ss and ff corners and the
+interconnect half (RC extraction, reduction, effective capacitance, the transient solver and the SPEF
+and SDF writers) are not built yet; `signoff/pending` lists each of them.
 
 ## Commands
 
@@ -17,8 +21,8 @@ On a fresh machine of the project's kind, two commands set everything up and run
 
 | command | what it does |
 |---|---|
-| `scripts/main` | checks the tools, builds, extracts the six cells with Magic, characterises every cell file at tt into `build/lib/tt/ustrip_tt.lib`, runs the hand checks of pin capacitance, energy and leakage, and the sign-off |
-| `scripts/test` | the tests as CI runs them (`.ci/run` calls it): unit tests, extraction, the CI sample (every table of clkinv_2), the hand checks, the pending-list check and the sign-off, with the time of each step |
+| `scripts/main` | checks the tools, builds, extracts the cells with Magic, characterises every cell file at tt into `build/lib/tt/ustrip_tt.lib`, runs the hand checks of pin capacitance, energy, leakage and checks, maps the test design with Yosys, holds its timed path to ngspice, and runs the sign-off |
+| `scripts/test` | the tests as CI runs them (`.ci/run` calls it): unit tests, extraction, the CI sample, the hand checks, the design mapping and the timed path, the pending-list check and the sign-off, with the time of each step |
 
 The committed `lib/tt/ustrip_tt.lib` is the output of `scripts/main`; copy `build/lib/tt/ustrip_tt.lib`
 over it after a run that changes it. The sign-off holds it to the fresh one.
@@ -41,6 +45,9 @@ and that is the state of this release.
 | `cells/` | one TOML a cell: pins, functions and the truth-table rows of each arc |
 | `decks/` | SPICE deck templates with `{name}` fields |
 | `magic/` | the Magic script that extracts a kit cell, capacitance only |
+| `tcl/` | the Yosys script that maps the test design and the OpenSTA script that times it |
+| `tests/cases/` | inputs we write: test cells, the register design, the review decks and the step study |
+| `tests/faults/` | planted faults that the sign-off applies to a copy, each saying so in its first lines |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `lib/tt/` | the committed Liberty |
 | `reports/` | short reports, each naming the run that made it |
