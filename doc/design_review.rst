@@ -206,11 +206,12 @@ is not built yet names its pending row in ``signoff/pending``.
      - ``ustrip hand-check`` (leakage) in CI; the twelve dfrtp_4 states of ``lib/tt/ustrip_tt.lib``.
    * - 24
      - A largest step of a hundredth of the edge, at least 0.05 ps, made one dfrtp_4 CLK to Q point with
-       its 13 ns of initial phase and settling cost 105 s of analysis, which would put the flop's grid at
+       its 13 ns of initial phase and settling cost 158 s of analysis, which would put the flop's grid at
        CPU hours and past CI's budget.
      - high
-     - Runs with an initial phase take a 20 ps largest step and a grid of forced time points from the
-       edge on, which kept delay, slew and charge within 0.06 % of the 0.05 ps run at 2.8 s.
+     - Runs with an initial phase take a 50 ps largest step and a grid of forced time points from the
+       edge on, which kept delay, slew and charge within 0.08 % of the 0.05 ps run at about a hundredth
+       of its time.
      - ``tests/cases/step_size.sp``; CPU times in ``reports/characterize.md``.
    * - 25
      - A check offset taken between the starts of two ramps of different length is not Liberty's: at a

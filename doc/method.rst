@@ -134,11 +134,12 @@ and written unchanged into ours. The input is a straight ramp whose 0 to 100 % t
 divided by the slew thresholds' span, times the derate. A measured output slew is divided by the derate
 before it is written, because a reader multiplies the table value by it (the kit's derate is 1).
 
-A delay run takes steps of at most 20 ps, and a source on a node of its own forces a time point every
-grid step from the edge on (a twenty-fifth of the slower of input ramp and output edge, 1 to 10 ps).
-``tests/cases/step_size.sp`` compares this on dfrtp_4 CLK to Q at 5 ps input slew with a 0.05 ps
-largest step: delay, slew and charge agree to within 0.01 %, 0.02 % and 0.06 %, at 2.8 s against 105 s
-of analysis for the 0.5 fF load.
+After an initial phase a delay run takes steps of at most 50 ps, and a source on a node of its own
+forces a time point every grid step from the edge on, 600 of them (a twenty-fifth of the slower of input
+ramp and output edge, 1 to 10 ps). ``tests/cases/step_size.sp`` compares this on dfrtp_4 CLK to Q at
+5 ps input slew with a 0.05 ps largest step: at 0.5 and 50 fF, delay and slew agree within 0.01 % and
+charge within 0.08 %, at 1.5 s against 158 s of analysis for the 0.5 fF load. A run with no initial
+phase is short and takes the grid step as its largest step, without the grid.
 
 The internal energy of an edge is the supply energy from the input edge to the end of the run, less the
 leakage over that window, less ``C_load * VDD^2`` on a rising output. The leakage term uses the supply

@@ -160,8 +160,8 @@ pub(crate) fn event_energy(cell: &Cell, init: &BTreeMap<String, State>, row: &BT
 /// step below sets after the edge, and the number of grid points, which
 /// cover the output edge at every point of a grid. On dfrtp_4 CLK to Q at
 /// 5 ps input slew, a 1 ps grid under a 50 ps largest step gave the delay,
-/// slew and charge of a 0.05 ps largest step within 0.06 %, in a fortieth of
-/// the time (tests/cases/step_size.sp). A run with no initial phase is
+/// slew and charge of a 0.05 ps largest step within 0.08 %, in about a
+/// hundredth of the time (tests/cases/step_size.sp, at 0.5 and 50 fF). A run with no initial phase is
 /// short, and takes the grid step as its largest step instead, because
 /// breakpoints would slow it down.
 pub(crate) const QUIET_STEP: f64 = 50.0 * PS;
