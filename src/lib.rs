@@ -7,6 +7,7 @@ pub mod spice;
 pub mod kit;
 pub mod model;
 pub mod liberty;
+pub mod sample;
 pub mod characterize;
 pub mod extract;
 pub mod pending;

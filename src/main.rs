@@ -5,9 +5,11 @@ use std::time::Instant;
 use clap::{Parser, Subcommand};
 
 use ustrip::cells::Cell;
-use ustrip::characterize::{self, Setup};
+use ustrip::characterize::{self, Part, Setup};
 use ustrip::kit::{kit_liberty_path, read_kit_header};
 use ustrip::liberty;
+use ustrip::liberty::rebuild::{complete_from_liberty, leakage_from_liberty, model_from_liberty};
+use ustrip::sample::{Sample, Source};
 use ustrip::model::{CellModel, Corner};
 use ustrip::spice::Runner;
 use ustrip::units::{FF, PS};
@@ -57,6 +59,9 @@ enum Command {
         /// cells to characterise (default: every file in cells/)
         #[arg(long = "cell")]
         cells: Vec<String>,
+        /// characterise only this sample and take every other table from the committed library it names
+        #[arg(long, conflicts_with = "cells")]
+        sample: Option<PathBuf>,
     },
     /// Second simulations of pin capacitance, energy and leakage, which the sign-off compares only roughly
     HandCheck {
@@ -121,6 +126,16 @@ fn corner_from_header(name: &str, liberty: &Path) -> Result<Corner> {
     })
 }
 
+/// The committed library that a sample merges with, which must be of the
+/// corner being characterised.
+fn committed_library(path: &Path, corner_name: &str) -> Result<String> {
+    let text = std::fs::read_to_string(path).map_err(|e| err!("can't read the committed library {}: {e}", path.display()))?;
+    if !text.contains(&format!("library (\"ustrip_{corner_name}\")")) {
+        return Err(err!("{} is not the library ustrip_{corner_name}", path.display()));
+    }
+    Ok(text)
+}
+
 fn absolute(path: &str) -> Result<PathBuf> {
     std::fs::canonicalize(path).map_err(|e| err!("{path}: {e}"))
 }
@@ -173,7 +188,7 @@ fn extract_cells(cells: &[String]) -> Result<()> {
     if failed.is_empty() { Ok(()) } else { Err(err!("extraction failed for {}", failed.join(", "))) }
 }
 
-fn characterize_command(corner_name: &str, cell_names: &[String]) -> Result<()> {
+fn characterize_command(corner_name: &str, cell_names: &[String], sample_path: Option<&Path>) -> Result<()> {
     let started = Instant::now();
     let corner = load_corner(corner_name)?;
     let runner = Runner::new(Path::new("build/runs/characterize"));
@@ -181,16 +196,47 @@ fn characterize_command(corner_name: &str, cell_names: &[String]) -> Result<()> 
     let lef_path = pdk_root()?.join("sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef");
     let lef = std::fs::read_to_string(&lef_path).map_err(|e| err!("can't read {}: {e}", lef_path.display()))?;
 
+    // sample and committed library
+    let sample = sample_path.map(Sample::load).transpose()?;
+    let committed = match &sample {
+        Some(sample) => committed_library(&sample.committed, corner_name)?,
+        None => String::new(),
+    };
+    let cells = cell_files(cell_names)?.iter().map(|file| Cell::load(file)).collect::<Result<Vec<Cell>>>()?;
+    let sources = match &sample {
+        Some(sample) => {
+            let held = mapping::liberty_cells(&committed).map_err(|e| err!("{}: {e}", sample.committed.display()))?;
+            sample.sources(&cells, &held)?
+        }
+        None => vec![Source::Fresh; cells.len()],
+    };
+
     let mut models: Vec<CellModel> = Vec::new();
     let mut failed = Vec::new();
     let mut cell_rows = Vec::new();
     let mut arc_rows = Vec::new();
     let mut miss_rows = Vec::new();
-    for file in cell_files(cell_names)? {
-        let cell = Cell::load(&file)?;
+    for (cell, source) in cells.iter().zip(&sources) {
+        if *source == Source::Committed {
+            match characterize::netlist_ports(&setup, cell).and_then(|ports| model_from_liberty(&committed, cell, &ports)) {
+                Ok(model) => models.push(model),
+                Err(e) => {
+                    eprintln!("error: {e}");
+                    failed.push(cell.name.clone());
+                }
+            }
+            continue;
+        }
         let cpu_before = children_cpu_seconds();
         let wall_before = Instant::now();
-        match characterize::characterize_cell(&setup, &cell, &lef) {
+        let fresh = match source {
+            Source::Part(arcs) => leakage_from_liberty(&committed, cell).and_then(|leakage| {
+                let part = Part { arcs: arcs.clone(), leakage };
+                characterize::characterize_cell(&setup, cell, &lef, Some(&part))
+            }),
+            _ => characterize::characterize_cell(&setup, cell, &lef, None),
+        };
+        match fresh {
             Ok(model) => {
                 cell_rows.push(format!(
                     "| {} | {:.0} | {:.0} |",
@@ -220,7 +266,14 @@ fn characterize_command(corner_name: &str, cell_names: &[String]) -> Result<()> 
                         miss_rows.push(format!("| {name} | {:.2} | {:.3} | {figure} | {ratio:.2} |", slew / PS, load / FF));
                     }
                 }
-                models.push(model);
+                let merged = if matches!(source, Source::Part(_)) { complete_from_liberty(model, &committed) } else { Ok(model) };
+                match merged {
+                    Ok(model) => models.push(model),
+                    Err(e) => {
+                        eprintln!("error: {e}");
+                        failed.push(cell.name.clone());
+                    }
+                }
             }
             Err(e) => {
                 eprintln!("error: {e}");
@@ -233,7 +286,26 @@ fn characterize_command(corner_name: &str, cell_names: &[String]) -> Result<()> 
     for name in cell_names {
         command.push_str(&format!(" --cell {name}"));
     }
-    let note = format!("Device models $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice section {}, cell netlists from build/extracted/.", corner.section);
+    let mut note = format!("Device models $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice section {}, cell netlists from build/extracted/.", corner.section);
+    let mut sample_note = String::new();
+    if let (Some(path), Some(sample)) = (sample_path, &sample) {
+        command.push_str(&format!(" --sample {}", path.display()));
+        let fresh: Vec<String> = sample
+            .cells
+            .iter()
+            .map(|cell| match &cell.arcs {
+                None => format!("every table of {}", cell.name),
+                Some(arcs) => format!("{} of {}", arcs.iter().map(|a| a.to_string()).collect::<Vec<_>>().join(", "), cell.name),
+            })
+            .collect();
+        note.push_str(&format!(" Fresh tables are {}. Every other table is read from {}.", fresh.join("; "), sample.committed.display()));
+        sample_note = format!(
+            "\nOnly the sample's tables ({}) were characterised. Every other table was read from `{}`, \
+             which holds no refinement figures, so its arcs are not listed above.\n",
+            fresh.join("; "),
+            sample.committed.display()
+        );
+    }
     let text = liberty::writer::write_library(&corner, &models, &command, &note)?;
     let out_dir = PathBuf::from("build/lib").join(corner_name);
     std::fs::create_dir_all(&out_dir)?;
@@ -261,6 +333,7 @@ fn characterize_command(corner_name: &str, cell_names: &[String]) -> Result<()> 
             miss_rows.join("\n")
         ));
     }
+    report.push_str(&sample_note);
     if !failed.is_empty() {
         report.push_str(&format!("\nFailed and left out of the library: {}.\n", failed.join(", ")));
     }
@@ -340,7 +413,7 @@ fn main() -> ExitCode {
     let cli = Cli::parse();
     let result = match cli.command {
         Command::ExtractCells { cells } => extract_cells(&cells),
-        Command::Characterize { corner, cells } => characterize_command(&corner, &cells),
+        Command::Characterize { corner, cells, sample } => characterize_command(&corner, &cells, sample.as_deref()),
         Command::HandCheck { corner, cell } => hand_check(&corner, &cell),
         Command::MapDesign { liberty, design, top } => map_design_command(&liberty, &design, &top),
         Command::PathCheck { corner, liberty, top, clock } => path_check_command(&corner, &liberty, &top, &clock),

@@ -1,7 +1,7 @@
 use std::collections::BTreeMap;
 use std::path::PathBuf;
 
-use crate::cells::{Cell, DELAY_KINDS};
+use crate::cells::{Arc, Cell, DELAY_KINDS};
 use crate::model::{CellModel, Corner};
 use crate::spice::Runner;
 use crate::{bail, err, Result};
@@ -64,9 +64,30 @@ pub fn netlist_ports(setup: &Setup, cell: &Cell) -> Result<Vec<String>> {
     Ok(ports)
 }
 
-pub fn characterize_cell(setup: &Setup, cell: &Cell, lef_text: &str) -> Result<CellModel> {
+/// Some arcs of a cell, judged against the leakage of its states from a
+/// library written before, as the CI sample takes them.
+pub struct Part {
+    pub arcs: Vec<Arc>,
+    pub leakage: Vec<(String, f64)>,
+}
+
+/// Every table of a cell, or with a part only the part's arcs. A part
+/// leaves pin capacitance and pin power empty and takes its leakage.
+pub fn characterize_cell(setup: &Setup, cell: &Cell, lef_text: &str, part: Option<&Part>) -> Result<CellModel> {
     let ports = netlist_ports(setup, cell)?;
     let area = lef_area(lef_text, &cell.name)?;
+    if let Some(part) = part {
+        let leakage_by_state: BTreeMap<String, f64> = part.leakage.iter().cloned().collect();
+        let mut model = CellModel { cell: cell.clone(), area, ports, pin_caps: BTreeMap::new(), leakage: part.leakage.clone(), arcs: Vec::new(), constraints: Vec::new(), pin_power: Vec::new(), max_transition: LAST_SLEW };
+        for arc in cell.arcs.iter().filter(|arc| part.arcs.contains(arc)) {
+            if DELAY_KINDS.contains(&arc.kind.as_str()) {
+                model.arcs.push(characterize_arc(setup, cell, &model.ports, arc, &leakage_by_state, None)?);
+            } else {
+                model.constraints.push(constraint::characterize_check(setup, cell, &model.ports, arc)?);
+            }
+        }
+        return Ok(model);
+    }
 
     // leakage and pin capacitance share one round of runs
     let mut jobs = leakage_jobs(setup, cell, &ports)?;

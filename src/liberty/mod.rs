@@ -1,8 +1,9 @@
 pub mod writer;
+pub mod rebuild;
 
 use crate::model::ConstraintTable;
 use crate::table::{Table1, Table2};
-use crate::units::NS;
+use crate::units::{NS, PF, PJ};
 use crate::{bail, err, Result};
 
 /// A simple attribute of a pin in a Liberty text, such as `rise_capacitance`.
@@ -151,14 +152,8 @@ fn read_table(body: &str) -> Result<Table2> {
 /// `fall_constraint`, in seconds. A table with no index_2 is a pulse width
 /// over related_pin_transition.
 pub fn constraint_table(text: &str, cell: &str, pin: &str, related: &str, timing_type: &str, group: &str) -> Result<ConstraintTable> {
-    let cell_body = group_body(text, "cell", cell).ok_or_else(|| err!("no cell {cell} in the Liberty"))?;
-    let pin_body = group_body(cell_body, "pin", pin).ok_or_else(|| err!("{cell}: no pin {pin} in the Liberty"))?;
     let name = format!("{cell} pin {pin} {timing_type} from {related}");
-    let timing = unnamed_groups(pin_body, "timing")
-        .into_iter()
-        .filter(|body| attribute_text(body, "related_pin").as_deref() == Some(related))
-        .find(|body| attribute_text(body, "timing_type").as_deref() == Some(timing_type))
-        .ok_or_else(|| err!("{name}: no such timing group"))?;
+    let timing = timing_group(text, cell, pin, related, timing_type)?;
     let body = group_body(timing, group, "*").ok_or_else(|| err!("{name}: no {group}"))?;
     let seconds = |values: Vec<f64>| values.into_iter().map(|v| v * NS).collect::<Vec<f64>>();
     let table = if body.contains("index_2") {
@@ -171,6 +166,71 @@ pub fn constraint_table(text: &str, cell: &str, pin: &str, related: &str, timing
         ConstraintTable::One(Table1::new(seconds(index), seconds(values)).map_err(|e| err!("{name} {group}: {e}"))?)
     };
     Ok(table)
+}
+
+/// Body of the timing group of a pin with the given related_pin and
+/// timing_type.
+fn timing_group<'a>(text: &'a str, cell: &str, pin: &str, related: &str, timing_type: &str) -> Result<&'a str> {
+    let cell_body = group_body(text, "cell", cell).ok_or_else(|| err!("no cell {cell} in the Liberty"))?;
+    let pin_body = group_body(cell_body, "pin", pin).ok_or_else(|| err!("{cell}: no pin {pin} in the Liberty"))?;
+    unnamed_groups(pin_body, "timing")
+        .into_iter()
+        .filter(|body| attribute_text(body, "related_pin").as_deref() == Some(related))
+        .find(|body| attribute_text(body, "timing_type").as_deref() == Some(timing_type))
+        .ok_or_else(|| err!("{cell} pin {pin} {timing_type} from {related}: no such timing group"))
+}
+
+/// A cell's area, in square microns as the program keeps it.
+pub fn cell_area(text: &str, cell: &str) -> Result<f64> {
+    let cell_body = group_body(text, "cell", cell).ok_or_else(|| err!("no cell {cell} in the Liberty"))?;
+    let value = attribute_text(cell_body, "area").ok_or_else(|| err!("{cell}: no area"))?;
+    match value.parse::<f64>() {
+        Ok(area) if area > 0.0 => Ok(area),
+        _ => bail!("{cell}: area '{value}' is not a positive number"),
+    }
+}
+
+/// One table of a delay arc (`cell_rise`, `cell_fall`, `rise_transition` or
+/// `fall_transition`) over input transition and load, in seconds and farads.
+pub fn delay_table(text: &str, cell: &str, pin: &str, related: &str, timing_type: &str, group: &str) -> Result<Table2> {
+    let name = format!("{cell} pin {pin} {timing_type} from {related}");
+    let timing = timing_group(text, cell, pin, related, timing_type)?;
+    let body = group_body(timing, group, "*").ok_or_else(|| err!("{name}: no {group}"))?;
+    let table = read_table(body).map_err(|e| err!("{name} {group}: {e}"))?;
+    scale_table(table, NS, PF, NS).map_err(|e| err!("{name} {group}: {e}"))
+}
+
+/// The energy table of a delay arc from a pin's `internal_power` group, in
+/// seconds, farads and joules.
+pub fn energy_table(text: &str, cell: &str, pin: &str, related: &str, group: &str) -> Result<Table2> {
+    let table = power_table(text, cell, pin, related, group)?;
+    scale_table(table, NS, PF, PJ).map_err(|e| err!("{cell} pin {pin} {group} from {related}: {e}"))
+}
+
+/// One table of an input pin's own `internal_power`, the group without a
+/// related_pin, over input transition, in seconds and joules.
+pub fn pin_energy_table(text: &str, cell: &str, pin: &str, group: &str) -> Result<Table1> {
+    let cell_body = group_body(text, "cell", cell).ok_or_else(|| err!("no cell {cell} in the Liberty"))?;
+    let pin_body = group_body(cell_body, "pin", pin).ok_or_else(|| err!("{cell}: no pin {pin} in the Liberty"))?;
+    let name = format!("{cell} pin {pin} internal_power");
+    let power = unnamed_groups(pin_body, "internal_power")
+        .into_iter()
+        .find(|power| attribute_text(power, "related_pin").is_none())
+        .ok_or_else(|| err!("{name}: no group without a related_pin"))?;
+    let body = group_body(power, group, "*").ok_or_else(|| err!("{name}: no {group}"))?;
+    if body.contains("index_2") {
+        bail!("{name} {group}: a second axis, where the pin's own energy has one");
+    }
+    let index = table_list(body, "index_1").map_err(|e| err!("{name} {group}: {e}"))?;
+    let values = table_list(body, "values").map_err(|e| err!("{name} {group}: {e}"))?;
+    let scale = |values: Vec<f64>, unit: f64| values.into_iter().map(|v| v * unit).collect();
+    Table1::new(scale(index, NS), scale(values, PJ)).map_err(|e| err!("{name} {group}: {e}"))
+}
+
+fn scale_table(table: Table2, first: f64, second: f64, value: f64) -> Result<Table2> {
+    let scale = |values: Vec<f64>, unit: f64| values.into_iter().map(|v| v * unit).collect::<Vec<f64>>();
+    let values = table.values.into_iter().map(|row| scale(row, value)).collect();
+    Table2::new(scale(table.index_1, first), scale(table.index_2, second), values)
 }
 
 /// The unquoted text of a simple attribute at the top of a group body.
@@ -299,5 +359,77 @@ mod tests {
         assert!(constraint_table(CHECKS, "ff", "Q", "CLK", "setup_rising", "rise_constraint").is_err());
         assert!(constraint_table(&CHECKS.replace("\"0.19, 0.8, 2.4\"", "\"0.19, 0.8\""), "ff", "CLK", "CLK", "min_pulse_width", "rise_constraint").is_err());
         assert!(constraint_table(&CHECKS.replace("-0.09, 0.4", "-0.09, O.4"), "ff", "D", "CLK", "setup_rising", "fall_constraint").is_err());
+    }
+
+    const ARC: &str = r#"cell ("inv") {
+        area : 3.7536;
+        pin ("A") {
+            internal_power () {
+                rise_power ("energy_2") { index_1 ("0.01, 1.5"); values ("0.0021, 0.0034"); }
+                fall_power ("energy_2") { index_1 ("0.01, 1.5"); values ("0.0019, 0.0030"); }
+            }
+        }
+        pin ("Y") {
+            timing () {
+                related_pin : "B";
+                timing_type : "combinational";
+                cell_rise ("delay_2x2") { index_1 ("1, 2"); index_2 ("3, 4"); values ("9, 9", "9, 9"); }
+            }
+            timing () {
+                related_pin : "A";
+                timing_type : "combinational";
+                cell_rise ("delay_2x2") { index_1 ("0.01, 1.5"); index_2 ("0.0005, 0.04"); values ("0.012, 0.25", \
+                    "0.3, 0.61"); }
+                fall_transition ("delay_2x2") { index_1 ("0.01, 1.5"); index_2 ("0.0005, 0.04"); values ("0.008, 0.3", "0.9, 1.1"); }
+            }
+            internal_power () {
+                related_pin : "A";
+                rise_power ("energy_2x2") { index_1 ("0.01, 1.5"); index_2 ("0.0005, 0.04"); values ("0.001, 0.002", "0.003, 0.004"); }
+            }
+        }
+    }"#;
+
+    #[test]
+    fn reads_area_and_arc_tables_in_si() {
+        assert_eq!(cell_area(ARC, "inv").unwrap(), 3.7536);
+        let rise = delay_table(ARC, "inv", "Y", "A", "combinational", "cell_rise").unwrap();
+        assert!((rise.values[1][0] - 0.3 * NS).abs() < 1e-21);
+        assert!((rise.index_1[1] - 1.5 * NS).abs() < 1e-21);
+        assert!((rise.index_2[1] - 0.04 * PF).abs() < 1e-27);
+        let slew = delay_table(ARC, "inv", "Y", "A", "combinational", "fall_transition").unwrap();
+        assert!((slew.values[1][1] - 1.1 * NS).abs() < 1e-21);
+        let energy = energy_table(ARC, "inv", "Y", "A", "rise_power").unwrap();
+        assert!((energy.values[0][1] - 0.002 * PJ).abs() < 1e-27);
+        assert!((energy.index_2[0] - 0.0005 * PF).abs() < 1e-27);
+        let own = pin_energy_table(ARC, "inv", "A", "fall_power").unwrap();
+        assert!((own.values[1] - 0.003 * PJ).abs() < 1e-27);
+        assert!((own.index_1[0] - 0.01 * NS).abs() < 1e-21);
+    }
+
+    #[test]
+    fn missing_or_garbled_arc_tables_fail() {
+        let says = |result: Result<Table2>, text: &str| {
+            let error = result.unwrap_err().0;
+            assert!(error.contains(text), "{text}: {error}");
+        };
+        says(delay_table(ARC, "inv", "Y", "A", "combinational", "cell_fall"), "inv pin Y combinational from A: no cell_fall");
+        says(delay_table(ARC, "inv", "Y", "C", "combinational", "cell_rise"), "inv pin Y combinational from C: no such timing group");
+        says(delay_table(ARC, "inv", "Y", "A", "rising_edge", "cell_rise"), "no such timing group");
+        says(delay_table(ARC, "nand", "Y", "A", "combinational", "cell_rise"), "no cell nand");
+        says(delay_table(&ARC.replace("\"0.3, 0.61\"", "\"0.3\""), "inv", "Y", "A", "combinational", "cell_rise"), "inv pin Y combinational from A cell_rise");
+        says(delay_table(&ARC.replace("0.9, 1.1", "0.9, 1.l"), "inv", "Y", "A", "combinational", "fall_transition"), "values holds '1.l'");
+        says(energy_table(ARC, "inv", "Y", "A", "fall_power"), "inv pin Y: no fall_power from A");
+        says(energy_table(&ARC.replace("0.003, 0.004", "0.003, -"), "inv", "Y", "A", "rise_power"), "inv pin Y rise_power");
+
+        assert!(pin_energy_table(ARC, "inv", "Y", "rise_power").unwrap_err().0.contains("inv pin Y internal_power: no group without a related_pin"));
+        assert!(pin_energy_table(&ARC.replace("\"0.0019, 0.0030\"", "\"0.0019\""), "inv", "A", "fall_power").is_err());
+        assert!(pin_energy_table(&ARC.replace("fall_power (\"energy_2\")", "fall_energy (\"energy_2\")"), "inv", "A", "fall_power").unwrap_err().0.contains("no fall_power"));
+        let two_axes = ARC.replace("index_1 (\"0.01, 1.5\"); values (\"0.0021", "index_1 (\"0.01, 1.5\"); index_2 (\"1, 2\"); values (\"0.0021");
+        assert!(pin_energy_table(&two_axes, "inv", "A", "rise_power").unwrap_err().0.contains("a second axis"));
+
+        assert!(cell_area(&ARC.replace("3.7536", "3,7536"), "inv").unwrap_err().0.contains("inv: area '3,7536'"));
+        assert!(cell_area(&ARC.replace("3.7536", "0"), "inv").is_err());
+        assert!(cell_area(&ARC.replace("area :", "areal :"), "inv").unwrap_err().0.contains("inv: no area"));
+        assert!(cell_area(ARC, "nand").is_err());
     }
 }
