@@ -18,10 +18,15 @@ On a fresh machine of the project's kind, two commands set everything up and run
 | command | what it does |
 |---|---|
 | `scripts/main` | checks the tools, builds, extracts the six cells with Magic, characterises every cell file at tt into `build/lib/tt/ustrip_tt.lib`, runs the hand checks of pin capacitance, energy and leakage, and the sign-off |
-| `scripts/test` | the tests as CI runs them (`.ci/run` calls it): unit tests, extraction, the CI sample (every table of clkinv_2), the hand checks, the pending-list check and the sign-off, with the time of each step |
+| `scripts/test` | the tests as CI runs them (`.ci/run` calls it): unit tests, extraction, the CI sample below, the hand checks, the pending-list check and the sign-off, with the time of each step |
+| `ustrip characterize --corner tt --sample signoff/sample.toml` | the CI sample: characterises every table of clkinv_2 and the CLK to Q, D setup and D hold tables of dfrtp_4 afresh, reads every other table from `lib/tt/ustrip_tt.lib` (the rest of dfrtp_4 with its leakage, pin capacitance and pin power, and all of nand2_1 and clkbuf_4), and writes the merged library to `build/lib/tt/ustrip_tt.lib` |
 
-The committed `lib/tt/ustrip_tt.lib` is the output of `scripts/main`; copy `build/lib/tt/ustrip_tt.lib`
-over it after a run that changes it. The sign-off holds it to the fresh one.
+The committed `lib/tt/ustrip_tt.lib` is the output of `scripts/main`, a full run of 3 to 5 CPU hours
+that CI can't afford. Copy `build/lib/tt/ustrip_tt.lib` over it after a full run that changes it. The
+merged library of the CI sample holds the cells of the committed one in the same order, so it differs
+from it only where a fresh table does, and the sign-off holds the committed file to it. A cell that
+has a cell file but is missing from the committed library, or an arc of the sample that the cell file
+lacks, fails the sample run.
 
 ## Tools
 
