@@ -279,7 +279,7 @@ mod tests {
             area: 18.768,
             ports: ports(),
             pin_caps: BTreeMap::from([("CLK".to_string(), (1.71 * FF, 1.83 * FF)), ("D".to_string(), (2.02 * FF, 1.94 * FF))]),
-            leakage: vec![("!CLK&!D&!Q".into(), 3.125 * NW), ("!CLK&D&Q".into(), 4.7 * NW)],
+            leakage: vec![("!CLK&!D&!Q".into(), 3.125 * NW), ("!CLK&D&Q".into(), 4.7 * NW), ("CLK&D&Q".into(), 6.5 * NW)],
             arcs: vec![ArcModel { arc: cell.arcs[0].clone(), rise: Some(edge(1.0)), fall: Some(edge(1.2)), refinement: Refinement::default() }],
             constraints: vec![
                 ConstraintModel {
@@ -303,6 +303,14 @@ mod tests {
         }
     }
 
+    fn assert_same_text(written: &str, expected: &str) {
+        for (number, (a, b)) in written.lines().zip(expected.lines()).enumerate() {
+            assert_eq!(a, b, "line {}", number + 1);
+        }
+        assert_eq!(written.lines().count(), expected.lines().count());
+        assert_eq!(written, expected);
+    }
+
     fn write(models: &[CellModel]) -> String {
         write_library(&corner(), models, "ustrip characterize --corner tt", "test").unwrap()
     }
@@ -312,7 +320,7 @@ mod tests {
         let model = full_model();
         let text = write(std::slice::from_ref(&model));
         let read = model_from_liberty(&text, &model.cell, &ports()).unwrap();
-        assert_eq!(write(std::slice::from_ref(&read)), text);
+        assert_same_text(&write(std::slice::from_ref(&read)), &text);
 
         assert!(read.arcs[0].refinement.remaining.is_empty() && read.arcs[0].refinement.grid_points == 0);
         assert!((read.area - 18.768).abs() < 1e-12);
@@ -346,6 +354,18 @@ mod tests {
     }
 
     #[test]
+    fn cell_leakage_power_writes_the_same_after_a_read_back() {
+        // Each state rounds down on writing, and the mean of the unrounded
+        // values would round up.
+        let mut model = full_model();
+        model.leakage = vec![("!CLK&!D&!Q".into(), 2.000000000049 * NW), ("!CLK&D&Q".into(), 2.000000000049 * NW), ("CLK&D&Q".into(), 2.000000000149 * NW)];
+        let text = write(std::slice::from_ref(&model));
+        assert!(text.contains("value : 2.0000000001;"));
+        let read = model_from_liberty(&text, &model.cell, &ports()).unwrap();
+        assert_same_text(&write(&[read]), &text);
+    }
+
+    #[test]
     fn fresh_tables_replace_committed_ones_and_the_rest_is_kept() {
         let committed_model = full_model();
         let committed = write(std::slice::from_ref(&committed_model));
@@ -360,7 +380,7 @@ mod tests {
         let mut expected = committed_model.clone();
         expected.arcs[0] = arc.clone();
         let text = write(std::slice::from_ref(&merged));
-        assert_eq!(text, write(&[expected]));
+        assert_same_text(&text, &write(&[expected]));
         assert_ne!(text, committed);
 
         // a fresh check among committed arcs keeps the cell file's order
@@ -371,7 +391,7 @@ mod tests {
         assert_eq!(merged.constraints[1].rise, check.rise);
         let mut expected = committed_model.clone();
         expected.constraints[1] = check;
-        assert_eq!(write(&[merged]), write(&[expected]));
+        assert_same_text(&write(&[merged]), &write(&[expected]));
     }
 
     #[test]

@@ -350,7 +350,7 @@ fn write_cell(out: &mut String, model: &CellModel) -> Result<()> {
     if let Some(gating) = gate.and_then(|s| s.gating.as_ref()) {
         writeln!(out, "        clock_gating_integrated_cell : \"{gating}\";").unwrap();
     }
-    writeln!(out, "        cell_leakage_power : {:.10};", model.cell_leakage() / NW).unwrap();
+    writeln!(out, "        cell_leakage_power : {:.10};", written_mean_leakage(model)).unwrap();
     for (when, power) in &model.leakage {
         writeln!(out, "        leakage_power () {{").unwrap();
         writeln!(out, "            when : \"{when}\";").unwrap();
@@ -428,6 +428,14 @@ fn write_cell(out: &mut String, model: &CellModel) -> Result<()> {
     }
     writeln!(out, "    }}").unwrap();
     Ok(())
+}
+
+/// Mean leakage in nW of the state values as they are written. A mean of
+/// the unrounded values can round the other way from the same cell read
+/// back, and the CI sample needs a committed cell to write the same again.
+fn written_mean_leakage(model: &CellModel) -> f64 {
+    let written: Vec<f64> = model.leakage.iter().map(|(_, power)| format!("{:.10}", power / NW).parse::<f64>().unwrap()).collect();
+    written.iter().sum::<f64>() / written.len() as f64
 }
 
 fn write_storage(out: &mut String, storage: &Storage) {

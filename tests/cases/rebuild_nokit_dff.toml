@@ -63,3 +63,7 @@ init = { CLK = "RF", D = "0" }
 [[leakage]]
 state = { CLK = "0", D = "1", Q = "1" }
 init = { CLK = "RF", D = "1" }
+
+[[leakage]]
+state = { CLK = "1", D = "1", Q = "1" }
+init = { CLK = "R", D = "1" }
