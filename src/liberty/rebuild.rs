@@ -145,11 +145,11 @@ fn check_identities(cell: &Cell) -> Result<()> {
     Ok(())
 }
 
-pub fn same_arc(a: &Arc, b: &Arc) -> bool {
+fn same_arc(a: &Arc, b: &Arc) -> bool {
     a.kind == b.kind && a.related == b.related && a.pin == b.pin
 }
 
-pub fn arc_name(arc: &Arc) -> String {
+fn arc_name(arc: &Arc) -> String {
     format!("{} {} to {}", arc.kind, arc.related, arc.pin)
 }
 
