@@ -46,7 +46,7 @@ and that is the state of this release.
 | `cells/` | one TOML a cell: pins, functions and the truth-table rows of each arc |
 | `decks/` | SPICE deck templates with `{name}` fields |
 | `magic/` | the Magic script that extracts a kit cell, capacitance only |
-| `signoff/` | sign-off configuration, the locked limits and the pending list |
+| `signoff/` | sign-off configuration, the locked limits, the pending list and the CI sample |
 | `lib/tt/` | the committed Liberty |
 | `reports/` | short reports, each naming the run that made it |
 | `doc/` | design notes and the design review |
