@@ -107,9 +107,3 @@ pub struct CellModel {
     pub steps: Vec<(String, f64)>,
 }
 
-impl CellModel {
-    pub fn cell_leakage(&self) -> f64 {
-        self.leakage.iter().map(|(_, p)| p).sum::<f64>() / self.leakage.len() as f64
-    }
-}
-

@@ -1,7 +1,7 @@
 use std::collections::BTreeMap;
 use std::path::PathBuf;
 
-use crate::cells::{Cell, DELAY_KINDS};
+use crate::cells::{Arc, Cell, DELAY_KINDS};
 use crate::model::{CellModel, Corner};
 use crate::spice::{cpu_seconds, Runner};
 use crate::{bail, err, Result};
@@ -64,7 +64,16 @@ pub fn netlist_ports(setup: &Setup, cell: &Cell) -> Result<Vec<String>> {
     Ok(ports)
 }
 
-pub fn characterize_cell(setup: &Setup, cell: &Cell, lef_text: &str) -> Result<CellModel> {
+/// Some arcs of a cell, judged against the leakage of its states from a
+/// library written before, as the CI sample takes them.
+pub struct Part {
+    pub arcs: Vec<Arc>,
+    pub leakage: Vec<(String, f64)>,
+}
+
+/// Every table of a cell, or with a part only the part's arcs. A part
+/// leaves pin capacitance and pin power empty and takes its leakage.
+pub fn characterize_cell(setup: &Setup, cell: &Cell, lef_text: &str, part: Option<&Part>) -> Result<CellModel> {
     let ports = netlist_ports(setup, cell)?;
     let area = lef_area(lef_text, &cell.name)?;
     let mut steps = Vec::new();
@@ -76,28 +85,34 @@ pub fn characterize_cell(setup: &Setup, cell: &Cell, lef_text: &str) -> Result<C
     };
 
     // leakage and pin capacitance share one round of runs
-    let mut jobs = leakage_jobs(setup, cell, &ports)?;
-    let leakage_count = jobs.len();
-    let inputs: Vec<String> = cell.inputs().map(|p| p.name.clone()).collect();
-    for pin in &inputs {
-        jobs.push(pin_capacitance_job(setup, cell, &ports, pin, CAPACITANCE_SETTLE)?);
-    }
-    let mut outputs = setup.runner.run(&jobs).into_iter();
-    let leakage_outputs = outputs.by_ref().take(leakage_count).collect::<Result<Vec<_>>>()?;
-    let leakage = leakage_from(cell, &leakage_outputs, setup.corner.vdd)?;
     let mut pin_caps = BTreeMap::new();
     let mut transition_caps = BTreeMap::new();
-    for (pin, output) in inputs.iter().zip(outputs) {
-        let output = output?;
-        pin_caps.insert(pin.clone(), capacitance_from(&output, pin, setup.corner.vdd)?);
-        transition_caps.insert(pin.clone(), statics::transition_capacitance_from(&output, pin, setup.corner.vdd)?);
-    }
-    lap("leakage and pin capacitance".into(), &mut steps);
+    let leakage = match part {
+        Some(part) => part.leakage.clone(),
+        None => {
+            let mut jobs = leakage_jobs(setup, cell, &ports)?;
+            let leakage_count = jobs.len();
+            let inputs: Vec<String> = cell.inputs().map(|p| p.name.clone()).collect();
+            for pin in &inputs {
+                jobs.push(pin_capacitance_job(setup, cell, &ports, pin, CAPACITANCE_SETTLE)?);
+            }
+            let mut outputs = setup.runner.run(&jobs).into_iter();
+            let leakage_outputs = outputs.by_ref().take(leakage_count).collect::<Result<Vec<_>>>()?;
+            let leakage = leakage_from(cell, &leakage_outputs, setup.corner.vdd)?;
+            for (pin, output) in inputs.iter().zip(outputs) {
+                let output = output?;
+                pin_caps.insert(pin.clone(), capacitance_from(&output, pin, setup.corner.vdd)?);
+                transition_caps.insert(pin.clone(), statics::transition_capacitance_from(&output, pin, setup.corner.vdd)?);
+            }
+            lap("leakage and pin capacitance".into(), &mut steps);
+            leakage
+        }
+    };
 
     let leakage_by_state: BTreeMap<String, f64> = leakage.iter().cloned().collect();
     let mut arcs = Vec::new();
     let mut constraints = Vec::new();
-    for arc in &cell.arcs {
+    for arc in cell.arcs.iter().filter(|arc| part.is_none_or(|p| p.arcs.contains(arc))) {
         if DELAY_KINDS.contains(&arc.kind.as_str()) {
             arcs.push(characterize_arc(setup, cell, &ports, arc, &leakage_by_state, None)?);
             lap(format!("{} {} to {}", arc.kind, arc.related, arc.pin), &mut steps);
@@ -107,7 +122,7 @@ pub fn characterize_cell(setup: &Setup, cell: &Cell, lef_text: &str) -> Result<C
         }
     }
     let mut pin_power = Vec::new();
-    for rows in &cell.power {
+    for rows in cell.power.iter().filter(|_| part.is_none()) {
         pin_power.push(power::characterize_pin_power(setup, cell, &ports, rows, &leakage_by_state)?);
         lap(format!("energy of {} with the outputs holding", rows.pin), &mut steps);
     }
