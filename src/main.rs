@@ -207,6 +207,8 @@ fn characterize_command(corner_name: &str, cell_names: &[String], sample_path: O
     let mut cell_rows = Vec::new();
     let mut arc_rows = Vec::new();
     let mut miss_rows = Vec::new();
+    let mut step_rows = Vec::new();
+    let mut capacitance_rows = Vec::new();
     for (cell, source) in cells.iter().zip(&sources) {
         if *source == Source::Committed {
             match characterize::netlist_ports(&setup, cell).and_then(|ports| model_from_liberty(&committed, cell, &ports)) {
@@ -235,6 +237,21 @@ fn characterize_command(corner_name: &str, cell_names: &[String], sample_path: O
                     ustrip::spice::cpu_seconds() - cpu_before,
                     wall_before.elapsed().as_secs_f64()
                 ));
+                for (step, seconds) in &model.steps {
+                    step_rows.push(format!("| {} | {step} | {seconds:.0} |", cell.name));
+                }
+                for (pin, (rise, fall)) in &model.pin_caps {
+                    if let Some((ramp_rise, ramp_fall)) = model.transition_caps.get(pin) {
+                        capacitance_rows.push(format!(
+                            "| {} | {pin} | {:.3} | {:.3} | {:.3} | {:.3} |",
+                            cell.name,
+                            rise / FF,
+                            fall / FF,
+                            ramp_rise / FF,
+                            ramp_fall / FF
+                        ));
+                    }
+                }
                 for arc in &model.arcs {
                     let r = &arc.refinement;
                     let axes = arc.rise.as_ref().or(arc.fall.as_ref()).map(|t| (t.delay.index_1.len(), t.delay.index_2.len())).unwrap_or((0, 0));
@@ -316,6 +333,21 @@ fn characterize_command(corner_name: &str, cell_names: &[String], sample_path: O
         cell_rows.join("\n"),
         arc_rows.join("\n")
     );
+    if !step_rows.is_empty() {
+        report.push_str(&format!(
+            "\nCPU time of each step, ngspice included. A check's step is every search of its tables.\n\n\
+             | cell | step | CPU s |\n|---|---|---|\n{}\n",
+            step_rows.join("\n")
+        ));
+    }
+    if !capacitance_rows.is_empty() {
+        report.push_str(&format!(
+            "\nPin capacitance as written (charge over the whole swing until the cell settles) beside the \
+             charge over the input ramp alone, at the second index slew, in fF.\n\n\
+             | cell | pin | rise | fall | rise over the ramp | fall over the ramp |\n|---|---|---|---|---|---|\n{}\n",
+            capacitance_rows.join("\n")
+        ));
+    }
     if !miss_rows.is_empty() {
         report.push_str(&format!(
             "\nThese centres still miss the refinement tolerance (2.5 % or 1 ps) with both axes at their limit. \
