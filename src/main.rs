@@ -67,8 +67,9 @@ enum Command {
     HandCheck {
         #[arg(long)]
         corner: String,
-        #[arg(long)]
-        cell: String,
+        /// cells to check, one or more
+        #[arg(long = "cell", required = true)]
+        cells: Vec<String>,
         /// checks to run: capacitance, energy, leakage, constraints (default: all)
         #[arg(long = "check")]
         checks: Vec<String>,
@@ -448,7 +449,10 @@ fn main() -> ExitCode {
     let result = match cli.command {
         Command::ExtractCells { cells } => extract_cells(&cells),
         Command::Characterize { corner, cells, sample } => characterize_command(&corner, &cells, sample.as_deref()),
-        Command::HandCheck { corner, cell, checks } => hand_check(&corner, &cell, &checks),
+        Command::HandCheck { corner, cells, checks } => {
+            let failed: Vec<String> = cells.iter().filter_map(|cell| hand_check(&corner, cell, &checks).err().map(|e| e.0)).collect();
+            if failed.is_empty() { Ok(()) } else { Err(err!("{}", failed.join("\n"))) }
+        }
         Command::MapDesign { liberty, design, top } => map_design_command(&liberty, &design, &top),
         Command::PathCheck { corner, liberty, top, clock } => path_check_command(&corner, &liberty, &top, &clock),
         Command::CheckPending { path } => std::fs::read_to_string(&path)
