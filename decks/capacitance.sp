@@ -1,4 +1,5 @@
 * ustrip pin capacitance: {cell} pin {pin}, charge into the pin over the swing and over the ramp alone
+* The falling edge's instance raises the pin first and lets the cell settle.
 .lib "{models}" {section}
 .include "{netlist}"
 .option temp={temp} tnom={temp} gmin={gmin}
@@ -9,10 +10,10 @@
 set num_threads=1
 tran {step} {stop} 0 {step}
 echo "point = {point}"
-meas tran m_rise integ i(v_rise_{pin}) from={from} to={to}
-meas tran m_fall integ i(v_fall_{pin}) from={from} to={to}
-meas tran m_ramp_rise integ i(v_rise_{pin}) from={ramp_from} to={ramp_to}
-meas tran m_ramp_fall integ i(v_fall_{pin}) from={ramp_from} to={ramp_to}
+meas tran m_rise integ i(v_rise_{pin}) from={rise_from} to={rise_to}
+meas tran m_fall integ i(v_fall_{pin}) from={fall_from} to={fall_to}
+meas tran m_ramp_rise integ i(v_rise_{pin}) from={rise_ramp_from} to={rise_ramp_to}
+meas tran m_ramp_fall integ i(v_fall_{pin}) from={fall_ramp_from} to={fall_ramp_to}
 echo "charge_rise = $&m_rise"
 echo "charge_fall = $&m_fall"
 echo "ramp_charge_rise = $&m_ramp_rise"

@@ -228,3 +228,12 @@ is not built yet names its pending row in ``signoff/pending``.
      - medium
      - The measured slew is divided by the derate before it is written.
      - Unit test ``the_written_slew_has_the_derate_divided_out``.
+   * - 27
+     - The falling edge of a pin-capacitance run started from whatever stored state the operating point
+       found. On dfrtp_4 RESET_B that was Q high, so the fall cleared Q (3.873 fF), while the hand check's
+       single pulse had cleared Q on its rise first (3.750 fF), a 3.3 % miss of the 3 % bound.
+     - medium
+     - The falling edge's instance raises the pin first and lets the cell settle, so both edges start
+       from the state that the pin's low level gives, as in the hand check.
+     - ``ustrip hand-check`` in CI (pin capacitance of every dfrtp_4 pin); the first hand check of the
+       full run, which failed on RESET_B.

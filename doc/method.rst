@@ -121,6 +121,12 @@ reads. A line saying that a measure failed fails the point it stands under, by n
    * - ``constraint_check.sp``
      - hand check of a check: one offset inside and one outside the written limit
 
+Pin capacitance is the charge into the pin over its whole swing until the cell settles, divided by
+VDD, at the second index slew, with the side pins at the levels of the first row that moves the pin.
+The falling edge's run raises the pin first and lets the cell settle, so that a stored state is the
+same for both edges. Because the charge is taken until the cell settles, rise and fall come out
+nearly equal. The report gives the charge over the input ramp alone beside it.
+
 The hand checks run after characterisation (``ustrip hand-check``) and read the written Liberty back.
 Their bounds are our own, because the sign-off compares these figures only within a factor of 1.35:
 3 % on pin capacitance, 10 % on internal energy and 10 % on leakage.

@@ -26,14 +26,22 @@ pub fn side_levels(cell: &Cell, pin: &str) -> BTreeMap<String, State> {
     expand_free(&row).remove(0)
 }
 
+/// The falling edge comes after the pin has risen and the cell has settled,
+/// so that both edges start from the state that the pin's low level and the
+/// side levels give, as the hand check's single pulse does. A stored state
+/// left to the operating point could differ between the two edges (RESET_B
+/// of dfrtp_4 would clear Q on one and not the other).
 pub fn pin_capacitance_job(setup: &Setup, cell: &Cell, ports: &[String], pin: &str, settle: f64) -> Result<Job> {
     let corner = setup.corner;
     let slew = log_space(FIRST_SLEW, LAST_SLEW, BASE_POINTS)[1];
     let ramp = ramp_time(slew, &corner.header, Edge::Rise);
     let sides = side_levels(cell, pin);
+    let raised = BTreeMap::from([(pin.to_string(), State::Edges(vec![Edge::Rise]))]);
     let mut circuit = String::new();
+    let mut windows = Vec::new();
     for edge in [Edge::Rise, Edge::Fall] {
         let tag = if edge == Edge::Rise { "rise" } else { "fall" };
+        let timeline = if edge == Edge::Rise { Timeline::plain() } else { Timeline::after(std::slice::from_ref(&raised), settle) };
         let supply = format!("p_{tag}");
         writeln!(circuit, "vdd_{tag} {supply} 0 {}", spice_number(corner.vdd)).unwrap();
         for input in cell.inputs() {
@@ -45,33 +53,31 @@ pub fn pin_capacitance_job(setup: &Setup, cell: &Cell, ports: &[String], pin: &s
                     _ => State::Level(false),
                 }
             };
-            let line = waveform(
-                &format!("v_{tag}_{}", input.name),
-                &format!("{tag}_{}", input.name),
-                None,
-                &state,
-                &Timeline::plain(),
-                corner.vdd,
-                &spice_number(ramp),
-            )?;
+            let init = if edge == Edge::Fall { raised.get(&input.name) } else { None };
+            let line = waveform(&format!("v_{tag}_{}", input.name), &format!("{tag}_{}", input.name), init, &state, &timeline, corner.vdd, &spice_number(ramp))?;
             writeln!(circuit, "{line}").unwrap();
         }
         writeln!(circuit, "x_{tag} {} {}", port_nodes(ports, tag, &supply), cell.name).unwrap();
         for output in cell.pins.iter().filter(|p| p.direction == Direction::Output) {
             writeln!(circuit, "c_{tag}_{} {tag}_{} 0 {}", output.name, output.name, spice_number(FIRST_LOAD)).unwrap();
         }
+        windows.push((tag, timeline.edge));
     }
-    let to = EDGE_TIME + ramp + settle;
     let mut fields = base_fields(setup, cell);
+    let mut stop = 0.0_f64;
+    for (tag, edge) in windows {
+        let to = edge + ramp + settle;
+        stop = stop.max(to);
+        fields.insert(if tag == "rise" { "rise_from" } else { "fall_from" }, spice_number(edge - 0.5 * EDGE_TIME));
+        fields.insert(if tag == "rise" { "rise_to" } else { "fall_to" }, spice_number(to));
+        fields.insert(if tag == "rise" { "rise_ramp_from" } else { "fall_ramp_from" }, spice_number(edge));
+        fields.insert(if tag == "rise" { "rise_ramp_to" } else { "fall_ramp_to" }, spice_number(edge + ramp));
+    }
     fields.insert("pin", pin.to_string());
     fields.insert("circuit", circuit);
     fields.insert("step", spice_number((ramp / 40.0).clamp(0.05 * PS, 5.0 * PS)));
-    fields.insert("stop", spice_number(to));
+    fields.insert("stop", spice_number(stop));
     fields.insert("point", format!("{pin}_capacitance"));
-    fields.insert("from", spice_number(0.5 * EDGE_TIME));
-    fields.insert("to", spice_number(to));
-    fields.insert("ramp_from", spice_number(EDGE_TIME));
-    fields.insert("ramp_to", spice_number(EDGE_TIME + ramp));
     let template = load_template(&setup.decks, "capacitance.sp")?;
     Ok(Job { name: format!("{} pin {pin} capacitance", cell.name), deck: fill(&template, &fields)?, points: vec![format!("{pin}_capacitance")] })
 }
