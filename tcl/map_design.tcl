@@ -7,11 +7,13 @@ set netlist $::env(USTRIP_NETLIST)
 yosys read_verilog -defer $design
 yosys read_liberty -lib $liberty
 yosys hierarchy -check -top $top
-yosys synth -top $top -flatten
+yosys synth -top $top -flatten -noabc
 
 # registers, then logic
+# ABC's own script less its sequential sweep (scorr), which warns on every
+# network that Yosys hands it, because these hold no registers
 yosys dfflibmap -liberty $liberty
-yosys abc -liberty $liberty
+yosys abc -script "+strash;&get,-n;&fraig,-x;&put;dc2;strash;&get,-n;&dch,-f;&nf,{D};&put" -liberty $liberty
 yosys opt_clean -purge
 
 yosys stat -liberty $liberty

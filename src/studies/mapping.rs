@@ -4,10 +4,6 @@ use std::process::{Command, Stdio};
 
 use crate::{bail, err, Result};
 
-/// ABC prints this for every run inside Yosys, because Yosys hands it the
-/// logic between registers only. It is the one warning we let through.
-const ABC_COMBINATIONAL: &str = "ABC: Warning: The network is combinational (run \"fraig\" or \"fraig_sweep\").";
-
 /// Names of the cell groups of a Liberty text.
 pub fn liberty_cells(text: &str) -> Result<Vec<String>> {
     let text = strip_block_comments(text);
@@ -409,12 +405,11 @@ pub fn mapped_cells(netlist: &Netlist, library: &[String]) -> Result<BTreeMap<St
 
 // Yosys
 
-/// Fails on any warning or error in a Yosys log but ABC's one known note.
+/// Fails on any warning or error in a Yosys log, ABC's included.
 pub fn yosys_problems(log: &str) -> Result<()> {
     let problems: Vec<&str> = log
         .lines()
         .map(str::trim)
-        .filter(|line| *line != ABC_COMBINATIONAL)
         .filter(|line| {
             let lower = line.to_ascii_lowercase();
             lower.contains("warning") || lower.contains("error")
@@ -593,9 +588,10 @@ endmodule
     }
 
     #[test]
-    fn yosys_warnings_fail_and_the_abc_note_passes() {
-        let clean = format!("5. Executing ABC pass.\n{ABC_COMBINATIONAL}\nEnd of script.\n");
-        assert!(yosys_problems(&clean).is_ok());
+    fn yosys_and_abc_warnings_fail() {
+        let clean = "5. Executing ABC pass.\nABC: + &nf -D 10000\nEnd of script.\n";
+        assert!(yosys_problems(clean).is_ok());
+        assert!(yosys_problems("ABC: Warning: The network is combinational (run \"fraig\" or \"fraig_sweep\").\n").is_err());
         let warned = format!("{clean}Warning: Replacing memory \\mem with list of registers.\n");
         assert!(yosys_problems(&warned).unwrap_err().0.contains("Replacing memory"));
         assert!(yosys_problems("ABC: Warning: Cell nokit_inv skipped.\n").is_err());
