@@ -47,6 +47,35 @@ pub struct KitHeader {
     pub operating_conditions: String,
 }
 
+/// A header with the kit's usual thresholds and units, for tests that need
+/// one without reading the kit.
+#[cfg(test)]
+pub(crate) fn test_header(operating_conditions: &str) -> KitHeader {
+    KitHeader {
+        thresholds: Thresholds {
+            input_rise: 50.0,
+            input_fall: 50.0,
+            output_rise: 50.0,
+            output_fall: 50.0,
+            slew_lower_rise: 20.0,
+            slew_lower_fall: 20.0,
+            slew_upper_rise: 80.0,
+            slew_upper_fall: 80.0,
+        },
+        slew_derate: 1.0,
+        time_unit: "1ns".into(),
+        voltage_unit: "1V".into(),
+        current_unit: "1mA".into(),
+        leakage_power_unit: "1nW".into(),
+        pulling_resistance_unit: "1kohm".into(),
+        capacitive_load_unit: (1.0, "pf".into()),
+        nom_process: 1.0,
+        nom_voltage: 1.8,
+        nom_temperature: 25.0,
+        operating_conditions: operating_conditions.into(),
+    }
+}
+
 /// The kit's Liberty file for one corner, which must exist.
 pub fn kit_liberty_path(pdk_root: &Path, kit: &str, corner: &str) -> Result<PathBuf> {
     let (folder, prefix) = match kit {

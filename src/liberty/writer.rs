@@ -547,7 +547,6 @@ mod tests {
 
     use super::*;
     use crate::cells::Cell;
-    use crate::kit::{KitHeader, Thresholds};
     use crate::model::{ArcModel, PinPower, Refinement};
     use crate::units::{FF, FJ, PS};
 
@@ -557,29 +556,7 @@ mod tests {
             section: "tt".into(),
             vdd: 1.8,
             temp: 25.0,
-            header: KitHeader {
-                thresholds: Thresholds {
-                    input_rise: 50.0,
-                    input_fall: 50.0,
-                    output_rise: 50.0,
-                    output_fall: 50.0,
-                    slew_lower_rise: 20.0,
-                    slew_lower_fall: 20.0,
-                    slew_upper_rise: 80.0,
-                    slew_upper_fall: 80.0,
-                },
-                slew_derate: 1.0,
-                time_unit: "1ns".into(),
-                voltage_unit: "1V".into(),
-                current_unit: "1mA".into(),
-                leakage_power_unit: "1nW".into(),
-                pulling_resistance_unit: "1kohm".into(),
-                capacitive_load_unit: (1.0, "pf".into()),
-                nom_process: 1.0,
-                nom_voltage: 1.8,
-                nom_temperature: 25.0,
-                operating_conditions: "tt_025C_1v80".into(),
-            },
+            header: crate::kit::test_header("tt_025C_1v80"),
             models: PathBuf::from("models.spice"),
         }
     }

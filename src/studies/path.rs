@@ -844,7 +844,6 @@ Endpoint: r2 (rising edge-triggered flip-flop clocked by core_clock)
 
     /// Each test has its own folder, because tests run in parallel.
     fn deck_of(name: &str, netlist_text: &str) -> Result<(String, Vec<PathNode>)> {
-        use crate::kit::{KitHeader, Thresholds};
         let root = PathBuf::from(env!("CARGO_MANIFEST_DIR"));
         let folder = root.join("target/test-runs").join(name);
         std::fs::create_dir_all(&folder).unwrap();
@@ -856,30 +855,7 @@ Endpoint: r2 (rising edge-triggered flip-flop clocked by core_clock)
         ] {
             std::fs::write(folder.join(format!("{cell}.spice")), format!(".subckt {cell} {ports}\n.ends\n")).unwrap();
         }
-        let thresholds = Thresholds {
-            input_rise: 50.0,
-            input_fall: 50.0,
-            output_rise: 50.0,
-            output_fall: 50.0,
-            slew_lower_rise: 20.0,
-            slew_lower_fall: 20.0,
-            slew_upper_rise: 80.0,
-            slew_upper_fall: 80.0,
-        };
-        let header = KitHeader {
-            thresholds,
-            slew_derate: 1.0,
-            time_unit: "1ns".into(),
-            voltage_unit: "1V".into(),
-            current_unit: "1mA".into(),
-            leakage_power_unit: "1nW".into(),
-            pulling_resistance_unit: "1kohm".into(),
-            capacitive_load_unit: (1.0, "pf".into()),
-            nom_process: 1.0,
-            nom_voltage: 1.8,
-            nom_temperature: 25.0,
-            operating_conditions: "tt".into(),
-        };
+        let header = crate::kit::test_header("tt");
         let corner = Corner { name: "tt".into(), section: "tt".into(), vdd: 1.8, temp: 25.0, header, models: folder.join("models.spice") };
         let runner = Runner::new(&folder.join("runs"));
         let setup = PathSetup { corner: &corner, netlists: folder.clone(), decks: root.join("decks"), runner: &runner };
