@@ -31,6 +31,9 @@ const DESIGN_CELLS: &[&str] = &[
 
 const KIT: &str = "sky130hd";
 
+/// CPU seconds that the characterisation of one cell should stay under.
+const CPU_TARGET: f64 = 180.0;
+
 const DESIGN_DIR: &str = "build/design";
 
 /// Ideal clock transition and input transition of the timed design. 100 ps
@@ -209,6 +212,7 @@ fn characterize_command(corner_name: &str, cell_names: &[String], sample_path: O
     let mut arc_rows = Vec::new();
     let mut miss_rows = Vec::new();
     let mut step_rows = Vec::new();
+    let mut over = Vec::new();
     let mut capacitance_rows = Vec::new();
     for (cell, source) in cells.iter().zip(&sources) {
         if *source == Source::Committed {
@@ -232,12 +236,11 @@ fn characterize_command(corner_name: &str, cell_names: &[String], sample_path: O
         };
         match fresh {
             Ok(model) => {
-                cell_rows.push(format!(
-                    "| {} | {:.0} | {:.0} |",
-                    cell.name,
-                    ustrip::spice::cpu_seconds() - cpu_before,
-                    wall_before.elapsed().as_secs_f64()
-                ));
+                let cpu = ustrip::spice::cpu_seconds() - cpu_before;
+                if cpu > CPU_TARGET {
+                    over.push(format!("{} ({cpu:.0} s)", cell.name));
+                }
+                cell_rows.push(format!("| {} | {cpu:.0} | {:.0} |", cell.name, wall_before.elapsed().as_secs_f64()));
                 for (step, seconds) in &model.steps {
                     step_rows.push(format!("| {} | {step} | {seconds:.0} |", cell.name));
                 }
@@ -322,16 +325,22 @@ fn characterize_command(corner_name: &str, cell_names: &[String], sample_path: O
     std::fs::write(&out, text)?;
     eprintln!("wrote {} with {} cells", out.display(), models.len());
 
+    let over_target = if over.is_empty() {
+        format!("Every cell took under the target of {CPU_TARGET:.0} CPU s.\n\n")
+    } else {
+        format!("The target is {CPU_TARGET:.0} CPU s a cell, which {} missed.\n\n", over.join(", "))
+    };
     let mut report = format!(
         "# Characterisation at {corner_name}\n\nThis report was written by `{command}`, which ran on {} workers \
          and took {:.0} s of wall time. CPU time counts ngspice and the program together.\n\n\
-         | cell | CPU s | wall s |\n|---|---|---|\n{}\n\n\
+         | cell | CPU s | wall s |\n|---|---|---|\n{}\n\n{}\
          A grid is slews by loads after refinement. Centre points are the runs at the middle of each grid \
          cell, which decide the refinement and are not in the tables.\n\n\
          | arc | grid | grid points | centre points | rounds | centres still missing |\n|---|---|---|---|---|---|\n{}\n",
         runner.workers,
         started.elapsed().as_secs_f64(),
         cell_rows.join("\n"),
+        over_target,
         arc_rows.join("\n")
     );
     if !step_rows.is_empty() {
