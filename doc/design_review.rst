@@ -237,3 +237,18 @@ is not built yet names its pending row in ``signoff/pending``.
        from the state that the pin's low level gives, as in the hand check.
      - ``ustrip hand-check`` in CI (pin capacitance of every dfrtp_4 pin); the first hand check of the
        full run, which failed on RESET_B.
+   * - 28
+     - ABC in Yosys 0.69 refuses a library with fewer than three combinational cell classes, so the six
+       cells of the design can't be mapped onto.
+     - high
+     - nand2_1 and clkbuf_4 join the library, characterised and signed off with the rest.
+     - ``ustrip map-design`` in CI, which maps ``tests/cases/designs/lfsr7.v`` onto the written library
+       (7 dfrtp_4, 3 nand2_1, 2 clkinv_2).
+   * - 29
+     - ABC prints a warning that the network is combinational on every run inside Yosys (its
+       sequential sweep ``scorr``, in synth's own ABC pass and in ``abc -liberty``), so a no-warning
+       rule would either fail every run or let a line through.
+     - low
+     - The script runs ``synth -noabc`` and gives ``abc`` the default script less ``scorr``, which has
+       nothing to sweep between registers, and any warning fails.
+     - Unit test ``yosys_and_abc_warnings_fail``; ``ustrip map-design`` in CI.

@@ -206,6 +206,19 @@ in a deck written separately (``constraint_check.sp``, with its own stimulus): t
 planted faults in the sign-off (a swap of the rise and fall setup tables, a doubled pulse width in the
 built Liberty) must fail that check.
 
+Mapping and the timed path
+--------------------------
+
+``ustrip map-design`` maps ``tests/cases/designs/lfsr7.v``, a seven-bit LFSR with an active-low
+asynchronous reset, onto the written library with ``tcl/map_design.tcl`` (``dfflibmap`` for the
+registers, then ``abc``), and fails on any Yosys or ABC warning and on any cell that is not in the
+library. ``ustrip path-check`` times the result with OpenSTA (``tcl/path.tcl``, an ideal clock with a set
+transition) and simulates the worst register-to-register path in ngspice: the launch flop's CLK to Q,
+then each stage on the extracted netlists, every net loaded by all of its receivers as transistor
+instances and side inputs held at their non-controlling levels. The launch flop's Q is set by its
+initial phase. The data arrival at the capture flop's D pin must be within 10 % of OpenSTA's, the
+specification's bound for whole timed paths.
+
 Test wires (not built yet)
 --------------------------
 

@@ -25,8 +25,8 @@ On a fresh machine of the project's kind, two commands set everything up and run
 | `scripts/test` | the tests as CI runs them (`.ci/run` calls it): unit tests, extraction, the CI sample below, the hand checks, the design mapping and the timed path, the pending-list check and the sign-off, with the time of each step |
 | `ustrip characterize --corner tt --sample signoff/sample.toml` | the CI sample: characterises every table of clkinv_2 and the CLK to Q, D setup and D hold tables of dfrtp_4 afresh, reads every other table from `lib/tt/ustrip_tt.lib` (the rest of dfrtp_4 with its leakage, pin capacitance and pin power, and all of nand2_1 and clkbuf_4), and writes the merged library to `build/lib/tt/ustrip_tt.lib` |
 
-The committed `lib/tt/ustrip_tt.lib` is the output of `scripts/main`, a full run of 3 to 5 CPU hours
-that CI can't afford. Copy `build/lib/tt/ustrip_tt.lib` over it after a full run that changes it. The
+The committed `lib/tt/ustrip_tt.lib` is the output of `scripts/main`, a full run that took 3657 CPU s
+(788 s on 8 cores, `reports/characterize.md`), which CI can't afford. Copy `build/lib/tt/ustrip_tt.lib` over it after a full run that changes it. The
 merged library of the CI sample holds the cells of the committed one in the same order, so it differs
 from it only where a fresh table does, and the sign-off holds the committed file to it. A cell that
 has a cell file but is missing from the committed library, or an arc of the sample that the cell file
