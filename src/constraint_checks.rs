@@ -16,7 +16,6 @@ use crate::{bail, err, Result};
 const MARGIN_FLOOR: f64 = 5.0 * PS;
 const MARGIN_FRACTION: f64 = 0.05;
 
-
 // Stimulus timing
 const INIT_SPACING: f64 = 1.5 * NS;
 const INIT_RAMP: f64 = 100.0 * PS;

@@ -32,6 +32,20 @@ from it only where a fresh table does, and the sign-off holds the committed file
 has a cell file but is missing from the committed library, or an arc of the sample that the cell file
 lacks, fails the sample run.
 
+## Results
+
+These figures come from `bash .ci/run` on a clean clone of the commit that added the library, on 8
+cores (596 s in all), and from the full run named in the library's header.
+
+| figure | result |
+|---|---|
+| sign-off | SIGNOFF OPEN: lock, rebuilt, logic, arcs (81 of 81 items), reference and faults (2 of 2) pass, and liberty is open only on the cells and corners listed in `signoff/pending` |
+| median error against the kit's tables | 6.3 % (the specification's bound is 10 %); constraints 7.5 %, which the sign-off reports and does not judge |
+| timed path of `lfsr7` | data arrival at the capture D pin 661.92 ps in OpenSTA against 655.90 ps in ngspice, +0.92 % (bound 10 %) |
+| one-point checks of dfrtp_4 | all 9 kinds and edges pass 5 ps or 5 % inside the written limit and fail the same distance outside |
+| hand checks | pin capacitance within 0.2 %, internal energy within 1.2 % and leakage within 4.7 % of their second simulations (bounds 3 %, 10 % and 10 %) |
+| CPU time of the full run | 3657 s, of which dfrtp_4 2794 s against a target of 180 s a cell (`reports/characterize.md`) |
+
 ## Tools
 
 USTRIP uses the tools installed with the machine and calls them as programs: ngspice 45, Magic 8.3,
