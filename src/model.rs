@@ -107,3 +107,15 @@ pub struct CellModel {
     pub steps: Vec<(String, f64)>,
 }
 
+/// A tt corner with the kit's usual header, for tests that write a library.
+#[cfg(test)]
+pub(crate) fn test_corner() -> Corner {
+    Corner {
+        name: "tt".into(),
+        section: "tt".into(),
+        vdd: 1.8,
+        temp: 25.0,
+        header: crate::kit::test_header("tt_025C_1v80"),
+        models: PathBuf::from("models.spice"),
+    }
+}

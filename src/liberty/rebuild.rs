@@ -209,7 +209,6 @@ fn read_check(text: &str, cell: &Cell, arc: &Arc) -> Result<ConstraintModel> {
 
 #[cfg(test)]
 mod tests {
-    use std::path::PathBuf;
 
     use super::*;
     use crate::liberty::writer::write_library;
@@ -220,14 +219,7 @@ mod tests {
     const FLOP: &str = include_str!("../../tests/cases/rebuild_nokit_dff.toml");
 
     fn corner() -> Corner {
-        Corner {
-            name: "tt".into(),
-            section: "tt".into(),
-            vdd: 1.8,
-            temp: 25.0,
-            header: crate::kit::test_header("tt_025C_1v80"),
-            models: PathBuf::from("models.spice"),
-        }
+        crate::model::test_corner()
     }
 
     fn ports() -> Vec<String> {

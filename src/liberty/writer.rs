@@ -543,7 +543,6 @@ fn indent(text: &str) -> String {
 #[cfg(test)]
 mod tests {
     use std::collections::BTreeMap;
-    use std::path::PathBuf;
 
     use super::*;
     use crate::cells::Cell;
@@ -551,14 +550,7 @@ mod tests {
     use crate::units::{FF, FJ, PS};
 
     fn corner() -> Corner {
-        Corner {
-            name: "tt".into(),
-            section: "tt".into(),
-            vdd: 1.8,
-            temp: 25.0,
-            header: crate::kit::test_header("tt_025C_1v80"),
-            models: PathBuf::from("models.spice"),
-        }
+        crate::model::test_corner()
     }
 
     fn table(values: [[f64; 2]; 2]) -> Table2 {
