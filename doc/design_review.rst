@@ -60,8 +60,11 @@ is not built yet names its pending row in ``signoff/pending``.
      - high
      - Reference decks hold every stage of an arc; references are kept by deck hash; CI runs a fixed
        sample.
-     - The characterisation half is built: delay runs share each model load among up to 40 points, and
-       ``scripts/test`` prints the time of each step. The benches are not built yet: ``unbuilt:bench-stage``.
+     - The characterisation half is built: delay runs share each model load among up to 40 points, a
+       check's whole search runs in one process, CI characterises the sample of ``signoff/sample.toml``
+       and reads the rest from the committed library (210 s of the 596 s CI run on 8 cores), and
+       ``scripts/test`` prints the time of each step. The benches are not built yet:
+       ``unbuilt:bench-stage``.
    * - 7
      - 20 um met1 between two clkinv_2: the folded network holds 2.2 fF while the reference has the
        receiver's 5.2 fF gate, so the table delay is 26 % off.
@@ -77,8 +80,9 @@ is not built yet names its pending row in ``signoff/pending``.
    * - 9
      - The whole library needs 3 to 5 CPU hours, not tens of minutes.
      - medium
-     - The full run is made outside CI and named in the committed Liberty's header.
-     - Header of ``lib/tt/ustrip_tt.lib``.
+     - The full run is made outside CI and named in the committed Liberty's header. The four cells of
+       this release took 3657 CPU s, dfrtp_4 alone 2794 s.
+     - Header of ``lib/tt/ustrip_tt.lib``; ``reports/characterize.md``.
    * - 10
      - dlclkp_2: GATE changing near the CLK rise while the gate is disabled. The review expected a runt
        GCLK pulse with GATE rising just after CLK. At tt with 100 ps edges and 5 fF that side shows none
