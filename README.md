@@ -35,7 +35,8 @@ lacks, fails the sample run.
 ## Results
 
 These figures come from `bash .ci/run` on a clean clone of the commit that added the library, on 8
-cores (596 s in all), and from the full run named in the library's header.
+cores (596 s in all), and from the full run named in the library's header. The same script on a later
+commit took 558 s on 8 cores and 991 s held to two cores with `taskset`.
 
 | figure | result |
 |---|---|
