@@ -9,8 +9,7 @@ use crate::{bail, err, Result};
 /// A simple attribute of a pin in a Liberty text, such as `rise_capacitance`.
 /// It reads only as far as it needs: the cell group, then the pin group.
 pub fn pin_attribute(text: &str, cell: &str, pin: &str, attribute: &str) -> Result<f64> {
-    let cell_body = group_body(text, "cell", cell).ok_or_else(|| err!("no cell {cell} in the Liberty"))?;
-    let pin_body = group_body(cell_body, "pin", pin).ok_or_else(|| err!("{cell}: no pin {pin} in the Liberty"))?;
+    let pin_body = pin_group(text, cell, pin)?;
     let mut depth = 0;
     for line in pin_body.lines() {
         let trimmed = line.trim();
@@ -25,6 +24,14 @@ pub fn pin_attribute(text: &str, cell: &str, pin: &str, attribute: &str) -> Resu
         depth += trimmed.matches('{').count() as i32 - trimmed.matches('}').count() as i32;
     }
     bail!("{cell} pin {pin}: no {attribute}")
+}
+
+fn cell_group<'a>(text: &'a str, cell: &str) -> Result<&'a str> {
+    group_body(text, "cell", cell).ok_or_else(|| err!("no cell {cell} in the Liberty"))
+}
+
+fn pin_group<'a>(text: &'a str, cell: &str, pin: &str) -> Result<&'a str> {
+    group_body(cell_group(text, cell)?, "pin", pin).ok_or_else(|| err!("{cell}: no pin {pin} in the Liberty"))
 }
 
 /// Text between the braces of `kind ("name") {`, not including them. The
@@ -67,11 +74,9 @@ fn group_body<'a>(text: &'a str, kind: &str, name: &str) -> Option<&'a str> {
 /// A two-axis table of a pin's `internal_power` group for one related pin,
 /// in the Liberty's own units.
 pub fn power_table(text: &str, cell: &str, pin: &str, related: &str, group: &str) -> Result<Table2> {
-    let cell_body = group_body(text, "cell", cell).ok_or_else(|| err!("no cell {cell} in the Liberty"))?;
-    let pin_body = group_body(cell_body, "pin", pin).ok_or_else(|| err!("{cell}: no pin {pin} in the Liberty"))?;
-    let power = unnamed_groups(pin_body, "internal_power")
+    let power = unnamed_groups(pin_group(text, cell, pin)?, "internal_power")
         .into_iter()
-        .find(|power| power.contains(&format!("related_pin : \"{related}\"")))
+        .find(|power| attribute_text(power, "related_pin").as_deref() == Some(related))
         .ok_or_else(|| err!("{cell} pin {pin}: no internal_power from {related}"))?;
     let body = group_body(power, group, "*").ok_or_else(|| err!("{cell} pin {pin}: no {group} from {related}"))?;
     read_table(body).map_err(|e| err!("{cell} pin {pin} {group}: {e}"))
@@ -79,9 +84,8 @@ pub fn power_table(text: &str, cell: &str, pin: &str, related: &str, group: &str
 
 /// `when` and value of each `leakage_power` group of a cell.
 pub fn leakage_values(text: &str, cell: &str) -> Result<Vec<(String, f64)>> {
-    let cell_body = group_body(text, "cell", cell).ok_or_else(|| err!("no cell {cell} in the Liberty"))?;
     let mut values = Vec::new();
-    for group in unnamed_groups(cell_body, "leakage_power") {
+    for group in unnamed_groups(cell_group(text, cell)?, "leakage_power") {
         let mut when = None;
         let mut value = None;
         for statement in group.split(';') {
@@ -148,6 +152,12 @@ fn read_table(body: &str) -> Result<Table2> {
     Table2::new(table_list(body, "index_1")?, table_list(body, "index_2")?, table_lists(body, "values")?)
 }
 
+/// A one-axis table, its index and values scaled to SI.
+fn read_line(body: &str, index_unit: f64, value_unit: f64) -> Result<Table1> {
+    let scale = |values: Vec<f64>, unit: f64| values.into_iter().map(|v| v * unit).collect();
+    Table1::new(scale(table_list(body, "index_1")?, index_unit), scale(table_list(body, "values")?, value_unit))
+}
+
 /// One constraint table of a pin's check, `rise_constraint` or
 /// `fall_constraint`, in seconds. A table with no index_2 is a pulse width
 /// over related_pin_transition.
@@ -155,25 +165,18 @@ pub fn constraint_table(text: &str, cell: &str, pin: &str, related: &str, timing
     let name = format!("{cell} pin {pin} {timing_type} from {related}");
     let timing = timing_group(text, cell, pin, related, timing_type)?;
     let body = group_body(timing, group, "*").ok_or_else(|| err!("{name}: no {group}"))?;
-    let seconds = |values: Vec<f64>| values.into_iter().map(|v| v * NS).collect::<Vec<f64>>();
     let table = if body.contains("index_2") {
-        let table = read_table(body).map_err(|e| err!("{name} {group}: {e}"))?;
-        let values = table.values.into_iter().map(seconds).collect();
-        ConstraintTable::Two(Table2::new(seconds(table.index_1), seconds(table.index_2), values)?)
+        read_table(body).and_then(|table| scale_table(table, NS, NS, NS)).map(ConstraintTable::Two)
     } else {
-        let index = table_list(body, "index_1").map_err(|e| err!("{name} {group}: {e}"))?;
-        let values = table_list(body, "values").map_err(|e| err!("{name} {group}: {e}"))?;
-        ConstraintTable::One(Table1::new(seconds(index), seconds(values)).map_err(|e| err!("{name} {group}: {e}"))?)
+        read_line(body, NS, NS).map(ConstraintTable::One)
     };
-    Ok(table)
+    table.map_err(|e| err!("{name} {group}: {e}"))
 }
 
 /// Body of the timing group of a pin with the given related_pin and
 /// timing_type.
 fn timing_group<'a>(text: &'a str, cell: &str, pin: &str, related: &str, timing_type: &str) -> Result<&'a str> {
-    let cell_body = group_body(text, "cell", cell).ok_or_else(|| err!("no cell {cell} in the Liberty"))?;
-    let pin_body = group_body(cell_body, "pin", pin).ok_or_else(|| err!("{cell}: no pin {pin} in the Liberty"))?;
-    unnamed_groups(pin_body, "timing")
+    unnamed_groups(pin_group(text, cell, pin)?, "timing")
         .into_iter()
         .filter(|body| attribute_text(body, "related_pin").as_deref() == Some(related))
         .find(|body| attribute_text(body, "timing_type").as_deref() == Some(timing_type))
@@ -182,8 +185,7 @@ fn timing_group<'a>(text: &'a str, cell: &str, pin: &str, related: &str, timing_
 
 /// A cell's area, in square microns as the program keeps it.
 pub fn cell_area(text: &str, cell: &str) -> Result<f64> {
-    let cell_body = group_body(text, "cell", cell).ok_or_else(|| err!("no cell {cell} in the Liberty"))?;
-    let value = attribute_text(cell_body, "area").ok_or_else(|| err!("{cell}: no area"))?;
+    let value = attribute_text(cell_group(text, cell)?, "area").ok_or_else(|| err!("{cell}: no area"))?;
     match value.parse::<f64>() {
         Ok(area) if area > 0.0 => Ok(area),
         _ => bail!("{cell}: area '{value}' is not a positive number"),
@@ -210,10 +212,8 @@ pub fn energy_table(text: &str, cell: &str, pin: &str, related: &str, group: &st
 /// One table of an input pin's own `internal_power`, the group without a
 /// related_pin, over input transition, in seconds and joules.
 pub fn pin_energy_table(text: &str, cell: &str, pin: &str, group: &str) -> Result<Table1> {
-    let cell_body = group_body(text, "cell", cell).ok_or_else(|| err!("no cell {cell} in the Liberty"))?;
-    let pin_body = group_body(cell_body, "pin", pin).ok_or_else(|| err!("{cell}: no pin {pin} in the Liberty"))?;
     let name = format!("{cell} pin {pin} internal_power");
-    let power = unnamed_groups(pin_body, "internal_power")
+    let power = unnamed_groups(pin_group(text, cell, pin)?, "internal_power")
         .into_iter()
         .find(|power| attribute_text(power, "related_pin").is_none())
         .ok_or_else(|| err!("{name}: no group without a related_pin"))?;
@@ -221,10 +221,7 @@ pub fn pin_energy_table(text: &str, cell: &str, pin: &str, group: &str) -> Resul
     if body.contains("index_2") {
         bail!("{name} {group}: a second axis, where the pin's own energy has one");
     }
-    let index = table_list(body, "index_1").map_err(|e| err!("{name} {group}: {e}"))?;
-    let values = table_list(body, "values").map_err(|e| err!("{name} {group}: {e}"))?;
-    let scale = |values: Vec<f64>, unit: f64| values.into_iter().map(|v| v * unit).collect();
-    Table1::new(scale(index, NS), scale(values, PJ)).map_err(|e| err!("{name} {group}: {e}"))
+    read_line(body, NS, PJ).map_err(|e| err!("{name} {group}: {e}"))
 }
 
 fn scale_table(table: Table2, first: f64, second: f64, value: f64) -> Result<Table2> {
