@@ -150,6 +150,24 @@ pub struct Storage {
     pub out_pin: Option<String>,
 }
 
+impl Arc {
+    /// The edge of the arc's pin in a row, which picks its table: the output
+    /// edge of a delay arc, the constrained pin's edge of a check, or the
+    /// first edge of a pulse (rise_constraint for a high pulse).
+    pub fn table_edge(&self, row: &BTreeMap<String, State>) -> Result<Edge> {
+        match row.get(&self.pin) {
+            Some(State::Edges(edges)) => Ok(edges[0]),
+            _ => bail!("{} does not switch in a {} row", self.pin, self.kind),
+        }
+    }
+
+    /// Whether two arcs are the same as a Liberty tells them apart: by kind,
+    /// related pin and pin.
+    pub fn same_place(&self, other: &Arc) -> bool {
+        self.kind == other.kind && self.related == other.related && self.pin == other.pin
+    }
+}
+
 #[derive(Debug, Clone, PartialEq)]
 pub struct Cell {
     pub name: String,

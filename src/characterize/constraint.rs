@@ -77,15 +77,6 @@ pub fn check_slews() -> [f64; 3] {
     [base[0], base[4], base[BASE_POINTS - 1]]
 }
 
-/// The table that a row fills: rise_constraint for a rising constrained
-/// pin or a high pulse, fall_constraint otherwise.
-pub fn row_table(arc: &Arc, row: &BTreeMap<String, State>) -> Result<Edge> {
-    match row.get(&arc.pin) {
-        Some(State::Edges(edges)) => Ok(edges[0]),
-        _ => bail!("{} does not switch in a {} row", arc.pin, arc.kind),
-    }
-}
-
 fn word(edge: Edge) -> &'static str {
     if edge == Edge::Rise { "rise" } else { "fall" }
 }
@@ -316,7 +307,7 @@ pub fn characterize_check(setup: &Setup, cell: &Cell, ports: &[String], arc: &Ar
     let mut limits: BTreeMap<(bool, usize, usize), f64> = BTreeMap::new();
     for ((row, related, job), output) in jobs.iter().zip(outputs) {
         let output = output.map_err(|e| err!("{} {} of {}: {e}", cell.name, arc.kind, arc.pin))?;
-        let edge = row_table(arc, &arc.rows[*row])?;
+        let edge = arc.table_edge(&arc.rows[*row])?;
         let i = slews.iter().position(|s| s == related).expect("related slew of the grid");
         for (j, label) in job.points.iter().enumerate() {
             let limit = point_limit(&output, label).map_err(|e| err!("{} {} of {} row {}: {e}", cell.name, arc.kind, arc.pin, row + 1))?;
@@ -395,10 +386,10 @@ mod tests {
         assert!(Rule::of("combinational").is_err());
         let cell = Cell::parse(include_str!("../../cells/sky130_fd_sc_hd__dfrtp_4.toml")).unwrap();
         let hold = &cell.arcs[3];
-        assert_eq!(row_table(hold, &hold.rows[0]).unwrap(), Edge::Rise);
-        assert_eq!(row_table(hold, &hold.rows[1]).unwrap(), Edge::Fall);
+        assert_eq!(hold.table_edge(&hold.rows[0]).unwrap(), Edge::Rise);
+        assert_eq!(hold.table_edge(&hold.rows[1]).unwrap(), Edge::Fall);
         let clock_pulse = &cell.arcs[6];
-        assert_eq!(row_table(clock_pulse, &clock_pulse.rows[1]).unwrap(), Edge::Fall);
+        assert_eq!(clock_pulse.table_edge(&clock_pulse.rows[1]).unwrap(), Edge::Fall);
     }
 
     /// A made-up register whose Q follows a law of the deck's offset, so

@@ -2,7 +2,7 @@
 
 use std::collections::BTreeMap;
 
-use crate::cells::{when_of, Arc, Cell, Edge, State, DELAY_KINDS};
+use crate::cells::{when_of, Arc, Cell, Edge, DELAY_KINDS};
 use crate::model::{ArcModel, CellModel, ConstraintModel, ConstraintTable, EdgeTables, PinPower, Refinement};
 use crate::units::{NS, NW, PF};
 use crate::{bail, err, Result};
@@ -36,7 +36,7 @@ pub fn complete_from_liberty(fresh: CellModel, text: &str) -> Result<CellModel> 
     let cell = &fresh.cell;
     check_identities(cell)?;
     for arc in fresh.arcs.iter().map(|a| &a.arc).chain(fresh.constraints.iter().map(|c| &c.arc)) {
-        if !cell.arcs.iter().any(|a| same_arc(a, arc)) {
+        if !cell.arcs.iter().any(|a| a.same_place(arc)) {
             bail!("{}: {}, which the model holds, is not in the cell file", cell.name, arc_name(arc));
         }
     }
@@ -46,12 +46,12 @@ pub fn complete_from_liberty(fresh: CellModel, text: &str) -> Result<CellModel> 
     let mut constraints = Vec::new();
     for arc in &cell.arcs {
         if DELAY_KINDS.contains(&arc.kind.as_str()) {
-            match fresh.arcs.iter().find(|a| same_arc(&a.arc, arc)) {
+            match fresh.arcs.iter().find(|a| a.arc.same_place(arc)) {
                 Some(model) => arcs.push(model.clone()),
                 None => arcs.push(read_arc(text, cell, arc)?),
             }
         } else {
-            match fresh.constraints.iter().find(|c| same_arc(&c.arc, arc)) {
+            match fresh.constraints.iter().find(|c| c.arc.same_place(arc)) {
                 Some(model) => constraints.push(model.clone()),
                 None => constraints.push(read_check(text, cell, arc)?),
             }
@@ -135,7 +135,7 @@ fn max_transition(text: &str, cell: &Cell) -> Result<f64> {
 /// arcs of the cell file that share them could not be read back.
 fn check_identities(cell: &Cell) -> Result<()> {
     for (number, arc) in cell.arcs.iter().enumerate() {
-        if cell.arcs[..number].iter().any(|a| same_arc(a, arc)) {
+        if cell.arcs[..number].iter().any(|a| a.same_place(arc)) {
             bail!("{}: {} is listed twice, and a Liberty can't tell the two apart", cell.name, arc_name(arc));
         }
     }
@@ -147,10 +147,6 @@ fn check_identities(cell: &Cell) -> Result<()> {
     Ok(())
 }
 
-fn same_arc(a: &Arc, b: &Arc) -> bool {
-    a.kind == b.kind && a.related == b.related && a.pin == b.pin
-}
-
 fn arc_name(arc: &Arc) -> String {
     format!("{} {} to {}", arc.kind, arc.related, arc.pin)
 }
@@ -160,10 +156,7 @@ fn arc_name(arc: &Arc) -> String {
 fn table_edges(cell: &Cell, arc: &Arc) -> Result<Vec<Edge>> {
     let mut edges = Vec::new();
     for row in &arc.rows {
-        let edge = match row.get(&arc.pin) {
-            Some(State::Edges(edges)) => edges[0],
-            _ => bail!("{}: {} has a row in which {} does not switch", cell.name, arc_name(arc), arc.pin),
-        };
+        let edge = arc.table_edge(row).map_err(|e| err!("{}: {}: {e}", cell.name, arc_name(arc)))?;
         if !edges.contains(&edge) {
             edges.push(edge);
         }
