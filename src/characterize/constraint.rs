@@ -196,6 +196,12 @@ fn judge_lines(arc: &Arc, row: usize, rule: Rule, vdd: f64, input_threshold: f64
         writeln!(pushout, "      if stage > -1 and dly > {} * dref", 1.0 + PUSHOUT).unwrap();
         writeln!(pushout, "        let pass = 0").unwrap();
         writeln!(pushout, "      end").unwrap();
+        // a hold keeps clock to output within the band on both sides
+        if rule == Rule::After {
+            writeln!(pushout, "      if stage > -1 and dly < {} * dref", 1.0 - PUSHOUT).unwrap();
+            writeln!(pushout, "        let pass = 0").unwrap();
+            writeln!(pushout, "      end").unwrap();
+        }
         write!(pushout, "    end").unwrap();
     }
     Ok((stay, pushout))
@@ -394,12 +400,12 @@ mod tests {
 
     /// A made-up register whose Q follows a law of the deck's offset, so
     /// that the search has a limit known in closed form. Q starts a 100 ps
-    /// ramp 300 ps after the clock crosses, later by 60 ps times
-    /// exp(-(off-at)/20 ps). Clock to Q is then 350 ps far from the limit,
-    /// and 10 % more where the exponential is 7/12, at off = at + 20 ps
-    /// ln(12/7). The ramp is slow against the 10 ps step, so its crossing is
+    /// ramp 300 ps after the clock crosses, later (or with `sign` '-',
+    /// earlier) by 60 ps times exp(-(off-at)/20 ps), at most 1. Clock to Q is
+    /// then 350 ps far from the limit, and 10 % off where the exponential is
+    /// 7/12, at off = at + 20 ps ln(12/7). The ramp is slow against the 10 ps step, so its crossing is
     /// read exactly. Q moves only where `moves` holds.
-    fn law_cell(kind: &str, q_edge: &str, at: f64, moves: &str) -> (String, String) {
+    fn law_cell(kind: &str, q_edge: &str, at: f64, moves: &str, sign: char) -> (String, String) {
         let (d_edge, clock_at, q_from, q_to) = match (kind, q_edge) {
             ("setup_rising", _) => ("R", "max(off,0)", "0", "1.8"),
             (_, "F") => ("R", "max(-off,0)", "1.8", "0"),
@@ -411,7 +417,7 @@ mod tests {
              [[arc]]\nkind = \"{kind}\"\nrelated = \"CLK\"\npin = \"D\"\noutput = \"Q\"\nrows = [ {{ CLK = \"R\", D = \"{d_edge}\", Q = \"{q_edge}\" }} ]\n"
         );
         let crossing = format!("(5e-11+max(rr*0.5,rc*0.5)+{clock_at})");
-        let delay = format!("(300p+60p*exp(-(off-({at:e}))/20p))");
+        let delay = format!("(300p{sign}60p*min(1,exp(-(off-({at:e}))/20p)))");
         let netlist = format!(
             ".subckt law_flop CLK D VGND VNB VPB VPWR Q\n\
              bq Q 0 v = '{q_from}+({q_to}-{q_from})*({moves})*min(1,max(0,(time-{crossing}-{delay})/100p))'\n.ends\n"
@@ -434,7 +440,11 @@ mod tests {
 
     /// Limits of the first job of the law cell's only arc, or its error.
     fn search(name: &str, kind: &str, q_edge: &str, at: f64, moves: &str) -> Result<Vec<(String, f64)>> {
-        let (cell_text, netlist) = law_cell(kind, q_edge, at, moves);
+        search_with(name, kind, q_edge, at, moves, '+')
+    }
+
+    fn search_with(name: &str, kind: &str, q_edge: &str, at: f64, moves: &str, sign: char) -> Result<Vec<(String, f64)>> {
+        let (cell_text, netlist) = law_cell(kind, q_edge, at, moves, sign);
         let (work, corner) = law_setup(name, &netlist);
         let mut runner = Runner::new(&work.join("runs"));
         runner.quiet = true;
@@ -468,6 +478,15 @@ mod tests {
             let expected = at + shift();
             assert!((limits[0].1 - expected).abs() < 0.5 * PS, "{name}: {limits:?} against {expected:e}");
         }
+    }
+
+    #[test]
+    fn a_hold_that_speeds_clock_to_output_up_fails_too() {
+        // Q comes 60 ps times the exponential early instead of late: at the
+        // limit clock to output is 10 % under its 350 ps, 315 ps
+        let limits = search_with("law-hold-early", "hold_rising", "F", -0.5 * NS, "1", '-').unwrap();
+        let expected = -0.5 * NS + shift();
+        assert!((limits[0].1 - expected).abs() < 0.5 * PS, "{limits:?} against {expected:e}");
     }
 
     #[test]
