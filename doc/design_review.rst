@@ -256,3 +256,12 @@ is not built yet names its pending row in ``signoff/pending``.
      - The script runs ``synth -noabc`` and gives ``abc`` the default script less ``scorr``, which has
        nothing to sweep between registers, and any warning fails.
      - Unit test ``yosys_and_abc_warnings_fail``; ``ustrip map-design`` in CI.
+   * - 30
+     - The hold search failed an offset only when clock to output grew past 10 %, while the definition
+       and the one-point check hold it within 10 % on both sides, so a data change that sped the output
+       up would have passed the search and failed the check.
+     - low
+     - The search fails an offset whose clock to output falls more than 10 % under its reference too.
+       The CI sample's fresh dfrtp_4 hold tables came out byte-equal to the committed ones after the
+       change.
+     - Test ``a_hold_that_speeds_clock_to_output_up_fails_too``; the sign-off's ``rebuilt`` check.
