@@ -194,15 +194,17 @@ is not built yet names its pending row in ``signoff/pending``.
      - high
      - A delay arc settles 10 ns after its phase, and the supply is quiet when its late current is within
        20 times the state's leakage plus 10 nA and no longer falls. A pure multiple of leakage can't be
-       met: the current of dfrtp_4 falls for microseconds after an edge (8.4 nA 5 ns after a clock edge,
-       1.2 nA 10 ns after a reset pulse, 10 to 30 pA of leakage).
+       met: the current of dfrtp_4 falls for microseconds after an edge (8.4 nA 5 ns after a clock edge
+       in the first full run, 0.12 nA 5 ns after a data edge in ``tests/cases/supply_tail.sp``, 10 to
+       30 pA of leakage).
      - Unit tests ``quiet_just_inside_and_just_past_each_limit`` and
        ``an_unsettled_supply_or_a_wrong_initial_level_fails_the_point``; the first full run, whose clear
        arc failed at a 5 ns settle and 5 nA floor.
    * - 23
      - An operating point of dfrtp_4 settles in whichever stored state it finds, and a nodeset on Q
        does not move it, so the leakage of a stored state can't come from an operating point. A short
-       transient reads the slow tail instead (2.4 nA 10 ns after the phase, against 11 pA).
+       transient reads the slow tail instead (4.1 nA at 10 ns against 11.0 pA at 30 us,
+       ``tests/cases/supply_tail.sp``).
      - medium
      - The state is set by its initial phase and held 30 us with Gear integration, and the mean of the
        last 5 us must agree with the 5 us before within 5 %. The hand check reads one instant at the end

@@ -46,8 +46,9 @@ The supply is judged quiet over the last 0.45 ns before the edge. Its mean curre
 leakage of the starting state (the inputs' levels and the outputs that the initial phase sets, looked up
 among the cell's leakage states) by 20 times plus 10 nA, and may have fallen from the window a
 nanosecond earlier by at most half of itself plus 10 nA. The floor is there because a flop's supply
-current falls slowly for microseconds after its last edge: dfrtp_4 drew 8.4 nA 5 ns after a clock edge
-and 1.2 nA 10 ns after a reset pulse, against 10 to 30 pA of leakage. At the floor the bias on an
+current falls slowly for microseconds after its last edge: in the first full run dfrtp_4 drew 8.4 nA
+5 ns after a clock edge, and ``tests/cases/supply_tail.sp`` shows 0.4 uA half a nanosecond after a data
+edge and 0.12 nA 5 ns after it, against 10 to 30 pA of leakage. At the floor the bias on an
 energy is 18 aJ for each nanosecond of its window. A phase that has not settled draws far more (the
 reading review saw 0.24 uA).
 
@@ -78,8 +79,8 @@ with storage lists every leakage state with the initial phase that sets it.
 Leakage of a state that needs an initial phase can't come from an operating point, which settles in
 whichever state it finds (a nodeset on Q did not move it). The state is set by its phase and held for
 30 us with Gear integration, and its leakage is the mean supply current over the last 5 us, which must
-agree with the 5 us before within 5 %. On dfrtp_4 the current was 2.4 nA 10 ns after the phase, 88 pA at
-300 ns and 11.0 pA at 30 us.
+agree with the 5 us before within 5 %. On dfrtp_4 the current was 4.1 nA at 10 ns, 57 pA at 300 ns,
+17 pA at 3 us and 11.0 pA at 30 us (``tests/cases/supply_tail.sp``).
 
 Every row must give a state for each input, the related pin must switch, and in a delay arc only the
 related pin and the output may switch. A row that breaks a rule is an error that names the cell, the

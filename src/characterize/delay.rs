@@ -16,9 +16,9 @@ use super::Setup;
 /// the starting state's leakage by this multiple plus the floor, and may
 /// have fallen from the earlier window by at most this fraction of itself
 /// plus the floor. The floor covers the slow tail of a flop's internal
-/// nodes, which lasts microseconds: dfrtp_4 drew 8.4 nA 5 ns after a clock
-/// edge and 1.2 nA 10 ns after a reset pulse, against 10 to 30 pA of
-/// leakage. A current at the floor biases an energy by 18 aJ a nanosecond
+/// nodes, which lasts microseconds: in the first full run dfrtp_4 drew
+/// 8.4 nA 5 ns after a clock edge, and tests/cases/supply_tail.sp shows
+/// 0.12 nA 5 ns after a data edge, against 10 to 30 pA of leakage. A current at the floor biases an energy by 18 aJ a nanosecond
 /// of window. The unsettled phase of the reading review drew 0.24 uA.
 pub const QUIET_MULTIPLE: f64 = 20.0;
 pub const QUIET_FALL: f64 = 0.5;

@@ -112,8 +112,9 @@ pub const CAPACITANCE_SETTLE: f64 = 1.0 * NS;
 
 /// Length of a leakage run after an initial phase, and the two windows at
 /// its end whose mean supply currents must agree within `LEAKAGE_SETTLED`.
-/// On dfrtp_4 the current was 2.4 nA 10 ns after the phase, 88 pA at
-/// 300 ns and 11.0 pA at 30 us, against 10 to 11 pA at an operating point.
+/// On dfrtp_4 the current was 4.1 nA at 10 ns, 57 pA at 300 ns, 17 pA at
+/// 3 us and 11.0 pA at 30 us (tests/cases/supply_tail.sp), against 10 to
+/// 11 pA at an operating point.
 pub const LEAKAGE_STOP: f64 = 30e-6;
 pub const LEAKAGE_WINDOW: f64 = 5e-6;
 pub const LEAKAGE_SETTLED: f64 = 0.05;

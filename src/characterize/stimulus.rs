@@ -48,7 +48,7 @@ pub struct Timeline {
 
 /// Settling time after the initial phase of a delay arc. The supply current
 /// of dfrtp_4 was still 0.4 uA half a nanosecond after its data moved, and
-/// fell to a few nanoamps over the next 10 ns, so the energy of a row is not
+/// 0.08 nA 10 ns later (tests/cases/supply_tail.sp), so the energy of a row is not
 /// biased by the phase before it.
 pub const QUIET_SETTLE: f64 = 10.0 * NS;
 
