@@ -151,6 +151,24 @@ pub struct Storage {
 }
 
 impl Arc {
+    /// Levels of a check's judging output: where the initial phase leaves
+    /// it, and where the row must take it.
+    pub fn output_levels(&self, row: usize) -> Result<(bool, bool)> {
+        let output = self.output.as_deref().ok_or_else(|| err!("{} has no judging output", self.kind))?;
+        let target = match &self.rows[row][output] {
+            State::Level(level) => *level,
+            State::Edges(edges) if edges.len() == 1 => edges[0] == Edge::Rise,
+            other => bail!("output {output} has the state {other:?}"),
+        };
+        let start = match (self.init[row].get(output), &self.rows[row][output]) {
+            (Some(State::Level(level)), _) => *level,
+            (_, State::Level(level)) => *level,
+            (_, State::Edges(edges)) => edges[0] == Edge::Fall,
+            _ => bail!("output {output} has no starting level"),
+        };
+        Ok((start, target))
+    }
+
     /// The edge of the arc's pin in a row, which picks its table: the output
     /// edge of a delay arc, the constrained pin's edge of a check, or the
     /// first edge of a pulse (rise_constraint for a high pulse).
@@ -471,7 +489,7 @@ impl Cell {
             self.check_row(&arc, delay, &states).map_err(|e| err!("row {}: {e}", number + 1))?;
             rows.push(states);
         }
-        Ok(Arc {
+        let arc = Arc {
             kind: arc.kind,
             related: arc.related,
             pin: arc.pin,
@@ -480,7 +498,70 @@ impl Cell {
             when: arc.when,
             init,
             rows,
-        })
+        };
+        if arc.kind.starts_with("setup") || arc.kind.starts_with("hold") {
+            for row in 0..arc.rows.len() {
+                self.check_capture(&arc, row).map_err(|e| err!("row {}: {e}", row + 1))?;
+            }
+        }
+        Ok(arc)
+    }
+
+    /// A setup or hold row must be one in which the constrained pin decides
+    /// what is stored, or the search could not see it; and the row's output
+    /// must be what the storage function stores.
+    fn check_capture(&self, arc: &Arc, row: usize) -> Result<()> {
+        let Some(storage) = &self.storage else { return Ok(()) };
+        let output = arc.output.as_deref().unwrap_or_default();
+        let (start, target) = arc.output_levels(row)?;
+        let states = &arc.rows[row];
+
+        // levels at the related edge: a setup's pin has already moved, a hold's not yet
+        let setup = arc.kind.starts_with("setup");
+        let mut levels = BTreeMap::new();
+        for (pin, state) in states {
+            if pin == &arc.related || pin == output {
+                continue;
+            }
+            let level = match state {
+                State::Level(level) => *level,
+                State::Edges(edges) if pin == &arc.pin => (edges[0] == Edge::Rise) == setup,
+                _ => bail!("pin {pin} has no level at the edge"),
+            };
+            levels.insert(pin.clone(), level);
+        }
+        let (expression, inverted) = match storage.kind.as_str() {
+            "ff" | "latch" => {
+                let function = self.pin(output).and_then(|p| p.function.as_deref()).unwrap_or_default();
+                let inverted = match storage.state.iter().position(|s| s == function) {
+                    Some(0) => false,
+                    Some(_) => true,
+                    None => bail!("output {output} is not a stored state"),
+                };
+                if let Some(names) = storage.state.get(0..2) {
+                    let stored = start != inverted;
+                    levels.insert(names[0].clone(), stored);
+                    levels.insert(names[1].clone(), !stored);
+                }
+                let expression = if storage.kind == "ff" { &storage.next_state } else { &storage.data_in };
+                (expression.clone().unwrap_or_default(), inverted)
+            }
+            _ => (storage.enable_pin.clone().unwrap_or_default(), false),
+        };
+        let stored = evaluate(&expression, &levels)?;
+        levels.insert(arc.pin.clone(), !levels[&arc.pin]);
+        if evaluate(&expression, &levels)? == stored {
+            bail!("{} does not change {output} here: \"{expression}\" is {} at either level", arc.pin, u8::from(stored));
+        }
+        if target != (stored != inverted) {
+            bail!("output {output} ends at {} but \"{expression}\" stores {}", u8::from(target), u8::from(stored));
+        }
+        if let (State::Level(level), Some(State::Level(initial))) = (&states[output], arc.init[row].get(output)) {
+            if level != initial {
+                bail!("output {output} keeps {} but its initial phase sets {}", u8::from(*level), u8::from(*initial));
+            }
+        }
+        Ok(())
     }
 
     fn check_row(&self, arc: &ArcFile, delay: bool, states: &BTreeMap<String, State>) -> Result<()> {
@@ -554,11 +635,15 @@ fn check_constraint_row(arc: &ArcFile, states: &BTreeMap<String, State>) -> Resu
         if states.get(&arc.pin).and_then(State::single_edge).is_none() {
             bail!("constrained pin {} must rise or fall once", arc.pin);
         }
+        // a setup or hold row may also hold its output, as when an enable
+        // closes in time and the stored level must survive the edge
         let keeps = arc.kind.starts_with("removal");
+        let may_keep = arc.kind.starts_with("setup") || arc.kind.starts_with("hold");
         match output_state {
-            State::Level(_) if keeps => {}
+            State::Level(_) if keeps || may_keep => {}
             State::Edges(edges) if !keeps && edges.len() == 1 => {}
             _ if keeps => bail!("output {output} must keep a level, as removal judges"),
+            _ if may_keep => bail!("output {output} must rise or fall once, or keep a level"),
             _ => bail!("output {output} must rise or fall once"),
         }
     }
@@ -605,6 +690,104 @@ pub fn slowest(values: &[Option<f64>]) -> Result<(usize, f64)> {
         }
     }
     best.ok_or_else(|| err!("no side states"))
+}
+
+/// Value of a Liberty function of pin and state levels, with `!`, `&`,
+/// `|`, `^`, parentheses and the constants 0 and 1.
+pub fn evaluate(expression: &str, levels: &BTreeMap<String, bool>) -> Result<bool> {
+    let tokens = tokenize(expression)?;
+    let mut parser = Parser { tokens: &tokens, at: 0, levels };
+    let value = parser.or()?;
+    if parser.at != tokens.len() {
+        bail!("\"{expression}\": unexpected '{}'", tokens[parser.at]);
+    }
+    Ok(value)
+}
+
+fn tokenize(expression: &str) -> Result<Vec<String>> {
+    let mut tokens = Vec::new();
+    let mut chars = expression.chars().peekable();
+    while let Some(&c) = chars.peek() {
+        if c.is_whitespace() {
+            chars.next();
+        } else if "!&|^()".contains(c) {
+            tokens.push(c.to_string());
+            chars.next();
+        } else if c.is_ascii_alphanumeric() || c == '_' {
+            let mut name = String::new();
+            while let Some(&c) = chars.peek().filter(|c| c.is_ascii_alphanumeric() || **c == '_') {
+                name.push(c);
+                chars.next();
+            }
+            tokens.push(name);
+        } else {
+            bail!("\"{expression}\": '{c}' is not an operator we read");
+        }
+    }
+    if tokens.is_empty() {
+        bail!("empty function");
+    }
+    Ok(tokens)
+}
+
+struct Parser<'a> {
+    tokens: &'a [String],
+    at: usize,
+    levels: &'a BTreeMap<String, bool>,
+}
+
+impl Parser<'_> {
+    fn next_is(&mut self, token: &str) -> bool {
+        let found = self.tokens.get(self.at).is_some_and(|t| t == token);
+        if found {
+            self.at += 1;
+        }
+        found
+    }
+
+    fn or(&mut self) -> Result<bool> {
+        let mut value = self.xor()?;
+        while self.next_is("|") {
+            value |= self.xor()?;
+        }
+        Ok(value)
+    }
+
+    fn xor(&mut self) -> Result<bool> {
+        let mut value = self.and()?;
+        while self.next_is("^") {
+            value ^= self.and()?;
+        }
+        Ok(value)
+    }
+
+    fn and(&mut self) -> Result<bool> {
+        let mut value = self.unary()?;
+        while self.next_is("&") {
+            value &= self.unary()?;
+        }
+        Ok(value)
+    }
+
+    fn unary(&mut self) -> Result<bool> {
+        if self.next_is("!") {
+            return Ok(!self.unary()?);
+        }
+        if self.next_is("(") {
+            let value = self.or()?;
+            if !self.next_is(")") {
+                bail!("unclosed parenthesis");
+            }
+            return Ok(value);
+        }
+        let token = self.tokens.get(self.at).ok_or_else(|| err!("function ends early"))?;
+        self.at += 1;
+        match token.as_str() {
+            "0" => Ok(false),
+            "1" => Ok(true),
+            name => self.levels.get(name).copied().ok_or_else(|| err!("no level for {name}")),
+        }
+    }
 }
 
 /// Liberty `when` string for a static state, such as `A&!B`.
@@ -762,7 +945,9 @@ mod sequential_tests {
             (replaced("kind = \"setup_rising\"\nrelated = \"CLK\"\npin = \"D\"\noutput = \"Q\"", "kind = \"setup_rising\"\nrelated = \"CLK\"\npin = \"D\""), "output that judges"),
             (replaced(setup_row, r#"{ CLK = "F", D = "R", RESET_B = "1", Q = "R" },"#), "must rise once"),
             (replaced(setup_row, r#"{ CLK = "R", D = "1", RESET_B = "1", Q = "R" },"#), "constrained pin D"),
-            (replaced(setup_row, r#"{ CLK = "R", D = "R", RESET_B = "1", Q = "1" },"#), "output Q must rise or fall"),
+            (replaced(setup_row, r#"{ CLK = "R", D = "R", RESET_B = "1", Q = "1" },"#), "initial phase sets 0"),
+            (replaced(setup_row, r#"{ CLK = "R", D = "R", RESET_B = "1", Q = "F" },"#), "stores 1"),
+            (replaced(setup_row, r#"{ CLK = "R", D = "R", RESET_B = "1", Q = "RF" },"#), "or keep a level"),
             (replaced(setup_row, r#"{ CLK = "R", D = "R", RESET_B = "R", Q = "R" },"#), "side pin RESET_B"),
             (replaced(r#"rows = [ { CLK = "R", RESET_B = "R", D = "1", Q = "0" } ]"#, r#"rows = [ { CLK = "R", RESET_B = "R", D = "1", Q = "F" } ]"#), "keep a level"),
             (replaced(r#"{ CLK = "RF", D = "1", RESET_B = "1", Q = "R" },"#, r#"{ CLK = "R", D = "1", RESET_B = "1", Q = "R" },"#), "must pulse"),
@@ -791,5 +976,62 @@ mod sequential_tests {
         }
         let no_states: String = FLOP.split("# Every stored state").next().unwrap().to_string();
         assert!(Cell::parse(&no_states).unwrap_err().0.contains("must list its leakage states"));
+    }
+}
+
+#[cfg(test)]
+mod capture_tests {
+    use super::*;
+
+    const SCAN: &str = include_str!("../cells/sky130_fd_sc_hd__sdfxtp_1.toml");
+
+    fn levels(pairs: &[(&str, bool)]) -> BTreeMap<String, bool> {
+        pairs.iter().map(|(k, v)| (k.to_string(), *v)).collect()
+    }
+
+    #[test]
+    fn functions_evaluate_with_precedence_and_parentheses() {
+        let mux = "(D&!SCE) | (SCD&SCE)";
+        assert!(evaluate(mux, &levels(&[("D", true), ("SCD", false), ("SCE", false)])).unwrap());
+        assert!(!evaluate(mux, &levels(&[("D", true), ("SCD", false), ("SCE", true)])).unwrap());
+        assert!(evaluate("A|B&C", &levels(&[("A", true), ("B", false), ("C", false)])).unwrap());
+        assert!(!evaluate("(A|B)&C", &levels(&[("A", true), ("B", false), ("C", false)])).unwrap());
+        assert!(evaluate("A^B^1", &levels(&[("A", true), ("B", true)])).unwrap());
+        assert!(evaluate("!!1", &levels(&[])).unwrap());
+        for bad in ["", "(A", "A)", "A B", "A+B", "!", "Z"] {
+            assert!(evaluate(bad, &levels(&[("A", true), ("B", true)])).is_err(), "{bad}");
+        }
+    }
+
+    #[test]
+    fn every_cell_file_reads() {
+        for entry in std::fs::read_dir(concat!(env!("CARGO_MANIFEST_DIR"), "/cells")).unwrap() {
+            let path = entry.unwrap().path();
+            Cell::load(&path).unwrap();
+        }
+    }
+
+    #[test]
+    fn a_scan_enable_row_with_d_equal_to_scd_is_refused() {
+        let row = r#"{ CLK = "R", SCE = "R", D = "0", SCD = "1", Q = "R" },"#;
+        assert!(SCAN.contains(row));
+        let equal = SCAN.replacen(row, r#"{ CLK = "R", SCE = "R", D = "1", SCD = "1", Q = "R" },"#, 1);
+        let error = Cell::parse(&equal).unwrap_err().0;
+        assert!(error.contains("SCE does not change Q") && error.contains("row 1"), "{error}");
+        // the row the function contradicts is refused too
+        let wrong = SCAN.replacen(row, r#"{ CLK = "R", SCE = "R", D = "1", SCD = "0", Q = "R" },"#, 1);
+        assert!(Cell::parse(&wrong).unwrap_err().0.contains("stores 0"));
+    }
+
+    #[test]
+    fn held_outputs_follow_the_enable_and_the_gate() {
+        let enable = Cell::load(Path::new(concat!(env!("CARGO_MANIFEST_DIR"), "/cells/sky130_fd_sc_hd__edfxtp_1.toml"))).unwrap();
+        let setup = enable.arcs.iter().find(|a| a.kind == "setup_rising" && a.pin == "DE").unwrap();
+        assert_eq!(setup.output_levels(2).unwrap(), (false, false));
+        let gate = std::fs::read_to_string(concat!(env!("CARGO_MANIFEST_DIR"), "/cells/sky130_fd_sc_hd__dlclkp_2.toml")).unwrap();
+        let disabled = r#"{ CLK = "R", GATE = "F", GCLK = "0" } ]"#;
+        assert!(gate.contains(disabled));
+        let pulsing = gate.replacen(disabled, r#"{ CLK = "R", GATE = "F", GCLK = "R" } ]"#, 1);
+        assert!(Cell::parse(&pulsing).unwrap_err().0.contains("stores 0"));
     }
 }

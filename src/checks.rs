@@ -198,7 +198,7 @@ pub fn hand_check_energy(setup: &Setup, cell: &Cell, liberty_text: &str) -> Resu
         }
         let (slew, load) = point.ok_or_else(|| err!("{label}: no energy table"))?;
 
-        let timeline = Timeline::of(arc);
+        let timeline = Timeline::loaded(arc, load);
         let ramp = ramp_time(slew, &corner.header, Edge::Rise);
         let edge_time = timeline.edge;
         let stop = edge_time + ramp + 10.0 * NS + 40e3 * load;

@@ -131,34 +131,25 @@ fn check_circuit(cell: &Cell, ports: &[String], arc: &Arc, row: usize, vdd: f64,
     Ok(text)
 }
 
-/// Levels of the judging output: where the initial phase leaves it, and
-/// where the row must take it.
-fn output_levels(arc: &Arc, row: usize) -> Result<(bool, bool)> {
-    let output = arc.output.as_deref().ok_or_else(|| err!("{} has no judging output", arc.kind))?;
-    let target = match &arc.rows[row][output] {
-        State::Level(level) => *level,
-        State::Edges(edges) if edges.len() == 1 => edges[0] == Edge::Rise,
-        other => bail!("output {output} has the state {other:?}"),
-    };
-    let start = match (arc.init[row].get(output), &arc.rows[row][output]) {
-        (Some(State::Level(level)), _) => *level,
-        (_, State::Level(level)) => *level,
-        (_, State::Edges(edges)) => edges[0] == Edge::Fall,
-        _ => bail!("output {output} has no starting level"),
-    };
-    Ok((start, target))
+/// The pin whose edge starts the delay that a pushout is judged on: the
+/// related pin, except in a latch's setup, where the closing enable edge
+/// does not move the output and the data edge does.
+pub fn pushout_trigger<'a>(cell: &Cell, arc: &'a Arc) -> &'a str {
+    let latch = cell.storage.as_ref().is_some_and(|s| s.kind == "latch");
+    if latch && arc.kind.starts_with("setup") { &arc.pin } else { &arc.related }
 }
 
 /// Deck lines that clear `pass` when the output leaves its band after
-/// entering it, and that measure clock to output against the reference.
-fn judge_lines(arc: &Arc, row: usize, rule: Rule, vdd: f64, input_threshold: f64, output_threshold: f64, t0: f64) -> Result<(String, String)> {
-    let (start, target) = output_levels(arc, row)?;
+/// entering it (or at all, where the row holds it), and that measure the
+/// delay to the output against the reference where the output switches.
+fn judge_lines(cell: &Cell, arc: &Arc, row: usize, rule: Rule, vdd: f64, thresholds: &Thresholds, t0: f64) -> Result<(String, String)> {
+    let (start, target) = arc.output_levels(row)?;
     let output = arc.output.as_deref().unwrap_or_default();
     let node = format!("n_{output}");
     let band = GLITCH * vdd;
     let td = spice_number(t0 - 1.0 * PS);
     let mut stay = String::new();
-    if rule.stays() {
+    if rule.stays() || start == target {
         writeln!(stay, "    if pass = 1").unwrap();
         if start == target {
             writeln!(stay, "      let m_enter = {td}").unwrap();
@@ -175,19 +166,21 @@ fn judge_lines(arc: &Arc, row: usize, rule: Rule, vdd: f64, input_threshold: f64
         write!(stay, "    end").unwrap();
     }
     let mut pushout = String::new();
-    if rule.pushout() {
-        let related = match &arc.rows[row][&arc.related] {
+    if rule.pushout() && start != target {
+        let trigger = pushout_trigger(cell, arc);
+        let trigger_edge = match &arc.rows[row][trigger] {
             State::Edges(edges) => edges[0],
-            _ => bail!("related pin {} does not switch", arc.related),
+            _ => bail!("pin {trigger} does not switch"),
         };
         let out_edge = if target { Edge::Rise } else { Edge::Fall };
+        let input_threshold = if trigger_edge == Edge::Rise { thresholds.input_rise } else { thresholds.input_fall };
+        let output_threshold = if out_edge == Edge::Rise { thresholds.output_rise } else { thresholds.output_fall };
         writeln!(pushout, "    if pass = 1").unwrap();
         writeln!(
             pushout,
-            "      meas tran m_delay trig v(n_{}) val={} {}=1 td={td} targ v({node}) val={} {}=1 td={td}",
-            arc.related,
+            "      meas tran m_delay trig v(n_{trigger}) val={} {}=1 td={td} targ v({node}) val={} {}=1 td={td}",
             spice_number(vdd * input_threshold / 100.0),
-            word(related),
+            word(trigger_edge),
             spice_number(vdd * output_threshold / 100.0),
             word(out_edge)
         )
@@ -225,12 +218,9 @@ pub fn check_jobs(setup: &Setup, cell: &Cell, ports: &[String], arc: &Arc) -> Re
             State::Edges(edges) => edges[0],
             _ => bail!("related pin {} does not switch", arc.related),
         };
-        let (start, target) = output_levels(arc, row)?;
-        let output_edge = if target { Edge::Rise } else { Edge::Fall };
+        let (start, target) = arc.output_levels(row)?;
         let timeline = Timeline::after(std::slice::from_ref(&arc.init[row]), CHECK_SETTLE);
-        let input_threshold = if related_edge == Edge::Rise { thresholds.input_rise } else { thresholds.input_fall };
-        let output_threshold = if output_edge == Edge::Rise { thresholds.output_rise } else { thresholds.output_fall };
-        let (stay, pushout) = judge_lines(arc, row, rule, vdd, input_threshold, output_threshold, timeline.edge)?;
+        let (stay, pushout) = judge_lines(cell, arc, row, rule, vdd, thresholds, timeline.edge)?;
         let circuit = check_circuit(cell, ports, arc, row, vdd, thresholds)?;
         let constrained_slews: &[f64] = if rule == Rule::Pulse { &slews[..1] } else { &slews };
         for &related in &slews {
@@ -429,7 +419,8 @@ mod tests {
         let work = PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("target/test-runs").join(name);
         let _ = std::fs::remove_dir_all(&work);
         std::fs::create_dir_all(work.join("netlists")).unwrap();
-        std::fs::write(work.join("netlists/law_flop.spice"), netlist).unwrap();
+        let subckt = netlist.split_whitespace().nth(1).unwrap();
+        std::fs::write(work.join(format!("netlists/{subckt}.spice")), netlist).unwrap();
         std::fs::write(work.join("models.lib"), ".lib tt\n.endl tt\n").unwrap();
         let pdk_root = PathBuf::from(std::env::var("PDK_ROOT").expect("PDK_ROOT must be set"));
         let kit = std::fs::read_to_string(kit_liberty_path(&pdk_root, "sky130hd", "tt").unwrap()).unwrap();
@@ -445,13 +436,17 @@ mod tests {
 
     fn search_with(name: &str, kind: &str, q_edge: &str, at: f64, moves: &str, sign: char) -> Result<Vec<(String, f64)>> {
         let (cell_text, netlist) = law_cell(kind, q_edge, at, moves, sign);
-        let (work, corner) = law_setup(name, &netlist);
+        search_cell(name, &cell_text, &netlist, &["CLK", "D", "VGND", "VNB", "VPB", "VPWR", "Q"])
+    }
+
+    fn search_cell(name: &str, cell_text: &str, netlist: &str, ports: &[&str]) -> Result<Vec<(String, f64)>> {
+        let (work, corner) = law_setup(name, netlist);
         let mut runner = Runner::new(&work.join("runs"));
         runner.quiet = true;
         let decks = PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("decks");
         let setup = Setup { corner: &corner, netlists: work.join("netlists"), decks, runner: &runner };
-        let cell = Cell::parse(&cell_text).unwrap();
-        let ports: Vec<String> = ["CLK", "D", "VGND", "VNB", "VPB", "VPWR", "Q"].iter().map(|s| s.to_string()).collect();
+        let cell = Cell::parse(cell_text).unwrap();
+        let ports: Vec<String> = ports.iter().map(|s| s.to_string()).collect();
         let (_, _, job) = check_jobs(&setup, &cell, &ports, &cell.arcs[0]).unwrap().remove(0);
         let job = Job { points: job.points[..1].to_vec(), ..job };
         let output = runner.run(std::slice::from_ref(&job)).remove(0)?;
@@ -497,5 +492,68 @@ mod tests {
         // passes far out and below zero, fails at the high end
         let error = search("law-inverted", "setup_rising", "R", -1.0, "max(off<0,off>4.5n)").unwrap_err().0;
         assert!(error.contains("low end passes"), "{error}");
+    }
+
+    /// A made-up latch whose Q follows D 300 ps after D crosses, later by
+    /// 60 ps times exp(-(off-at)/20 ps), at most 1, where off is how long D
+    /// leads GATE's fall. Measured from D, D to Q is 10 % over its 350 ps at
+    /// off = at + 20 ps ln(12/7). Measured from GATE it would be that less
+    /// the offset, and the limit would move by hundreds of picoseconds.
+    fn law_latch(at: f64) -> (String, String) {
+        let cell = "name = \"law_latch\"\n[[pin]]\nname = \"D\"\ndirection = \"input\"\n[[pin]]\nname = \"GATE\"\ndirection = \"input\"\nclock = true\n\
+             [[pin]]\nname = \"Q\"\ndirection = \"output\"\nfunction = \"IQ\"\n\
+             [storage]\nkind = \"latch\"\nstate = [\"IQ\", \"IQ_N\"]\nenable = \"GATE\"\ndata_in = \"D\"\n\
+             [[leakage]]\nstate = { D = \"0\", GATE = \"1\", Q = \"0\" }\n\
+             [[arc]]\nkind = \"setup_falling\"\nrelated = \"GATE\"\npin = \"D\"\noutput = \"Q\"\nrows = [ { GATE = \"F\", D = \"R\", Q = \"R\" } ]\n"
+            .to_string();
+        let crossing = "(5e-11+max(rr*0.5,rc*0.5)+max(-off,0))";
+        let delay = format!("(300p+60p*min(1,exp(-(off-({at:e}))/20p)))");
+        let netlist = format!(
+            ".subckt law_latch D GATE VGND VNB VPB VPWR Q\n\
+             bq Q 0 v = '1.8*min(1,max(0,(time-{crossing}-{delay})/100p))'\n.ends\n"
+        );
+        (cell, netlist)
+    }
+
+    #[test]
+    fn latch_setup_is_judged_on_d_to_q_from_either_side() {
+        for (name, at) in [("law-latch-negative", -1.2 * NS), ("law-latch-positive", 1.2 * NS)] {
+            let (cell, netlist) = law_latch(at);
+            let limits = search_cell(name, &cell, &netlist, &["D", "GATE", "VGND", "VNB", "VPB", "VPWR", "Q"]).unwrap();
+            let expected = at + shift();
+            assert!((limits[0].1 - expected).abs() < 0.5 * PS, "{name}: {limits:?} against {expected:e}");
+        }
+    }
+
+    /// A made-up clock gate whose GCLK, with GATE disabled in time, still
+    /// makes a runt 100 ps after CLK crosses, with 100 ps edges and a 50 ps
+    /// top that the 10 ps step can't miss, and falls back to 0. Its peak is VDD times
+    /// exp(-(off-at)/20 ps), at most 1, so it is 10 % of VDD at
+    /// off = at + 20 ps ln(10). The search's passing and failing offsets
+    /// bracket that point only if a runt that settles still fails.
+    fn law_gate(at: f64) -> (String, String) {
+        let cell = "name = \"law_gate\"\n[[pin]]\nname = \"CLK\"\ndirection = \"input\"\nclock = true\n[[pin]]\nname = \"GATE\"\ndirection = \"input\"\n\
+             [[pin]]\nname = \"GCLK\"\ndirection = \"output\"\nclock = true\n\
+             [storage]\nkind = \"clock_gate\"\ngating = \"latch_posedge\"\nclock_pin = \"CLK\"\nenable_pin = \"GATE\"\nout_pin = \"GCLK\"\n\
+             [[leakage]]\nstate = { CLK = \"0\", GATE = \"0\", GCLK = \"0\" }\n\
+             [[arc]]\nkind = \"setup_rising\"\nrelated = \"CLK\"\npin = \"GATE\"\noutput = \"GCLK\"\nrows = [ { CLK = \"R\", GATE = \"F\", GCLK = \"0\" } ]\n"
+            .to_string();
+        let crossing = "(5e-11+max(rr*0.5,rc*0.5)+max(off,0))";
+        let peak = format!("1.8*min(1,exp(-(off-({at:e}))/20p))");
+        let netlist = format!(
+            ".subckt law_gate CLK GATE VGND VNB VPB VPWR GCLK\n\
+             bg GCLK 0 v = '{peak}*max(0,min(1,min((time-{crossing}-100p)/100p,({crossing}+350p-time)/100p)))'\n.ends\n"
+        );
+        (cell, netlist)
+    }
+
+    #[test]
+    fn a_gclk_runt_past_a_tenth_of_vdd_fails_though_it_settles() {
+        for (name, at) in [("law-gate-negative", -0.8 * NS), ("law-gate-positive", 0.6 * NS)] {
+            let (cell, netlist) = law_gate(at);
+            let limits = search_cell(name, &cell, &netlist, &["CLK", "GATE", "VGND", "VNB", "VPB", "VPWR", "GCLK"]).unwrap();
+            let expected = at + 20.0 * PS * 10.0_f64.ln();
+            assert!((limits[0].1 - expected).abs() < 0.5 * PS, "{name}: {limits:?} against {expected:e}");
+        }
     }
 }

@@ -36,8 +36,7 @@ const RUNS_PER_ROUND: usize = 8;
 const MIN_POINTS_PER_JOB: usize = 4;
 const MAX_POINTS_PER_JOB: usize = 40;
 
-fn delay_circuit(cell: &Cell, ports: &[String], arc: &Arc, vdd: f64) -> Result<String> {
-    let timeline = Timeline::of(arc);
+fn delay_circuit(cell: &Cell, ports: &[String], arc: &Arc, vdd: f64, timeline: &Timeline) -> Result<String> {
     let mut text = if timeline.settle.is_some() { grid_source(timeline.edge) } else { String::new() };
     for (r, v, states) in arc_instances(arc) {
         let tag = format!("r{r}v{v}");
@@ -49,7 +48,7 @@ fn delay_circuit(cell: &Cell, ports: &[String], arc: &Arc, vdd: f64) -> Result<S
                 &format!("{tag}_{}", pin.name),
                 arc.init[r].get(&pin.name),
                 &states[&pin.name],
-                &timeline,
+                timeline,
                 vdd,
                 "ramp",
             )?;
@@ -61,9 +60,8 @@ fn delay_circuit(cell: &Cell, ports: &[String], arc: &Arc, vdd: f64) -> Result<S
     Ok(text)
 }
 
-fn delay_measures(cell: &Cell, arc: &Arc, header: &KitHeader, vdd: f64) -> Result<String> {
+fn delay_measures(cell: &Cell, arc: &Arc, header: &KitHeader, vdd: f64, timeline: &Timeline) -> Result<String> {
     let t = &header.thresholds;
-    let timeline = Timeline::of(arc);
     let td = spice_number(timeline.edge);
     let mut text = String::new();
     for (r, v, states) in arc_instances(arc) {
@@ -103,7 +101,7 @@ fn delay_measures(cell: &Cell, arc: &Arc, header: &KitHeader, vdd: f64) -> Resul
         for name in ["delay", "slew"] {
             writeln!(text, "  echo \"{name}_{tag} = $&m_{name}_{tag}\"").unwrap();
         }
-        text.push_str(&supply_measures(cell, &arc.init[r], &tag, &timeline));
+        text.push_str(&supply_measures(cell, &arc.init[r], &tag, timeline));
     }
     Ok(text)
 }
@@ -189,11 +187,13 @@ pub(crate) fn largest_step(timeline: &Timeline) -> String {
 
 /// Stop time and grid step of a delay point. The settling allowance is
 /// generous: a point whose output has not crossed by then fails its measure.
+/// It allows 30 kohm of output resistance, because dlxtp_1 did not reach
+/// 80 % of its swing into the 600 fF load probe within 12 kohm times the load.
 /// The grid step is a twenty-fifth of the slower of input ramp and output
 /// edge, at least 1 ps: on dfrtp_4 CLK to Q at 5 ps input slew, a 2 ps step
 /// gave delay and slew within 0.06 % of a 0.05 ps step at 0.5 and 50 fF.
 pub(crate) fn delay_timing(edge: f64, ramp: f64, load: f64) -> (f64, f64) {
-    let stop = edge + ramp + 1.0 * NS + 12e3 * load;
+    let stop = edge + ramp + 1.0 * NS + 30e3 * load;
     let output_guess = 2e3 * (load + 2.0 * FF);
     let step = (ramp.max(output_guess) / 25.0).clamp(1.0 * PS, 10.0 * PS);
     (stop, step)
@@ -239,16 +239,18 @@ pub(crate) fn point_label(slew: f64, load: f64) -> String {
     format!("s{:.4}ps_l{:.5}ff", slew / PS, load / FF)
 }
 
-fn delay_jobs(setup: &Setup, cell: &Cell, ports: &[String], arc: &Arc, points: &[(f64, f64)]) -> Result<Vec<Job>> {
+/// Jobs of a delay arc, each with the edge time that its largest load sets.
+fn delay_jobs(setup: &Setup, cell: &Cell, ports: &[String], arc: &Arc, points: &[(f64, f64)]) -> Result<Vec<(Job, f64)>> {
     let corner = setup.corner;
     let template = load_template(&setup.decks, "delay.sp")?;
-    let circuit = delay_circuit(cell, ports, arc, corner.vdd)?;
-    let measures = delay_measures(cell, arc, &corner.header, corner.vdd)?;
     let per_job = points.len().div_ceil(RUNS_PER_ROUND).clamp(MIN_POINTS_PER_JOB, MAX_POINTS_PER_JOB);
-    let edge = Timeline::of(arc).edge;
 
     let mut jobs = Vec::new();
     for (number, chunk) in points.chunks(per_job).enumerate() {
+        let timeline = Timeline::loaded(arc, chunk.iter().map(|p| p.1).fold(0.0, f64::max));
+        let edge = timeline.edge;
+        let circuit = delay_circuit(cell, ports, arc, corner.vdd, &timeline)?;
+        let measures = delay_measures(cell, arc, &corner.header, corner.vdd, &timeline)?;
         let mut ramps = Vec::new();
         let mut loads = Vec::new();
         let mut stops = Vec::new();
@@ -270,20 +272,21 @@ fn delay_jobs(setup: &Setup, cell: &Cell, ports: &[String], arc: &Arc, points: &
         }
         let mut fields = base_fields(setup, cell);
         fields.insert("arc", format!("{} to {} ({})", arc.related, arc.pin, arc.kind));
-        fields.insert("circuit", circuit.clone());
-        fields.insert("measures", measures.clone());
+        fields.insert("circuit", circuit);
+        fields.insert("measures", measures);
         fields.insert("ramps", ramps.join(" "));
         fields.insert("loads", loads.join(" "));
         fields.insert("stops", stops.join(" "));
         fields.insert("steps", steps.join(" "));
         fields.insert("labels", labels.join(" "));
-        fields.insert("largest", largest_step(&Timeline::of(arc)));
+        fields.insert("largest", largest_step(&timeline));
         fields.insert("indices", (1..=chunk.len()).map(|k| k.to_string()).collect::<Vec<_>>().join(" "));
-        jobs.push(Job {
+        let job = Job {
             name: format!("{} {} to {} part {}", cell.name, arc.related, arc.pin, number + 1),
             deck: fill(&template, &fields)?,
             points: labels,
-        });
+        };
+        jobs.push((job, edge));
     }
     Ok(jobs)
 }
@@ -334,19 +337,19 @@ fn point_figures(cell: &Cell, arc: &Arc, output: &JobOutput, label: &str, load: 
 fn simulate_arc(setup: &Setup, cell: &Cell, ports: &[String], arc: &Arc, leakage: &BTreeMap<String, f64>, points: &[(f64, f64)]) -> Result<Vec<Figures>> {
     let corner = setup.corner;
     let jobs = delay_jobs(setup, cell, ports, arc, points)?;
-    let outputs = setup.runner.run(&jobs);
+    let outputs = setup.runner.run(&jobs.iter().map(|(job, _)| job.clone()).collect::<Vec<_>>());
     let mut by_label = BTreeMap::new();
-    for (job, output) in jobs.iter().zip(outputs) {
+    for ((job, edge), output) in jobs.iter().zip(outputs) {
         let output = output?;
         for label in &job.points {
-            by_label.insert(label.clone(), output.points.get(label).cloned().unwrap_or_default());
+            by_label.insert(label.clone(), (output.points.get(label).cloned().unwrap_or_default(), *edge));
         }
     }
-    let edge = Timeline::of(arc).edge;
     let mut figures = Vec::with_capacity(points.len());
     for &(slew, load) in points {
         let label = point_label(slew, load);
-        let output = JobOutput { points: BTreeMap::from([(label.clone(), by_label.remove(&label).unwrap_or_default())]) };
+        let (results, edge) = by_label.remove(&label).ok_or_else(|| err!("point {label} was not run"))?;
+        let output = JobOutput { points: BTreeMap::from([(label.clone(), results)]) };
         let ramp = ramp_time(slew, &corner.header, Edge::Rise);
         let (stop, _) = delay_timing(edge, ramp, load);
         let f = point_figures(cell, arc, &output, &label, load, stop - edge, corner.vdd, corner.header.slew_derate, leakage)
@@ -416,7 +419,7 @@ mod tests {
     fn free_side_pin_gets_an_instance_at_each_level() {
         let cell = Cell::parse(crate::cells::TEST_NAND).unwrap();
         let ports: Vec<String> = ["A", "B", "VGND", "VNB", "VPB", "VPWR", "Y"].iter().map(|s| s.to_string()).collect();
-        let circuit = delay_circuit(&cell, &ports, &cell.arcs[0], 1.8).unwrap();
+        let circuit = delay_circuit(&cell, &ports, &cell.arcs[0], 1.8, &Timeline::of(&cell.arcs[0])).unwrap();
         assert!(circuit.contains("v_r0v0_B r0v0_B 0 0\n"), "{circuit}");
         assert!(circuit.contains("v_r0v1_B r0v1_B 0 1.800000e0\n"), "{circuit}");
         assert!(circuit.contains("x_r0v1 r0v1_A r0v1_B 0 0 p_r0v1 p_r0v1 r0v1_Y cell_under_test"), "{circuit}");
@@ -556,6 +559,9 @@ mod timeline_tests {
         let arc = &cell.arcs[0];
         let timeline = Timeline::of(arc);
         assert_eq!(timeline, Timeline { settle: Some(3.0 * NS), edge: 3.0 * NS + QUIET_SETTLE });
+        // a large load moves the edge by ten 5 kohm time constants
+        let loaded = Timeline::loaded(arc, 600.0 * FF);
+        assert!((loaded.edge - timeline.edge - 30.0 * NS).abs() < 1e-15, "{loaded:?}");
 
         // row 2: CLK pulses in the initial phase, then rises at the edge
         let clock = waveform("v", "n", arc.init[1].get("CLK"), &arc.rows[1]["CLK"], &timeline, 1.8, "ramp").unwrap();
@@ -575,6 +581,7 @@ mod timeline_tests {
     fn an_arc_without_an_initial_phase_keeps_the_early_edge() {
         let cell = Cell::parse(include_str!("../../cells/sky130_fd_sc_hd__clkinv_2.toml")).unwrap();
         assert_eq!(Timeline::of(&cell.arcs[0]), Timeline::plain());
+        assert_eq!(Timeline::loaded(&cell.arcs[0], 600.0 * FF), Timeline::plain());
         let row = &cell.arcs[0].rows[1];
         let line = waveform("v", "n", None, &row["A"], &Timeline::plain(), 1.8, "ramp").unwrap();
         assert_eq!(line, "v n 0 pwl(0 1.800000e0 '5.000000e-11' 1.800000e0 '5.000000e-11+ramp' 0)");

@@ -52,6 +52,12 @@ pub struct Timeline {
 /// biased by the phase before it.
 pub const QUIET_SETTLE: f64 = 10.0 * NS;
 
+/// Further settling for each farad of load, so that an output that the
+/// initial phase moved has charged its load before the edge. A 5 kohm
+/// output needs about ten time constants to fall to 10 nA; dlxtp_1 still
+/// drew 1.1 uA 10 ns after its initial phase into the 600 fF load probe.
+pub const SETTLE_PER_FARAD: f64 = 50e3;
+
 /// Settling time after the initial phase of a check, which measures no energy.
 pub const CHECK_SETTLE: f64 = 1.0 * NS;
 
@@ -63,7 +69,12 @@ impl Timeline {
 
     /// The timeline of a delay arc, whose energy needs a long settle.
     pub fn of(arc: &Arc) -> Timeline {
-        Timeline::after(&arc.init, QUIET_SETTLE)
+        Timeline::loaded(arc, 0.0)
+    }
+
+    /// The timeline of a delay arc whose largest load is `load`.
+    pub fn loaded(arc: &Arc, load: f64) -> Timeline {
+        Timeline::after(&arc.init, QUIET_SETTLE + SETTLE_PER_FARAD * load)
     }
 
     /// The edge comes `settle` after the step in which the pins take their
