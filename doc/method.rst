@@ -86,6 +86,15 @@ Every row must give a state for each input, the related pin must switch, and in 
 related pin and the output may switch. A row that breaks a rule is an error that names the cell, the
 arc and the row.
 
+A setup or hold row may also hold its output at a level, where the constrained pin decides that the
+stored value stays: an enable that falls in time on edfxtp_1, a clock gate disabled in time, or data
+that moves after a latch has closed. Each setup and hold row is evaluated through the storage function
+(``next_state`` of a flop with IQ at the output's starting level, ``data_in`` of a latch, the enable of
+a clock gate) at the constrained pin's level at the related edge, and again at the other level. If
+both give the same value, the pin can't disturb the output in that row and the row is refused. This
+is why the scan-enable rows of sdfxtp_1 put D and SCD at unequal levels. The row's output must also end
+at the value the function stores.
+
 Decks and measurement
 ---------------------
 
@@ -141,6 +150,12 @@ and written unchanged into ours. The input is a straight ramp whose 0 to 100 % t
 divided by the slew thresholds' span, times the derate. A measured output slew is divided by the derate
 before it is written, because a reader multiplies the table value by it (the kit's derate is 1).
 
+After an initial phase the edge comes 10 ns after the last pin has moved, plus 100 ps for every fF of
+the run's largest load. An output that the phase moved must have charged its load before the edge, or
+the quiet check fails: sdfxtp_1, dlxtp_1 and dlclkp_2 still drew 24 uA, 1.1 uA and 0.39 uA 10 ns after
+their phase into the 600 fF load probe of the first development run. The extra time is ten time
+constants of a 10 kohm output. The points of an ngspice run share the edge of its largest load.
+
 After an initial phase a delay run takes steps of at most 50 ps, and a source on a node of its own
 forces a time point every grid step from the edge on, 600 of them (a twenty-fifth of the slower of input
 ramp and output edge, 1 to 10 ps). ``tests/cases/step_size.sp`` compares this on dfrtp_4 CLK to Q at
@@ -187,14 +202,17 @@ step. The written limit is the passing end of the last bracket.
    * - hold
      - the output settles to the captured value and stays within 10 % of VDD of it, and clock to output
        is within 10 % of its value with the data change 5 ns later
+   * - setup or hold whose output holds
+     - the output stays within 10 % of VDD of its level from the related edge to the end of the run
+   * - latch setup (dlxtp_1)
+     - D to Q is at most 10 % above its value with D 5 ns before GATE falls, and Q settles to the new D
+   * - clock-gate setup and hold (dlclkp_2)
+     - enabled in time, as a flop's setup and hold on CLK to GCLK; disabled in time, GCLK stays below
+       10 % of VDD for the whole CLK high phase, so a runt that settles back to 0 still fails
    * - removal
      - RESET_B rises after CLK with D = 1, and Q stays within 10 % of VDD of 0 throughout
    * - pulse width
      - the output reaches its new value and stays within 10 % of VDD of it
-   * - latch setup (dlxtp_1, not built yet)
-     - D to Q is at most 10 % above its value with D 5 ns earlier, and Q settles to the new D
-   * - clock-gate setup and hold (dlclkp_2, not built yet)
-     - as setup and hold, and with the gate disabled GCLK stays below 10 % of VDD through CLK high
 
 Tables are 3 by 3, related slew by constrained slew, on the first, fifth and last base slews (5, 122.5
 and 3000 ps); a pulse width is one axis of related slews. Every output carries 2 fF. A pulse narrower

@@ -8,6 +8,7 @@ use ustrip::cells::Cell;
 use ustrip::characterize::{self, Part, Setup};
 use ustrip::kit::{kit_liberty_path, read_kit_header};
 use ustrip::liberty;
+use ustrip::model::ConstraintTable;
 use ustrip::liberty::rebuild::{complete_from_liberty, leakage_from_liberty, model_from_liberty};
 use ustrip::sample::{Sample, Source};
 use ustrip::model::{CellModel, Corner};
@@ -240,7 +241,22 @@ fn characterize_command(corner_name: &str, cell_names: &[String], sample_path: O
                 if cpu > CPU_TARGET {
                     over.push(format!("{} ({cpu:.0} s)", cell.name));
                 }
-                cell_rows.push(format!("| {} | {cpu:.0} | {:.0} |", cell.name, wall_before.elapsed().as_secs_f64()));
+                let delay_points: usize = model.arcs.iter().map(|a| a.refinement.grid_points + a.refinement.centre_points).sum();
+                let check_points: usize = model
+                    .constraints
+                    .iter()
+                    .flat_map(|c| [&c.rise, &c.fall])
+                    .flatten()
+                    .map(|table| match table {
+                        ConstraintTable::One(t) => t.values.len(),
+                        ConstraintTable::Two(t) => t.values.iter().map(Vec::len).sum(),
+                    })
+                    .sum();
+                cell_rows.push(format!(
+                    "| {} | {cpu:.0} | {:.0} | {delay_points} | {check_points} |",
+                    cell.name,
+                    wall_before.elapsed().as_secs_f64()
+                ));
                 for (step, seconds) in &model.steps {
                     step_rows.push(format!("| {} | {step} | {seconds:.0} |", cell.name));
                 }
@@ -333,7 +349,9 @@ fn characterize_command(corner_name: &str, cell_names: &[String], sample_path: O
     let mut report = format!(
         "# Characterisation at {corner_name}\n\nThis report was written by `{command}`, which ran on {} workers \
          and took {:.0} s of wall time. CPU time counts ngspice and the program together.\n\n\
-         | cell | CPU s | wall s |\n|---|---|---|\n{}\n\n{}\
+         Delay points are the grid and centre points of every delay arc, and check points the entries of \
+         every check table, each its own search.\n\n\
+         | cell | CPU s | wall s | delay points | check points |\n|---|---|---|---|---|\n{}\n\n{}\
          A grid is slews by loads after refinement. Centre points are the runs at the middle of each grid \
          cell, which decide the refinement and are not in the tables.\n\n\
          | arc | grid | grid points | centre points | rounds | centres still missing |\n|---|---|---|---|---|---|\n{}\n",

@@ -559,9 +559,9 @@ mod timeline_tests {
         let arc = &cell.arcs[0];
         let timeline = Timeline::of(arc);
         assert_eq!(timeline, Timeline { settle: Some(3.0 * NS), edge: 3.0 * NS + QUIET_SETTLE });
-        // a large load moves the edge by ten 5 kohm time constants
+        // a large load moves the edge by ten 10 kohm time constants
         let loaded = Timeline::loaded(arc, 600.0 * FF);
-        assert!((loaded.edge - timeline.edge - 30.0 * NS).abs() < 1e-15, "{loaded:?}");
+        assert!((loaded.edge - timeline.edge - 60.0 * NS).abs() < 1e-15, "{loaded:?}");
 
         // row 2: CLK pulses in the initial phase, then rises at the edge
         let clock = waveform("v", "n", arc.init[1].get("CLK"), &arc.rows[1]["CLK"], &timeline, 1.8, "ramp").unwrap();

@@ -53,10 +53,11 @@ pub struct Timeline {
 pub const QUIET_SETTLE: f64 = 10.0 * NS;
 
 /// Further settling for each farad of load, so that an output that the
-/// initial phase moved has charged its load before the edge. A 5 kohm
-/// output needs about ten time constants to fall to 10 nA; dlxtp_1 still
-/// drew 1.1 uA 10 ns after its initial phase into the 600 fF load probe.
-pub const SETTLE_PER_FARAD: f64 = 50e3;
+/// initial phase moved has charged its load before the edge: ten time
+/// constants of a 10 kohm output, which takes the charging current to
+/// about 10 nA. sdfxtp_1 still drew 24 uA, and dlxtp_1 1.1 uA, 10 ns
+/// after their initial phase into the 600 fF load probe.
+pub const SETTLE_PER_FARAD: f64 = 100e3;
 
 /// Settling time after the initial phase of a check, which measures no energy.
 pub const CHECK_SETTLE: f64 = 1.0 * NS;
