@@ -154,7 +154,9 @@ After an initial phase the edge comes 10 ns after the last pin has moved, plus 1
 the run's largest load. An output that the phase moved must have charged its load before the edge, or
 the quiet check fails: sdfxtp_1, dlxtp_1 and dlclkp_2 still drew 24 uA, 1.1 uA and 0.39 uA 10 ns after
 their phase into the 600 fF load probe of the first development run. The extra time is ten time
-constants of a 10 kohm output. The points of an ngspice run share the edge of its largest load.
+constants of a 10 kohm output. The points of an ngspice run share the edge of its largest load, and
+the points are given to the runs in order of load, so that a light load rarely waits out a heavy one's
+settle.
 
 After an initial phase a delay run takes steps of at most 50 ps, and a source on a node of its own
 forces a time point every grid step from the edge on, 600 of them (a twenty-fifth of the slower of input

@@ -111,6 +111,24 @@ pub struct Arc {
     pub rows: Vec<BTreeMap<String, State>>,
 }
 
+impl PinPowerRows {
+    /// The `when` of the pin's energy: the other inputs that hold one level
+    /// in every row, as `!CLK&!SCE`, or empty where none does.
+    pub fn when(&self, cell: &Cell) -> String {
+        let mut common = BTreeMap::new();
+        for (pin, state) in &self.rows[0] {
+            let input = cell.pin(pin).is_some_and(|p| p.direction == Direction::Input);
+            if pin == &self.pin || !input || !matches!(state, State::Level(_)) {
+                continue;
+            }
+            if self.rows.iter().all(|row| row.get(pin) == Some(state)) {
+                common.insert(pin.clone(), state.clone());
+            }
+        }
+        when_of(&common)
+    }
+}
+
 /// A static state for leakage. Outputs in `levels` give the stored state,
 /// which `init` must set.
 #[derive(Debug, Clone, PartialEq)]

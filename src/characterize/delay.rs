@@ -245,8 +245,12 @@ fn delay_jobs(setup: &Setup, cell: &Cell, ports: &[String], arc: &Arc, points: &
     let template = load_template(&setup.decks, "delay.sp")?;
     let per_job = points.len().div_ceil(RUNS_PER_ROUND).clamp(MIN_POINTS_PER_JOB, MAX_POINTS_PER_JOB);
 
+    // runs by load, so that a light load does not wait out a heavy one's settle
+    let mut ordered = points.to_vec();
+    ordered.sort_by(|a, b| a.1.total_cmp(&b.1).then(a.0.total_cmp(&b.0)));
+
     let mut jobs = Vec::new();
-    for (number, chunk) in points.chunks(per_job).enumerate() {
+    for (number, chunk) in ordered.chunks(per_job).enumerate() {
         let timeline = Timeline::loaded(arc, chunk.iter().map(|p| p.1).fold(0.0, f64::max));
         let edge = timeline.edge;
         let circuit = delay_circuit(cell, ports, arc, corner.vdd, &timeline)?;

@@ -502,6 +502,11 @@ fn write_input_groups(out: &mut String, model: &CellModel, pin: &str) {
     for power in model.pin_power.iter().filter(|p| p.pin == pin) {
         writeln!(out, "            internal_power () {{").unwrap();
         let mut body = String::new();
+        // the state the rows were run in, so that a reader does not take it for every state
+        let when = model.cell.power.iter().find(|rows| rows.pin == pin).map(|rows| rows.when(&model.cell)).unwrap_or_default();
+        if !when.is_empty() {
+            writeln!(body, "    when : \"{when}\";").unwrap();
+        }
         write_pin_energy(&mut body, "rise_power", &power.rise);
         write_pin_energy(&mut body, "fall_power", &power.fall);
         out.push_str(&indent(&body));
@@ -736,6 +741,26 @@ mod tests {
         for pin in ["D", "RESET_B"] {
             assert!(pin_body(&text, "sky130_fd_sc_hd__dfrtp_4", pin).contains("rise_power (\"energy_3\")"), "{pin}");
         }
+
+        // the state of the rows: D toggles with CLK low and RESET_B high
+        // whatever Q holds, and CLK's rows share only RESET_B
+        assert!(power.contains("when : \"RESET_B\";"), "{power}");
+        let data = group_after(pin_body(&text, "sky130_fd_sc_hd__dfrtp_4", "D"), "", "internal_power");
+        assert!(data.contains("when : \"!CLK&RESET_B\";"), "{data}");
+    }
+
+    #[test]
+    fn a_pin_whose_rows_share_no_level_gets_no_when() {
+        let text = FLOP.replace(
+            r#"rows = [ { D = "R", CLK = "0", RESET_B = "1", Q = "0" },
+         { D = "F", CLK = "0", RESET_B = "1", Q = "1" } ]"#,
+            r#"rows = [ { D = "R", CLK = "0", RESET_B = "1", Q = "0" },
+         { D = "F", CLK = "1", RESET_B = "0", Q = "1" } ]"#,
+        );
+        assert_ne!(text, FLOP);
+        let library = library(&[model(&text)]);
+        let data = group_after(pin_body(&library, "sky130_fd_sc_hd__dfrtp_4", "D"), "", "internal_power");
+        assert!(!data.contains("when"), "{data}");
     }
 
     fn assert_same(read: &[f64], written: &[f64]) {
