@@ -13,7 +13,7 @@ use ustrip::sample::{Sample, Source};
 use ustrip::model::{CellModel, Corner};
 use ustrip::spice::Runner;
 use ustrip::units::{FF, PS};
-use ustrip::studies::{mapping, path};
+use ustrip::studies::{gating, mapping, path};
 use ustrip::{err, extract, Result};
 
 /// The six cells of the first release, then the two that ABC and the clock
@@ -77,7 +77,7 @@ enum Command {
         #[arg(long = "check")]
         checks: Vec<String>,
     },
-    /// Map the test design onto a Liberty with Yosys, into build/design/
+    /// Map a test design onto a Liberty with Yosys, into build/design/, and hold its cells to the TOML file beside the design
     MapDesign {
         #[arg(long, default_value = "build/lib/tt/ustrip_tt.lib")]
         liberty: PathBuf,
@@ -93,6 +93,15 @@ enum Command {
         #[arg(long, default_value = "build/lib/tt/ustrip_tt.lib")]
         liberty: PathBuf,
         #[arg(long, default_value = "lfsr7")]
+        top: String,
+        #[arg(long, default_value = "clk")]
+        clock: String,
+    },
+    /// Report the clock-gating checks that OpenSTA infers on each dlclkp_2 of the mapped design
+    GatingCheck {
+        #[arg(long, default_value = "build/lib/tt/ustrip_tt.lib")]
+        liberty: PathBuf,
+        #[arg(long, default_value = "gated_bank")]
         top: String,
         #[arg(long, default_value = "clk")]
         clock: String,
@@ -410,10 +419,13 @@ fn hand_check(corner_name: &str, cell_name: &str, checks: &[String]) -> Result<(
 
 fn map_design_command(liberty: &Path, design: &Path, top: &str) -> Result<()> {
     let setup = mapping::MapSetup::new(liberty, design, top, Path::new(DESIGN_DIR));
-    let counts = mapping::map_design(&setup)?;
+    let uses = mapping::map_design(&setup)?;
     eprintln!("mapped {} onto {} into {}", design.display(), liberty.display(), setup.netlist.display());
-    for (cell, count) in &counts {
-        println!("{cell} = {count}");
+    for used in &uses {
+        match used.origin {
+            mapping::Origin::Mapped => println!("{} = {} mapped", used.cell, used.instances.len()),
+            mapping::Origin::Instantiated => println!("{} = {} instantiated ({})", used.cell, used.instances.len(), used.instances.join(", ")),
+        }
     }
     eprintln!("CPU time {:.1} s", ustrip::spice::cpu_seconds());
     Ok(())
@@ -453,6 +465,33 @@ fn path_check_command(corner_name: &str, liberty: &Path, top: &str, clock: &str)
     Ok(())
 }
 
+fn gating_check_command(liberty: &Path, top: &str, clock: &str) -> Result<()> {
+    let netlist_path = Path::new(DESIGN_DIR).join(format!("{top}.v"));
+    let text = std::fs::read_to_string(&netlist_path).map_err(|e| err!("can't read {}: {e}", netlist_path.display()))?;
+    let netlist = mapping::read_netlist(&text).map_err(|e| err!("{}: {e}", netlist_path.display()))?;
+    let library = mapping::liberty_cells(&std::fs::read_to_string(liberty)?).map_err(|e| err!("{}: {e}", liberty.display()))?;
+    mapping::mapped_cells(&netlist, &library).map_err(|e| err!("{}: {e}", netlist_path.display()))?;
+
+    let setup = gating::GatingSetup {
+        sta: PathBuf::from(std::env::var("USTRIP_STA").unwrap_or_else(|_| "sta".into())),
+        script: PathBuf::from("tcl/gating.tcl"),
+        liberty: liberty.to_path_buf(),
+        netlist: netlist_path,
+        top: top.to_string(),
+        clock: clock.to_string(),
+        clock_slew: PATH_CLOCK_SLEW,
+        input_slew: PATH_INPUT_SLEW,
+        log: Path::new(DESIGN_DIR).join(format!("{top}_gating.log")),
+    };
+    let (checks, report) = gating::gating_checks(&setup, &gating::gate_instances(&netlist))?;
+    print!("{report}");
+    for check in &checks {
+        println!("{}.{}_margin_ps = {:.2}", check.instance, check.check, check.margin / PS);
+        println!("{}.{}_slack_ps = {:.2}", check.instance, check.check, check.slack / PS);
+    }
+    Ok(())
+}
+
 fn main() -> ExitCode {
     let cli = Cli::parse();
     let result = match cli.command {
@@ -464,6 +503,7 @@ fn main() -> ExitCode {
         }
         Command::MapDesign { liberty, design, top } => map_design_command(&liberty, &design, &top),
         Command::PathCheck { corner, liberty, top, clock } => path_check_command(&corner, &liberty, &top, &clock),
+        Command::GatingCheck { liberty, top, clock } => gating_check_command(&liberty, &top, &clock),
         Command::CheckPending { path } => std::fs::read_to_string(&path)
             .map_err(|e| err!("can't read {}: {e}", path.display()))
             .and_then(|text| ustrip::pending::check(&text))

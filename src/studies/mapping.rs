@@ -2,6 +2,8 @@ use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 use std::process::{Command, Stdio};
 
+use serde::Deserialize;
+
 use crate::{bail, err, Result};
 
 /// Names of the cell groups of a Liberty text.
@@ -403,6 +405,141 @@ pub fn mapped_cells(netlist: &Netlist, library: &[String]) -> Result<BTreeMap<St
     Ok(counts)
 }
 
+// Where each cell came from
+
+#[derive(Debug, Clone, Copy, PartialEq, Eq, PartialOrd, Ord, Deserialize)]
+#[serde(rename_all = "lowercase")]
+pub enum Origin {
+    /// placed by Yosys
+    Mapped,
+    /// placed by name in the RTL
+    Instantiated,
+}
+
+impl std::fmt::Display for Origin {
+    fn fmt(&self, f: &mut std::fmt::Formatter<'_>) -> std::fmt::Result {
+        f.write_str(match self {
+            Origin::Mapped => "mapped",
+            Origin::Instantiated => "instantiated",
+        })
+    }
+}
+
+/// The instances of one cell with one origin.
+#[derive(Debug, Clone, PartialEq)]
+pub struct CellUse {
+    pub cell: String,
+    pub origin: Origin,
+    pub instances: Vec<String>,
+}
+
+/// Names of the cells that the RTL instantiated, from Yosys's
+/// `select -list` of the flattened top, one `top/name` a line.
+pub fn read_instantiated(text: &str, top: &str) -> Result<Vec<String>> {
+    let mut names = Vec::new();
+    for line in text.lines().map(str::trim).filter(|l| !l.is_empty()) {
+        let name = line
+            .strip_prefix(top)
+            .and_then(|rest| rest.strip_prefix('/'))
+            .filter(|name| !name.is_empty() && !name.contains(char::is_whitespace))
+            .ok_or_else(|| err!("instantiated cells: unparsed line '{line}'"))?;
+        if names.iter().any(|n| n == name) {
+            bail!("instantiated cells: {name} is listed twice");
+        }
+        names.push(name.to_string());
+    }
+    Ok(names)
+}
+
+/// Every cell of the netlist with its instances, split by origin.
+pub fn cell_uses(netlist: &Netlist, library: &[String], instantiated: &[String]) -> Result<Vec<CellUse>> {
+    mapped_cells(netlist, library)?;
+    if let Some(lost) = instantiated.iter().find(|name| netlist.instance(name).is_err()) {
+        bail!("the RTL instantiates {lost}, which the netlist of {} lacks", netlist.module);
+    }
+    let mut groups: BTreeMap<(String, Origin), Vec<String>> = BTreeMap::new();
+    for instance in &netlist.instances {
+        let origin = if instantiated.contains(&instance.name) { Origin::Instantiated } else { Origin::Mapped };
+        groups.entry((instance.cell.clone(), origin)).or_default().push(instance.name.clone());
+    }
+    Ok(groups.into_iter().map(|((cell, origin), instances)| CellUse { cell, origin, instances }).collect())
+}
+
+// Expected cells
+
+#[derive(Deserialize)]
+#[serde(deny_unknown_fields)]
+struct ExpectedFile {
+    top: String,
+    #[serde(default)]
+    logic: Vec<String>,
+    #[serde(rename = "cell")]
+    cells: Vec<ExpectedCell>,
+}
+
+#[derive(Debug, Clone, PartialEq, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct ExpectedCell {
+    pub name: String,
+    pub origin: Origin,
+    pub count: usize,
+}
+
+/// What the mapped netlist of a design must hold: each listed cell in
+/// exactly its count, and the logic cells that ABC may use in any number.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Expected {
+    pub top: String,
+    pub logic: Vec<String>,
+    pub cells: Vec<ExpectedCell>,
+}
+
+impl Expected {
+    pub fn load(path: &Path) -> Result<Expected> {
+        let text = std::fs::read_to_string(path).map_err(|e| err!("can't read expected cells {}: {e}", path.display()))?;
+        Expected::parse(&text).map_err(|e| err!("{}: {e}", path.display()))
+    }
+
+    pub fn parse(text: &str) -> Result<Expected> {
+        let file: ExpectedFile = toml::from_str(text).map_err(|e| err!("{e}"))?;
+        if file.cells.is_empty() {
+            bail!("no cell is expected");
+        }
+        for (k, cell) in file.cells.iter().enumerate() {
+            if cell.count == 0 {
+                bail!("{} is expected {} zero times", cell.name, cell.origin);
+            }
+            if file.cells[..k].iter().any(|c| c.name == cell.name && c.origin == cell.origin) {
+                bail!("{} {} is listed twice", cell.name, cell.origin);
+            }
+            if cell.origin == Origin::Mapped && file.logic.contains(&cell.name) {
+                bail!("{} is both counted and free logic", cell.name);
+            }
+        }
+        Ok(Expected { top: file.top, logic: file.logic, cells: file.cells })
+    }
+
+    /// Fails with every difference between the uses and the expectation.
+    pub fn check(&self, uses: &[CellUse]) -> Result<()> {
+        let count = |name: &str, origin: Origin| uses.iter().find(|u| u.cell == name && u.origin == origin).map_or(0, |u| u.instances.len());
+        let mut problems = Vec::new();
+        for cell in &self.cells {
+            let found = count(&cell.name, cell.origin);
+            if found != cell.count {
+                problems.push(format!("{} {}: {found} found, {} expected", cell.name, cell.origin, cell.count));
+            }
+        }
+        for used in uses {
+            let listed = self.cells.iter().any(|c| c.name == used.cell && c.origin == used.origin);
+            let logic = used.origin == Origin::Mapped && self.logic.contains(&used.cell);
+            if !listed && !logic {
+                problems.push(format!("{} {}: {} found, none expected", used.cell, used.origin, used.instances.len()));
+            }
+        }
+        if problems.is_empty() { Ok(()) } else { bail!("the netlist of {} is not the one expected:\n{}", self.top, problems.join("\n")) }
+    }
+}
+
 // Yosys
 
 /// Fails on any warning or error in a Yosys log, ABC's included.
@@ -427,8 +564,11 @@ pub struct MapSetup {
     pub script: PathBuf,
     pub liberty: PathBuf,
     pub design: PathBuf,
+    /// the cells the netlist must hold, beside the design
+    pub expected: PathBuf,
     pub top: String,
     pub netlist: PathBuf,
+    pub instantiated: PathBuf,
     pub log: PathBuf,
 }
 
@@ -439,26 +579,34 @@ impl MapSetup {
             script: PathBuf::from("tcl/map_design.tcl"),
             liberty: liberty.to_path_buf(),
             design: design.to_path_buf(),
+            expected: design.with_extension("toml"),
             top: top.to_string(),
             netlist: out_dir.join(format!("{top}.v")),
+            instantiated: out_dir.join(format!("{top}_instantiated.txt")),
             log: out_dir.join(format!("{top}_yosys.log")),
         }
     }
 }
 
-/// Maps the design with Yosys and returns the count of each cell.
-pub fn map_design(setup: &MapSetup) -> Result<BTreeMap<String, usize>> {
-    for (what, path) in [("Liberty", &setup.liberty), ("design", &setup.design), ("Yosys script", &setup.script)] {
+/// Maps the design with Yosys and returns its cells by origin, which must
+/// be the ones expected.
+pub fn map_design(setup: &MapSetup) -> Result<Vec<CellUse>> {
+    for (what, path) in [("Liberty", &setup.liberty), ("design", &setup.design), ("expected cells", &setup.expected), ("Yosys script", &setup.script)] {
         if !path.is_file() {
             bail!("the {what} {} does not exist", path.display());
         }
+    }
+    let expected = Expected::load(&setup.expected)?;
+    if expected.top != setup.top {
+        bail!("{} describes {}, not the top {}", setup.expected.display(), expected.top, setup.top);
     }
     let library = liberty_cells(&std::fs::read_to_string(&setup.liberty)?).map_err(|e| err!("{}: {e}", setup.liberty.display()))?;
     if let Some(folder) = setup.netlist.parent() {
         std::fs::create_dir_all(folder)?;
     }
-    let _ = std::fs::remove_file(&setup.netlist);
-    let _ = std::fs::remove_file(&setup.log);
+    for stale in [&setup.netlist, &setup.instantiated, &setup.log] {
+        let _ = std::fs::remove_file(stale);
+    }
 
     // abc inside Yosys hangs with a long TMPDIR
     let output = Command::new(&setup.yosys)
@@ -472,6 +620,7 @@ pub fn map_design(setup: &MapSetup) -> Result<BTreeMap<String, usize>> {
         .env("USTRIP_DESIGN", &setup.design)
         .env("USTRIP_TOP", &setup.top)
         .env("USTRIP_NETLIST", &setup.netlist)
+        .env("USTRIP_INSTANTIATED", &setup.instantiated)
         .stdin(Stdio::null())
         .output()
         .map_err(|e| err!("can't start {}: {e}", setup.yosys.display()))?;
@@ -489,7 +638,11 @@ pub fn map_design(setup: &MapSetup) -> Result<BTreeMap<String, usize>> {
     if netlist.module != setup.top {
         bail!("{}: module {} is not the top {}", setup.netlist.display(), netlist.module, setup.top);
     }
-    mapped_cells(&netlist, &library)
+    let listed = std::fs::read_to_string(&setup.instantiated).map_err(|e| err!("Yosys wrote no list of instantiated cells {}: {e}", setup.instantiated.display()))?;
+    let instantiated = read_instantiated(&listed, &setup.top).map_err(|e| err!("{}: {e}", setup.instantiated.display()))?;
+    let uses = cell_uses(&netlist, &library, &instantiated).map_err(|e| err!("{}: {e}", setup.netlist.display()))?;
+    expected.check(&uses)?;
+    Ok(uses)
 }
 
 #[cfg(test)]
@@ -600,6 +753,143 @@ endmodule
     }
 
     #[test]
+    fn instantiated_cells_are_told_from_mapped_ones() {
+        let text = NETLIST.replace("sky130_fd_sc_hd__clkinv_2 _2_ (\n    .A(q[1]),\n    .Y(_1_)\n", "sky130_fd_sc_hd__clkbuf_4 tap (\n    .A(q[1]),\n    .X(_1_)\n");
+        let netlist = read_netlist(&text).unwrap();
+        let mut with_buffer = library();
+        with_buffer.push("sky130_fd_sc_hd__clkbuf_4".into());
+        let instantiated = read_instantiated("shift/tap\n", "shift").unwrap();
+        let uses = cell_uses(&netlist, &with_buffer, &instantiated).unwrap();
+        assert_eq!(uses.len(), 2, "{uses:?}");
+        assert_eq!(uses[0], CellUse { cell: "sky130_fd_sc_hd__clkbuf_4".into(), origin: Origin::Instantiated, instances: vec!["tap".into()] });
+        assert_eq!(uses[1], CellUse { cell: "sky130_fd_sc_hd__dfrtp_4".into(), origin: Origin::Mapped, instances: vec!["_3_".into(), "_4_".into()] });
+
+        let uses = cell_uses(&netlist, &with_buffer, &[]).unwrap();
+        assert!(uses.iter().all(|u| u.origin == Origin::Mapped));
+        assert!(cell_uses(&netlist, &with_buffer, &["nokit_tap".into()]).unwrap_err().0.contains("nokit_tap, which the netlist of shift lacks"));
+        assert!(cell_uses(&netlist, &library(), &instantiated).unwrap_err().0.contains("tap (sky130_fd_sc_hd__clkbuf_4)"));
+    }
+
+    #[test]
+    fn garbled_lists_of_instantiated_cells_fail() {
+        assert_eq!(read_instantiated("", "shift").unwrap(), Vec::<String>::new());
+        assert_eq!(read_instantiated("shift/a\n\nshift/b[0].c\n", "shift").unwrap(), vec!["a", "b[0].c"]);
+        for garbled in ["other/tap", "shift/", "shift/a b", "shift/a\nshift/a", "shifttap", "tap", "1 cells"] {
+            assert!(read_instantiated(garbled, "shift").is_err(), "{garbled}");
+        }
+    }
+
+    const EXPECTED: &str = "top = \"shift\"
+logic = [\"sky130_fd_sc_hd__clkinv_2\", \"sky130_fd_sc_hd__nand2_1\"]
+
+[[cell]]
+name = \"sky130_fd_sc_hd__dfrtp_4\"
+origin = \"mapped\"
+count = 2
+
+[[cell]]
+name = \"sky130_fd_sc_hd__clkbuf_4\"
+origin = \"instantiated\"
+count = 1
+";
+
+    fn uses(flops: usize, taps: usize, inverters: usize) -> Vec<CellUse> {
+        let named = |prefix: &str, count: usize| (0..count).map(|k| format!("{prefix}{k}")).collect::<Vec<_>>();
+        [
+            ("sky130_fd_sc_hd__dfrtp_4", Origin::Mapped, named("r", flops)),
+            ("sky130_fd_sc_hd__clkbuf_4", Origin::Instantiated, named("tap", taps)),
+            ("sky130_fd_sc_hd__clkinv_2", Origin::Mapped, named("u", inverters)),
+        ]
+        .into_iter()
+        .filter(|(_, _, instances)| !instances.is_empty())
+        .map(|(cell, origin, instances)| CellUse { cell: cell.into(), origin, instances })
+        .collect()
+    }
+
+    #[test]
+    fn expected_cells_in_exactly_their_count() {
+        let expected = Expected::parse(EXPECTED).unwrap();
+        expected.check(&uses(2, 1, 3)).unwrap();
+        expected.check(&uses(2, 1, 0)).unwrap();
+        assert!(expected.check(&uses(1, 1, 3)).unwrap_err().0.contains("sky130_fd_sc_hd__dfrtp_4 mapped: 1 found, 2 expected"));
+        assert!(expected.check(&uses(3, 1, 3)).unwrap_err().0.contains("3 found, 2 expected"));
+        assert!(expected.check(&uses(2, 0, 3)).unwrap_err().0.contains("sky130_fd_sc_hd__clkbuf_4 instantiated: 0 found, 1 expected"));
+        assert!(expected.check(&uses(2, 2, 3)).unwrap_err().0.contains("2 found, 1 expected"));
+    }
+
+    #[test]
+    fn a_missing_or_unexpected_cell_fails() {
+        let expected = Expected::parse(EXPECTED).unwrap();
+        assert!(expected.check(&uses(0, 1, 3)).unwrap_err().0.contains("dfrtp_4 mapped: 0 found"));
+
+        let mut mapped_tap = uses(2, 1, 3);
+        mapped_tap[1].origin = Origin::Mapped;
+        let error = expected.check(&mapped_tap).unwrap_err().0;
+        assert!(error.contains("clkbuf_4 instantiated: 0 found") && error.contains("clkbuf_4 mapped: 1 found, none expected"), "{error}");
+
+        let mut placed_inverter = uses(2, 1, 3);
+        placed_inverter[2].origin = Origin::Instantiated;
+        assert!(expected.check(&placed_inverter).unwrap_err().0.contains("clkinv_2 instantiated: 3 found, none expected"));
+
+        let mut latch = uses(2, 1, 3);
+        latch.push(CellUse { cell: "sky130_fd_sc_hd__dlxtp_1".into(), origin: Origin::Mapped, instances: vec!["l0".into()] });
+        assert!(expected.check(&latch).unwrap_err().0.contains("dlxtp_1 mapped: 1 found, none expected"));
+    }
+
+    #[test]
+    fn garbled_expectations_fail() {
+        assert!(Expected::parse(&EXPECTED.replace("origin = \"mapped\"", "origin = \"placed\"")).is_err());
+        assert!(Expected::parse(&EXPECTED.replace("count = 2", "count = 0")).unwrap_err().0.contains("zero times"));
+        assert!(Expected::parse(&EXPECTED.replace("count = 2", "count = -2")).is_err());
+        assert!(Expected::parse(&EXPECTED.replace("count = 2\n", "")).is_err());
+        assert!(Expected::parse(&EXPECTED.replace("top = \"shift\"\n", "")).is_err());
+        assert!(Expected::parse(&EXPECTED.replace("count = 2", "count = 2\nwidth = 1")).is_err());
+        assert!(Expected::parse(&EXPECTED.replace("clkbuf_4\"\norigin = \"instantiated\"", "dfrtp_4\"\norigin = \"mapped\"")).unwrap_err().0.contains("twice"));
+        assert!(Expected::parse(&EXPECTED.replace("\"sky130_fd_sc_hd__nand2_1\"]", "\"sky130_fd_sc_hd__dfrtp_4\"]")).unwrap_err().0.contains("both counted and free"));
+        assert!(Expected::parse("top = \"shift\"\ncell = []\n").unwrap_err().0.contains("no cell"));
+        assert!(Expected::parse("").is_err());
+    }
+
+    #[test]
+    fn the_designs_describe_their_own_tops() {
+        for (text, top) in [(include_str!("../../tests/cases/designs/lfsr7.toml"), "lfsr7"), (include_str!("../../tests/cases/designs/gated_bank.toml"), "gated_bank")] {
+            assert_eq!(Expected::parse(text).unwrap().top, top);
+        }
+    }
+
+    /// A flop that Yosys maps and a buffer that the RTL places by name, on
+    /// the committed library.
+    #[test]
+    fn an_instantiated_cell_is_reported_as_instantiated() {
+        let root = PathBuf::from(env!("CARGO_MANIFEST_DIR"));
+        let out = root.join("target/test-runs/map-instantiated");
+        let rtl = out.join("rtl");
+        std::fs::create_dir_all(&rtl).unwrap();
+        let design = rtl.join("toggle_tap.v");
+        std::fs::write(
+            &design,
+            "module toggle_tap (input clk, input rst_n, output reg q, output tap_out);\n\
+             \x20 always @(posedge clk or negedge rst_n)\n    if (!rst_n) q <= 1'b0;\n    else q <= ~q;\n\
+             \x20 sky130_fd_sc_hd__clkbuf_4 tap (.A(q), .X(tap_out));\nendmodule\n",
+        )
+        .unwrap();
+        let expected = "top = \"toggle_tap\"\nlogic = [\"sky130_fd_sc_hd__clkinv_2\", \"sky130_fd_sc_hd__nand2_1\"]\n\n\
+             [[cell]]\nname = \"sky130_fd_sc_hd__dfrtp_4\"\norigin = \"mapped\"\ncount = 1\n\n\
+             [[cell]]\nname = \"sky130_fd_sc_hd__clkbuf_4\"\norigin = \"instantiated\"\ncount = 1\n";
+        std::fs::write(rtl.join("toggle_tap.toml"), expected).unwrap();
+        let mut setup = MapSetup::new(&root.join("lib/tt/ustrip_tt.lib"), &design, "toggle_tap", &out);
+        setup.script = root.join("tcl/map_design.tcl");
+        let uses = map_design(&setup).unwrap();
+        let tap = uses.iter().find(|u| u.cell == "sky130_fd_sc_hd__clkbuf_4").unwrap();
+        assert_eq!((tap.origin, tap.instances.clone()), (Origin::Instantiated, vec!["tap".to_string()]));
+        assert!(uses.iter().all(|u| u.cell != "sky130_fd_sc_hd__clkbuf_4" || u.origin == Origin::Instantiated));
+
+        // the same run, told to expect a second flop
+        std::fs::write(rtl.join("toggle_tap.toml"), expected.replace("count = 1\n\n", "count = 2\n\n")).unwrap();
+        assert!(map_design(&setup).unwrap_err().0.contains("dfrtp_4 mapped: 1 found, 2 expected"));
+    }
+
+    #[test]
     fn a_missing_yosys_or_file_fails() {
         let root = PathBuf::from(env!("CARGO_MANIFEST_DIR"));
         let out = root.join("target/test-runs/map-missing");
@@ -612,5 +902,10 @@ endmodule
         assert!(map_design(&setup).unwrap_err().0.contains("can't start"));
         setup.liberty = root.join("tests/cases/designs/nokit.lib");
         assert!(map_design(&setup).unwrap_err().0.contains("does not exist"));
+        setup.liberty = liberty.clone();
+        setup.expected = out.join("nokit.toml");
+        assert!(map_design(&setup).unwrap_err().0.contains("expected cells"));
+        setup.expected = root.join("tests/cases/designs/gated_bank.toml");
+        assert!(map_design(&setup).unwrap_err().0.contains("describes gated_bank, not the top lfsr7"));
     }
 }

@@ -1,2 +1,3 @@
+pub mod gating;
 pub mod mapping;
 pub mod path;
