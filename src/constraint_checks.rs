@@ -75,6 +75,11 @@ impl Expected {
     fn band(&self) -> f64 {
         GLITCH * self.vdd
     }
+
+    /// Whether the row keeps the output at one level, as a removal does.
+    pub fn held(&self) -> bool {
+        self.from == self.to
+    }
 }
 
 /// What the judging output did in one run.
@@ -87,7 +92,7 @@ pub struct Response {
     pub settled: bool,
     /// largest distance from the final level once inside that band
     pub excursion: f64,
-    /// from the related edge to the last output crossing toward the final level
+    /// from the launching edge to the last output crossing toward the final level
     pub delay: Option<f64>,
 }
 
@@ -131,6 +136,13 @@ pub fn judge(kind: Kind, expected: &Expected, run: &Response, reference: Option<
     let band = expected.band();
     let settles = (run.end - expected.rail(expected.to)).abs() <= band;
     let stays = run.settled && run.excursion <= band;
+
+    // A row that keeps its output level has no pushout. For a clock gate
+    // this is the runt rule: a GCLK pulse past the band fails even when it
+    // has settled back by the end of the run.
+    if expected.held() {
+        return Ok(stays);
+    }
     Ok(match kind {
         Kind::Setup | Kind::Recovery => {
             let limit = (1.0 + PUSHOUT) * reference_delay(expected, reference)?;
@@ -299,6 +311,8 @@ struct Instance {
     init: BTreeMap<String, State>,
     /// event ramps of each input pin, relative to the related edge
     ramps: BTreeMap<String, Vec<Ramp>>,
+    /// crossing of the edge that the output delay is taken from
+    launch: f64,
 }
 
 impl Instance {
@@ -314,9 +328,18 @@ impl Instance {
 /// The runs of one row variant: its reference, if the kind has one, and one
 /// trial for each offset.
 struct Variant {
+    label: String,
     expected: Expected,
     reference: Option<String>,
     trials: Vec<String>,
+}
+
+/// The outcome of one offset over every row variant, with the figures that
+/// decided it.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Trial {
+    pub passes: bool,
+    pub figures: Vec<String>,
 }
 
 /// One check kind and edge of an arc at one point, simulated at a list of
@@ -330,34 +353,65 @@ pub struct CheckRun {
 impl CheckRun {
     /// Whether each offset passes in every row variant. The written limit is
     /// the worst over the variants, so a single failing variant fails the offset.
-    pub fn judge(&self, output: &JobOutput) -> Result<Vec<bool>> {
-        let with_delay = self.kind != Kind::Removal;
-        let mut passes = vec![true; self.variants.first().map_or(0, |v| v.trials.len())];
+    pub fn judge(&self, output: &JobOutput) -> Result<Vec<Trial>> {
+        let count = self.variants.first().map_or(0, |v| v.trials.len());
+        let mut trials = vec![Trial { passes: true, figures: Vec::new() }; count];
         for variant in &self.variants {
+            let with_delay = !variant.expected.held();
             let reference = match &variant.reference {
                 Some(point) => Some(Response::read(output, point, with_delay)?),
                 None => None,
             };
-            for (pass, point) in passes.iter_mut().zip(&variant.trials) {
+            for (trial, point) in trials.iter_mut().zip(&variant.trials) {
                 let run = Response::read(output, point, with_delay)?;
-                let verdict = judge(self.kind, &variant.expected, &run, reference.as_ref()).map_err(|e| err!("point {point}: {e}"))?;
-                *pass &= verdict;
+                let passes = judge(self.kind, &variant.expected, &run, reference.as_ref()).map_err(|e| err!("point {point}: {e}"))?;
+                trial.passes &= passes;
+                trial.figures.push(format!("{} {}", variant.label, figures(&variant.expected, &run, reference.as_ref())));
             }
         }
-        Ok(passes)
+        Ok(trials)
     }
+}
+
+/// The figures of one run, for the report.
+fn figures(expected: &Expected, run: &Response, reference: Option<&Response>) -> String {
+    let level = if expected.to { "VDD" } else { "ground" };
+    if expected.held() {
+        return if run.settled { format!("strays up to {:.3} V from {level}", run.excursion) } else { format!("never comes within the band of {level}") };
+    }
+    let mut text = format!("ends {:.3} V from {level}", (run.end - expected.rail(expected.to)).abs());
+    match run.delay {
+        Some(delay) => write!(text, ", delay {:.2} ps", delay / PS).unwrap(),
+        None => text.push_str(", no crossing"),
+    }
+    if let Some(delay) = reference.and_then(|r| r.delay) {
+        write!(text, " against {:.2} ps", delay / PS).unwrap();
+    }
+    if run.settled {
+        write!(text, ", strays {:.3} V once settled", run.excursion).unwrap();
+    }
+    text
 }
 
 type States = BTreeMap<String, State>;
 
 /// Rows of an arc, with their initial phases, whose constrained pin starts
 /// with `edge`: a rising pin or a high pulse for `Edge::Rise`.
-fn rows_of(arc: &Arc, edge: Edge) -> Vec<(&States, &States)> {
+fn rows_of(arc: &Arc, edge: Edge) -> Vec<(usize, &States, &States)> {
     arc.rows
         .iter()
         .zip(&arc.init)
-        .filter(|(row, _)| matches!(row.get(&arc.pin), Some(State::Edges(edges)) if edges[0] == edge))
+        .enumerate()
+        .filter(|(_, (row, _))| matches!(row.get(&arc.pin), Some(State::Edges(edges)) if edges[0] == edge))
+        .map(|(number, (row, init))| (number + 1, row, init))
         .collect()
+}
+
+/// Whether the output delay of a check is taken from the constrained pin's
+/// edge. A latch's setup is taken to its closing edge, which never moves Q,
+/// so D to Q is timed from D.
+fn launched_by_constrained(cell: &Cell, kind: Kind) -> bool {
+    kind == Kind::Setup && cell.storage.as_ref().is_some_and(|storage| storage.kind == "latch")
 }
 
 /// Builds the job that simulates `offsets` for the rows of one edge of an arc.
@@ -378,10 +432,13 @@ pub fn check_run(setup: &Setup, cell: &Cell, ports: &[String], arc: &Arc, edge: 
         _ => point.constrained.ok_or_else(|| err!("a {} check needs the constrained pin's slew", arc.kind))?,
     };
 
+    let from_constrained = launched_by_constrained(cell, kind);
     let mut instances = Vec::new();
     let mut variants = Vec::new();
-    for (row, init) in rows {
-        for states in expand_free(row) {
+    for (number, row, init) in rows {
+        let expanded = expand_free(row);
+        for (count, states) in expanded.iter().enumerate() {
+            let label = if expanded.len() > 1 { format!("row {number}.{}", count + 1) } else { format!("row {number}") };
             let (from, to) = match &states[output] {
                 State::Level(level) => (*level, *level),
                 State::Edges(edges) if edges.len() == 1 => (edges[0] == Edge::Fall, edges[0] == Edge::Rise),
@@ -392,8 +449,9 @@ pub fn check_run(setup: &Setup, cell: &Cell, ports: &[String], arc: &Arc, edge: 
             }
             let expected = Expected { vdd: corner.vdd, from, to };
 
-            let ramps_at = |offset: f64| -> Result<BTreeMap<String, Vec<Ramp>>> {
+            let ramps_at = |offset: f64| -> Result<(BTreeMap<String, Vec<Ramp>>, f64)> {
                 let mut ramps = BTreeMap::new();
+                let mut launch = 0.0;
                 let State::Edges(edges) = &states[&arc.pin] else { bail!("pin {} does not switch", arc.pin) };
                 if kind == Kind::PulseWidth {
                     if edges.len() != 2 {
@@ -413,19 +471,26 @@ pub fn check_run(setup: &Setup, cell: &Cell, ports: &[String], arc: &Arc, edge: 
                     let at = if kind.constrained_leads() { -offset } else { offset };
                     ramps.insert(arc.related.clone(), vec![Ramp::crossing_at(0.0, point.related, related, header)]);
                     ramps.insert(arc.pin.clone(), vec![Ramp::crossing_at(at, constrained_slew, edges[0], header)]);
+                    if from_constrained {
+                        launch = at;
+                    }
                 }
-                Ok(ramps)
+                Ok((ramps, launch))
+            };
+            let instance = |name: String, offset: f64| -> Result<Instance> {
+                let (ramps, launch) = ramps_at(offset)?;
+                Ok(Instance { name, states: states.clone(), init: init.clone(), ramps, launch })
             };
 
-            let mut variant = Variant { expected, reference: None, trials: Vec::new() };
-            if kind.has_reference() {
+            let mut variant = Variant { label, expected, reference: None, trials: Vec::new() };
+            if kind.has_reference() && !expected.held() {
                 let name = format!("i{}", instances.len());
-                instances.push(Instance { name: name.clone(), states: states.clone(), init: init.clone(), ramps: ramps_at(REFERENCE_OFFSET)? });
+                instances.push(instance(name.clone(), REFERENCE_OFFSET)?);
                 variant.reference = Some(name);
             }
             for &offset in offsets {
                 let name = format!("i{}", instances.len());
-                instances.push(Instance { name: name.clone(), states: states.clone(), init: init.clone(), ramps: ramps_at(offset)? });
+                instances.push(instance(name.clone(), offset)?);
                 variant.trials.push(name);
             }
             variants.push(variant);
@@ -480,12 +545,12 @@ pub fn check_run(setup: &Setup, cell: &Cell, ports: &[String], arc: &Arc, edge: 
         writeln!(measures, "echo \"settled = $&settled_{name}\"").unwrap();
         writeln!(measures, "echo \"excursion = $&excursion_{name}\"").unwrap();
         writeln!(measures, "echo \"end = $&end_{name}\"").unwrap();
-        if kind != Kind::Removal {
+        if !expected.held() {
             let (percent, direction, past) = if expected.to { (thresholds.output_rise, "rise", ">") } else { (thresholds.output_fall, "fall", "<") };
             let threshold = spice_number(percent / 100.0 * corner.vdd);
             writeln!(measures, "if end_{name} {past} {threshold}").unwrap();
             writeln!(measures, "  meas tran m_cross_{name} when {node}={threshold} {direction}=last").unwrap();
-            writeln!(measures, "  let delay_{name} = m_cross_{name} - {}", spice_number(event)).unwrap();
+            writeln!(measures, "  let delay_{name} = m_cross_{name} - {}", spice_number(event + instance.launch)).unwrap();
             writeln!(measures, "  echo \"crossed = 1\"").unwrap();
             writeln!(measures, "  echo \"delay = $&delay_{name}\"").unwrap();
             writeln!(measures, "else").unwrap();
@@ -571,8 +636,16 @@ pub fn hand_check_constraints(setup: &Setup, cell: &Cell, liberty_text: &str) ->
 
     let jobs: Vec<Job> = runs.iter().map(|(_, _, run)| run.job.clone()).collect();
     for ((label, value, run), output) in runs.iter().zip(setup.runner.run(&jobs)) {
-        let result = output.and_then(|output| run.judge(&output)).and_then(|passes| match passes.as_slice() {
-            [inside, outside] => verdict(label, *value, *inside, *outside),
+        let result = output.and_then(|output| run.judge(&output)).and_then(|trials| match trials.as_slice() {
+            [inside, outside] => {
+                let mut details = String::new();
+                for (name, trial) in [("inside", inside), ("outside", outside)] {
+                    for line in &trial.figures {
+                        write!(details, "\n    {name}: {line}").unwrap();
+                    }
+                }
+                verdict(label, *value, inside.passes, outside.passes).map(|line| format!("{}{details}\n", line.trim_end())).map_err(|e| err!("{e}{details}"))
+            }
             _ => bail!("{label}: expected two runs"),
         });
         results.push(result.map_err(|e| if e.0.starts_with(label.as_str()) { e } else { err!("{label}: {e}") }));
@@ -588,6 +661,11 @@ mod tests {
     const RISING: Expected = Expected { vdd: VDD, from: false, to: true };
     const FALLING: Expected = Expected { vdd: VDD, from: true, to: false };
     const LOW: Expected = Expected { vdd: VDD, from: false, to: false };
+    const HIGH: Expected = Expected { vdd: VDD, from: true, to: true };
+
+    fn kept(level: f64, excursion: f64) -> Response {
+        Response { start: level, end: level, settled: true, excursion, delay: None }
+    }
 
     fn rose(delay: f64) -> Response {
         Response { start: 0.002, end: 1.799, settled: true, excursion: 0.01, delay: Some(delay) }
@@ -736,5 +814,127 @@ mod tests {
         let points = event_points(&low).unwrap();
         assert_eq!(points[0].1, 1.0);
         assert!((points[1].1 - 0.2).abs() < 1e-12);
+    }
+
+    #[test]
+    fn runt_just_under_a_tenth_of_vdd_passes_and_just_past_fails() {
+        // GCLK held low in the disabling rows of a clock-gate setup and hold
+        for kind in [Kind::Setup, Kind::Hold] {
+            assert!(judge(kind, &LOW, &kept(0.001, 0.179), None).unwrap());
+            assert!(!judge(kind, &LOW, &kept(0.001, 0.181), None).unwrap());
+        }
+        let back_at_ground = Response { start: 0.001, end: 0.0, settled: true, excursion: 0.9, delay: None };
+        assert!(!judge(Kind::Setup, &LOW, &back_at_ground, None).unwrap());
+        assert!(!judge(Kind::Hold, &LOW, &back_at_ground, None).unwrap());
+    }
+
+    #[test]
+    fn latch_pushout_just_under_passes_and_just_past_fails() {
+        // D to Q of 250 ps with D 5 ns ahead of the closing edge
+        let reference = fell(250.0 * PS);
+        assert!(judge(Kind::Setup, &FALLING, &fell(274.9 * PS), Some(&reference)).unwrap());
+        assert!(!judge(Kind::Setup, &FALLING, &fell(275.1 * PS), Some(&reference)).unwrap());
+        let reference = rose(250.0 * PS);
+        assert!(judge(Kind::Setup, &RISING, &rose(274.9 * PS), Some(&reference)).unwrap());
+        assert!(!judge(Kind::Setup, &RISING, &rose(275.1 * PS), Some(&reference)).unwrap());
+    }
+
+    #[test]
+    fn a_held_output_that_moves_fails() {
+        for kind in [Kind::Setup, Kind::Hold, Kind::Removal] {
+            assert!(judge(kind, &HIGH, &kept(1.799, 0.179), None).unwrap());
+            assert!(!judge(kind, &HIGH, &kept(1.799, 0.181), None).unwrap());
+            let flipped = Response { start: 1.799, end: 0.002, settled: true, excursion: 1.797, delay: None };
+            assert!(!judge(kind, &HIGH, &flipped, None).unwrap());
+            let never = Response { start: 0.001, end: 1.799, settled: true, excursion: 1.798, delay: None };
+            assert!(!judge(kind, &LOW, &never, None).unwrap());
+        }
+        // the figures of a held row do not need a reference or a crossing
+        assert!(figures(&HIGH, &kept(1.799, 0.181), None).contains("0.181 V from VDD"));
+    }
+
+    #[test]
+    fn missing_or_garbled_figures_of_a_held_row_are_errors() {
+        assert!(judge(Kind::Setup, &LOW, &kept(0.001, f64::NAN), None).is_err());
+        assert!(judge(Kind::Hold, &LOW, &Response { end: f64::INFINITY, ..kept(0.001, 0.01) }, None).is_err());
+        // the initial phase left GCLK high where the row keeps it low
+        assert!(judge(Kind::Setup, &LOW, &kept(1.8, 0.0), None).is_err());
+
+        let text = "point = i0\nstart = 0.001\nend = 0.0\nsettled = 1\nexcursion = 0.2\n";
+        let output = crate::spice::parse_output(text, &["i0".into()]).unwrap();
+        assert_eq!(Response::read(&output, "i0", false).unwrap().excursion, 0.2);
+        let missing = crate::spice::parse_output(&text.replace("excursion = 0.2\n", ""), &["i0".into()]).unwrap();
+        assert!(Response::read(&missing, "i0", false).is_err());
+        let garbled = crate::spice::parse_output(&text.replace("settled = 1", "settled = -1"), &["i0".into()]).unwrap();
+        assert!(Response::read(&garbled, "i0", false).is_err());
+        assert!(crate::spice::parse_output(&text.replace("0.2", "0.2V"), &["i0".into()]).is_err());
+        assert!(crate::spice::parse_output(&text.replace("point = i0", "point = i1"), &["i0".into()]).is_err());
+    }
+
+    // Made-up cells in ngspice
+
+    use std::path::PathBuf;
+
+    use crate::kit::{kit_liberty_path, read_kit_header};
+    use crate::model::Corner;
+    use crate::spice::Runner;
+
+    /// Runs `offsets` of the first arc of a made-up cell at one point, with
+    /// no models loaded.
+    fn law_run(name: &str, cell_text: &str, netlist: &str, edge: Edge, point: Point, offsets: &[f64]) -> Result<(CheckRun, JobOutput)> {
+        let cell = Cell::parse(cell_text)?;
+        let work = PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("target/test-runs").join(name);
+        let _ = std::fs::remove_dir_all(&work);
+        std::fs::create_dir_all(work.join("netlists")).unwrap();
+        std::fs::write(work.join("netlists").join(format!("{}.spice", cell.name)), netlist).unwrap();
+        std::fs::write(work.join("models.lib"), ".lib tt\n.endl tt\n").unwrap();
+        let pdk_root = PathBuf::from(std::env::var("PDK_ROOT").expect("PDK_ROOT must be set"));
+        let kit = std::fs::read_to_string(kit_liberty_path(&pdk_root, "sky130hd", "tt").unwrap()).unwrap();
+        let header = read_kit_header(&kit).unwrap();
+        let corner = Corner { name: "tt".into(), section: "tt".into(), vdd: VDD, temp: 25.0, header, models: work.join("models.lib") };
+        let mut runner = Runner::new(&work.join("runs"));
+        runner.quiet = true;
+        let decks = PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("decks");
+        let setup = Setup { corner: &corner, netlists: work.join("netlists"), decks, runner: &runner };
+        let ports = netlist_ports(&setup, &cell)?;
+        let run = check_run(&setup, &cell, &ports, &cell.arcs[0], edge, point, offsets)?;
+        let output = runner.run(std::slice::from_ref(&run.job)).remove(0)?;
+        Ok((run, output))
+    }
+
+    /// A latch open while GATE is high, whose Q follows D 300 ps late
+    /// through a 12 ps RC. The pass current fades as GATE falls from 1.2 V
+    /// to 0.6 V, so D arriving after that never reaches Q.
+    fn law_latch(arc: &str) -> (String, String) {
+        let cell = format!(
+            "name = \"law_latch\"\n[[pin]]\nname = \"D\"\ndirection = \"input\"\n[[pin]]\nname = \"GATE\"\ndirection = \"input\"\nclock = true\n\
+             [[pin]]\nname = \"Q\"\ndirection = \"output\"\nfunction = \"IQ\"\n\
+             [storage]\nkind = \"latch\"\nstate = [\"IQ\", \"IQ_N\"]\nenable = \"GATE\"\ndata_in = \"D\"\n\
+             {arc}\n[[leakage]]\nstate = {{ D = \"0\", GATE = \"1\", Q = \"0\" }}\n"
+        );
+        let netlist = ".subckt law_latch D GATE VGND VNB VPB VPWR Q\n\
+                       t_late D 0 late 0 z0=100 td=300p\n\
+                       r_late late 0 100\n\
+                       b_pass 0 Q i='min(1,max(0,(v(GATE)-0.6)/0.6))*(v(late)-v(Q))/1k'\n\
+                       c_keep Q 0 10f\n.ends\n";
+        (cell, netlist.to_string())
+    }
+
+    #[test]
+    fn latch_setup_times_q_from_d() {
+        let arc = "[[arc]]\nkind = \"setup_falling\"\nrelated = \"GATE\"\npin = \"D\"\noutput = \"Q\"\n\
+                   init = { GATE = \"1\", D = \"0\", Q = \"0\" }\nrows = [ { GATE = \"F\", D = \"R\", Q = \"R\" } ]\n";
+        let (cell, netlist) = law_latch(arc);
+        let point = Point { related: 50.0 * PS, constrained: Some(50.0 * PS) };
+        let (run, output) = law_run("law-latch-setup", &cell, &netlist, Edge::Rise, point, &[1.0 * NS, 200.0 * PS]).unwrap();
+        let trials = run.judge(&output).unwrap();
+        assert!(trials[0].passes && !trials[1].passes, "{trials:?}");
+
+        // timed from GATE, the reference would be 5 ns shorter and negative
+        let variant = &run.variants[0];
+        let reference = Response::read(&output, variant.reference.as_ref().unwrap(), true).unwrap().delay.unwrap();
+        let early = Response::read(&output, &variant.trials[0], true).unwrap().delay.unwrap();
+        assert!(reference > 300.0 * PS && reference < 320.0 * PS, "{reference:e}");
+        assert!((early - reference).abs() < 0.5 * PS, "{early:e} against {reference:e}");
     }
 }
