@@ -388,7 +388,7 @@ fn figures(expected: &Expected, run: &Response, reference: Option<&Response>) ->
         write!(text, " against {:.2} ps", delay / PS).unwrap();
     }
     if run.settled {
-        write!(text, ", strays {:.3} V once settled", run.excursion).unwrap();
+        write!(text, ", at most {:.3} V off once in the band", run.excursion).unwrap();
     }
     text
 }
@@ -936,5 +936,61 @@ mod tests {
         let early = Response::read(&output, &variant.trials[0], true).unwrap().delay.unwrap();
         assert!(reference > 300.0 * PS && reference < 320.0 * PS, "{reference:e}");
         assert!((early - reference).abs() < 0.5 * PS, "{early:e} against {reference:e}");
+    }
+
+    #[test]
+    fn a_latch_hold_fails_when_q_moves() {
+        let arc = "[[arc]]\nkind = \"hold_falling\"\nrelated = \"GATE\"\npin = \"D\"\noutput = \"Q\"\n\
+                   init = { GATE = \"1\", D = \"0\", Q = \"0\" }\nrows = [ { GATE = \"F\", D = \"R\", Q = \"0\" } ]\n";
+        let (cell, netlist) = law_latch(arc);
+        let point = Point { related: 50.0 * PS, constrained: Some(50.0 * PS) };
+        let (run, output) = law_run("law-latch-hold", &cell, &netlist, Edge::Rise, point, &[0.0, -600.0 * PS]).unwrap();
+        assert!(run.variants[0].reference.is_none());
+        let trials = run.judge(&output).unwrap();
+        assert!(trials[0].passes && !trials[1].passes, "{trials:?}");
+        let moved = Response::read(&output, &run.variants[0].trials[1], false).unwrap();
+        assert!(moved.end > VDD - GLITCH * VDD, "{moved:?}");
+    }
+
+    /// A clock gate whose GCLK only ever shows a runt: CLK through a
+    /// differentiator with its time constant equal to the ramp, scaled so
+    /// that the runt peaks at `peak` when CLK's ramp ends, and back at ground
+    /// a few time constants later.
+    fn law_gate(arc: &str, ramp: f64, peak: f64) -> (String, String) {
+        let cell = format!(
+            "name = \"law_gate\"\n[[pin]]\nname = \"CLK\"\ndirection = \"input\"\nclock = true\n\
+             [[pin]]\nname = \"GATE\"\ndirection = \"input\"\n[[pin]]\nname = \"GCLK\"\ndirection = \"output\"\nclock = true\n{arc}"
+        );
+        let scale = peak / (VDD * (1.0 - (-1.0_f64).exp()));
+        let netlist = format!(
+            ".subckt law_gate CLK GATE VGND VNB VPB VPWR GCLK\n\
+             c_couple CLK edge 1p\n\
+             r_drain edge 0 {}\n\
+             b_out GCLK 0 v='{scale:e}*v(edge)'\n.ends\n",
+            spice_number(ramp / 1e-12)
+        );
+        (cell, netlist)
+    }
+
+    #[test]
+    fn a_gclk_runt_past_a_tenth_of_vdd_fails_even_when_it_settles() {
+        let arc = "[[arc]]\nkind = \"setup_rising\"\nrelated = \"CLK\"\npin = \"GATE\"\noutput = \"GCLK\"\n\
+                   rows = [ { CLK = \"R\", GATE = \"F\", GCLK = \"0\" } ]\n";
+        let point = Point { related: 100.0 * PS, constrained: Some(100.0 * PS) };
+        let header = {
+            let pdk_root = PathBuf::from(std::env::var("PDK_ROOT").expect("PDK_ROOT must be set"));
+            read_kit_header(&std::fs::read_to_string(kit_liberty_path(&pdk_root, "sky130hd", "tt").unwrap()).unwrap()).unwrap()
+        };
+        let ramp = ramp_time(point.related, &header, Edge::Rise);
+        for (name, peak, passes) in [("law-gate-under", 0.95 * GLITCH * VDD, true), ("law-gate-past", 1.05 * GLITCH * VDD, false)] {
+            let (cell, netlist) = law_gate(arc, ramp, peak);
+            let (run, output) = law_run(name, &cell, &netlist, Edge::Fall, point, &[200.0 * PS, -200.0 * PS]).unwrap();
+            assert!(run.variants[0].reference.is_none());
+            let trials = run.judge(&output).unwrap();
+            assert!(trials.iter().all(|t| t.passes == passes), "{name}: {trials:?}");
+            let response = Response::read(&output, &run.variants[0].trials[0], false).unwrap();
+            assert!((response.excursion - peak).abs() < 0.01 * peak, "{name}: {response:?} against {peak}");
+            assert!(response.end.abs() < 0.01, "{name}: the runt has not settled, {response:?}");
+        }
     }
 }
