@@ -380,15 +380,13 @@ fn figures(expected: &Expected, run: &Response, reference: Option<&Response>) ->
         return if run.settled { format!("strays up to {:.3} V from {level}", run.excursion) } else { format!("never comes within the band of {level}") };
     }
     let mut text = format!("ends {:.3} V from {level}", (run.end - expected.rail(expected.to)).abs());
-    match run.delay {
-        Some(delay) => write!(text, ", delay {:.2} ps", delay / PS).unwrap(),
-        None => text.push_str(", no crossing"),
+    match (run.delay, reference.and_then(|r| r.delay)) {
+        (Some(delay), Some(normal)) => write!(text, ", delay {:.2} ps against {:.2} ps", delay / PS, normal / PS).unwrap(),
+        (Some(delay), None) => write!(text, ", crosses {:.2} ps after the first edge", delay / PS).unwrap(),
+        (None, _) => text.push_str(", no crossing"),
     }
-    if let Some(delay) = reference.and_then(|r| r.delay) {
-        write!(text, " against {:.2} ps", delay / PS).unwrap();
-    }
-    if run.settled {
-        write!(text, ", at most {:.3} V off once in the band", run.excursion).unwrap();
+    if run.settled && run.excursion > expected.band() {
+        write!(text, ", then strays {:.3} V", run.excursion).unwrap();
     }
     text
 }
@@ -532,6 +530,9 @@ pub fn check_run(setup: &Setup, cell: &Cell, ports: &[String], arc: &Arc, edge: 
         let variant = variants.iter().find(|v| v.reference.as_ref() == Some(name) || v.trials.contains(name)).expect("instance of a variant");
         let expected = variant.expected;
         let node = format!("v({name}_{output})");
+        // The stay window opens where the first ramp of the event starts and
+        // runs to the end. For a clock gate CLK stays high to the end, so the
+        // window holds the whole high phase.
         let window = spice_number(event + instance.first_start());
         writeln!(measures, "echo \"point = {name}\"").unwrap();
         writeln!(measures, "meas tran m_start_{name} find {node} at={window}").unwrap();
@@ -601,6 +602,9 @@ pub fn edges_of(arc: &Arc) -> Vec<Edge> {
 /// Simulates every check of a cell at the middle point of its written table,
 /// just inside and just outside the written value.
 pub fn hand_check_constraints(setup: &Setup, cell: &Cell, liberty_text: &str) -> Result<()> {
+    if !cell.arcs.iter().any(|a| CONSTRAINT_KINDS.contains(&a.kind.as_str())) {
+        bail!("{} has no timing checks to hand check", cell.name);
+    }
     let ports = netlist_ports(setup, cell)?;
     let mut runs = Vec::new();
     let mut results = Vec::new();
@@ -879,19 +883,28 @@ mod tests {
     use crate::model::Corner;
     use crate::spice::Runner;
 
-    /// Runs `offsets` of the first arc of a made-up cell at one point, with
-    /// no models loaded.
-    fn law_run(name: &str, cell_text: &str, netlist: &str, edge: Edge, point: Point, offsets: &[f64]) -> Result<(CheckRun, JobOutput)> {
-        let cell = Cell::parse(cell_text)?;
-        let work = PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("target/test-runs").join(name);
-        let _ = std::fs::remove_dir_all(&work);
-        std::fs::create_dir_all(work.join("netlists")).unwrap();
-        std::fs::write(work.join("netlists").join(format!("{}.spice", cell.name)), netlist).unwrap();
+    /// A corner with the kit's thresholds and no device models.
+    fn law_corner(work: &std::path::Path) -> Corner {
         std::fs::write(work.join("models.lib"), ".lib tt\n.endl tt\n").unwrap();
         let pdk_root = PathBuf::from(std::env::var("PDK_ROOT").expect("PDK_ROOT must be set"));
         let kit = std::fs::read_to_string(kit_liberty_path(&pdk_root, "sky130hd", "tt").unwrap()).unwrap();
         let header = read_kit_header(&kit).unwrap();
-        let corner = Corner { name: "tt".into(), section: "tt".into(), vdd: VDD, temp: 25.0, header, models: work.join("models.lib") };
+        Corner { name: "tt".into(), section: "tt".into(), vdd: VDD, temp: 25.0, header, models: work.join("models.lib") }
+    }
+
+    fn law_work(name: &str) -> PathBuf {
+        let work = PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("target/test-runs").join(name);
+        let _ = std::fs::remove_dir_all(&work);
+        std::fs::create_dir_all(work.join("netlists")).unwrap();
+        work
+    }
+
+    /// Runs `offsets` of the first arc of a made-up cell at one point.
+    fn law_run(name: &str, cell_text: &str, netlist: &str, edge: Edge, point: Point, offsets: &[f64]) -> Result<(CheckRun, JobOutput)> {
+        let cell = Cell::parse(cell_text)?;
+        let work = law_work(name);
+        std::fs::write(work.join("netlists").join(format!("{}.spice", cell.name)), netlist).unwrap();
+        let corner = law_corner(&work);
         let mut runner = Runner::new(&work.join("runs"));
         runner.quiet = true;
         let decks = PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("decks");
@@ -900,6 +913,21 @@ mod tests {
         let run = check_run(&setup, &cell, &ports, &cell.arcs[0], edge, point, offsets)?;
         let output = runner.run(std::slice::from_ref(&run.job)).remove(0)?;
         Ok((run, output))
+    }
+
+    #[test]
+    fn a_cell_with_no_timing_checks_fails_the_hand_check() {
+        let work = law_work("nokit-inv");
+        let corner = law_corner(&work);
+        let runner = Runner::new(&work.join("runs"));
+        let setup = Setup { corner: &corner, netlists: work.join("netlists"), decks: PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("decks"), runner: &runner };
+        let cell = Cell::parse(
+            "name = \"nokit_inv\"\n[[pin]]\nname = \"A\"\ndirection = \"input\"\n[[pin]]\nname = \"Y\"\ndirection = \"output\"\nfunction = \"!A\"\n\
+             [[arc]]\nkind = \"combinational\"\nrelated = \"A\"\npin = \"Y\"\nsense = \"negative_unate\"\nrows = [ { A = \"R\", Y = \"F\" } ]\n",
+        )
+        .unwrap();
+        let error = hand_check_constraints(&setup, &cell, "library (nokit) { }").unwrap_err().0;
+        assert!(error.contains("no timing checks"), "{error}");
     }
 
     /// A latch open while GATE is high, whose Q follows D 300 ps late
