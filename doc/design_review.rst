@@ -4,7 +4,8 @@ Design review
 Each row is a case in which the design, as first planned, gives a wrong or unchecked figure. Rows 1 to 9
 come from the review of the architecture, which worked the cases from the kit's tables and small models
 without simulation. Rows 10 to 14 are the cases of the second review of the plan (issue 4). Rows 15 to
-21 were found while building the first cell, and rows from 22 on while building dfrtp_4. A row whose part
+21 were found while building the first cell, rows 22 to 30 while building dfrtp_4, and rows from 31 on
+while building the scan, enable, latch and clock-gate cells. A row whose part
 is not built yet names its pending row in ``signoff/pending``.
 
 .. list-table::
@@ -267,3 +268,54 @@ is not built yet names its pending row in ``signoff/pending``.
        The CI sample's fresh dfrtp_4 hold tables came out byte-equal to the committed ones after the
        change.
      - Test ``a_hold_that_speeds_clock_to_output_up_fails_too``; the sign-off's ``rebuilt`` check.
+   * - 31
+     - A setup or hold row in which the constrained pin can't change the output, such as sdfxtp_1's
+       scan enable with D equal to SCD, has no limit to find: the search either runs off its window
+       or returns the noise of a race that does not matter.
+     - medium
+     - Each setup and hold row is evaluated through the storage function at both levels of its pin,
+       and a row in which both give the same stored value is refused, as is a row whose output does
+       not end at the stored value.
+     - Unit tests ``a_scan_enable_row_with_d_equal_to_scd_is_refused`` and
+       ``held_outputs_follow_the_enable_and_the_gate``.
+   * - 32
+     - Rows whose output must hold (edfxtp_1's enable falling in time, the clock gate disabled in
+       time, data moving after the latch has closed) could not be written, because a setup or hold
+       row had to move its output, and a settle-only rule would pass a runt.
+     - high
+     - Such a row keeps its output at a level and fails an offset where the output leaves 10 % of VDD
+       of it at any time from the related edge to the end of the run. It has no pushout.
+     - Unit test ``a_gclk_runt_past_a_tenth_of_vdd_fails_though_it_settles`` (a made-up gate whose
+       runt settles to 0); the one-point checks of every held row in CI.
+   * - 33
+     - The delay runs stopped 12 kohm times the load after the edge, and dlxtp_1 into the 600 fF
+       probe of the largest load did not reach 80 % of its swing by then, so the slew measure failed.
+     - medium
+     - The run goes on for 30 kohm times the load.
+     - The first development run, which failed on dlxtp_1 D to Q.
+   * - 34
+     - An initial phase that moves a weak output leaves it charging a large load at the edge.
+       sdfxtp_1, dlxtp_1 and dlclkp_2 drew 24 uA, 1.1 uA and 0.39 uA 10 ns after the phase into the
+       600 fF probe, and the quiet check failed, as it should.
+     - medium
+     - The edge comes 100 ps a fF of the run's largest load later (ten time constants of 10 kohm), and
+       the points go to the runs in order of load.
+     - Unit test ``initial_pulses_come_before_the_settle_step_and_the_edge``; the first development
+       run, which failed on the three cells.
+   * - 35
+     - The CLK pulse widths of sdfxtp_1 and edfxtp_1 came from rows in which Q rises through D. The
+       sign-off found the cells still failing 9 to 10 ps above the written width where Q falls, or
+       where the scan side of the mux carries the data.
+     - high
+     - Pulse-width rows move Q both ways, and on sdfxtp_1 through both sides of the mux; the widest
+       row is written.
+     - The sign-off's ``arcs`` check (196 of 196 items on the development library).
+   * - 36
+     - An input's own ``internal_power`` was written without a ``when``, although its rows hold the
+       other inputs at one state. sdfxtp_1 D toggling with CLK and SCE low takes 35.9 fJ for a rise and
+       a fall, and 0 to 10 fJ in the other states, so a reader would take the worst state for every one.
+     - medium
+     - The group names the levels that every row of the pin holds in a ``when`` (``!CLK&!SCE`` for
+       sdfxtp_1 D).
+     - Unit tests ``pin_power_sits_on_its_input_in_pj`` and ``a_pin_whose_rows_share_no_level_gets_no_when``;
+       ``tests/cases/sdfxtp_1_d_energy.sp`` simulates every state; the sign-off's energy item.

@@ -240,6 +240,43 @@ instances and side inputs held at their non-controlling levels. The launch flop'
 initial phase. The data arrival at the capture flop's D pin must be within 10 % of OpenSTA's, the
 specification's bound for whole timed paths.
 
+A second design, ``tests/cases/designs/gated_bank.v``, uses the sequential cells the way our users do:
+a four-bit bank with a write enable, an enable flop, a transparent latch and a scan flop. The same
+script reads it as SystemVerilog, logs the intended ``always_latch`` without a warning, and runs
+Yosys's ``clockgate`` pass on the written library before ``dfflibmap``. A file beside each design
+(``gated_bank.toml``, ``lfsr7.toml``) lists the cells the netlist must hold, with their counts and
+whether Yosys maps them or the RTL places them by name. The mapping report names both kinds, and a
+count that differs, a cell that is missing or one not in the library fails the step.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - In gated_bank
+     - How it gets there
+   * - dlclkp_2
+     - 1
+     - ``clockgate -liberty`` in front of the four bank flops, which share the ``load`` enable
+   * - dfrtp_4
+     - 4
+     - ``dfflibmap``, the bank with its reset
+   * - edfxtp_1
+     - 1
+     - ``dfflibmap``, which maps an enable flop onto the ``next_state`` with DE
+   * - dlxtp_1
+     - 1
+     - ``dfflibmap``, from the ``latch`` group
+   * - sdfxtp_1
+     - 1
+     - placed by name in the RTL, because Yosys does not infer scan
+
+``ustrip gating-check`` then reads the mapped netlist and our library in OpenSTA (``tcl/gating.tcl``)
+and reports the setup and hold check that OpenSTA infers at the GATE pin of every dlclkp_2. OpenSTA 3.1
+has no clock-gating report of its own, and ``report_check_types -clock_gating_setup`` covers only the
+gating checks it infers on ordinary gates, so the script runs ``report_checks`` to each GATE pin. The
+step fails on a warning, on a report line it can't read, and on a gate without exactly one setup and
+one hold check. Slack is printed and not judged.
+
 Test wires (not built yet)
 --------------------------
 
