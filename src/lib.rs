@@ -16,3 +16,4 @@ pub mod studies;
 
 pub use error::{Error, Result};
 pub mod constraint_checks;
+pub mod review_cases;

@@ -97,6 +97,13 @@ enum Command {
         #[arg(long, default_value = "clk")]
         clock: String,
     },
+    /// Run the review's GCLK runt and latch setup cases and judge them against the written limits
+    ReviewCases {
+        #[arg(long)]
+        corner: String,
+        #[arg(long, default_value = "build/lib/tt/ustrip_tt.lib")]
+        liberty: PathBuf,
+    },
     /// Fail when an accuracy gate stands in the pending list
     CheckPending {
         #[arg(default_value = "signoff/pending")]
@@ -453,6 +460,15 @@ fn path_check_command(corner_name: &str, liberty: &Path, top: &str, clock: &str)
     Ok(())
 }
 
+fn review_cases_command(corner_name: &str, liberty: &Path) -> Result<()> {
+    let corner = corner_from_header(corner_name, liberty)?;
+    let text = std::fs::read_to_string(liberty).map_err(|e| err!("can't read {}: {e}", liberty.display()))?;
+    let runner = Runner::new(Path::new("build/runs/review-cases"));
+    let setup = Setup { corner: &corner, netlists: absolute("build/extracted")?, decks: PathBuf::from("decks"), runner: &runner };
+    ustrip::review_cases::review_cases(&setup, Path::new("cells"), Path::new("tests/cases/review"), &text)
+        .map_err(|e| err!("{}: {e}", liberty.display()))
+}
+
 fn main() -> ExitCode {
     let cli = Cli::parse();
     let result = match cli.command {
@@ -464,6 +480,7 @@ fn main() -> ExitCode {
         }
         Command::MapDesign { liberty, design, top } => map_design_command(&liberty, &design, &top),
         Command::PathCheck { corner, liberty, top, clock } => path_check_command(&corner, &liberty, &top, &clock),
+        Command::ReviewCases { corner, liberty } => review_cases_command(&corner, &liberty),
         Command::CheckPending { path } => std::fs::read_to_string(&path)
             .map_err(|e| err!("can't read {}: {e}", path.display()))
             .and_then(|text| ustrip::pending::check(&text))
