@@ -92,18 +92,21 @@ is not built yet names its pending row in ``signoff/pending``.
        "settles to the captured value" rule accepts.
      - high
      - Clock-gating setup and hold pass an offset only if GCLK stays below 10 % of VDD through the CLK
-       high phase (``doc/method.rst``, constraints). On the setup side this moves the limit from 141.7 to
+       high phase (``doc/method.rst``, checks). On the setup side this moves the limit from 141.7 to
        154 ps in the run below.
-     - Not built yet: ``unbuilt:clock-gate-checks``, ``review:gclk-runt``. Simulated by
-       ``tests/cases/review/gclk_runt.sp``, reported in ``reports/review_cases.md``.
+     - Unit test ``a_gclk_runt_past_a_tenth_of_vdd_fails_though_it_settles``; the dlclkp_2 one-point
+       checks in CI; ``ustrip review-cases`` in CI runs the case's circuit against the written limits.
+       The setup side passes. The hold side misses between grid points and stands in
+       ``signoff/pending`` as ``miss:review-gclk-hold``.
    * - 11
      - dlxtp_1 setup taken where Q only just settles: at tt, Q settles for D 193.5 ps before GATE falls,
        with a D to Q delay of 900 ps against 364 ps normally, so a path at that limit is optimistic.
      - high
      - Latch setup is the offset at which D to Q delay is 10 % above its value with D 5 ns earlier, and
        Q must still settle. That gives 206 ps in the run below.
-     - Not built yet: ``unbuilt:latch-checks``, ``review:latch-setup``. Simulated by
-       ``tests/cases/review/latch_setup.sp``, reported in ``reports/review_cases.md``.
+     - Unit test ``latch_setup_is_judged_on_d_to_q_from_either_side``; the dlxtp_1 one-point checks in
+       CI; ``ustrip review-cases`` in CI, which misses by a few ps at the case's 5 fF load and stands in
+       ``signoff/pending`` as ``miss:review-latch-setup``.
    * - 12
      - The constraint check reruns the same bisection, so a swapped table or a wrong reference edge
        passes. Pulse width and pin capacitance had no bound of our own.
@@ -115,7 +118,7 @@ is not built yet names its pending row in ``signoff/pending``.
        ``constraint_check.sp`` in CI. The sign-off's faults ``setup_tables_swapped`` and
        ``pulse_width_doubled`` must fail that check. At the middle point the check can see a swap of
        two tables only where they differ by more than twice its margin, and says so where they don't.
-       The latch and clock-gate checks wait for ``review:constraint-checks``.
+       The same check runs on every kind and edge of sdfxtp_1, edfxtp_1, dlxtp_1 and dlclkp_2.
    * - 13
      - dfrtp_4 removal measured by moving RESET_B falling: Q ends at 0 for every offset, and a
        first-crossing check returns about 380 ps, the race of reset against clock-to-Q, where the

@@ -522,7 +522,8 @@ fn review_cases_command(corner_name: &str, liberty: &Path) -> Result<()> {
     let text = std::fs::read_to_string(liberty).map_err(|e| err!("can't read {}: {e}", liberty.display()))?;
     let runner = Runner::new(Path::new("build/runs/review-cases"));
     let setup = Setup { corner: &corner, netlists: absolute("build/extracted")?, decks: PathBuf::from("decks"), runner: &runner };
-    ustrip::review_cases::review_cases(&setup, Path::new("cells"), Path::new("tests/cases/review"), &text)
+    let pending = std::fs::read_to_string("signoff/pending").map_err(|e| err!("can't read signoff/pending: {e}"))?;
+    ustrip::review_cases::review_cases(&setup, Path::new("cells"), Path::new("tests/cases/review"), &text, &pending)
         .map_err(|e| err!("{}: {e}", liberty.display()))
 }
 

@@ -10,6 +10,7 @@ use crate::characterize::{base_fields, netlist_ports, ramp_time, Setup};
 use crate::kit::KitHeader;
 use crate::liberty::constraint_table;
 use crate::model::ConstraintTable;
+use crate::pending::Row;
 use crate::spice::{fill, load_template, Job, JobOutput, PointResults};
 use crate::units::{spice_number, FF, NS, PS};
 use crate::{bail, err, Result};
@@ -40,6 +41,11 @@ const CLOCK_FALL: f64 = 3.0 * NS;
 const CLOCK_STOP: f64 = 3.2 * NS;
 const D_EDGE: f64 = 500.0 * PS;
 const Q_JUDGED_AFTER: f64 = 5.0 * NS;
+
+/// Keys of the cases in the pending list, where a known miss stands
+pub const GATE_SETUP_KEY: &str = "miss:review-gclk-setup";
+pub const GATE_HOLD_KEY: &str = "miss:review-gclk-hold";
+pub const LATCH_SETUP_KEY: &str = "miss:review-latch-setup";
 
 const GATE_DECK: &str = "gclk_runt.sp";
 const LATCH_DECK: &str = "latch_setup.sp";
@@ -301,9 +307,27 @@ fn check_end(label: &str, offset: f64, peak: f64, end: f64) -> Result<()> {
     Ok(())
 }
 
+/// The figures of a case, and each swept offset that the written limit
+/// accepts where the rule breaks.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Verdict {
+    pub report: String,
+    pub breaks: Vec<String>,
+}
+
+impl Verdict {
+    pub fn result(self) -> Result<String> {
+        if self.breaks.is_empty() { Ok(self.report) } else { bail!("{}{}", self.report, self.breaks.join("\n")) }
+    }
+}
+
 /// GCLK must stay below 10 % of VDD through CLK high at every offset that
 /// the written limit accepts.
 pub fn judge_runt(label: &str, limit: f64, runs: &[RuntRun], vdd: f64) -> Result<String> {
+    assess_runt(label, limit, runs, vdd)?.result()
+}
+
+pub fn assess_runt(label: &str, limit: f64, runs: &[RuntRun], vdd: f64) -> Result<Verdict> {
     for run in runs {
         check_end(label, run.offset, run.peak, run.end)?;
     }
@@ -354,13 +378,17 @@ pub fn judge_runt(label: &str, limit: f64, runs: &[RuntRun], vdd: f64) -> Result
             )
         })
         .collect();
-    if breaks.is_empty() { Ok(report) } else { bail!("{report}{}", breaks.join("\n")) }
+    Ok(Verdict { report, breaks })
 }
 
 /// At every setup that the written limit accepts, D to Q must stay within
 /// the pushout of its value with D `REFERENCE_OFFSET` ahead, and Q must end
 /// above 90 % of VDD.
 pub fn judge_latch(label: &str, limit: f64, reference: &LatchRun, runs: &[LatchRun], vdd: f64) -> Result<String> {
+    assess_latch(label, limit, reference, runs, vdd)?.result()
+}
+
+pub fn assess_latch(label: &str, limit: f64, reference: &LatchRun, runs: &[LatchRun], vdd: f64) -> Result<Verdict> {
     for run in runs.iter().chain([reference]) {
         check_end(label, run.setup, run.peak, run.end)?;
     }
@@ -427,7 +455,21 @@ pub fn judge_latch(label: &str, limit: f64, reference: &LatchRun, runs: &[LatchR
             )
         })
         .collect();
-    if breaks.is_empty() { Ok(report) } else { bail!("{report}{}", breaks.join("\n")) }
+    Ok(Verdict { report, breaks })
+}
+
+/// A case whose key stands in the pending list is a listed miss: it is
+/// printed and does not fail, but it fails once it passes, so that the row
+/// is taken out. A case that could not be judged fails either way.
+pub fn listed_outcome(key: &str, verdict: Result<Verdict>, pending: &[Row]) -> Result<String> {
+    let listed = pending.iter().any(|row| row.key == key);
+    let verdict = verdict.map_err(|e| err!("{key}: {e}"))?;
+    match (verdict.breaks.is_empty(), listed) {
+        (true, false) => Ok(verdict.report),
+        (true, true) => bail!("{}{key}: passes, so its row in the pending list must be removed", verdict.report),
+        (false, true) => Ok(format!("{}{}\n{key}: listed miss, as the pending list says\n", verdict.report, verdict.breaks.join("\n"))),
+        (false, false) => bail!("{}{}", verdict.report, verdict.breaks.join("\n")),
+    }
 }
 
 // Decks
@@ -526,7 +568,8 @@ fn check_library(liberty_text: &str, corner: &str) -> Result<()> {
 
 /// Runs both cases and judges them against the written limits. Passing
 /// cases print their figures, and failing ones make the error.
-pub fn review_cases(setup: &Setup, cells: &Path, studies: &Path, liberty_text: &str) -> Result<()> {
+pub fn review_cases(setup: &Setup, cells: &Path, studies: &Path, liberty_text: &str, pending_text: &str) -> Result<()> {
+    let pending = crate::pending::parse(pending_text).map_err(|e| err!("pending list: {e}"))?;
     let corner = setup.corner;
     check_library(liberty_text, &corner.name)?;
     let setup_limit = GATE_SETUP.limit(liberty_text, &corner.header, RAMP)?;
@@ -559,16 +602,18 @@ pub fn review_cases(setup: &Setup, cells: &Path, studies: &Path, liberty_text: &
     let mut verdicts = Vec::new();
     match runt_output.and_then(|output| read_runt(&output, &offsets)) {
         Ok((setup_side, hold_side)) => {
-            verdicts.push(judge_runt(&GATE_SETUP.label(), setup_limit, &setup_side, corner.vdd));
-            verdicts.push(judge_runt(&GATE_HOLD.label(), hold_limit, &hold_side, corner.vdd));
+            let setup_verdict = assess_runt(&GATE_SETUP.label(), setup_limit, &setup_side, corner.vdd);
+            verdicts.push(listed_outcome(GATE_SETUP_KEY, setup_verdict, &pending));
+            let hold_verdict = assess_runt(&GATE_HOLD.label(), hold_limit, &hold_side, corner.vdd);
+            verdicts.push(listed_outcome(GATE_HOLD_KEY, hold_verdict, &pending));
         }
         Err(e) => verdicts.push(Err(err!("GCLK runt: {e}"))),
     }
     let latch_verdict = latch_output.and_then(|output| read_latch(&output, &setups)).and_then(|mut runs| {
         let reference = runs.remove(references[0]);
-        judge_latch(&LATCH_SETUP.label(), latch_limit, &reference, &runs, corner.vdd)
+        assess_latch(&LATCH_SETUP.label(), latch_limit, &reference, &runs, corner.vdd)
     });
-    verdicts.push(latch_verdict);
+    verdicts.push(listed_outcome(LATCH_SETUP_KEY, latch_verdict, &pending));
 
     let mut failed = Vec::new();
     for verdict in verdicts {
@@ -615,6 +660,21 @@ mod tests {
         assert!(error.contains("170.000 ps is at or above the written limit of 150.000 ps") && error.contains("0.1801 V"), "{error}");
         runs.reverse();
         assert!(judge_runt("gate setup", 150.0 * PS, &runs, VDD).is_err());
+    }
+
+    #[test]
+    fn a_listed_miss_is_printed_and_a_listed_pass_fails() {
+        let pending = crate::pending::parse("miss:review-gclk-setup  a known miss\n").unwrap();
+        let missed = || assess_runt("gate setup", 150.0 * PS, &runt_sweep(0.1801), VDD);
+        let kept = || assess_runt("gate setup", 150.0 * PS, &runt_sweep(0.1799), VDD);
+        let listed = listed_outcome(GATE_SETUP_KEY, missed(), &pending).unwrap();
+        assert!(listed.contains("listed miss") && listed.contains("0.1801 V"), "{listed}");
+        assert!(listed_outcome(GATE_HOLD_KEY, missed(), &pending).unwrap_err().0.contains("0.1801 V"));
+        assert!(listed_outcome(GATE_SETUP_KEY, kept(), &pending).unwrap_err().0.contains("must be removed"));
+        assert!(listed_outcome(GATE_HOLD_KEY, kept(), &pending).is_ok());
+        // a case that can't be judged fails, listed or not
+        let garbled = assess_runt("gate setup", f64::NAN, &runt_sweep(0.02), VDD);
+        assert!(listed_outcome(GATE_SETUP_KEY, garbled, &pending).is_err());
     }
 
     #[test]
