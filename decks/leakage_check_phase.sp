@@ -10,7 +10,7 @@ xdut {ports} {cell}
 
 .control
 set num_threads=1
-tran 1n {stop} 0 100n
+tran 1n {stop} 0 1u
 echo "point = check"
 meas tran m_current find i(vmeter) at={probe}
 echo "current = $&m_current"

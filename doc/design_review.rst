@@ -322,3 +322,13 @@ is not built yet names its pending row in ``signoff/pending``.
        sdfxtp_1 D).
      - Unit tests ``pin_power_sits_on_its_input_in_pj`` and ``a_pin_whose_rows_share_no_level_gets_no_when``;
        ``tests/cases/sdfxtp_1_d_energy.sp`` simulates every state; the sign-off's energy item.
+   * - 37
+     - The leakage of a stored state was the mean over the last 5 us of a 30 us run. On sdfxtp_1 and
+       edfxtp_1 the supply current still falls there, and the hand check at 60 us found 9 states of
+       sdfxtp_1 and one of edfxtp_1 between 10 % and 17 % lower, against its 10 % bound.
+     - medium
+     - The run holds the state for 300 us with steps of at most 1 us, and the last two 50 us windows
+       must agree within 2 %. In the slowest sdfxtp_1 state the current at 300 us is 0.5 % above its
+       2 ms value (``tests/cases/leakage_tail.sp``). The hand check reads one instant at 600 us.
+     - ``ustrip hand-check`` (leakage) in CI; the hand checks of the development library, which failed
+       on the ten states.

@@ -78,9 +78,11 @@ with storage lists every leakage state with the initial phase that sets it.
 
 Leakage of a state that needs an initial phase can't come from an operating point, which settles in
 whichever state it finds (a nodeset on Q did not move it). The state is set by its phase and held for
-30 us with Gear integration, and its leakage is the mean supply current over the last 5 us, which must
-agree with the 5 us before within 5 %. On dfrtp_4 the current was 4.1 nA at 10 ns, 57 pA at 300 ns,
-17 pA at 3 us and 11.0 pA at 30 us (``tests/cases/supply_tail.sp``).
+300 us with Gear integration and steps of at most 1 us, and its leakage is the mean supply current over
+the last 50 us, which must agree with the 50 us before within 2 %. On dfrtp_4 the current was 4.1 nA at
+10 ns, 57 pA at 300 ns, 17 pA at 3 us and 11.0 pA at 30 us (``tests/cases/supply_tail.sp``). The scan
+flop falls slower: in one of its states it was 8.5 % above its 2 ms value at 30 us and 0.5 % above it at
+300 us (``tests/cases/leakage_tail.sp``).
 
 Every row must give a state for each input, the related pin must switch, and in a delay arc only the
 related pin and the output may switch. A row that breaks a rule is an error that names the cell, the
@@ -119,7 +121,7 @@ reads. A line saying that a measure failed fails the point it stands under, by n
    * - ``leakage.sp``
      - supply power of every static state from an operating point
    * - ``leakage_phase.sp``
-     - supply power of every stored state, 30 us after its initial phase
+     - supply power of every stored state, 300 us after its initial phase
    * - ``capacitance_check.sp``
      - hand check of pin capacitance: one pulse through an ammeter, integrated over 4 ns a half
    * - ``energy_check.sp``
@@ -127,7 +129,7 @@ reads. A line saying that a measure failed fails the point it stands under, by n
        its initial phase, the supply charge integrated over at least 10 ns after the edge
    * - ``leakage_check.sp``, ``leakage_check_phase.sp``
      - hand check of leakage: supply current of each static state at an operating point, or at the end of
-       a 60 us run after its initial phase, times VDD
+       a 600 us run after its initial phase, times VDD
    * - ``constraint_check.sp``
      - hand check of a check: one offset inside and one outside the written limit
 

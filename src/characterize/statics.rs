@@ -114,10 +114,17 @@ pub const CAPACITANCE_SETTLE: f64 = 1.0 * NS;
 /// its end whose mean supply currents must agree within `LEAKAGE_SETTLED`.
 /// On dfrtp_4 the current was 4.1 nA at 10 ns, 57 pA at 300 ns, 17 pA at
 /// 3 us and 11.0 pA at 30 us (tests/cases/supply_tail.sp), against 10 to
-/// 11 pA at an operating point.
-pub const LEAKAGE_STOP: f64 = 30e-6;
-pub const LEAKAGE_WINDOW: f64 = 5e-6;
-pub const LEAKAGE_SETTLED: f64 = 0.05;
+/// 11 pA at an operating point. The scan and enable flops fall slower: at
+/// 30 us sdfxtp_1 still drew up to 17 % more than at 60 us, and 8.5 % more
+/// than at 2 ms, which it is within 0.5 % of at 300 us
+/// (tests/cases/leakage_tail.sp).
+pub const LEAKAGE_STOP: f64 = 300e-6;
+pub const LEAKAGE_WINDOW: f64 = 50e-6;
+pub const LEAKAGE_SETTLED: f64 = 0.02;
+
+/// Largest step of a leakage run, where nothing moves but the slow tail.
+/// A 1 us step gave the current of a 100 ns step within 0.05 % at 300 us.
+pub const LEAKAGE_STEP: f64 = 1e-6;
 
 /// Leakage runs: one operating point for the states that need no initial
 /// phase, and one long transient for those that do. Each state is printed
@@ -175,7 +182,7 @@ pub fn leakage_jobs(setup: &Setup, cell: &Cell, ports: &[String]) -> Result<Vec<
         if template == "leakage_phase.sp" {
             fields.insert("step", spice_number(1.0 * NS));
             fields.insert("stop", spice_number(LEAKAGE_STOP));
-            fields.insert("largest", spice_number(100.0 * NS));
+            fields.insert("largest", spice_number(LEAKAGE_STEP));
         }
         let template = load_template(&setup.decks, template)?;
         jobs.push(Job { name: format!("{} {name}", cell.name), deck: fill(&template, &fields)?, points: vec!["leakage".to_string()] });
