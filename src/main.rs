@@ -497,7 +497,7 @@ fn gating_check_command(liberty: &Path, top: &str, clock: &str) -> Result<()> {
     let library = mapping::liberty_cells(&std::fs::read_to_string(liberty)?).map_err(|e| err!("{}: {e}", liberty.display()))?;
     mapping::mapped_cells(&netlist, &library).map_err(|e| err!("{}: {e}", netlist_path.display()))?;
 
-    let setup = gating::GatingSetup {
+    let setup = path::TimingSetup {
         sta: PathBuf::from(std::env::var("USTRIP_STA").unwrap_or_else(|_| "sta".into())),
         script: PathBuf::from("tcl/gating.tcl"),
         liberty: liberty.to_path_buf(),

@@ -1,11 +1,8 @@
-use std::path::PathBuf;
-use std::process::{Command, Stdio};
-
 use crate::units::NS;
 use crate::{bail, err, Result};
 
 use super::mapping::Netlist;
-use super::path::sta_problems;
+use super::path::{run_sta, TimingSetup};
 
 /// The clock gate and its pins as the Liberty names them.
 pub const GATE_CELL: &str = "sky130_fd_sc_hd__dlclkp_2";
@@ -239,55 +236,13 @@ pub fn check_gates(checks: &[GatingCheck], gates: &[String]) -> Result<()> {
     if problems.is_empty() { Ok(()) } else { bail!("{}", problems.join("\n")) }
 }
 
-pub struct GatingSetup {
-    pub sta: PathBuf,
-    pub script: PathBuf,
-    pub liberty: PathBuf,
-    pub netlist: PathBuf,
-    pub top: String,
-    pub clock: String,
-    pub clock_slew: f64,
-    pub input_slew: f64,
-    pub log: PathBuf,
-}
-
 /// Runs OpenSTA on the mapped netlist and reads the clock-gating checks at
 /// the given gates, with the report as OpenSTA printed it.
-pub fn gating_checks(setup: &GatingSetup, gates: &[String]) -> Result<(Vec<GatingCheck>, String)> {
+pub fn gating_checks(setup: &TimingSetup, gates: &[String]) -> Result<(Vec<GatingCheck>, String)> {
     if gates.is_empty() {
         bail!("the netlist {} holds no {GATE_CELL}", setup.netlist.display());
     }
-    for (what, path) in [("Liberty", &setup.liberty), ("netlist", &setup.netlist), ("OpenSTA script", &setup.script)] {
-        if !path.is_file() {
-            bail!("the {what} {} does not exist", path.display());
-        }
-    }
-    let output = Command::new(&setup.sta)
-        .args(["-no_init", "-no_splash", "-exit"])
-        .arg(&setup.script)
-        .env("USTRIP_LIBERTY", &setup.liberty)
-        .env("USTRIP_NETLIST", &setup.netlist)
-        .env("USTRIP_TOP", &setup.top)
-        .env("USTRIP_CLOCK", &setup.clock)
-        .env("USTRIP_CLOCK_SLEW", format!("{}", setup.clock_slew / NS))
-        .env("USTRIP_INPUT_SLEW", format!("{}", setup.input_slew / NS))
-        .env("USTRIP_GATE_CELL", GATE_CELL)
-        .env("USTRIP_GATE_ENABLE", GATE_ENABLE)
-        .stdin(Stdio::null())
-        .output()
-        .map_err(|e| err!("can't start {}: {e}", setup.sta.display()))?;
-    let stdout = String::from_utf8_lossy(&output.stdout).to_string();
-    let stderr = String::from_utf8_lossy(&output.stderr);
-    if let Some(folder) = setup.log.parent() {
-        std::fs::create_dir_all(folder)?;
-    }
-    std::fs::write(&setup.log, format!("{stdout}{stderr}"))?;
-    if !output.status.success() {
-        let last = stdout.lines().chain(stderr.lines()).filter(|l| !l.trim().is_empty()).last().unwrap_or("");
-        bail!("OpenSTA exited with {}: {last}", output.status);
-    }
-    sta_problems(&stdout)?;
-    sta_problems(&stderr)?;
+    let stdout = run_sta(setup, &[("USTRIP_GATE_CELL", GATE_CELL), ("USTRIP_GATE_ENABLE", GATE_ENABLE)])?;
     let checks = read_report(&stdout)?;
     check_gates(&checks, gates)?;
     Ok((checks, stdout))
@@ -443,8 +398,10 @@ Path Type: min
 
     #[test]
     fn a_missing_opensta_or_netlist_fails() {
+        use std::path::PathBuf;
+
         let root = PathBuf::from(env!("CARGO_MANIFEST_DIR"));
-        let mut setup = GatingSetup {
+        let mut setup = TimingSetup {
             sta: PathBuf::from("/nonexistent/sta"),
             script: root.join("tcl/gating.tcl"),
             liberty: root.join("lib/tt/ustrip_tt.lib"),

@@ -184,9 +184,10 @@ pub struct TimingSetup {
     pub log: PathBuf,
 }
 
-/// Runs OpenSTA on the mapped netlist and reads its worst
-/// register-to-register path.
-pub fn time_design(setup: &TimingSetup) -> Result<(TimedPath, String)> {
+/// Runs an OpenSTA script on the mapped netlist with the setup, and any
+/// further variables, in its environment, keeps its output in the log, and
+/// returns what it printed. A warning or error line fails.
+pub fn run_sta(setup: &TimingSetup, extra: &[(&str, &str)]) -> Result<String> {
     for (what, path) in [("Liberty", &setup.liberty), ("netlist", &setup.netlist), ("OpenSTA script", &setup.script)] {
         if !path.is_file() {
             bail!("the {what} {} does not exist", path.display());
@@ -201,6 +202,7 @@ pub fn time_design(setup: &TimingSetup) -> Result<(TimedPath, String)> {
         .env("USTRIP_CLOCK", &setup.clock)
         .env("USTRIP_CLOCK_SLEW", format!("{}", setup.clock_slew / NS))
         .env("USTRIP_INPUT_SLEW", format!("{}", setup.input_slew / NS))
+        .envs(extra.iter().copied())
         .stdin(Stdio::null())
         .output()
         .map_err(|e| err!("can't start {}: {e}", setup.sta.display()))?;
@@ -216,6 +218,13 @@ pub fn time_design(setup: &TimingSetup) -> Result<(TimedPath, String)> {
     }
     sta_problems(&stdout)?;
     sta_problems(&stderr)?;
+    Ok(stdout)
+}
+
+/// Runs OpenSTA on the mapped netlist and reads its worst
+/// register-to-register path.
+pub fn time_design(setup: &TimingSetup) -> Result<(TimedPath, String)> {
+    let stdout = run_sta(setup, &[])?;
     let path = read_report(&stdout)?;
     if (path.clock_slew - setup.clock_slew).abs() > 1e-3 * PS {
         bail!("OpenSTA used a clock slew of {:e} s, not the {:e} s we set", path.clock_slew, setup.clock_slew);

@@ -6,14 +6,17 @@ shielding on long nets, such as the trunk of a clock-gated register bank or the 
 oscillator, and USTRIP is meant to put a defensible number on it. Every figure comes from our own
 ngspice runs on cell netlists that we extract from the kit's layouts.
 
-This release characterises four cells at tt (1.80 V, 25 C) from their truth tables into
+This release characterises eight cells at tt (1.80 V, 25 C) from their truth tables into
 `lib/tt/ustrip_tt.lib`: the clock inverter `sky130_fd_sc_hd__clkinv_2`, the reset flip-flop
-`sky130_fd_sc_hd__dfrtp_4` with its setup, hold, recovery, removal and pulse-width checks, and
-`sky130_fd_sc_hd__nand2_1` and `sky130_fd_sc_hd__clkbuf_4`, which Yosys's ABC needs to map a design.
-Yosys maps a small register design onto that library, and OpenSTA's register-to-register path of the
-result is held to ngspice within 10 %. The other four cells of the design, the ss and ff corners and the
-interconnect half (RC extraction, reduction, effective capacitance, the transient solver and the SPEF
-and SDF writers) are not built yet; `signoff/pending` lists each of them.
+`sky130_fd_sc_hd__dfrtp_4`, the scan flip-flop `sky130_fd_sc_hd__sdfxtp_1`, the enable flip-flop
+`sky130_fd_sc_hd__edfxtp_1`, the latch `sky130_fd_sc_hd__dlxtp_1` and the integrated clock gate
+`sky130_fd_sc_hd__dlclkp_2`, each with its setup, hold, recovery, removal and pulse-width checks as the
+cell has them, and `sky130_fd_sc_hd__nand2_1` and `sky130_fd_sc_hd__clkbuf_4`, which Yosys's ABC needs
+to map a design. Yosys maps two designs onto that library, one of them a clock-gated register bank with
+an enable flop, a latch and a scan flop, and OpenSTA reports the clock-gating check it infers on the
+clock gate. OpenSTA's register-to-register path of the first design is held to ngspice within 10 %.
+The ss and ff corners and the interconnect half (RC extraction, reduction, effective capacitance, the
+transient solver and the SPEF and SDF writers) are not built yet; `signoff/pending` lists each of them.
 
 ## Commands
 
@@ -21,9 +24,10 @@ On a fresh machine of the project's kind, two commands set everything up and run
 
 | command | what it does |
 |---|---|
-| `scripts/main` | checks the tools, builds, extracts the cells with Magic, characterises every cell file at tt into `build/lib/tt/ustrip_tt.lib`, runs the hand checks of pin capacitance, energy, leakage and checks, maps the test design with Yosys, holds its timed path to ngspice, and runs the sign-off |
-| `scripts/test` | the tests as CI runs them (`.ci/run` calls it): unit tests, extraction, the CI sample below, the hand checks, the design mapping and the timed path, the pending-list check and the sign-off, with the time of each step |
-| `ustrip characterize --corner tt --sample signoff/sample.toml` | the CI sample: characterises every table of clkinv_2 and the CLK to Q, D setup and D hold tables of dfrtp_4 afresh, reads every other table from `lib/tt/ustrip_tt.lib` (the rest of dfrtp_4 with its leakage, pin capacitance and pin power, and all of nand2_1 and clkbuf_4), and writes the merged library to `build/lib/tt/ustrip_tt.lib` |
+| `scripts/main` | checks the tools, builds, extracts the cells with Magic, characterises every cell file at tt into `build/lib/tt/ustrip_tt.lib`, runs the hand checks of pin capacitance, energy, leakage and checks, maps both test designs with Yosys, reports the clock-gating check, holds the timed path to ngspice, and runs the sign-off |
+| `scripts/test` | the tests as CI runs them (`.ci/run` calls it): unit tests, extraction, the CI sample below, the hand checks, the review cases, the design mappings, the clock-gating check and the timed path, the pending-list check and the sign-off, with the time of each step |
+| `ustrip characterize --corner tt --sample signoff/sample.toml` | the CI sample: characterises every table of clkinv_2, the CLK to Q, D setup and D hold tables of dfrtp_4, the GATE setup of dlclkp_2 and the D setup of dlxtp_1 afresh, reads every other table from `lib/tt/ustrip_tt.lib`, and writes the merged library to `build/lib/tt/ustrip_tt.lib` |
+| `ustrip review-cases --corner tt` | runs the clock-gate runt and latch setup cases of the review against the written limits; a case that stands in `signoff/pending` is printed as a listed miss |
 
 The committed `lib/tt/ustrip_tt.lib` is the output of `scripts/main`, a full run that took 3657 CPU s
 (788 s on 8 cores, `reports/characterize.md`), which CI can't afford. Copy `build/lib/tt/ustrip_tt.lib` over it after a full run that changes it. The
