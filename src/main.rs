@@ -430,8 +430,14 @@ fn hand_check(corner_name: &str, cell_name: &str, checks: &[String]) -> Result<(
         ("leakage", ustrip::checks::hand_check_leakage),
         ("constraints", ustrip::constraint_checks::hand_check_constraints),
     ];
+    let has_checks = cell.arcs.iter().any(|arc| ustrip::cells::CONSTRAINT_KINDS.contains(&arc.kind.as_str()));
     for (name, run) in runs {
         if !wanted(name) {
+            continue;
+        }
+        // asked for every hand check, a cell with no timing checks runs the other three
+        if name == "constraints" && checks.is_empty() && !has_checks {
+            println!("{cell_name} has no timing checks, so the constraint hand check has nothing to run");
             continue;
         }
         if let Err(e) = run(&setup, &cell, &lib) {

@@ -29,8 +29,9 @@ On a fresh machine of the project's kind, two commands set everything up and run
 | `ustrip characterize --corner tt --sample signoff/sample.toml` | the CI sample: characterises every table of clkinv_2, the CLK to Q, D setup and D hold tables of dfrtp_4, the GATE setup of dlclkp_2 and the D setup of dlxtp_1 afresh, reads every other table from `lib/tt/ustrip_tt.lib`, and writes the merged library to `build/lib/tt/ustrip_tt.lib` |
 | `ustrip review-cases --corner tt` | runs the clock-gate runt and latch setup cases of the review against the written limits; a case that stands in `signoff/pending` is printed as a listed miss |
 
-The committed `lib/tt/ustrip_tt.lib` is the output of `scripts/main`, a full run that took 3657 CPU s
-(788 s on 8 cores, `reports/characterize.md`), which CI can't afford. Copy `build/lib/tt/ustrip_tt.lib` over it after a full run that changes it. The
+The committed `lib/tt/ustrip_tt.lib` is the output of `ustrip characterize --corner tt`, the full run
+that `scripts/main` makes, which took 13536 CPU s (3580 s on 7 workers, `reports/characterize.md`) and
+which CI can't afford. Copy `build/lib/tt/ustrip_tt.lib` over it after a full run that changes it. The
 merged library of the CI sample holds the cells of the committed one in the same order, so it differs
 from it only where a fresh table does, and the sign-off holds the committed file to it. A cell that
 has a cell file but is missing from the committed library, or an arc of the sample that the cell file
@@ -38,18 +39,20 @@ lacks, fails the sample run.
 
 ## Results
 
-These figures come from `bash .ci/run` on a clean clone of the commit that added the library, on 8
-cores (596 s in all), and from the full run named in the library's header. The same script on a later
-commit took 558 s on 8 cores and 991 s held to two cores with `taskset`.
+These figures come from the full run named in the library's header, and from the hand checks, review
+cases and sign-off run on its library before it was committed. CI repeats the hand checks, the review
+cases and the sign-off on the CI sample's library.
 
 | figure | result |
 |---|---|
-| sign-off | SIGNOFF OPEN: lock, rebuilt, logic, arcs (81 of 81 items), reference and faults (2 of 2) pass, and liberty is open only on the cells and corners listed in `signoff/pending` |
-| median error against the kit's tables | 6.3 % (the specification's bound is 10 %); constraints 7.5 %, which the sign-off reports and does not judge |
-| timed path of `lfsr7` | data arrival at the capture D pin 661.92 ps in OpenSTA against 655.90 ps in ngspice, +0.92 % (bound 10 %) |
-| one-point checks of dfrtp_4 | all 9 kinds and edges pass 5 ps or 5 % inside the written limit and fail the same distance outside |
-| hand checks | pin capacitance within 0.2 %, internal energy within 1.2 % and leakage within 4.7 % of their second simulations (bounds 3 %, 10 % and 10 %) |
-| CPU time of the full run | 3657 s, of which dfrtp_4 2794 s against a target of 180 s a cell (`reports/characterize.md`) |
+| sign-off | SIGNOFF OPEN: lock, rebuilt, logic (8 of 8), arcs (196 of 196 items), reference and faults (2 of 2) pass, and liberty is open only on the ss and ff corners listed in `signoff/pending` |
+| median error against the kit's tables | 5.6 % (the specification's bound is 10 %); constraints 8.5 %, which the sign-off reports and does not judge |
+| timed path of `lfsr7` | data arrival at the capture D pin 661.93 ps in OpenSTA against 655.90 ps in ngspice, +0.92 % (bound 10 %) |
+| `gated_bank` on our library | dlclkp_2, 4 dfrtp_4, edfxtp_1 and dlxtp_1 mapped by Yosys, sdfxtp_1 instantiated; OpenSTA infers one clock-gating setup and one hold check at the gate |
+| one-point checks | every check kind and edge of the five sequential cells passes 5 ps or 5 % inside the written limit and fails the same distance outside |
+| review cases | the clock-gate runt on the setup side passes; the hold side between grid points and the latch setup at the case's 5 fF miss by a few ps and stand in `signoff/pending` |
+| hand checks | pin capacitance, internal energy and leakage of all eight cells within their bounds of 3 %, 10 % and 10 % (leakage within -0.4 % to +1.9 %) |
+| CPU time of the full run | 13536 s, every cell over the target of 180 s a cell, sdfxtp_1 3327 s and dfrtp_4 4408 s (`reports/characterize.md`) |
 
 ## Tools
 

@@ -1,13 +1,21 @@
 # Characterisation at tt
 
-This report was written by `ustrip characterize --corner tt`, which ran on 8 workers and took 788 s of wall time. CPU time counts ngspice and the program together.
+This report was written by `ustrip characterize --corner tt`, which ran on 7 workers and took 3580 s of wall time. CPU time counts ngspice and the program together.
 
-| cell | CPU s | wall s |
-|---|---|---|
-| sky130_fd_sc_hd__clkbuf_4 | 226 | 52 |
-| sky130_fd_sc_hd__clkinv_2 | 203 | 49 |
-| sky130_fd_sc_hd__dfrtp_4 | 2794 | 605 |
-| sky130_fd_sc_hd__nand2_1 | 434 | 82 |
+Delay points are the grid and centre points of every delay arc, and check points the entries of every check table, each its own search.
+
+| cell | CPU s | wall s | delay points | check points |
+|---|---|---|---|---|
+| sky130_fd_sc_hd__clkbuf_4 | 307 | 91 | 320 | 0 |
+| sky130_fd_sc_hd__clkinv_2 | 275 | 83 | 395 | 0 |
+| sky130_fd_sc_hd__dfrtp_4 | 4408 | 1299 | 440 | 63 |
+| sky130_fd_sc_hd__dlclkp_2 | 1267 | 323 | 320 | 39 |
+| sky130_fd_sc_hd__dlxtp_1 | 1092 | 305 | 290 | 39 |
+| sky130_fd_sc_hd__edfxtp_1 | 2410 | 570 | 145 | 78 |
+| sky130_fd_sc_hd__nand2_1 | 450 | 128 | 790 | 0 |
+| sky130_fd_sc_hd__sdfxtp_1 | 3327 | 780 | 145 | 114 |
+
+The target is 180 CPU s a cell, which sky130_fd_sc_hd__clkbuf_4 (307 s), sky130_fd_sc_hd__clkinv_2 (275 s), sky130_fd_sc_hd__dfrtp_4 (4408 s), sky130_fd_sc_hd__dlclkp_2 (1267 s), sky130_fd_sc_hd__dlxtp_1 (1092 s), sky130_fd_sc_hd__edfxtp_1 (2410 s), sky130_fd_sc_hd__nand2_1 (450 s), sky130_fd_sc_hd__sdfxtp_1 (3327 s) missed.
 
 A grid is slews by loads after refinement. Centre points are the runs at the middle of each grid cell, which decide the refinement and are not in the tables.
 
@@ -17,32 +25,75 @@ A grid is slews by loads after refinement. Centre points are the runs at the mid
 | sky130_fd_sc_hd__clkinv_2 A to Y | 14 by 14 | 196 | 199 | 2 | 17 |
 | sky130_fd_sc_hd__dfrtp_4 CLK to Q | 9 by 9 | 81 | 64 | 1 | 0 |
 | sky130_fd_sc_hd__dfrtp_4 RESET_B to Q | 13 by 11 | 143 | 152 | 2 | 0 |
+| sky130_fd_sc_hd__dlclkp_2 CLK to GCLK | 11 by 14 | 154 | 166 | 2 | 0 |
+| sky130_fd_sc_hd__dlxtp_1 D to Q | 9 by 9 | 81 | 64 | 1 | 0 |
+| sky130_fd_sc_hd__dlxtp_1 GATE to Q | 9 by 9 | 81 | 64 | 1 | 0 |
+| sky130_fd_sc_hd__edfxtp_1 CLK to Q | 9 by 9 | 81 | 64 | 1 | 0 |
 | sky130_fd_sc_hd__nand2_1 A to Y | 14 by 14 | 196 | 199 | 2 | 13 |
 | sky130_fd_sc_hd__nand2_1 B to Y | 14 by 14 | 196 | 199 | 2 | 10 |
+| sky130_fd_sc_hd__sdfxtp_1 CLK to Q | 9 by 9 | 81 | 64 | 1 | 0 |
 
 CPU time of each step, ngspice included. A check's step is every search of its tables.
 
 | cell | step | CPU s |
 |---|---|---|
-| sky130_fd_sc_hd__clkbuf_4 | leakage and pin capacitance | 17 |
-| sky130_fd_sc_hd__clkbuf_4 | combinational A to X | 209 |
-| sky130_fd_sc_hd__clkinv_2 | leakage and pin capacitance | 14 |
-| sky130_fd_sc_hd__clkinv_2 | combinational A to Y | 189 |
-| sky130_fd_sc_hd__dfrtp_4 | leakage and pin capacitance | 65 |
-| sky130_fd_sc_hd__dfrtp_4 | rising_edge CLK to Q | 423 |
-| sky130_fd_sc_hd__dfrtp_4 | clear RESET_B to Q | 1574 |
-| sky130_fd_sc_hd__dfrtp_4 | setup_rising of D to CLK | 182 |
-| sky130_fd_sc_hd__dfrtp_4 | hold_rising of D to CLK | 183 |
-| sky130_fd_sc_hd__dfrtp_4 | recovery_rising of RESET_B to CLK | 84 |
-| sky130_fd_sc_hd__dfrtp_4 | removal_rising of RESET_B to CLK | 72 |
-| sky130_fd_sc_hd__dfrtp_4 | min_pulse_width of CLK to CLK | 82 |
-| sky130_fd_sc_hd__dfrtp_4 | min_pulse_width of RESET_B to RESET_B | 39 |
-| sky130_fd_sc_hd__dfrtp_4 | energy of CLK with the outputs holding | 39 |
-| sky130_fd_sc_hd__dfrtp_4 | energy of D with the outputs holding | 22 |
-| sky130_fd_sc_hd__dfrtp_4 | energy of RESET_B with the outputs holding | 28 |
-| sky130_fd_sc_hd__nand2_1 | leakage and pin capacitance | 29 |
-| sky130_fd_sc_hd__nand2_1 | combinational A to Y | 205 |
-| sky130_fd_sc_hd__nand2_1 | combinational B to Y | 200 |
+| sky130_fd_sc_hd__clkbuf_4 | leakage and pin capacitance | 23 |
+| sky130_fd_sc_hd__clkbuf_4 | combinational A to X | 284 |
+| sky130_fd_sc_hd__clkinv_2 | leakage and pin capacitance | 23 |
+| sky130_fd_sc_hd__clkinv_2 | combinational A to Y | 252 |
+| sky130_fd_sc_hd__dfrtp_4 | leakage and pin capacitance | 74 |
+| sky130_fd_sc_hd__dfrtp_4 | rising_edge CLK to Q | 576 |
+| sky130_fd_sc_hd__dfrtp_4 | clear RESET_B to Q | 2683 |
+| sky130_fd_sc_hd__dfrtp_4 | setup_rising of D to CLK | 275 |
+| sky130_fd_sc_hd__dfrtp_4 | hold_rising of D to CLK | 264 |
+| sky130_fd_sc_hd__dfrtp_4 | recovery_rising of RESET_B to CLK | 114 |
+| sky130_fd_sc_hd__dfrtp_4 | removal_rising of RESET_B to CLK | 112 |
+| sky130_fd_sc_hd__dfrtp_4 | min_pulse_width of CLK to CLK | 124 |
+| sky130_fd_sc_hd__dfrtp_4 | min_pulse_width of RESET_B to RESET_B | 65 |
+| sky130_fd_sc_hd__dfrtp_4 | energy of CLK with the outputs holding | 55 |
+| sky130_fd_sc_hd__dfrtp_4 | energy of D with the outputs holding | 31 |
+| sky130_fd_sc_hd__dfrtp_4 | energy of RESET_B with the outputs holding | 35 |
+| sky130_fd_sc_hd__dlclkp_2 | leakage and pin capacitance | 56 |
+| sky130_fd_sc_hd__dlclkp_2 | combinational CLK to GCLK | 795 |
+| sky130_fd_sc_hd__dlclkp_2 | setup_rising of GATE to CLK | 167 |
+| sky130_fd_sc_hd__dlclkp_2 | hold_rising of GATE to CLK | 162 |
+| sky130_fd_sc_hd__dlclkp_2 | min_pulse_width of CLK to CLK | 50 |
+| sky130_fd_sc_hd__dlclkp_2 | energy of CLK with the outputs holding | 18 |
+| sky130_fd_sc_hd__dlclkp_2 | energy of GATE with the outputs holding | 19 |
+| sky130_fd_sc_hd__dlxtp_1 | leakage and pin capacitance | 51 |
+| sky130_fd_sc_hd__dlxtp_1 | combinational D to Q | 293 |
+| sky130_fd_sc_hd__dlxtp_1 | rising_edge GATE to Q | 301 |
+| sky130_fd_sc_hd__dlxtp_1 | setup_falling of D to GATE | 149 |
+| sky130_fd_sc_hd__dlxtp_1 | hold_falling of D to GATE | 146 |
+| sky130_fd_sc_hd__dlxtp_1 | min_pulse_width of GATE to GATE | 96 |
+| sky130_fd_sc_hd__dlxtp_1 | energy of D with the outputs holding | 22 |
+| sky130_fd_sc_hd__dlxtp_1 | energy of GATE with the outputs holding | 34 |
+| sky130_fd_sc_hd__edfxtp_1 | leakage and pin capacitance | 87 |
+| sky130_fd_sc_hd__edfxtp_1 | rising_edge CLK to Q | 465 |
+| sky130_fd_sc_hd__edfxtp_1 | setup_rising of D to CLK | 227 |
+| sky130_fd_sc_hd__edfxtp_1 | hold_rising of D to CLK | 250 |
+| sky130_fd_sc_hd__edfxtp_1 | setup_rising of DE to CLK | 545 |
+| sky130_fd_sc_hd__edfxtp_1 | hold_rising of DE to CLK | 511 |
+| sky130_fd_sc_hd__edfxtp_1 | min_pulse_width of CLK to CLK | 213 |
+| sky130_fd_sc_hd__edfxtp_1 | energy of CLK with the outputs holding | 55 |
+| sky130_fd_sc_hd__edfxtp_1 | energy of D with the outputs holding | 26 |
+| sky130_fd_sc_hd__edfxtp_1 | energy of DE with the outputs holding | 31 |
+| sky130_fd_sc_hd__nand2_1 | leakage and pin capacitance | 31 |
+| sky130_fd_sc_hd__nand2_1 | combinational A to Y | 204 |
+| sky130_fd_sc_hd__nand2_1 | combinational B to Y | 215 |
+| sky130_fd_sc_hd__sdfxtp_1 | leakage and pin capacitance | 111 |
+| sky130_fd_sc_hd__sdfxtp_1 | rising_edge CLK to Q | 883 |
+| sky130_fd_sc_hd__sdfxtp_1 | setup_rising of D to CLK | 213 |
+| sky130_fd_sc_hd__sdfxtp_1 | hold_rising of D to CLK | 231 |
+| sky130_fd_sc_hd__sdfxtp_1 | setup_rising of SCD to CLK | 228 |
+| sky130_fd_sc_hd__sdfxtp_1 | hold_rising of SCD to CLK | 228 |
+| sky130_fd_sc_hd__sdfxtp_1 | setup_rising of SCE to CLK | 432 |
+| sky130_fd_sc_hd__sdfxtp_1 | hold_rising of SCE to CLK | 442 |
+| sky130_fd_sc_hd__sdfxtp_1 | min_pulse_width of CLK to CLK | 441 |
+| sky130_fd_sc_hd__sdfxtp_1 | energy of CLK with the outputs holding | 51 |
+| sky130_fd_sc_hd__sdfxtp_1 | energy of D with the outputs holding | 27 |
+| sky130_fd_sc_hd__sdfxtp_1 | energy of SCD with the outputs holding | 21 |
+| sky130_fd_sc_hd__sdfxtp_1 | energy of SCE with the outputs holding | 20 |
 
 Pin capacitance as written (charge over the whole swing until the cell settles) beside the charge over the input ramp alone, at the second index slew, in fF.
 
@@ -53,8 +104,19 @@ Pin capacitance as written (charge over the whole swing until the cell settles) 
 | sky130_fd_sc_hd__dfrtp_4 | CLK | 2.071 | 2.071 | 1.621 | 1.568 |
 | sky130_fd_sc_hd__dfrtp_4 | D | 2.152 | 2.152 | 1.824 | 1.770 |
 | sky130_fd_sc_hd__dfrtp_4 | RESET_B | 3.795 | 3.749 | 3.700 | 3.646 |
+| sky130_fd_sc_hd__dlclkp_2 | CLK | 4.652 | 4.630 | 3.942 | 3.782 |
+| sky130_fd_sc_hd__dlclkp_2 | GATE | 1.920 | 1.896 | 1.768 | 1.681 |
+| sky130_fd_sc_hd__dlxtp_1 | D | 2.044 | 2.044 | 1.605 | 1.539 |
+| sky130_fd_sc_hd__dlxtp_1 | GATE | 1.983 | 1.983 | 1.581 | 1.525 |
+| sky130_fd_sc_hd__edfxtp_1 | CLK | 2.037 | 2.037 | 1.611 | 1.558 |
+| sky130_fd_sc_hd__edfxtp_1 | D | 1.429 | 1.469 | 1.450 | 1.359 |
+| sky130_fd_sc_hd__edfxtp_1 | DE | 3.603 | 3.578 | 3.128 | 3.018 |
 | sky130_fd_sc_hd__nand2_1 | A | 2.484 | 2.484 | 1.968 | 1.988 |
 | sky130_fd_sc_hd__nand2_1 | B | 2.435 | 2.402 | 2.157 | 2.026 |
+| sky130_fd_sc_hd__sdfxtp_1 | CLK | 2.037 | 2.037 | 1.609 | 1.557 |
+| sky130_fd_sc_hd__sdfxtp_1 | D | 1.798 | 1.797 | 1.508 | 1.451 |
+| sky130_fd_sc_hd__sdfxtp_1 | SCD | 1.679 | 1.662 | 1.648 | 1.606 |
+| sky130_fd_sc_hd__sdfxtp_1 | SCE | 3.739 | 3.774 | 3.174 | 3.036 |
 
 These centres still miss the refinement tolerance (2.5 % or 1 ps) with both axes at their limit. The last column is the miss as a multiple of the tolerance.
 

@@ -127,3 +127,15 @@ The three decks above were run in their final form, at tt, 25 C and 1.8 V, with 
 The metastable boundaries moved by 0.6 ps to 0.9 ps between gmin 1e-12 and 1e-15 (the latch failure went from 192.90 ps to 193.48 ps), while the removal limit did not move. Offsets quoted to femtoseconds locate the boundary for these decks only and carry no meaning as timing figures. The comparisons between rules are not affected.
 
 The settle windows are fixed by the decks: 2 ns of CLK high for the clock gate, 5 ns after GATE falls for the latch and 2.5 ns after CLK for the flop.
+
+## Against the written limits
+
+`ustrip review-cases --corner tt` now runs the clock-gate and latch circuits of these decks (from templates in `decks/`, with the same offset lists) and judges every swept offset that the written limit of `lib/tt/ustrip_tt.lib` accepts. The limits are read at the table slew of a 100 ps ramp, 60 ps on both pins. These figures are from its run on the committed library before it was committed.
+
+| Case | Written limit | Result |
+|---|---|---|
+| GCLK runt, GATE falling before CLK (setup) | 156.72 ps | passes: the largest GCLK peak at or above the limit is 3.0 % of VDD, and GCLK stays below 10 % from 154 ps up |
+| GCLK runt, GATE rising after CLK (hold) | −61.98 ps | misses: at −60 to −57.93 ps GCLK still makes a full pulse, and the gate holds from −57.925 ps up |
+| Latch setup | 202.89 ps | misses: at 205 ps D to Q is 404.40 ps, 11.0 % over its 364.40 ps reference, and the rule holds from 206 ps up |
+
+The hold side misses between grid points: at the grid slews the written table is within 0.5 ps of the limit found with these circuits, and the three-slew axis of the check tables does not follow the curve at 60 ps. The latch misses mostly by its load, because the characterisation judges at 2 fF and these decks carry 5 fF. Both stand in `signoff/pending` as listed misses, which the command prints and does not fail on.
