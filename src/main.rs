@@ -462,25 +462,31 @@ fn map_design_command(liberty: &Path, design: &Path, top: &str) -> Result<()> {
     Ok(())
 }
 
-fn path_check_command(corner_name: &str, liberty: &Path, top: &str, clock: &str) -> Result<()> {
-    let corner = corner_from_header(corner_name, liberty)?;
+/// The mapped netlist of a design, which must hold only cells of the
+/// Liberty, and the setup that runs `tcl/{script}.tcl` on it in OpenSTA.
+fn mapped_design(liberty: &Path, top: &str, clock: &str, script: &str) -> Result<(mapping::Netlist, path::TimingSetup)> {
     let netlist_path = Path::new(DESIGN_DIR).join(format!("{top}.v"));
     let text = std::fs::read_to_string(&netlist_path).map_err(|e| err!("can't read {}: {e}", netlist_path.display()))?;
     let netlist = mapping::read_netlist(&text).map_err(|e| err!("{}: {e}", netlist_path.display()))?;
     let library = mapping::liberty_cells(&std::fs::read_to_string(liberty)?).map_err(|e| err!("{}: {e}", liberty.display()))?;
     mapping::mapped_cells(&netlist, &library).map_err(|e| err!("{}: {e}", netlist_path.display()))?;
-
-    let timing = path::TimingSetup {
+    let setup = path::TimingSetup {
         sta: PathBuf::from(std::env::var("USTRIP_STA").unwrap_or_else(|_| "sta".into())),
-        script: PathBuf::from("tcl/path.tcl"),
+        script: PathBuf::from(format!("tcl/{script}.tcl")),
         liberty: liberty.to_path_buf(),
-        netlist: netlist_path.clone(),
+        netlist: netlist_path,
         top: top.to_string(),
         clock: clock.to_string(),
         clock_slew: PATH_CLOCK_SLEW,
         input_slew: PATH_INPUT_SLEW,
-        log: Path::new(DESIGN_DIR).join(format!("{top}_sta.log")),
+        log: Path::new(DESIGN_DIR).join(format!("{top}_{script}.log")),
     };
+    Ok((netlist, setup))
+}
+
+fn path_check_command(corner_name: &str, liberty: &Path, top: &str, clock: &str) -> Result<()> {
+    let corner = corner_from_header(corner_name, liberty)?;
+    let (netlist, timing) = mapped_design(liberty, top, clock, "path")?;
     let (timed, report) = path::time_design(&timing)?;
     print!("{report}");
     let sta_cpu = ustrip::spice::cpu_seconds();
@@ -497,23 +503,7 @@ fn path_check_command(corner_name: &str, liberty: &Path, top: &str, clock: &str)
 }
 
 fn gating_check_command(liberty: &Path, top: &str, clock: &str) -> Result<()> {
-    let netlist_path = Path::new(DESIGN_DIR).join(format!("{top}.v"));
-    let text = std::fs::read_to_string(&netlist_path).map_err(|e| err!("can't read {}: {e}", netlist_path.display()))?;
-    let netlist = mapping::read_netlist(&text).map_err(|e| err!("{}: {e}", netlist_path.display()))?;
-    let library = mapping::liberty_cells(&std::fs::read_to_string(liberty)?).map_err(|e| err!("{}: {e}", liberty.display()))?;
-    mapping::mapped_cells(&netlist, &library).map_err(|e| err!("{}: {e}", netlist_path.display()))?;
-
-    let setup = path::TimingSetup {
-        sta: PathBuf::from(std::env::var("USTRIP_STA").unwrap_or_else(|_| "sta".into())),
-        script: PathBuf::from("tcl/gating.tcl"),
-        liberty: liberty.to_path_buf(),
-        netlist: netlist_path,
-        top: top.to_string(),
-        clock: clock.to_string(),
-        clock_slew: PATH_CLOCK_SLEW,
-        input_slew: PATH_INPUT_SLEW,
-        log: Path::new(DESIGN_DIR).join(format!("{top}_gating.log")),
-    };
+    let (netlist, setup) = mapped_design(liberty, top, clock, "gating")?;
     let (checks, report) = gating::gating_checks(&setup, &gating::gate_instances(&netlist))?;
     print!("{report}");
     for check in &checks {
