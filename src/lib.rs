@@ -1,6 +1,8 @@
 pub mod error;
 
 pub mod units;
+pub mod tech;
+pub mod rc;
 pub mod table;
 pub mod cells;
 pub mod spice;
@@ -13,6 +15,7 @@ pub mod extract;
 pub mod pending;
 pub mod checks;
 pub mod studies;
+pub mod wires;
 
 pub use error::{Error, Result};
 pub mod constraint_checks;

@@ -1,0 +1,4 @@
+pub mod compare;
+pub mod hand;
+pub mod kpex;
+pub mod report;
