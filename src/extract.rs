@@ -9,7 +9,7 @@ pub const LIBRARY: &str = "sky130_fd_sc_hd";
 pub const DEFAULT_MAGIC: &str = "magic";
 
 // Prefix of the messages printed by magic/extract_cell.tcl
-const SCRIPT_ERROR: &str = "ustrip extract error";
+pub(crate) const SCRIPT_ERROR: &str = "ustrip extract error";
 
 const HEADER: &str = "* Written by ustrip extract-cells from the sky130_fd_sc_hd layout with Magic, capacitance only";
 
@@ -253,7 +253,7 @@ fn at<'a>(cell: &'a str, path: &'a Path) -> impl Fn(std::io::Error) -> Error + '
 }
 
 // The script's own error lines, or else the end of the log
-fn log_excerpt(log: &str) -> String {
+pub(crate) fn log_excerpt(log: &str) -> String {
     let flagged: Vec<&str> = log
         .lines()
         .filter(|line| line.contains(SCRIPT_ERROR))

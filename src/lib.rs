@@ -2,6 +2,7 @@ pub mod error;
 
 pub mod units;
 pub mod tech;
+pub mod layout;
 pub mod rc;
 pub mod table;
 pub mod cells;

@@ -56,6 +56,12 @@ enum Command {
         /// cells to extract (default: every cell of the design)
         cells: Vec<String>,
     },
+    /// Draw the test wires, extract them with Magic and kpex, and compare
+    Wires {
+        /// only these cases (default: every case of tests/cases/wires.toml)
+        #[arg(long = "case")]
+        cases: Vec<String>,
+    },
     /// Characterise cells into build/lib/CORNER/ustrip_CORNER.lib
     Characterize {
         #[arg(long)]
@@ -119,6 +125,56 @@ enum Command {
         #[arg(default_value = "signoff/pending")]
         path: PathBuf,
     },
+}
+
+fn wires_command(only: &[String]) -> Result<()> {
+    let mut cases = ustrip::layout::read_cases(Path::new(ustrip::wires::CASES))?;
+    if !only.is_empty() {
+        for name in only {
+            if !cases.iter().any(|c| &c.name == name) {
+                return Err(err!("no wire case {name} in {}", ustrip::wires::CASES));
+            }
+        }
+        cases.retain(|c| only.contains(&c.name));
+    }
+    let workers = std::thread::available_parallelism().map(|n| n.get()).unwrap_or(1);
+    let setup = ustrip::wires::Setup {
+        pdk_root: pdk_root()?,
+        magic: PathBuf::from(extract::DEFAULT_MAGIC),
+        script: PathBuf::from(ustrip::wires::MAGIC_SCRIPT),
+        work: PathBuf::from("build/wires"),
+        workers,
+    };
+    let started = Instant::now();
+    let results = ustrip::wires::extract_cases(&cases, &setup)?;
+    let mut failed = Vec::new();
+    for (name, result) in &results {
+        match result {
+            Ok(run) => match ustrip::wires::magic_figures(run) {
+                Ok(f) => println!(
+                    "{name}: Magic {:.1} s, C {:.3} fF, cells alone {:.3} fF, folded {:.3} fF, R {}",
+                    run.magic.seconds,
+                    f.total_cap / FF,
+                    f.cells_cap / FF,
+                    f.network.graph.total_cap() / FF,
+                    f.sinks.iter().map(|(s, r)| format!("{s} {r:.2}")).collect::<Vec<_>>().join(", ")
+                ),
+                Err(e) => {
+                    println!("{name}: FAILED {e}");
+                    failed.push(name.clone());
+                }
+            },
+            Err(e) => {
+                println!("{name}: FAILED {e}");
+                failed.push(name.clone());
+            }
+        }
+    }
+    println!("{} cases in {:.1} s on {workers} workers", results.len(), started.elapsed().as_secs_f64());
+    if !failed.is_empty() {
+        return Err(err!("{} wire cases failed: {}", failed.len(), failed.join(", ")));
+    }
+    Ok(())
 }
 
 fn pdk_root() -> Result<PathBuf> {
@@ -527,6 +583,7 @@ fn main() -> ExitCode {
     let cli = Cli::parse();
     let result = match cli.command {
         Command::ExtractCells { cells } => extract_cells(&cells),
+        Command::Wires { cases } => wires_command(&cases),
         Command::Characterize { corner, cells, sample } => characterize_command(&corner, &cells, sample.as_deref()),
         Command::HandCheck { corner, cells, checks } => {
             let failed: Vec<String> = cells.iter().filter_map(|cell| hand_check(&corner, cell, &checks).err().map(|e| e.0)).collect();

@@ -1,0 +1,97 @@
+# Flat RC extraction of one test wire layout for ustrip wires
+
+proc extract_wire {case work resistance} {
+    set layout [file join $work $case.mag]
+    set labels [file join $work ${case}_labels.tcl]
+    foreach path [list $layout $labels] {
+        if {![file readable $path]} {
+            error "no file $path"
+        }
+    }
+    cd $work
+    snap internal
+    load [file join $work $case] -silent
+    if {[cellname list self] ne $case} {
+        error "cell $case did not load from $layout"
+    }
+
+    # Flatten, keeping the top cell's name
+    select top cell
+    expand
+    flatten ${case}_flat
+    load ${case}_flat
+    cellname delete $case -noprompt
+    cellname rename ${case}_flat $case
+    select top cell
+    if {$resistance} {
+        gds write [file join $work $case.gds]
+    }
+
+    # The kit cells' pin labels give one net several names, each of which
+    # extresist keeps as a node of its own and ext2spice then merges into one,
+    # shorting the wire. They are erased, and one label a cell is put on li1
+    # at the edge of the pin's mcon.
+    box values -20000000 -20000000 20000000 20000000
+    erase labels
+    source $labels
+    select top cell
+
+    # Extract
+    extract path $work
+    extract do capacitance
+    extract do coupling
+    if {$resistance} {
+        extract do resistance
+    } else {
+        extract no resistance
+    }
+    extract all
+    if {$resistance} {
+        ext2sim labels on
+        ext2sim cthresh 0
+        ext2sim rthresh 0
+        ext2sim
+        # Without this every node with two resistors is merged away, the li1
+        # node under a receiver's mcon among them.
+        extresist simplify off
+        extresist all
+    }
+
+    # Write the netlist
+    ext2spice format ngspice
+    ext2spice hierarchy off
+    ext2spice cthresh 0
+    ext2spice rthresh 0
+    if {$resistance} {
+        ext2spice extresist on
+    } else {
+        ext2spice extresist off
+    }
+    ext2spice -o [file join $work $case.spice]
+    foreach out [list $case.ext $case.spice] {
+        if {![file exists [file join $work $out]]} {
+            error "Magic wrote no $out"
+        }
+    }
+    if {$resistance && ![file exists [file join $work $case.res.ext]]} {
+        error "extresist wrote no $case.res.ext"
+    }
+}
+
+# Magic exits with status 0 after a script error, so every failure is
+# caught here and turned into a message and a non-zero exit.
+set status 0
+foreach name {USTRIP_CASE USTRIP_WORK USTRIP_RESISTANCE} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        puts stderr "ustrip extract error: $name is not set"
+        set status 1
+    }
+}
+if {$status == 0 && [catch {extract_wire $::env(USTRIP_CASE) $::env(USTRIP_WORK) $::env(USTRIP_RESISTANCE)} message]} {
+    puts stderr "ustrip extract error: $message"
+    set status 1
+}
+if {$status != 0} {
+    exit $status
+}
+quit -noprompt
