@@ -61,6 +61,15 @@ enum Command {
         /// only these cases (default: every case of tests/cases/wires.toml)
         #[arg(long = "case")]
         cases: Vec<String>,
+        /// folder of the report and its histograms
+        #[arg(long, default_value = "build/wires/report")]
+        report: PathBuf,
+        /// the kpex program
+        #[arg(long, default_value = ustrip::wires::kpex::VENV_KPEX)]
+        kpex: PathBuf,
+        /// the pending list that must name every miss
+        #[arg(long, default_value = "signoff/pending")]
+        pending: PathBuf,
     },
     /// Characterise cells into build/lib/CORNER/ustrip_CORNER.lib
     Characterize {
@@ -127,9 +136,10 @@ enum Command {
     },
 }
 
-fn wires_command(only: &[String]) -> Result<()> {
+fn wires_command(only: &[String], report: &Path, kpex: &Path, pending: &Path) -> Result<()> {
     let mut cases = ustrip::layout::read_cases(Path::new(ustrip::wires::CASES))?;
-    if !only.is_empty() {
+    let complete = only.is_empty();
+    if !complete {
         for name in only {
             if !cases.iter().any(|c| &c.name == name) {
                 return Err(err!("no wire case {name} in {}", ustrip::wires::CASES));
@@ -145,36 +155,13 @@ fn wires_command(only: &[String]) -> Result<()> {
         work: PathBuf::from("build/wires"),
         workers,
     };
-    let started = Instant::now();
-    let results = ustrip::wires::extract_cases(&cases, &setup)?;
-    let mut failed = Vec::new();
-    for (name, result) in &results {
-        match result {
-            Ok(run) => match ustrip::wires::magic_figures(run) {
-                Ok(f) => println!(
-                    "{name}: Magic {:.1} s, C {:.3} fF, cells alone {:.3} fF, folded {:.3} fF, R {}",
-                    run.magic.seconds,
-                    f.total_cap / FF,
-                    f.cells_cap / FF,
-                    f.network.graph.total_cap() / FF,
-                    f.sinks.iter().map(|(s, r)| format!("{s} {r:.2}")).collect::<Vec<_>>().join(", ")
-                ),
-                Err(e) => {
-                    println!("{name}: FAILED {e}");
-                    failed.push(name.clone());
-                }
-            },
-            Err(e) => {
-                println!("{name}: FAILED {e}");
-                failed.push(name.clone());
-            }
-        }
+    let pending_text = std::fs::read_to_string(pending).map_err(|e| err!("can't read {}: {e}", pending.display()))?;
+    let mut run_name = format!("ustrip wires on {} of {} cases, {workers} workers", cases.len(), ustrip::wires::CASES);
+    if !complete {
+        run_name.push_str(&format!(" (only {})", only.join(", ")));
     }
-    println!("{} cases in {:.1} s on {workers} workers", results.len(), started.elapsed().as_secs_f64());
-    if !failed.is_empty() {
-        return Err(err!("{} wire cases failed: {}", failed.len(), failed.join(", ")));
-    }
-    Ok(())
+    let options = ustrip::wires::RunOptions { kpex, pending: &pending_text, complete, report, run_name: &run_name };
+    ustrip::wires::run(&cases, &setup, &options).map(|_| ())
 }
 
 fn pdk_root() -> Result<PathBuf> {
@@ -583,7 +570,7 @@ fn main() -> ExitCode {
     let cli = Cli::parse();
     let result = match cli.command {
         Command::ExtractCells { cells } => extract_cells(&cells),
-        Command::Wires { cases } => wires_command(&cases),
+        Command::Wires { cases, report, kpex, pending } => wires_command(&cases, &report, &kpex, &pending),
         Command::Characterize { corner, cells, sample } => characterize_command(&corner, &cells, sample.as_deref()),
         Command::HandCheck { corner, cells, checks } => {
             let failed: Vec<String> = cells.iter().filter_map(|cell| hand_check(&corner, cell, &checks).err().map(|e| e.0)).collect();

@@ -238,6 +238,216 @@ pub fn check_pending(comparison: &compare::Comparison, pending: &str, complete: 
     Ok(missed)
 }
 
+/// What a wire run is asked for
+pub struct RunOptions<'a> {
+    pub kpex: &'a Path,
+    pub pending: &'a str,
+    /// every case of the case file, so that a pending row of no case is an error
+    pub complete: bool,
+    pub report: &'a Path,
+    pub run_name: &'a str,
+}
+
+/// Cases on which the hand checks are made: one straight wire a layer, open
+/// and shielded, long enough that the cells' share is small
+pub fn hand_cases(cases: &[Case]) -> Vec<&Case> {
+    cases
+        .iter()
+        .filter(|c| c.branch.is_none() && c.width_factor == 1 && c.length_um == HAND_LENGTH_UM)
+        .collect()
+}
+
+const HAND_LENGTH_UM: f64 = 500.0;
+
+/// Hand checks of R and C on one extracted straight wire
+pub fn hand_check(case: &Case, figures: &MagicFigures, rules: &Rules, extract: &tech::ExtractRules) -> Result<Vec<hand::HandCheck>> {
+    let um = |nm: i64| nm as f64 / 1000.0;
+    let geometry = hand::WireGeometry {
+        layer: case.layer,
+        length_um: case.length_um,
+        width_um: um(rules.width(case.layer) * case.width_factor),
+        shield_spacing_um: case.shielded.then(|| um(rules.spacing(case.layer))),
+        shield_width_um: um(rules.width(case.layer)),
+    };
+
+    // Both via stacks, each from li1 up to the wire's layer
+    let mut contacts = 0.0;
+    let mut metal = tech::Metal::Li;
+    while metal < case.layer {
+        let contact = metal.contact_up().ok_or_else(|| err!("{}: no contact above {}", case.name, metal.name()))?;
+        let side = um(rules.contact(metal));
+        contacts += 2.0 * extract.contact(contact)?.ohm(side, side);
+        metal = metal.above().ok_or_else(|| err!("{}: no layer above {}", case.name, metal.name()))?;
+    }
+    let resistance = figures.sinks.first().ok_or_else(|| err!("{}: no sink", case.name))?.1;
+    Ok(vec![
+        hand::check_r(extract, &geometry, contacts, resistance),
+        hand::check_c(extract, &geometry, figures.wire_cap()),
+    ])
+}
+
+/// Extracts every case with Magic and kpex, compares them, writes the report
+/// and holds the misses to the pending list. Every failed net, fold check,
+/// hand check and unlisted miss is collected and makes the run fail at the end.
+pub fn run(cases: &[Case], setup: &Setup, options: &RunOptions) -> Result<compare::Comparison> {
+    let started = std::time::Instant::now();
+    let mut failures = Vec::new();
+
+    // Magic
+    let extracted = extract_cases(cases, setup)?;
+    let magic_seconds = started.elapsed().as_secs_f64();
+    let mut magic = Vec::new();
+    for (name, result) in extracted {
+        match result.and_then(|run| magic_figures(&run).map(|figures| (run, figures))) {
+            Ok(pair) => magic.push(pair),
+            Err(e) => failures.push(format!("{name}: {e}")),
+        }
+    }
+    println!("Magic: {} of {} cases in {magic_seconds:.1} s", magic.len(), cases.len());
+
+    // Fold, held to the cells alone and the landings
+    for (run, figures) in &magic {
+        let check = FoldCheck::new(&run.case.name, figures)?;
+        failures.extend(check.failures());
+        if run.case.length_um <= 20.0 && run.case.branch.is_none() {
+            println!(
+                "fold {}: wire {:.3} fF (full {:.3} fF less cells alone {:.3} fF); extresist's node shares alone would give {:.3} fF ({:+.1} %)",
+                run.case.name,
+                check.folded_cap * 1e15,
+                figures.total_cap * 1e15,
+                figures.cells_cap * 1e15,
+                check.share_estimate * 1e15,
+                100.0 * (check.share_estimate / check.full_less_cells - 1.0)
+            );
+        }
+    }
+
+    // kpex
+    let kpex_started = std::time::Instant::now();
+    let pool = rayon::ThreadPoolBuilder::new()
+        .num_threads(setup.workers.max(1))
+        .build()
+        .map_err(|e| err!("cannot start {} workers: {e}", setup.workers))?;
+    let peers: Vec<Result<kpex::PeerNet>> = pool.install(|| {
+        magic
+            .par_iter()
+            .map(|(run, _)| {
+                let name = &run.case.name;
+                let gds = run.magic.gds.as_ref().ok_or_else(|| err!("{name}: Magic wrote no GDS"))?;
+                let extraction = kpex::run(options.kpex, gds, name, &setup.work.join(name).join("kpex"))?;
+                let text = std::fs::read_to_string(&extraction.netlist).map_err(|e| err!("{name}: {}: {e}", extraction.netlist.display()))?;
+                let sinks: Vec<String> = run.drawing.receivers().iter().map(|p| p.instance.clone()).collect();
+                let label = format!("d0.{}", run.case.driver.pin);
+                kpex::read_net(&text, &label, "d0", &sinks).map_err(|e| err!("{name}: kpex: {e}"))
+            })
+            .collect()
+    });
+    println!("kpex: {} cases in {:.1} s", magic.len(), kpex_started.elapsed().as_secs_f64());
+
+    // Compare
+    let mut nets = Vec::new();
+    for ((run, figures), peer) in magic.iter().zip(peers) {
+        let peer = match peer {
+            Ok(peer) => peer,
+            Err(e) => {
+                failures.push(e.0);
+                continue;
+            }
+        };
+        let mut sinks = Vec::new();
+        for ((sink, ohm), (peer_sink, peer_ohm)) in figures.sinks.iter().zip(&peer.sinks) {
+            if sink != peer_sink {
+                return Err(err!("{}: sink {sink} of Magic against {peer_sink} of kpex", run.case.name));
+            }
+            sinks.push(compare::SinkFigures { sink: sink.clone(), magic_ohm: *ohm, peer_ohm: *peer_ohm });
+        }
+        nets.push(compare::NetFigures {
+            net: run.case.name.clone(),
+            layer: run.case.layers(),
+            kind: run.case.kind().to_string(),
+            length_um: run.case.length_um,
+            magic_cap: figures.total_cap,
+            peer_cap: peer.total_cap,
+            sinks,
+        });
+    }
+    let comparison = compare::compare(&nets, &BOUNDS)?;
+    let worst_r = comparison.worst_r();
+    let worst_c = comparison.worst_c();
+    println!(
+        "worst R: {} to {} {:+.2} % ({:.3} ohm against {:.3} ohm); {} of {} nets past {} %",
+        worst_r.figures.net,
+        worst_r.worst().sink,
+        worst_r.r_pct(),
+        worst_r.worst().magic_ohm,
+        worst_r.worst().peer_ohm,
+        comparison.r_misses().len(),
+        comparison.nets.len(),
+        BOUNDS.r_pct
+    );
+    println!(
+        "worst C: {} {:+.2} % ({:.3} fF against {:.3} fF); {} of {} nets past {} %",
+        worst_c.figures.net,
+        worst_c.c_pct,
+        worst_c.figures.magic_cap * 1e15,
+        worst_c.figures.peer_cap * 1e15,
+        comparison.c_misses().len(),
+        comparison.nets.len(),
+        BOUNDS.c_pct
+    );
+
+    // Hand checks
+    let technology = tech::read(&tech::tech_path(&setup.pdk_root))?;
+    let rules = Rules::from_tech(&technology)?;
+    let extract = tech::read_extract(&tech::tech_path(&setup.pdk_root))?;
+    let mut hand_text = String::new();
+    let chosen = hand_cases(cases);
+    if chosen.len() != 6 {
+        failures.push(format!("hand checks: {} straight wires of {HAND_LENGTH_UM} um at minimum width, against 6 (three layers, open and shielded)", chosen.len()));
+    }
+    for case in chosen {
+        let Some((_, figures)) = magic.iter().find(|(run, _)| run.case.name == case.name) else {
+            failures.push(format!("hand checks: {} was not extracted", case.name));
+            continue;
+        };
+        for check in hand_check(case, figures, &rules, &extract)? {
+            let line = format!(
+                "{}: {} {} against {:.4e} by hand, ratio {:.3}{}{}",
+                case.name,
+                check.what,
+                check.extracted,
+                check.hand,
+                check.ratio,
+                if check.pass { "" } else { ", FAILED" },
+                if check.note.is_empty() { String::new() } else { format!(" ({})", check.note) }
+            );
+            println!("hand {line}");
+            hand_text.push_str(&format!("- {line}\n"));
+            if !check.pass {
+                failures.push(format!("hand check {line}"));
+            }
+        }
+    }
+
+    // Report and pending list
+    std::fs::create_dir_all(options.report).map_err(|e| err!("{}: {e}", options.report.display()))?;
+    let written = report::write_report(&comparison, options.run_name, &hand_text, options.report)?;
+    println!("report {}", written.report.display());
+    match check_pending(&comparison, options.pending, options.complete) {
+        Ok(listed) => {
+            for key in listed {
+                println!("listed miss: {key}");
+            }
+        }
+        Err(e) => failures.push(e.0),
+    }
+    println!("wires: {:.1} s in all", started.elapsed().as_secs_f64());
+    if !failures.is_empty() {
+        return Err(err!("{} failures:\n{}", failures.len(), failures.join("\n")));
+    }
+    Ok(comparison)
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
