@@ -19,11 +19,11 @@ pub const R_BOUND: f64 = 0.02;
 /// 34.41 and 49.59 against 40.57 aF/um).
 pub const C_BOUND: f64 = 0.05;
 
-/// Part of a shielded edge's fringe that Magic 8.3 still gives the substrate
-/// is 0.6366 atan(0.02 Ca s), with Ca in aF/um² and s in um. These constants
-/// are Magic's own and not in the technology file; our met1 runs at 0.14 and
-/// 0.5 um spacing agree with them to 0.1 % of the total C. Magic writes
-/// 0.6366 rather than 2/pi, so we do too.
+/// Magic still gives the substrate 0.6366 atan(0.02 Ca s) of a shielded
+/// edge's fringe, with Ca in aF/um² and s in um. These two constants come
+/// from Magic's coupling extraction, not from the technology file. Our met1
+/// runs at 0.14 and 0.5 um spacing agree with them to 0.1 % of the total C.
+/// Magic writes 0.6366 rather than 2/pi, so we do too.
 #[allow(clippy::approx_constant)]
 const FRINGE_SHARE: f64 = 0.6366;
 const FRINGE_DECAY: f64 = 0.02;
