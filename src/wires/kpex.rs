@@ -663,6 +663,13 @@ mod tests {
     }
 
     #[test]
+    fn label_on_two_nets_fails() {
+        let text = THREE.replace("d0.A", "drv|d0.A");
+        let error = message(read_net(&text, "drv", "d0", &sinks(&["r0"])));
+        assert!(error.contains("is on 2 nets"), "{error}");
+    }
+
+    #[test]
     fn empty_netlist_fails() {
         assert!(read_net("", "drv", "d0", &sinks(&["r0"])).is_err());
         assert!(read_net("* nothing\n.end\n", "drv", "d0", &sinks(&["r0"])).is_err());
@@ -704,6 +711,23 @@ mod tests {
         assert!(error.contains("sink r7"), "{error}");
         assert!(message(read_net(TREE, "tap", "d0", &sinks(&["r0", "r0"]))).contains("twice"));
         assert!(read_net(TREE, "tap", "d0", &[]).is_err());
+    }
+
+    #[test]
+    fn instances_sharing_li1_fail() {
+        let text = THREE.replace(".ENDS", "Rext_10 d0.Y|drv|r0.A.$0.li1 d0.Y|drv|r0.A.$3.li1 50\n.ENDS");
+        let error = message(read_net(&text, "drv", "d0", &sinks(&["r0"])));
+        assert!(error.contains("d0 and r0 share"), "{error}");
+    }
+
+    #[test]
+    fn other_devices_and_bare_nodes_fail() {
+        let text = THREE.replace("r0.VPB sky130_fd_pr__pfet_01v8_hvt", "r0.VPB sky130_fd_pr__res_generic_po");
+        assert!(message(read_net(&text, "drv", "d0", &sinks(&["r0"]))).contains("no MOS transistor"));
+
+        let text = THREE.replace("X$3 r0.Y d0.Y|drv|r0.A r0.VPWR", "X$3 r0.Y d0.Y|drv|r0.A.P2.poly r0.VPWR");
+        let error = message(read_net(&text, "drv", "d0", &sinks(&["r0"])));
+        assert!(error.contains("has no layer in its name"), "{error}");
     }
 
     #[test]

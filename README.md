@@ -59,6 +59,11 @@ cases and the sign-off on the CI sample's library.
 USTRIP uses the tools installed with the machine and calls them as programs: ngspice 45, Magic 8.3,
 OpenSTA, Yosys, Rust (cargo) and the sky130A kit under `$PDK_ROOT` (default `/opt/pdk`).
 
+The peer extractor of the wire tests, klayout-pex (kpex) 0.6.12, is a Python package. `scripts/setup`
+installs it from `kpex/requirements.txt` into `build/kpex-venv` with the machine's Python 3.12.1, and
+does so again only when that file changes (about a minute). kpex runs its LVS step with the machine's
+`klayout` program.
+
 The project also needs `signoff`, the sign-off command of this machine. `signoff run signoff/ustrip.toml`
 re-simulates every cell of the written library and judges it. Only a run whose last line is
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`,
