@@ -69,8 +69,8 @@ pub struct Case {
 impl Case {
     pub fn kind(&self) -> &'static str {
         match (self.branch.is_some(), self.shielded) {
-            (true, true) => "tree, shielded",
-            (true, false) => "tree, open",
+            (true, true) => "shielded-tree",
+            (true, false) => "open-tree",
             (false, true) => "shielded",
             (false, false) => "open",
         }
@@ -450,8 +450,8 @@ pub fn mag_text(drawing: &Drawing) -> Result<String> {
 }
 
 /// Labels that the extraction script puts on li1 at each pin, after the
-/// kit's own labels are gone: one a cell, at the left edge of its mcon, so
-/// that extresist keeps a node on li1 under the contact
+/// kit's own labels are gone: one a cell, on the left edge of its mcon, so
+/// that extresist keeps a node on li1 at the contact
 pub fn label_script(drawing: &Drawing, rules: &Rules) -> Result<String> {
     let mut text = String::new();
     let half = rules.contact(Metal::Li) / 2;
@@ -586,6 +586,6 @@ mod tests {
         assert!(text.contains("use inv r0\ntimestamp 0\ntransform 1 0 4276 0 1 0\nbox 0 0 368 544"));
         assert!(text.contains("<< viali >>\nrect 305 221 339 255"));
         let labels = label_script(&d, &rules()).unwrap();
-        assert!(labels.starts_with("box values 305 238 305 238\nlabel p_d0"));
+        assert!(labels.starts_with("box values 305 238 305 238\nlabel p_d0 FreeSans 100 0 0 0 c locali\nbox values"));
     }
 }

@@ -196,11 +196,6 @@ pub fn read_res_ext(text: &str, net: &str, names: &BTreeSet<String>) -> Result<R
                     }
                 }
             }
-            "killnode" => {
-                if fields.get(1).is_some_and(|n| names.contains(n)) {
-                    bail!("{net}: extresist killed the net's own node, and with it the net's substrate capacitance");
-                }
-            }
             "scale" | "" => {}
             _ => {}
         }
@@ -298,22 +293,23 @@ fn quoted_fields(line: &str) -> Vec<String> {
 
 /// Pin nodes of the placed cells in an unfolded network, and the nodes that
 /// fold into each: a cell's device terminals and everything reached from them
-/// without passing a node at the cell's pin landing
+/// without passing the node on the cell's pin landing, the square of
+/// `landing` nm around the pin under our mcon, edges included. extresist puts
+/// that node at the contact's centre, or at our label on its left edge where
+/// it merges the two.
 #[derive(Debug, Clone)]
 pub struct Pins {
     pub pin: Vec<usize>,
     pub inside: Vec<BTreeSet<usize>>,
 }
 
-pub fn find_pins(net: &ResNet, cells: &[Placement], name: &str) -> Result<Pins> {
+pub fn find_pins(net: &ResNet, cells: &[Placement], landing: i64, name: &str) -> Result<Pins> {
     let adjacent = net.graph.adjacency();
     let mut pins = Pins { pin: Vec::new(), inside: Vec::new() };
     for cell in cells {
-        let at_pin = |n: usize| net.places[n] == cell.pin;
-        let mut start: Vec<usize> = net.terminals.iter().copied().filter(|&t| cell.contains(net.places[t])).collect();
-        if let Some(label) = net.graph.find(&crate::layout::pin_label(&cell.instance)) {
-            start.push(label);
-        }
+        let half = landing / 2;
+        let at_pin = |n: usize| (net.places[n].0 - cell.pin.0).abs() <= half && (net.places[n].1 - cell.pin.1).abs() <= half;
+        let start: Vec<usize> = net.terminals.iter().copied().filter(|&t| cell.contains(net.places[t])).collect();
         if start.is_empty() {
             bail!("{name}: no device terminal of {} ({}) on the net", cell.instance, cell.cell);
         }
@@ -366,11 +362,11 @@ pub struct Network {
 /// stack becomes the pin node, and the wire's capacitance `wire_cap` is spread
 /// over the kept nodes in proportion to the capacitance that extresist gives
 /// each. The first cell is the driver.
-pub fn fold(net: &ResNet, cells: &[Placement], name: &str, wire_cap: f64) -> Result<Network> {
+pub fn fold(net: &ResNet, cells: &[Placement], landing: i64, name: &str, wire_cap: f64) -> Result<Network> {
     if !(wire_cap.is_finite() && wire_cap > 0.0) {
         bail!("{name}: the wire's capacitance is {wire_cap} F");
     }
-    let pins = find_pins(net, cells, name)?;
+    let pins = find_pins(net, cells, landing, name)?;
     let mut owner = vec![usize::MAX; net.graph.names.len()];
     for (c, inside) in pins.inside.iter().enumerate() {
         for &n in inside {
@@ -478,6 +474,8 @@ device msubckt sky130_fd_pr__nfet_01v8 40 80 41 81  "sub" "a_1_2" 60 0 "p_d0.t0"
 device msubckt sky130_fd_pr__nfet_01v8 4375 397 4376 398  "sub" "p_d0.t1" 60 0 "a_9_9" 84 1,1 "vgnd" 84 1,1
 "#;
 
+    const LANDING: i64 = 170;
+
     fn cells() -> Vec<Placement> {
         vec![
             Placement { instance: "d0".into(), cell: "inv".into(), origin: (0, 0), size: (1840, 2720), pin: (1610, 1190) },
@@ -492,7 +490,7 @@ device msubckt sky130_fd_pr__nfet_01v8 4375 397 4376 398  "sub" "p_d0.t1" 60 0 "
     #[test]
     fn a_via_stack_over_the_cell_keeps_its_r_and_c() {
         let res = net(NET).unwrap();
-        let folded = fold(&res, &cells(), "t", 24e-15).unwrap();
+        let folded = fold(&res, &cells(), LANDING, "t", 24e-15).unwrap();
         assert_eq!(folded.graph.names.len(), 3);
         let stack = folded.graph.find("p_d0.n3").unwrap();
         assert!((folded.graph.caps[stack] - 24e-15 * 40.0 / 240.0).abs() < 1e-24);
@@ -505,12 +503,12 @@ device msubckt sky130_fd_pr__nfet_01v8 4375 397 4376 398  "sub" "p_d0.t1" 60 0 "
     #[test]
     fn a_shape_of_the_kit_cell_is_folded() {
         let res = net(NET).unwrap();
-        let pins = find_pins(&res, &cells(), "t").unwrap();
+        let pins = find_pins(&res, &cells(), LANDING, "t").unwrap();
         let interior = res.graph.find("p_d0.n0").unwrap();
         assert!(pins.inside[0].contains(&interior));
         assert_eq!(res.graph.names[pins.pin[0]], "p_d0");
         assert_eq!(res.graph.names[pins.pin[1]], "p_d0.n1");
-        let folded = fold(&res, &cells(), "t", 24e-15).unwrap();
+        let folded = fold(&res, &cells(), LANDING, "t", 24e-15).unwrap();
         assert!(folded.graph.find("p_d0.n0").is_none());
         assert!(folded.graph.resistors.iter().all(|&(_, _, ohm)| ohm != 30.0 && ohm != 5.0));
         assert!((res.graph.effective_resistance(pins.pin[0], pins.pin[1]).unwrap() - 37.5).abs() < 1e-9);
@@ -526,7 +524,7 @@ device msubckt sky130_fd_pr__nfet_01v8 4375 397 4376 398  "sub" "p_d0.t1" 60 0 "
     #[test]
     fn a_resistive_loop_fails() {
         let looped = NET.replace("resist \"p_d0.n1\" \"p_d0.n2\" 5", "resist \"p_d0.n1\" \"p_d0.n2\" 5\nresist \"p_d0.n3\" \"p_d0.n1\" 50");
-        let message = fold(&net(&looped).unwrap(), &cells(), "t", 1e-15).unwrap_err().0;
+        let message = fold(&net(&looped).unwrap(), &cells(), LANDING, "t", 1e-15).unwrap_err().0;
         assert!(message.contains("t: the folded network has a resistive loop"), "{message}");
     }
 
@@ -534,9 +532,9 @@ device msubckt sky130_fd_pr__nfet_01v8 4375 397 4376 398  "sub" "p_d0.t1" 60 0 "
     fn a_sink_with_no_path_fails() {
         let cut = NET.replace("resist \"p_d0.n3\" \"p_d0.n1\" 28.2\n", "");
         let res = net(&cut).unwrap();
-        let message = fold(&res, &cells(), "t", 1e-15).unwrap_err().0;
+        let message = fold(&res, &cells(), LANDING, "t", 1e-15).unwrap_err().0;
         assert!(message.contains("t: node") && message.contains("no resistive path"), "{message}");
-        let pins = find_pins(&res, &cells(), "t").unwrap();
+        let pins = find_pins(&res, &cells(), LANDING, "t").unwrap();
         assert!(res.graph.effective_resistance(pins.pin[0], pins.pin[1]).is_err());
     }
 
@@ -550,8 +548,8 @@ device msubckt sky130_fd_pr__nfet_01v8 4375 397 4376 398  "sub" "p_d0.t1" 60 0 "
     #[test]
     fn a_cell_whose_pin_has_no_landing_node_fails() {
         let mut moved = cells();
-        moved[1].pin = (21600, 1190);
-        let message = find_pins(&net(NET).unwrap(), &moved, "t").unwrap_err().0;
+        moved[1].pin = (21500, 1190);
+        let message = find_pins(&net(NET).unwrap(), &moved, LANDING, "t").unwrap_err().0;
         assert!(message.contains("no node at the pin landing of r0"), "{message}");
     }
 

@@ -97,7 +97,8 @@ impl MagicFigures {
 /// alone, because Magic 8.3.629's extresist leaves the net's substrate
 /// capacitance on one node and spreads only coupling, by area alone, over
 /// li1 and metal alike.
-pub fn magic_figures(extracted: &Extracted) -> Result<MagicFigures> {
+pub fn magic_figures(extracted: &Extracted, rules: &Rules) -> Result<MagicFigures> {
+    let landing = rules.contact(tech::Metal::Li);
     let name = &extracted.case.name;
     let read = |path: &Path| std::fs::read_to_string(path).map_err(|e| err!("{name}: {}: {e}", path.display()));
     let ext = read(&extracted.magic.ext)?;
@@ -124,12 +125,12 @@ pub fn magic_figures(extracted: &Extracted) -> Result<MagicFigures> {
 
     // Network
     let res = rc::read_res_ext(&res_text, &net, &names).map_err(|e| err!("{name}: {e}"))?;
-    let pins = rc::find_pins(&res, &extracted.drawing.cells, name)?;
+    let pins = rc::find_pins(&res, &extracted.drawing.cells, landing, name)?;
     let mut sinks = Vec::new();
     for (cell, &pin) in extracted.drawing.receivers().iter().zip(&pins.pin[1..]) {
         sinks.push((cell.instance.clone(), res.graph.effective_resistance(pins.pin[0], pin).map_err(|e| err!("{name}: {e}"))?));
     }
-    let network = rc::fold(&res, &extracted.drawing.cells, name, total_cap - cells_cap)?;
+    let network = rc::fold(&res, &extracted.drawing.cells, landing, name, total_cap - cells_cap)?;
     let kept: f64 = (0..res.share.len())
         .filter(|n| pins.pin.contains(n) || !pins.inside.iter().any(|inside| inside.contains(n)))
         .map(|n| res.share[n])
@@ -191,6 +192,27 @@ impl FoldCheck {
         }
         out
     }
+}
+
+/// Runs `job(i)` for every index on `workers` threads, taking the jobs in
+/// order of falling cost so that the longest start first, and returns the
+/// results in index order
+pub fn largest_first<R: Send>(costs: &[f64], workers: usize, job: impl Fn(usize) -> R + Sync) -> Vec<R> {
+    let mut order: Vec<usize> = (0..costs.len()).collect();
+    order.sort_by(|&a, &b| costs[b].total_cmp(&costs[a]).then(a.cmp(&b)));
+    let next = std::sync::atomic::AtomicUsize::new(0);
+    let results: std::sync::Mutex<Vec<Option<R>>> = std::sync::Mutex::new((0..costs.len()).map(|_| None).collect());
+    std::thread::scope(|scope| {
+        for _ in 0..workers.max(1).min(costs.len().max(1)) {
+            scope.spawn(|| loop {
+                let k = next.fetch_add(1, std::sync::atomic::Ordering::Relaxed);
+                let Some(&i) = order.get(k) else { break };
+                let result = job(i);
+                results.lock().expect("no worker panicked")[i] = Some(result);
+            });
+        }
+    });
+    results.into_inner().expect("no worker panicked").into_iter().map(|r| r.expect("every job ran")).collect()
 }
 
 /// Bounds of the specification on every net, Magic against kpex
@@ -294,11 +316,13 @@ pub fn run(cases: &[Case], setup: &Setup, options: &RunOptions) -> Result<compar
     let mut failures = Vec::new();
 
     // Magic
+    let technology = tech::read(&tech::tech_path(&setup.pdk_root))?;
+    let rules = Rules::from_tech(&technology)?;
     let extracted = extract_cases(cases, setup)?;
     let magic_seconds = started.elapsed().as_secs_f64();
     let mut magic = Vec::new();
     for (name, result) in extracted {
-        match result.and_then(|run| magic_figures(&run).map(|figures| (run, figures))) {
+        match result.and_then(|run| magic_figures(&run, &rules).map(|figures| (run, figures))) {
             Ok(pair) => magic.push(pair),
             Err(e) => failures.push(format!("{name}: {e}")),
         }
@@ -322,25 +346,21 @@ pub fn run(cases: &[Case], setup: &Setup, options: &RunOptions) -> Result<compar
         }
     }
 
-    // kpex
+    // kpex, the largest layouts first
     let kpex_started = std::time::Instant::now();
-    let pool = rayon::ThreadPoolBuilder::new()
-        .num_threads(setup.workers.max(1))
-        .build()
-        .map_err(|e| err!("cannot start {} workers: {e}", setup.workers))?;
-    let peers: Vec<Result<kpex::PeerNet>> = pool.install(|| {
-        magic
-            .par_iter()
-            .map(|(run, _)| {
-                let name = &run.case.name;
-                let gds = run.magic.gds.as_ref().ok_or_else(|| err!("{name}: Magic wrote no GDS"))?;
-                let extraction = kpex::run(options.kpex, gds, name, &setup.work.join(name).join("kpex"))?;
-                let text = std::fs::read_to_string(&extraction.netlist).map_err(|e| err!("{name}: {}: {e}", extraction.netlist.display()))?;
-                let sinks: Vec<String> = run.drawing.receivers().iter().map(|p| p.instance.clone()).collect();
-                let label = format!("d0.{}", run.case.driver.pin);
-                kpex::read_net(&text, &label, "d0", &sinks).map_err(|e| err!("{name}: kpex: {e}"))
-            })
-            .collect()
+    let cell_area = |run: &Extracted| run.drawing.cells.iter().map(|p| p.size.0 as f64 * p.size.1 as f64).sum::<f64>();
+    let costs: Vec<f64> = magic.iter().map(|(run, _)| cell_area(run)).collect();
+    let peers: Vec<Result<kpex::PeerNet>> = largest_first(&costs, setup.workers, |i| {
+        let run = &magic[i].0;
+        let name = &run.case.name;
+        let gds = run.magic.gds.as_ref().ok_or_else(|| err!("{name}: Magic wrote no GDS"))?;
+        let extraction = kpex::run(options.kpex, gds, name, &setup.work.join(name).join("kpex"))?;
+        let text = std::fs::read_to_string(&extraction.netlist).map_err(|e| err!("{name}: {}: {e}", extraction.netlist.display()))?;
+        let sinks: Vec<String> = run.drawing.receivers().iter().map(|p| p.instance.clone()).collect();
+        let label = format!("d0.{}", run.case.driver.pin);
+        let net = kpex::read_net(&text, &label, "d0", &sinks).map_err(|e| err!("{name}: kpex: {e}"))?;
+        println!("kpex {name}: {:.1} s", extraction.seconds);
+        Ok(net)
     });
     println!("kpex: {} cases in {:.1} s", magic.len(), kpex_started.elapsed().as_secs_f64());
 
@@ -371,7 +391,13 @@ pub fn run(cases: &[Case], setup: &Setup, options: &RunOptions) -> Result<compar
             sinks,
         });
     }
-    let comparison = compare::compare(&nets, &BOUNDS)?;
+    let comparison = match compare::compare(&nets, &BOUNDS) {
+        Ok(comparison) => comparison,
+        Err(e) => {
+            failures.push(e.0);
+            return Err(err!("{} failures:\n{}", failures.len(), failures.join("\n")));
+        }
+    };
     let worst_r = comparison.worst_r();
     let worst_c = comparison.worst_c();
     println!(
@@ -397,8 +423,6 @@ pub fn run(cases: &[Case], setup: &Setup, options: &RunOptions) -> Result<compar
     );
 
     // Hand checks
-    let technology = tech::read(&tech::tech_path(&setup.pdk_root))?;
-    let rules = Rules::from_tech(&technology)?;
     let extract = tech::read_extract(&tech::tech_path(&setup.pdk_root))?;
     let mut hand_text = String::new();
     let chosen = hand_cases(cases);
@@ -411,12 +435,13 @@ pub fn run(cases: &[Case], setup: &Setup, options: &RunOptions) -> Result<compar
             continue;
         };
         for check in hand_check(case, figures, &rules, &extract)? {
+            let (scale, unit) = if check.what.starts_with('C') { (1e15, "fF") } else { (1.0, "ohm") };
             let line = format!(
-                "{}: {} {} against {:.4e} by hand, ratio {:.3}{}{}",
+                "{}: {} is {:.3} {unit} against {:.3} {unit} by hand, ratio {:.4}{}{}",
                 case.name,
                 check.what,
-                check.extracted,
-                check.hand,
+                check.extracted * scale,
+                check.hand * scale,
                 check.ratio,
                 if check.pass { "" } else { ", FAILED" },
                 if check.note.is_empty() { String::new() } else { format!(" ({})", check.note) }
@@ -430,6 +455,9 @@ pub fn run(cases: &[Case], setup: &Setup, options: &RunOptions) -> Result<compar
     }
 
     // Report and pending list
+    if hand_text.is_empty() {
+        hand_text.push_str("No hand check was made in this run.\n");
+    }
     std::fs::create_dir_all(options.report).map_err(|e| err!("{}: {e}", options.report.display()))?;
     let written = report::write_report(&comparison, options.run_name, &hand_text, options.report)?;
     println!("report {}", written.report.display());
@@ -467,6 +495,19 @@ mod tests {
 
     fn comparison() -> compare::Comparison {
         compare::compare(&[net("a", 105.1, 10e-15), net("b", 104.9, 11.6e-15)], &BOUNDS).unwrap()
+    }
+
+    #[test]
+    fn largest_jobs_start_first_and_results_keep_their_order() {
+        let started = std::sync::Mutex::new(Vec::new());
+        let out = largest_first(&[1.0, 5.0, 3.0, 5.0], 1, |i| {
+            started.lock().unwrap().push(i);
+            i * 10
+        });
+        assert_eq!(out, vec![0, 10, 20, 30]);
+        assert_eq!(*started.lock().unwrap(), vec![1, 3, 2, 0]);
+        assert_eq!(largest_first(&[2.0, 1.0], 4, |i| i).len(), 2);
+        assert!(largest_first(&[], 2, |i: usize| i).is_empty());
     }
 
     #[test]

@@ -21,6 +21,7 @@ shielded = true
 driver = { cell = "sky130_fd_sc_hd__dlclkp_2", pin = "GCLK" }
 receiver = { cell = "sky130_fd_sc_hd__dfrtp_4", pin = "CLK" }
 
+# Levels of a clock tree, clkbuf_4 driving clkbuf_4
 [[tree]]
 name = "clk_tree_4"
 trunk_layer = "met3"
@@ -30,7 +31,7 @@ branch_um = 10
 sinks = 4
 shielded = false
 driver = { cell = "sky130_fd_sc_hd__clkbuf_4", pin = "X" }
-receiver = { cell = "sky130_fd_sc_hd__dfrtp_4", pin = "CLK" }
+receiver = { cell = "sky130_fd_sc_hd__clkbuf_4", pin = "A" }
 
 [[tree]]
 name = "clk_tree_8"
@@ -41,7 +42,7 @@ branch_um = 10
 sinks = 8
 shielded = false
 driver = { cell = "sky130_fd_sc_hd__clkbuf_4", pin = "X" }
-receiver = { cell = "sky130_fd_sc_hd__dfrtp_4", pin = "CLK" }
+receiver = { cell = "sky130_fd_sc_hd__clkbuf_4", pin = "A" }
 
 [[tree]]
 name = "clk_tree_16"
@@ -52,7 +53,7 @@ branch_um = 10
 sinks = 16
 shielded = true
 driver = { cell = "sky130_fd_sc_hd__clkbuf_4", pin = "X" }
-receiver = { cell = "sky130_fd_sc_hd__dfrtp_4", pin = "CLK" }
+receiver = { cell = "sky130_fd_sc_hd__clkbuf_4", pin = "A" }
 
 # Fan-out of a ring stage
 [[tree]]

@@ -1,0 +1,149 @@
+Test wires and their extraction
+===============================
+
+USTRIP times a cell driving a resistive net, so it needs nets whose R and C we know. We draw them
+ourselves as small layouts, extract each with Magic into an RC network from the driver pin to every
+sink pin, and check Magic against klayout-pex (kpex) on the same GDS and against hand values from the
+kit's own extraction rules. The reduction, Ceff and the solver will read these networks.
+
+``ustrip wires`` runs the whole set: it draws each case, extracts it with Magic twice (with the wire,
+and with its cells alone), extracts the GDS with kpex, compares the two, makes the hand checks, and
+writes ``reports/extraction.md`` with two histograms. Every run folder is ``build/wires/CASE/``.
+
+The cases
+---------
+
+``tests/cases/wires.toml`` holds the cases. The straight wires are every layer (met1, met2, met3) at
+minimum and twice minimum width, 20, 100, 500 and 2000 um long, open and shielded, clkinv_2 driving
+clkinv_2 as between the stages of a ring: 48 nets. A shielded wire has a grounded wire of minimum
+width at minimum spacing on both sides along its whole length. The trees have a met3 trunk with met2
+branches of 10 um down to each sink, spread evenly along the trunk with the last at its end.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Tree
+     - Driver
+     - Sinks
+     - Trunk
+     - Shielded
+   * - ``cg_trunk_16``
+     - dlclkp_2 GCLK
+     - 16 dfrtp_4 CLK
+     - 1000 um
+     - yes
+   * - ``clk_tree_4``, ``clk_tree_8``, ``clk_tree_16``
+     - clkbuf_4 X
+     - 4, 8 and 16 clkbuf_4 A
+     - 100, 500 and 2000 um
+     - only the 16-sink tree
+   * - ``ring_fan_4``, ``ring_fan_8``
+     - clkinv_2 Y
+     - 4 and 8 clkinv_2 A
+     - 100 and 500 um
+     - only the 8-sink tree
+
+Widths, spacings, contact sizes and metal surrounds are read from the DRC section of the kit's Magic
+technology file (``sky130A.tech``), never typed in.
+
+Layout
+------
+
+The driver cell sits at the origin and the trunk runs right from its pin. Each pin is reached through
+a via stack standing on one of the pin's li1 landing squares in the kit's layout (the square nearest
+the cell's middle height). Each contact of the stack is drawn at its minimum size, with a square pad
+on every metal that it meets, as wide as the largest surround any rule asks for (0.32 um on met1,
+0.37 um on met2, 0.33 um on met3). A straight wire ends in a receiver whose pin lands at the far end
+of the trunk. In a tree each receiver hangs below the trunk on its branch, and the writer fails a tree
+whose cells would overlap each other or the trunk.
+
+Shields are joined at the driver end by a bar of the same layer, which runs down to the driver's
+VGND rail and drops onto it through a via stack, so that the shields belong to a net with device
+terminals. Note that at minimum width the pads of met1 and met2 are wider than the wire, so a shield
+at minimum spacing from the wire comes closer than the spacing rule to the pads at its ends (0.05 um
+on met1, 0.025 um on met2). No DRC is run on the test layouts.
+
+Magic extraction
+----------------
+
+``magic/extract_wire.tcl`` loads the case, flattens it under its own name, writes the GDS that kpex
+reads, and extracts it with capacitance, coupling and resistance (``extresist all``, ``cthresh 0``,
+``rthresh 0``). Three findings of our runs with Magic 8.3.629 shape the flow.
+
+The kit cells' pin labels give the signal net several names (``d0.Y``, ``r0.A`` and the like).
+extresist keeps a node for each labelled point, but ``ext2spice`` then merges every name of the net
+into one SPICE node, so the driver's pin and the receiver's pin become the same node and the wire is
+shorted. The script therefore erases every label after the GDS is written and puts one label of ours
+(``p_d0``, ``p_r0`` ...) on li1 at the edge of each pin's mcon, and we read Magic's own resistance
+file (``CASE.res.ext``), in which each node keeps its name and its place, rather than the SPICE deck.
+
+extresist merges away every node that joins only two resistors, so the li1 node under a receiver's
+mcon disappears into one resistor that holds both our mcon and some of the cell's li1. With
+``extresist simplify off`` and the label at the mcon the node stays. Magic 8.3.629's extresist has no
+``mindelay`` option (``extresist help`` lists none), so there is no minimum delay to keep at zero.
+
+extresist leaves the net's substrate capacitance on the net's own node and spreads only the coupling
+capacitance over its nodes, by area and on li1 and metal alike, while the SPICE deck writes the
+coupling capacitance a second time. We take the capacitance from Magic's C extraction instead (the
+``.ext`` file: the node's capacitance and every coupling capacitance to another net, all taken as
+grounded).
+
+The fold
+--------
+
+The cell netlists that our reference simulations use already hold the capacitance of the cells' own
+shapes, so the network must hold only what the wire adds. Each placed cell is folded into one pin
+node: starting from the cell's device terminals and its label, everything reached without passing the
+node at the pin's landing belongs to the cell. The landing node, which is li1 under our mcon, becomes
+the pin node. Everything else stays, so the via stack and any routing over a cell keep their R. The
+wire's capacitance is the net's capacitance less that of the same cells extracted alone, and it is
+spread over the kept nodes in proportion to the capacitance that extresist gives each of them. A
+network with a resistive loop, a node with no path to the driver pin, a cell with no node at its
+landing, or two cells that reach each other is an error naming the net.
+
+The fold check holds, on every net, the folded network's capacitance to the full extraction less the
+cells alone, and each folded pin-to-pin resistance to the resistance between the landings before the
+fold. The capacitance holds by construction, so this part catches a node that the fold loses. For the
+20 um nets the run also prints what extresist's node shares alone would give the wire, which is why
+they are not used for the total (see the results).
+
+Comparison with kpex
+--------------------
+
+kpex 0.6.12 runs in its own venv under ``build/kpex-venv`` (``kpex/requirements.txt``) with the 2.5D
+engine in RC mode on the GDS that Magic wrote. For every net we compare the total capacitance of the
+signal net and the resistance from the driver's landing to each sink's landing, without folding, so
+both extractors see the same shapes. In kpex the landing is the li1 node joined by an mcon to our
+routing, found from each cell's own device terminals. The specification's bounds are R within 5 % and
+C within 15 % on every net, with kpex as the reference. A net that misses stays in the histograms and
+stands in ``signoff/pending`` as ``extraction-r:NET`` or ``extraction-c:NET`` with its measured error,
+and ``ustrip wires`` fails when a miss is not listed or a listed net meets its bound.
+
+Hand checks
+-----------
+
+One straight wire a layer, 500 um at minimum width, open and shielded, is held to closed forms from
+the extraction section of ``sky130A.tech`` (style ``ngspice()``, the nominal one).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Closed form
+     - Bound
+   * - R, landing to landing
+     - Rs L / W plus the two via stacks, each contact at its per-cut value over Magic's cut count
+     - 2 %
+   * - C, open
+     - Ca W L + Cf 2 (L + W)
+     - 5 %
+   * - C, shielded
+     - Ca W L + Cf 2 W + 2 L (Cf 0.6366 atan(0.02 Ca s) + Cs / (s + s0))
+     - 5 %
+
+The extracted C is the wire's own (the net less the cells alone). Pads, via stacks and the cells'
+shapes under the wire ends add 0.1 to 0.7 % at 500 um, so the bounds stay well inside a factor of 2.
+The shielded form takes the part of the side fringe that still reaches the substrate past a shield,
+with two constants read in Magic's source (release 8.3.643); our runs at 0.14 and 0.5 um spacing agree
+with it within 0.1 %. A shielded wire whose C lies nearer the value with half the sidewall coefficient
+is named as such and fails; a later Magic release was reported to halve that term on another kit.
