@@ -4,8 +4,9 @@ Design review
 Each row is a case in which the design, as first planned, gives a wrong or unchecked figure. Rows 1 to 9
 come from the review of the architecture, which worked the cases from the kit's tables and small models
 without simulation. Rows 10 to 14 are the cases of the second review of the plan (issue 4). Rows 15 to
-21 were found while building the first cell, rows 22 to 30 while building dfrtp_4, and rows from 31 on
-while building the scan, enable, latch and clock-gate cells. A row whose part
+21 were found while building the first cell, rows 22 to 30 while building dfrtp_4, rows 31 to 37
+while building the scan, enable, latch and clock-gate cells, and rows from 38 on while building the test
+wires and their extraction. A row whose part
 is not built yet names its pending row in ``signoff/pending``.
 
 .. list-table::
@@ -132,9 +133,12 @@ is not built yet names its pending row in ``signoff/pending``.
      - A met2 branch that crosses a placed cell to reach its pin: folding drops the wire's R and C over
        the cell, and the stage row cannot see it because model and reference share the folded net.
      - high
-     - Fold only the kit cell's own shapes and keep added routing and vias; check on one short net that
-       the folded wire capacitance equals the full extraction less the cells-only extraction.
-     - Not built yet: ``unbuilt:wires``, ``review:folding``.
+     - Fold only the kit cell's own shapes and keep added routing and vias. A cell is everything reached
+       from its device terminals without passing the li1 node under our mcon, which becomes the pin
+       node. The wire's capacitance is the full extraction less the cells extracted alone (row 40).
+     - Unit tests ``a_via_stack_over_the_cell_keeps_its_r_and_c`` and ``a_shape_of_the_kit_cell_is_folded``;
+       the fold check of ``ustrip wires`` on every net (capacitance against the full extraction less
+       the cells alone, pin-to-pin resistance against the unfolded landings).
    * - 15
      - Magic 8.3.629 with ``extract no all`` followed by ``extract do capacitance`` and ``coupling`` gives
        coupling capacitances about 100 times too large (26 fF from A to VPB of clkinv_2). Read through the
@@ -332,3 +336,53 @@ is not built yet names its pending row in ``signoff/pending``.
        2 ms value (``tests/cases/leakage_tail.sp``). The hand check reads one instant at 600 us.
      - ``ustrip hand-check`` (leakage) in CI; the hand checks of the development library, which failed
        on the ten states.
+   * - 38
+     - The kit cells' pin labels name the signal net several times. extresist keeps a node for each,
+       and ext2spice merges every name of the net into one SPICE node, so the driver's and the
+       receiver's pins became one node and the wire was shorted (a 0.034 ohm path between the two
+       pads in the deck of a 20 um met3 wire).
+     - high
+     - After the GDS is written the script erases every label and puts one of ours on li1 at each
+       pin's mcon, and we read Magic's resistance file (``.res.ext``), whose nodes keep their names
+       and places, instead of the SPICE deck.
+     - Unit tests of ``rc::read_res_ext``; every net of ``ustrip wires``, whose landing-to-landing R
+       agrees with kpex (``reports/extraction.md``).
+   * - 39
+     - extresist merges every node that joins two resistors, so the li1 node under a receiver's mcon
+       vanished into one resistor of our mcon and 5.12 ohm of the cell's li1. The fold could then
+       only keep the cell's li1 or drop our contact.
+     - medium
+     - ``extresist simplify off`` and our label at the contact. The landing node is the node in the
+       contact's square reached from the cell. Where extresist still merges the contact's node into the
+       label's, about 2 ohm of the pin's li1 stays in the wire (clkbuf_4 pins, clk_tree_4 +4.3 % against
+       kpex).
+     - Unit test ``a_cell_whose_pin_has_no_landing_node_fails``; ``ustrip wires`` fails a net whose
+       cell has no landing node.
+   * - 40
+     - Magic 8.3.629's extresist leaves the net's substrate capacitance on the net's own node (or drops
+       it with the node), spreads only the coupling capacitance, by area over li1 and metal alike, and
+       the deck writes the coupling a second time. Spreading the net's total by those shares gives the
+       20 um wires -26 % to +45 % against the full extraction less the cells alone.
+     - high
+     - The net's capacitance is read from Magic's C extraction (``.ext``), the wire's is the full
+       extraction less the cells alone, and only its spread over the kept nodes follows extresist's
+       shares.
+     - Fold check of ``ustrip wires`` on every net; the 20 um nets print the share-only figure.
+   * - 41
+     - kpex 0.6.12 takes half the kit's sidewall coefficient (its sidewall extractor divides by 2
+       twice, after the redefinition in Magic 8.3.679), while Magic 8.3.629 takes all of it. On the
+       shielded 500 um met1 wire the coupling to the shields is 113.2 fF in Magic and 56.6 fF in kpex,
+       and every shielded net misses the 15 % C bound.
+     - high
+     - No bound is widened. The hand check holds Magic to the full coefficient of the kit file
+       (within 1 %), and the shielded nets stand in ``signoff/pending`` with their errors until the
+       peer and Magic take the coefficient alike.
+     - Hand checks and comparison of ``ustrip wires`` (``reports/extraction.md``).
+   * - 42
+     - kpex on a layout with 16 dfrtp_4 receivers took 320 s on one core; with dfrtp_4 at the end of
+       the three clock-tree levels as well the whole set took 26 CPU minutes, past the 8 minutes on 2
+       cores of the architecture.
+     - medium
+     - The clock-tree levels drive clkbuf_4 as a real tree level does; the clock-gate trunk keeps its
+       16 dfrtp_4. kpex jobs run largest first.
+     - Time printed by ``ustrip wires`` and by ``.ci/run``.

@@ -49,13 +49,15 @@ pub fn run(kpex: &Path, gds: &Path, cell: &str, folder: &Path) -> Result<KpexRun
     // Run kpex
     // --threads sets FasterCap's OpenMP threads only. The LVS step of kpex
     // 0.6.12 runs KLayout with 22 threads whatever is asked, so a caller that
-    // wants one core must pin the process (taskset).
+    // wants one core must pin the process (taskset). At its default log level
+    // kpex prints the whole extracted netlist as a table, which took a fifth
+    // of a 20 s run, so it logs warnings and errors only.
     let program = if kpex.components().count() > 1 { absolute(&case, kpex)? } else { kpex.to_path_buf() };
     let started = Instant::now();
     let output = Command::new(&program)
         .args(["extract", "--pdk", "sky130A", "--gds"])
         .arg(&gds)
-        .args(["--cell", cell, "--2.5D", "--mode", "RC", "--threads", "1", "--cache-lvs", "false", "--out-dir"])
+        .args(["--cell", cell, "--2.5D", "--mode", "RC", "--threads", "1", "--cache-lvs", "false", "--log-level", "warning", "--out-dir"])
         .arg(&out)
         .current_dir(&folder)
         .stdin(Stdio::null())

@@ -232,10 +232,8 @@ pub fn check_pending(comparison: &compare::Comparison, pending: &str, complete: 
         .map(|r| r.key.as_str())
         .filter(|k| PENDING_KEYS.iter().any(|p| k.starts_with(p)) && in_run(k))
         .collect();
-    let missed: Vec<String> = compare::pending_rows(comparison)
-        .iter()
-        .map(|row| row.split_whitespace().next().unwrap_or("").to_string())
-        .collect();
+    let rows_missed = compare::pending_rows(comparison);
+    let missed: Vec<String> = rows_missed.iter().map(|row| row.split_whitespace().next().unwrap_or("").to_string()).collect();
     let mut problems = Vec::new();
     if complete {
         for row in &rows {
@@ -244,9 +242,9 @@ pub fn check_pending(comparison: &compare::Comparison, pending: &str, complete: 
             }
         }
     }
-    for key in &missed {
+    for (key, row) in missed.iter().zip(&rows_missed) {
         if !listed.contains(&key.as_str()) {
-            problems.push(format!("{key} misses its bound and is not in the pending list"));
+            problems.push(format!("{key} misses its bound and is not in the pending list; its row would be:\n{row}"));
         }
     }
     for key in &listed {
@@ -281,16 +279,23 @@ pub fn hand_cases(cases: &[Case]) -> Vec<&Case> {
 
 const HAND_LENGTH_UM: f64 = 500.0;
 
-/// Hand checks of R and C on one extracted straight wire
-pub fn hand_check(case: &Case, figures: &MagicFigures, rules: &Rules, extract: &tech::ExtractRules) -> Result<Vec<hand::HandCheck>> {
-    let um = |nm: i64| nm as f64 / 1000.0;
-    let geometry = hand::WireGeometry {
+fn um(nm: i64) -> f64 {
+    nm as f64 / 1000.0
+}
+
+pub fn hand_geometry(case: &Case, rules: &Rules) -> hand::WireGeometry {
+    hand::WireGeometry {
         layer: case.layer,
         length_um: case.length_um,
         width_um: um(rules.width(case.layer) * case.width_factor),
         shield_spacing_um: case.shielded.then(|| um(rules.spacing(case.layer))),
         shield_width_um: um(rules.width(case.layer)),
-    };
+    }
+}
+
+/// Hand checks of R and C on one extracted straight wire
+pub fn hand_check(case: &Case, figures: &MagicFigures, rules: &Rules, extract: &tech::ExtractRules) -> Result<Vec<hand::HandCheck>> {
+    let geometry = hand_geometry(case, rules);
 
     // Both via stacks, each from li1 up to the wire's layer
     let mut contacts = 0.0;
@@ -398,6 +403,19 @@ pub fn run(cases: &[Case], setup: &Setup, options: &RunOptions) -> Result<compar
             return Err(err!("{} failures:\n{}", failures.len(), failures.join("\n")));
         }
     };
+    for net in &comparison.nets {
+        println!(
+            "compare {}: C {:.3} fF against {:.3} fF ({:+.2} %), R to {} {:.3} ohm against {:.3} ohm ({:+.2} %)",
+            net.figures.net,
+            net.figures.magic_cap * 1e15,
+            net.figures.peer_cap * 1e15,
+            net.c_pct,
+            net.worst().sink,
+            net.worst().magic_ohm,
+            net.worst().peer_ohm,
+            net.r_pct()
+        );
+    }
     let worst_r = comparison.worst_r();
     let worst_c = comparison.worst_c();
     println!(
@@ -434,21 +452,28 @@ pub fn run(cases: &[Case], setup: &Setup, options: &RunOptions) -> Result<compar
             failures.push(format!("hand checks: {} was not extracted", case.name));
             continue;
         };
-        for check in hand_check(case, figures, &rules, &extract)? {
+        let mut checks: Vec<(&str, hand::HandCheck)> = hand_check(case, figures, &rules, &extract)?.into_iter().map(|c| ("Magic", c)).collect();
+
+        // The peer on the same closed form, shown and not judged here: its
+        // misses stand against Magic in the comparison
+        if let Some(net) = nets.iter().find(|n| n.net == case.name) {
+            checks.push(("kpex", hand::check_c(&extract, &hand_geometry(case, &rules), net.peer_cap - figures.cells_cap)));
+        }
+        for (source, check) in checks {
             let (scale, unit) = if check.what.starts_with('C') { (1e15, "fF") } else { (1.0, "ohm") };
             let line = format!(
-                "{}: {} is {:.3} {unit} against {:.3} {unit} by hand, ratio {:.4}{}{}",
+                "{}: {source} {} is {:.3} {unit} against {:.3} {unit} by hand, ratio {:.4}{}{}",
                 case.name,
                 check.what,
                 check.extracted * scale,
                 check.hand * scale,
                 check.ratio,
-                if check.pass { "" } else { ", FAILED" },
+                if check.pass { "" } else if source == "Magic" { ", FAILED" } else { ", outside the bound" },
                 if check.note.is_empty() { String::new() } else { format!(" ({})", check.note) }
             );
             println!("hand {line}");
             hand_text.push_str(&format!("- {line}\n"));
-            if !check.pass {
+            if !check.pass && source == "Magic" {
                 failures.push(format!("hand check {line}"));
             }
         }
@@ -495,6 +520,18 @@ mod tests {
 
     fn comparison() -> compare::Comparison {
         compare::compare(&[net("a", 105.1, 10e-15), net("b", 104.9, 11.6e-15)], &BOUNDS).unwrap()
+    }
+
+    #[test]
+    fn the_case_file_has_54_nets_and_six_hand_cases() {
+        let cases = layout::read_cases(&Path::new(env!("CARGO_MANIFEST_DIR")).join(CASES)).unwrap();
+        assert_eq!(cases.len(), 54);
+        assert_eq!(cases.iter().filter(|c| c.branch.is_some()).count(), 6);
+        let hand: Vec<&str> = hand_cases(&cases).iter().map(|c| c.name.as_str()).collect();
+        assert_eq!(hand, ["m1_min_500_open", "m1_min_500_shielded", "m2_min_500_open", "m2_min_500_shielded", "m3_min_500_open", "m3_min_500_shielded"]);
+        let trunk = cases.iter().find(|c| c.name == "cg_trunk_16").unwrap();
+        assert_eq!((trunk.sinks, trunk.length_um, trunk.shielded), (16, 1000.0, true));
+        assert_eq!(trunk.receiver.cell, "sky130_fd_sc_hd__dfrtp_4");
     }
 
     #[test]

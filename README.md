@@ -15,8 +15,11 @@ cell has them, and `sky130_fd_sc_hd__nand2_1` and `sky130_fd_sc_hd__clkbuf_4`, w
 to map a design. Yosys maps two designs onto that library, one of them a clock-gated register bank with
 an enable flop, a latch and a scan flop, and OpenSTA reports the clock-gating check it infers on the
 clock gate. OpenSTA's register-to-register path of the first design is held to ngspice within 10 %.
-The ss and ff corners and the interconnect half (RC extraction, reduction, effective capacitance, the
-transient solver and the SPEF and SDF writers) are not built yet; `signoff/pending` lists each of them.
+On the interconnect side, 54 test wires on met1 to met3 (48 straight wires and 6 trees) are drawn
+with the kit cells placed at their ends, extracted by Magic into RC networks from the driver pin to
+every sink pin, and compared with klayout-pex on the same layouts (`doc/extraction.rst`). The ss and ff
+corners and the rest of the interconnect half (reduction, effective capacitance, the transient solver
+and the SPEF and SDF writers) are not built yet; `signoff/pending` lists each of them.
 
 ## Commands
 
@@ -24,10 +27,11 @@ On a fresh machine of the project's kind, two commands set everything up and run
 
 | command | what it does |
 |---|---|
-| `scripts/main` | checks the tools, builds, extracts the cells with Magic, characterises every cell file at tt into `build/lib/tt/ustrip_tt.lib`, runs the hand checks of pin capacitance, energy, leakage and checks, maps both test designs with Yosys, reports the clock-gating check, holds the timed path to ngspice, and runs the sign-off |
-| `scripts/test` | the tests as CI runs them (`.ci/run` calls it): unit tests, extraction, the CI sample below, the hand checks, the review cases, the design mappings, the clock-gating check and the timed path, the pending-list check and the sign-off, with the time of each step |
+| `scripts/main` | checks the tools, builds, extracts the cells with Magic, characterises every cell file at tt into `build/lib/tt/ustrip_tt.lib`, runs the hand checks of pin capacitance, energy, leakage and checks, maps both test designs with Yosys, reports the clock-gating check, holds the timed path to ngspice, extracts the test wires into `reports/extraction.md`, and runs the sign-off |
+| `scripts/test` | the tests as CI runs them (`.ci/run` calls it): unit tests, extraction, the CI sample below, the hand checks, the review cases, the design mappings, the clock-gating check and the timed path, the test wires, the pending-list check and the sign-off, with the time of each step |
 | `ustrip characterize --corner tt --sample signoff/sample.toml` | the CI sample: characterises every table of clkinv_2, the CLK to Q, D setup and D hold tables of dfrtp_4, the GATE setup of dlclkp_2 and the D setup of dlxtp_1 afresh, reads every other table from `lib/tt/ustrip_tt.lib`, and writes the merged library to `build/lib/tt/ustrip_tt.lib` |
 | `ustrip review-cases --corner tt` | runs the clock-gate runt and latch setup cases of the review against the written limits; a case that stands in `signoff/pending` is printed as a listed miss |
+| `ustrip wires` | draws every case of `tests/cases/wires.toml`, extracts it with Magic (with the wire and with its cells alone) and with kpex, folds the cells into their pin nodes, compares R and C against kpex, makes the hand checks, and writes the report with its histograms into `build/wires/report` (`--report reports` for the committed one); a net that misses must stand in `signoff/pending` |
 
 The committed `lib/tt/ustrip_tt.lib` is the output of `ustrip characterize --corner tt`, the full run
 that `scripts/main` makes, which took 13536 CPU s (3580 s on 7 workers, `reports/characterize.md`) and
@@ -76,9 +80,10 @@ and that is the state of this release.
 | `src/` | the crate `ustrip`, a library and the command line |
 | `cells/` | one TOML a cell: pins, functions and the truth-table rows of each arc |
 | `decks/` | SPICE deck templates with `{name}` fields |
-| `magic/` | the Magic script that extracts a kit cell, capacitance only |
+| `magic/` | the Magic scripts that extract a kit cell, capacitance only, and a test wire layout with resistance |
+| `kpex/` | the pinned requirements of the kpex venv |
 | `tcl/` | the Yosys script that maps the test design and the OpenSTA script that times it |
-| `tests/cases/` | inputs we write: test cells, the register design, the review decks and the step study |
+| `tests/cases/` | inputs we write: test cells, the register design, the review decks, the step study, the wire cases and the small kpex netlists of the reader's tests |
 | `tests/faults/` | planted faults that the sign-off applies to a copy, each saying so in its first lines |
 | `signoff/` | sign-off configuration, the locked limits, the pending list and the CI sample |
 | `lib/tt/` | the committed Liberty |
