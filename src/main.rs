@@ -156,7 +156,25 @@ fn wires_command(only: &[String], report: &Path, kpex: &Path, pending: &Path) ->
         workers,
     };
     let pending_text = std::fs::read_to_string(pending).map_err(|e| err!("can't read {}: {e}", pending.display()))?;
-    let mut run_name = format!("ustrip wires on {} of {} cases, {workers} workers", cases.len(), ustrip::wires::CASES);
+    let output = |program: &str, args: &[&str]| {
+        std::process::Command::new(program)
+            .args(args)
+            .output()
+            .ok()
+            .filter(|o| o.status.success())
+            .map(|o| String::from_utf8_lossy(&o.stdout).trim().to_string())
+    };
+    let commit = match (output("git", &["rev-parse", "--short", "HEAD"]), output("git", &["status", "--porcelain"])) {
+        (Some(hash), Some(status)) if status.is_empty() => hash,
+        (Some(hash), Some(_)) => format!("{hash} with uncommitted changes"),
+        _ => "no git checkout".to_string(),
+    };
+    let date = output("date", &["-u", "+%Y-%m-%d %H:%M UTC"]).unwrap_or_else(|| "date unknown".to_string());
+    let mut run_name = format!(
+        "ustrip wires on {} cases of {}, {workers} workers, commit {commit}, {date}",
+        cases.len(),
+        ustrip::wires::CASES
+    );
     if !complete {
         run_name.push_str(&format!(" (only {})", only.join(", ")));
     }
