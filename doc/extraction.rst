@@ -147,3 +147,41 @@ The shielded form takes the part of the side fringe that still reaches the subst
 with two constants read in Magic's source (release 8.3.643); our runs at 0.14 and 0.5 um spacing agree
 with it within 0.1 %. A shielded wire whose C lies nearer the value with half the sidewall coefficient
 is named as such and fails; a later Magic release was reported to halve that term on another kit.
+
+Results
+-------
+
+These figures come from ``ustrip wires --report reports`` on 2 cores, the run named in
+``reports/extraction.md``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Result
+   * - Magic
+     - every one of the 54 nets extracted and folded, no crash
+   * - R against kpex
+     - every sink within the 5 % bound; worst clk_tree_4 at +4.33 % (49.00 against 46.97 ohm), whose
+       clkbuf_4 pins keep about 2 ohm of li1 (see the design review); every straight wire within 0.01 %
+   * - C against kpex, open nets
+     - within the 15 % bound: +8.8 % to +9.7 % at 20 um, about +3 % at 100 um, under +0.8 % from 500 um
+   * - C against kpex, shielded nets
+     - all 27 miss, by +60 % to +94 %, and stand in ``signoff/pending``
+   * - hand checks, Magic
+     - R within 0.04 % and C within 0.7 % on the six 500 um wires
+   * - hand checks, kpex
+     - open C within 0.6 %; shielded C 0.51 to 0.53 of the hand value and within 1.6 % of the value
+       with half the sidewall coefficient (kpex's net less Magic's cells alone, shown and not judged)
+   * - fold
+     - exact on every net; extresist's node shares alone would give the 20 um wires -26 % to +45 %
+   * - time
+     - 501.8 s on 2 cores (Magic 55 s, kpex 445 s), past the architecture's 8 minutes
+
+The shielded nets miss because the two extractors read the kit's sidewall coefficient differently.
+kpex 0.6.12 divides the coupling between two facing edges by 4 where it counts it from both edges, so
+a pair gets half the coefficient, following the redefinition that Magic 8.3.679 made. Magic 8.3.629
+gives the pair all of it, and the hand checks hold each extractor to its own reading. A parallel
+plate between two met1 wires 0.36 um thick at 0.14 um in oxide (relative permittivity 3.9) gives about
+0.09 fF/um a side before any fringe, above kpex's 0.057 and below Magic's 0.113, so we keep Magic's
+figure and do not widen the bound.

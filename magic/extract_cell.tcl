@@ -36,20 +36,5 @@ proc extract_cell {cell work out} {
     }
 }
 
-# Magic exits with status 0 after a script error, so every failure is
-# caught here and turned into a message and a non-zero exit.
-set status 0
-foreach name {USTRIP_CELL USTRIP_WORK USTRIP_OUT} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} {
-        puts stderr "ustrip extract error: $name is not set"
-        set status 1
-    }
-}
-if {$status == 0 && [catch {extract_cell $::env(USTRIP_CELL) $::env(USTRIP_WORK) $::env(USTRIP_OUT)} message]} {
-    puts stderr "ustrip extract error: $message"
-    set status 1
-}
-if {$status != 0} {
-    exit $status
-}
-quit -noprompt
+source [file join [file dirname [info script]] checked.tcl]
+run_checked extract_cell {USTRIP_CELL USTRIP_WORK USTRIP_OUT}

@@ -78,20 +78,5 @@ proc extract_wire {case work resistance} {
     }
 }
 
-# Magic exits with status 0 after a script error, so every failure is
-# caught here and turned into a message and a non-zero exit.
-set status 0
-foreach name {USTRIP_CASE USTRIP_WORK USTRIP_RESISTANCE} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} {
-        puts stderr "ustrip extract error: $name is not set"
-        set status 1
-    }
-}
-if {$status == 0 && [catch {extract_wire $::env(USTRIP_CASE) $::env(USTRIP_WORK) $::env(USTRIP_RESISTANCE)} message]} {
-    puts stderr "ustrip extract error: $message"
-    set status 1
-}
-if {$status != 0} {
-    exit $status
-}
-quit -noprompt
+source [file join [file dirname [info script]] checked.tcl]
+run_checked extract_wire {USTRIP_CASE USTRIP_WORK USTRIP_RESISTANCE}

@@ -661,13 +661,16 @@ mod tests {
         assert!(parse(&garbled).unwrap().width_nm(Metal::Met1).is_err());
     }
 
-    #[test]
-    fn the_kit_file_gives_the_values_of_its_rules() {
+    fn kit_tech() -> std::path::PathBuf {
         let root = std::env::var("PDK_ROOT").unwrap_or_else(|_| "/opt/pdk".to_string());
         let path = tech_path(Path::new(&root));
-        if !path.is_file() {
-            panic!("no kit technology file at {}", path.display());
-        }
+        assert!(path.is_file(), "no kit technology file at {}", path.display());
+        path
+    }
+
+    #[test]
+    fn the_kit_file_gives_the_values_of_its_rules() {
+        let path = kit_tech();
         let tech = read(&path).unwrap();
         assert_eq!(tech.width_nm(Metal::Met2).unwrap(), 140);
         assert_eq!(tech.contact_width_nm(Contact::Via1).unwrap(), 260);
@@ -821,11 +824,7 @@ end
 
     #[test]
     fn the_kit_file_gives_its_extraction_rules() {
-        let root = std::env::var("PDK_ROOT").unwrap_or_else(|_| "/opt/pdk".to_string());
-        let path = tech_path(Path::new(&root));
-        if !path.is_file() {
-            panic!("no kit technology file at {}", path.display());
-        }
+        let path = kit_tech();
         let rules = read_extract(&path).unwrap();
         assert_eq!(rules.style, "ngspice()");
         assert_eq!((rules.cscale, rules.lambda, rules.side_halo_um), (1.0, 1e6, 8.0));

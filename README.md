@@ -56,6 +56,8 @@ cases and the sign-off on the CI sample's library.
 | one-point checks | every check kind and edge of the five sequential cells passes 5 ps or 5 % inside the written limit and fails the same distance outside |
 | review cases | the clock-gate runt on the setup side passes; the hold side between grid points and the latch setup at the case's 5 fF miss by a few ps and stand in `signoff/pending` |
 | hand checks | pin capacitance, internal energy and leakage of all eight cells within their bounds of 3 %, 10 % and 10 % (leakage within -0.4 % to +1.9 %) |
+| test wires, Magic against kpex (`reports/extraction.md`) | 54 nets; R of every sink within 5 % (worst +4.33 %); C of every open net within 15 % (worst +9.7 %); the 27 shielded nets miss C by +60 % to +94 %, because kpex 0.6.12 takes half the kit's sidewall coefficient, and stand in `signoff/pending` |
+| wire hand checks | Magic's R within 0.04 % and C within 0.7 % of the kit's rules on six 500 um wires; the fold exact on every net |
 | CPU time of the full run | 13536 s, every cell over the target of 180 s a cell, sdfxtp_1 3327 s and dfrtp_4 4408 s (`reports/characterize.md`) |
 
 ## Tools
