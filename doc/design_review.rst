@@ -384,5 +384,6 @@ is not built yet names its pending row in ``signoff/pending``.
        cores of the architecture.
      - medium
      - The clock-tree levels drive clkbuf_4 as a real tree level does; the clock-gate trunk keeps its
-       16 dfrtp_4. kpex jobs run largest first.
+       16 dfrtp_4. kpex jobs run largest first and log warnings only. Two runs on 2 cores then took
+       462.8 s and 501.8 s, so the budget is held by 4 % at best and ``cpu:wires`` stays pending.
      - Time printed by ``ustrip wires`` and by ``.ci/run``.

@@ -97,27 +97,6 @@ pub fn run(kpex: &Path, gds: &Path, cell: &str, folder: &Path) -> Result<KpexRun
     Ok(KpexRun { netlist, seconds })
 }
 
-/// Runs kpex on one case, reads the net of `label` and prints its figures
-pub fn run_and_read(
-    kpex: &Path,
-    gds: &Path,
-    cell: &str,
-    folder: &Path,
-    label: &str,
-    driver: &str,
-    sinks: &[String],
-) -> Result<PeerNet> {
-    let extraction = run(kpex, gds, cell, folder)?;
-    let text = fs::read_to_string(&extraction.netlist)
-        .map_err(|e| err!("kpex {cell}: cannot read {}: {e}", extraction.netlist.display()))?;
-    let net = read_net(&text, label, driver, sinks).map_err(|e| err!("kpex {cell}: {e}"))?;
-    println!("kpex {cell}: {:.1} s, net {label} {:.4} fF", extraction.seconds, net.total_cap * 1e15);
-    for (sink, ohm) in &net.sinks {
-        println!("kpex {cell}: {driver} to {sink} {ohm:.3} ohm");
-    }
-    Ok(net)
-}
-
 /// Reads the net that carries `label` from a kpex SPICE netlist and returns
 /// its total capacitance and the resistance from the pin at `driver` to the
 /// pin at each of `sinks` (instance names, such as d0 and r0)
@@ -831,24 +810,5 @@ mod tests {
         let empty = writing(&dir, "");
         assert!(message(run(&empty, &gds, "case", &folder)).contains("no resistor or capacitor"));
         let _ = fs::remove_dir_all(&dir);
-    }
-
-    // Not a unit test: needs the kpex venv of scripts/setup and the sample
-    // layout, and takes about 15 s
-    #[test]
-    #[ignore = "runs kpex"]
-    fn runs_kpex_on_the_sample_wire() {
-        let root = Path::new(env!("CARGO_MANIFEST_DIR"));
-        let net = run_and_read(
-            &root.join(VENV_KPEX),
-            Path::new("/work/exp/m1/wireflat.gds"),
-            "wireflat",
-            &root.join("build/kpex-runs/wireflat"),
-            "drv",
-            "d0",
-            &sinks(&["r0"]),
-        )
-        .unwrap();
-        assert!(net.total_cap > 0.0 && net.sinks[0].1 > 0.0);
     }
 }

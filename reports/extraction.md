@@ -5,7 +5,7 @@ Every test net is extracted by Magic and by kpex (2.5D, RC) from the same GDS. F
 The figures below come from this run:
 
 ```text
-ustrip wires on 54 cases of tests/cases/wires.toml, 2 workers, commit 2312f95, 2026-12-20 08:43 UTC
+ustrip wires on 54 cases of tests/cases/wires.toml, 2 workers, commit ca96ebd, 2026-12-20 08:54 UTC
 ```
 
 ## Results
