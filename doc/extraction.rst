@@ -177,7 +177,8 @@ These figures come from ``ustrip wires --report reports`` on 2 cores, the run na
      - exact on every net; extresist's node shares alone would give the 20 um wires -26 % to +45 %
    * - time
      - 462.8 s on 2 cores (Magic 42 s, kpex 420 s, cg_trunk_16 alone 313 s), inside the
-       architecture's 8 minutes by 4 %; the same code at 2312f95 took 501.8 s
+       architecture's 8 minutes by 4 %; the same code at 2312f95 took 501.8 s. On 8 cores in CI the
+       step took 315 s, against 3 minutes there, because cg_trunk_16's one kpex run takes about 300 s
 
 The shielded nets miss because the two extractors read the kit's sidewall coefficient differently.
 kpex 0.6.12 divides the coupling between two facing edges by 4 where it counts it from both edges, so
