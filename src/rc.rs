@@ -361,12 +361,14 @@ pub struct Network {
 /// every resistor outside the cells stays, the landing node under our via
 /// stack becomes the pin node, and the wire's capacitance `wire_cap` is spread
 /// over the kept nodes in proportion to the capacitance that extresist gives
-/// each. The first cell is the driver.
-pub fn fold(net: &ResNet, cells: &[Placement], landing: i64, name: &str, wire_cap: f64) -> Result<Network> {
+/// each. The first cell is the driver; `pins` come from `find_pins`.
+pub fn fold(net: &ResNet, cells: &[Placement], pins: &Pins, name: &str, wire_cap: f64) -> Result<Network> {
     if !(wire_cap.is_finite() && wire_cap > 0.0) {
         bail!("{name}: the wire's capacitance is {wire_cap} F");
     }
-    let pins = find_pins(net, cells, landing, name)?;
+    if pins.pin.len() != cells.len() {
+        bail!("{name}: {} pins found for {} cells", pins.pin.len(), cells.len());
+    }
     let mut owner = vec![usize::MAX; net.graph.names.len()];
     for (c, inside) in pins.inside.iter().enumerate() {
         for &n in inside {
@@ -490,7 +492,7 @@ device msubckt sky130_fd_pr__nfet_01v8 4375 397 4376 398  "sub" "p_d0.t1" 60 0 "
     #[test]
     fn a_via_stack_over_the_cell_keeps_its_r_and_c() {
         let res = net(NET).unwrap();
-        let folded = fold(&res, &cells(), LANDING, "t", 24e-15).unwrap();
+        let folded = fold(&res, &cells(), &find_pins(&res, &cells(), LANDING, "t").unwrap(), "t", 24e-15).unwrap();
         assert_eq!(folded.graph.names.len(), 3);
         let stack = folded.graph.find("p_d0.n3").unwrap();
         assert!((folded.graph.caps[stack] - 24e-15 * 40.0 / 240.0).abs() < 1e-24);
@@ -508,7 +510,7 @@ device msubckt sky130_fd_pr__nfet_01v8 4375 397 4376 398  "sub" "p_d0.t1" 60 0 "
         assert!(pins.inside[0].contains(&interior));
         assert_eq!(res.graph.names[pins.pin[0]], "p_d0");
         assert_eq!(res.graph.names[pins.pin[1]], "p_d0.n1");
-        let folded = fold(&res, &cells(), LANDING, "t", 24e-15).unwrap();
+        let folded = fold(&res, &cells(), &find_pins(&res, &cells(), LANDING, "t").unwrap(), "t", 24e-15).unwrap();
         assert!(folded.graph.find("p_d0.n0").is_none());
         assert!(folded.graph.resistors.iter().all(|&(_, _, ohm)| ohm != 30.0 && ohm != 5.0));
         assert!((res.graph.effective_resistance(pins.pin[0], pins.pin[1]).unwrap() - 37.5).abs() < 1e-9);
@@ -524,7 +526,8 @@ device msubckt sky130_fd_pr__nfet_01v8 4375 397 4376 398  "sub" "p_d0.t1" 60 0 "
     #[test]
     fn a_resistive_loop_fails() {
         let looped = NET.replace("resist \"p_d0.n1\" \"p_d0.n2\" 5", "resist \"p_d0.n1\" \"p_d0.n2\" 5\nresist \"p_d0.n3\" \"p_d0.n1\" 50");
-        let message = fold(&net(&looped).unwrap(), &cells(), LANDING, "t", 1e-15).unwrap_err().0;
+        let res = net(&looped).unwrap();
+        let message = fold(&res, &cells(), &find_pins(&res, &cells(), LANDING, "t").unwrap(), "t", 1e-15).unwrap_err().0;
         assert!(message.contains("t: the folded network has a resistive loop"), "{message}");
     }
 
@@ -532,7 +535,7 @@ device msubckt sky130_fd_pr__nfet_01v8 4375 397 4376 398  "sub" "p_d0.t1" 60 0 "
     fn a_sink_with_no_path_fails() {
         let cut = NET.replace("resist \"p_d0.n3\" \"p_d0.n1\" 28.2\n", "");
         let res = net(&cut).unwrap();
-        let message = fold(&res, &cells(), LANDING, "t", 1e-15).unwrap_err().0;
+        let message = fold(&res, &cells(), &find_pins(&res, &cells(), LANDING, "t").unwrap(), "t", 1e-15).unwrap_err().0;
         assert!(message.contains("t: node") && message.contains("no resistive path"), "{message}");
         let pins = find_pins(&res, &cells(), LANDING, "t").unwrap();
         assert!(res.graph.effective_resistance(pins.pin[0], pins.pin[1]).is_err());

@@ -407,22 +407,25 @@ fn first_style(lines: &[String]) -> Result<(String, String)> {
     Ok((format!("{name}({variant})"), variant))
 }
 
+/// Lines after the first `style` line up to the next one, split into fields
+fn first_style_lines(lines: &[String]) -> impl Iterator<Item = Vec<String>> + '_ {
+    lines
+        .iter()
+        .map(|line| tokens(line))
+        .skip_while(|fields| fields.first().is_none_or(|k| k != "style"))
+        .enumerate()
+        .take_while(|(i, fields)| *i == 0 || fields.first().is_none_or(|k| k != "style"))
+        .skip(1)
+        .map(|(_, fields)| fields)
+}
+
 /// Lines of the first style that hold in the selected variant, split into fields
 fn active_lines(lines: &[String], variant: &str) -> Vec<Vec<String>> {
     let mut out = Vec::new();
-    let mut styles = 0;
     let mut active = true;
     let tag = format!("({variant})");
-    for line in lines {
-        let fields = tokens(line);
+    for fields in first_style_lines(lines) {
         match fields.first().map(String::as_str) {
-            Some("style") => {
-                styles += 1;
-                if styles > 1 {
-                    break;
-                }
-                active = true;
-            }
             Some("variants") => {
                 let list = fields.get(1).map(String::as_str).unwrap_or("");
                 active = list == "*" || list.split(',').any(|v| v == tag);
@@ -506,18 +509,10 @@ fn resist_names(field: &str, types: &str, plane: &str) -> bool {
 fn cut_sizes(text: &str) -> Result<BTreeMap<String, (f64, f64, f64)>> {
     let lines = joined_lines(&section(text, "cifoutput")?);
     let mut nm_per_unit = None;
-    let mut styles = 0;
     let mut layer_types: Vec<String> = Vec::new();
     let mut out = BTreeMap::new();
-    for line in &lines {
-        let fields = tokens(line);
+    for fields in first_style_lines(&lines) {
         match fields.first().map(String::as_str) {
-            Some("style") => {
-                styles += 1;
-                if styles > 1 {
-                    break;
-                }
-            }
             Some("scalefactor") => {
                 nm_per_unit = match fields.get(2).map(String::as_str) {
                     Some("nanometers") => Some(1.0),

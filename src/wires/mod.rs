@@ -7,8 +7,6 @@ pub mod report;
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 
-use rayon::prelude::*;
-
 use crate::layout::{self, Case, Drawing, KitCell, Rules};
 use crate::{rc, tech};
 use crate::{err, Result};
@@ -35,9 +33,7 @@ pub struct Extracted {
 
 /// Draws every case and extracts it with Magic, one run folder a case and
 /// one Magic a worker. A failed case keeps its error and its name.
-pub fn extract_cases(cases: &[Case], setup: &Setup) -> Result<Vec<(String, Result<Extracted>)>> {
-    let technology = tech::read(&tech::tech_path(&setup.pdk_root))?;
-    let rules = Rules::from_tech(&technology)?;
+pub fn extract_cases(cases: &[Case], setup: &Setup, rules: &Rules) -> Result<Vec<(String, Result<Extracted>)>> {
     let mut cells: BTreeMap<String, KitCell> = BTreeMap::new();
     for case in cases {
         for cell in [&case.driver.cell, &case.receiver.cell] {
@@ -47,20 +43,11 @@ pub fn extract_cases(cases: &[Case], setup: &Setup) -> Result<Vec<(String, Resul
         }
     }
     let magic = magic::MagicSetup { magic: &setup.magic, pdk_root: &setup.pdk_root, script: &setup.script };
-    let pool = rayon::ThreadPoolBuilder::new()
-        .num_threads(setup.workers.max(1))
-        .build()
-        .map_err(|e| err!("cannot start {} workers: {e}", setup.workers))?;
-    let results = pool.install(|| {
-        cases
-            .par_iter()
-            .map(|case| {
-                let result = extract_one(case, &rules, &cells, &magic, &setup.work.join(&case.name));
-                (case.name.clone(), result)
-            })
-            .collect()
-    });
-    Ok(results)
+    let sinks: Vec<f64> = cases.iter().map(|c| c.sinks as f64).collect();
+    Ok(largest_first(&sinks, setup.workers, |i| {
+        let case = &cases[i];
+        (case.name.clone(), extract_one(case, rules, &cells, &magic, &setup.work.join(&case.name)))
+    }))
 }
 
 fn extract_one(case: &Case, rules: &Rules, cells: &BTreeMap<String, KitCell>, magic: &magic::MagicSetup, folder: &Path) -> Result<Extracted> {
@@ -130,7 +117,7 @@ pub fn magic_figures(extracted: &Extracted, rules: &Rules) -> Result<MagicFigure
     for (cell, &pin) in extracted.drawing.receivers().iter().zip(&pins.pin[1..]) {
         sinks.push((cell.instance.clone(), res.graph.effective_resistance(pins.pin[0], pin).map_err(|e| err!("{name}: {e}"))?));
     }
-    let network = rc::fold(&res, &extracted.drawing.cells, landing, name, total_cap - cells_cap)?;
+    let network = rc::fold(&res, &extracted.drawing.cells, &pins, name, total_cap - cells_cap)?;
     let kept: f64 = (0..res.share.len())
         .filter(|n| pins.pin.contains(n) || !pins.inside.iter().any(|inside| inside.contains(n)))
         .map(|n| res.share[n])
@@ -323,7 +310,7 @@ pub fn run(cases: &[Case], setup: &Setup, options: &RunOptions) -> Result<compar
     // Magic
     let technology = tech::read(&tech::tech_path(&setup.pdk_root))?;
     let rules = Rules::from_tech(&technology)?;
-    let extracted = extract_cases(cases, setup)?;
+    let extracted = extract_cases(cases, setup, &rules)?;
     let magic_seconds = started.elapsed().as_secs_f64();
     let mut magic = Vec::new();
     for (name, result) in extracted {
