@@ -340,7 +340,8 @@ is not built yet names its pending row in ``signoff/pending``.
      - The kit cells' pin labels name the signal net several times. extresist keeps a node for each,
        and ext2spice merges every name of the net into one SPICE node, so the driver's and the
        receiver's pins became one node and the wire was shorted (a 0.034 ohm path between the two
-       pads in the deck of a 20 um met3 wire).
+       pads in the deck of a 20 um met3 wire, in a development run of the Magic script on a layout
+       drawn by hand, before the layout writer existed).
      - high
      - After the GDS is written the script erases every label and puts one of ours on li1 at each
        pin's mcon, and we read Magic's resistance file (``.res.ext``), whose nodes keep their names
@@ -349,8 +350,8 @@ is not built yet names its pending row in ``signoff/pending``.
        agrees with kpex (``reports/extraction.md``).
    * - 39
      - extresist merges every node that joins two resistors, so the li1 node under a receiver's mcon
-       vanished into one resistor of our mcon and 5.12 ohm of the cell's li1. The fold could then
-       only keep the cell's li1 or drop our contact.
+       vanished into one resistor of our mcon and 5.12 ohm of the cell's li1 (the same development
+       run). The fold could then only keep the cell's li1 or drop our contact.
      - medium
      - ``extresist simplify off`` and our label at the contact. The landing node is the node in the
        contact's square reached from the cell. Where extresist still merges the contact's node into the
@@ -371,17 +372,19 @@ is not built yet names its pending row in ``signoff/pending``.
    * - 41
      - kpex 0.6.12 takes half the kit's sidewall coefficient (its sidewall extractor divides by 2
        twice, after the redefinition in Magic 8.3.679), while Magic 8.3.629 takes all of it. On the
-       shielded 500 um met1 wire the coupling to the shields is 113.2 fF in Magic and 56.6 fF in kpex,
-       and every shielded net misses the 15 % C bound.
+       shielded 500 um met1 wire the coupling to the shields is 113.2 fF in Magic's ``.ext`` and
+       56.6 fF in kpex's netlist (``build/wires/m1_min_500_shielded`` of the run named in
+       ``reports/extraction.md``), and every shielded net misses the 15 % C bound.
      - high
      - No bound is widened. The hand check holds Magic to the full coefficient of the kit file
        (within 1 %), and the shielded nets stand in ``signoff/pending`` with their errors until the
        peer and Magic take the coefficient alike.
      - Hand checks and comparison of ``ustrip wires`` (``reports/extraction.md``).
    * - 42
-     - kpex on a layout with 16 dfrtp_4 receivers took 320 s on one core; with dfrtp_4 at the end of
-       the three clock-tree levels as well the whole set took 26 CPU minutes, past the 8 minutes on 2
-       cores of the architecture.
+     - kpex on a layout with 16 dfrtp_4 receivers took 320 s on one core (a kpex run pinned to one core
+       on the first clk_tree_16, which had dfrtp_4 receivers); with dfrtp_4 at the end of the three
+       clock-tree levels as well, the first whole run of ``ustrip wires`` on 6 cores took 26 CPU minutes,
+       past the 8 minutes on 2 cores of the architecture.
      - medium
      - The clock-tree levels drive clkbuf_4 as a real tree level does; the clock-gate trunk keeps its
        16 dfrtp_4. kpex jobs run largest first and log warnings only. Two runs on 2 cores then took

@@ -142,10 +142,11 @@ the extraction section of ``sky130A.tech`` (style ``ngspice()``, the nominal one
      - 5 %
 
 The extracted C is the wire's own (the net less the cells alone). Pads, via stacks and the cells'
-shapes under the wire ends add 0.1 to 0.7 % at 500 um, so the bounds stay well inside a factor of 2.
-The shielded form takes the part of the side fringe that still reaches the substrate past a shield,
-with two constants read in Magic's source (release 8.3.643); our runs at 0.14 and 0.5 um spacing agree
-with it within 0.1 %. A shielded wire whose C lies nearer the value with half the sidewall coefficient
+shapes under the wire ends add 0.2 to 0.7 % at 500 um (the hand checks in ``reports/extraction.md``),
+so the bounds stay well inside a factor of 2. The shielded form takes the part of the side fringe that
+still reaches the substrate past a shield, with two constants read in Magic's source (release 8.3.643).
+A study of straight met1 wires at 0.14 and 0.5 um spacing, drawn and extracted outside the repository
+while the hand checks were written and not repeated since, agreed with it within 0.1 %. A shielded wire whose C lies nearer the value with half the sidewall coefficient
 is named as such and fails; a later Magic release was reported to halve that term on another kit.
 
 Results
