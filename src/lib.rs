@@ -3,7 +3,7 @@ pub mod error;
 pub mod units;
 pub mod tech;
 pub mod layout;
-pub mod rc;
+pub mod net;
 pub mod table;
 pub mod cells;
 pub mod spice;

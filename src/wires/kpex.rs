@@ -6,7 +6,7 @@ use std::path::{Path, PathBuf};
 use std::process::{Command, Stdio};
 use std::time::Instant;
 
-use crate::rc::Graph;
+use crate::net::rc::Graph;
 use crate::{Result, bail, err};
 
 /// kpex as `scripts/setup` installs it, from the repository root

@@ -8,7 +8,8 @@ use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 
 use crate::layout::{self, Case, Drawing, KitCell, Rules};
-use crate::{rc, tech};
+use crate::net::rc;
+use crate::tech;
 use crate::{err, Result};
 
 pub const CASES: &str = "tests/cases/wires.toml";
