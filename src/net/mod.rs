@@ -1,1 +1,2 @@
 pub mod rc;
+pub mod tree;
