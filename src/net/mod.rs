@@ -1,3 +1,4 @@
+pub mod distribute;
 pub mod rc;
 pub mod tree;
 

@@ -357,12 +357,79 @@ pub struct Network {
     pub sinks: Vec<(String, usize)>,
 }
 
+impl Network {
+    /// Our own text form: a comment line that says where the network came
+    /// from, then `net`, `driver`, one `sink` a receiver, one `c` a node and
+    /// one `r` a resistor, in farad and ohm
+    pub fn to_text(&self, name: &str, origin: &str) -> String {
+        let graph = &self.graph;
+        let mut text = format!("* {origin}\nnet {name}\ndriver {}\n", graph.names[self.driver]);
+        for (sink, node) in &self.sinks {
+            text.push_str(&format!("sink {sink} {}\n", graph.names[*node]));
+        }
+        for (node, cap) in graph.names.iter().zip(&graph.caps) {
+            text.push_str(&format!("c {node} {cap:.9e}\n"));
+        }
+        for &(a, b, ohm) in &graph.resistors {
+            text.push_str(&format!("r {} {} {ohm:.9e}\n", graph.names[a], graph.names[b]));
+        }
+        text
+    }
+}
+
+/// Reads a network written by `Network::to_text`, with its name
+pub fn read_network(text: &str) -> Result<(String, Network)> {
+    let mut name = None;
+    let mut driver = None;
+    let mut sinks = Vec::new();
+    let mut graph = Graph::default();
+    let mut declared = BTreeSet::new();
+    for (number, line) in text.lines().enumerate() {
+        let fields: Vec<&str> = line.split_whitespace().collect();
+        let garbled = || err!("line {} of the network can't be read: '{line}'", number + 1);
+        let value = |field: &str| field.parse::<f64>().map_err(|_| garbled());
+        match fields.as_slice() {
+            [] => {}
+            [first, ..] if first.starts_with('*') => {}
+            ["net", net] if name.is_none() => name = Some(net.to_string()),
+            ["driver", node] if driver.is_none() => driver = Some(node.to_string()),
+            ["sink", sink, node] => sinks.push((sink.to_string(), node.to_string())),
+            ["c", node, cap] => {
+                if !declared.insert(node.to_string()) {
+                    bail!("line {}: node {node} is given twice", number + 1);
+                }
+                graph.add_cap(node, value(cap)?)?;
+            }
+            ["r", a, b, ohm] => {
+                for node in [a, b] {
+                    if !declared.contains(*node) {
+                        bail!("line {}: resistor to {node}, which has no c line before it", number + 1);
+                    }
+                }
+                graph.add_resistor(a, b, value(ohm)?)?;
+            }
+            _ => return Err(garbled()),
+        }
+    }
+    let Some(name) = name else { bail!("the network has no net line") };
+    let Some(driver) = driver else { bail!("{name}: the network has no driver line") };
+    let find = |node: &str| graph.find(node).ok_or_else(|| err!("{name}: {node} is no node of the network"));
+    let driver = find(&driver)?;
+    let sinks = sinks.iter().map(|(sink, node)| Ok((sink.clone(), find(node)?))).collect::<Result<Vec<_>>>()?;
+    if sinks.is_empty() {
+        bail!("{name}: the network has no sink");
+    }
+    Ok((name, Network { graph, driver, sinks }))
+}
+
 /// Folds each placed cell into its pin node. Only the cell's own shapes go:
 /// every resistor outside the cells stays, the landing node under our via
 /// stack becomes the pin node, and the wire's capacitance `wire_cap` is spread
 /// over the kept nodes in proportion to the capacitance that extresist gives
-/// each. The first cell is the driver; `pins` come from `find_pins`.
-pub fn fold(net: &ResNet, cells: &[Placement], pins: &Pins, name: &str, wire_cap: f64) -> Result<Network> {
+/// each. The first cell is the driver; `pins` come from `find_pins`. The
+/// place of each node of the folded network comes back beside it, a cell's
+/// pin node at its drawn pin.
+pub fn fold(net: &ResNet, cells: &[Placement], pins: &Pins, name: &str, wire_cap: f64) -> Result<(Network, Vec<(i64, i64)>)> {
     if !(wire_cap.is_finite() && wire_cap > 0.0) {
         bail!("{name}: the wire's capacitance is {wire_cap} F");
     }
@@ -385,10 +452,12 @@ pub fn fold(net: &ResNet, cells: &[Placement], pins: &Pins, name: &str, wire_cap
     let spread = |n: usize| wire_cap * net.share[n] / total;
 
     let mut graph = Graph::default();
+    let mut places = Vec::new();
     let mut map = vec![0; net.graph.names.len()];
     for (c, cell) in cells.iter().enumerate() {
         let pin = graph.node(&format!("{}:pin", cell.instance));
         graph.caps[pin] = spread(pins.pin[c]);
+        places.push(cell.pin);
         for &n in &pins.inside[c] {
             map[n] = pin;
         }
@@ -397,6 +466,7 @@ pub fn fold(net: &ResNet, cells: &[Placement], pins: &Pins, name: &str, wire_cap
         if owner[n] == usize::MAX {
             map[n] = graph.node(name);
             graph.caps[map[n]] = spread(n);
+            places.push(net.places[n]);
         }
     }
     for &(a, b, ohm) in &net.graph.resistors {
@@ -420,7 +490,7 @@ pub fn fold(net: &ResNet, cells: &[Placement], pins: &Pins, name: &str, wire_cap
         );
     }
     let sinks = cells[1..].iter().zip(&pins.pin[1..]).map(|(cell, &p)| (cell.instance.clone(), map[p])).collect();
-    Ok(Network { graph, driver, sinks })
+    Ok((Network { graph, driver, sinks }, places))
 }
 
 #[cfg(test)]
@@ -492,7 +562,8 @@ device msubckt sky130_fd_pr__nfet_01v8 4375 397 4376 398  "sub" "p_d0.t1" 60 0 "
     #[test]
     fn a_via_stack_over_the_cell_keeps_its_r_and_c() {
         let res = net(NET).unwrap();
-        let folded = fold(&res, &cells(), &find_pins(&res, &cells(), LANDING, "t").unwrap(), "t", 24e-15).unwrap();
+        let (folded, places) = fold(&res, &cells(), &find_pins(&res, &cells(), LANDING, "t").unwrap(), "t", 24e-15).unwrap();
+        assert_eq!(places.len(), folded.graph.names.len());
         assert_eq!(folded.graph.names.len(), 3);
         let stack = folded.graph.find("p_d0.n3").unwrap();
         assert!((folded.graph.caps[stack] - 24e-15 * 40.0 / 240.0).abs() < 1e-24);
@@ -510,7 +581,8 @@ device msubckt sky130_fd_pr__nfet_01v8 4375 397 4376 398  "sub" "p_d0.t1" 60 0 "
         assert!(pins.inside[0].contains(&interior));
         assert_eq!(res.graph.names[pins.pin[0]], "p_d0");
         assert_eq!(res.graph.names[pins.pin[1]], "p_d0.n1");
-        let folded = fold(&res, &cells(), &find_pins(&res, &cells(), LANDING, "t").unwrap(), "t", 24e-15).unwrap();
+        let (folded, places) = fold(&res, &cells(), &find_pins(&res, &cells(), LANDING, "t").unwrap(), "t", 24e-15).unwrap();
+        assert_eq!(places.len(), folded.graph.names.len());
         assert!(folded.graph.find("p_d0.n0").is_none());
         assert!(folded.graph.resistors.iter().all(|&(_, _, ohm)| ohm != 30.0 && ohm != 5.0));
         assert!((res.graph.effective_resistance(pins.pin[0], pins.pin[1]).unwrap() - 37.5).abs() < 1e-9);
@@ -554,6 +626,37 @@ device msubckt sky130_fd_pr__nfet_01v8 4375 397 4376 398  "sub" "p_d0.t1" 60 0 "
         moved[1].pin = (21500, 1190);
         let message = find_pins(&net(NET).unwrap(), &moved, LANDING, "t").unwrap_err().0;
         assert!(message.contains("no node at the pin landing of r0"), "{message}");
+    }
+
+    #[test]
+    fn a_network_reads_back_as_written() {
+        let res = net(NET).unwrap();
+        let (folded, _) = fold(&res, &cells(), &find_pins(&res, &cells(), LANDING, "t").unwrap(), "t", 24e-15).unwrap();
+        let text = folded.to_text("t", "written by a test");
+        let (name, back) = read_network(&text).unwrap();
+        assert_eq!(name, "t");
+        assert_eq!(back.graph.names, folded.graph.names);
+        assert_eq!(back.graph.resistors.len(), folded.graph.resistors.len());
+        for (a, b) in back.graph.caps.iter().zip(&folded.graph.caps) {
+            assert!((a - b).abs() <= 1e-9 * b.abs());
+        }
+        assert_eq!(back.sinks, folded.sinks);
+        assert_eq!(back.driver, folded.driver);
+    }
+
+    #[test]
+    fn a_garbled_or_incomplete_network_fails() {
+        let text = "* test\nnet t\ndriver a\nsink r0 b\nc a 1e-15\nc b 2e-15\nr a b 10\n";
+        assert!(read_network(text).is_ok());
+        assert!(read_network(&text.replace("r a b 10", "r a b ten")).unwrap_err().0.contains("line 7"));
+        assert!(read_network(&text.replace("r a b 10", "r a x 10")).is_err());
+        assert!(read_network(&text.replace("r a b 10", "r a b -10")).is_err());
+        assert!(read_network(&text.replace("sink r0 b\n", "")).unwrap_err().0.contains("no sink"));
+        assert!(read_network(&text.replace("driver a\n", "")).unwrap_err().0.contains("no driver"));
+        assert!(read_network(&text.replace("sink r0 b", "sink r0 q")).is_err());
+        assert!(read_network(&text.replace("c b 2e-15", "c a 2e-15")).is_err());
+        assert!(read_network(&text.replace("net t\n", "")).is_err());
+        assert!(read_network(&format!("{text}unknown line\n")).is_err());
     }
 
     #[test]

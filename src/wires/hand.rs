@@ -90,6 +90,21 @@ pub fn wire_c_shielded(rules: &ExtractRules, layer: Metal, length_um: f64, width
     shielded(rules, layer, length_um, width_um, spacing_um, 1.0)
 }
 
+/// Capacitance a um of a long wire, its ends left out, with shields at
+/// `spacing_um` on both sides where given
+pub fn c_per_um(rules: &ExtractRules, layer: Metal, width_um: f64, spacing_um: Option<f64>) -> Result<f64> {
+    let at = |length: f64| match spacing_um {
+        Some(spacing) => shielded(rules, layer, length, width_um, spacing, 1.0),
+        None => wire_c_open(rules, layer, length, width_um),
+    };
+    Ok(at(1.0)? - at(0.0)?)
+}
+
+/// Capacitance of a square pad of side `side_um` to the substrate
+pub fn pad_c(rules: &ExtractRules, layer: Metal, side_um: f64) -> Result<f64> {
+    wire_c_open(rules, layer, side_um, side_um)
+}
+
 fn shielded(rules: &ExtractRules, layer: Metal, length_um: f64, width_um: f64, spacing_um: f64, sidewall_scale: f64) -> Result<f64> {
     if spacing_um >= rules.side_halo_um {
         return wire_c_open(rules, layer, length_um, width_um);

@@ -8,12 +8,16 @@ use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 
 use crate::layout::{self, Case, Drawing, KitCell, Rules};
+use crate::net::distribute::{self, Drawn, Segment, Stack};
 use crate::net::rc;
-use crate::tech;
+use crate::tech::{self, Metal};
 use crate::{err, Result};
 
 pub const CASES: &str = "tests/cases/wires.toml";
 pub const MAGIC_SCRIPT: &str = "magic/extract_wire.tcl";
+
+/// The distributed network of each case, in its run folder
+pub const NETWORK_FILE: &str = "network.rc";
 
 /// Tools and folders of a wire run
 pub struct Setup {
@@ -71,6 +75,9 @@ pub struct MagicFigures {
     pub network: rc::Network,
     /// the wire's capacitance that extresist's node shares alone would give
     pub share_estimate: f64,
+    pub section_nm: f64,
+    /// Magic's resistance over the hand value of its drawn path, least and greatest
+    pub ratio_range: (f64, f64),
 }
 
 impl MagicFigures {
@@ -85,7 +92,7 @@ impl MagicFigures {
 /// alone, because Magic 8.3.629's extresist leaves the net's substrate
 /// capacitance on one node and spreads only coupling, by area alone, over
 /// li1 and metal alike.
-pub fn magic_figures(extracted: &Extracted, rules: &Rules) -> Result<MagicFigures> {
+pub fn magic_figures(extracted: &Extracted, rules: &Rules, extract: &tech::ExtractRules) -> Result<MagicFigures> {
     let landing = rules.contact(tech::Metal::Li);
     let name = &extracted.case.name;
     let read = |path: &Path| std::fs::read_to_string(path).map_err(|e| err!("{name}: {}: {e}", path.display()));
@@ -118,14 +125,80 @@ pub fn magic_figures(extracted: &Extracted, rules: &Rules) -> Result<MagicFigure
     for (cell, &pin) in extracted.drawing.receivers().iter().zip(&pins.pin[1..]) {
         sinks.push((cell.instance.clone(), res.graph.effective_resistance(pins.pin[0], pin).map_err(|e| err!("{name}: {e}"))?));
     }
-    let network = rc::fold(&res, &extracted.drawing.cells, &pins, name, total_cap - cells_cap)?;
+    let (folded, places) = rc::fold(&res, &extracted.drawing.cells, &pins, name, total_cap - cells_cap)?;
+    let drawn = drawn_net(&extracted.case, &extracted.drawing, rules, extract)?;
+    let distributed = distribute::distribute(&folded, &places, &drawn, total_cap - cells_cap, name)?;
+    let (network, section_nm, ratio_range) = (distributed.network, distributed.section_nm, distributed.ratio_range);
     let kept: f64 = (0..res.share.len())
         .filter(|n| pins.pin.contains(n) || !pins.inside.iter().any(|inside| inside.contains(n)))
         .map(|n| res.share[n])
         .sum();
     let share_estimate = total_cap * kept / res.share.iter().sum::<f64>();
-    Ok(MagicFigures { total_cap, cells_cap, sinks, network, share_estimate })
+    Ok(MagicFigures { total_cap, cells_cap, sinks, network, share_estimate, section_nm, ratio_range })
 }
+
+/// Resistance of a stack of contacts from `bottom` up to `top`, each drawn at
+/// its minimum size
+pub fn stack_ohm(rules: &Rules, extract: &tech::ExtractRules, bottom: Metal, top: Metal) -> Result<f64> {
+    let mut ohm = 0.0;
+    let mut metal = bottom;
+    while metal < top {
+        let contact = metal.contact_up().ok_or_else(|| err!("no contact above {}", metal.name()))?;
+        let side = um(rules.contact(metal));
+        ohm += extract.contact(contact)?.ohm(side, side);
+        metal = metal.above().ok_or_else(|| err!("no layer above {}", metal.name()))?;
+    }
+    Ok(ohm)
+}
+
+/// Centre lines, stacks and pins of a case's signal net as the layout writer
+/// draws it, with the kit's sheet resistance and per-length capacitance
+pub fn drawn_net(case: &Case, drawing: &Drawing, rules: &Rules, extract: &tech::ExtractRules) -> Result<Drawn> {
+    let pins: Vec<(i64, i64)> = drawing.cells.iter().map(|p| p.pin).collect();
+    let (xd, yd) = pins[0];
+    let length = (case.length_um * 1000.0).round() as i64;
+    let segment = |from, to, layer: Metal, width: i64, shielded: bool| -> Result<Segment> {
+        let spacing = shielded.then(|| um(rules.spacing(layer)));
+        Ok(Segment {
+            from,
+            to,
+            layer,
+            ohm_per_nm: extract.layer(layer)?.sheet_ohm / width as f64,
+            farad_per_nm: hand::c_per_um(extract, layer, um(width), spacing)? / 1000.0,
+        })
+    };
+    let stack = |at, bottom: Metal, top: Metal, node_layer| -> Result<Stack> {
+        let mut farad = 0.0;
+        let mut metal = bottom;
+        while metal < top {
+            metal = metal.above().ok_or_else(|| err!("no layer above {}", metal.name()))?;
+            farad += hand::pad_c(extract, metal, um(rules.pad(metal)))?;
+        }
+        Ok(Stack { at, bottom, top, node_layer, ohm: stack_ohm(rules, extract, bottom, top)?, farad })
+    };
+
+    let layer = case.layer;
+    let mut drawn = Drawn { segments: Vec::new(), stacks: Vec::new(), pins: pins.clone(), snap_nm: SNAP_NM };
+    drawn.segments.push(segment((xd, yd), (xd + length, yd), layer, rules.width(layer) * case.width_factor, case.shielded)?);
+    drawn.stacks.push(stack((xd, yd), Metal::Li, layer, Metal::Li)?);
+    match case.branch {
+        None => drawn.stacks.push(stack(pins[1], Metal::Li, layer, Metal::Li)?),
+        Some((branch, _)) => {
+            for &pin in &pins[1..] {
+                let top = (pin.0, yd);
+                drawn.segments.push(segment(top, pin, branch, rules.width(branch), false)?);
+                drawn.stacks.push(stack(top, branch, layer, layer)?);
+                drawn.stacks.push(stack(pin, Metal::Li, branch, Metal::Li)?);
+            }
+        }
+    }
+    Ok(drawn)
+}
+
+/// How far a node of Magic's network may lie from the drawn centre line: a
+/// pin node sits at our label on the mcon's edge, and a junction node within
+/// the junction's pads
+const SNAP_NM: i64 = 500;
 
 /// Relative difference at which two figures that must agree by construction
 /// are taken as different
@@ -286,14 +359,7 @@ pub fn hand_check(case: &Case, figures: &MagicFigures, rules: &Rules, extract: &
     let geometry = hand_geometry(case, rules);
 
     // Both via stacks, each from li1 up to the wire's layer
-    let mut contacts = 0.0;
-    let mut metal = tech::Metal::Li;
-    while metal < case.layer {
-        let contact = metal.contact_up().ok_or_else(|| err!("{}: no contact above {}", case.name, metal.name()))?;
-        let side = um(rules.contact(metal));
-        contacts += 2.0 * extract.contact(contact)?.ohm(side, side);
-        metal = metal.above().ok_or_else(|| err!("{}: no layer above {}", case.name, metal.name()))?;
-    }
+    let contacts = 2.0 * stack_ohm(rules, extract, Metal::Li, case.layer).map_err(|e| err!("{}: {e}", case.name))?;
     let resistance = figures.sinks.first().ok_or_else(|| err!("{}: no sink", case.name))?.1;
     Ok(vec![
         hand::check_r(extract, &geometry, contacts, resistance),
@@ -311,11 +377,12 @@ pub fn run(cases: &[Case], setup: &Setup, options: &RunOptions) -> Result<compar
     // Magic
     let technology = tech::read(&tech::tech_path(&setup.pdk_root))?;
     let rules = Rules::from_tech(&technology)?;
+    let extract = tech::read_extract(&tech::tech_path(&setup.pdk_root))?;
     let extracted = extract_cases(cases, setup, &rules)?;
     let magic_seconds = started.elapsed().as_secs_f64();
     let mut magic = Vec::new();
     for (name, result) in extracted {
-        match result.and_then(|run| magic_figures(&run, &rules).map(|figures| (run, figures))) {
+        match result.and_then(|run| magic_figures(&run, &rules, &extract).map(|figures| (run, figures))) {
             Ok(pair) => magic.push(pair),
             Err(e) => failures.push(format!("{name}: {e}")),
         }
@@ -324,8 +391,23 @@ pub fn run(cases: &[Case], setup: &Setup, options: &RunOptions) -> Result<compar
 
     // Fold, held to the cells alone and the landings
     for (run, figures) in &magic {
-        let check = FoldCheck::new(&run.case.name, figures)?;
+        let name = &run.case.name;
+        let check = FoldCheck::new(name, figures)?;
         failures.extend(check.failures());
+        let graph = &figures.network.graph;
+        println!(
+            "network {name}: {} nodes, {} resistors, sections of {:.2} um, Magic's resistors {:.4} to {:.4} times their drawn paths by hand",
+            graph.names.len(),
+            graph.resistors.len(),
+            figures.section_nm / 1000.0,
+            figures.ratio_range.0,
+            figures.ratio_range.1
+        );
+        let path = setup.work.join(name).join(NETWORK_FILE);
+        let origin = format!("{name}: distributed RC network written by ustrip wires from Magic's extraction ({})", options.run_name);
+        if let Err(e) = std::fs::write(&path, figures.network.to_text(name, &origin)) {
+            failures.push(format!("{name}: {}: {e}", path.display()));
+        }
         if run.case.length_um <= 20.0 && run.case.branch.is_none() {
             println!(
                 "fold {}: wire {:.3} fF (full {:.3} fF less cells alone {:.3} fF); extresist's node shares alone would give {:.3} fF ({:+.1} %)",
@@ -429,7 +511,6 @@ pub fn run(cases: &[Case], setup: &Setup, options: &RunOptions) -> Result<compar
     );
 
     // Hand checks
-    let extract = tech::read_extract(&tech::tech_path(&setup.pdk_root))?;
     let mut hand_text = String::new();
     let chosen = hand_cases(cases);
     if chosen.len() != 6 {
@@ -560,7 +641,15 @@ mod tests {
         graph.add_cap("d0:pin", folded_cap / 2.0).unwrap();
         graph.add_cap("r0:pin", folded_cap / 2.0).unwrap();
         let network = rc::Network { graph, driver: 0, sinks: vec![("r0".into(), 1)] };
-        MagicFigures { total_cap: 3e-15, cells_cap: 1e-15, sinks: vec![("r0".into(), 37.5)], network, share_estimate: 2.5e-15 }
+        MagicFigures {
+            total_cap: 3e-15,
+            cells_cap: 1e-15,
+            sinks: vec![("r0".into(), 37.5)],
+            network,
+            share_estimate: 2.5e-15,
+            section_nm: 1000.0,
+            ratio_range: (1.0, 1.0),
+        }
     }
 
     #[test]
