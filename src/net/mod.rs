@@ -1,4 +1,5 @@
 pub mod rc;
+pub mod reduce;
 pub mod tree;
 
 use crate::cells::Edge;
