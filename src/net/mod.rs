@@ -1,5 +1,6 @@
 pub mod distribute;
 pub mod rc;
+pub mod reduce;
 pub mod tree;
 
 use crate::cells::Edge;
