@@ -84,11 +84,14 @@ enum Command {
     },
     /// Second simulations of pin capacitance, energy and leakage, which the sign-off compares only roughly
     HandCheck {
-        #[arg(long)]
+        #[arg(long, default_value = "tt")]
         corner: String,
-        /// cells to check, one or more
-        #[arg(long = "cell", required = true)]
+        /// cells to check
+        #[arg(long = "cell", required_unless_present = "net")]
         cells: Vec<String>,
+        /// the reduction and solver closed forms, and the pi of every 500 and 2000 um straight wire of the last `ustrip wires`
+        #[arg(long)]
+        net: bool,
         /// checks to run: capacitance, energy, leakage, constraints (default: all)
         #[arg(long = "check")]
         checks: Vec<String>,
@@ -509,6 +512,46 @@ fn hand_check(corner_name: &str, cell_name: &str, checks: &[String]) -> Result<(
     if failed.is_empty() { Ok(()) } else { Err(err!("{cell_name}: hand checks failed: {}", failed.join(", "))) }
 }
 
+/// Straight test wires whose pi is held to the drawn structure
+const PI_LENGTHS_UM: [f64; 2] = [500.0, 2000.0];
+
+fn hand_check_net() -> Result<()> {
+    use ustrip::net::reduce;
+    use ustrip::wires::{self, hand};
+
+    let mut checks = vec![reduce::hand_check_elmore()?, reduce::hand_check_single_rc()?, reduce::hand_check_line()?];
+
+    // Distributed networks of the wire run
+    let pdk = pdk_root()?;
+    let technology = ustrip::tech::read(&ustrip::tech::tech_path(&pdk))?;
+    let rules = ustrip::layout::Rules::from_tech(&technology)?;
+    let extract = ustrip::tech::read_extract(&ustrip::tech::tech_path(&pdk))?;
+    let cases = ustrip::layout::read_cases(Path::new(wires::CASES))?;
+    let chosen: Vec<_> = cases.iter().filter(|c| c.branch.is_none() && PI_LENGTHS_UM.contains(&c.length_um)).collect();
+    if chosen.is_empty() {
+        return Err(err!("no straight wire of {PI_LENGTHS_UM:?} um in {}", wires::CASES));
+    }
+    for case in chosen {
+        let path = Path::new("build/wires").join(&case.name).join(wires::NETWORK_FILE);
+        let text = std::fs::read_to_string(&path).map_err(|e| err!("{}: {e} (ustrip wires writes it)", path.display()))?;
+        let (name, network) = ustrip::net::rc::read_network(&text).map_err(|e| err!("{}: {e}", path.display()))?;
+        if name != case.name {
+            return Err(err!("{} holds the network of {name}", path.display()));
+        }
+        let stack = wires::stack_ohm(&rules, &extract, ustrip::tech::Metal::Li, case.layer)?;
+        checks.push(hand::check_pi(&extract, &wires::hand_geometry(case, &rules), stack, &network, &case.name)?);
+    }
+
+    let mut failed = Vec::new();
+    for check in &checks {
+        print!("{}", check.report());
+        if !check.passed {
+            failed.push(check.title.clone());
+        }
+    }
+    if failed.is_empty() { Ok(()) } else { Err(err!("net hand checks failed: {}", failed.join(", "))) }
+}
+
 fn map_design_command(liberty: &Path, design: &Path, top: &str) -> Result<()> {
     let setup = mapping::MapSetup::new(liberty, design, top, Path::new(DESIGN_DIR));
     let uses = mapping::map_design(&setup)?;
@@ -590,8 +633,11 @@ fn main() -> ExitCode {
         Command::ExtractCells { cells } => extract_cells(&cells),
         Command::Wires { cases, report, kpex, pending } => wires_command(&cases, &report, &kpex, &pending),
         Command::Characterize { corner, cells, sample } => characterize_command(&corner, &cells, sample.as_deref()),
-        Command::HandCheck { corner, cells, checks } => {
-            let failed: Vec<String> = cells.iter().filter_map(|cell| hand_check(&corner, cell, &checks).err().map(|e| e.0)).collect();
+        Command::HandCheck { corner, cells, net, checks } => {
+            let mut failed: Vec<String> = cells.iter().filter_map(|cell| hand_check(&corner, cell, &checks).err().map(|e| e.0)).collect();
+            if net && let Err(e) = hand_check_net() {
+                failed.push(e.0);
+            }
             if failed.is_empty() { Ok(()) } else { Err(err!("{}", failed.join("\n"))) }
         }
         Command::MapDesign { liberty, design, top } => map_design_command(&liberty, &design, &top),

@@ -18,7 +18,8 @@ pub enum Reduction {
     Lumped { cap: f64, reason: String },
 }
 
-/// Under a thousandth of the smallest resistor the pi shields less than any wire of the net, and a star of N equal branches (R/N) needs N = 1000 to get there.
+/// Under a thousandth of the smallest resistor the pi shields less than any
+/// wire of the net, and a star of N equal branches (R/N) needs N = 1000 to get there.
 pub const PI_FLOOR: f64 = 1e-3;
 
 /// Elmore delay from the root to every node
@@ -211,13 +212,13 @@ pub struct HandFigure {
 
 #[derive(Debug, Clone, PartialEq)]
 pub struct HandCheck {
-    pub title: &'static str,
+    pub title: String,
     pub figures: Vec<HandFigure>,
     pub passed: bool,
 }
 
 impl HandFigure {
-    fn new(name: &str, unit: &'static str, computed: f64, hand: f64, scale: f64, bound: f64) -> HandFigure {
+    pub fn new(name: &str, unit: &'static str, computed: f64, hand: f64, scale: f64, bound: f64) -> HandFigure {
         let passed = ((computed - hand) / scale).abs() <= bound;
         HandFigure { name: name.into(), unit, computed, hand, scale, bound, passed }
     }
@@ -228,9 +229,9 @@ impl HandFigure {
 }
 
 impl HandCheck {
-    fn new(title: &'static str, figures: Vec<HandFigure>) -> HandCheck {
+    pub fn new(title: &str, figures: Vec<HandFigure>) -> HandCheck {
         let passed = !figures.is_empty() && figures.iter().all(|f| f.passed);
-        HandCheck { title, figures, passed }
+        HandCheck { title: title.to_string(), figures, passed }
     }
 
     /// One line a figure, then the verdict
@@ -547,6 +548,21 @@ mod tests {
             assert!(((ladder_far - far) / c).abs() <= 0.005, "Rv {rv}: far {ladder_far} against {far}");
             assert!(close(ladder_resistance, resistance, 0.005), "Rv {rv}: {ladder_resistance} against {resistance} ohm");
         }
+    }
+
+    #[test]
+    fn the_distributed_long_wire_has_the_pi_of_a_line() {
+        let path = std::path::Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/fixtures/m1_min_2000_shielded.rc");
+        let (name, network) = crate::net::rc::read_network(&std::fs::read_to_string(path).unwrap()).unwrap();
+        let tree = Tree::from_network(&network, &name, &[0.0]).unwrap();
+        let (moments, reduction) = reduce(&tree).unwrap();
+        let Reduction::Pi { near, far, .. } = reduction else { panic!("{reduction:?}") };
+        let c = moments.y1;
+        assert!((far / c / (5.0 / 6.0) - 1.0).abs() <= 0.03, "C_far / C = {}", far / c);
+
+        // A swap of the pi's capacitances must show on the near side
+        let swapped_near = far;
+        assert!((swapped_near - near).abs() > c / 2.0, "near {near} and far {far} of {c}");
     }
 
     #[test]

@@ -1,3 +1,6 @@
+use crate::net::rc::Network;
+use crate::net::reduce::{self, HandCheck as PiCheck, HandFigure};
+use crate::net::tree::Tree;
 use crate::tech::{ExtractRules, Metal};
 use crate::Result;
 
@@ -114,6 +117,34 @@ fn shielded(rules: &ExtractRules, layer: Metal, length_um: f64, width_um: f64, s
     let sidewall = sidewall_scale * coefficients.sidewall_af / (spacing_um + coefficients.sidewall_offset_um);
     let per_side = coefficients.fringe_af * fringe_share + sidewall;
     Ok((coefficients.area_af * width_um * length_um + coefficients.fringe_af * 2.0 * width_um + 2.0 * length_um * per_side) * AF)
+}
+
+/// Bound of the distributed network's pi against the pi of the drawn
+/// structure, a share of the wire's C for the capacitors and of the hand R_pi
+/// for the resistance
+pub const PI_BOUND: f64 = 0.03;
+
+/// The pi of a straight wire's distributed network, without pin loads,
+/// against a uniform line behind its driver-end stack: `Rl` from the sheet
+/// resistance and squares, `Rv` the hand resistance of the stack, `C` the
+/// network's own total
+pub fn check_pi(rules: &ExtractRules, geometry: &WireGeometry, stack_ohm: f64, network: &Network, name: &str) -> Result<PiCheck> {
+    geometry.validate()?;
+    if !(stack_ohm.is_finite() && stack_ohm >= 0.0) {
+        crate::bail!("{name}: stack resistance of {stack_ohm} ohm");
+    }
+    let loads = vec![0.0; network.sinks.len()];
+    let tree = Tree::from_network(network, name, &loads)?;
+    let (near, resistance, far) = reduce::pi_of(&reduce::moments(&tree)).map_err(|e| crate::err!("{name}: {e}"))?;
+    let c = tree.total_cap();
+    let rl = wire_r(rules, geometry.layer, geometry.length_um, geometry.width_um, 0.0)?;
+    let (hand_near, hand_resistance, hand_far) = reduce::pi_of(&reduce::line_moments(stack_ohm, rl, c))?;
+    let figures = vec![
+        HandFigure::new("C_near", "F", near, hand_near, c, PI_BOUND),
+        HandFigure::new("C_far", "F", far, hand_far, c, PI_BOUND),
+        HandFigure::new("R_pi", "ohm", resistance, hand_resistance, hand_resistance, PI_BOUND),
+    ];
+    Ok(PiCheck::new(&format!("{name} pi"), figures))
 }
 
 /// Extracted R of a straight wire, pin to pin, against the sheet resistance
