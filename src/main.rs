@@ -159,6 +159,21 @@ fn wires_command(only: &[String], report: &Path, kpex: &Path, pending: &Path) ->
         workers,
     };
     let pending_text = std::fs::read_to_string(pending).map_err(|e| err!("can't read {}: {e}", pending.display()))?;
+    let (commit, date) = run_stamp();
+    let mut run_name = format!(
+        "ustrip wires on {} cases of {}, {workers} workers, commit {commit}, {date}",
+        cases.len(),
+        ustrip::wires::CASES
+    );
+    if !complete {
+        run_name.push_str(&format!(" (only {})", only.join(", ")));
+    }
+    let options = ustrip::wires::RunOptions { kpex, pending: &pending_text, complete, report, run_name: &run_name };
+    ustrip::wires::run(&cases, &setup, &options).map(|_| ())
+}
+
+/// The commit a run is made at, and when, for the reports it writes
+fn run_stamp() -> (String, String) {
     let output = |program: &str, args: &[&str]| {
         std::process::Command::new(program)
             .args(args)
@@ -173,16 +188,7 @@ fn wires_command(only: &[String], report: &Path, kpex: &Path, pending: &Path) ->
         _ => "no git checkout".to_string(),
     };
     let date = output("date", &["-u", "+%Y-%m-%d %H:%M UTC"]).unwrap_or_else(|| "date unknown".to_string());
-    let mut run_name = format!(
-        "ustrip wires on {} cases of {}, {workers} workers, commit {commit}, {date}",
-        cases.len(),
-        ustrip::wires::CASES
-    );
-    if !complete {
-        run_name.push_str(&format!(" (only {})", only.join(", ")));
-    }
-    let options = ustrip::wires::RunOptions { kpex, pending: &pending_text, complete, report, run_name: &run_name };
-    ustrip::wires::run(&cases, &setup, &options).map(|_| ())
+    (commit, date)
 }
 
 fn pdk_root() -> Result<PathBuf> {
@@ -426,8 +432,9 @@ fn characterize_command(corner_name: &str, cell_names: &[String], sample_path: O
     } else {
         format!("The target is {CPU_TARGET:.0} CPU s a cell, which {} missed.\n\n", over.join(", "))
     };
+    let (commit, date) = run_stamp();
     let mut report = format!(
-        "# Characterisation at {corner_name}\n\nThis report was written by `{command}`, which ran on {} workers \
+        "# Characterisation at {corner_name}\n\nThis report was written by `{command}` at commit {commit} on {date}, which ran on {} workers \
          and took {:.0} s of wall time. CPU time counts ngspice and the program together.\n\n\
          Delay points are the grid and centre points of every delay arc, and check points the entries of \
          every check table, each its own search.\n\n\

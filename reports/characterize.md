@@ -1,6 +1,6 @@
 # Characterisation at tt
 
-This report was written by `ustrip characterize --corner tt`, which ran on 7 workers and took 3580 s of wall time. CPU time counts ngspice and the program together.
+This report was written by `ustrip characterize --corner tt`, which ran on 7 workers and took 3580 s of wall time. CPU time counts ngspice and the program together. The program did not yet record the commit and date of a run, so they are missing here; this report and `lib/tt/ustrip_tt.lib` were committed together in 8aeaba3 on 2026-12-20 at 03:13 UTC, and later runs name both.
 
 Delay points are the grid and centre points of every delay arc, and check points the entries of every check table, each its own search.
 
