@@ -57,9 +57,17 @@ pub fn is_accuracy_row(key: &str) -> bool {
     false
 }
 
+/// A spec row that signoff itself can't run, whose figure gates CI through
+/// our own step instead. Its reason starts with `tool:`, and it can name one
+/// row only: a wildcard or a check of signoff's own stays an accuracy gate.
+fn is_tool_row(row: &Row) -> bool {
+    let parts: Vec<&str> = row.key.split(':').collect();
+    row.reason.starts_with("tool:") && parts.len() == 3 && parts[1] == "spec" && !parts[2].contains('*')
+}
+
 pub fn check(text: &str) -> Result<usize> {
     let rows = parse(text)?;
-    let held: Vec<&str> = rows.iter().filter(|r| is_accuracy_row(&r.key)).map(|r| r.key.as_str()).collect();
+    let held: Vec<&str> = rows.iter().filter(|r| is_accuracy_row(&r.key) && !is_tool_row(r)).map(|r| r.key.as_str()).collect();
     if !held.is_empty() {
         bail!("accuracy gates stand in the pending list: {}", held.join(", "));
     }
@@ -98,6 +106,17 @@ mod tests {
             let key = key.split_whitespace().next().unwrap();
             assert!(check(&format!("{key}  reason\n")).is_ok(), "{key}");
         }
+    }
+
+    #[test]
+    fn a_spec_row_that_signoff_cannot_run_may_stand_with_a_tool_reason() {
+        assert!(check("ustrip:spec:solver  tool: signoff printed that the bench never read the netlist\n").is_ok());
+        assert!(check("ustrip:spec:solver  the solver misses by 3 %\n").is_err());
+        assert!(check("ustrip:spec:solver  a tool: reason not at the start\n").is_err());
+        assert!(check("ustrip:spec:*  tool: every row\n").is_err());
+        assert!(check("ustrip:arcs  tool: arcs\n").is_err());
+        assert!(check("ustrip:reference  tool: reference\n").is_err());
+        assert!(check("ustrip:*  tool: everything\n").is_err());
     }
 
     #[test]
