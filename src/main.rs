@@ -129,6 +129,8 @@ enum Command {
         #[arg(long, default_value = "build/lib/tt/ustrip_tt.lib")]
         liberty: PathBuf,
     },
+    /// Time the net solver on RC ladders of 10 to 10,000 nodes
+    SolverSpeed,
     /// Fail when an accuracy gate stands in the pending list
     CheckPending {
         #[arg(default_value = "signoff/pending")]
@@ -584,6 +586,15 @@ fn review_cases_command(corner_name: &str, liberty: &Path) -> Result<()> {
         .map_err(|e| err!("{}: {e}", liberty.display()))
 }
 
+fn solver_speed_command() -> Result<()> {
+    println!("{:>7} {:>8} {:>9} {:>9} {:>16}", "nodes", "steps", "halvings", "seconds", "ns per node-step");
+    for row in ustrip::net::solver::speed_table()? {
+        let per_node_step = row.seconds / (row.nodes * row.steps) as f64 * 1e9;
+        println!("{:>7} {:>8} {:>9} {:>9.4} {:>16.2}", row.nodes, row.steps, row.halvings, row.seconds, per_node_step);
+    }
+    Ok(())
+}
+
 fn main() -> ExitCode {
     let cli = Cli::parse();
     let result = match cli.command {
@@ -598,6 +609,7 @@ fn main() -> ExitCode {
         Command::PathCheck { corner, liberty, top, clock } => path_check_command(&corner, &liberty, &top, &clock),
         Command::GatingCheck { liberty, top, clock } => gating_check_command(&liberty, &top, &clock),
         Command::ReviewCases { corner, liberty } => review_cases_command(&corner, &liberty),
+        Command::SolverSpeed => solver_speed_command(),
         Command::CheckPending { path } => std::fs::read_to_string(&path)
             .map_err(|e| err!("can't read {}: {e}", path.display()))
             .and_then(|text| ustrip::pending::check(&text))

@@ -1,4 +1,5 @@
 pub mod rc;
+pub mod solver;
 pub mod tree;
 
 use crate::cells::Edge;
