@@ -1,6 +1,7 @@
 pub mod distribute;
 pub mod rc;
 pub mod reduce;
+pub mod solver;
 pub mod tree;
 
 use crate::cells::Edge;
