@@ -5,6 +5,7 @@ use std::time::Instant;
 
 use crate::cells::Edge;
 use crate::kit::KitHeader;
+use crate::net::reduce::elmore;
 use crate::net::tree::Tree;
 use crate::net::{Levels, SinkTiming, Source};
 use crate::units::{FF, PS};
@@ -107,20 +108,6 @@ fn check_inputs(tree: &Tree, source: &Source, levels: &Levels) -> Result<()> {
         bail!("{name}: sink {sink} lies outside the net's {count} nodes");
     }
     Ok(())
-}
-
-/// Elmore delay of every node from the driver pin, Rd left out
-fn elmore(tree: &Tree) -> Vec<f64> {
-    let count = tree.len();
-    let mut downstream = tree.cap.clone();
-    for i in (1..count).rev() {
-        downstream[tree.parent[i]] += downstream[i];
-    }
-    let mut delay = vec![0.0; count];
-    for i in 1..count {
-        delay[i] = delay[tree.parent[i]] + tree.resistance[i] * downstream[i];
-    }
-    delay
 }
 
 /// A fiftieth of the smallest positive one of dt, Rd C and the Elmore delay
@@ -684,24 +671,6 @@ mod tests {
         let bare = one_node(0.0);
         let source = Source { t0: 0.0, dt: 0.0, rd: 1000.0, edge: Edge::Rise, vdd: 1.8 };
         assert_eq!(first_step(&bare, &source, &elmore(&bare)), None);
-    }
-
-    #[test]
-    fn elmore_of_a_three_segment_ladder() {
-        // 100, 200 and 300 ohm with 1, 2 and 3 fF below them: 600 fs, then
-        // 600 + 200 * 5 fF, then that + 300 * 3 fF
-        let tree = Tree {
-            name: "three".into(),
-            names: vec!["d".into(), "a".into(), "b".into(), "c".into()],
-            parent: vec![0, 0, 1, 2],
-            resistance: vec![0.0, 100.0, 200.0, 300.0],
-            cap: vec![0.0, 1.0 * FF, 2.0 * FF, 3.0 * FF],
-            sinks: vec![("c".into(), 3)],
-        };
-        let delays = elmore(&tree);
-        for (got, hand) in delays.iter().zip([0.0, 0.6 * PS, 1.6 * PS, 2.5 * PS]) {
-            assert!((got - hand).abs() < 1e-9 * PS, "{delays:?}");
-        }
     }
 
     #[test]
