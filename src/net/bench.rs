@@ -516,7 +516,7 @@ pub fn run_bench(
 /// before is read from `refs` rather than simulated again.
 ///
 /// We split the edges because a deck of both took about three times as long
-/// as a deck of one (54 ladders of 300 nodes, 15 to 19 s against 4 to 7 s on
+/// as a deck of one (54 ladders of 300 nodes, 15 to 22 s against 4 to 7 s on
 /// one core), and ten decks share two workers more evenly than five.
 pub fn run_bench_in(
     refs: &Path,
