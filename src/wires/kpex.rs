@@ -15,6 +15,9 @@ pub const VENV_KPEX: &str = "build/kpex-venv/bin/kpex";
 #[derive(Debug, Clone)]
 pub struct KpexRun {
     pub netlist: PathBuf,
+    /// gzipped report database, which holds the layer and place of every
+    /// node of the resistor networks
+    pub report: PathBuf,
     pub seconds: f64,
 }
 
@@ -26,6 +29,14 @@ pub struct PeerNet {
     pub total_cap: f64,
     /// Sink instance and ohm, in the order asked for
     pub sinks: Vec<(String, f64)>,
+}
+
+/// An instance and the point of its pin landing, where our via stack
+/// stands, nm
+#[derive(Debug, Clone, PartialEq)]
+pub struct Landing {
+    pub instance: String,
+    pub at: (i64, i64),
 }
 
 /// Extracts `cell` of `gds` with the 2.5D engine in RC mode into `folder`,
@@ -48,7 +59,7 @@ pub fn run(kpex: &Path, gds: &Path, cell: &str, folder: &Path) -> Result<KpexRun
 
     // Run kpex
     // --threads sets FasterCap's OpenMP threads only. The LVS step of kpex
-    // 0.6.12 runs KLayout with 22 threads whatever is asked, so a caller that
+    // 0.4.2 runs KLayout with 22 threads whatever is asked, so a caller that
     // wants one core must pin the process (taskset). At its default log level
     // kpex prints the whole extracted netlist as a table, which took a fifth
     // of a 20 s run, so it logs warnings and errors only.
@@ -57,7 +68,7 @@ pub fn run(kpex: &Path, gds: &Path, cell: &str, folder: &Path) -> Result<KpexRun
     let output = Command::new(&program)
         .args(["extract", "--pdk", "sky130A", "--gds"])
         .arg(&gds)
-        .args(["--cell", cell, "--2.5D", "--mode", "RC", "--threads", "1", "--cache-lvs", "false", "--log-level", "warning", "--out-dir"])
+        .args(["--cell", cell, "--2.5D", "--mode", "RC", "--threads", "1", "--cache-lvs", "false", "--log_level", "warning", "--out_dir"])
         .arg(&out)
         .current_dir(&folder)
         .stdin(Stdio::null())
@@ -72,7 +83,7 @@ pub fn run(kpex: &Path, gds: &Path, cell: &str, folder: &Path) -> Result<KpexRun
         bail!("{case}: kpex failed ({}), see {}", output.status, log_path.display());
     }
 
-    // Netlist
+    // Netlist and report
     // kpex names its run folder after the layout file and the cell, so we look
     // for the one netlist of the cell rather than rebuild that name.
     let name = format!("{cell}_k25d_pex_netlist.spice");
@@ -94,32 +105,55 @@ pub fn run(kpex: &Path, gds: &Path, cell: &str, folder: &Path) -> Result<KpexRun
     if !text.lines().any(|line| line.starts_with(['R', 'r', 'C', 'c'])) {
         bail!("{case}: the netlist {} holds no resistor or capacitor", netlist.display());
     }
-    Ok(KpexRun { netlist, seconds })
+    let report = netlist.with_file_name(format!("{cell}_k25d_pex_report.rdb.gz"));
+    if !report.is_file() {
+        bail!("{case}: kpex wrote no report {}, see {}", report.display(), log_path.display());
+    }
+    Ok(KpexRun { netlist, report, seconds })
 }
 
-/// Reads the net that carries `label` from a kpex SPICE netlist and returns
-/// its total capacitance and the resistance from the pin at `driver` to the
-/// pin at each of `sinks` (instance names, such as d0 and r0)
-pub fn read_net(netlist_text: &str, label: &str, driver: &str, sinks: &[String]) -> Result<PeerNet> {
+/// The text of a gzipped report database
+pub fn read_report(path: &Path) -> Result<String> {
+    let output = Command::new("gzip")
+        .arg("-dc")
+        .arg(path)
+        .stdin(Stdio::null())
+        .output()
+        .map_err(|e| err!("cannot run gzip on {}: {e}", path.display()))?;
+    if !output.status.success() {
+        bail!("gzip failed on {} ({}): {}", path.display(), output.status, String::from_utf8_lossy(&output.stderr).trim());
+    }
+    String::from_utf8(output.stdout).map_err(|_| err!("{} is no UTF-8 text", path.display()))
+}
+
+/// Reads the net that carries `label` from a kpex SPICE netlist and the
+/// report of the same run, and returns its total capacitance and the
+/// resistance from the driver's landing to each sink's landing
+pub fn read_net(netlist_text: &str, report_text: &str, label: &str, driver: &Landing, sinks: &[Landing]) -> Result<PeerNet> {
     let netlist = Netlist::parse(netlist_text)?;
     let net = netlist.net_of_label(label)?;
-    let graph = netlist.graph(&net)?;
 
     if sinks.is_empty() {
         bail!("net {net}: no sink instance given");
     }
-    let mut instances = vec![driver];
+    let mut instances = vec![driver.instance.as_str()];
     for sink in sinks {
-        if instances.contains(&sink.as_str()) {
-            bail!("net {net}: instance {sink} is asked for twice");
+        if instances.contains(&sink.instance.as_str()) {
+            bail!("net {net}: instance {} is asked for twice", sink.instance);
         }
-        instances.push(sink);
+        instances.push(&sink.instance);
     }
-    let pins = netlist.pins(&net, driver, sinks)?;
+    netlist.check_roles(&net, &driver.instance, sinks)?;
 
-    let find = |instance: &str| {
-        let node = &pins[instance];
-        graph.find(node).ok_or_else(|| err!("net {net}: pin {node} of {instance} is off the resistor network"))
+    let places = report_places(report_text, &net)?;
+    let merged = netlist.merged(&net);
+    let graph = netlist.graph(&net, &merged)?;
+    let pins = netlist.landings(&net, &places, driver, sinks)?;
+
+    let find = |landing: &Landing| {
+        let node = &pins[&landing.instance];
+        let kept = merged.get(node).unwrap_or(node);
+        graph.find(kept).ok_or_else(|| err!("net {net}: pin {node} of {} is off the resistor network", landing.instance))
     };
     let from = find(driver)?;
     let mut resistances = Vec::new();
@@ -127,8 +161,8 @@ pub fn read_net(netlist_text: &str, label: &str, driver: &str, sinks: &[String])
         let to = find(sink)?;
         let ohm = graph
             .effective_resistance(from, to)
-            .map_err(|e| err!("net {net}: {driver} to {sink}: {e}"))?;
-        resistances.push((sink.clone(), ohm));
+            .map_err(|e| err!("net {net}: {} to {}: {e}", driver.instance, sink.instance))?;
+        resistances.push((sink.instance.clone(), ohm));
     }
     let total_cap = graph.total_cap();
     if !(total_cap > 0.0) {
@@ -183,8 +217,10 @@ impl Netlist {
             match first.chars().next().map(|c| c.to_ascii_uppercase()) {
                 Some('*' | '.') => {}
                 Some(kind @ ('R' | 'C')) => {
+                    // kpex names the model of its resistors (R) and not that of its capacitors
                     let value = match words.as_slice() {
                         [_, _, _, value] => spice_number(value),
+                        [_, _, _, value, model] if kind == 'R' && model.eq_ignore_ascii_case("R") => spice_number(value),
                         _ => None,
                     };
                     let Some(value) = value.filter(|v| *v >= 0.0) else {
@@ -203,7 +239,7 @@ impl Netlist {
                         netlist.capacitors.push(element);
                     }
                 }
-                Some('X') => {
+                Some('M' | 'X') => {
                     let positional: Vec<&str> = words[1..].iter().take_while(|w| !w.contains('=')).copied().collect();
                     let Some((model, nodes)) = positional.split_last() else {
                         bail!("line {number}: device without a model: {line}");
@@ -245,15 +281,35 @@ impl Netlist {
         }
     }
 
-    fn graph(&self, net: &str) -> Result<Graph> {
+    fn net_resistors<'a>(&'a self, net: &'a str) -> impl Iterator<Item = &'a Element> {
+        self.resistors.iter().filter(move |r| net_of(&r.a) == net || net_of(&r.b) == net)
+    }
+
+    // Nodes joined by zero-ohm resistors, each to the one kept for the group
+    fn merged(&self, net: &str) -> BTreeMap<String, String> {
+        let mut nodes = BTreeSet::new();
+        for resistor in self.net_resistors(net).filter(|r| r.value == 0.0) {
+            nodes.insert(resistor.a.as_str());
+            nodes.insert(resistor.b.as_str());
+        }
+        let mut groups = Pieces::new(&nodes);
+        for resistor in self.net_resistors(net).filter(|r| r.value == 0.0) {
+            groups.join(&resistor.a, &resistor.b);
+        }
+        nodes.iter().map(|&node| (node.to_string(), groups.root(node).to_string())).collect()
+    }
+
+    fn graph(&self, net: &str, merged: &BTreeMap<String, String>) -> Result<Graph> {
+        let kept = |node: &String| merged.get(node).unwrap_or(node).clone();
         let mut graph = Graph::default();
-        for resistor in &self.resistors {
-            match (net_of(&resistor.a) == net, net_of(&resistor.b) == net) {
-                (true, true) => graph
-                    .add_resistor(&resistor.a, &resistor.b, resistor.value)
-                    .map_err(|e| err!("{}: {e}", resistor.name))?,
-                (false, false) => {}
-                _ => bail!("{} joins the net {net} to another net ({} to {})", resistor.name, resistor.a, resistor.b),
+        for resistor in self.net_resistors(net) {
+            if net_of(&resistor.a) != net || net_of(&resistor.b) != net {
+                bail!("{} joins the net {net} to another net ({} to {})", resistor.name, resistor.a, resistor.b);
+            }
+            if resistor.value > 0.0 {
+                graph
+                    .add_resistor(&kept(&resistor.a), &kept(&resistor.b), resistor.value)
+                    .map_err(|e| err!("{}: {e}", resistor.name))?;
             }
         }
         for capacitor in &self.capacitors {
@@ -265,7 +321,7 @@ impl Netlist {
                 (true, true) => continue,
                 (false, false) => continue,
             };
-            graph.add_cap(node, capacitor.value).map_err(|e| err!("{}: {e}", capacitor.name))?;
+            graph.add_cap(&kept(node), capacitor.value).map_err(|e| err!("{}: {e}", capacitor.name))?;
         }
         if graph.resistors.is_empty() {
             bail!("net {net} has no resistor");
@@ -273,11 +329,8 @@ impl Netlist {
         Ok(graph)
     }
 
-    // The li1 node under our mcon at each instance, found from the device
-    // terminals of the instance through li1, poly and diffusion
-    fn pins(&self, net: &str, driver: &str, sinks: &[String]) -> Result<BTreeMap<String, String>> {
-        // Device terminals on the net, by instance
-        let mut owner: BTreeMap<&str, BTreeSet<String>> = BTreeMap::new();
+    // The driver must drive the net and every sink must have a gate on it
+    fn check_roles(&self, net: &str, driver: &str, sinks: &[Landing]) -> Result<()> {
         let mut drives: BTreeSet<String> = BTreeSet::new();
         let mut gates: BTreeSet<String> = BTreeSet::new();
         for device in &self.devices {
@@ -287,162 +340,136 @@ impl Netlist {
             if !device.model.contains("fet") || device.nodes.len() != 4 {
                 bail!("net {net}: device {} ({}) is no MOS transistor", device.name, device.model);
             }
-            let instance = instance_of(device, net);
+            let Some(instance) = instance_of(device, net) else { continue };
             for (terminal, node) in device.nodes.iter().enumerate() {
                 if net_of(node) != net {
                     continue;
                 }
-                let set = owner.entry(node.as_str()).or_default();
-                if let Some(instance) = &instance {
-                    set.insert(instance.clone());
-                    match terminal {
-                        0 | 2 => drives.insert(instance.clone()),
-                        1 => gates.insert(instance.clone()),
-                        _ => false,
-                    };
-                }
+                match terminal {
+                    0 | 2 => drives.insert(instance.clone()),
+                    1 => gates.insert(instance.clone()),
+                    _ => false,
+                };
             }
         }
-
-        // Roles
         if !drives.contains(driver) {
             bail!("net {net}: the driver {driver} has no transistor with a source or drain on the net");
         }
         for sink in sinks {
-            if !gates.contains(sink) {
-                bail!("net {net}: the sink {sink} has no transistor with its gate on the net");
+            if !gates.contains(&sink.instance) {
+                bail!("net {net}: the sink {} has no transistor with its gate on the net", sink.instance);
+            }
+        }
+        Ok(())
+    }
+
+    // The li1 node under our mcon at each landing: the one li1 node with a
+    // contact up to met1 whose place in the report holds the landing point
+    fn landings(&self, net: &str, places: &BTreeMap<String, Place>, driver: &Landing, sinks: &[Landing]) -> Result<BTreeMap<String, String>> {
+        let place = |node: &str| places.get(node).ok_or_else(|| err!("net {net}: node {node} is not in kpex's report"));
+        let mut contacts: BTreeSet<&str> = BTreeSet::new();
+        for resistor in self.net_resistors(net) {
+            let (a, b) = (place(&resistor.a)?, place(&resistor.b)?);
+            if a.layer == "li1" && is_upper(&b.layer) {
+                contacts.insert(&resistor.a);
+            }
+            if b.layer == "li1" && is_upper(&a.layer) {
+                contacts.insert(&resistor.b);
             }
         }
 
-        // Nodes of the net and their side of the mcons
-        let mut nodes: BTreeSet<&str> = BTreeSet::new();
-        for resistor in &self.resistors {
-            if net_of(&resistor.a) == net {
-                nodes.insert(&resistor.a);
-                nodes.insert(&resistor.b);
-            }
-        }
-        let mut upper: BTreeMap<&str, bool> = BTreeMap::new();
-        for &node in &nodes {
-            let side = match layer_of(node) {
-                Some(layer) => is_upper(layer),
-                None if owner.contains_key(node) => false,
-                None => bail!("net {net}: node {node} has no layer in its name and is no device terminal"),
+        let mut pins: BTreeMap<String, String> = BTreeMap::new();
+        for landing in std::iter::once(driver).chain(sinks) {
+            let (x, y) = landing.at;
+            let nodes: Vec<&str> = contacts.iter().copied().filter(|node| places[*node].holds(landing.at)).collect();
+            let node = match nodes.as_slice() {
+                [one] => one.to_string(),
+                [] => bail!("net {net}: no li1 node with a contact up at the landing of {} ({x}, {y} nm)", landing.instance),
+                _ => bail!("net {net}: {} li1 nodes with a contact up at the landing of {}: {}", nodes.len(), landing.instance, nodes.join(", ")),
             };
-            upper.insert(node, side);
-        }
-
-        // Pieces below and above the mcons
-        let mut lower_pieces = Pieces::new(&nodes);
-        let mut upper_pieces = Pieces::new(&nodes);
-        let mut contacts: Vec<(&str, &str)> = Vec::new();
-        for resistor in &self.resistors {
-            if net_of(&resistor.a) != net {
-                continue;
+            if let Some((other, _)) = pins.iter().find(|(_, pin)| **pin == node) {
+                bail!("net {net}: {} and {other} land on the same node {node}", landing.instance);
             }
-            let (a, b) = (resistor.a.as_str(), resistor.b.as_str());
-            match (upper[a], upper[b]) {
-                (false, false) => lower_pieces.join(a, b),
-                (true, true) => upper_pieces.join(a, b),
-                (false, true) => contacts.push((a, b)),
-                (true, false) => contacts.push((b, a)),
-            }
-        }
-        for &(low, high) in &contacts {
-            if layer_of(low) != Some("li1") {
-                bail!("net {net}: {low} is joined to {high} above it, but is not on li1");
-            }
-        }
-
-        // Instances of each piece below
-        // A transistor whose other nets name no single instance (for example
-        // one on VGND rails joined by a shield and an unnamed internal net)
-        // belongs to no instance, and its piece is placed by the others in it.
-        let mut lower_owner: BTreeMap<&str, BTreeSet<String>> = BTreeMap::new();
-        for (&node, instances) in &owner {
-            let root = lower_pieces.root(node);
-            lower_owner.entry(root).or_default().extend(instances.iter().cloned());
-        }
-        for (root, set) in &lower_owner {
-            if set.len() > 1 {
-                let list: Vec<&str> = set.iter().map(String::as_str).collect();
-                bail!("net {net}: {} share the li1, poly or diffusion at {root}", list.join(" and "));
-            }
-        }
-        let lower_instance = |node: &str| -> Option<String> {
-            lower_owner.get(lower_pieces.root(node)).and_then(|set| set.iter().next().cloned())
-        };
-
-        // Metal inside a cell or routing
-        // Metal whose mcons reach one instance only is the cell's own (pins
-        // such as RESET_B of dfrtp_4 have met1 inside the cell). Metal that
-        // reaches two or more instances is our routing.
-        let mut reached: BTreeMap<&str, BTreeSet<String>> = BTreeMap::new();
-        for &(low, high) in &contacts {
-            let set = reached.entry(upper_pieces.root(high)).or_default();
-            if let Some(instance) = lower_instance(low) {
-                set.insert(instance);
-            }
-        }
-        let is_routing = |high: &str| reached.get(upper_pieces.root(high)).is_some_and(|set| set.len() > 1);
-
-        // Region of each instance, cell metal included
-        let mut region_owner: BTreeMap<&str, String> = BTreeMap::new();
-        for (&root, set) in &lower_owner {
-            if let Some(instance) = set.iter().next() {
-                region_owner.insert(root, instance.clone());
-            }
-        }
-        for &(low, high) in &contacts {
-            if is_routing(high) {
-                continue;
-            }
-            let Some(instance) = reached.get(upper_pieces.root(high)).and_then(|set| set.iter().next()) else {
-                continue;
-            };
-            region_owner.entry(lower_pieces.root(low)).or_insert_with(|| instance.clone());
-        }
-
-        // Mcons into the routing
-        let mut found: BTreeMap<String, BTreeSet<&str>> = BTreeMap::new();
-        let mut stray: BTreeSet<String> = BTreeSet::new();
-        for &(low, high) in &contacts {
-            if !is_routing(high) {
-                continue;
-            }
-            match region_owner.get(lower_pieces.root(low)) {
-                Some(instance) if instance == driver || sinks.contains(instance) => {
-                    found.entry(instance.clone()).or_default().insert(low);
-                }
-                Some(instance) => {
-                    stray.insert(format!("{low} (at {instance})"));
-                }
-                None => {
-                    stray.insert(format!("{low} (at no instance)"));
-                }
-            }
-        }
-        if !stray.is_empty() {
-            let list: Vec<String> = stray.into_iter().collect();
-            bail!("net {net}: mcons into the routing at instances not asked for: {}", list.join(", "));
-        }
-
-        let mut pins = BTreeMap::new();
-        for instance in std::iter::once(driver).chain(sinks.iter().map(String::as_str)) {
-            let nodes: Vec<&str> = found.get(instance).map(|set| set.iter().copied().collect()).unwrap_or_default();
-            match nodes.as_slice() {
-                [one] => {
-                    pins.insert(instance.to_string(), one.to_string());
-                }
-                [] => bail!("net {net}: no mcon into the routing at {instance}"),
-                _ => bail!("net {net}: {instance} has {} li1 nodes with an mcon into the routing: {}", nodes.len(), nodes.join(", ")),
-            }
+            pins.insert(landing.instance.clone(), node);
         }
         Ok(pins)
     }
 }
 
-// Union-find over the nodes of one net
+// Report
+
+// Layer and bounding box of a node, nm
+#[derive(Debug, Clone, PartialEq)]
+struct Place {
+    layer: String,
+    low: (i64, i64),
+    high: (i64, i64),
+}
+
+impl Place {
+    fn holds(&self, point: (i64, i64)) -> bool {
+        point.0 >= self.low.0 && point.0 <= self.high.0 && point.1 >= self.low.1 && point.1 <= self.high.1
+    }
+}
+
+// The nodes of the net's resistor network in the report database, by their
+// names in the netlist. The report joins the names of a net with commas where
+// the netlist joins them with bars, and gives each node as an item titled
+// '[KIND] NAME, port net ..., layer LAYER' whose first value is its shape in um.
+fn report_places(text: &str, net: &str) -> Result<BTreeMap<String, Place>> {
+    let prefix = format!("'[R] Extraction Result'.Networks.'Net {}'.Nodes.'[", net.replace('|', ","));
+    let mut places = BTreeMap::new();
+    for item in text.split("<item>").skip(1) {
+        let Some(category) = between(item, "<category>", "</category>") else { continue };
+        let Some(title) = category.strip_prefix(&prefix) else { continue };
+        let parsed = title.split_once("] ").and_then(|(_, rest)| {
+            let (name, _) = rest.split_once(", ")?;
+            let (_, layer) = rest.rsplit_once(", layer ")?;
+            Some((name, layer.strip_suffix('\'')?))
+        });
+        let Some((name, layer)) = parsed.filter(|(name, layer)| !name.is_empty() && !layer.is_empty()) else {
+            bail!("net {net}: unreadable node in kpex's report: {category}");
+        };
+        let Some((low, high)) = between(item, "<value>", "</value>").and_then(bounding_box) else {
+            bail!("net {net}: node {name} in kpex's report has no readable shape");
+        };
+        let node = format!("{net}.{name}");
+        if places.insert(node, Place { layer: layer.to_string(), low, high }).is_some() {
+            bail!("net {net}: node {name} is twice in kpex's report");
+        }
+    }
+    if places.is_empty() {
+        bail!("net {net}: kpex's report holds no node of its resistor network");
+    }
+    Ok(places)
+}
+
+fn between<'a>(text: &'a str, open: &str, close: &str) -> Option<&'a str> {
+    let (_, rest) = text.split_once(open)?;
+    rest.split_once(close).map(|(inside, _)| inside)
+}
+
+// The bounding box of a shape written as 'polygon: (x,y;x,y;...)' or
+// 'box: (x,y;x,y)' in um, nm
+fn bounding_box(value: &str) -> Option<((i64, i64), (i64, i64))> {
+    let points = value.strip_prefix("polygon: (").or_else(|| value.strip_prefix("box: ("))?.strip_suffix(')')?;
+    let mut low = (i64::MAX, i64::MAX);
+    let mut high = (i64::MIN, i64::MIN);
+    for point in points.split(';') {
+        let (x, y) = point.split_once(',')?;
+        let (x, y) = (nanometres(x)?, nanometres(y)?);
+        low = (low.0.min(x), low.1.min(y));
+        high = (high.0.max(x), high.1.max(y));
+    }
+    Some((low, high))
+}
+
+fn nanometres(um: &str) -> Option<i64> {
+    let value = um.trim().parse::<f64>().ok()?;
+    value.is_finite().then(|| (value * 1000.0).round() as i64)
+}
+
+// Union-find over node names
 struct Pieces<'a> {
     parent: BTreeMap<&'a str, &'a str>,
 }
@@ -473,14 +500,11 @@ impl<'a> Pieces<'a> {
 
 // Names
 
-/// The net of a node: kpex names the nodes of a net NET.$K.LAYER (internal),
-/// NET.PK.LAYER (device terminal) or NET.VK.LAYER (label), and one node NET.
+/// The net of a node: kpex names the nodes of a net NET.$K.LAYER (internal)
+/// or NET.PK.LAYER (device terminal), where LAYER is a layer's index, and
+/// joins its devices and capacitors to NET itself.
 fn net_of(node: &str) -> &str {
     split_node(node).map_or(node, |(net, _)| net)
-}
-
-fn layer_of(node: &str) -> Option<&str> {
-    split_node(node).map(|(_, layer)| layer)
 }
 
 fn split_node(node: &str) -> Option<(&str, &str)> {
@@ -561,14 +585,29 @@ fn absolute(case: &str, path: &Path) -> Result<PathBuf> {
 mod tests {
     use super::*;
 
-    const THREE: &str = include_str!("../../tests/cases/wires/kpex_three_resistors.spice");
-    const TREE: &str = include_str!("../../tests/cases/wires/kpex_two_sinks.spice");
-    const TWO_MCONS: &str = include_str!("../../tests/cases/wires/kpex_two_mcons.spice");
-    const CELL_METAL: &str = include_str!("../../tests/cases/wires/kpex_cell_metal.spice");
-    const DFRTP: &str = include_str!("../../tests/cases/wires/kpex_dfrtp_4_clk.spice");
+    const STRAIGHT: &str = include_str!("../../tests/cases/wires/kpex_straight.spice");
+    const STRAIGHT_REPORT: &str = include_str!("../../tests/cases/wires/kpex_straight.rdb");
+    const TREE: &str = include_str!("../../tests/cases/wires/kpex_tree.spice");
+    const TREE_REPORT: &str = include_str!("../../tests/cases/wires/kpex_tree.rdb");
 
-    fn sinks(names: &[&str]) -> Vec<String> {
-        names.iter().map(|s| s.to_string()).collect()
+    fn at(instance: &str, x: i64, y: i64) -> Landing {
+        Landing { instance: instance.to_string(), at: (x, y) }
+    }
+
+    fn driver() -> Landing {
+        at("d0", 1610, 1190)
+    }
+
+    fn r0() -> Landing {
+        at("r0", 21610, 1190)
+    }
+
+    fn tree_sinks() -> Vec<Landing> {
+        vec![at("r0", 11610, -3810), at("r1", 21610, -3810)]
+    }
+
+    fn straight(netlist: &str, report: &str) -> Result<PeerNet> {
+        read_net(netlist, report, "drv", &driver(), &[r0()])
     }
 
     fn close(a: f64, b: f64) -> bool {
@@ -580,8 +619,9 @@ mod tests {
     }
 
     #[test]
-    fn three_resistors_by_hand() {
-        let net = read_net(THREE, "drv", "d0", &sinks(&["r0"])).unwrap();
+    fn straight_wire_by_hand() {
+        // $6.22 holds the driver's landing point too, but has no contact up
+        let net = straight(STRAIGHT, STRAIGHT_REPORT).unwrap();
         assert!(close(net.total_cap, 1.875e-15), "{}", net.total_cap);
         assert_eq!(net.sinks.len(), 1);
         assert_eq!(net.sinks[0].0, "r0");
@@ -590,153 +630,209 @@ mod tests {
 
     #[test]
     fn any_label_of_the_merged_name_finds_the_net() {
-        let by_pin = read_net(THREE, "r0.A", "d0", &sinks(&["r0"])).unwrap();
+        let by_pin = read_net(STRAIGHT, STRAIGHT_REPORT, "r0.A", &driver(), &[r0()]).unwrap();
         assert!(close(by_pin.sinks[0].1, 28.6));
     }
 
     #[test]
     fn tree_sinks_keep_the_order_asked_for() {
-        let net = read_net(TREE, "tap", "d0", &sinks(&["r0", "r1"])).unwrap();
+        let net = read_net(TREE, TREE_REPORT, "tap", &driver(), &tree_sinks()).unwrap();
         assert!(close(net.total_cap, 3.75e-15), "{}", net.total_cap);
         assert_eq!(net.sinks[0].0, "r0");
         assert!(close(net.sinks[0].1, 47.6), "{}", net.sinks[0].1);
         assert!(close(net.sinks[1].1, 87.6), "{}", net.sinks[1].1);
 
-        let swapped = read_net(TREE, "tap", "d0", &sinks(&["r1", "r0"])).unwrap();
-        assert_eq!(swapped.sinks[0].0, "r1");
-        assert!(close(swapped.sinks[0].1, 87.6));
-        assert!(close(swapped.sinks[1].1, 47.6));
+        let swapped: Vec<Landing> = tree_sinks().into_iter().rev().collect();
+        let net = read_net(TREE, TREE_REPORT, "tap", &driver(), &swapped).unwrap();
+        assert_eq!(net.sinks[0].0, "r1");
+        assert!(close(net.sinks[0].1, 87.6));
+        assert!(close(net.sinks[1].1, 47.6));
     }
 
     #[test]
     fn garbled_resistor_line_fails_with_the_line() {
-        let text = THREE.replace("Rext_6 d0.Y|drv|r0.A.$1.met1 d0.Y|drv|r0.A.$2.met1 10", "Rext_6 d0.Y|drv|r0.A.$1.met1 10");
-        let error = message(read_net(&text, "drv", "d0", &sinks(&["r0"])));
-        assert!(error.contains("unreadable resistor") && error.contains("Rext_6"), "{error}");
+        let text = STRAIGHT.replace("Rext_4 d0.Y|drv|r0.A.$2.19 d0.Y|drv|r0.A.$3.19 10 R", "Rext_4 d0.Y|drv|r0.A.$2.19 10 R");
+        let error = message(straight(&text, STRAIGHT_REPORT));
+        assert!(error.contains("unreadable resistor") && error.contains("Rext_4"), "{error}");
 
-        let text = THREE.replace("$2.met1 10\n", "$2.met1 1O\n");
-        let error = message(read_net(&text, "drv", "d0", &sinks(&["r0"])));
-        assert!(error.contains("Rext_6"), "{error}");
-
-        let text = THREE.replace("$2.met1 10\n", "$2.met1 -10\n");
-        assert!(message(read_net(&text, "drv", "d0", &sinks(&["r0"]))).contains("Rext_6"));
+        for garbled in ["$3.19 1O R", "$3.19 -10 R", "$3.19 10 Q", "$3.19 10 R R"] {
+            let text = STRAIGHT.replace("$3.19 10 R", garbled);
+            let error = message(straight(&text, STRAIGHT_REPORT));
+            assert!(error.contains("Rext_4"), "{garbled}: {error}");
+        }
     }
 
     #[test]
     fn garbled_capacitor_line_fails_with_the_line() {
-        let text = THREE.replace("0.25f", "0.25ff");
-        let error = message(read_net(&text, "drv", "d0", &sinks(&["r0"])));
-        assert!(error.contains("unreadable capacitor") && error.contains("Cext_3"), "{error}");
+        let text = STRAIGHT.replace("0.25f", "0.25ff");
+        let error = message(straight(&text, STRAIGHT_REPORT));
+        assert!(error.contains("unreadable capacitor") && error.contains("Cext_2"), "{error}");
+
+        let text = STRAIGHT.replace("0.25f", "0.25f R");
+        assert!(message(straight(&text, STRAIGHT_REPORT)).contains("Cext_2"));
     }
 
     #[test]
     fn unknown_element_fails() {
-        let text = THREE.replace("Cext_6 sky130_gnd d0.A 2f", "Lext_1 sky130_gnd d0.A 2n");
-        assert!(message(read_net(&text, "drv", "d0", &sinks(&["r0"]))).contains("unknown element"));
+        let text = STRAIGHT.replace("Cext_4 VSUBS d0.A 2f", "Lext_1 VSUBS d0.A 2n");
+        assert!(message(straight(&text, STRAIGHT_REPORT)).contains("unknown element"));
     }
 
     #[test]
     fn missing_label_fails() {
-        let error = message(read_net(THREE, "clk", "d0", &sinks(&["r0"])));
+        let error = message(read_net(STRAIGHT, STRAIGHT_REPORT, "clk", &driver(), &[r0()]));
         assert!(error.contains("no net carries the label clk"), "{error}");
         // A part of a label is no label
-        assert!(read_net(THREE, "dr", "d0", &sinks(&["r0"])).is_err());
+        assert!(read_net(STRAIGHT, STRAIGHT_REPORT, "dr", &driver(), &[r0()]).is_err());
     }
 
     #[test]
     fn label_on_two_nets_fails() {
-        let text = THREE.replace("d0.A", "drv|d0.A");
-        let error = message(read_net(&text, "drv", "d0", &sinks(&["r0"])));
+        let text = STRAIGHT.replace("d0.A ", "drv|d0.A ");
+        let error = message(straight(&text, STRAIGHT_REPORT));
         assert!(error.contains("is on 2 nets"), "{error}");
     }
 
     #[test]
     fn empty_netlist_fails() {
-        assert!(read_net("", "drv", "d0", &sinks(&["r0"])).is_err());
-        assert!(read_net("* nothing\n.end\n", "drv", "d0", &sinks(&["r0"])).is_err());
+        assert!(straight("", STRAIGHT_REPORT).is_err());
+        assert!(straight("* nothing\n.end\n", STRAIGHT_REPORT).is_err());
     }
 
     #[test]
     fn sink_with_no_path_fails() {
-        let text = TREE.replace("Rext_11 d0.Y|tap|r0.A|r1.A.$3.met2 d0.Y|tap|r0.A|r1.A.$6.met2 40\n", "");
-        let error = message(read_net(&text, "tap", "d0", &sinks(&["r0", "r1"])));
+        let text = TREE.replace("Rext_7 d0.Y|tap|r0.A|r1.A.$3.21 d0.Y|tap|r0.A|r1.A.$7.21 40 R\n", "");
+        let error = message(read_net(&text, TREE_REPORT, "tap", &driver(), &tree_sinks()));
         assert!(error.contains("r1"), "{error}");
     }
 
     #[test]
-    fn two_pins_under_one_instance_fail() {
-        let error = message(read_net(TWO_MCONS, "drv", "d0", &sinks(&["r0"])));
-        assert!(error.contains("r0 has 2 li1 nodes"), "{error}");
-        assert!(error.contains("$3.li1") && error.contains("$5.li1"), "{error}");
+    fn zero_ohm_joints_are_merged() {
+        // Without the joint the receiver is cut off
+        let text = STRAIGHT.replace("Rext_3 d0.Y|drv|r0.A.$1.19 d0.Y|drv|r0.A.$2.19 0 R\n", "");
+        assert!(message(straight(&text, STRAIGHT_REPORT)).contains("no resistive path"));
+
+        let text = STRAIGHT.replace("$2.19 0 R", "$2.19 5 R");
+        assert!(close(straight(&text, STRAIGHT_REPORT).unwrap().sinks[0].1, 33.6));
     }
 
     #[test]
-    fn metal_inside_the_receiver_is_not_a_pin() {
-        let net = read_net(CELL_METAL, "drv", "d0", &sinks(&["r0"])).unwrap();
-        assert!(close(net.sinks[0].1, 28.6), "{}", net.sinks[0].1);
-        assert!(close(net.total_cap, 1e-15));
+    fn landing_without_a_contact_fails() {
+        let error = message(read_net(STRAIGHT, STRAIGHT_REPORT, "drv", &driver(), &[at("r0", 21400, 1190)]));
+        assert!(error.contains("no li1 node with a contact up at the landing of r0 (21400, 1190 nm)"), "{error}");
     }
 
     #[test]
-    fn dfrtp_4_clock_with_joined_ground_rails() {
-        let net = read_net(DFRTP, "drv", "d0", &sinks(&["r0"])).unwrap();
-        assert!(close(net.sinks[0].1, 28.6), "{}", net.sinks[0].1);
-        assert!(close(net.total_cap, 0.75e-15), "{}", net.total_cap);
+    fn landing_on_the_edge_of_a_contact_counts() {
+        let net = read_net(STRAIGHT, STRAIGHT_REPORT, "drv", &driver(), &[at("r0", 21525, 1275)]).unwrap();
+        assert!(close(net.sinks[0].1, 28.6));
+        assert!(read_net(STRAIGHT, STRAIGHT_REPORT, "drv", &driver(), &[at("r0", 21524, 1275)]).is_err());
+    }
+
+    #[test]
+    fn the_landing_is_chosen_by_its_place() {
+        // $8.22 has a contact up to r0's own met1, 30 ohm of li1 away from r0's landing
+        let net = read_net(STRAIGHT, STRAIGHT_REPORT, "drv", &driver(), &[at("r0", 21200, 2200)]).unwrap();
+        assert!(close(net.sinks[0].1, 58.6), "{}", net.sinks[0].1);
+    }
+
+    #[test]
+    fn two_contacts_at_one_landing_fail() {
+        // $6.22 gets a contact up, so two li1 nodes with one hold the driver's landing
+        let text = STRAIGHT.replace(".ENDS", "Rext_10 d0.Y|drv|r0.A.$6.22 d0.Y|drv|r0.A.$2.19 9.3 R\n.ENDS");
+        let error = message(straight(&text, STRAIGHT_REPORT));
+        assert!(error.contains("2 li1 nodes with a contact up at the landing of d0"), "{error}");
+        assert!(error.contains("$0.22") && error.contains("$6.22"), "{error}");
+    }
+
+    #[test]
+    fn two_instances_on_one_node_fail() {
+        let sinks = [at("r0", 11610, -3810), at("r1", 11600, -3800)];
+        let error = message(read_net(TREE, TREE_REPORT, "tap", &driver(), &sinks));
+        assert!(error.contains("r1 and r0 land on the same node"), "{error}");
+    }
+
+    #[test]
+    fn node_missing_from_the_report_fails() {
+        let report = STRAIGHT_REPORT.replace("Nodes.'[Wire Junction] $5.18", "Nodes.'[Wire Junction] $9.18");
+        let error = message(straight(STRAIGHT, &report));
+        assert!(error.contains("d0.Y|drv|r0.A.$5.18 is not in kpex's report"), "{error}");
+    }
+
+    #[test]
+    fn report_without_the_net_fails() {
+        let report = STRAIGHT_REPORT.replace("'Net d0.Y,drv,r0.A'", "'Net d0.Y,r0.A'");
+        let error = message(straight(STRAIGHT, &report));
+        assert!(error.contains("holds no node"), "{error}");
+        assert!(message(straight(STRAIGHT, "")).contains("holds no node"));
+    }
+
+    #[test]
+    fn garbled_report_fails() {
+        let report = STRAIGHT_REPORT.replace("polygon: (21.2,1.0;", "polygon: (21.2;1.0;");
+        let error = message(straight(STRAIGHT, &report));
+        assert!(error.contains("$5.18") && error.contains("no readable shape"), "{error}");
+
+        let report = STRAIGHT_REPORT.replace(", layer poly'</category>\n   <cell>straight</cell>\n   <visited>false</visited>\n   <multiplicity>1</multiplicity>\n   <comment/>\n   <image/>\n   <values>\n    <value>polygon: (21.2", "'</category>\n   <values>\n    <value>polygon: (21.2");
+        assert_ne!(report, STRAIGHT_REPORT);
+        let error = message(straight(STRAIGHT, &report));
+        assert!(error.contains("unreadable node"), "{error}");
+
+        let item = "Nodes.'[Wire Junction] $5.18";
+        let report = STRAIGHT_REPORT.replace("Nodes.'[Wire Junction] $4.22", item);
+        assert!(message(straight(STRAIGHT, &report)).contains("$5.18 is twice"));
     }
 
     #[test]
     fn roles_and_names_are_checked() {
-        let error = message(read_net(THREE, "drv", "r0", &sinks(&["d0"])));
+        let error = message(read_net(STRAIGHT, STRAIGHT_REPORT, "drv", &r0(), &[driver()]));
         assert!(error.contains("driver r0"), "{error}");
-        let error = message(read_net(TREE, "tap", "d0", &sinks(&["r0", "r7"])));
+        let mut sinks = tree_sinks();
+        sinks[1].instance = "r7".to_string();
+        let error = message(read_net(TREE, TREE_REPORT, "tap", &driver(), &sinks));
         assert!(error.contains("sink r7"), "{error}");
-        assert!(message(read_net(TREE, "tap", "d0", &sinks(&["r0", "r0"]))).contains("twice"));
-        assert!(read_net(TREE, "tap", "d0", &[]).is_err());
+        let twice = [r0(), r0()];
+        assert!(message(read_net(STRAIGHT, STRAIGHT_REPORT, "drv", &driver(), &twice)).contains("twice"));
+        assert!(read_net(STRAIGHT, STRAIGHT_REPORT, "drv", &driver(), &[]).is_err());
     }
 
     #[test]
-    fn instances_sharing_li1_fail() {
-        let text = THREE.replace(".ENDS", "Rext_10 d0.Y|drv|r0.A.$0.li1 d0.Y|drv|r0.A.$3.li1 50\n.ENDS");
-        let error = message(read_net(&text, "drv", "d0", &sinks(&["r0"])));
-        assert!(error.contains("d0 and r0 share"), "{error}");
-    }
-
-    #[test]
-    fn other_devices_and_bare_nodes_fail() {
-        let text = THREE.replace("r0.VPB sky130_fd_pr__pfet_01v8_hvt", "r0.VPB sky130_fd_pr__res_generic_po");
-        assert!(message(read_net(&text, "drv", "d0", &sinks(&["r0"]))).contains("no MOS transistor"));
-
-        let text = THREE.replace("X$3 r0.Y d0.Y|drv|r0.A r0.VPWR", "X$3 r0.Y d0.Y|drv|r0.A.P2.poly r0.VPWR");
-        let error = message(read_net(&text, "drv", "d0", &sinks(&["r0"])));
-        assert!(error.contains("has no layer in its name"), "{error}");
-    }
-
-    #[test]
-    fn routed_pin_of_an_instance_not_asked_for_fails() {
-        let error = message(read_net(TREE, "tap", "d0", &sinks(&["r0"])));
-        assert!(error.contains("$8.li1 (at r1)"), "{error}");
+    fn other_devices_fail() {
+        let text = STRAIGHT.replace("r0.VPB sky130_fd_pr__pfet_01v8_hvt", "r0.VPB sky130_fd_pr__res_generic_po");
+        assert!(message(straight(&text, STRAIGHT_REPORT)).contains("no MOS transistor"));
     }
 
     #[test]
     fn resistor_to_another_net_fails() {
-        let text = THREE.replace("Rext_1 d0.A d0.A.P1.poly 150", "Rext_1 d0.A d0.Y|drv|r0.A.$0.li1 150");
-        assert!(message(read_net(&text, "drv", "d0", &sinks(&["r0"]))).contains("Rext_1 joins"));
+        let text = STRAIGHT.replace("Rext_1 d0.A.$0.18 d0.A.$1.22", "Rext_1 d0.A.$0.18 d0.Y|drv|r0.A.$0.22");
+        assert!(message(straight(&text, STRAIGHT_REPORT)).contains("Rext_1 joins"));
     }
 
     #[test]
     fn node_names_split_into_net_and_layer() {
-        assert_eq!(split_node("d0.Y|drv|r0.A.$11.met1"), Some(("d0.Y|drv|r0.A", "met1")));
+        assert_eq!(split_node("d0.Y|drv|r0.A.$11.19"), Some(("d0.Y|drv|r0.A", "19")));
+        assert_eq!(split_node("d0.Y|drv|r0.A.P0.16"), Some(("d0.Y|drv|r0.A", "16")));
         assert_eq!(split_node("\\$7.P0.nsdm"), Some(("\\$7", "nsdm")));
         assert_eq!(split_node("d0.Y|drv|r0.A"), None);
         assert_eq!(split_node("d0.VPWR"), None);
-        assert_eq!(split_node("net.$.li1"), None);
-        assert_eq!(split_node("net.Q1.li1"), None);
+        assert_eq!(split_node("net.$.22"), None);
+        assert_eq!(split_node("net.Q1.22"), None);
+    }
+
+    #[test]
+    fn shapes_in_um_become_boxes_in_nm() {
+        assert_eq!(bounding_box("polygon: (1.525,1.105;1.525,1.275;1.695,1.275;1.695,1.105)"), Some(((1525, 1105), (1695, 1275))));
+        assert_eq!(bounding_box("box: (-3.5,2;1,-0.25)"), Some(((-3500, -250), (1000, 2000))));
+        assert_eq!(bounding_box("edge: (1,1;2,2)"), None);
+        assert_eq!(bounding_box("polygon: (1,1;2)"), None);
+        assert_eq!(bounding_box("polygon: (1,nan)"), None);
     }
 
     #[test]
     fn spice_numbers() {
         assert_eq!(spice_number("9.3"), Some(9.3));
         assert!(close(spice_number("0.0120248f").unwrap(), 0.0120248e-15));
+        assert!(close(spice_number("81.157a").unwrap(), 81.157e-18));
         assert!(close(spice_number("1.5MEG").unwrap(), 1.5e6));
         assert!(close(spice_number("2m").unwrap(), 2e-3));
         assert!(close(spice_number("1e-15").unwrap(), 1e-15));
@@ -763,26 +859,33 @@ mod tests {
         path
     }
 
-    // The fake writes what it is given into out/case__case, as kpex would
-    fn writing(dir: &Path, netlist: &str) -> PathBuf {
+    // The fake writes what it is given into out/case__case, as kpex would,
+    // the report gzipped where there is one
+    fn writing(dir: &Path, netlist: &str, report: Option<&str>) -> PathBuf {
         fs::write(dir.join("given.spice"), netlist).unwrap();
         let given = dir.join("given.spice");
-        let body = format!(
-            "while [ $# -gt 0 ]; do [ \"$1\" = --out-dir ] && out=$2; shift; done\n\
+        let mut body = format!(
+            "while [ $# -gt 0 ]; do [ \"$1\" = --out_dir ] && out=$2; shift; done\n\
              mkdir -p \"$out/case__case\" && cp '{}' \"$out/case__case/case_k25d_pex_netlist.spice\"",
             given.display()
         );
+        if let Some(report) = report {
+            fs::write(dir.join("given.rdb"), report).unwrap();
+            body.push_str(&format!(" && gzip -c '{}' > \"$out/case__case/case_k25d_pex_report.rdb.gz\"", dir.join("given.rdb").display()));
+        }
         fake_kpex(dir, &body)
     }
 
     #[test]
-    fn run_reads_back_the_netlist() {
+    fn run_reads_back_the_netlist_and_the_report() {
         let dir = scratch("good");
         fs::write(dir.join("case.gds"), "").unwrap();
-        let kpex = writing(&dir, THREE);
+        let kpex = writing(&dir, STRAIGHT, Some(STRAIGHT_REPORT));
         let extraction = run(&kpex, &dir.join("case.gds"), "case", &dir.join("run")).unwrap();
         assert!(extraction.netlist.ends_with("out/case__case/case_k25d_pex_netlist.spice"));
+        assert!(extraction.report.ends_with("out/case__case/case_k25d_pex_report.rdb.gz"));
         assert!(dir.join("run/kpex.log").is_file());
+        assert_eq!(read_report(&extraction.report).unwrap(), STRAIGHT_REPORT);
         let _ = fs::remove_dir_all(&dir);
     }
 
@@ -807,8 +910,21 @@ mod tests {
         let silent = fake_kpex(&dir, "exit 0");
         assert!(message(run(&silent, &gds, "case", &folder)).contains("wrote no case_k25d_pex_netlist.spice"));
 
-        let empty = writing(&dir, "");
+        let empty = writing(&dir, "", Some(STRAIGHT_REPORT));
         assert!(message(run(&empty, &gds, "case", &folder)).contains("no resistor or capacitor"));
+
+        let no_report = writing(&dir, STRAIGHT, None);
+        assert!(message(run(&no_report, &gds, "case", &folder)).contains("wrote no report"));
+        let _ = fs::remove_dir_all(&dir);
+    }
+
+    #[test]
+    fn report_that_is_not_gzipped_fails() {
+        let dir = scratch("plain");
+        let path = dir.join("report.rdb.gz");
+        fs::write(&path, STRAIGHT_REPORT).unwrap();
+        assert!(message(read_report(&path)).contains("gzip failed"));
+        assert!(message(read_report(&dir.join("none.rdb.gz"))).contains("gzip failed"));
         let _ = fs::remove_dir_all(&dir);
     }
 }

@@ -7,7 +7,7 @@ pub mod report;
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 
-use crate::layout::{self, Case, Drawing, KitCell, Rules};
+use crate::layout::{self, Case, Drawing, KitCell, Placement, Rules};
 use crate::net::rc;
 use crate::tech;
 use crate::{err, Result};
@@ -349,9 +349,11 @@ pub fn run(cases: &[Case], setup: &Setup, options: &RunOptions) -> Result<compar
         let gds = run.magic.gds.as_ref().ok_or_else(|| err!("{name}: Magic wrote no GDS"))?;
         let extraction = kpex::run(options.kpex, gds, name, &setup.work.join(name).join("kpex"))?;
         let text = std::fs::read_to_string(&extraction.netlist).map_err(|e| err!("{name}: {}: {e}", extraction.netlist.display()))?;
-        let sinks: Vec<String> = run.drawing.receivers().iter().map(|p| p.instance.clone()).collect();
-        let label = format!("d0.{}", run.case.driver.pin);
-        let net = kpex::read_net(&text, &label, "d0", &sinks).map_err(|e| err!("{name}: kpex: {e}"))?;
+        let report = kpex::read_report(&extraction.report).map_err(|e| err!("{name}: kpex: {e}"))?;
+        let landing = |p: &Placement| kpex::Landing { instance: p.instance.clone(), at: p.pin };
+        let sinks: Vec<kpex::Landing> = run.drawing.receivers().iter().map(landing).collect();
+        let label = format!("{}.{}", run.drawing.driver().instance, run.case.driver.pin);
+        let net = kpex::read_net(&text, &report, &label, &landing(run.drawing.driver()), &sinks).map_err(|e| err!("{name}: kpex: {e}"))?;
         println!("kpex {name}: {:.1} s", extraction.seconds);
         Ok(net)
     });
