@@ -110,11 +110,19 @@ they are not used for the total (see the results).
 Comparison with kpex
 --------------------
 
-kpex 0.6.12 runs in its own venv under ``build/kpex-venv`` (``kpex/requirements.txt``) with the 2.5D
+kpex 0.4.2 runs in its own venv under ``build/kpex-venv`` (``kpex/requirements.txt``) with the 2.5D
 engine in RC mode on the GDS that Magic wrote. For every net we compare the total capacitance of the
 signal net and the resistance from the driver's landing to each sink's landing, without folding, so
-both extractors see the same shapes. In kpex the landing is the li1 node joined by an mcon to our
-routing, found from each cell's own device terminals. The specification's bounds are R within 5 % and
+both extractors see the same shapes.
+
+kpex 0.4.2 writes each net's capacitors between whole nets and its resistor network apart from the
+devices, with node names that carry a layer index rather than a layer name (``d0.Y|r0.A.$16.22``).
+The net's capacitance is therefore the sum of the capacitors with one end on the net. The layer and
+the place of every node come from the report database that kpex writes beside the netlist
+(``CELL_k25d_pex_report.rdb.gz``), and the landing is the one li1 node with a contact up to met1 whose
+place holds the point of our via stack, as in Magic. Nodes joined by a zero-ohm resistor are merged
+first. A node missing from the report, a landing with no such li1 node or with two, and two instances
+on one node are errors naming the net. The specification's bounds are R within 5 % and
 C within 15 % on every net, with kpex as the reference. A net that misses stays in the histograms and
 stands in ``signoff/pending`` as ``extraction-r:NET`` or ``extraction-c:NET`` with its measured error,
 and ``ustrip wires`` fails when a miss is not listed or a listed net meets its bound.
@@ -152,8 +160,9 @@ is named as such and fails; a later Magic release was reported to halve that ter
 Results
 -------
 
-These figures come from ``ustrip wires --report reports`` on 2 cores, the run named in
-``reports/extraction.md``.
+These figures come from a run of ``ustrip wires`` with kpex 0.4.2 on 3 cores. The committed
+``reports/extraction.md`` still holds the run with kpex 0.6.12 named in it, and the second time
+figure below is from that run.
 
 .. list-table::
    :header-rows: 1
@@ -166,25 +175,36 @@ These figures come from ``ustrip wires --report reports`` on 2 cores, the run na
      - every sink within the 5 % bound; worst clk_tree_4 at +4.33 % (49.00 against 46.97 ohm), whose
        clkbuf_4 pins keep about 2 ohm of li1 (see the design review); every straight wire within 0.01 %
    * - C against kpex, open nets
-     - within the 15 % bound: +8.8 % to +9.7 % at 20 um, about +3 % at 100 um, under +0.8 % from 500 um
+     - within the 15 % bound: -10.1 % to -11.2 % at 20 um, about -4 % at 100 um, within 1.1 % from
+       500 um, the trees -3.8 % to -8.5 %
    * - C against kpex, shielded nets
-     - all 27 miss, by +60 % to +94 %, and stand in ``signoff/pending``
+     - within the 15 % bound: -6.2 % to -6.6 % at 20 um, about -2 % at 100 um, within 1.1 % from
+       500 um, the trees -1.5 % to -3.0 %
    * - hand checks, Magic
      - R within 0.04 % and C within 0.7 % on the six 500 um wires
    * - hand checks, kpex
-     - open C within 0.6 %; shielded C 0.51 to 0.53 of the hand value and within 1.6 % of the value
-       with half the sidewall coefficient (kpex's net less Magic's cells alone, shown and not judged)
+     - open C within 1.7 % and shielded C within 1.5 % of the hand value (kpex's net less Magic's
+       cells alone, shown and not judged)
    * - fold
      - exact on every net; extresist's node shares alone would give the 20 um wires -26 % to +45 %
    * - time
-     - 462.8 s on 2 cores (Magic 42 s, kpex 420 s, cg_trunk_16 alone 313 s), inside the
+     - 330.9 s and 342.8 s in two runs on 3 cores with kpex 0.4.2 (kpex 304 s and 323 s, cg_trunk_16
+       alone 302 s and 319 s). With
+       kpex 0.6.12, 462.8 s on 2 cores (Magic 42 s, kpex 420 s, cg_trunk_16 alone 313 s), inside the
        architecture's 8 minutes by 4 %; the same code at 2312f95 took 501.8 s. On 8 cores in CI the
        step took 315 s, against 3 minutes there, because cg_trunk_16's one kpex run takes about 300 s
 
-The shielded nets miss because the two extractors read the kit's sidewall coefficient differently.
-kpex 0.6.12 divides the coupling between two facing edges by 4 where it counts it from both edges, so
-a pair gets half the coefficient, following the redefinition that Magic 8.3.679 made. Magic 8.3.629
-gives the pair all of it, and the hand checks hold each extractor to its own reading. A parallel
-plate between two met1 wires 0.36 um thick at 0.14 um in oxide (relative permittivity 3.9) gives about
-0.09 fF/um a side before any fringe, above kpex's 0.057 and below Magic's 0.113, so we keep Magic's
-figure and do not widen the bound.
+kpex is pinned at 0.4.2 because its sidewall coupling must read the kit's coefficient as Magic
+8.3.629 does. Magic gives a pair of facing edges Cs L / (s + s0) in all: two parallel met1 wires
+100 um long at 0.14 um come out at 11.28 fF in the ``.ext``, which is 44 aF/um times 100 um over
+0.39 um. kpex counts the coupling from both edges of a pair. In 0.4.2 its sidewall extractor
+(``emit_sidewall`` in ``rcx25/c/sidewall_and_fringe_extractor.py``) divides each edge's share by 2,
+so the pair gets the whole coefficient. From 0.4.4 on it divides by 2 a second time and requires
+Magic 8.3.679 or later (``MAGIC_SIDEWALL_DEFINITION`` in ``tool_version_constraints.py``), which
+redefined the tech file value, so with 0.4.4 to 0.6.12 every shielded net missed the C bound by
++60 % to +94 %. No release has an option to choose the definition.
+
+Note that 0.4.2 also counts the fringe of a gate's poly to the substrate, which later releases leave
+to the transistor model. On ``m1_min_20_open`` the poly of the net has 0.68 fF to the substrate in
+0.4.2's report and 0.33 fF in 0.6.12's netlist, so the 20 um nets, where the cells weigh most, read
+-6 % to -11 %.

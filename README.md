@@ -56,7 +56,7 @@ cases and the sign-off on the CI sample's library.
 | one-point checks | every check kind and edge of the five sequential cells passes 5 ps or 5 % inside the written limit and fails the same distance outside |
 | review cases | the clock-gate runt on the setup side passes; the hold side between grid points and the latch setup at the case's 5 fF miss by a few ps and stand in `signoff/pending` |
 | hand checks | pin capacitance, internal energy and leakage of all eight cells within their bounds of 3 %, 10 % and 10 % (leakage within -0.4 % to +1.9 %) |
-| test wires, Magic against kpex (`reports/extraction.md`) | 54 nets; R of every sink within 5 % (worst +4.33 %); C of every open net within 15 % (worst +9.7 %); the 27 shielded nets miss C by +60 % to +94 %, because kpex 0.6.12 takes half the kit's sidewall coefficient, and stand in `signoff/pending` |
+| test wires, Magic against kpex 0.4.2 | 54 nets; R of every sink within 5 % (worst +4.33 %); C of every net within 15 % (worst -11.2 %, a 20 um open wire); the committed `reports/extraction.md` is still the run with kpex 0.6.12, in which the 27 shielded nets missed C |
 | wire hand checks | Magic's R within 0.04 % and C within 0.7 % of the kit's rules on six 500 um wires; the fold exact on every net |
 | CPU time of the full run | 13536 s, every cell over the target of 180 s a cell, sdfxtp_1 3327 s and dfrtp_4 4408 s (`reports/characterize.md`) |
 
@@ -65,10 +65,12 @@ cases and the sign-off on the CI sample's library.
 USTRIP uses the tools installed with the machine and calls them as programs: ngspice 45, Magic 8.3,
 OpenSTA, Yosys, Rust (cargo) and the sky130A kit under `$PDK_ROOT` (default `/opt/pdk`).
 
-The peer extractor of the wire tests, klayout-pex (kpex) 0.6.12, is a Python package. `scripts/setup`
-installs it from `kpex/requirements.txt` into `build/kpex-venv` with the machine's Python 3.12.1, and
-does so again only when that file changes (about a minute). kpex runs its LVS step with the machine's
-`klayout` program.
+The peer extractor of the wire tests, klayout-pex (kpex) 0.4.2, is a Python package. It is the last
+release whose sidewall coupling gives a pair of wires the kit's whole coefficient, as Magic 8.3.629
+does (Test wires and their extraction, Results). `scripts/setup` installs it from
+`kpex/requirements.txt` into `build/kpex-venv` with the machine's Python 3.12.1, and does so again
+only when that file changes (about a minute). kpex runs its LVS step with the machine's `klayout`
+program, and `ustrip wires` unpacks kpex's report with `gzip`.
 
 The project also needs `signoff`, the sign-off command of this machine. `signoff run signoff/ustrip.toml`
 re-simulates every cell of the written library and judges it. Only a run whose last line is
@@ -85,7 +87,7 @@ and that is the state of this release.
 | `magic/` | the Magic scripts that extract a kit cell, capacitance only, and a test wire layout with resistance |
 | `kpex/` | the pinned requirements of the kpex venv |
 | `tcl/` | the Yosys script that maps the test design and the OpenSTA script that times it |
-| `tests/cases/` | inputs we write: test cells, the register design, the review decks, the step study, the wire cases and the small kpex netlists of the reader's tests |
+| `tests/cases/` | inputs we write: test cells, the register design, the review decks, the step study, the wire cases and the small kpex netlists and reports of the reader's tests |
 | `tests/faults/` | planted faults that the sign-off applies to a copy, each saying so in its first lines |
 | `signoff/` | sign-off configuration, the locked limits, the pending list and the CI sample |
 | `lib/tt/` | the committed Liberty |
