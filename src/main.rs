@@ -134,6 +134,17 @@ enum Command {
     },
     /// Time the net solver on RC ladders of 10 to 10,000 nodes
     SolverSpeed,
+    /// Hold the net solver to ngspice on every test net of the last `ustrip wires`, and print `solver = FIGURE`
+    SolverBench {
+        #[arg(long, default_value = "tt")]
+        corner: String,
+        /// the written Liberty whose pin capacitances load the sinks
+        #[arg(long, default_value = "build/lib/tt/ustrip_tt.lib")]
+        liberty: PathBuf,
+        /// write reduction.md and its histogram here
+        #[arg(long)]
+        report: Option<PathBuf>,
+    },
     /// Fail when an accuracy gate stands in the pending list
     CheckPending {
         #[arg(default_value = "signoff/pending")]
@@ -524,10 +535,18 @@ fn hand_check(corner_name: &str, cell_name: &str, checks: &[String]) -> Result<(
 /// Straight test wires whose pi is held to the drawn structure
 const PI_LENGTHS_UM: [f64; 2] = [500.0, 2000.0];
 
-fn hand_check_net() -> Result<()> {
+fn hand_check_net(corner_name: &str) -> Result<()> {
     use ustrip::net::reduce;
     use ustrip::wires::{self, hand};
 
+    let mut failed = Vec::new();
+    let corner = load_corner(corner_name)?;
+    for check in ustrip::net::solver::single_rc_check(&corner.header)? {
+        println!("{check}");
+        if !check.pass {
+            failed.push(format!("solver single RC {:?}", check.edge));
+        }
+    }
     let mut checks = vec![reduce::hand_check_elmore()?, reduce::hand_check_single_rc()?, reduce::hand_check_line()?];
 
     // Distributed networks of the wire run
@@ -551,7 +570,6 @@ fn hand_check_net() -> Result<()> {
         checks.push(hand::check_pi(&extract, &wires::hand_geometry(case, &rules), stack, &network, &case.name)?);
     }
 
-    let mut failed = Vec::new();
     for check in &checks {
         print!("{}", check.report());
         if !check.passed {
@@ -645,6 +663,56 @@ fn solver_speed_command() -> Result<()> {
     Ok(())
 }
 
+/// The solver row's figure goes alone to standard output, as `solver = X`,
+/// because signoff judges every `name = number` line there; the rest goes to
+/// standard error.
+fn solver_bench_command(corner_name: &str, liberty: &Path, report: Option<&Path>) -> Result<()> {
+    use ustrip::studies::reduction;
+
+    let started = Instant::now();
+    let corner = load_corner(corner_name)?;
+    let liberty_text = std::fs::read_to_string(liberty).map_err(|e| err!("can't read {}: {e}", liberty.display()))?;
+    let cases = ustrip::layout::read_cases(Path::new(ustrip::wires::CASES))?;
+    let nets = reduction::load_nets(&cases, Path::new("build/wires"), &liberty_text)?;
+    let runner = Runner::new(Path::new("build/runs/solver-bench"));
+    let result = reduction::run_bench(&nets, &corner.header, &runner)?;
+    let worst = &result.worst;
+    eprintln!(
+        "solver bench: {} figures of {} nets; worst {} {} {:?} {} {} {:.3} ps against ngspice {:.3} ps; ngspice {:.1} s in {} decks ({} reused), solver {:.1} s, {:.1} s in all",
+        2 * result.comparisons.len(),
+        nets.len(),
+        worst.net,
+        worst.sink,
+        worst.edge,
+        worst.driver,
+        worst.quantity.name(),
+        worst.predicted / PS,
+        worst.reference / PS,
+        result.ngspice_seconds,
+        result.decks_run,
+        result.decks_reused,
+        result.predict_seconds,
+        started.elapsed().as_secs_f64()
+    );
+    if let Some(folder) = report {
+        let (commit, date) = run_stamp();
+        let run = format!(
+            "`ustrip solver-bench --report {}` on {} workers, commit {commit}, {date}, with the networks of `ustrip wires` and the pin loads of `{}`",
+            folder.display(),
+            runner.workers,
+            liberty.display()
+        );
+        let speed = ustrip::net::solver::speed_table()?;
+        let path = reduction::write_report(&nets, &result, &speed, &run, folder)?;
+        eprintln!("report {}", path.display());
+    }
+    println!("solver = {:.6}", result.figure);
+    if result.figure > 1.0 {
+        return Err(err!("the solver misses ngspice by {:.3} times the specification's bound", result.figure));
+    }
+    Ok(())
+}
+
 fn main() -> ExitCode {
     let cli = Cli::parse();
     let result = match cli.command {
@@ -653,7 +721,7 @@ fn main() -> ExitCode {
         Command::Characterize { corner, cells, sample } => characterize_command(&corner, &cells, sample.as_deref()),
         Command::HandCheck { corner, cells, net, checks } => {
             let mut failed: Vec<String> = cells.iter().filter_map(|cell| hand_check(&corner, cell, &checks).err().map(|e| e.0)).collect();
-            if net && let Err(e) = hand_check_net() {
+            if net && let Err(e) = hand_check_net(&corner) {
                 failed.push(e.0);
             }
             if failed.is_empty() { Ok(()) } else { Err(err!("{}", failed.join("\n"))) }
@@ -663,6 +731,7 @@ fn main() -> ExitCode {
         Command::GatingCheck { liberty, top, clock } => gating_check_command(&liberty, &top, &clock),
         Command::ReviewCases { corner, liberty } => review_cases_command(&corner, &liberty),
         Command::SolverSpeed => solver_speed_command(),
+        Command::SolverBench { corner, liberty, report } => solver_bench_command(&corner, &liberty, report.as_deref()),
         Command::CheckPending { path } => std::fs::read_to_string(&path)
             .map_err(|e| err!("can't read {}: {e}", path.display()))
             .and_then(|text| ustrip::pending::check(&text))

@@ -1,3 +1,4 @@
 pub mod gating;
 pub mod mapping;
 pub mod path;
+pub mod reduction;
