@@ -4,7 +4,7 @@ use std::path::{Path, PathBuf};
 use crate::cells::Edge;
 use crate::kit::KitHeader;
 use crate::layout::Case;
-use crate::net::bench::{self, BenchNet, BenchResult, Quantity};
+use crate::net::bench::{self, BenchNet, BenchResult, Comparison, Quantity};
 use crate::net::rc::read_network;
 use crate::net::reduce::{self, Moments, Reduction};
 use crate::net::solver::{self, SpeedRow};
@@ -70,8 +70,7 @@ fn net_worst(result: &BenchResult, net: &str) -> Result<(f64, f64)> {
     let mut worst = (f64::NAN, f64::NAN);
     for comparison in result.comparisons.iter().filter(|c| c.net == net) {
         for (quantity, slot) in [(Quantity::Delay, &mut worst.0), (Quantity::Slew, &mut worst.1)] {
-            let (predicted, reference) = comparison.values(quantity);
-            let figure = bench::error_figure(predicted, reference);
+            let figure = signed_error(comparison, quantity).abs();
             if !(*slot >= figure) {
                 *slot = figure;
             }
@@ -81,6 +80,13 @@ fn net_worst(result: &BenchResult, net: &str) -> Result<(f64, f64)> {
         bail!("the solver bench holds no figure of {net}");
     }
     Ok(worst)
+}
+
+/// Predicted less ngspice's value over the allowed error, so a solver that
+/// is late or slow gives a positive figure
+fn signed_error(comparison: &Comparison, quantity: Quantity) -> f64 {
+    let (reference, predicted) = comparison.values(quantity);
+    (predicted - reference) / (bench::RELATIVE * reference.abs()).max(bench::FLOOR)
 }
 
 fn elmore_text(elmore: &[(String, f64)]) -> String {
@@ -109,14 +115,11 @@ pub fn write_report(nets: &[Net], result: &BenchResult, speed: &[SpeedRow], run:
     std::fs::create_dir_all(folder).map_err(|e| err!("{}: {e}", folder.display()))?;
 
     // Histogram of every signed error over its allowed error
-    let mut errors = Vec::new();
-    for comparison in &result.comparisons {
-        for quantity in [Quantity::Delay, Quantity::Slew] {
-            let (predicted, reference) = comparison.values(quantity);
-            let allowed = (bench::RELATIVE * reference.abs()).max(bench::FLOOR);
-            errors.push((predicted - reference) / allowed);
-        }
-    }
+    let errors: Vec<f64> = result
+        .comparisons
+        .iter()
+        .flat_map(|c| [signed_error(c, Quantity::Delay), signed_error(c, Quantity::Slew)])
+        .collect();
     let labels = Labels {
         title: "Solver against ngspice, every sink, edge and driver",
         x: "delay or slew error over the larger of 1 % and 0.5 ps",
@@ -214,4 +217,66 @@ pub fn write_report(nets: &[Net], result: &BenchResult, speed: &[SpeedRow], run:
     let path = folder.join(REPORT_FILE);
     std::fs::write(&path, text).map_err(|e| err!("{}: {e}", path.display()))?;
     Ok(path)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::net::SinkTiming;
+
+    fn comparison(net: &str, reference: (f64, f64), predicted: (f64, f64)) -> Comparison {
+        let timing = |(delay, slew): (f64, f64)| SinkTiming { sink: "r0".into(), delay: delay * PS, slew: slew * PS };
+        Comparison { net: net.into(), edge: Edge::Rise, driver: "rd300_dt10p", reference: timing(reference), predicted: timing(predicted) }
+    }
+
+    fn result(comparisons: Vec<Comparison>) -> BenchResult {
+        let worst = bench::worst(&comparisons).unwrap();
+        BenchResult { figure: worst.figure, comparisons, worst, ngspice_seconds: 1.0, predict_seconds: 0.5, decks_run: 1, decks_reused: 0 }
+    }
+
+    #[test]
+    fn a_late_prediction_is_a_positive_error_over_the_allowed_one() {
+        // 100 ps allows 1 ps; 20 ps allows the 0.5 ps floor
+        let late = comparison("n", (100.0, 20.0), (101.0, 19.75));
+        assert!((signed_error(&late, Quantity::Delay) - 1.0).abs() < 1e-9);
+        assert!((signed_error(&late, Quantity::Slew) + 0.5).abs() < 1e-9);
+    }
+
+    #[test]
+    fn the_worst_of_a_net_is_its_largest_figure_in_either_order() {
+        let small = comparison("n", (100.0, 100.0), (100.2, 100.0));
+        let large = comparison("n", (100.0, 100.0), (99.3, 100.4));
+        let other = comparison("m", (100.0, 100.0), (105.0, 100.0));
+        for order in [vec![small.clone(), large.clone(), other.clone()], vec![other, large, small]] {
+            let (delay, slew) = net_worst(&result(order), "n").unwrap();
+            assert!((delay - 0.7).abs() < 1e-9 && (slew - 0.4).abs() < 1e-9, "{delay} {slew}");
+        }
+        assert!(net_worst(&result(vec![comparison("m", (1.0, 1.0), (1.0, 1.0))]), "n").is_err());
+    }
+
+    #[test]
+    fn a_missing_or_foreign_network_fails_by_name() {
+        let folder = Path::new(env!("CARGO_MANIFEST_DIR")).join("target/test-runs/reduction-nets");
+        let _ = std::fs::remove_dir_all(&folder);
+        let cases = crate::layout::parse_cases(
+            "[straight]\nlayers = [\"met1\"]\nwidth_factors = [1]\nlengths_um = [20]\n\
+             driver = { cell = \"inv\", pin = \"Y\" }\nreceiver = { cell = \"inv\", pin = \"A\" }\ntree = []\n",
+        )
+        .unwrap();
+        let liberty = "library (\"x\") {\n capacitive_load_unit (1, \"pf\");\n cell (\"inv\") {\n pin (\"A\") {\n rise_capacitance : 0.005;\n fall_capacitance : 0.004;\n }\n }\n}\n";
+        let message = load_nets(&cases[..1], &folder, liberty).err().unwrap().0;
+        assert!(message.contains("m1_min_20_open") && message.contains("ustrip wires writes it"), "{message}");
+
+        let text = "* test\nnet other\ndriver a\nsink r0 b\nc a 1e-15\nc b 1e-15\nr a b 10\n";
+        std::fs::create_dir_all(folder.join("m1_min_20_open")).unwrap();
+        std::fs::write(folder.join("m1_min_20_open").join(NETWORK_FILE), text).unwrap();
+        assert!(load_nets(&cases[..1], &folder, liberty).err().unwrap().0.contains("holds the network of other"));
+
+        std::fs::write(folder.join("m1_min_20_open").join(NETWORK_FILE), text.replace("net other", "net m1_min_20_open")).unwrap();
+        let nets = load_nets(&cases[..1], &folder, liberty).unwrap();
+        let sink = nets[0].bench.tree_rise.sinks[0].1;
+        assert!((nets[0].bench.tree_rise.cap[sink] - 6e-15).abs() < 1e-24);
+        assert!((nets[0].bench.tree_fall.cap[sink] - 5e-15).abs() < 1e-24);
+        assert!(load_nets(&cases[..1], &folder, &liberty.replace("0.004", "x")).is_err());
+    }
 }
