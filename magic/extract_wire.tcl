@@ -1,6 +1,6 @@
-# Flat RC extraction of one test wire layout for ustrip wires
+# Design rule check and flat RC extraction of one test wire layout for ustrip wires
 
-proc extract_wire {case work resistance} {
+proc extract_wire {case work resistance drc} {
     set layout [file join $work $case.mag]
     set labels [file join $work ${case}_labels.tcl]
     foreach path [list $layout $labels] {
@@ -9,6 +9,7 @@ proc extract_wire {case work resistance} {
         }
     }
     cd $work
+    drc off
     snap internal
     load [file join $work $case] -silent
     if {[cellname list self] ne $case} {
@@ -20,6 +21,9 @@ proc extract_wire {case work resistance} {
     expand
     flatten ${case}_flat
     load ${case}_flat
+    if {$drc} {
+        check_rules $case $work
+    }
     cellname delete $case -noprompt
     cellname rename ${case}_flat $case
     select top cell
@@ -78,5 +82,30 @@ proc extract_wire {case work resistance} {
     }
 }
 
+# Design rules of the flattened case, written to CASE.drc with places in um.
+# The style is the one the kit's magicrc leaves loaded, drc(fast), the first
+# of sky130A.tech, with Euclidean spacing. Unlike drc(full) it holds no
+# latch-up or tap rule (LU.2, LU.3, nwell.4), which cells placed without tap
+# cells fail. It must run before the flat cell takes the case's name, because
+# drc catchup after that rename crashed Magic 8.3.629 in our runs.
+proc check_rules {case work} {
+    select top cell
+    drc check
+    drc catchup
+    set units [units]
+    units microns
+    set out [open [file join $work $case.drc] w]
+    puts $out "style [drc list style]"
+    puts $out "count [drc list count total]"
+    foreach {rule areas} [drc listall why] {
+        foreach area $areas {
+            puts $out "error\t$rule\t$area"
+        }
+    }
+    puts $out end
+    close $out
+    units {*}$units
+}
+
 source [file join [file dirname [info script]] checked.tcl]
-run_checked extract_wire {USTRIP_CASE USTRIP_WORK USTRIP_RESISTANCE}
+run_checked extract_wire {USTRIP_CASE USTRIP_WORK USTRIP_RESISTANCE USTRIP_DRC}

@@ -303,10 +303,12 @@ impl Placement {
     }
 }
 
-/// A drawn case: its shapes by Magic type, its cells and where its pins are
+/// A drawn case: the shapes of its net and of its shields by Magic type,
+/// its cells and where its pins are
 #[derive(Debug, Clone, Default)]
 pub struct Drawing {
     pub shapes: BTreeMap<String, Vec<[i64; 4]>>,
+    pub shields: BTreeMap<String, Vec<[i64; 4]>>,
     pub cells: Vec<Placement>,
 }
 
@@ -320,8 +322,12 @@ impl Drawing {
         self.rect(kind, centre.0 - h, centre.1 - h, centre.0 + h, centre.1 + h);
     }
 
-    /// Contacts and pads from `from` up to `to` at one point
+    /// Contacts and pads from `from` up to `to` at one point. The pad on `from`
+    /// is drawn too unless `from` is li1, where the stack stands on a cell's landing.
     fn stack(&mut self, rules: &Rules, at: (i64, i64), from: Metal, to: Metal) {
+        if from != Metal::Li && from < to {
+            self.square(from.magic_type(), at, rules.pad(from));
+        }
         let mut metal = from;
         while metal < to {
             let contact = metal.contact_up().expect("a contact above");
@@ -359,11 +365,13 @@ pub fn draw(case: &Case, rules: &Rules, cells: &BTreeMap<String, KitCell>) -> Re
 
     // Receivers
     let (px, py) = receiver.landing(&case.receiver.pin, false)?;
+    let mut stacks = vec![xd];
     match case.branch {
         None => {
             let pin = (xd + length, yd);
             drawing.cells.push(Placement { instance: "r0".into(), cell: receiver.name.clone(), origin: (pin.0 - px, pin.1 - py), size: receiver.size, pin });
             drawing.stack(rules, pin, Metal::Li, layer);
+            stacks.push(pin.0);
         }
         Some((branch_layer, branch_um)) => {
             if branch_layer >= layer {
@@ -382,6 +390,7 @@ pub fn draw(case: &Case, rules: &Rules, cells: &BTreeMap<String, KitCell>) -> Re
                     pin,
                 });
                 drawing.stack(rules, (x, yd), branch_layer, layer);
+                stacks.push(x);
                 drawing.rect(branch_layer.magic_type(), x - branch_width / 2, yd, x + branch_width / 2, pin.1);
                 drawing.stack(rules, pin, Metal::Li, branch_layer);
             }
@@ -392,21 +401,40 @@ pub fn draw(case: &Case, rules: &Rules, cells: &BTreeMap<String, KitCell>) -> Re
     let pad_half = rules.pad(layer) / 2;
     let spacing = rules.spacing(layer);
     let shield = rules.width(layer);
+    let clear = pad_half.max(width / 2) + spacing;
     let start = xd - pad_half - spacing - shield;
-    let end = xd + length + pad_half.max(width / 2) + spacing;
-    let low = (yd - width / 2 - spacing - shield, yd - width / 2 - spacing);
-    let high = (yd + width / 2 + spacing, yd + width / 2 + spacing + shield);
+    let end = xd + length + clear;
     if case.shielded {
-        drawing.rect(layer.magic_type(), start, low.0, end, low.1);
-        drawing.rect(layer.magic_type(), start, high.0, end, high.1);
+        let mut guard = Drawing::default();
+        for (x1, x2, inner, outer) in shield_rects(start, end, &stacks, width / 2, pad_half, spacing, shield) {
+            guard.rect(layer.magic_type(), x1, yd + inner, x2, yd + outer);
+            guard.rect(layer.magic_type(), x1, yd - outer, x2, yd - inner);
+        }
 
         // Tie bar down to the VGND rail, which is centred on the driver's bottom edge
         if start < 0 || start + shield > driver.size.0 {
             bail!("{}: the shield tie at x = {start} nm falls outside the driver cell", case.name);
         }
         let tie = (start + shield / 2, 0);
-        drawing.rect(layer.magic_type(), start, -rules.pad(Metal::Met1) / 2, start + shield, high.1);
-        drawing.stack(rules, tie, Metal::Met1, layer);
+        guard.rect(layer.magic_type(), start, -rules.pad(Metal::Met1) / 2, start + shield, yd + clear + shield);
+        guard.stack(rules, tie, Metal::Met1, layer);
+
+        // A tie pad wider than the bar leaves a notch under the lower shield
+        // (0.125 um on met3 at twice minimum width), so it is filled.
+        if layer > Metal::Met1 {
+            let top = rules.pad(layer) / 2;
+            let bottom = yd - clear - shield;
+            if rules.pad(layer) > shield && bottom > top && bottom - top < spacing {
+                guard.rect(layer.magic_type(), tie.0 - top, -top, tie.0 + top, bottom);
+            }
+        }
+
+        for metal in [Metal::Met1, Metal::Met2, Metal::Met3] {
+            let kind = metal.magic_type();
+            let (Some(net), Some(shields)) = (drawing.shapes.get(kind), guard.shapes.get(kind)) else { continue };
+            clearance(net, shields, rules.spacing(metal)).map_err(|e| err!("{}: {} {e}", case.name, metal.name()))?;
+        }
+        drawing.shields = guard.shapes;
     }
 
     // Receivers must clear each other, the driver and the shields
@@ -416,8 +444,8 @@ pub fn draw(case: &Case, rules: &Rules, cells: &BTreeMap<String, KitCell>) -> Re
         .map(|p| (p.instance.clone(), [p.origin.0, p.origin.1, p.origin.0 + p.size.0, p.origin.1 + p.size.1]))
         .collect();
     if case.branch.is_some() {
-        let bottom = if case.shielded { low.0 } else { yd - width / 2 } - spacing;
-        boxes.push(("trunk".into(), [start, bottom, end, high.1]));
+        let bottom = if case.shielded { yd - clear - shield } else { yd - width / 2 } - spacing;
+        boxes.push(("trunk".into(), [start, bottom, end, yd + clear + shield]));
     }
     for i in 0..boxes.len() {
         for j in i + 1..boxes.len() {
@@ -431,10 +459,91 @@ pub fn draw(case: &Case, rules: &Rules, cells: &BTreeMap<String, KitCell>) -> Re
     Ok(drawing)
 }
 
+/// One shield as spans along the wire, each (x1, x2, inner, outer) with its
+/// edges as distances from the wire's centre line. The shield keeps the
+/// minimum spacing to the wire and steps out around each via stack whose pad
+/// is wider than the wire, so that it keeps the spacing to the pad too. A
+/// post of the shield's width at each step spans both heights, because the
+/// two runs alone would overlap by less than the minimum width.
+fn shield_rects(start: i64, end: i64, stacks: &[i64], wire_half: i64, pad_half: i64, spacing: i64, shield: i64) -> Vec<(i64, i64, i64, i64)> {
+    let near = (wire_half + spacing, wire_half + spacing + shield);
+    if pad_half <= wire_half {
+        return vec![(start, end, near.0, near.1)];
+    }
+    let far = (pad_half + spacing, pad_half + spacing + shield);
+
+    // Steps around the pads, joined where the run between two posts would be shorter than the spacing
+    let mut xs = stacks.to_vec();
+    xs.sort();
+    let mut steps: Vec<(i64, i64)> = Vec::new();
+    for x in xs {
+        let (a, b) = (x - pad_half - spacing, x + pad_half + spacing);
+        match steps.last_mut() {
+            Some(last) if a - last.1 < 2 * shield + spacing => last.1 = last.1.max(b),
+            _ => steps.push((a, b)),
+        }
+    }
+
+    let mut rects = Vec::new();
+    let mut push = |x1: i64, x2: i64, inner: i64, outer: i64| {
+        let (x1, x2) = (x1.max(start), x2.min(end));
+        if x1 < x2 {
+            rects.push((x1, x2, inner, outer));
+        }
+    };
+    let mut cursor = start;
+    for (a, b) in steps {
+        push(cursor, a - shield, near.0, near.1);
+        push(a - shield, a, near.0, far.1);
+        push(a, b, far.0, far.1);
+        push(b, b + shield, near.0, far.1);
+        cursor = b + shield;
+    }
+    push(cursor, end, near.0, near.1);
+    rects
+}
+
+/// Least distance between two rectangles in nm, zero where they touch or overlap
+fn gap(a: &[i64; 4], b: &[i64; 4]) -> f64 {
+    let dx = (b[0] - a[2]).max(a[0] - b[2]).max(0);
+    let dy = (b[1] - a[3]).max(a[1] - b[3]).max(0);
+    ((dx * dx + dy * dy) as f64).sqrt()
+}
+
+/// Fails where a shield shape comes nearer a shape of the net than the
+/// spacing rule, touching included
+fn clearance(net: &[[i64; 4]], shields: &[[i64; 4]], spacing: i64) -> Result<()> {
+    let mut least: Option<(f64, &[i64; 4])> = None;
+    for a in net {
+        for b in shields {
+            let d = gap(a, b);
+            if least.is_none_or(|(l, _)| d < l) {
+                least = Some((d, a));
+            }
+        }
+    }
+    if let Some((d, at)) = least {
+        if d < spacing as f64 {
+            bail!(
+                "shield comes within {:.3} um of the net's shape centred at ({:.3}, {:.3}) um, under the {:.3} um spacing",
+                d / 1000.0,
+                (at[0] + at[2]) as f64 / 2000.0,
+                (at[1] + at[3]) as f64 / 2000.0,
+                spacing as f64 / 1000.0
+            );
+        }
+    }
+    Ok(())
+}
+
 /// The case as a Magic layout, in Magic's internal units
 pub fn mag_text(drawing: &Drawing) -> Result<String> {
     let mut text = String::from("magic\ntech sky130A\nmagscale 1 2\ntimestamp 0\n");
-    for (kind, rects) in &drawing.shapes {
+    let mut kinds: BTreeMap<&str, Vec<&[i64; 4]>> = BTreeMap::new();
+    for (kind, rects) in drawing.shapes.iter().chain(&drawing.shields) {
+        kinds.entry(kind).or_default().extend(rects);
+    }
+    for (kind, rects) in &kinds {
         writeln!(text, "<< {kind} >>").unwrap();
         for r in rects {
             let [x1, y1, x2, y2] = units(r)?;
@@ -529,17 +638,96 @@ mod tests {
         assert!(!d.shapes.contains_key("via2"));
     }
 
+    fn least_gap(d: &Drawing, kind: &str) -> f64 {
+        let mut least = f64::INFINITY;
+        for a in &d.shapes[kind] {
+            for b in &d.shields[kind] {
+                least = least.min(gap(a, b));
+            }
+        }
+        least
+    }
+
     #[test]
     fn shields_sit_at_minimum_spacing_and_tie_to_the_rail() {
         let d = draw(&case(Metal::Met1, true), &rules(), &cells()).unwrap();
-        let metal = &d.shapes["metal1"];
-        let low = metal.iter().find(|r| r[3] == 1190 - 70 - 140).unwrap();
-        let high = metal.iter().find(|r| r[1] == 1190 + 70 + 140).unwrap();
-        assert_eq!(low[3] - low[1], 140);
-        assert_eq!(high[3] - high[1], 140);
+        let metal = &d.shields["metal1"];
+        let low = metal.iter().find(|r| r[3] == 1190 - 70 - 140 && r[1] == r[3] - 140).unwrap();
+        let high = metal.iter().find(|r| r[1] == 1190 + 70 + 140 && r[3] == r[1] + 140).unwrap();
+        assert_eq!((low[0], low[2]), (1610 + 160 + 140 + 140, 1610 + 20000 - 160 - 140 - 140));
+        assert_eq!((high[0], high[2]), (low[0], low[2]));
         let bar = metal.iter().find(|r| r[1] < 0).unwrap();
-        assert_eq!(bar[3], high[3]);
+        assert_eq!(bar[3], 1190 + 160 + 140 + 140);
         assert_eq!(bar[2], 1610 - 160 - 140);
+    }
+
+    #[test]
+    fn shields_step_out_around_pads_wider_than_the_wire() {
+        let d = draw(&case(Metal::Met1, true), &rules(), &cells()).unwrap();
+        let metal = &d.shields["metal1"];
+        let beside = metal.iter().filter(|r| r[1] == 1190 + 160 + 140 && r[3] - r[1] == 140).count();
+        assert_eq!(beside, 2);
+        let post = metal.iter().find(|r| r[0] == 1610 + 160 + 140 && r[1] == 1190 + 70 + 140).unwrap();
+        assert_eq!((post[2] - post[0], post[3]), (140, 1190 + 160 + 140 + 140));
+        for (layer, factor) in [(Metal::Met1, 1), (Metal::Met1, 2), (Metal::Met2, 1), (Metal::Met2, 2), (Metal::Met3, 1), (Metal::Met3, 2)] {
+            let mut c = case(layer, true);
+            c.width_factor = factor;
+            let d = draw(&c, &rules(), &cells()).unwrap();
+            let kind = layer.magic_type();
+            assert!(least_gap(&d, kind) >= rules().spacing(layer) as f64, "{kind} at {factor}x");
+        }
+    }
+
+    #[test]
+    fn a_wide_wire_keeps_one_straight_shield() {
+        let mut c = case(Metal::Met3, true);
+        c.width_factor = 2;
+        let d = draw(&c, &rules(), &cells()).unwrap();
+        let runs = d.shields["metal3"].iter().filter(|r| r[2] - r[0] > 20000).count();
+        assert_eq!(runs, 2);
+        assert_eq!(least_gap(&d, "metal3"), 300.0);
+    }
+
+    #[test]
+    fn the_tie_pad_notch_is_filled() {
+        let mut c = case(Metal::Met3, true);
+        c.width_factor = 2;
+        let d = draw(&c, &rules(), &cells()).unwrap();
+        let foot = d.shields["metal3"].iter().find(|r| r[1] == -165 && r[3] > 165).unwrap();
+        assert_eq!(foot[3], 1190 - 300 - 300 - 300);
+        let d = draw(&case(Metal::Met2, true), &rules(), &cells()).unwrap();
+        assert!(!d.shields["metal2"].iter().any(|r| r[1] == -185 && r[3] > 185));
+    }
+
+    #[test]
+    fn steps_closer_than_a_run_join() {
+        let steps = |stacks: &[i64]| -> Vec<(i64, i64, i64, i64)> { shield_rects(-440, 1400, stacks, 70, 160, 140, 140) };
+        let far = (300, 440);
+        assert_eq!(steps(&[0, 1000]), vec![(-440, -300, 210, far.1), (-300, 1300, far.0, far.1), (1300, 1400, 210, far.1)]);
+        let apart = steps(&[1100, 0]);
+        assert_eq!(apart, steps(&[0, 1100]));
+        assert!(apart.contains(&(440, 660, 210, 350)));
+        assert_eq!(shield_rects(0, 1000, &[0], 160, 160, 140, 140), vec![(0, 1000, 300, 440)]);
+    }
+
+    #[test]
+    fn a_shield_inside_the_spacing_of_a_pad_fails() {
+        // The shield of a minimum met1 wire as it was drawn before the steps
+        let pad = [1450, 1030, 1770, 1350];
+        let shield = [1170, 1400, 21920, 1540];
+        let message = clearance(&[pad], &[shield], 140).unwrap_err().0;
+        assert!(message.contains("within 0.050 um of the net's shape centred at (1.610, 1.190) um"), "{message}");
+        assert!(clearance(&[pad], &[[1170, 1350 + 140, 21920, 1630]], 140).is_ok());
+        assert!(clearance(&[pad], &[[1170, 1350 + 135, 21920, 1625]], 140).is_err());
+        assert!(clearance(&[pad], &[[1770 + 140, 1000, 2100, 1400]], 140).is_ok());
+        assert!(clearance(&[pad], &[[1770, 1000, 2100, 1400]], 140).unwrap_err().0.contains("within 0.000 um"));
+    }
+
+    #[test]
+    fn the_gap_between_corners_is_euclidean() {
+        assert_eq!(gap(&[0, 0, 10, 10], &[13, 14, 20, 20]), 5.0);
+        assert_eq!(gap(&[13, 14, 20, 20], &[0, 0, 10, 10]), 5.0);
+        assert_eq!(gap(&[0, 0, 10, 10], &[5, 5, 20, 20]), 0.0);
     }
 
     #[test]
@@ -551,7 +739,15 @@ mod tests {
         let d = draw(&c, &rules(), &cells()).unwrap();
         assert_eq!(d.receivers().len(), 4);
         assert_eq!(d.receivers()[3].pin, (1610 + 100000, 1190 - 10000));
-        assert_eq!(d.shapes["via2"].len(), 4 + 1 + 1);
+        assert_eq!(d.shapes["via2"].len(), 4 + 1);
+        assert_eq!(d.shields["via2"].len(), 1);
+
+        // A junction's via2 stands on a met2 pad, not on the branch alone
+        let junction = (1610 + 25000, 1190);
+        assert!(d.shapes["metal2"].contains(&[junction.0 - 185, junction.1 - 185, junction.0 + 185, junction.1 + 185]));
+        let steps = d.shields["metal3"].iter().filter(|r| r[0] == junction.0 - 165 - 300 && r[3] - r[1] == 300).count();
+        assert_eq!(steps, 2);
+        assert!(least_gap(&d, "metal3") >= 300.0);
     }
 
     #[test]

@@ -54,9 +54,9 @@ pub fn extract_cases(cases: &[Case], setup: &Setup, rules: &Rules) -> Result<Vec
 fn extract_one(case: &Case, rules: &Rules, cells: &BTreeMap<String, KitCell>, magic: &magic::MagicSetup, folder: &Path) -> Result<Extracted> {
     let drawing = layout::draw(case, rules, cells)?;
     let labels = layout::label_script(&drawing, rules)?;
-    let run = magic::run(magic, &case.name, &folder.join("magic"), &layout::mag_text(&drawing)?, &labels, true)?;
-    let alone = Drawing { shapes: BTreeMap::new(), cells: drawing.cells.clone() };
-    let cells_run = magic::run(magic, &case.name, &folder.join("cells"), &layout::mag_text(&alone)?, &labels, false)?;
+    let run = magic::run(magic, &case.name, &folder.join("magic"), &layout::mag_text(&drawing)?, &labels, true, true)?;
+    let alone = Drawing { cells: drawing.cells.clone(), ..Drawing::default() };
+    let cells_run = magic::run(magic, &case.name, &folder.join("cells"), &layout::mag_text(&alone)?, &labels, false, false)?;
     Ok(Extracted { case: case.clone(), drawing, magic: run, cells: cells_run })
 }
 
@@ -320,7 +320,7 @@ pub fn run(cases: &[Case], setup: &Setup, options: &RunOptions) -> Result<compar
             Err(e) => failures.push(format!("{name}: {e}")),
         }
     }
-    println!("Magic: {} of {} cases in {magic_seconds:.1} s", magic.len(), cases.len());
+    println!("Magic: {} of {} cases clean in {} and extracted in {magic_seconds:.1} s", magic.len(), cases.len(), magic::DRC_STYLE);
 
     // Fold, held to the cells alone and the landings
     for (run, figures) in &magic {

@@ -31,7 +31,7 @@ On a fresh machine of the project's kind, two commands set everything up and run
 | `scripts/test` | the tests as CI runs them (`.ci/run` calls it): unit tests, extraction, the CI sample below, the hand checks, the review cases, the design mappings, the clock-gating check and the timed path, the test wires, the pending-list check and the sign-off, with the time of each step |
 | `ustrip characterize --corner tt --sample signoff/sample.toml` | the CI sample: characterises every table of clkinv_2, the CLK to Q, D setup and D hold tables of dfrtp_4, the GATE setup of dlclkp_2 and the D setup of dlxtp_1 afresh, reads every other table from `lib/tt/ustrip_tt.lib`, and writes the merged library to `build/lib/tt/ustrip_tt.lib` |
 | `ustrip review-cases --corner tt` | runs the clock-gate runt and latch setup cases of the review against the written limits; a case that stands in `signoff/pending` is printed as a listed miss |
-| `ustrip wires` | draws every case of `tests/cases/wires.toml`, extracts it with Magic (with the wire and with its cells alone) and with kpex, folds the cells into their pin nodes, compares R and C against kpex, makes the hand checks, and writes the report with its histograms into `build/wires/report` (`--report reports` for the committed one); a net that misses must stand in `signoff/pending` |
+| `ustrip wires` | draws every case of `tests/cases/wires.toml`, checks it with Magic's DRC, extracts it with Magic (with the wire and with its cells alone) and with kpex, folds the cells into their pin nodes, compares R and C against kpex, makes the hand checks, and writes the report with its histograms into `build/wires/report` (`--report reports` for the committed one); a net that misses must stand in `signoff/pending` |
 
 The committed `lib/tt/ustrip_tt.lib` is the output of `ustrip characterize --corner tt`, the full run
 that `scripts/main` makes, which took 13536 CPU s (3580 s on 7 workers, `reports/characterize.md`) and
@@ -82,7 +82,7 @@ and that is the state of this release.
 | `src/` | the crate `ustrip`, a library and the command line |
 | `cells/` | one TOML a cell: pins, functions and the truth-table rows of each arc |
 | `decks/` | SPICE deck templates with `{name}` fields |
-| `magic/` | the Magic scripts that extract a kit cell, capacitance only, and a test wire layout with resistance |
+| `magic/` | the Magic scripts that extract a kit cell, capacitance only, and check and extract a test wire layout with resistance |
 | `kpex/` | the pinned requirements of the kpex venv |
 | `tcl/` | the Yosys script that maps the test design and the OpenSTA script that times it |
 | `tests/cases/` | inputs we write: test cells, the register design, the review decks, the step study, the wire cases and the small kpex netlists of the reader's tests |
