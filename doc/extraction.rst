@@ -59,9 +59,58 @@ whose cells would overlap each other or the trunk.
 
 Shields are joined at the driver end by a bar of the same layer, which runs down to the driver's
 VGND rail and drops onto it through a via stack, so that the shields belong to a net with device
-terminals. Note that at minimum width the pads of met1 and met2 are wider than the wire, so a shield
-at minimum spacing from the wire comes closer than the spacing rule to the pads at its ends (0.05 um
-on met1, 0.025 um on met2). No DRC is run on the test layouts.
+terminals. A shield runs at minimum spacing from the wire. Where the pad of a via stack on the wire is
+wider than the wire, the shield steps out around it to keep the same spacing to the pad. Over the pad
+and one spacing on either side the shield runs at the pad's half width plus the spacing from the
+wire's centre line, and a post as wide as the shield joins the two heights at each end of the step,
+because the two runs alone would overlap by less than the minimum width. Steps that would leave less
+than the spacing of straight shield between their posts are merged into one. The stacks at the ends of
+a straight wire and at every junction of a shielded tree get these steps.
+
+.. list-table:: Inner edge of the shield from the wire's centre line (um)
+   :header-rows: 1
+
+   * - Wire
+     - Along the wire
+     - Beside a pad
+     - Gap to the pad without the step
+   * - met1, 0.14 and 0.28
+     - 0.21 and 0.28
+     - 0.30
+     - 0.05 and 0.12
+   * - met2, 0.14 and 0.28
+     - 0.21 and 0.28
+     - 0.325
+     - 0.025 and 0.095
+   * - met3, 0.30
+     - 0.45
+     - 0.465
+     - 0.285
+   * - met3, 0.60
+     - 0.60
+     - no step
+     -
+
+On met2 and met3 the tie stack's pad is wider than the bar. For a 0.60 um met3 wire the lower shield
+passes only 0.125 um above that pad, which Magic counts as a met3 spacing error inside the shield net,
+so the writer fills the gap between them. The writer measures the least distance between the shapes of
+the net and those of its shields on every metal and fails the case when it is under the layer's
+spacing.
+
+Design rule check
+-----------------
+
+Magic's DRC runs on every case in the same Magic run as its extraction, on the flattened layout with
+its cells and before any label is changed. The style is the one that the kit's magicrc leaves loaded,
+``drc(fast)``, with Euclidean distances. The script writes the style, Magic's count of error tiles
+(``drc count total``) and every error area by rule text (``drc listall why``) to ``CASE.drc``, and
+``ustrip wires`` fails the case on any error, giving the rule and the first area in um. A report in
+another style, a count that disagrees with the list of areas, or a missing or garbled report fails the
+case too. In our runs every case is clean.
+
+Note that ``drc(full)`` adds latch-up and tap rules (LU.2, LU.3 and nwell.4), which every placed cell
+fails because no tap cell stands beside it. In that style the cells alone and the whole case give the
+same errors, so the wires and shields add none.
 
 Magic extraction
 ----------------
