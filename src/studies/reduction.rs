@@ -259,8 +259,8 @@ mod tests {
         let folder = Path::new(env!("CARGO_MANIFEST_DIR")).join("target/test-runs/reduction-nets");
         let _ = std::fs::remove_dir_all(&folder);
         let cases = crate::layout::parse_cases(
-            "[straight]\nlayers = [\"met1\"]\nwidth_factors = [1]\nlengths_um = [20]\n\
-             driver = { cell = \"inv\", pin = \"Y\" }\nreceiver = { cell = \"inv\", pin = \"A\" }\ntree = []\n",
+            "tree = []\n[straight]\nlayers = [\"met1\"]\nwidth_factors = [1]\nlengths_um = [20]\n\
+             driver = { cell = \"inv\", pin = \"Y\" }\nreceiver = { cell = \"inv\", pin = \"A\" }\n",
         )
         .unwrap();
         let liberty = "library (\"x\") {\n capacitive_load_unit (1, \"pf\");\n cell (\"inv\") {\n pin (\"A\") {\n rise_capacitance : 0.005;\n fall_capacitance : 0.004;\n }\n }\n}\n";
