@@ -5,8 +5,9 @@ Each row is a case in which the design, as first planned, gives a wrong or unche
 come from the review of the architecture, which worked the cases from the kit's tables and small models
 without simulation. Rows 10 to 14 are the cases of the second review of the plan (issue 4). Rows 15 to
 21 were found while building the first cell, rows 22 to 30 while building dfrtp_4, rows 31 to 37
-while building the scan, enable, latch and clock-gate cells, and rows from 38 on while building the test
-wires and their extraction. A row whose part
+while building the scan, enable, latch and clock-gate cells, rows 38 to 42 while building the test
+wires and their extraction, and rows from 43 on while building the reduction and the solver, with the
+DRC of the test layouts and the kpex pin that came with them. A row whose part
 is not built yet names its pending row in ``signoff/pending``.
 
 .. list-table::
@@ -72,7 +73,9 @@ is not built yet names its pending row in ``signoff/pending``.
        receiver's 5.2 fF gate, so the table delay is 26 % off.
      - medium
      - Each sink gets its receiver's Liberty pin capacitance for the edge.
-     - Not built yet: ``unbuilt:wires``, ``unbuilt:bench-stage``.
+     - Unit tests ``pin_loads_follow_the_edge`` and ``a_missing_or_foreign_network_fails_by_name`` (the
+       rise and fall loads land on the sink); the solver bench loads every sink so. The stage bench is
+       not built yet: ``unbuilt:bench-stage``.
    * - 8
      - Shield wires with no device terminal crash Magic's ``extresist``.
      - medium
@@ -365,9 +368,8 @@ is not built yet names its pending row in ``signoff/pending``.
        the deck writes the coupling a second time. Spreading the net's total by those shares gives the
        20 um wires -26 % to +45 % against the full extraction less the cells alone.
      - high
-     - The net's capacitance is read from Magic's C extraction (``.ext``), the wire's is the full
-       extraction less the cells alone, and only its spread over the kept nodes follows extresist's
-       shares.
+     - The net's capacitance is read from Magic's C extraction (``.ext``), and the wire's is the full
+       extraction less the cells alone. Its spread over the nodes follows the drawn geometry (row 43).
      - Fold check of ``ustrip wires`` on every net; the 20 um nets print the share-only figure.
    * - 41
      - kpex 0.6.12 takes half the kit's sidewall coefficient (its sidewall extractor divides by 2
@@ -376,10 +378,14 @@ is not built yet names its pending row in ``signoff/pending``.
        56.6 fF in kpex's netlist (``build/wires/m1_min_500_shielded`` of the run named in
        ``reports/extraction.md``), and every shielded net misses the 15 % C bound.
      - high
-     - No bound is widened. The hand check holds Magic to the full coefficient of the kit file
-       (within 1 %), and the shielded nets stand in ``signoff/pending`` with their errors until the
-       peer and Magic take the coefficient alike.
-     - Hand checks and comparison of ``ustrip wires`` (``reports/extraction.md``).
+     - No bound is widened and the peer gets no factor of ours. kpex is pinned at 0.4.2, the last
+       release whose sidewall extractor divides by 2 once, so a pair of wires gets the kit's whole
+       coefficient as in Magic 8.3.629 (read in each release's ``sidewall_and_fringe_extractor.py`` and
+       ``tool_version_constraints.py``; no release has an option for it). 0.4.2 writes a different
+       netlist and report, so the reader was rewritten. It also counts the gate poly's fringe to the
+       substrate, which moves the 20 um open nets from about +9 % to about -11 %.
+     - Comparison of ``ustrip wires``: every net within its bounds, shielded C within 1.1 % from
+       500 um (``reports/extraction.md``); kpex's hand checks within 1.7 % of the full coefficient.
    * - 42
      - kpex on a layout with 16 dfrtp_4 receivers took 320 s on one core (a kpex run pinned to one core
        on the first clk_tree_16, which had dfrtp_4 receivers); with dfrtp_4 at the end of the three
@@ -390,3 +396,71 @@ is not built yet names its pending row in ``signoff/pending``.
        16 dfrtp_4. kpex jobs run largest first and log warnings only. Two runs on 2 cores then took
        462.8 s and 501.8 s, so the budget is held by 4 % at best and ``cpu:wires`` stays pending.
      - Time printed by ``ustrip wires`` and by ``.ci/run``.
+   * - 43
+     - ``m1_min_2000_shielded`` folded to one 1804 ohm resistor with 233 fF on each pin, because
+       extresist writes one resistor a run of wire and the fold spread C by its node shares. The pi was
+       233 and 233 fF where a line has 78 and 389 fF, so the reduction was an identity, and the ngspice
+       reference read the same network, so no bench could see it.
+     - high
+     - Every kept resistor is split along its drawn path into sections of at most 10 um (at least 20 on
+       the longest path), each with its share of R by the hand value, and the wire's C is placed by the
+       kit's per-length capacitance of each section and the pads of each stack, scaled to Magic's total.
+     - Fixture ``tests/fixtures/m1_min_2000_shielded.rc`` (``C_far / C`` within 3 % of 5/6, a swap moves
+       ``C_near`` by more than half of C); ``ustrip hand-check --net``: the pi of all 24 straight wires
+       of 500 and 2000 um within 0.27 % of C; the fold check of ``ustrip wires``, still exact.
+   * - 44
+     - Magic folds the contact stacks into the wire's resistor (34 of 113 ohm on ``m3_min_500``). Spread
+       along the wire they would put the stack's R among the wire's C, and the uniform line alone would
+       then be the wrong reference (``C_far`` of the drawn structure is 12 % above ``5C/6`` there).
+     - medium
+     - Each stack on a resistor's path keeps a resistor of its own, with its share by the hand contact
+       resistance. The hand check is a line behind a series ``Rv``.
+     - Unit tests ``a_straight_wire_keeps_its_totals_and_its_stacks`` and
+       ``a_path_that_turns_down_a_branch_passes_the_junction_stack``; the straight-wire pi check.
+   * - 45
+     - A Magic node placed on the wrong drawn shape would share out R and C wrongly while the fold
+       check's totals still held.
+     - medium
+     - A resistor whose Magic value lies more than a factor of 1.5 from the hand value of its drawn
+       path fails its net. The run of ``reports/extraction.md`` gave 0.992 to 1.065 on every resistor.
+     - Unit test ``a_resistor_far_from_its_drawn_path_fails_just_past_the_factor``; the line printed for
+       every net by ``ustrip wires``.
+   * - 46
+     - A source with ``dt`` of 0 is a step, on which the trapezoidal rule rings, and solving for whole
+       node voltages let rounding build up over the 400,000 steps of a finely halved run, moving
+       crossings by up to 2 ps at the twelfth halving (a development run of the solver).
+     - high
+     - One backward-Euler step at the step, then the trapezoidal rule; every step solves for the change
+       of the voltages.
+     - Unit tests of a step on one node against ``ln 2`` and ``ln 4`` of ``Rd C``, of a step on a net that
+       takes a lump, and of the halving limit; the bench driver ``rd3k_step`` on every net.
+   * - 47
+     - ngspice takes a PWL with two corners at one time with only a warning, and what it does there is
+       left to its breakpoints, so a reference step could differ from our ideal step.
+     - medium
+     - A step deck has a DC source at the final rail with every node started at the first rail by ``.ic``
+       and ``uic``.
+     - Unit test ``a_step_deck_with_both_edges_matches_the_closed_form`` (within 7.3 fs of the closed
+       form, fails past 0.02 ps).
+   * - 48
+     - signoff 1.6c refuses the figure of a bench that reads no ``$SIGNOFF_NETLIST``, and the solver
+       bench has no cell or device model in it.
+     - medium
+     - The ``solver`` spec row stands in ``signoff/pending`` with a ``tool:`` reason, and the same figure
+       gates CI in our own step. ``ustrip check-pending`` takes a ``tool:`` row only for one named spec
+       row, never for a wildcard or for ``arcs`` or ``reference``.
+     - ``scripts/test`` step ``solver bench`` (fails above 1); unit test
+       ``a_spec_row_that_signoff_cannot_run_may_stand_with_a_tool_reason``.
+   * - 49
+     - 30 of the 54 test layouts broke Magic's DRC: shields at minimum spacing from the wire came within
+       0.05 um (met1) and 0.025 um (met2) of the wider stack pads, and on met3 of the junction pads and a
+       tie pad (met1.2, met2.2, met3.2, 960 error tiles in all), and the trees' junction via2 stood on a
+       met2 branch with no pad (via2.4a).
+     - medium
+     - Magic's DRC (``drc(fast)``) runs on every flattened layout with its cells before extraction, and
+       an error fails the case by name. Shields step out around a pad wider than the wire, and a
+       junction via2 stands on a met2 pad. The layout writer also measures every net-to-shield gap.
+     - ``ustrip wires``: 54 of 54 clean; unit tests of the shield gaps (the old 0.050 um met1 gap fails,
+       5 nm inside the rule fails, the rule itself passes) and of the DRC report reader. In ``drc(full)``
+       every case still fails LU.2, LU.3 and nwell.4, the same errors as its cells alone, because no tap
+       cell is placed (``miss:wires-taps``).

@@ -209,39 +209,33 @@ is named as such and fails; a later Magic release was reported to halve that ter
 Results
 -------
 
-These figures come from a run of ``ustrip wires`` with kpex 0.4.2 on 3 cores. The committed
-``reports/extraction.md`` still holds the run with kpex 0.6.12 named in it, and the second time
-figure below is from that run.
+These figures come from the run named in ``reports/extraction.md`` (``ustrip wires --report reports``
+at e0a84ea on 8 workers), with kpex 0.4.2 and the layouts that pass DRC.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - Result
-   * - Magic
-     - every one of the 54 nets extracted and folded, no crash
+   * - DRC and Magic
+     - every one of the 54 layouts clean in ``drc(fast)``, extracted and folded, no crash
    * - R against kpex
-     - every sink within the 5 % bound; worst clk_tree_4 at +4.33 % (49.00 against 46.97 ohm), whose
+     - every sink within the 5 % bound; worst clk_tree_4 at +4.33 % (48.96 against 46.93 ohm), whose
        clkbuf_4 pins keep about 2 ohm of li1 (see the design review); every straight wire within 0.01 %
-   * - C against kpex, open nets
-     - within the 15 % bound: -10.1 % to -11.2 % at 20 um, about -4 % at 100 um, within 1.1 % from
-       500 um, the trees -3.8 % to -8.5 %
-   * - C against kpex, shielded nets
-     - within the 15 % bound: -6.2 % to -6.6 % at 20 um, about -2 % at 100 um, within 1.1 % from
-       500 um, the trees -1.5 % to -3.0 %
+   * - C against kpex
+     - every net within the 15 % bound; worst ``m1_min_20_open`` at -11.22 % (3.351 against 3.774 fF).
+       The 20 um nets, where the cells weigh most, read -6.2 % to -11.2 %, the trees -1.5 % to -8.5 %,
+       and every straight wire of 500 um and more lies within 1.1 %
    * - hand checks, Magic
      - R within 0.04 % and C within 0.7 % on the six 500 um wires
    * - hand checks, kpex
-     - open C within 1.7 % and shielded C within 1.5 % of the hand value (kpex's net less Magic's
+     - C within 1.7 % of the hand value with the full sidewall coefficient (kpex's net less Magic's
        cells alone, shown and not judged)
    * - fold
      - exact on every net; extresist's node shares alone would give the 20 um wires -26 % to +45 %
    * - time
-     - 330.9 s and 342.8 s in two runs on 3 cores with kpex 0.4.2 (kpex 304 s and 323 s, cg_trunk_16
-       alone 302 s and 319 s). With
-       kpex 0.6.12, 462.8 s on 2 cores (Magic 42 s, kpex 420 s, cg_trunk_16 alone 313 s), inside the
-       architecture's 8 minutes by 4 %; the same code at 2312f95 took 501.8 s. On 8 cores in CI the
-       step took 315 s, against 3 minutes there, because cg_trunk_16's one kpex run takes about 300 s
+     - 214.6 s on 8 cores (Magic and DRC 10.3 s, kpex 203.7 s, of which cg_trunk_16 alone 201.7 s);
+       355.6 s on 2 cores in a run of ``ustrip wires`` at dc34eb2 (Magic and DRC 38.1 s, kpex 317.0 s)
 
 kpex is pinned at 0.4.2 because its sidewall coupling must read the kit's coefficient as Magic
 8.3.629 does. Magic gives a pair of facing edges Cs L / (s + s0) in all: two parallel met1 wires

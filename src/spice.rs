@@ -140,6 +140,29 @@ pub fn cpu_seconds() -> f64 {
     total
 }
 
+/// Runs one deck as `job.sp` in `folder`, on one thread, keeps its output
+/// in `job.log` beside it, and gives back that output
+pub fn run_deck(ngspice: &Path, folder: &Path, deck: &str) -> Result<String> {
+    std::fs::create_dir_all(folder)?;
+    std::fs::write(folder.join("job.sp"), deck)?;
+    let output = Command::new(ngspice)
+        .arg("-b")
+        .arg("job.sp")
+        .current_dir(folder)
+        .env("OMP_NUM_THREADS", "1")
+        .stdin(Stdio::null())
+        .output()
+        .map_err(|e| err!("can't start {}: {e}", ngspice.display()))?;
+    let stdout = String::from_utf8_lossy(&output.stdout).into_owned();
+    std::fs::write(folder.join("job.log"), &stdout)?;
+    if !output.status.success() {
+        let stderr = String::from_utf8_lossy(&output.stderr);
+        let last = stderr.lines().rev().find(|l| !l.trim().is_empty()).unwrap_or("");
+        bail!("ngspice exited with {}: {last}", output.status);
+    }
+    Ok(stdout)
+}
+
 pub struct Runner {
     pub ngspice: PathBuf,
     pub run_root: PathBuf,
@@ -194,25 +217,7 @@ impl Runner {
             let first = job.points.first().map(String::as_str).unwrap_or("(none)");
             err!("{} (points {first} ...): {e}", job.name)
         };
-        let folder = self.run_root.join(format!("worker{worker}"));
-        std::fs::create_dir_all(&folder).map_err(|e| named(e.into()))?;
-        let deck = folder.join("job.sp");
-        std::fs::write(&deck, &job.deck).map_err(|e| named(e.into()))?;
-        let output = Command::new(&self.ngspice)
-            .arg("-b")
-            .arg("job.sp")
-            .current_dir(&folder)
-            .env("OMP_NUM_THREADS", "1")
-            .stdin(Stdio::null())
-            .output()
-            .map_err(|e| named(err!("can't start {}: {e}", self.ngspice.display())))?;
-        let stdout = String::from_utf8_lossy(&output.stdout);
-        std::fs::write(folder.join("job.log"), stdout.as_bytes()).map_err(|e| named(e.into()))?;
-        if !output.status.success() {
-            let stderr = String::from_utf8_lossy(&output.stderr);
-            let last = stderr.lines().rev().find(|l| !l.trim().is_empty()).unwrap_or("");
-            return Err(named(err!("ngspice exited with {}: {last}", output.status)));
-        }
+        let stdout = run_deck(&self.ngspice, &self.run_root.join(format!("worker{worker}")), &job.deck).map_err(named)?;
         parse_output(&stdout, &job.points).map_err(|e| err!("{}: {e}", job.name))
     }
 }

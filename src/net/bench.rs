@@ -3,7 +3,6 @@
 use std::collections::BTreeSet;
 use std::fmt::Write as _;
 use std::path::{Path, PathBuf};
-use std::process::{Command, Stdio};
 use std::time::Instant;
 
 use rayon::prelude::*;
@@ -12,7 +11,7 @@ use crate::cells::Edge;
 use crate::kit::KitHeader;
 use crate::net::tree::Tree;
 use crate::net::{Levels, SinkTiming, Source};
-use crate::spice::{parse_output, JobOutput, Runner};
+use crate::spice::{parse_output, run_deck, JobOutput, Runner};
 use crate::units::PS;
 use crate::{bail, err, Result};
 
@@ -85,30 +84,12 @@ struct DeckCase {
 
 fn check_tree(tree: &Tree) -> Result<()> {
     let name = &tree.name;
-    let count = tree.parent.len();
-    if count == 0 || tree.names.len() != count || tree.parent.len() != count || tree.resistance.len() != count || tree.cap.len() != count {
-        bail!("{name}: the tree's node lists are empty or of unequal length");
-    }
-    for i in 1..count {
-        if tree.parent[i] >= i {
-            bail!("{name}: node {} comes before its parent", tree.names[i]);
-        }
-        let ohm = tree.resistance[i];
-        if !(ohm.is_finite() && ohm > 0.0) {
-            bail!("{name}: the resistor to node {} is {ohm} ohm", tree.names[i]);
-        }
-    }
-    if let Some(i) = tree.cap.iter().position(|c| !(c.is_finite() && *c >= 0.0)) {
-        bail!("{name}: node {} has a capacitance of {} F", tree.names[i], tree.cap[i]);
-    }
+    tree.check()?;
     if !(tree.total_cap() > 0.0) {
         bail!("{name}: the net has no capacitance to time");
     }
     if tree.sinks.is_empty() {
         bail!("{name}: the net has no sink");
-    }
-    if let Some((sink, _)) = tree.sinks.iter().find(|(_, s)| *s >= count) {
-        bail!("{name}: sink {sink} lies outside the net");
     }
     Ok(())
 }
@@ -344,27 +325,9 @@ fn simulate(runner: &Runner, decks: &[&Deck]) -> Vec<Result<(String, f64)>> {
 }
 
 fn simulate_one(runner: &Runner, deck: &Deck, worker: usize) -> Result<(String, f64)> {
-    let folder = runner.run_root.join(format!("worker{worker}"));
-    std::fs::create_dir_all(&folder)?;
-    std::fs::write(folder.join("job.sp"), &deck.text)?;
     let started = Instant::now();
-    let output = Command::new(&runner.ngspice)
-        .arg("-b")
-        .arg("job.sp")
-        .current_dir(&folder)
-        .env("OMP_NUM_THREADS", "1")
-        .stdin(Stdio::null())
-        .output()
-        .map_err(|e| err!("can't start {}: {e}", runner.ngspice.display()))?;
-    let seconds = started.elapsed().as_secs_f64();
-    let stdout = String::from_utf8_lossy(&output.stdout).into_owned();
-    std::fs::write(folder.join("job.log"), &stdout)?;
-    if !output.status.success() {
-        let stderr = String::from_utf8_lossy(&output.stderr);
-        let last = stderr.lines().rev().find(|l| !l.trim().is_empty()).unwrap_or("");
-        bail!("ngspice exited with {}: {last}", output.status);
-    }
-    Ok((stdout, seconds))
+    let stdout = run_deck(&runner.ngspice, &runner.run_root.join(format!("worker{worker}")), &deck.text)?;
+    Ok((stdout, started.elapsed().as_secs_f64()))
 }
 
 /// The error of a predicted value as a share of the allowed error, so 1.0

@@ -82,7 +82,7 @@ pub fn pi_of(moments: &Moments) -> Result<(f64, f64, f64)> {
 /// The net's moments and its pi, or its total capacitance where no pi is
 /// defined. A garbled tree or a moment that no tree can give fails.
 pub fn reduce(tree: &Tree) -> Result<(Moments, Reduction)> {
-    check(tree)?;
+    tree.check()?;
     let name = &tree.name;
     let moments = moments(tree);
     let Moments { y1, y2, y3 } = moments;
@@ -112,34 +112,6 @@ pub fn reduce(tree: &Tree) -> Result<(Moments, Reduction)> {
         return lumped(format!("pi resistance {} is under PI_FLOOR ({PI_FLOOR}) of the smallest resistor {}", ohms(resistance), ohms(smallest)));
     }
     Ok((moments, Reduction::Pi { near, resistance, far }))
-}
-
-fn check(tree: &Tree) -> Result<()> {
-    let name = &tree.name;
-    let count = tree.len();
-    if count == 0 {
-        bail!("{name}: the net has no node");
-    }
-    if tree.parent.len() != count || tree.resistance.len() != count || tree.cap.len() != count {
-        bail!("{name}: the tree's node lists differ in length");
-    }
-    for i in 0..count {
-        let c = tree.cap[i];
-        if !(c.is_finite() && c >= 0.0) {
-            bail!("{name}: node {} has a capacitance of {c} F", tree.names[i]);
-        }
-        if i == 0 {
-            continue;
-        }
-        if tree.parent[i] >= i {
-            bail!("{name}: node {} comes before its parent", tree.names[i]);
-        }
-        let r = tree.resistance[i];
-        if !(r.is_finite() && r > 0.0) {
-            bail!("{name}: node {} hangs from its parent by {r} ohm", tree.names[i]);
-        }
-    }
-    Ok(())
 }
 
 fn ohms(value: f64) -> String {
@@ -483,7 +455,7 @@ mod tests {
 
         let mut open = good.clone();
         open.resistance[2] = 0.0;
-        assert!(reduce(&open).unwrap_err().0.starts_with("garbled: node n2 hangs"));
+        assert!(reduce(&open).unwrap_err().0.starts_with("garbled: the resistor above node n2"));
 
         let mut backwards = good.clone();
         backwards.parent[1] = 2;
@@ -491,7 +463,7 @@ mod tests {
 
         let mut short = good.clone();
         short.cap.pop();
-        assert!(reduce(&short).unwrap_err().0.starts_with("garbled: the tree's node lists"));
+        assert!(reduce(&short).unwrap_err().0.starts_with("garbled: 3 names, 3 parents, 3 resistors and 2 capacitances"));
 
         let empty = Tree { name: "empty".into(), names: vec![], parent: vec![], resistance: vec![], cap: vec![], sinks: vec![] };
         assert!(reduce(&empty).unwrap_err().0.starts_with("empty: the net has no node"));

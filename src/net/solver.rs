@@ -82,30 +82,9 @@ fn check_inputs(tree: &Tree, source: &Source, levels: &Levels) -> Result<()> {
         bail!("{name}: thresholds {levels:?} can't time an edge");
     }
 
-    let count = tree.len();
-    if count == 0 {
-        bail!("{name}: the net has no node");
-    }
-    if tree.parent.len() != count || tree.resistance.len() != count || tree.cap.len() != count {
-        bail!("{name}: {} names, {} parents, {} resistors and {} capacitances", count, tree.parent.len(), tree.resistance.len(), tree.cap.len());
-    }
-    for i in 1..count {
-        if tree.parent[i] >= i {
-            bail!("{name}: node {} comes before its parent", tree.names[i]);
-        }
-        let ohm = tree.resistance[i];
-        if !(ohm.is_finite() && ohm > 0.0) {
-            bail!("{name}: the resistor above node {} is {ohm} ohm", tree.names[i]);
-        }
-    }
-    if let Some(i) = tree.cap.iter().position(|c| !(c.is_finite() && *c >= 0.0)) {
-        bail!("{name}: node {} has a capacitance of {} F", tree.names[i], tree.cap[i]);
-    }
+    tree.check()?;
     if tree.sinks.is_empty() {
         bail!("{name}: the net has no sink");
-    }
-    if let Some((sink, _)) = tree.sinks.iter().find(|(_, node)| *node >= count) {
-        bail!("{name}: sink {sink} lies outside the net's {count} nodes");
     }
     Ok(())
 }

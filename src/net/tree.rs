@@ -106,7 +106,39 @@ impl Tree {
         for (k, &(_, s)) in tree.sinks.iter().enumerate() {
             tree.cap[s] += loads[k];
         }
+        tree.check()?;
         Ok(tree)
+    }
+
+    /// A tree built by hand or changed since `from_network` must still have
+    /// lists of one length, every parent before its child, resistors that
+    /// are positive and finite, capacitances that are finite and not
+    /// negative, and its sinks among its nodes
+    pub fn check(&self) -> Result<()> {
+        let name = &self.name;
+        let count = self.len();
+        if count == 0 {
+            bail!("{name}: the net has no node");
+        }
+        if self.parent.len() != count || self.resistance.len() != count || self.cap.len() != count {
+            bail!("{name}: {count} names, {} parents, {} resistors and {} capacitances", self.parent.len(), self.resistance.len(), self.cap.len());
+        }
+        for i in 1..count {
+            if self.parent[i] >= i {
+                bail!("{name}: node {} comes before its parent", self.names[i]);
+            }
+            let ohm = self.resistance[i];
+            if !(ohm.is_finite() && ohm > 0.0) {
+                bail!("{name}: the resistor above node {} is {ohm} ohm", self.names[i]);
+            }
+        }
+        if let Some(i) = self.cap.iter().position(|c| !(c.is_finite() && *c >= 0.0)) {
+            bail!("{name}: node {} has a capacitance of {} F", self.names[i], self.cap[i]);
+        }
+        if let Some((sink, _)) = self.sinks.iter().find(|(_, node)| *node >= count) {
+            bail!("{name}: sink {sink} lies outside the net's {count} nodes");
+        }
+        Ok(())
     }
 
     pub fn len(&self) -> usize {

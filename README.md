@@ -16,10 +16,13 @@ to map a design. Yosys maps two designs onto that library, one of them a clock-g
 an enable flop, a latch and a scan flop, and OpenSTA reports the clock-gating check it infers on the
 clock gate. OpenSTA's register-to-register path of the first design is held to ngspice within 10 %.
 On the interconnect side, 54 test wires on met1 to met3 (48 straight wires and 6 trees) are drawn
-with the kit cells placed at their ends, extracted by Magic into RC networks from the driver pin to
-every sink pin, and compared with klayout-pex on the same layouts (`doc/extraction.rst`). The ss and ff
-corners and the rest of the interconnect half (reduction, effective capacitance, the transient solver
-and the SPEF and SDF writers) are not built yet; `signoff/pending` lists each of them.
+with the kit cells placed at their ends, checked by Magic's DRC, extracted by Magic into RC networks
+from the driver pin to every sink pin, and compared with klayout-pex on the same layouts
+(`doc/extraction.rst`). Each network is split into sections along its drawn wire, reduced to Elmore
+delays, three admittance moments and a pi model, and driven by our own transient solver, which is held
+to ngspice on every net (`doc/reduction.rst`). The ss and ff corners and the rest of the interconnect
+half (effective capacitance, the stage benches and the SPEF and SDF writers) are not built yet;
+`signoff/pending` lists each of them.
 
 ## Commands
 
@@ -27,11 +30,14 @@ On a fresh machine of the project's kind, two commands set everything up and run
 
 | command | what it does |
 |---|---|
-| `scripts/main` | checks the tools, builds, extracts the cells with Magic, characterises every cell file at tt into `build/lib/tt/ustrip_tt.lib`, runs the hand checks of pin capacitance, energy, leakage and checks, maps both test designs with Yosys, reports the clock-gating check, holds the timed path to ngspice, extracts the test wires into `reports/extraction.md`, and runs the sign-off |
-| `scripts/test` | the tests as CI runs them (`.ci/run` calls it): unit tests, extraction, the CI sample below, the hand checks, the review cases, the design mappings, the clock-gating check and the timed path, the test wires, the pending-list check and the sign-off, with the time of each step |
+| `scripts/main` | checks the tools, builds, extracts the cells with Magic, characterises every cell file at tt into `build/lib/tt/ustrip_tt.lib`, runs the hand checks of pin capacitance, energy, leakage and checks, maps both test designs with Yosys, reports the clock-gating check, holds the timed path to ngspice, extracts the test wires into `reports/extraction.md`, makes the net hand checks, holds the solver to ngspice into `reports/reduction.md`, and runs the sign-off |
+| `scripts/test` | the tests as CI runs them (`.ci/run` calls it): unit tests, extraction, the CI sample below, the hand checks, the review cases, the design mappings, the clock-gating check and the timed path, the test wires, the net hand checks, the solver bench, the pending-list check and the sign-off, with the time of each step |
 | `ustrip characterize --corner tt --sample signoff/sample.toml` | the CI sample: characterises every table of clkinv_2, the CLK to Q, D setup and D hold tables of dfrtp_4, the GATE setup of dlclkp_2 and the D setup of dlxtp_1 afresh, reads every other table from `lib/tt/ustrip_tt.lib`, and writes the merged library to `build/lib/tt/ustrip_tt.lib` |
 | `ustrip review-cases --corner tt` | runs the clock-gate runt and latch setup cases of the review against the written limits; a case that stands in `signoff/pending` is printed as a listed miss |
-| `ustrip wires` | draws every case of `tests/cases/wires.toml`, checks it with Magic's DRC, extracts it with Magic (with the wire and with its cells alone) and with kpex, folds the cells into their pin nodes, compares R and C against kpex, makes the hand checks, and writes the report with its histograms into `build/wires/report` (`--report reports` for the committed one); a net that misses must stand in `signoff/pending` |
+| `ustrip wires` | draws every case of `tests/cases/wires.toml`, checks it with Magic's DRC, extracts it with Magic (with the wire and with its cells alone) and with kpex, folds the cells into their pin nodes, compares R and C against kpex, makes the hand checks, and writes the report with its histograms into `build/wires/report` (`--report reports` for the committed one); a net that misses must stand in `signoff/pending`. It writes each net's distributed network to `build/wires/CASE/network.rc` |
+| `ustrip hand-check --net` | the closed forms of the Elmore delay, the moments and pi and the solver, and the pi of every 500 and 2000 um straight wire against a line behind its contact stack, on the networks of the last `ustrip wires` |
+| `ustrip solver-bench` | holds our solver to ngspice on every net of the last `ustrip wires`, both edges and five drivers, and prints `solver = FIGURE`, which fails above 1 (`--report reports` writes `reports/reduction.md`) |
+| `ustrip solver-speed` | times the solver on RC ladders of 10 to 10,000 nodes |
 
 The committed `lib/tt/ustrip_tt.lib` is the output of `ustrip characterize --corner tt`, the full run
 that `scripts/main` makes, which took 13536 CPU s (3580 s on 7 workers, `reports/characterize.md`) and
@@ -56,7 +62,9 @@ cases and the sign-off on the CI sample's library.
 | one-point checks | every check kind and edge of the five sequential cells passes 5 ps or 5 % inside the written limit and fails the same distance outside |
 | review cases | the clock-gate runt on the setup side passes; the hold side between grid points and the latch setup at the case's 5 fF miss by a few ps and stand in `signoff/pending` |
 | hand checks | pin capacitance, internal energy and leakage of all eight cells within their bounds of 3 %, 10 % and 10 % (leakage within -0.4 % to +1.9 %) |
-| test wires, Magic against kpex 0.4.2 | 54 nets; R of every sink within 5 % (worst +4.33 %); C of every net within 15 % (worst -11.2 %, a 20 um open wire); the committed `reports/extraction.md` is still the run with kpex 0.6.12, in which the 27 shielded nets missed C |
+| test wires, Magic against kpex 0.4.2 (`reports/extraction.md`) | 54 nets, every layout clean in Magic's DRC; R of every sink within 5 % (worst +4.33 %); C of every net within 15 % (worst -11.2 %, a 20 um open wire) |
+| solver against ngspice (`reports/reduction.md`) | 0.080 of the specification's bound (1 % or 0.5 ps) over 2080 delay and slew figures of 54 nets, both edges and five drivers; signoff can't run this bench, so it stands in `signoff/pending` with a `tool:` reason and gates CI through our own step |
+| pi of the distributed networks | every 500 and 2000 um straight wire within 0.27 % of its C of a line behind its contact stack; every net has a pi |
 | wire hand checks | Magic's R within 0.04 % and C within 0.7 % of the kit's rules on six 500 um wires; the fold exact on every net |
 | CPU time of the full run | 13536 s, every cell over the target of 180 s a cell, sdfxtp_1 3327 s and dfrtp_4 4408 s (`reports/characterize.md`) |
 
@@ -87,9 +95,10 @@ and that is the state of this release.
 | `magic/` | the Magic scripts that extract a kit cell, capacitance only, and check and extract a test wire layout with resistance |
 | `kpex/` | the pinned requirements of the kpex venv |
 | `tcl/` | the Yosys script that maps the test design and the OpenSTA script that times it |
+| `tests/fixtures/` | files from elsewhere: the distributed network of `m1_min_2000_shielded`, written by `ustrip wires` at the commit named in its first line |
 | `tests/cases/` | inputs we write: test cells, the register design, the review decks, the step study, the wire cases and the small kpex netlists and reports of the reader's tests |
 | `tests/faults/` | planted faults that the sign-off applies to a copy, each saying so in its first lines |
 | `signoff/` | sign-off configuration, the locked limits, the pending list and the CI sample |
 | `lib/tt/` | the committed Liberty |
 | `reports/` | short reports, each naming the run that made it |
-| `doc/` | design notes and the design review |
+| `doc/` | design notes (`method.rst`, `extraction.rst`, `reduction.rst`) and the design review |
