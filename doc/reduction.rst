@@ -38,9 +38,9 @@ The pieces of a path are then built as follows.
   alone).
 
 The fold check therefore still holds exactly on every net. A resistor whose Magic value lies more than
-a factor of 1.5 from the hand value of its path was placed on the wrong shapes, and the net fails. In
-the wire run of ``reports/extraction.md`` the ratios lie between 0.992 and 1.065, the high end being
-the clkbuf_4 pins, which keep about 2 ohm of the cell's li1.
+a factor of 1.5 from the hand value of its path was placed on the wrong shapes, and the net fails. The
+run that wrote ``reports/extraction.md`` printed ratios between 0.992 and 1.065 for every resistor, the
+high end being the clkbuf_4 pins, which keep about 2 ohm of the cell's li1.
 
 Each net is written to ``build/wires/CASE/network.rc`` in our own text form (one ``c`` line a node and
 one ``r`` line a resistor, in farad and ohm). The distributed ``m1_min_2000_shielded`` is committed as
