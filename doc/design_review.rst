@@ -464,3 +464,12 @@ is not built yet names its pending row in ``signoff/pending``.
        5 nm inside the rule fails, the rule itself passes) and of the DRC report reader. In ``drc(full)``
        every case still fails LU.2, LU.3 and nwell.4, the same errors as its cells alone, because no tap
        cell is placed (``miss:wires-taps``).
+   * - 50
+     - With a ``[[spec]]`` row limited to tt by ``corners`` and its reason, signoff 1.6c no longer fails
+       its liberty items ``ss/present`` and ``ff/present`` (it only notes "corners with no lib: ss, ff")
+       and fails the run because their pending rows cover nothing, so the missing corners would drop
+       off the list.
+     - medium
+     - The corners stand in ``signoff/pending`` under keys of our own, ``unbuilt:corner-ss`` and
+       ``unbuilt:corner-ff``, each saying why it left its signoff key.
+     - ``signoff run signoff/ustrip.toml`` in CI (SIGNOFF OPEN, liberty 28 of 28).

@@ -55,7 +55,7 @@ cases and the sign-off on the CI sample's library.
 
 | figure | result |
 |---|---|
-| sign-off | SIGNOFF OPEN: lock, rebuilt, logic (8 of 8), arcs (196 of 196 items), reference and faults (2 of 2) pass, and liberty is open only on the ss and ff corners listed in `signoff/pending` |
+| sign-off | SIGNOFF OPEN in the CI run of this release: lock, rebuilt, liberty, logic (8 of 8), arcs (196 of 196 items), reference and faults (2 of 2) pass, and spec is open only on the solver row, which signoff can't run and which stands in `signoff/pending` with a `tool:` reason; the ss and ff corners are listed there as not built |
 | median error against the kit's tables | 5.6 % (the specification's bound is 10 %); constraints 8.5 %, which the sign-off reports and does not judge |
 | timed path of `lfsr7` | data arrival at the capture D pin 661.93 ps in OpenSTA against 655.90 ps in ngspice, +0.92 % (bound 10 %) |
 | `gated_bank` on our library | dlclkp_2, 4 dfrtp_4, edfxtp_1 and dlxtp_1 mapped by Yosys, sdfxtp_1 instantiated; OpenSTA infers one clock-gating setup and one hold check at the gate |
