@@ -570,14 +570,7 @@ mod tests {
     use crate::units::FF;
 
     fn one_rc(name: &str, ohm: f64, farad: f64) -> Tree {
-        Tree {
-            name: name.into(),
-            names: vec!["d".into(), "s".into()],
-            parent: vec![0, 0],
-            resistance: vec![0.0, ohm],
-            cap: vec![0.0, farad],
-            sinks: vec![("s".into(), 1)],
-        }
+        Tree::single_rc(name, ohm, farad)
     }
 
     /// Share of the swing at the far end of one RC of time constant `tau`
@@ -644,8 +637,8 @@ mod tests {
             net: net.into(),
             edge: Edge::Rise,
             driver: DRIVERS[0].name,
-            reference: timing("s", reference.0, reference.1),
-            predicted: timing("s", predicted.0, predicted.1),
+            reference: timing("load", reference.0, reference.1),
+            predicted: timing("load", predicted.0, predicted.1),
         }
     }
 
@@ -712,7 +705,7 @@ mod tests {
         assert!(write_deck(&DRIVERS[0], &[(&open, Edge::Rise)], &header).unwrap_err().0.starts_with("open: the resistor"));
         let mut lost = one_rc("lost", 200.0, 1.0 * FF);
         lost.sinks[0].1 = 5;
-        assert!(write_deck(&DRIVERS[0], &[(&lost, Edge::Rise)], &header).unwrap_err().0.starts_with("lost: sink s"));
+        assert!(write_deck(&DRIVERS[0], &[(&lost, Edge::Rise)], &header).unwrap_err().0.starts_with("lost: sink load"));
         assert!(write_deck(&DRIVERS[0], &[], &header).is_err());
     }
 
@@ -725,7 +718,7 @@ mod tests {
         let stdout = "point = net_a_rise\nm_0_0_out = 2e-10\ns0_out = 2.0e-10\ns0_first = 1.0e-10\ns0_second = 3.0e-10\n";
         let read = ramp.read(stdout).unwrap();
         assert_eq!(read.len(), 1);
-        assert_eq!(read[0][0].sink, "s");
+        assert_eq!(read[0][0].sink, "load");
         assert!((read[0][0].delay - (200e-12 - (T0 + 150e-12))).abs() < 1e-18);
         assert!((read[0][0].slew - 100e-12).abs() < 1e-18);
 
@@ -798,7 +791,7 @@ mod tests {
     fn an_unjudgeable_or_mismatched_prediction_fails_with_its_net() {
         let garbled = comparison("garbled", (100.0 * PS, 100.0 * PS), (f64::NAN, 100.0 * PS));
         let fine = comparison("fine", (100.0 * PS, 100.0 * PS), (100.0 * PS, 100.0 * PS));
-        assert!(worst(&[fine.clone(), garbled.clone()]).unwrap_err().0.starts_with("garbled rise rd300_dt10p: sink s: a delay"));
+        assert!(worst(&[fine.clone(), garbled.clone()]).unwrap_err().0.starts_with("garbled rise rd300_dt10p: sink load: a delay"));
         assert!(worst(&[garbled, fine]).is_err());
         assert!(worst(&[]).is_err());
 
@@ -873,7 +866,7 @@ mod tests {
             if source.dt == 0.0 {
                 bail!("{}: no step", tree.name);
             }
-            Ok(vec![timing("s", 1e-11, 1e-11)])
+            Ok(vec![timing("load", 1e-11, 1e-11)])
         };
         let error = run_bench_in(&folder.join("refs"), &cases, &header, &runner, refuse).unwrap_err().0;
         assert!(error.starts_with("w rise rd3k_step: w: no step") || error.starts_with("w fall rd3k_step: w: no step"), "{error}");

@@ -262,14 +262,7 @@ pub fn hand_check_elmore() -> Result<HandCheck> {
 /// so far = C, near = 0 and the pi's R is R
 pub fn hand_check_single_rc() -> Result<HandCheck> {
     let (r, c) = (1.5e3, 20e-15);
-    let tree = Tree {
-        name: "single RC".into(),
-        names: vec!["driver".into(), "load".into()],
-        parent: vec![0, 0],
-        resistance: vec![0.0, r],
-        cap: vec![0.0, c],
-        sinks: vec![("load".into(), 1)],
-    };
+    let tree = Tree::single_rc("single RC", r, c);
     let (moments, reduction) = reduce(&tree)?;
     let Reduction::Pi { near, resistance, far } = reduction else {
         bail!("single RC: reduced to {reduction:?} instead of a pi");

@@ -337,19 +337,6 @@ fn ramp_rc_crossing(share: f64, dt: f64, tau: f64) -> f64 {
     0.5 * (low + high)
 }
 
-/// A driver pin of no capacitance, one resistor and one capacitor at the
-/// sink, so the sink sees a single RC of `(rd + resistance) cap`
-fn single_rc(resistance: f64, cap: f64) -> Tree {
-    Tree {
-        name: "single_rc".into(),
-        names: vec!["d".into(), "load".into()],
-        parent: vec![0, 0],
-        resistance: vec![0.0, resistance],
-        cap: vec![0.0, cap],
-        sinks: vec![("load".into(), 1)],
-    }
-}
-
 /// One edge of the single-RC hand check
 #[derive(Debug, Clone, PartialEq)]
 pub struct RcCheck {
@@ -387,7 +374,7 @@ impl fmt::Display for RcCheck {
 /// The solver on a single RC with a ramp, both edges, against the closed
 /// form, with the kit's thresholds and nominal voltage
 pub fn single_rc_check(header: &KitHeader) -> Result<Vec<RcCheck>> {
-    let tree = single_rc(1000.0, 50.0 * FF);
+    let tree = Tree::single_rc("single_rc", 1000.0, 50.0 * FF);
     let tau = (1000.0 + 1000.0) * 50.0 * FF;
     let mut checks = Vec::new();
     for edge in [Edge::Rise, Edge::Fall] {

@@ -141,6 +141,19 @@ impl Tree {
         Ok(())
     }
 
+    /// One resistor from the driver pin to a sink `load` holding one
+    /// capacitor, the net of the closed-form checks
+    pub fn single_rc(name: &str, resistance: f64, cap: f64) -> Tree {
+        Tree {
+            name: name.into(),
+            names: vec!["driver".into(), "load".into()],
+            parent: vec![0, 0],
+            resistance: vec![0.0, resistance],
+            cap: vec![0.0, cap],
+            sinks: vec![("load".into(), 1)],
+        }
+    }
+
     pub fn len(&self) -> usize {
         self.names.len()
     }
