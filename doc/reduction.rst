@@ -12,8 +12,8 @@ Distributed network
 
 Magic's ``extresist`` writes one resistor for each run of wire between junctions, so a straight test
 wire comes out as a single resistor from pin to pin, with the contact stacks at both ends folded into
-it. Spread by extresist's node shares, ``m1_min_2000_shielded`` was 233 fF, 1804 ohm, 233 fF, where a
-line of the same R and C has a pi of C/6 and 5C/6. A network like that makes the pi an identity and
+it. Spread by extresist's node shares, ``m1_min_2000_shielded`` was 233 fF, 1804 ohm, 233 fF in the
+wire run of the previous release, where a line of the same R and C has a pi of C/6 and 5C/6. A network like that makes the pi an identity and
 pushes Ceff towards the total capacitance, and the ngspice reference reads the same network, so no
 bench would show it.
 
@@ -75,7 +75,7 @@ starts at ``t0`` and lasts ``dt``, behind ``Rd``) and integrates them by the tra
 matrix ``G + 2C/h`` is a tree, so it is eliminated from the leaves once per step size and each step
 costs a forward and a backward sweep, linear in the node count. Each step solves for the change of the
 node voltages rather than the voltages. With whole voltages, rounding over the 400,000 steps of a
-finely halved run moved crossings by up to 2 ps.
+finely halved run moved crossings by up to 2 ps (a development run of the solver, not kept).
 
 The first step is a fiftieth of the smallest positive value of ``dt``, ``Rd`` times the total
 capacitance and the Elmore delay to the nearest sink. ``t0`` and ``t0 + dt`` fall on step boundaries.
@@ -111,11 +111,14 @@ edges, and five drivers.
 
 Every ramp starts at 20 ps. One deck holds all 54 nets of one driver and edge side by side, each with
 its own PWL source behind ``Rd``, run with ``reltol=1e-6`` and a maximum step of a thousandth of the
-run. We split the edges because a deck of both took about three times as long as a deck of one. A step
+run. We split the edges because a deck of both took about three times as long as a deck of one (54
+ladders of 300 nodes, 15 to 22 s against 4 to 7 s on one core, in a development timing run that is
+not kept). A step
 is written as a DC source at the final rail with every node started at the first rail by ``.ic`` and
 ``uic``, which ngspice takes with no rise time; a PWL with two corners at one time is accepted with a
 warning, and what it does there is left to ngspice's breakpoints. On one RC behind 3 kohm the step
-deck lands within 7.3 fs of the closed form.
+deck lands within 7.3 fs of the closed form (unit test
+``a_step_deck_with_both_edges_matches_the_closed_form``, which fails past 0.02 ps).
 
 The figure is the worst, over every sink, edge and driver, of the delay or slew error over the larger
 of 1 % and 0.5 ps, printed as ``solver = X`` for the ``[[spec]]`` row ``solver``. Reference outputs are
