@@ -12,8 +12,8 @@ Distributed network
 
 Magic's ``extresist`` writes one resistor for each run of wire between junctions, so a straight test
 wire comes out as a single resistor from pin to pin, with the contact stacks at both ends folded into
-it. Spread by extresist's node shares, ``m1_min_2000_shielded`` was 233 fF, 1804 ohm, 233 fF in the
-wire run of the previous release, where a line of the same R and C has a pi of C/6 and 5C/6. A network like that makes the pi an identity and
+it. Spread by extresist's node shares, ``m1_min_2000_shielded`` was 233 fF, 1804 ohm, 233 fF with the
+fold of the previous release (Design review of the architecture, third round), where a line of the same R and C has a pi of C/6 and 5C/6. A network like that makes the pi an identity and
 pushes Ceff towards the total capacitance, and the ngspice reference reads the same network, so no
 bench would show it.
 
