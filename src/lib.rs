@@ -10,6 +10,7 @@ pub mod spice;
 pub mod kit;
 pub mod model;
 pub mod liberty;
+pub mod ceff;
 pub mod sample;
 pub mod characterize;
 pub mod extract;

@@ -548,6 +548,9 @@ fn hand_check_net(corner_name: &str) -> Result<()> {
         }
     }
     let mut checks = vec![reduce::hand_check_elmore()?, reduce::hand_check_single_rc()?, reduce::hand_check_line()?];
+    let liberty_path = Path::new("build/lib").join(corner_name).join(format!("ustrip_{corner_name}.lib"));
+    let liberty_text = std::fs::read_to_string(&liberty_path).map_err(|e| err!("{}: {e}", liberty_path.display()))?;
+    checks.extend(ustrip::ceff::hand_checks(&liberty_text, &corner.header)?);
 
     // Distributed networks of the wire run
     let pdk = pdk_root()?;
