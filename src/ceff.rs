@@ -359,19 +359,22 @@ fn total_of(reduction: &Reduction) -> f64 {
 
 /// Ceff of one stage, from the total capacitance on. `levels` are those of
 /// the output edge.
-pub fn effective_capacitance(name: &str, tables: &ArcTables, edge: Edge, input_slew: f64, reduction: &Reduction, levels: &Levels) -> Result<Driver> {
+pub fn effective_capacitance(name: &str, arc: &ArcTables, edge: Edge, input_slew: f64, reduction: &Reduction, levels: &Levels) -> Result<Driver> {
     if levels.edge != edge {
         bail!("{name}: {} levels for a {} edge", edge_word(levels.edge), edge_word(edge));
     }
-    let tables = tables.edge(edge).map_err(|e| err!("{name}: {e}"))?;
+    let tables = arc.edge(edge).map_err(|e| err!("{name}: {e}"))?;
     let progress = Progress::of(levels);
+    let fit = |ceff: f64| -> Result<Ramp> {
+        let (delay, slew) = table_point(tables, input_slew, ceff, &progress)?;
+        let rd = driver_resistance(tables, input_slew, ceff, &progress)?;
+        fit_behind(rd, edge, delay, slew, ceff, &progress)
+    };
+
     let total = total_of(reduction);
-    let (ceff, iterations) = iterate(name, total, |ceff| {
-        let ramp = fit_ramp(tables, edge, input_slew, ceff, &progress)?;
-        charge_matched(&ramp, reduction, &progress)
-    })
-    .map_err(|e| if e.to_string().starts_with(name) { e } else { err!("{name}: {e}") })?;
-    let ramp = fit_ramp(tables, edge, input_slew, ceff, &progress).map_err(|e| err!("{name}: {e}"))?;
+    let (ceff, iterations) = iterate(name, total, |ceff| charge_matched(&fit(ceff)?, reduction, &progress))
+        .map_err(|e| if e.to_string().starts_with(name) { e } else { err!("{name}: {e}") })?;
+    let ramp = fit(ceff).map_err(|e| err!("{name}: {e}"))?;
     let (pin_delay, pin_slew) = table_point(tables, input_slew, ceff, &progress).map_err(|e| err!("{name}: {e}"))?;
     Ok(Driver { ramp, ceff, total, iterations, pin_delay, pin_slew: pin_slew / progress.derate })
 }
