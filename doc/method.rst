@@ -116,14 +116,15 @@ reads. A line saying that a measure failed fails the point it stands under, by n
    * - ``constraint.sp``
      - the bisection of a check, for each constrained slew of one row and related slew
    * - ``capacitance.sp``
-     - charge into an input pin on its rise and its fall at the second index slew, over the whole swing
-       and over the input ramp alone
+     - charge into an input pin on its rise and its fall at the second index slew, over the whole swing,
+       over the input ramp alone, and before and after the input's delay threshold
    * - ``leakage.sp``
      - supply power of every static state from an operating point
    * - ``leakage_phase.sp``
      - supply power of every stored state, 300 us after its initial phase
    * - ``capacitance_check.sp``
-     - hand check of pin capacitance: one pulse through an ammeter, integrated over 4 ns a half
+     - hand check of pin and receiver capacitance: one pulse through an ammeter, integrated over 4 ns a
+       half and split where the pin crosses the input threshold
    * - ``energy_check.sp``
      - hand check of internal energy: one edge of each row and side state at the middle grid point, with
        its initial phase, the supply charge integrated over at least 10 ns after the edge
@@ -139,9 +140,23 @@ The falling edge's run raises the pin first and lets the cell settle, so that a 
 same for both edges. Because the charge is taken until the cell settles, rise and fall come out
 nearly equal. The report gives the charge over the input ramp alone beside it.
 
+A receiver takes less charge than its pin capacitance before the input's delay threshold and more after
+it, so one number makes a sink's delay slow and its slew fast at once. The same run therefore splits the
+charge of each edge at the moment its linear ramp passes the threshold (``input_threshold_pct_rise`` or
+``input_threshold_pct_fall`` of the kit's header), which the program computes and writes into the deck.
+C1 is the charge up to that moment over the swing up to the threshold, and C2 the charge from there until
+the cell settles over the rest of the swing. On a fall, the swing up to the threshold is VDD less the
+threshold voltage. For clkinv_2 A we get C1 4.58 fF and C2 6.46 fF on the rise, and 3.80 fF and 7.24 fF
+on the fall, against 5.52 fF over the whole swing. Every input pin carries both pieces of each edge in a
+``receiver_capacitance`` group, in pF like ``capacitance``. The CI sample reads them from the committed
+library for every cell it does not characterise, and a committed pin without them fails by cell and pin.
+
 The hand checks run after characterisation (``ustrip hand-check``) and read the written Liberty back.
 Their bounds are our own, because the sign-off compares these figures only within a factor of 1.35:
-3 % on pin capacitance, 10 % on internal energy and 10 % on leakage.
+3 % on pin capacitance, 10 % on internal energy and 10 % on leakage. The hand check of pin capacitance
+finds each threshold crossing on the pin in its own deck and holds C1 and C2 of both edges to the same
+3 %. Exact figures swapped between the edges fail it wherever C1 or C2 differs between them by more than
+3 %, and for a pin where neither does, the check says that a swap would not show.
 
 Every deck runs at gmin 1e-15, and the sign-off is given the same option. At ngspice's default of
 1e-12 the gmin conductances carry most of the leakage of a small cell: clkinv_2 with A low shows 6.59 pW

@@ -5,6 +5,7 @@ use std::collections::BTreeMap;
 use crate::cells::{expand_free, when_of, Cell, Direction, Edge, State, DELAY_KINDS};
 use crate::characterize::stimulus::{waveform, Timeline, CHECK_SETTLE};
 use crate::characterize::{base_fields, netlist_ports, port_nodes, ramp_time, side_levels, Setup, BASE_POINTS, FIRST_LOAD, FIRST_SLEW, LAST_SLEW};
+use crate::model::ReceiverCaps;
 use crate::spice::{fill, load_template, Job};
 use crate::units::{log_space, spice_number, FF, NS, NW, PF, PJ, PS};
 use crate::{bail, err, Result};
@@ -52,6 +53,36 @@ pub fn compare_capacitance(pin: &str, written: (f64, f64), checked: (f64, f64)) 
     if failed.is_empty() { Ok(report) } else { bail!("{report}pin {pin}: {}", failed.join(", ")) }
 }
 
+/// Compares the written receiver capacitances of both edges with the hand
+/// check, on the bound of the pin capacitance. Exact figures swapped
+/// between the edges fail wherever C1 or C2 differs between them by more
+/// than the bound. Where neither does, the report says that a swap would
+/// not show.
+pub fn compare_receiver(pin: &str, written: ReceiverCaps, checked: ReceiverCaps) -> Result<String> {
+    let mut report = String::new();
+    let mut failed = Vec::new();
+    for (word, written, checked) in [("rise", written.rise, checked.rise), ("fall", written.fall, checked.fall)] {
+        for (number, w, c) in [(1, written.0, checked.0), (2, written.1, checked.1)] {
+            let name = format!("receiver_capacitance{number}_{word}");
+            if !within(&format!("{pin} {name}"), w / FF, c / FF, HAND_CHECK_CAPACITANCE, "fF", &mut report) {
+                failed.push(format!("{name} misses by more than {} %", HAND_CHECK_CAPACITANCE * 100.0));
+            }
+        }
+    }
+    let spread = |a: f64, b: f64| (a - b).abs() / a.min(b);
+    let (first, second) = (spread(checked.rise.0, checked.fall.0), spread(checked.rise.1, checked.fall.1));
+    if first.max(second) <= HAND_CHECK_CAPACITANCE {
+        writeln!(
+            report,
+            "{pin}: rise and fall differ by {:.2} % before the threshold and {:.2} % after it, so a swap of the edges would not show",
+            first * 100.0,
+            second * 100.0
+        )
+        .unwrap();
+    }
+    if failed.is_empty() { Ok(report) } else { bail!("{report}pin {pin}: {}", failed.join(", ")) }
+}
+
 pub fn hand_check_pin_capacitance(setup: &Setup, cell: &Cell, liberty_text: &str) -> Result<()> {
     let corner = setup.corner;
     let ports = netlist_ports(setup, cell)?;
@@ -60,6 +91,12 @@ pub fn hand_check_pin_capacitance(setup: &Setup, cell: &Cell, liberty_text: &str
     let ramp = ramp_time(slew, &corner.header, Edge::Rise);
     let width = 4.0 * NS;
     let delay = 0.2 * NS;
+    let thresholds = &corner.header.thresholds;
+    let threshold_rise = corner.vdd * thresholds.input_rise / 100.0;
+    let threshold_fall = corner.vdd * thresholds.input_fall / 100.0;
+    if !(threshold_rise > 0.0 && threshold_rise < corner.vdd && threshold_fall > 0.0 && threshold_fall < corner.vdd) {
+        bail!("{}: input thresholds of {threshold_rise} V and {threshold_fall} V do not lie inside the swing", cell.name);
+    }
 
     let mut jobs = Vec::new();
     let inputs: Vec<String> = cell.inputs().map(|p| p.name.clone()).collect();
@@ -93,6 +130,8 @@ pub fn hand_check_pin_capacitance(setup: &Setup, cell: &Cell, liberty_text: &str
         fields.insert("step", spice_number((ramp / 40.0).clamp(0.05 * PS, 5.0 * PS)));
         fields.insert("stop", spice_number(stop));
         fields.insert("half", spice_number(half));
+        fields.insert("threshold_rise", spice_number(threshold_rise));
+        fields.insert("threshold_fall", spice_number(threshold_fall));
         jobs.push(Job { name: format!("{} pin {pin} hand check", cell.name), deck: fill(&template, &fields)?, points: vec!["check".into()] });
     }
 
@@ -106,6 +145,16 @@ pub fn hand_check_pin_capacitance(setup: &Setup, cell: &Cell, liberty_text: &str
             crate::liberty::pin_attribute(liberty_text, &cell.name, pin, "fall_capacitance")? * PF,
         );
         results.push(compare_capacitance(pin, written, checked));
+
+        let checked = ReceiverCaps {
+            rise: (output.get("check", "up_before")? / threshold_rise, output.get("check", "up_after")? / (corner.vdd - threshold_rise)),
+            fall: (-output.get("check", "down_before")? / (corner.vdd - threshold_fall), -output.get("check", "down_after")? / threshold_fall),
+        };
+        let written = ReceiverCaps {
+            rise: crate::liberty::receiver_capacitance(liberty_text, &cell.name, pin, Edge::Rise)?,
+            fall: crate::liberty::receiver_capacitance(liberty_text, &cell.name, pin, Edge::Fall)?,
+        };
+        results.push(compare_receiver(pin, written, checked));
     }
     report_or_fail(&format!("{} pin capacitance", cell.name), results)
 }
@@ -140,6 +189,66 @@ mod capacitance_tests {
     #[test]
     fn a_negative_hand_check_fails() {
         assert!(compare_capacitance("A", (5.5 * FF, 4.8 * FF), (-5.5 * FF, -4.8 * FF)).is_err());
+    }
+
+    fn receiver(rise: (f64, f64), fall: (f64, f64)) -> ReceiverCaps {
+        ReceiverCaps { rise: (rise.0 * FF, rise.1 * FF), fall: (fall.0 * FF, fall.1 * FF) }
+    }
+
+    fn swapped(caps: ReceiverCaps) -> ReceiverCaps {
+        ReceiverCaps { rise: caps.fall, fall: caps.rise }
+    }
+
+    #[test]
+    fn receiver_capacitance_just_inside_and_just_past_the_bound() {
+        let checked = receiver((1.55, 2.50), (1.49, 2.60));
+        assert!(compare_receiver("CLK", receiver((1.55 * 1.0299, 2.50 * 0.9701), (1.49 * 0.9701, 2.60 * 1.0299)), checked).is_ok());
+        for written in [
+            receiver((1.55 * 1.0301, 2.50), (1.49, 2.60)),
+            receiver((1.55, 2.50 * 0.9699), (1.49, 2.60)),
+            receiver((1.55, 2.50), (1.49 * 1.0301, 2.60)),
+            receiver((1.55, 2.50), (1.49, 2.60 * 0.9699)),
+        ] {
+            assert!(compare_receiver("CLK", written, checked).is_err(), "{written:?}");
+        }
+    }
+
+    #[test]
+    fn swapped_receiver_edges_fail_where_they_differ_by_more_than_the_bound() {
+        // C1 differs by 3.5 % and C2 by 1 %, rise larger and then fall larger
+        for checked in [receiver((2.07, 2.50), (2.00, 2.525)), receiver((2.00, 2.525), (2.07, 2.50))] {
+            assert!(compare_receiver("CLK", checked, checked).is_ok());
+            let error = compare_receiver("CLK", swapped(checked), checked).unwrap_err().0;
+            assert!(error.contains("pin CLK: receiver_capacitance1_"), "{error}");
+            assert!(!error.contains("would not show"), "{error}");
+        }
+        // the same with C2 alone differing
+        let checked = receiver((2.00, 2.50), (2.01, 2.60));
+        assert!(compare_receiver("CLK", swapped(checked), checked).unwrap_err().0.contains("receiver_capacitance2_"));
+
+        // C1 and C2 swapped within an edge, and a factor of 2
+        assert!(compare_receiver("CLK", receiver((2.50, 2.07), (2.525, 2.00)), receiver((2.07, 2.50), (2.00, 2.525))).is_err());
+        assert!(compare_receiver("CLK", receiver((4.14, 5.00), (4.00, 5.05)), receiver((2.07, 2.50), (2.00, 2.525))).is_err());
+    }
+
+    #[test]
+    fn receiver_edges_within_the_bound_pass_swapped_and_say_so() {
+        let checked = receiver((2.00, 2.50), (2.058, 2.45));
+        let report = compare_receiver("CLK", swapped(checked), checked).unwrap();
+        assert!(report.contains("CLK: rise and fall differ by 2.90 % before the threshold and 2.04 % after it, so a swap of the edges would not show"), "{report}");
+        // just past the bound before the threshold, then after it
+        for apart in [receiver((2.00, 2.50), (2.062, 2.45)), receiver((2.00, 2.45), (2.058, 2.526))] {
+            assert!(!compare_receiver("CLK", apart, apart).unwrap().contains("would not show"), "{apart:?}");
+            assert!(compare_receiver("CLK", swapped(apart), apart).is_err(), "{apart:?}");
+        }
+    }
+
+    #[test]
+    fn a_garbled_or_negative_receiver_check_fails() {
+        let written = receiver((2.07, 2.50), (2.00, 2.525));
+        assert!(compare_receiver("CLK", written, receiver((f64::NAN, 2.50), (2.00, 2.525))).is_err());
+        assert!(compare_receiver("CLK", written, receiver((2.07, 2.50), (-2.00, -2.525))).is_err());
+        assert!(compare_receiver("CLK", receiver((2.07, f64::INFINITY), (2.00, 2.525)), written).is_err());
     }
 }
 

@@ -360,15 +360,10 @@ fn characterize_command(corner_name: &str, cell_names: &[String], sample_path: O
                     step_rows.push(format!("| {} | {step} | {seconds:.0} |", cell.name));
                 }
                 for (pin, (rise, fall)) in &model.pin_caps {
-                    if let Some((ramp_rise, ramp_fall)) = model.transition_caps.get(pin) {
-                        capacitance_rows.push(format!(
-                            "| {} | {pin} | {:.3} | {:.3} | {:.3} | {:.3} |",
-                            cell.name,
-                            rise / FF,
-                            fall / FF,
-                            ramp_rise / FF,
-                            ramp_fall / FF
-                        ));
+                    if let (Some((ramp_rise, ramp_fall)), Some(receiver)) = (model.transition_caps.get(pin), model.receiver_caps.get(pin)) {
+                        let figures = [*rise, *fall, *ramp_rise, *ramp_fall, receiver.rise.0, receiver.rise.1, receiver.fall.0, receiver.fall.1];
+                        let cells: Vec<String> = figures.iter().map(|c| format!("{:.3}", c / FF)).collect();
+                        capacitance_rows.push(format!("| {} | {pin} | {} |", cell.name, cells.join(" | ")));
                     }
                 }
                 for arc in &model.arcs {
@@ -471,8 +466,11 @@ fn characterize_command(corner_name: &str, cell_names: &[String], sample_path: O
     if !capacitance_rows.is_empty() {
         report.push_str(&format!(
             "\nPin capacitance as written (charge over the whole swing until the cell settles) beside the \
-             charge over the input ramp alone, at the second index slew, in fF.\n\n\
-             | cell | pin | rise | fall | rise over the ramp | fall over the ramp |\n|---|---|---|---|---|---|\n{}\n",
+             charge over the input ramp alone, and the receiver capacitances as written: C1 is the charge \
+             up to the input's delay threshold over the swing up to it, and C2 the charge from there until \
+             the cell settles over the rest of the swing. Every figure is taken at the second index slew, in fF.\n\n\
+             | cell | pin | rise | fall | rise over the ramp | fall over the ramp | rise C1 | rise C2 | fall C1 | fall C2 |\n\
+             |---|---|---|---|---|---|---|---|---|---|\n{}\n",
             capacitance_rows.join("\n")
         ));
     }

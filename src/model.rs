@@ -88,6 +88,24 @@ pub struct PinPower {
     pub fall: Table1,
 }
 
+/// Capacitance of an input pin before and after the input's delay
+/// threshold, for each edge of the pin, in farads: (C1, C2) as Liberty's
+/// `receiver_capacitance1_*` and `receiver_capacitance2_*` name them.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct ReceiverCaps {
+    pub rise: (f64, f64),
+    pub fall: (f64, f64),
+}
+
+impl ReceiverCaps {
+    pub fn edge(&self, edge: Edge) -> (f64, f64) {
+        match edge {
+            Edge::Rise => self.rise,
+            Edge::Fall => self.fall,
+        }
+    }
+}
+
 #[derive(Debug, Clone)]
 pub struct CellModel {
     pub cell: Cell,
@@ -97,6 +115,8 @@ pub struct CellModel {
     pub pin_caps: BTreeMap<String, (f64, f64)>,
     /// the same over the input ramp alone, reported beside the written one
     pub transition_caps: BTreeMap<String, (f64, f64)>,
+    /// the two-piece load of each input pin
+    pub receiver_caps: BTreeMap<String, ReceiverCaps>,
     /// `when` string and leakage power of each static state
     pub leakage: Vec<(String, f64)>,
     pub arcs: Vec<ArcModel>,

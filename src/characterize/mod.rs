@@ -72,7 +72,8 @@ pub struct Part {
 }
 
 /// Every table of a cell, or with a part only the part's arcs. A part
-/// leaves pin capacitance and pin power empty and takes its leakage.
+/// leaves pin capacitance, receiver capacitance and pin power empty and
+/// takes its leakage.
 pub fn characterize_cell(setup: &Setup, cell: &Cell, lef_text: &str, part: Option<&Part>) -> Result<CellModel> {
     let ports = netlist_ports(setup, cell)?;
     let area = lef_area(lef_text, &cell.name)?;
@@ -87,6 +88,7 @@ pub fn characterize_cell(setup: &Setup, cell: &Cell, lef_text: &str, part: Optio
     // leakage and pin capacitance share one round of runs
     let mut pin_caps = BTreeMap::new();
     let mut transition_caps = BTreeMap::new();
+    let mut receiver_caps = BTreeMap::new();
     let leakage = match part {
         Some(part) => part.leakage.clone(),
         None => {
@@ -103,6 +105,8 @@ pub fn characterize_cell(setup: &Setup, cell: &Cell, lef_text: &str, part: Optio
                 let output = output?;
                 pin_caps.insert(pin.clone(), capacitance_from(&output, pin, setup.corner.vdd)?);
                 transition_caps.insert(pin.clone(), statics::transition_capacitance_from(&output, pin, setup.corner.vdd)?);
+                let receiver = statics::receiver_capacitance_from(&output, pin, setup.corner.vdd, &setup.corner.header.thresholds);
+                receiver_caps.insert(pin.clone(), receiver.map_err(|e| err!("{}: {e}", cell.name))?);
             }
             lap("leakage and pin capacitance".into(), &mut steps);
             leakage
@@ -126,7 +130,7 @@ pub fn characterize_cell(setup: &Setup, cell: &Cell, lef_text: &str, part: Optio
         pin_power.push(power::characterize_pin_power(setup, cell, &ports, rows, &leakage_by_state)?);
         lap(format!("energy of {} with the outputs holding", rows.pin), &mut steps);
     }
-    Ok(CellModel { cell: cell.clone(), area, ports, pin_caps, transition_caps, leakage, arcs, constraints, pin_power, max_transition: LAST_SLEW, steps })
+    Ok(CellModel { cell: cell.clone(), area, ports, pin_caps, transition_caps, receiver_caps, leakage, arcs, constraints, pin_power, max_transition: LAST_SLEW, steps })
 }
 
 #[cfg(test)]

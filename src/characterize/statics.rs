@@ -2,6 +2,8 @@ use std::collections::BTreeMap;
 use std::fmt::Write as _;
 
 use crate::cells::{expand_free, when_of, Cell, Direction, Edge, State};
+use crate::kit::Thresholds;
+use crate::model::ReceiverCaps;
 use crate::spice::{fill, load_template, Job, JobOutput};
 use crate::units::{log_space, spice_number, NS, PS};
 use crate::{bail, err, Result};
@@ -61,17 +63,20 @@ pub fn pin_capacitance_job(setup: &Setup, cell: &Cell, ports: &[String], pin: &s
         for output in cell.pins.iter().filter(|p| p.direction == Direction::Output) {
             writeln!(circuit, "c_{tag}_{} {tag}_{} 0 {}", output.name, output.name, spice_number(FIRST_LOAD)).unwrap();
         }
-        windows.push((tag, timeline.edge));
+        windows.push((edge, timeline.edge));
     }
     let mut fields = base_fields(setup, cell);
     let mut stop = 0.0_f64;
-    for (tag, edge) in windows {
-        let to = edge + ramp + settle;
+    for (edge, at) in windows {
+        let to = at + ramp + settle;
         stop = stop.max(to);
-        fields.insert(if tag == "rise" { "rise_from" } else { "fall_from" }, spice_number(edge - 0.5 * EDGE_TIME));
-        fields.insert(if tag == "rise" { "rise_to" } else { "fall_to" }, spice_number(to));
-        fields.insert(if tag == "rise" { "rise_ramp_from" } else { "fall_ramp_from" }, spice_number(edge));
-        fields.insert(if tag == "rise" { "rise_ramp_to" } else { "fall_ramp_to" }, spice_number(edge + ramp));
+        let rise = edge == Edge::Rise;
+        let cross = at + ramp * share_before_threshold(&corner.header.thresholds, edge)?;
+        fields.insert(if rise { "rise_from" } else { "fall_from" }, spice_number(at - 0.5 * EDGE_TIME));
+        fields.insert(if rise { "rise_to" } else { "fall_to" }, spice_number(to));
+        fields.insert(if rise { "rise_ramp_from" } else { "fall_ramp_from" }, spice_number(at));
+        fields.insert(if rise { "rise_ramp_to" } else { "fall_ramp_to" }, spice_number(at + ramp));
+        fields.insert(if rise { "rise_cross" } else { "fall_cross" }, spice_number(cross));
     }
     fields.insert("pin", pin.to_string());
     fields.insert("circuit", circuit);
@@ -103,6 +108,43 @@ fn charges_over_swing(output: &JobOutput, pin: &str, vdd: f64, name: &str) -> Re
         bail!("pin {pin}: {name} has the wrong sign (rise {rise:e} F, fall {fall:e} F)");
     }
     Ok((rise, fall))
+}
+
+/// Share of an edge's swing that lies before the input's delay threshold:
+/// the threshold itself on a rise, the rest of the swing on a fall.
+pub fn share_before_threshold(thresholds: &Thresholds, edge: Edge) -> Result<f64> {
+    let (name, percent) = match edge {
+        Edge::Rise => ("input_threshold_pct_rise", thresholds.input_rise),
+        Edge::Fall => ("input_threshold_pct_fall", thresholds.input_fall),
+    };
+    if !(percent > 0.0 && percent < 100.0) {
+        bail!("{name} is {percent}, and the receiver capacitance needs a threshold inside the swing");
+    }
+    Ok(match edge {
+        Edge::Rise => percent / 100.0,
+        Edge::Fall => 1.0 - percent / 100.0,
+    })
+}
+
+/// Receiver capacitance of each edge: the charge into the pin from the
+/// window start to the input's delay threshold over the swing up to it,
+/// and the charge from there to the window end over the rest.
+pub fn receiver_capacitance_from(output: &JobOutput, pin: &str, vdd: f64, thresholds: &Thresholds) -> Result<ReceiverCaps> {
+    let point = format!("{pin}_capacitance");
+    let mut pieces = [(0.0, 0.0); 2];
+    for (slot, edge) in [Edge::Rise, Edge::Fall].into_iter().enumerate() {
+        let word = if edge == Edge::Rise { "rise" } else { "fall" };
+        let share = share_before_threshold(thresholds, edge).map_err(|e| err!("pin {pin}: {e}"))?;
+        let sign = if edge == Edge::Rise { -1.0 } else { 1.0 };
+        let charge = |part: &str| output.get(&point, &format!("{part}_charge_{word}")).map(|q| sign * q).map_err(|e| err!("pin {pin}: {e}"));
+        let first = charge("before")? / (share * vdd);
+        let second = charge("after")? / ((1.0 - share) * vdd);
+        if !(first > 0.0 && first.is_finite() && second > 0.0 && second.is_finite()) {
+            bail!("pin {pin}: receiver capacitance on the {word} is {first:e} F before the threshold and {second:e} F after it");
+        }
+        pieces[slot] = (first, second);
+    }
+    Ok(ReceiverCaps { rise: pieces[0], fall: pieces[1] })
 }
 
 /// Settling time after the ramp over which the pin charge is integrated.
@@ -248,5 +290,94 @@ mod tests {
         let crossed = delay_output(&[("charge_rise", 9e-15), ("charge_fall", -8e-15)]);
         let crossed = JobOutput { points: BTreeMap::from([("A_capacitance".to_string(), crossed.points["p"].clone())]) };
         assert!(capacitance_from(&crossed, "A", 1.8).is_err());
+    }
+
+    /// Thresholds of 30 % on the rise and 40 % on the fall, so that the
+    /// swing before the threshold is 0.54 V on the rise and 1.08 V on the fall.
+    fn uneven() -> Thresholds {
+        let mut thresholds = crate::kit::test_header("tt_025C_1v80").thresholds;
+        thresholds.input_rise = 30.0;
+        thresholds.input_fall = 40.0;
+        thresholds
+    }
+
+    fn receiver_output(charges: [f64; 4]) -> JobOutput {
+        let names = ["before_charge_rise", "after_charge_rise", "before_charge_fall", "after_charge_fall"];
+        let results = names.iter().zip(charges).map(|(name, q)| (name.to_string(), q)).collect();
+        JobOutput { points: BTreeMap::from([("CLK_capacitance".to_string(), results)]) }
+    }
+
+    #[test]
+    fn receiver_capacitance_splits_each_edge_at_its_threshold() {
+        let output = receiver_output([-0.81e-15, -3.15e-15, 1.62e-15, 1.512e-15]);
+        let caps = receiver_capacitance_from(&output, "CLK", 1.8, &uneven()).unwrap();
+        let near = |a: f64, b: f64| (a - b).abs() < 1e-27;
+        assert!(near(caps.rise.0, 1.5e-15) && near(caps.rise.1, 2.5e-15), "{caps:?}");
+        assert!(near(caps.fall.0, 1.5e-15) && near(caps.fall.1, 2.1e-15), "{caps:?}");
+
+        // a consistency test, never a check: the pieces weighted by their
+        // swings give back the whole-swing figure of the same run
+        let mut output = output;
+        let results = output.points.get_mut("CLK_capacitance").unwrap();
+        results.insert("charge_rise".into(), -0.81e-15 - 3.15e-15);
+        results.insert("charge_fall".into(), 1.62e-15 + 1.512e-15);
+        let (rise, fall) = capacitance_from(&output, "CLK", 1.8).unwrap();
+        assert!(near(caps.rise.0 * 0.54 + caps.rise.1 * 1.26, rise * 1.8));
+        assert!(near(caps.fall.0 * 1.08 + caps.fall.1 * 0.72, fall * 1.8));
+    }
+
+    #[test]
+    fn receiver_capacitance_of_the_wrong_sign_or_missing_fails_by_pin() {
+        let fails = |output: &JobOutput, thresholds: &Thresholds, says: &str| {
+            let error = receiver_capacitance_from(output, "CLK", 1.8, thresholds).unwrap_err().0;
+            assert!(error.contains("pin CLK") && error.contains(says), "{says}: {error}");
+        };
+        let tiny = 1e-30;
+        assert!(receiver_capacitance_from(&receiver_output([-tiny, -3e-15, 1e-15, tiny]), "CLK", 1.8, &uneven()).is_ok());
+        fails(&receiver_output([tiny, -3e-15, 1e-15, 1e-15]), &uneven(), "on the rise");
+        fails(&receiver_output([-1e-15, -3e-15, 1e-15, -tiny]), &uneven(), "on the fall");
+        fails(&receiver_output([-1e-15, 0.0, 1e-15, 1e-15]), &uneven(), "on the rise");
+        fails(&receiver_output([-1e-15, -3e-15, f64::NAN, 1e-15]), &uneven(), "on the fall");
+        fails(&receiver_output([-1e-15, -f64::INFINITY, 1e-15, 1e-15]), &uneven(), "on the rise");
+
+        let mut output = receiver_output([-1e-15, -3e-15, 1e-15, 1e-15]);
+        output.points.get_mut("CLK_capacitance").unwrap().remove("after_charge_fall");
+        fails(&output, &uneven(), "after_charge_fall");
+
+        let mut edge = uneven();
+        edge.input_fall = 100.0;
+        fails(&receiver_output([-1e-15, -3e-15, 1e-15, 1e-15]), &edge, "input_threshold_pct_fall is 100");
+        edge.input_fall = 99.9;
+        assert!(receiver_capacitance_from(&receiver_output([-1e-15, -3e-15, 1e-15, 1e-15]), "CLK", 1.8, &edge).is_ok());
+        edge.input_rise = 0.0;
+        assert!(share_before_threshold(&edge, Edge::Rise).unwrap_err().0.contains("input_threshold_pct_rise is 0"));
+    }
+
+    /// `from` and `to` of one measure of a deck.
+    fn window(deck: &str, measure: &str) -> (f64, f64) {
+        let line = deck.lines().find(|l| l.starts_with(&format!("meas tran {measure} "))).unwrap_or_else(|| panic!("no {measure}"));
+        let value = |key: &str| line.split_whitespace().find_map(|w| w.strip_prefix(key)).unwrap().parse::<f64>().unwrap();
+        (value("from="), value("to="))
+    }
+
+    #[test]
+    fn each_edge_splits_where_its_own_ramp_passes_its_threshold() {
+        let mut corner = crate::model::test_corner();
+        corner.header.thresholds = uneven();
+        let runner = crate::spice::Runner::new(std::path::Path::new("target/test-runs/unused"));
+        let root = std::path::Path::new(env!("CARGO_MANIFEST_DIR"));
+        let setup = Setup { corner: &corner, netlists: root.join("build/extracted"), decks: root.join("decks"), runner: &runner };
+        let cell = Cell::parse(include_str!("../../cells/sky130_fd_sc_hd__dfrtp_4.toml")).unwrap();
+        let ports: Vec<String> = ["CLK", "D", "Q", "RESET_B", "VGND", "VNB", "VPB", "VPWR"].map(String::from).to_vec();
+        let deck = pin_capacitance_job(&setup, &cell, &ports, "CLK", CAPACITANCE_SETTLE).unwrap().deck;
+
+        for (word, share) in [("rise", 0.3), ("fall", 0.6)] {
+            let (start, end) = window(&deck, &format!("m_ramp_{word}"));
+            let (from, cross) = window(&deck, &format!("m_before_{word}"));
+            let (after, to) = window(&deck, &format!("m_after_{word}"));
+            assert!((cross - (start + share * (end - start))).abs() < 1e-6 * cross, "{word}: {cross:e} in {start:e} to {end:e}");
+            assert_eq!(after, cross);
+            assert_eq!((from, to), window(&deck, &format!("m_{word}")));
+        }
     }
 }

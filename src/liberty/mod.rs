@@ -1,6 +1,7 @@
 pub mod writer;
 pub mod rebuild;
 
+use crate::cells::Edge;
 use crate::model::ConstraintTable;
 use crate::table::{Table1, Table2};
 use crate::units::{NS, PF, PJ};
@@ -24,6 +25,32 @@ pub fn pin_attribute(text: &str, cell: &str, pin: &str, attribute: &str) -> Resu
         depth += trimmed.matches('{').count() as i32 - trimmed.matches('}').count() as i32;
     }
     bail!("{cell} pin {pin}: no {attribute}")
+}
+
+/// The two receiver capacitances of an input pin for one edge, before and
+/// after the input's delay threshold, in farads.
+pub fn receiver_capacitance(text: &str, cell: &str, pin: &str, edge: Edge) -> Result<(f64, f64)> {
+    let name = format!("{cell} pin {pin} receiver_capacitance");
+    let groups = unnamed_groups(pin_group(text, cell, pin)?, "receiver_capacitance");
+    let group = match groups.as_slice() {
+        [group] => *group,
+        [] => bail!("{name}: no such group"),
+        _ => bail!("{name}: {} groups, where one is written", groups.len()),
+    };
+    let word = if edge == Edge::Rise { "rise" } else { "fall" };
+    let piece = |number: usize| -> Result<f64> {
+        let attribute = format!("receiver_capacitance{number}_{word}");
+        let body = group_body(group, &attribute, "*").ok_or_else(|| err!("{name}: no {attribute}"))?;
+        if body.contains("index_") {
+            bail!("{name} {attribute}: a table, where one value is written");
+        }
+        let value = table_list(body, "values").map_err(|e| err!("{name} {attribute}: {e}"))?;
+        match value.as_slice() {
+            [value] if *value > 0.0 && value.is_finite() => Ok(value * PF),
+            _ => bail!("{name} {attribute}: values {value:?} is not one positive number"),
+        }
+    };
+    Ok((piece(1)?, piece(2)?))
 }
 
 fn cell_group<'a>(text: &'a str, cell: &str) -> Result<&'a str> {
@@ -271,6 +298,60 @@ mod tests {
         assert_eq!(pin_attribute(LIB, "inv", "A", "rise_capacitance").unwrap(), 0.0052);
         assert_eq!(pin_attribute(LIB, "inv", "A", "fall_capacitance").unwrap(), 0.0049);
         assert_eq!(pin_attribute(LIB, "inv_a", "A", "rise_capacitance").unwrap(), 0.5);
+    }
+
+    const RECEIVER: &str = r#"cell ("inv") {
+        pin ("B") {
+            receiver_capacitance () {
+                receiver_capacitance1_rise ("scalar") { values ("0.9"); }
+            }
+        }
+        pin ("A") {
+            capacitance : 0.0055;
+            receiver_capacitance () {
+                receiver_capacitance2_fall ("scalar") { values ("0.0066"); }
+                receiver_capacitance1_fall ("scalar") { values ("0.0044"); }
+                receiver_capacitance2_rise (scalar) { values ("0.0064"); }
+                receiver_capacitance1_rise ("scalar") { values ("0.0046"); }
+            }
+        }
+    }"#;
+
+    #[test]
+    fn reads_receiver_capacitance_by_edge_in_any_order() {
+        let near = |(a, b): (f64, f64), (c, d): (f64, f64)| (a - c).abs() < 1e-24 && (b - d).abs() < 1e-24;
+        let rise = receiver_capacitance(RECEIVER, "inv", "A", Edge::Rise).unwrap();
+        let fall = receiver_capacitance(RECEIVER, "inv", "A", Edge::Fall).unwrap();
+        assert!(near(rise, (0.0046 * PF, 0.0064 * PF)), "{rise:?}");
+        assert!(near(fall, (0.0044 * PF, 0.0066 * PF)), "{fall:?}");
+
+        // the edges' names swapped in the text swap the figures read
+        let swapped = RECEIVER.replace("_rise", "_flip").replace("_fall", "_rise").replace("_flip", "_fall");
+        assert!(near(receiver_capacitance(&swapped, "inv", "A", Edge::Rise).unwrap(), fall));
+        assert!(near(receiver_capacitance(&swapped, "inv", "A", Edge::Fall).unwrap(), rise));
+        let pieces = RECEIVER.replace("capacitance1_", "capacitance0_").replace("capacitance2_", "capacitance1_").replace("capacitance0_", "capacitance2_");
+        assert!(near(receiver_capacitance(&pieces, "inv", "A", Edge::Rise).unwrap(), (rise.1, rise.0)));
+    }
+
+    #[test]
+    fn missing_or_garbled_receiver_capacitance_fails() {
+        let says = |text: &str, pin: &str, edge: Edge, wanted: &str| {
+            let error = receiver_capacitance(text, "inv", pin, edge).unwrap_err().0;
+            assert!(error.contains(wanted), "{wanted}: {error}");
+        };
+        says(RECEIVER, "B", Edge::Fall, "inv pin B receiver_capacitance: no receiver_capacitance1_fall");
+        says(RECEIVER, "B", Edge::Rise, "no receiver_capacitance2_rise");
+        says(RECEIVER, "C", Edge::Rise, "inv: no pin C");
+        says(&RECEIVER.replace("receiver_capacitance () {\n                receiver_capacitance2", "receiver_cap () {\n                receiver_capacitance2"), "A", Edge::Rise, "inv pin A receiver_capacitance: no such group");
+        says(&RECEIVER.replace("\"0.0064\"", "\"O.0064\""), "A", Edge::Rise, "inv pin A receiver_capacitance receiver_capacitance2_rise: values holds 'O.0064'");
+        says(&RECEIVER.replace("\"0.0044\"", "\"0.0044, 0.005\""), "A", Edge::Fall, "is not one positive number");
+        says(&RECEIVER.replace("\"0.0044\"", "\"-0.0044\""), "A", Edge::Fall, "is not one positive number");
+        says(&RECEIVER.replace("\"0.0044\"", "\"0\""), "A", Edge::Fall, "is not one positive number");
+        says(&RECEIVER.replace("\"0.0044\"", "\"nan\""), "A", Edge::Fall, "is not one positive number");
+        says(&RECEIVER.replace("{ values (\"0.0046\")", "{ index_1 (\"0.01, 1.5\"); values (\"0.0046, 0.005\")"), "A", Edge::Rise, "a table, where one value is written");
+        let twice = RECEIVER.replace("capacitance : 0.0055;", "capacitance : 0.0055;\n            receiver_capacitance () { }");
+        says(&twice, "A", Edge::Rise, "2 groups");
+        assert!(receiver_capacitance(&RECEIVER.replace("\"0.0044\"", "\"1e-9\""), "inv", "A", Edge::Fall).is_ok());
     }
 
     const POWER: &str = r#"cell ("inv") {

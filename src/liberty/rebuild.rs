@@ -3,11 +3,11 @@
 use std::collections::BTreeMap;
 
 use crate::cells::{when_of, Arc, Cell, Edge, DELAY_KINDS};
-use crate::model::{ArcModel, CellModel, ConstraintModel, ConstraintTable, EdgeTables, PinPower, Refinement};
+use crate::model::{ArcModel, CellModel, ConstraintModel, ConstraintTable, EdgeTables, PinPower, ReceiverCaps, Refinement};
 use crate::units::{NS, NW, PF};
 use crate::{bail, err, Result};
 
-use super::{cell_area, constraint_table, delay_table, energy_table, leakage_values, pin_attribute, pin_energy_table};
+use super::{cell_area, constraint_table, delay_table, energy_table, leakage_values, pin_attribute, pin_energy_table, receiver_capacitance};
 
 /// The whole model of a cell, read back from a Liberty that we wrote. Its
 /// arcs carry no refinement figures, because the Liberty holds none.
@@ -18,6 +18,7 @@ pub fn model_from_liberty(text: &str, cell: &Cell, ports: &[String]) -> Result<C
         ports: ports.to_vec(),
         pin_caps: BTreeMap::new(),
         transition_caps: BTreeMap::new(),
+        receiver_caps: BTreeMap::new(),
         leakage: Vec::new(),
         arcs: Vec::new(),
         constraints: Vec::new(),
@@ -29,9 +30,10 @@ pub fn model_from_liberty(text: &str, cell: &Cell, ports: &[String]) -> Result<C
 }
 
 /// A model of part of a cell, completed from a Liberty. Every arc, check,
-/// pin power, leakage state and pin capacitance that the cell file has and
-/// the model lacks is read from the text, and the result keeps the cell
-/// file's order, so that it writes as a full run would.
+/// pin power, leakage state, pin capacitance and receiver capacitance that
+/// the cell file has and the model lacks is read from the text, and the
+/// result keeps the cell file's order, so that it writes as a full run
+/// would.
 pub fn complete_from_liberty(fresh: CellModel, text: &str) -> Result<CellModel> {
     let cell = &fresh.cell;
     check_identities(cell)?;
@@ -87,7 +89,20 @@ pub fn complete_from_liberty(fresh: CellModel, text: &str) -> Result<CellModel> 
         pin_caps.insert(pin.name.clone(), caps);
     }
 
-    Ok(CellModel { arcs, constraints, pin_power, leakage, pin_caps, ..fresh })
+    // receiver capacitance, which a committed library must hold
+    let mut receiver_caps = BTreeMap::new();
+    for pin in cell.inputs() {
+        let caps = match fresh.receiver_caps.get(&pin.name) {
+            Some(&caps) => caps,
+            None => ReceiverCaps {
+                rise: receiver_capacitance(text, &cell.name, &pin.name, Edge::Rise)?,
+                fall: receiver_capacitance(text, &cell.name, &pin.name, Edge::Fall)?,
+            },
+        };
+        receiver_caps.insert(pin.name.clone(), caps);
+    }
+
+    Ok(CellModel { arcs, constraints, pin_power, leakage, pin_caps, receiver_caps, ..fresh })
 }
 
 /// Leakage of every state of the cell file from a Liberty, in watts and in
@@ -244,6 +259,10 @@ mod tests {
             ports: ports(),
             pin_caps: BTreeMap::from([("CLK".to_string(), (1.71 * FF, 1.83 * FF)), ("D".to_string(), (2.02 * FF, 1.94 * FF))]),
             transition_caps: BTreeMap::new(),
+            receiver_caps: BTreeMap::from([
+                ("CLK".to_string(), ReceiverCaps { rise: (1.55 * FF, 2.02 * FF), fall: (1.49 * FF, 2.11 * FF) }),
+                ("D".to_string(), ReceiverCaps { rise: (1.8 * FF, 2.2 * FF), fall: (1.7 * FF, 2.3 * FF) }),
+            ]),
             steps: Vec::new(),
             leakage: vec![("!CLK&!D&!Q".into(), 3.125 * NW), ("!CLK&D&Q".into(), 4.7 * NW), ("CLK&D&Q".into(), 6.5 * NW)],
             arcs: vec![ArcModel { arc: cell.arcs[0].clone(), rise: Some(edge(1.0)), fall: Some(edge(1.2)), refinement: Refinement::default() }],
@@ -293,6 +312,8 @@ mod tests {
         assert!((read.arcs[0].fall.as_ref().unwrap().slew.values[2][1] - (1.7 + 0.74 + 0.113) * 60.0 * PS).abs() < 1e-19);
         assert!((read.arcs[0].rise.as_ref().unwrap().energy.index_2[2] - 40.0 * FF).abs() < 1e-24);
         assert_eq!(read.pin_caps["CLK"].1, 0.00183 * PF);
+        assert_eq!(read.receiver_caps["CLK"].fall, (0.00149 * PF, 0.00211 * PF));
+        assert_eq!(read.receiver_caps["D"].rise, (0.0018 * PF, 0.0022 * PF));
         assert_eq!(read.leakage[1].0, "!CLK&D&Q");
         assert!((read.leakage[0].1 - 3.125 * NW).abs() < 1e-22);
         assert!(read.constraints[1].fall.is_none());
@@ -311,6 +332,7 @@ mod tests {
             ports: ports(),
             pin_caps: BTreeMap::new(),
             transition_caps: BTreeMap::new(),
+            receiver_caps: BTreeMap::new(),
             steps: Vec::new(),
             leakage: leakage_from_liberty(text, &cell).unwrap(),
             arcs,
@@ -345,6 +367,7 @@ mod tests {
         assert_eq!(merged.arcs[0].refinement.rounds, 2);
         assert_eq!(merged.constraints.len(), 2);
         assert_eq!(merged.pin_power.len(), 1);
+        assert_eq!(merged.receiver_caps["CLK"].rise, (0.00155 * PF, 0.00202 * PF));
         let mut expected = committed_model.clone();
         expected.arcs[0] = arc.clone();
         let text = write(std::slice::from_ref(&merged));
@@ -391,6 +414,11 @@ mod tests {
         fails(&committed.replacen("rise_constraint (\"pulse_3\")", "fall_constraint (\"pulse_3\")", 1), "nokit_dff pin CLK min_pulse_width from CLK: no rise_constraint");
         fails(&committed.replace("\"!CLK&D&Q\"", "\"CLK&D&Q\""), "nokit_dff: no leakage_power when \"!CLK&D&Q\"");
         fails(&committed.replacen("fall_capacitance", "fall_cap", 1), "nokit_dff pin CLK: no fall_capacitance");
+        let group = committed.rfind("            receiver_capacitance () {").unwrap();
+        let end = group + committed[group..].find("            }\n").unwrap() + "            }\n".len();
+        let bare = format!("{}{}", &committed[..group], &committed[end..]);
+        fails(&bare, "nokit_dff pin D receiver_capacitance: no such group");
+        fails(&committed.replacen("receiver_capacitance2_fall", "receiver_capacitance2_fell", 1), "nokit_dff pin CLK receiver_capacitance: no receiver_capacitance2_fall");
 
         let error = model_from_liberty(&committed.replace("area : 18.768000", "area : -1"), &model.cell, &ports()).unwrap_err().0;
         assert!(error.contains("nokit_dff: area '-1'"), "{error}");

@@ -394,6 +394,14 @@ fn write_cell(out: &mut String, model: &CellModel) -> Result<()> {
             writeln!(out, "            capacitance : {:.10};", rise.max(fall) / PF).unwrap();
             writeln!(out, "            rise_capacitance : {:.10};", rise / PF).unwrap();
             writeln!(out, "            fall_capacitance : {:.10};", fall / PF).unwrap();
+            let receiver = model.receiver_caps.get(&pin.name).ok_or_else(|| err!("input {} has no receiver capacitance", pin.name))?;
+            writeln!(out, "            receiver_capacitance () {{").unwrap();
+            for (word, (first, second)) in [("rise", receiver.rise), ("fall", receiver.fall)] {
+                for (number, value) in [(1, first), (2, second)] {
+                    writeln!(out, "                receiver_capacitance{number}_{word} (\"scalar\") {{ values (\"{:.10}\"); }}", value / PF).unwrap();
+                }
+            }
+            writeln!(out, "            }}").unwrap();
             write_input_groups(out, model, &pin.name);
         } else {
             writeln!(out, "            direction : \"output\";").unwrap();
@@ -551,7 +559,7 @@ mod tests {
 
     use super::*;
     use crate::cells::Cell;
-    use crate::model::{ArcModel, PinPower, Refinement};
+    use crate::model::{ArcModel, PinPower, ReceiverCaps, Refinement};
     use crate::units::{FF, FJ, PS};
 
     fn corner() -> Corner {
@@ -581,6 +589,7 @@ mod tests {
             ports: ["A", "VGND", "VNB", "VPB", "VPWR", "Y"].iter().map(|s| s.to_string()).collect(),
             pin_caps: BTreeMap::from([("A".to_string(), (5.5 * FF, 4.8 * FF))]),
             transition_caps: BTreeMap::new(),
+            receiver_caps: BTreeMap::from([("A".to_string(), ReceiverCaps { rise: (4.6 * FF, 6.4 * FF), fall: (4.4 * FF, 6.6 * FF) })]),
             steps: Vec::new(),
             leakage: vec![("!A".into(), 2.0 * NW), ("A".into(), 4.0 * NW)],
             arcs: vec![ArcModel { arc, rise: Some(rise), fall: Some(fall), refinement: Refinement::default() }],
@@ -606,6 +615,17 @@ mod tests {
         assert_eq!(crate::liberty::pin_attribute(&text, "sky130_fd_sc_hd__clkinv_2", "A", "rise_capacitance").unwrap(), 0.0055);
         assert_eq!(crate::liberty::pin_attribute(&text, "sky130_fd_sc_hd__clkinv_2", "A", "fall_capacitance").unwrap(), 0.0048);
         assert!(text.starts_with("/* Written by `ustrip characterize --corner tt`."));
+
+        let start = text.find("receiver_capacitance () {").unwrap();
+        let receiver = &text[start..start + text[start..].find("            }\n").unwrap()];
+        for line in [
+            "receiver_capacitance1_rise (\"scalar\") { values (\"0.0046000000\"); }",
+            "receiver_capacitance2_rise (\"scalar\") { values (\"0.0064000000\"); }",
+            "receiver_capacitance1_fall (\"scalar\") { values (\"0.0044000000\"); }",
+            "receiver_capacitance2_fall (\"scalar\") { values (\"0.0066000000\"); }",
+        ] {
+            assert!(receiver.contains(line), "{line} in {receiver}");
+        }
     }
 
     #[test]
@@ -668,6 +688,7 @@ mod tests {
             ports,
             pin_caps: cell.inputs().map(|p| (p.name.clone(), (1.8 * FF, 1.7 * FF))).collect(),
             transition_caps: BTreeMap::new(),
+            receiver_caps: cell.inputs().map(|p| (p.name.clone(), ReceiverCaps { rise: (1.6 * FF, 2.0 * FF), fall: (1.5 * FF, 2.1 * FF) })).collect(),
             steps: Vec::new(),
             leakage: cell.leakage.iter().map(|s| (crate::cells::when_of(&s.levels), 3.0 * NW)).collect(),
             arcs,
@@ -795,6 +816,20 @@ mod tests {
     }
 
     #[test]
+    fn written_receiver_capacitances_read_back_equal() {
+        let mut model = model(FLOP);
+        model.receiver_caps.insert("CLK".into(), ReceiverCaps { rise: (1.62 * FF, 2.48 * FF), fall: (1.57 * FF, 2.55 * FF) });
+        let text = library(std::slice::from_ref(&model));
+        for pin in model.cell.inputs() {
+            let written = model.receiver_caps[&pin.name];
+            for edge in [crate::cells::Edge::Rise, crate::cells::Edge::Fall] {
+                let (first, second) = crate::liberty::receiver_capacitance(&text, &model.cell.name, &pin.name, edge).unwrap();
+                assert_same(&[first, second], &[written.edge(edge).0, written.edge(edge).1]);
+            }
+        }
+    }
+
+    #[test]
     fn storage_groups_and_gate_roles() {
         let text = library(&[model(FLOP), model(LATCH), model(GATE)]);
         let flop = super::super::group_body(&text, "cell", "sky130_fd_sc_hd__dfrtp_4").unwrap();
@@ -872,6 +907,9 @@ mod tests {
         let mut bad = flop.clone();
         bad.pin_caps.remove("D");
         fails(&bad, "input D has no capacitance");
+        let mut bad = flop.clone();
+        bad.receiver_caps.remove("RESET_B");
+        fails(&bad, "input RESET_B has no receiver capacitance");
     }
 
     #[test]
