@@ -145,6 +145,23 @@ enum Command {
         #[arg(long)]
         report: Option<PathBuf>,
     },
+    /// Hold our stage model to ngspice with the transistor driver, the full RC and the receiver cells, and print `stage = FIGURE` and `driver_pin = FIGURE`
+    StageBench {
+        #[arg(long, default_value = "tt")]
+        corner: String,
+        /// every driver arc on every net it can drive, at two input slews (default: the CI sample of tests/cases/stage.toml)
+        #[arg(long)]
+        full: bool,
+        /// write stage.md and its histograms here
+        #[arg(long)]
+        report: Option<PathBuf>,
+        /// the written Liberty whose tables and pin capacitances the model uses
+        #[arg(long, default_value = "build/lib/tt/ustrip_tt.lib")]
+        liberty: PathBuf,
+        /// fail when a figure is over 1
+        #[arg(long)]
+        gate: bool,
+    },
     /// Fail when an accuracy gate stands in the pending list
     CheckPending {
         #[arg(default_value = "signoff/pending")]
@@ -714,6 +731,84 @@ fn solver_bench_command(corner_name: &str, liberty: &Path, report: Option<&Path>
     Ok(())
 }
 
+/// The two figures go alone to standard output, because signoff judges
+/// every `name = number` line there. Under signoff, $SIGNOFF_HEADER holds
+/// the corner's models and $SIGNOFF_NETLIST the bench cell's netlist, and
+/// the decks read both.
+fn stage_bench_command(corner_name: &str, full: bool, report: Option<&Path>, liberty: &Path, gate: bool) -> Result<()> {
+    use ustrip::studies::stage::{self, reference::{Include, Sources}};
+
+    let started = Instant::now();
+    let corner = load_corner(corner_name)?;
+    let liberty_text = std::fs::read_to_string(liberty).map_err(|e| err!("can't read {}: {e}", liberty.display()))?;
+    let cases = ustrip::layout::read_cases(Path::new(ustrip::wires::CASES))?;
+    let plan_text = std::fs::read_to_string(stage::CASES).map_err(|e| err!("can't read {}: {e}", stage::CASES))?;
+    let plan = stage::read_plan(&plan_text, full, &cases).map_err(|e| err!("{}: {e}", stage::CASES))?;
+
+    let from_signoff = |name: &str| std::env::var_os(name).filter(|v| !v.is_empty()).map(PathBuf::from);
+    let models = match from_signoff("SIGNOFF_HEADER") {
+        Some(header) => Include::File(header),
+        None => Include::Lib { path: corner.models.clone(), section: corner.section.clone() },
+    };
+    let extracted = absolute("build/extracted")?;
+    let mut netlists = std::collections::BTreeMap::new();
+    for cell in DESIGN_CELLS {
+        netlists.insert(cell.to_string(), extracted.join(format!("{cell}.spice")));
+    }
+    if let Some(netlist) = from_signoff("SIGNOFF_NETLIST") {
+        netlists.insert(stage::BENCH_CELL.to_string(), netlist);
+    }
+    let runner = Runner::new(Path::new("build/runs/stage-bench"));
+    let setup = stage::Setup {
+        corner: &corner,
+        liberty: &liberty_text,
+        cells: PathBuf::from("cells"),
+        wires: PathBuf::from("build/wires"),
+        decks: PathBuf::from("decks"),
+        refs: PathBuf::from(stage::REFS),
+        sources: Sources { models, netlists },
+        runner: &runner,
+    };
+    let outcome = stage::run(&setup, &plan, &cases)?;
+    eprintln!(
+        "stage bench: {} stages; worst far end {:.3} ({} {}), worst driver pin {:.3} ({}); {} reference decks simulated, {} reused; {:.1} s",
+        outcome.judged.len(),
+        outcome.stage.figure,
+        outcome.stage.stage,
+        outcome.stage.what,
+        outcome.driver_pin.figure,
+        outcome.driver_pin.stage,
+        outcome.decks_run,
+        outcome.decks_reused,
+        started.elapsed().as_secs_f64()
+    );
+    if let Some(folder) = report {
+        let (commit, date) = run_stamp();
+        let run = format!(
+            "`ustrip stage-bench{} --report {}` on {} workers, commit {commit}, {date}, with the networks of `ustrip wires` and the tables of `{}`",
+            if full { " --full" } else { "" },
+            folder.display(),
+            runner.workers,
+            liberty.display()
+        );
+        let path = stage::report::write_report(&outcome, &run, full, folder)?;
+        eprintln!("report {}", path.display());
+    }
+    println!("stage = {:.6}", outcome.stage.figure);
+    println!("driver_pin = {:.6}", outcome.driver_pin.figure);
+    if gate {
+        let over: Vec<String> = [("stage", &outcome.stage), ("driver_pin", &outcome.driver_pin)]
+            .iter()
+            .filter(|(_, worst)| worst.figure > 1.0)
+            .map(|(name, worst)| format!("{name} is {:.3} times the bound at {} ({})", worst.figure, worst.stage, worst.what))
+            .collect();
+        if !over.is_empty() {
+            return Err(err!("{}", over.join("; ")));
+        }
+    }
+    Ok(())
+}
+
 fn main() -> ExitCode {
     let cli = Cli::parse();
     let result = match cli.command {
@@ -733,6 +828,7 @@ fn main() -> ExitCode {
         Command::ReviewCases { corner, liberty } => review_cases_command(&corner, &liberty),
         Command::SolverSpeed => solver_speed_command(),
         Command::SolverBench { corner, liberty, report } => solver_bench_command(&corner, &liberty, report.as_deref()),
+        Command::StageBench { corner, full, report, liberty, gate } => stage_bench_command(&corner, full, report.as_deref(), &liberty, gate),
         Command::CheckPending { path } => std::fs::read_to_string(&path)
             .map_err(|e| err!("can't read {}: {e}", path.display()))
             .and_then(|text| ustrip::pending::check(&text))

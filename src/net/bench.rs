@@ -75,11 +75,12 @@ pub struct Deck {
 struct DeckCase {
     net: String,
     point: String,
-    source: Source,
     levels: Levels,
     sinks: Vec<String>,
     /// source time at deck time 0
     origin: f64,
+    /// source time from which delays count
+    zero: f64,
 }
 
 fn check_tree(tree: &Tree) -> Result<()> {
@@ -114,11 +115,32 @@ pub fn write_deck(driver: &Driver, cases: &[(&Tree, Edge)], header: &KitHeader) 
         (false, true) => format!("solver {} fall", driver.name),
         _ => format!("solver {}", driver.name),
     };
+    let mut played = Vec::with_capacity(cases.len());
+    for &(tree, edge) in cases {
+        let source = driver.source(edge, header.nom_voltage);
+        let levels = Levels::new(header, edge).map_err(|e| err!("{}: {e}", tree.name))?;
+        played.push(Played { tree, source, zero: source.input_crossing(&levels) });
+    }
+    write_sources(&name, &format!("ustrip solver bench: {name}"), &played, header)
+}
+
+/// One net of a deck behind its own source. Delays count from `zero`, a
+/// time in the source's frame.
+#[derive(Debug, Clone, Copy)]
+pub struct Played<'a> {
+    pub tree: &'a Tree,
+    pub source: Source,
+    pub zero: f64,
+}
+
+/// Writes a deck of nets each behind its own source. The title line is
+/// `title` and the number of nets.
+pub fn write_sources(name: &str, title: &str, cases: &[Played], header: &KitHeader) -> Result<Deck> {
     if cases.is_empty() {
         bail!("{name}: the deck has no net");
     }
     let vdd = header.nom_voltage;
-    let step = driver.dt == 0.0;
+    let any_step = cases.iter().any(|case| case.source.dt == 0.0);
 
     let mut circuit = String::new();
     let mut initial = String::new();
@@ -127,11 +149,16 @@ pub fn write_deck(driver: &Driver, cases: &[(&Tree, Edge)], header: &KitHeader) 
     let mut points = BTreeSet::new();
     let mut deck_cases = Vec::with_capacity(cases.len());
     let mut run: f64 = 0.0;
-    for (k, &(tree, edge)) in cases.iter().enumerate() {
+    for (k, case) in cases.iter().enumerate() {
+        let (tree, source) = (case.tree, case.source);
+        let edge = source.edge;
         check_tree(tree)?;
-        let source = driver.source(edge, vdd);
         source.check().map_err(|e| err!("{}: {e}", tree.name))?;
+        if !(source.vdd == vdd) {
+            bail!("{}: a source of {} V in a deck of {vdd} V", tree.name, source.vdd);
+        }
         let levels = Levels::new(header, edge).map_err(|e| err!("{}: {e}", tree.name))?;
+        let step = source.dt == 0.0;
         let origin = if step { source.t0 } else { 0.0 };
         let node = |i: usize| format!("c{k}_{i}");
 
@@ -153,7 +180,8 @@ pub fn write_deck(driver: &Driver, cases: &[(&Tree, Edge)], header: &KitHeader) 
         // corner to its breakpoint handling, so we don't use it. Alone on one
         // RC the step crossings came within 0.01 ps of the closed form. In a
         // deck with a slower net they came within 0.08 ps, because the time
-        // points are spread for the longer run.
+        // points are spread for the longer run. A ramp in a deck that holds a
+        // step starts from the same .ic, which its PWL holds until t0.
         let start = source.voltage(0.0);
         let end = source.voltage(f64::INFINITY);
         writeln!(circuit, "* {point}").unwrap();
@@ -173,7 +201,7 @@ pub fn write_deck(driver: &Driver, cases: &[(&Tree, Edge)], header: &KitHeader) 
                 writeln!(circuit, "c{k}_{i} {} 0 {:e}", node(i), tree.cap[i]).unwrap();
             }
         }
-        if step {
+        if any_step {
             for i in 0..tree.len() {
                 writeln!(initial, ".ic v({})={start:e}", node(i)).unwrap();
             }
@@ -207,26 +235,26 @@ pub fn write_deck(driver: &Driver, cases: &[(&Tree, Edge)], header: &KitHeader) 
         deck_cases.push(DeckCase {
             net: tree.name.clone(),
             point,
-            source,
             levels,
             sinks: tree.sinks.iter().map(|(sink, _)| sink.clone()).collect(),
             origin,
+            zero: case.zero,
         });
     }
 
     let largest = run / 1000.0;
     let mut text = String::new();
-    writeln!(text, "* ustrip solver bench: {name}, {} nets side by side", cases.len()).unwrap();
+    writeln!(text, "* {title}, {} nets side by side", cases.len()).unwrap();
     writeln!(text, ".options reltol=1e-6").unwrap();
     text.push_str(&circuit);
     text.push_str(&initial);
     writeln!(text, ".control").unwrap();
     text.push_str(&saves);
-    writeln!(text, "tran {largest:e} {run:e} 0 {largest:e}{}", if step { " uic" } else { "" }).unwrap();
+    writeln!(text, "tran {largest:e} {run:e} 0 {largest:e}{}", if any_step { " uic" } else { "" }).unwrap();
     text.push_str(&measures);
     writeln!(text, ".endc").unwrap();
     writeln!(text, ".end").unwrap();
-    Ok(Deck { name, text, run, cases: deck_cases })
+    Ok(Deck { name: name.to_string(), text, run, cases: deck_cases })
 }
 
 impl Deck {
@@ -234,24 +262,32 @@ impl Deck {
     /// ngspice's standard output. A failed, missing or garbled crossing
     /// fails with its net's name.
     pub fn read(&self, stdout: &str) -> Result<Vec<Vec<SinkTiming>>> {
-        let points: Vec<String> = self.cases.iter().map(|case| case.point.clone()).collect();
-        let output = parse_output(stdout, &points).map_err(|e| {
+        let output = parse_output(stdout, &self.points()).map_err(|e| {
             let under = |case: &&DeckCase| [":", " "].iter().any(|after| e.0.starts_with(&format!("point {}{after}", case.point)));
             match self.cases.iter().find(under) {
                 Some(case) => err!("{}: {}: {e}", self.name, case.net),
                 None => err!("{}: {e}", self.name),
             }
         })?;
+        self.read_output(&output)
+    }
+
+    /// Every case's sink timings from output that a runner has parsed
+    pub fn read_output(&self, output: &JobOutput) -> Result<Vec<Vec<SinkTiming>>> {
         self.cases
             .iter()
-            .map(|case| case.read(&output).map_err(|e| err!("{}: {}: {e}", self.name, case.net)))
+            .map(|case| case.read(output).map_err(|e| err!("{}: {}: {e}", self.name, case.net)))
             .collect()
+    }
+
+    /// The labels that the deck prints its cases under
+    pub fn points(&self) -> Vec<String> {
+        self.cases.iter().map(|case| case.point.clone()).collect()
     }
 }
 
 impl DeckCase {
     fn read(&self, output: &JobOutput) -> Result<Vec<SinkTiming>> {
-        let input = self.source.input_crossing(&self.levels);
         let mut timings = Vec::with_capacity(self.sinks.len());
         for (j, sink) in self.sinks.iter().enumerate() {
             let time = |what: &str| -> Result<f64> { Ok(output.get(&self.point, &format!("s{j}_{what}"))? + self.origin) };
@@ -261,7 +297,7 @@ impl DeckCase {
             if !(second > first) {
                 bail!("sink {sink} passes its slew thresholds at {first} s and {second} s, out of order");
             }
-            timings.push(SinkTiming { sink: sink.clone(), delay: out - input, slew: (second - first) * self.levels.derate });
+            timings.push(SinkTiming { sink: sink.clone(), delay: out - self.zero, slew: (second - first) * self.levels.derate });
         }
         Ok(timings)
     }
@@ -821,6 +857,34 @@ mod tests {
             let slew = (timings[0].slew - exact[0].slew).abs();
             assert!(delay < 0.02 * PS && slew < 0.02 * PS, "{} {edge:?}: delay off by {delay:e} s, slew by {slew:e} s", tree.name);
         }
+    }
+
+    #[test]
+    fn a_step_beside_a_ramp_matches_the_closed_form_from_each_zero() {
+        let header = test_header("tt");
+        let folder = scratch("solver-bench-mixed");
+        let runner = runner(&folder, 1);
+        let fast = one_rc("fast", 200.0, 1.0 * FF);
+        let slow = one_rc("slow", 1e3, 300.0 * FF);
+        let step = Source { t0: 5.0 * PS, dt: 0.0, rd: 3e3, edge: Edge::Fall, vdd: 1.8 };
+        let ramp = Source { t0: 20.0 * PS, dt: 100.0 * PS, rd: 1e3, edge: Edge::Rise, vdd: 1.8 };
+        let cases = [Played { tree: &fast, source: step, zero: 2.0 * PS }, Played { tree: &slow, source: ramp, zero: 60.0 * PS }];
+        let deck = write_sources("mixed", "ustrip test: mixed", &cases, &header).unwrap();
+        assert!(deck.text.starts_with("* ustrip test: mixed, 2 nets side by side\n"));
+        assert!(deck.text.contains(".ic v(c1_1)=0e0\n") && deck.text.contains(" uic\n"));
+        let (stdout, _) = simulate(&runner, &[&deck]).remove(0).unwrap();
+        let read = deck.read(&stdout).unwrap();
+        for (timings, case) in read.iter().zip(&cases) {
+            let levels = Levels::new(&header, case.source.edge).unwrap();
+            let exact = closed_form(case.tree, &case.source, &levels).unwrap();
+            let shift = case.source.input_crossing(&levels) - case.zero;
+            let delay = (timings[0].delay - (exact[0].delay + shift)).abs();
+            let slew = (timings[0].slew - exact[0].slew).abs();
+            assert!(delay < 0.1 * PS && slew < 0.1 * PS, "{}: delay off by {delay:e} s, slew by {slew:e} s", case.tree.name);
+        }
+        assert!(write_sources("none", "ustrip test", &[], &header).is_err());
+        let odd = Source { vdd: 1.2, ..ramp };
+        assert!(write_sources("odd", "ustrip test", &[Played { tree: &slow, source: odd, zero: 0.0 }], &header).unwrap_err().0.starts_with("slow: a source of 1.2 V"));
     }
 
     #[test]

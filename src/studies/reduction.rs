@@ -5,7 +5,7 @@ use crate::cells::Edge;
 use crate::kit::KitHeader;
 use crate::layout::Case;
 use crate::net::bench::{self, BenchNet, BenchResult, Comparison, Quantity};
-use crate::net::rc::read_network;
+use crate::net::rc::{read_network, Network};
 use crate::net::reduce::{self, Moments, Reduction};
 use crate::net::solver::{self, SpeedRow};
 use crate::net::tree::{pin_load, Tree};
@@ -24,17 +24,24 @@ pub struct Net {
     pub bench: BenchNet,
 }
 
+/// The distributed network of a case from the wire run's folder
+pub fn read_net(case: &Case, wires: &Path) -> Result<Network> {
+    let path = wires.join(&case.name).join(NETWORK_FILE);
+    let text = std::fs::read_to_string(&path).map_err(|e| err!("{}: {e} (ustrip wires writes it)", path.display()))?;
+    let (name, network) = read_network(&text).map_err(|e| err!("{}: {e}", path.display()))?;
+    if name != case.name {
+        bail!("{} holds the network of {name}", path.display());
+    }
+    Ok(network)
+}
+
 /// Reads the distributed network of every case from the wire run's folders
 /// and loads each sink with its receiver's pin capacitance for the edge
 pub fn load_nets(cases: &[Case], wires: &Path, liberty: &str) -> Result<Vec<Net>> {
     let mut nets = Vec::new();
     for case in cases {
-        let path = wires.join(&case.name).join(NETWORK_FILE);
-        let text = std::fs::read_to_string(&path).map_err(|e| err!("{}: {e} (ustrip wires writes it)", path.display()))?;
-        let (name, network) = read_network(&text).map_err(|e| err!("{}: {e}", path.display()))?;
-        if name != case.name {
-            bail!("{} holds the network of {name}", path.display());
-        }
+        let network = read_net(case, wires)?;
+        let name = case.name.clone();
         let tree = |edge: Edge| -> Result<Tree> {
             let load = pin_load(liberty, &case.receiver.cell, &case.receiver.pin, edge)?;
             Tree::from_network(&network, &name, &vec![load; network.sinks.len()])

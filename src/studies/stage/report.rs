@@ -1,0 +1,204 @@
+// The stage bench's report and histograms
+
+use std::fmt::Write as _;
+use std::path::{Path, PathBuf};
+
+use crate::cells::Edge;
+use crate::net::SinkTiming;
+use crate::units::{FF, PS};
+use crate::wires::report::{draw_histogram, Labels};
+use crate::{bail, err, Result};
+
+use super::{error_figure, Errors, Judged, Outcome, Stage};
+
+pub const REPORT_FILE: &str = "stage.md";
+pub const FAR_END_FILE: &str = "stage_far_end.svg";
+pub const DRIVER_PIN_FILE: &str = "stage_driver_pin.svg";
+pub const PLAYED_FILE: &str = "stage_played_back.svg";
+pub const LUMPED_FILE: &str = "stage_lumped.svg";
+
+/// The driver arc and net whose rise and fall resistances the report gives
+pub const RD_ARC: &str = "dfrtp_4 CLK to Q";
+pub const RD_NET: &str = "m2_min_2000_shielded";
+
+fn sense(edge: Edge) -> &'static str {
+    match edge {
+        Edge::Rise => "rise",
+        Edge::Fall => "fall",
+    }
+}
+
+/// Every signed delay and slew figure at the sinks
+fn sink_figures(predicted: &[SinkTiming], reference: &[SinkTiming]) -> Vec<f64> {
+    predicted
+        .iter()
+        .zip(reference)
+        .flat_map(|(p, r)| [error_figure(p.delay, r.delay), error_figure(p.slew, r.slew)])
+        .collect()
+}
+
+fn lumped_sinks(stage: &Stage) -> Vec<SinkTiming> {
+    let prediction = &stage.prediction;
+    prediction
+        .sinks
+        .iter()
+        .map(|s| SinkTiming { sink: s.sink.clone(), delay: prediction.lumped_delay, slew: prediction.lumped_slew })
+        .collect()
+}
+
+fn errors_text(errors: &Errors) -> String {
+    format!("{:+.3} | {:+.3} | {:+.3}", errors.pin, errors.delay, errors.slew)
+}
+
+fn worst_of(errors: &Errors) -> f64 {
+    errors.delay.abs().max(errors.slew.abs())
+}
+
+/// Writes `stage.md` and its histograms into `folder`. `run` names the
+/// command and commit that made the figures.
+pub fn write_report(outcome: &Outcome, run: &str, full: bool, folder: &Path) -> Result<PathBuf> {
+    if run.trim().is_empty() {
+        bail!("the stage report needs the run that made it");
+    }
+    std::fs::create_dir_all(folder).map_err(|e| err!("{}: {e}", folder.display()))?;
+    let stages = &outcome.stages;
+
+    // Histograms
+    let mut ours = Vec::new();
+    let mut pins = Vec::new();
+    let mut played = Vec::new();
+    let mut lumped = Vec::new();
+    for judged in &outcome.judged {
+        let stage = &stages[judged.stage];
+        let reference = &judged.reference.sinks;
+        ours.extend(sink_figures(&stage.prediction.sinks, reference));
+        pins.push(judged.ours.pin);
+        played.extend(sink_figures(&judged.played, reference));
+        played.push(judged.played_errors.pin);
+        lumped.extend(sink_figures(&lumped_sinks(stage), reference));
+        lumped.push(judged.lumped.pin);
+    }
+    let bound = "error over the larger of 5 % and 2 ps";
+    let charts = [
+        (FAR_END_FILE, &ours, "Our model, far-end delay and slew at every sink"),
+        (DRIVER_PIN_FILE, &pins, "Our model, driver-pin delay (table at Ceff)"),
+        (PLAYED_FILE, &played, "Played-back model, driver pin and every sink"),
+        (LUMPED_FILE, &lumped, "Lumped table at C_total, driver pin and every sink"),
+    ];
+    for (file, values, title) in charts {
+        draw_histogram(&folder.join(file), values, 1.0, &Labels { title, x: bound, y: "figures" })?;
+    }
+
+    let mut text = format!(
+        "# Stage and driver-pin benches\n\n\
+         This report was written by {run}.\n\n\
+         A stage is a driver arc's output edge driving a test net, at an input slew in the middle of a grid interval \
+         of the arc's tables. Our model reduces the net with the receivers' Liberty pin loads, iterates Ceff against \
+         the Thevenin ramp, takes the driver-pin delay from the table at Ceff, and drives the full network with the \
+         fitted ramp in our solver. The reference is ngspice with the driver's extracted netlist and its initial \
+         phase, the full RC network, and the extracted receiver cell at every sink with its other inputs held. Where \
+         a row has free side pins, the variant slowest at the driver pin is the reference. The played-back model is \
+         the same ramp behind `Rd` driving the same tree in ngspice, with no device model, so its error is the driver \
+         model's alone. The lumped table is the delay and slew of the table at the total capacitance, given at the \
+         driver pin and at every sink, as a lumped-load STA gives them.\n\n\
+         Every figure is (model - ngspice) over the larger of 5 % of ngspice's value and 2 ps, so a positive figure is \
+         late or slow and 1.0 is the bound. Delays are taken from the driver's input crossing.\n\n\
+         | figure | value | where |\n|---|---|---|\n\
+         | stage | {:.3} | {}, {} |\n\
+         | driver_pin | {:.3} | {}, {} |\n\
+         | stages | {} | {} arcs, {} nets, input slews aimed at {} |\n\
+         | reference decks | {} simulated, {} read from `build/refs/stage` | |\n\n\
+         ![far end]({FAR_END_FILE})\n![driver pin]({DRIVER_PIN_FILE})\n![played back]({PLAYED_FILE})\n![lumped]({LUMPED_FILE})\n\n",
+        outcome.stage.figure,
+        outcome.stage.stage,
+        outcome.stage.what,
+        outcome.driver_pin.figure,
+        outcome.driver_pin.stage,
+        outcome.driver_pin.what,
+        outcome.judged.len(),
+        outcome.arcs.len(),
+        outcome.nets.len(),
+        outcome.targets.iter().map(|t| format!("{:.0} ps", t / PS)).collect::<Vec<_>>().join(" and "),
+        outcome.decks_run,
+        outcome.decks_reused,
+    );
+
+    // Driver resistances of the rd_swap stage
+    let rd: Vec<&Stage> = stages.iter().filter(|s| outcome.arcs[s.arc].name == RD_ARC && outcome.nets[s.net].case.name == RD_NET).collect();
+    if !rd.is_empty() {
+        text.push_str(&format!("The driver resistances of {RD_ARC} on `{RD_NET}`:\n\n| edge | input slew ps | Rd ohm |\n|---|---|---|\n"));
+        for stage in rd {
+            writeln!(text, "| {} | {:.1} | {:.0} |", sense(stage.edge), stage.slew / PS, stage.prediction.driver.ramp.rd).unwrap();
+        }
+        text.push('\n');
+    }
+
+    // Every stage
+    text.push_str(
+        "## Stages\n\n\
+         `t0` is counted from the driver's input crossing. A flagged stage is one where no ramp fits, so `dt` is 0. \
+         Each model gives three figures: the driver-pin delay, and the worst far-end delay and slew over the sinks.\n\n\
+         | arc | edge | net | slew ps | Rd ohm | t0 ps | dt ps | flag | Ceff / C_total | ours pin | ours delay | ours slew | played pin | played delay | played slew | lumped pin | lumped delay | lumped slew |\n\
+         |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|\n",
+    );
+    for judged in &outcome.judged {
+        let stage = &stages[judged.stage];
+        text.push_str(&stage_row(&outcome.arcs[stage.arc].name, &outcome.nets[stage.net].case.name, stage, judged));
+    }
+
+    if !outcome.skipped.is_empty() {
+        text.push_str("\n## Nets an arc can't drive\n\n");
+        for line in &outcome.skipped {
+            writeln!(text, "- {line}").unwrap();
+        }
+    }
+
+    if full {
+        text.push_str(&misses(outcome));
+    }
+    let path = folder.join(REPORT_FILE);
+    std::fs::write(&path, text).map_err(|e| err!("{}: {e}", path.display()))?;
+    Ok(path)
+}
+
+/// One line of the table of stages
+pub fn stage_row(arc: &str, net: &str, stage: &Stage, judged: &Judged) -> String {
+    let driver = &stage.prediction.driver;
+    let ramp = &driver.ramp;
+    format!(
+        "| {arc} | {} | {net} | {:.1} | {:.0} | {:.1} | {:.1} | {} | {:.3} of {:.2} fF | {} | {} | {} |\n",
+        sense(stage.edge),
+        stage.slew / PS,
+        ramp.rd,
+        ramp.t0 / PS,
+        ramp.dt / PS,
+        if ramp.flagged { "flagged" } else { "" },
+        driver.ceff / driver.total,
+        driver.total / FF,
+        errors_text(&judged.ours),
+        errors_text(&judged.played_errors),
+        errors_text(&judged.lumped),
+    )
+}
+
+/// The stages of our model over the bound, and the arcs they belong to
+fn misses(outcome: &Outcome) -> String {
+    let missed: Vec<&Judged> = outcome.judged.iter().filter(|j| worst_of(&j.ours) > 1.0 || j.ours.pin.abs() > 1.0).collect();
+    let mut text = String::from("\n## Misses\n\n");
+    if missed.is_empty() {
+        text.push_str("Our model is within the bound at every stage of the full set.\n");
+        return text;
+    }
+    text.push_str("| stage | driver pin | far-end delay | far-end slew |\n|---|---|---|---|\n");
+    let mut arcs: Vec<&str> = Vec::new();
+    for judged in missed {
+        let stage = &outcome.stages[judged.stage];
+        writeln!(text, "| {} | {} |", stage.name, errors_text(&judged.ours)).unwrap();
+        let arc = outcome.arcs[stage.arc].name.as_str();
+        if !arcs.contains(&arc) {
+            arcs.push(arc);
+        }
+    }
+    writeln!(text, "\nThe model misses on these arcs: {}.", arcs.join(", ")).unwrap();
+    text
+}
