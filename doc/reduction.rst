@@ -87,6 +87,46 @@ source's input-threshold crossing to each sink's output-threshold crossing, and 
 thresholds times the derate, all from the kit's Liberty header. The waveform at the driver pin is kept
 for the Ceff step.
 
+Switched receiver load
+----------------------
+
+A receiver's input can take less charge before its delay threshold and more after it (Liberty's
+``receiver_capacitance1`` and ``receiver_capacitance2``), so ``solve_loaded`` takes receivers as a node
+with a ``before`` and an ``after`` capacitance, and the tree's own capacitance at that node is then the
+wire alone. ``solve`` is ``solve_loaded`` with no receiver. Its results are bit for bit those of the
+solver before the change on 14 of the test nets with the five bench drivers and both edges, and the
+ten bench decks have the same text.
+
+A receiver's charge is ``before`` times its node's distance from the threshold on one side and
+``after`` times it on the other, so it is continuous at the threshold. We apply the trapezoidal rule
+to the charge rather than to ``C dv/dt``. A receiver whose node passes the threshold inside a step then
+takes exactly ``before`` up to it and ``after`` beyond it, and the step need not be split. The side
+that each node lands on is found by Newton's method on the piecewise-linear charge. The step is solved
+with the sides at its start, and then again with the sides where the nodes landed, until the two
+agree. ``G + 2C/h`` is factored again only when a side changes, which in a monotone swing is once per
+receiver in a run. When every receiver's capacitance changes the same way, Newton's method changes
+each side at most once after its first solve, so a step is allowed two solves more than it has
+receivers, and a step that has not settled by then fails with the net's name. A mix of the two ways
+settled in every solve we tried, which were 3040 random pairs of coupled receivers and 40 random
+trees of eight nodes with seven receivers, both edges each (a development run, not kept). The first
+step is taken from the net with each receiver at its smaller capacitance, and the run's horizon from
+the larger.
+
+A receiver that has not reached its threshold when every sink has passed its last one kept
+``before`` over every crossing that is timed, so that is not an error. A sink that never crosses
+fails by name, as without receivers.
+
+The ngspice reference writes each receiver as its charge as well: a capacitor of ``before`` on the
+node, and a B source ``v=max(v(node)-Vth,0)`` (``min`` on a falling edge) on a capacitor of the
+difference, whose current an F source of gain 1 or -1 draws from the node. Both are plain
+capacitors, which ngspice integrates by their charge. We don't use ngspice's behavioural capacitor
+(``C = 'expression'``), because ngspice's input reader turns it into a current of the expression
+times dv/dt, and on one step into 10 fF and then 20 fF behind 1 kohm it landed 4.1 fs from the closed
+form against 0.02 fs for the charge form (a development run, not kept). On one R behind a step,
+switching at 40 % of the swing, the charge form comes within 0.7 fs of the closed form on both edges
+with 10 fF then 30 fF and the reverse (unit test ``a_switched_capacitor_deck_follows_the_closed_form``,
+which fails past 0.01 ps).
+
 Solver bench
 ------------
 
@@ -153,6 +193,10 @@ Hand checks
    * - solver on one RC behind ``Rd`` with a ramp, both edges
      - the closed form of a ramp into an RC
      - 0.01 ps
+   * - solver with a switched receiver: a line of ten sections (2 kohm, 100 fF) with 10 fF then 20 fF
+       at its end, and the reverse, behind 1 kohm and a 50 ps ramp, both edges
+     - ngspice on the same line with the receiver written as its charge
+     - 1 % or 0.5 ps, whichever is larger
    * - the pi of every 500 and 2000 um straight test wire, pin loads left out
      - a line behind ``Rv``, with ``Rl`` from the sheet resistance and squares, ``Rv`` the hand
        resistance of the driver's stack and ``C`` the network's own
@@ -189,3 +233,7 @@ reports`` at 20aa6a6 on 2 cores, with the networks of the wire run at e0a84ea na
        so the solver took 0.92 of ngspice's time
    * - solver on ladders
      - 14.4 ns a node and step from 100 to 10,000 nodes, the same number of steps at every size
+   * - solver with a switched receiver against ngspice
+     - 0.0088 of the bound at worst, the delay with 20 fF then 10 fF, 199.06 ps against 199.08 ps
+       (with 10 fF then 20 fF, 177.42 ps against 177.41 ps). The kit's thresholds are the same on
+       both edges, and so are the figures.

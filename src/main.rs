@@ -89,7 +89,7 @@ enum Command {
         /// cells to check
         #[arg(long = "cell", required_unless_present = "net")]
         cells: Vec<String>,
-        /// the reduction and solver closed forms, and the pi of every 500 and 2000 um straight wire of the last `ustrip wires`
+        /// the reduction and solver closed forms, the switched receiver against ngspice, and the pi of every 500 and 2000 um straight wire of the last `ustrip wires`
         #[arg(long)]
         net: bool,
         /// checks to run: capacitance, energy, leakage, constraints (default: all)
@@ -548,6 +548,8 @@ fn hand_check_net(corner_name: &str) -> Result<()> {
         }
     }
     let mut checks = vec![reduce::hand_check_elmore()?, reduce::hand_check_single_rc()?, reduce::hand_check_line()?];
+    let runner = Runner::new(Path::new("build/runs/hand-check-net"));
+    checks.push(ustrip::net::bench::switched_load_check(&corner.header, &runner)?);
 
     // Distributed networks of the wire run
     let pdk = pdk_root()?;

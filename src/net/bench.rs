@@ -9,10 +9,12 @@ use rayon::prelude::*;
 
 use crate::cells::Edge;
 use crate::kit::KitHeader;
+use crate::net::reduce::{HandCheck, HandFigure};
+use crate::net::solver::{check_receivers, solve_loaded, with_receivers, Receiver};
 use crate::net::tree::Tree;
 use crate::net::{Levels, SinkTiming, Source};
 use crate::spice::{parse_output, run_deck, JobOutput, Runner};
-use crate::units::PS;
+use crate::units::{FF, PS};
 use crate::{bail, err, Result};
 
 /// A Thevenin driver of the bench. Every ramp starts at `T0`.
@@ -82,10 +84,11 @@ struct DeckCase {
     origin: f64,
 }
 
-fn check_tree(tree: &Tree) -> Result<()> {
+fn check_tree(tree: &Tree, receivers: &[Receiver]) -> Result<()> {
     let name = &tree.name;
     tree.check()?;
-    if !(tree.total_cap() > 0.0) {
+    check_receivers(tree, receivers)?;
+    if !(with_receivers(tree, receivers, f64::max).total_cap() > 0.0) {
         bail!("{name}: the net has no capacitance to time");
     }
     if tree.sinks.is_empty() {
@@ -107,8 +110,22 @@ fn path_resistance(tree: &Tree, rd: f64) -> Vec<f64> {
 /// its own source and `rd`. Nodes are named by case and index (`c3_17`),
 /// because Magic's names hold `:` and `.` and ngspice folds case.
 pub fn write_deck(driver: &Driver, cases: &[(&Tree, Edge)], header: &KitHeader) -> Result<Deck> {
-    let rises = cases.iter().any(|&(_, edge)| edge == Edge::Rise);
-    let falls = cases.iter().any(|&(_, edge)| edge == Edge::Fall);
+    let plain: Vec<(&Tree, Edge, &[Receiver])> = cases.iter().map(|&(tree, edge)| (tree, edge, &[][..])).collect();
+    write_loaded_deck(driver, &plain, header)
+}
+
+/// `write_deck` with receivers whose capacitance changes at the input
+/// threshold. Each is written as its charge: a capacitor of `before` on the
+/// node, and past the threshold a B source that puts the node's distance
+/// beyond it on a capacitor of the difference, whose current an F source
+/// draws from the node. Both are plain capacitors, which ngspice integrates
+/// by their charge, so the change loses none. We don't use a capacitor of
+/// `C = 'expression'`, because ngspice's input reader turns it into a
+/// current of the expression times dv/dt, so the step in which the value
+/// changes takes one value over its whole length.
+pub fn write_loaded_deck(driver: &Driver, cases: &[(&Tree, Edge, &[Receiver])], header: &KitHeader) -> Result<Deck> {
+    let rises = cases.iter().any(|&(_, edge, _)| edge == Edge::Rise);
+    let falls = cases.iter().any(|&(_, edge, _)| edge == Edge::Fall);
     let name = match (rises, falls) {
         (true, false) => format!("solver {} rise", driver.name),
         (false, true) => format!("solver {} fall", driver.name),
@@ -127,8 +144,8 @@ pub fn write_deck(driver: &Driver, cases: &[(&Tree, Edge)], header: &KitHeader) 
     let mut points = BTreeSet::new();
     let mut deck_cases = Vec::with_capacity(cases.len());
     let mut run: f64 = 0.0;
-    for (k, &(tree, edge)) in cases.iter().enumerate() {
-        check_tree(tree)?;
+    for (k, &(tree, edge, receivers)) in cases.iter().enumerate() {
+        check_tree(tree, receivers)?;
         let source = driver.source(edge, vdd);
         source.check().map_err(|e| err!("{}: {e}", tree.name))?;
         let levels = Levels::new(header, edge).map_err(|e| err!("{}: {e}", tree.name))?;
@@ -173,6 +190,25 @@ pub fn write_deck(driver: &Driver, cases: &[(&Tree, Edge)], header: &KitHeader) 
                 writeln!(circuit, "c{k}_{i} {} 0 {:e}", node(i), tree.cap[i]).unwrap();
             }
         }
+
+        // Receivers. The B source's node stays at 0 V until the threshold,
+        // so a step deck's .ic needs no line for it.
+        let threshold = levels.input * vdd;
+        for receiver in receivers {
+            let (i, before, after) = (receiver.node, receiver.before, receiver.after);
+            writeln!(circuit, "* receiver: {before:e} F until {threshold:e} V, then {after:e} F").unwrap();
+            if before > 0.0 {
+                writeln!(circuit, "cr{k}_{i} {} 0 {before:e}", node(i)).unwrap();
+            }
+            if after != before {
+                let beyond = if edge == Edge::Rise { "max" } else { "min" };
+                let sign = if after > before { 1 } else { -1 };
+                writeln!(circuit, "bk{k}_{i} k{k}_{i} 0 v={beyond}(v({})-{threshold:e},0)", node(i)).unwrap();
+                writeln!(circuit, "ck{k}_{i} k{k}_{i} m{k}_{i} {:e}", (after - before).abs()).unwrap();
+                writeln!(circuit, "vm{k}_{i} m{k}_{i} 0 0").unwrap();
+                writeln!(circuit, "fk{k}_{i} {} 0 vm{k}_{i} {sign}", node(i)).unwrap();
+            }
+        }
         if step {
             for i in 0..tree.len() {
                 writeln!(initial, ".ic v({})={start:e}", node(i)).unwrap();
@@ -197,7 +233,8 @@ pub fn write_deck(driver: &Driver, cases: &[(&Tree, Edge)], header: &KitHeader) 
         // the swing within Elmore / (1 - p) of the ramp's end. Rd plus the
         // path resistance, times the total C, bounds every sink's Elmore delay.
         let path = path_resistance(tree, source.rd);
-        let elmore = tree.sinks.iter().map(|&(_, s)| path[s]).fold(0.0, f64::max) * tree.total_cap();
+        let total = with_receivers(tree, receivers, f64::max).total_cap();
+        let elmore = tree.sinks.iter().map(|&(_, s)| path[s]).fold(0.0, f64::max) * total;
         let reach = [levels.output, levels.slew_lower, levels.slew_upper]
             .iter()
             .map(|&share| if edge == Edge::Rise { share } else { 1.0 - share })
@@ -265,6 +302,59 @@ impl DeckCase {
         }
         Ok(timings)
     }
+}
+
+/// Driver of the switched-load hand check
+const SWITCHED_DRIVER: Driver = Driver { name: "rd1k_dt50p", rd: 1e3, dt: 50.0 * PS };
+
+/// (before, after) of the receiver, one way round and the other
+const SWITCHED_LOADS: [(f64, f64); 2] = [(10e-15, 20e-15), (20e-15, 10e-15)];
+
+/// A line of ten sections, 2 kohm and 100 fF in all, whose far end is the
+/// receiver's node
+fn switched_line(before: f64, after: f64) -> Tree {
+    let sections: usize = 10;
+    Tree {
+        name: format!("line_{:.0}f_{:.0}f", before / FF, after / FF),
+        names: (0..=sections).map(|i| format!("n{i}")).collect(),
+        parent: (0..=sections).map(|i| i.saturating_sub(1)).collect(),
+        resistance: (0..=sections).map(|i| if i == 0 { 0.0 } else { 2e3 / sections as f64 }).collect(),
+        cap: (0..=sections).map(|i| if i == 0 { 0.0 } else { 100.0 * FF / sections as f64 }).collect(),
+        sinks: vec![("load".into(), sections)],
+    }
+}
+
+/// Our solver with a receiver that changes capacitance at its threshold,
+/// against ngspice driving the same line with the same charge, both edges
+/// and both ways round, on the solver bench's bound
+pub fn switched_load_check(header: &KitHeader, runner: &Runner) -> Result<HandCheck> {
+    let lines: Vec<(Tree, [Receiver; 1])> =
+        SWITCHED_LOADS.iter().map(|&(before, after)| (switched_line(before, after), [Receiver { node: 10, before, after }])).collect();
+    let mut cases = Vec::new();
+    for (tree, receivers) in &lines {
+        for edge in EDGES {
+            cases.push((tree, edge, &receivers[..]));
+        }
+    }
+    let deck = write_loaded_deck(&SWITCHED_DRIVER, &cases, header)?;
+    let (stdout, _) = simulate(runner, &[&deck]).remove(0)?;
+    let references = deck.read(&stdout)?;
+
+    let mut figures = Vec::new();
+    for (&(tree, edge, receivers), reference) in cases.iter().zip(&references) {
+        let source = SWITCHED_DRIVER.source(edge, header.nom_voltage);
+        let ours = solve_loaded(tree, &source, &Levels::new(header, edge)?, receivers)?;
+        for (quantity, computed, simulated) in [("delay", ours.sinks[0].delay, reference[0].delay), ("slew", ours.sinks[0].slew, reference[0].slew)] {
+            figures.push(switched_figure(&format!("{} {} {quantity}", tree.name, sense(edge)), computed, simulated));
+        }
+    }
+    Ok(HandCheck::new("switched receiver against ngspice", figures))
+}
+
+/// One figure of the switched-load check, whose error is a share of the
+/// solver bench's bound
+fn switched_figure(name: &str, ours: f64, ngspice: f64) -> HandFigure {
+    HandFigure::new(name, "s", ours, ngspice, (RELATIVE * ngspice.abs()).max(FLOOR), 1.0)
 }
 
 /// 64-bit FNV-1a, which names a deck's cached output. std's hashers may
@@ -800,6 +890,103 @@ mod tests {
         assert!(compare("n1", Edge::Fall, "rd3k_step", &reference, &swapped).unwrap_err().0.starts_with("n1 fall rd3k_step:"));
         assert!(compare("n1", Edge::Fall, "rd3k_step", &reference, &reference[..1]).is_err());
         assert_eq!(compare("n1", Edge::Fall, "rd3k_step", &reference, &reference).unwrap().len(), 2);
+    }
+
+    /// When a step behind `r` reaches a share `share` of its swing, into
+    /// `c1` until the share `switch` and `c2` beyond it
+    fn switched_step_crossing(share: f64, switch: f64, r: f64, c1: f64, c2: f64) -> f64 {
+        if share <= switch {
+            -r * c1 * (1.0 - share).ln()
+        } else {
+            -r * c1 * (1.0 - switch).ln() + r * c2 * ((1.0 - switch) / (1.0 - share)).ln()
+        }
+    }
+
+    #[test]
+    fn a_loaded_deck_writes_each_receiver_as_its_charge() {
+        let header = test_header("tt");
+        let net = one_rc("w", 200.0, 2.0 * FF);
+        let up = [Receiver { node: 1, before: 1e-15, after: 3e-15 }];
+        let down = [Receiver { node: 1, before: 3e-15, after: 1e-15 }];
+        let flat = [Receiver { node: 1, before: 2e-15, after: 2e-15 }];
+        let empty = [Receiver { node: 1, before: 0.0, after: 2e-15 }];
+        let cases = [(&net, Edge::Rise, &up[..]), (&net, Edge::Fall, &down[..]), (&net, Edge::Rise, &flat[..]), (&net, Edge::Fall, &empty[..])];
+        let text = write_loaded_deck(&DRIVERS[1], &cases, &header).unwrap().text;
+        let difference = format!("{:e}", 3e-15 - 1e-15);
+        let rising = format!("cr0_1 c0_1 0 1e-15\nbk0_1 k0_1 0 v=max(v(c0_1)-9e-1,0)\nck0_1 k0_1 m0_1 {difference}\nvm0_1 m0_1 0 0\nfk0_1 c0_1 0 vm0_1 1\n");
+        let falling = format!("cr1_1 c1_1 0 3e-15\nbk1_1 k1_1 0 v=min(v(c1_1)-9e-1,0)\nck1_1 k1_1 m1_1 {difference}\nvm1_1 m1_1 0 0\nfk1_1 c1_1 0 vm1_1 -1\n");
+        assert!(text.contains(&rising) && text.contains(&falling), "{text}");
+        assert!(text.contains("cr2_1 c2_1 0 2e-15\n* w_fall_3") && !text.contains("bk2_1"), "{text}");
+        assert!(!text.contains("cr3_1") && text.contains("fk3_1 c3_1 0 vm3_1 1\n"), "{text}");
+
+        // no receiver leaves the deck as it was
+        let plain = [(&net, Edge::Rise, &[][..])];
+        assert_eq!(write_loaded_deck(&DRIVERS[1], &plain, &header).unwrap().text, write_deck(&DRIVERS[1], &[(&net, Edge::Rise)], &header).unwrap().text);
+
+        // the heavier side of a receiver sets the run
+        let light = write_loaded_deck(&DRIVERS[1], &[(&net, Edge::Rise, &[Receiver { node: 1, before: 1e-15, after: 1e-15 }][..])], &header).unwrap();
+        let heavy = write_loaded_deck(&DRIVERS[1], &[(&net, Edge::Rise, &up[..])], &header).unwrap();
+        assert!(heavy.run > light.run);
+    }
+
+    #[test]
+    fn a_deck_with_a_garbled_receiver_fails_with_its_net() {
+        let header = test_header("tt");
+        let net = one_rc("w", 200.0, 0.0);
+        let deck = |receivers: &[Receiver]| write_loaded_deck(&DRIVERS[0], &[(&net, Edge::Rise, receivers)], &header);
+        assert!(deck(&[Receiver { node: 2, before: 1e-15, after: 1e-15 }]).unwrap_err().0.starts_with("w: a receiver on node 2 lies outside"));
+        assert!(deck(&[Receiver { node: 1, before: -1e-15, after: 1e-15 }]).unwrap_err().0.starts_with("w: the receiver on node load takes"));
+        assert!(deck(&[Receiver { node: 1, before: 0.0, after: 0.0 }]).unwrap_err().0.starts_with("w: the net has no capacitance"));
+        assert!(deck(&[Receiver { node: 1, before: 0.0, after: 1e-15 }]).is_ok());
+    }
+
+    #[test]
+    fn a_switched_capacitor_deck_follows_the_closed_form() {
+        // One R and a receiver behind a step, switching at 40 % of the swing,
+        // so before the delay crossing on a rising edge and after it on a
+        // falling one. Every crossing came within 0.7 fs of the closed form.
+        let mut header = test_header("tt");
+        header.thresholds.input_rise = 40.0;
+        header.thresholds.input_fall = 40.0;
+        let folder = scratch("solver-bench-switched");
+        let runner = runner(&folder, 1);
+        let driver = Driver { name: "rd2k_step", rd: 2e3, dt: 0.0 };
+        let net = one_rc("one", 1e-3, 0.0);
+        let loads = [[Receiver { node: 1, before: 10e-15, after: 30e-15 }], [Receiver { node: 1, before: 30e-15, after: 10e-15 }]];
+        let cases: Vec<(&Tree, Edge, &[Receiver])> = loads.iter().flat_map(|load| [(&net, Edge::Rise, &load[..]), (&net, Edge::Fall, &load[..])]).collect();
+        let deck = write_loaded_deck(&driver, &cases, &header).unwrap();
+        let (stdout, _) = simulate(&runner, &[&deck]).remove(0).unwrap();
+        for (timings, &(_, edge, receivers)) in deck.read(&stdout).unwrap().iter().zip(&cases) {
+            let (r, c1, c2) = (driver.rd + 1e-3, receivers[0].before, receivers[0].after);
+            let progress = |level: f64| if edge == Edge::Rise { level } else { 1.0 - level };
+            let at = |level: f64| switched_step_crossing(progress(level), progress(0.4), r, c1, c2);
+            let (delay, slew) = (at(0.5), (at(0.8) - at(0.2)).abs());
+            let label = format!("{edge:?} {c1:e} then {c2:e}");
+            assert!((timings[0].delay - delay).abs() < 0.01 * PS, "{label}: delay {:e} against {delay:e}", timings[0].delay);
+            assert!((timings[0].slew - slew).abs() < 0.01 * PS, "{label}: slew {:e} against {slew:e}", timings[0].slew);
+        }
+    }
+
+    #[test]
+    fn the_switched_load_check_passes_on_both_edges() {
+        let folder = scratch("solver-bench-switched-check");
+        let check = switched_load_check(&test_header("tt"), &runner(&folder, 1)).unwrap();
+        assert_eq!(check.figures.len(), 8);
+        assert!(check.passed, "{}", check.report());
+        assert!(check.figures[0].name.starts_with("line_10f_20f rise"));
+        assert!(check.figures.iter().all(|f| f.error().abs() < 0.1), "{}", check.report());
+    }
+
+    #[test]
+    fn a_switched_figure_passes_inside_the_bench_bound_and_fails_past_it() {
+        // 1 % of 177 ps, and 0.5 ps on 20 ps
+        assert!(switched_figure("d", 178.76 * PS, 177.0 * PS).passed);
+        assert!(!switched_figure("d", 178.78 * PS, 177.0 * PS).passed);
+        assert!(!switched_figure("d", 175.22 * PS, 177.0 * PS).passed);
+        assert!(switched_figure("s", 20.49 * PS, 20.0 * PS).passed);
+        assert!(!switched_figure("s", 20.51 * PS, 20.0 * PS).passed);
+        assert!(!switched_figure("s", 20.0 * PS, f64::NAN).passed);
+        assert!(!switched_figure("s", f64::NAN, 20.0 * PS).passed);
     }
 
     #[test]

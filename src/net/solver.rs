@@ -1,5 +1,6 @@
 // Transient solution of an RC tree driven by a Thevenin ramp
 
+use std::borrow::Cow;
 use std::fmt;
 use std::time::Instant;
 
@@ -30,26 +31,45 @@ pub struct Solution {
     pub halvings: usize,
 }
 
+/// A receiver's input pin on a tree node, taking `before` farad until the
+/// node passes the input threshold of the edge and `after` farad from
+/// there on. The tree's own `cap` then holds the wire alone at that node.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Receiver {
+    pub node: usize,
+    pub before: f64,
+    pub after: f64,
+}
+
 /// Delay and slew at every sink, with the step halved until the crossings
 /// settle
 pub fn solve(tree: &Tree, source: &Source, levels: &Levels) -> Result<Solution> {
-    solve_counted(tree, source, levels).map(|(solution, _)| solution)
+    solve_loaded(tree, source, levels, &[])
+}
+
+/// `solve` with receivers whose capacitance changes at their threshold
+pub fn solve_loaded(tree: &Tree, source: &Source, levels: &Levels, receivers: &[Receiver]) -> Result<Solution> {
+    solve_counted(tree, source, levels, receivers).map(|(solution, _)| solution)
 }
 
 /// The solution and the steps taken over every step size
-fn solve_counted(tree: &Tree, source: &Source, levels: &Levels) -> Result<(Solution, usize)> {
+fn solve_counted(tree: &Tree, source: &Source, levels: &Levels, receivers: &[Receiver]) -> Result<(Solution, usize)> {
     check_inputs(tree, source, levels)?;
-    let delays = elmore(tree);
-    let Some(first) = first_step(tree, source, &delays) else {
+    check_receivers(tree, receivers)?;
+
+    // The first step follows the lighter load and the horizon the heavier
+    let light = with_receivers(tree, receivers, f64::min);
+    let heavy = with_receivers(tree, receivers, f64::max);
+    let Some(first) = first_step(&light, source, &elmore(&light)) else {
         bail!("{}: dt, Rd times C and the Elmore delays are all 0, so there is no time scale to step by", tree.name);
     };
-    let horizon = settling_horizon(tree, source, levels, &delays);
+    let horizon = settling_horizon(&heavy, source, levels, &elmore(&heavy));
 
     let mut steps = 0;
     let mut previous: Option<Run> = None;
     let mut shift = f64::INFINITY;
     for halvings in 0..=MAX_HALVINGS {
-        let run = transient(tree, source, levels, first / (1u64 << halvings) as f64, horizon)?;
+        let run = transient(tree, source, levels, receivers, first / (1u64 << halvings) as f64, horizon)?;
         steps += run.steps;
         if let Some(previous) = &previous {
             shift = largest_shift(&previous.crossings, &run.crossings);
@@ -87,6 +107,39 @@ fn check_inputs(tree: &Tree, source: &Source, levels: &Levels) -> Result<()> {
         bail!("{name}: the net has no sink");
     }
     Ok(())
+}
+
+pub(crate) fn check_receivers(tree: &Tree, receivers: &[Receiver]) -> Result<()> {
+    let name = &tree.name;
+    let count = tree.len();
+    let mut taken = vec![false; count];
+    for receiver in receivers {
+        if receiver.node >= count {
+            bail!("{name}: a receiver on node {} lies outside the net's {count} nodes", receiver.node);
+        }
+        let node = &tree.names[receiver.node];
+        for (side, farad) in [("before", receiver.before), ("after", receiver.after)] {
+            if !(farad.is_finite() && farad >= 0.0) {
+                bail!("{name}: the receiver on node {node} takes {farad:e} F {side} its threshold");
+            }
+        }
+        if std::mem::replace(&mut taken[receiver.node], true) {
+            bail!("{name}: two receivers on node {node}");
+        }
+    }
+    Ok(())
+}
+
+/// The tree with each receiver as a plain capacitor of `pick(before, after)`
+pub(crate) fn with_receivers<'a>(tree: &'a Tree, receivers: &[Receiver], pick: fn(f64, f64) -> f64) -> Cow<'a, Tree> {
+    if receivers.is_empty() {
+        return Cow::Borrowed(tree);
+    }
+    let mut loaded = tree.clone();
+    for receiver in receivers {
+        loaded.cap[receiver.node] += pick(receiver.before, receiver.after);
+    }
+    Cow::Owned(loaded)
 }
 
 /// A fiftieth of the smallest positive one of dt, Rd C and the Elmore delay
@@ -166,9 +219,9 @@ struct Factor {
 }
 
 impl Factor {
-    fn new(tree: &Tree, conductance: &[f64], rd: f64, tau: f64) -> Factor {
+    fn new(tree: &Tree, cap: &[f64], conductance: &[f64], rd: f64, tau: f64) -> Factor {
         let count = tree.len();
-        let mut shunt: Vec<f64> = tree.cap.iter().map(|c| c / tau).collect();
+        let mut shunt: Vec<f64> = cap.iter().map(|c| c / tau).collect();
         shunt[0] += 1.0 / rd;
         let mut inverse_pivot = vec![0.0; count];
         let mut ratio = vec![0.0; count];
@@ -231,21 +284,117 @@ impl Run {
     }
 }
 
+/// The receivers of one run and the threshold they switch at. A receiver's
+/// charge is `before` or `after` times its node's distance from the
+/// threshold, so it is continuous there.
+struct Loads<'a> {
+    receivers: &'a [Receiver],
+    threshold: f64,
+    rising: bool,
+}
+
+impl Loads<'_> {
+    fn sides(&self, voltages: &[f64]) -> Vec<bool> {
+        self.receivers.iter().map(|r| self.passed(voltages[r.node])).collect()
+    }
+
+    fn passed(&self, volts: f64) -> bool {
+        if self.rising { volts >= self.threshold } else { volts <= self.threshold }
+    }
+
+    fn slope(receiver: &Receiver, passed: bool) -> f64 {
+        if passed { receiver.after } else { receiver.before }
+    }
+
+    fn caps(&self, tree: &Tree, sides: &[bool]) -> Vec<f64> {
+        let mut cap = tree.cap.clone();
+        for (receiver, &passed) in self.receivers.iter().zip(sides) {
+            cap[receiver.node] += Loads::slope(receiver, passed);
+        }
+        cap
+    }
+}
+
+/// A factor of `G + C / tau` and the receivers' sides it was built for
+struct Cached {
+    sides: Vec<bool>,
+    factor: Factor,
+}
+
+/// Steps of one size through one tree, with a factor kept for each rule
+struct Stepper<'a> {
+    tree: &'a Tree,
+    conductance: Vec<f64>,
+    loads: Loads<'a>,
+    rd: f64,
+    step: f64,
+    /// linear solves allowed in one step
+    tries: usize,
+    trapezoid: Option<Cached>,
+    euler: Option<Cached>,
+}
+
+impl Stepper<'_> {
+    /// Advances the voltages by one step, by the trapezoidal rule or by
+    /// backward Euler, towards `source` volts behind Rd (the mean over the
+    /// step for the trapezoidal rule). The rule is applied to the charge, so
+    /// a receiver that passes its threshold inside the step takes exactly
+    /// `before` up to it and `after` beyond it. The sides at the end of the
+    /// step are found by Newton's method on the piecewise-linear charge,
+    /// and the tree is factored again only when a side changes.
+    fn advance(&mut self, source: f64, euler: bool, voltages: &mut [f64], work: &mut [f64]) -> Result<()> {
+        let tree = self.tree;
+        let loads = &self.loads;
+        let (tau, scale, cached) = if euler { (self.step, 1.0, &mut self.euler) } else { (self.step / 2.0, 2.0, &mut self.trapezoid) };
+        let start = loads.sides(voltages);
+        let mut sides = start.clone();
+        for _ in 0..self.tries {
+            if cached.as_ref().is_none_or(|c| c.sides != sides) {
+                let factor = Factor::new(tree, &loads.caps(tree, &sides), &self.conductance, self.rd, tau);
+                *cached = Some(Cached { sides: sides.clone(), factor });
+            }
+            residual(tree, &self.conductance, self.rd, source, voltages, work);
+            for (j, receiver) in loads.receivers.iter().enumerate() {
+                let (from, to) = (Loads::slope(receiver, start[j]), Loads::slope(receiver, sides[j]));
+                if from != to {
+                    work[receiver.node] -= (to - from) * (voltages[receiver.node] - loads.threshold) / self.step;
+                }
+            }
+            cached.as_ref().expect("factored above").factor.solve(tree, work);
+
+            let landed: Vec<bool> = loads.receivers.iter().map(|r| loads.passed(voltages[r.node] + scale * work[r.node])).collect();
+            if landed == sides {
+                for (v, change) in voltages.iter_mut().zip(work.iter()) {
+                    *v += scale * change;
+                }
+                return Ok(());
+            }
+            sides = landed;
+        }
+        Err(err!("{}: the receivers' sides of their threshold did not settle in {} solves of one step", tree.name, self.tries))
+    }
+}
+
 /// Trapezoidal run from t0 until every sink has passed its thresholds and
 /// the ramp is over. A step source takes its first step by backward Euler.
-fn transient(tree: &Tree, source: &Source, levels: &Levels, step: f64, horizon: f64) -> Result<Run> {
+fn transient(tree: &Tree, source: &Source, levels: &Levels, receivers: &[Receiver], step: f64, horizon: f64) -> Result<Run> {
     let grid = Grid::new(source, step);
     let limit = grid.ramp_steps + (horizon / grid.step).ceil() as usize + 1;
     let rising = source.edge == Edge::Rise;
     let (first_slew, second_slew) = levels.slew_voltages(source.vdd);
     let thresholds = [levels.output * source.vdd, first_slew, second_slew];
+    let loads = Loads { receivers, threshold: levels.input * source.vdd, rising };
 
     let initial = source.voltage(grid.t0);
     let mut voltages = vec![initial; tree.len()];
     let mut work = vec![0.0; tree.len()];
-    let conductance: Vec<f64> = tree.resistance.iter().enumerate().map(|(i, r)| if i == 0 { 0.0 } else { 1.0 / r }).collect();
-    let trapezoid = Factor::new(tree, &conductance, source.rd, grid.step / 2.0);
-    let euler = (source.dt == 0.0).then(|| Factor::new(tree, &conductance, source.rd, grid.step));
+    let conductance = tree.resistance.iter().enumerate().map(|(i, r)| if i == 0 { 0.0 } else { 1.0 / r }).collect();
+    // Where every receiver's capacitance changes the same way, the charge is
+    // convex (or concave) in each node voltage, so Newton's method changes
+    // each side at most once after its first solve. A mix of the two has
+    // not failed to settle in any net we tried, and fails by name if it does.
+    let tries = receivers.len() + 2;
+    let mut stepper = Stepper { tree, conductance, loads, rd: source.rd, step: grid.step, tries, trapezoid: None, euler: None };
 
     let mut crossings = vec![f64::NAN; 3 * tree.sinks.len()];
     let mut open = crossings.len();
@@ -258,22 +407,10 @@ fn transient(tree: &Tree, source: &Source, levels: &Levels, step: f64, horizon: 
         // Solve for the change of the voltages, not the voltages. Rounding
         // whole voltages adds up over the hundreds of thousands of steps of
         // a finely halved run and moves the crossings by tenths of a ps.
-        match (&euler, k) {
-            (Some(euler), 1) => {
-                residual(tree, &conductance, source.rd, source.voltage(next), &voltages, &mut work);
-                euler.solve(tree, &mut work);
-                for (v, change) in voltages.iter_mut().zip(&work) {
-                    *v += change;
-                }
-            }
-            _ => {
-                let mean = 0.5 * (source.voltage(time) + source.voltage(next));
-                residual(tree, &conductance, source.rd, mean, &voltages, &mut work);
-                trapezoid.solve(tree, &mut work);
-                for (v, change) in voltages.iter_mut().zip(&work) {
-                    *v += 2.0 * change;
-                }
-            }
+        if source.dt == 0.0 && k == 1 {
+            stepper.advance(source.voltage(next), true, &mut voltages, &mut work)?;
+        } else {
+            stepper.advance(0.5 * (source.voltage(time) + source.voltage(next)), false, &mut voltages, &mut work)?;
         }
         driver.push((next, voltages[0]));
 
@@ -436,7 +573,7 @@ pub fn speed_table() -> Result<Vec<SpeedRow>> {
     for nodes in [10, 100, 1000, 10_000] {
         let tree = ladder(nodes);
         let start = Instant::now();
-        let (solution, steps) = solve_counted(&tree, &source, &levels)?;
+        let (solution, steps) = solve_counted(&tree, &source, &levels, &[])?;
         rows.push(SpeedRow { nodes, steps, halvings: solution.halvings, seconds: start.elapsed().as_secs_f64() });
     }
     Ok(rows)
@@ -653,7 +790,7 @@ mod tests {
         let right = [2e-3, -1e-4, 3e-5, 0.0, 7e-4, -2e-4];
         let conductance: Vec<f64> = tree.resistance.iter().map(|r| if *r > 0.0 { 1.0 / r } else { 0.0 }).collect();
         let mut x = right.to_vec();
-        Factor::new(&tree, &conductance, rd, tau).solve(&tree, &mut x);
+        Factor::new(&tree, &tree.cap, &conductance, rd, tau).solve(&tree, &mut x);
 
         // (G + C / tau) x, edge by edge, against the right-hand side
         let mut product: Vec<f64> = tree.cap.iter().zip(&x).map(|(c, v)| c / tau * v).collect();
@@ -682,9 +819,9 @@ mod tests {
     fn a_sink_that_never_crosses_fails_by_name() {
         let tree = forked(200.0, 4000.0, ["a", "b"]);
         let source = Source { t0: 0.0, dt: 10.0 * PS, rd: 1000.0, edge: Edge::Rise, vdd: 1.8 };
-        let message = transient(&tree, &source, &levels(Edge::Rise), 0.2 * PS, 100.0 * PS).err().unwrap().0;
+        let message = transient(&tree, &source, &levels(Edge::Rise), &[], 0.2 * PS, 100.0 * PS).err().unwrap().0;
         assert!(message.starts_with("fork: sink b never crossed 1.4400 V"), "{message}");
-        assert!(transient(&tree, &source, &levels(Edge::Rise), 0.2 * PS, settling_horizon(&tree, &source, &levels(Edge::Rise), &elmore(&tree))).is_ok());
+        assert!(transient(&tree, &source, &levels(Edge::Rise), &[], 0.2 * PS, settling_horizon(&tree, &source, &levels(Edge::Rise), &elmore(&tree))).is_ok());
     }
 
     #[test]
@@ -722,6 +859,185 @@ mod tests {
         fails(&broken, &source, &rise, "fork: 3 names");
 
         fails(&one_node(0.0), &Source { dt: 0.0, ..source }, &rise, "one: dt, Rd times C and the Elmore delays are all 0");
+    }
+
+    /// Thresholds where the receivers switch before the output crossing on
+    /// a rising edge and after it on a falling one
+    fn early_input(edge: Edge) -> Levels {
+        Levels { input: 0.4, ..levels(edge) }
+    }
+
+    /// When a step behind `r` reaches a share `share` of its swing, into
+    /// `c1` until the share `switch` and `c2` beyond it
+    fn switched_step_crossing(share: f64, switch: f64, r: f64, c1: f64, c2: f64) -> f64 {
+        if share <= switch {
+            -r * c1 * (1.0 - share).ln()
+        } else {
+            -r * c1 * (1.0 - switch).ln() + r * c2 * ((1.0 - switch) / (1.0 - share)).ln()
+        }
+    }
+
+    /// The fork with `wire` farad at each sink node in place of its 20 fF
+    fn bare_fork(wire: f64) -> Tree {
+        let mut tree = forked(500.0, 3000.0, ["a", "b"]);
+        tree.cap[1] = wire;
+        tree.cap[2] = wire;
+        tree
+    }
+
+    #[test]
+    fn equal_capacitances_give_exactly_the_plain_capacitor() {
+        let wire = bare_fork(4.0 * FF);
+        let receivers = [Receiver { node: 1, before: 13.0 * FF, after: 13.0 * FF }, Receiver { node: 2, before: 7.0 * FF, after: 7.0 * FF }];
+        let mut plain = wire.clone();
+        plain.cap[1] += 13.0 * FF;
+        plain.cap[2] += 7.0 * FF;
+        for edge in [Edge::Rise, Edge::Fall] {
+            for dt in [0.0, 60.0 * PS] {
+                let source = Source { t0: 10.0 * PS, dt, rd: 800.0, edge, vdd: 1.8 };
+                let loaded = solve_loaded(&wire, &source, &early_input(edge), &receivers).unwrap();
+                assert_eq!(loaded, solve(&plain, &source, &early_input(edge)).unwrap(), "{edge:?} dt {dt}");
+            }
+        }
+    }
+
+    #[test]
+    fn a_switched_capacitor_behind_one_resistor_follows_its_closed_form() {
+        let r = 2000.0;
+        for (c1, c2) in [(10.0 * FF, 30.0 * FF), (30.0 * FF, 10.0 * FF)] {
+            for edge in [Edge::Rise, Edge::Fall] {
+                let levels = early_input(edge);
+                let source = Source { t0: 3.0 * PS, dt: 0.0, rd: r, edge, vdd: 1.8 };
+                let receiver = Receiver { node: 0, before: c1, after: c2 };
+                let timing = &solve_loaded(&one_node(0.0), &source, &levels, &[receiver]).unwrap().sinks[0];
+
+                // shares of the swing, falling levels mirrored
+                let progress = |level: f64| if edge == Edge::Rise { level } else { 1.0 - level };
+                let at = |level: f64| switched_step_crossing(progress(level), progress(levels.input), r, c1, c2);
+                let (first, second) = match edge {
+                    Edge::Rise => (levels.slew_lower, levels.slew_upper),
+                    Edge::Fall => (levels.slew_upper, levels.slew_lower),
+                };
+                let delay = at(levels.output);
+                let slew = at(second) - at(first);
+                let label = format!("{edge:?} {} fF then {} fF", c1 / FF, c2 / FF);
+                assert!((timing.delay - delay).abs() < 0.01 * PS, "{label}: delay {:?} against {delay}", timing.delay);
+                assert!((timing.slew - slew).abs() < 0.01 * PS, "{label}: slew {:?} against {slew}", timing.slew);
+            }
+        }
+
+        // the rising edge switches before its output crossing, the falling one after it
+        let rise = switched_step_crossing(0.5, 0.4, r, 10.0 * FF, 30.0 * FF);
+        let fall = switched_step_crossing(0.5, 0.6, r, 10.0 * FF, 30.0 * FF);
+        assert!(rise > r * 10.0 * FF * 2f64.ln() && rise < r * 30.0 * FF * 2f64.ln(), "{rise}");
+        assert!((fall - r * 10.0 * FF * 2f64.ln()).abs() < 1e-9 * PS, "{fall}");
+    }
+
+    #[test]
+    fn a_receiver_that_stays_short_of_its_threshold_keeps_its_first_capacitance() {
+        // The run ends at the 80 % crossing, before the node reaches 90 %
+        let wire = bare_fork(4.0 * FF);
+        for edge in [Edge::Rise, Edge::Fall] {
+            let levels = Levels { input: if edge == Edge::Rise { 0.9 } else { 0.1 }, ..levels(edge) };
+            let source = Source { t0: 0.0, dt: 40.0 * PS, rd: 1000.0, edge, vdd: 1.8 };
+            let mut plain = wire.clone();
+            plain.cap[2] += 10.0 * FF;
+            let expected = solve(&plain, &source, &levels).unwrap();
+            for after in [1.0 * FF, 100.0 * FF] {
+                let receiver = Receiver { node: 2, before: 10.0 * FF, after };
+                let loaded = solve_loaded(&wire, &source, &levels, &[receiver]).unwrap();
+                for (a, b) in loaded.sinks.iter().zip(&expected.sinks) {
+                    assert!((a.delay - b.delay).abs() < STEP_TOLERANCE && (a.slew - b.slew).abs() < STEP_TOLERANCE, "{edge:?} {after}: {a:?} {b:?}");
+                }
+            }
+        }
+    }
+
+    #[test]
+    fn a_loaded_sink_that_never_crosses_fails_by_name() {
+        let tree = bare_fork(4.0 * FF);
+        let receivers = [Receiver { node: 2, before: 10.0 * FF, after: 20.0 * FF }];
+        let source = Source { t0: 0.0, dt: 10.0 * PS, rd: 1000.0, edge: Edge::Rise, vdd: 1.8 };
+        let message = transient(&tree, &source, &early_input(Edge::Rise), &receivers, 0.2 * PS, 60.0 * PS).err().unwrap().0;
+        assert!(message.starts_with("fork: sink b never crossed 1.4400 V"), "{message}");
+        assert!(solve_loaded(&tree, &source, &early_input(Edge::Rise), &receivers).is_ok());
+    }
+
+    #[test]
+    fn receivers_that_switch_in_one_step_settle() {
+        // sixteen equal branches pass their threshold together, each way
+        // round, and a mixed pair on two equal branches
+        let star = |count: usize| Tree {
+            name: "star".into(),
+            names: (0..=count).map(|i| format!("n{i}")).collect(),
+            parent: vec![0; count + 1],
+            resistance: (0..=count).map(|i| if i == 0 { 0.0 } else { 400.0 }).collect(),
+            cap: vec![2.0 * FF; count + 1],
+            sinks: (1..=count).map(|i| (format!("s{i}"), i)).collect(),
+        };
+        for edge in [Edge::Rise, Edge::Fall] {
+            let source = Source { t0: 0.0, dt: 30.0 * PS, rd: 300.0, edge, vdd: 1.8 };
+            for (c1, c2) in [(1.0 * FF, 3.0 * FF), (3.0 * FF, 1.0 * FF)] {
+                let receivers: Vec<Receiver> = (1..=16).map(|node| Receiver { node, before: c1, after: c2 }).collect();
+                let solution = solve_loaded(&star(16), &source, &early_input(edge), &receivers).unwrap();
+                assert!(solution.sinks.iter().all(|s| s.delay == solution.sinks[0].delay), "{edge:?} {c1} {c2}");
+            }
+            let mixed = [Receiver { node: 1, before: 1.0 * FF, after: 3.0 * FF }, Receiver { node: 2, before: 3.0 * FF, after: 1.0 * FF }];
+            let solution = solve_loaded(&star(2), &source, &early_input(edge), &mixed).unwrap();
+            assert!(solution.sinks[0].delay != solution.sinks[1].delay, "{edge:?}: {solution:?}");
+        }
+    }
+
+    #[test]
+    fn one_step_keeps_the_charge_of_a_receiver_that_switches_inside_it() {
+        // 1.8 V behind 1 kohm into 10 fF until 0.9 V and 30 fF beyond, one
+        // step of 20 ps from 0 V, which lands past the threshold
+        let tree = one_node(0.0);
+        let receivers = [Receiver { node: 0, before: 10.0 * FF, after: 30.0 * FF }];
+        let charge = |v: f64| if v < 0.9 { 10.0 * FF * (v - 0.9) } else { 30.0 * FF * (v - 0.9) };
+        let stepper = |tries: usize| Stepper {
+            tree: &tree,
+            conductance: vec![0.0],
+            loads: Loads { receivers: &receivers, threshold: 0.9, rising: true },
+            rd: 1000.0,
+            step: 20.0 * PS,
+            tries,
+            trapezoid: None,
+            euler: None,
+        };
+        for euler in [true, false] {
+            let mut voltages = [0.0];
+            let mut work = [0.0];
+            let message = stepper(1).advance(1.8, euler, &mut voltages, &mut work).unwrap_err().0;
+            assert_eq!(message, "one: the receivers' sides of their threshold did not settle in 1 solves of one step");
+            assert_eq!(voltages, [0.0]);
+
+            stepper(2).advance(1.8, euler, &mut voltages, &mut work).unwrap();
+            let v = voltages[0];
+            assert!(v > 0.9 && v < 1.8, "{v}");
+            // backward Euler draws the current at the end of the step, the
+            // trapezoidal rule the mean of both ends
+            let current = if euler { (1.8 - v) / 1000.0 } else { (1.8 - 0.0 + 1.8 - v) / 2000.0 };
+            let delivered = current * 20.0 * PS;
+            assert!((charge(v) - charge(0.0) - delivered).abs() < 1e-12 * delivered, "euler {euler}: {v}");
+        }
+    }
+
+    #[test]
+    fn garbled_receivers_fail_by_name() {
+        let tree = bare_fork(4.0 * FF);
+        let source = Source { t0: 0.0, dt: 10.0 * PS, rd: 1000.0, edge: Edge::Rise, vdd: 1.8 };
+        let good = Receiver { node: 1, before: 10.0 * FF, after: 20.0 * FF };
+        let fails = |receivers: &[Receiver], start: &str| {
+            let message = solve_loaded(&tree, &source, &levels(Edge::Rise), receivers).unwrap_err().0;
+            assert!(message.starts_with(start), "{message}");
+        };
+        fails(&[good, Receiver { node: 3, ..good }], "fork: a receiver on node 3 lies outside the net's 3 nodes");
+        fails(&[Receiver { before: -1e-15, ..good }], "fork: the receiver on node a takes -1e-15 F before its threshold");
+        fails(&[Receiver { after: f64::NAN, ..good }], "fork: the receiver on node a takes NaN F after");
+        fails(&[Receiver { after: f64::INFINITY, ..good }], "fork: the receiver on node a takes inf F after");
+        fails(&[good, Receiver { node: 2, ..good }, Receiver { before: 1.0 * FF, ..good }], "fork: two receivers on node a");
+        assert!(solve_loaded(&tree, &source, &levels(Edge::Rise), &[good, Receiver { node: 2, ..good }]).is_ok());
     }
 
     #[test]

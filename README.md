@@ -35,7 +35,7 @@ On a fresh machine of the project's kind, two commands set everything up and run
 | `ustrip characterize --corner tt --sample signoff/sample.toml` | the CI sample: characterises every table of clkinv_2, the CLK to Q, D setup and D hold tables of dfrtp_4, the GATE setup of dlclkp_2 and the D setup of dlxtp_1 afresh, reads every other table from `lib/tt/ustrip_tt.lib`, and writes the merged library to `build/lib/tt/ustrip_tt.lib` |
 | `ustrip review-cases --corner tt` | runs the clock-gate runt and latch setup cases of the review against the written limits; a case that stands in `signoff/pending` is printed as a listed miss |
 | `ustrip wires` | draws every case of `tests/cases/wires.toml`, checks it with Magic's DRC, extracts it with Magic (with the wire and with its cells alone) and with kpex, folds the cells into their pin nodes, compares R and C against kpex, makes the hand checks, and writes the report with its histograms into `build/wires/report` (`--report reports` for the committed one); a net that misses must stand in `signoff/pending`. It writes each net's distributed network to `build/wires/CASE/network.rc` |
-| `ustrip hand-check --net` | the closed forms of the Elmore delay, the moments and pi and the solver, and the pi of every 500 and 2000 um straight wire against a line behind its contact stack, on the networks of the last `ustrip wires` |
+| `ustrip hand-check --net` | the closed forms of the Elmore delay, the moments and pi and the solver, the solver with a receiver that changes capacitance at its threshold against ngspice, and the pi of every 500 and 2000 um straight wire against a line behind its contact stack, on the networks of the last `ustrip wires` |
 | `ustrip solver-bench` | holds our solver to ngspice on every net of the last `ustrip wires`, both edges and five drivers, and prints `solver = FIGURE`, which fails above 1 (`--report reports` writes `reports/reduction.md`) |
 | `ustrip solver-speed` | times the solver on RC ladders of 10 to 10,000 nodes |
 
