@@ -16,6 +16,11 @@ use crate::{bail, err, Result};
 pub const STEP_TOLERANCE: f64 = 0.05 * PS;
 pub const MAX_HALVINGS: usize = 12;
 
+/// Most steps of one run. A sink behind a milliohm resistor sets a first
+/// step of attoseconds, and its run would fill the memory with the driver
+/// waveform before it ended.
+pub const MAX_STEPS: usize = 10_000_000;
+
 /// The shortest time scale of the stage over this is the first step
 const FIRST_STEP_DIVISOR: f64 = 50.0;
 
@@ -379,7 +384,11 @@ impl Stepper<'_> {
 /// the ramp is over. A step source takes its first step by backward Euler.
 fn transient(tree: &Tree, source: &Source, levels: &Levels, receivers: &[Receiver], step: f64, horizon: f64) -> Result<Run> {
     let grid = Grid::new(source, step);
-    let limit = grid.ramp_steps + (horizon / grid.step).ceil() as usize + 1;
+    let wanted = grid.ramp_steps as f64 + (horizon / grid.step).ceil() + 1.0;
+    if !(wanted <= MAX_STEPS as f64) {
+        bail!("{}: a step of {:.3e} s over {:.3e} s would take {wanted:.3e} steps, more than {MAX_STEPS}", tree.name, grid.step, horizon);
+    }
+    let limit = wanted as usize;
     let rising = source.edge == Edge::Rise;
     let (first_slew, second_slew) = levels.slew_voltages(source.vdd);
     let thresholds = [levels.output * source.vdd, first_slew, second_slew];
@@ -1049,5 +1058,14 @@ mod tests {
             let wire: f64 = tree.resistance.iter().sum();
             assert!((wire - if nodes > 1 { 2000.0 } else { 0.0 }).abs() < 1e-9);
         }
+    }
+
+    #[test]
+    fn a_run_of_too_many_steps_fails_by_name() {
+        // the nearest sink's Elmore delay is 5e-17 s against a run of about 1e-10 s
+        let tree = Tree::single_rc("tiny", 1e-3, 50.0 * FF);
+        let source = Source { t0: 0.0, dt: 100.0 * PS, rd: 1e3, edge: Edge::Rise, vdd: 1.8 };
+        let e = solve(&tree, &source, &levels(Edge::Rise)).unwrap_err();
+        assert!(e.to_string().starts_with("tiny:") && e.to_string().contains("steps"), "{e}");
     }
 }
