@@ -89,7 +89,7 @@ enum Command {
         /// cells to check
         #[arg(long = "cell", required_unless_present = "net")]
         cells: Vec<String>,
-        /// the reduction and solver closed forms, and the pi of every 500 and 2000 um straight wire of the last `ustrip wires`
+        /// the reduction and solver closed forms, the switched receiver against ngspice, and the pi of every 500 and 2000 um straight wire of the last `ustrip wires`
         #[arg(long)]
         net: bool,
         /// checks to run: capacitance, energy, leakage, constraints (default: all)
@@ -566,6 +566,8 @@ fn hand_check_net(corner_name: &str) -> Result<()> {
     let liberty_path = Path::new("build/lib").join(corner_name).join(format!("ustrip_{corner_name}.lib"));
     let liberty_text = std::fs::read_to_string(&liberty_path).map_err(|e| err!("{}: {e}", liberty_path.display()))?;
     checks.extend(ustrip::ceff::hand_checks(&liberty_text, &corner.header)?);
+    let runner = Runner::new(Path::new("build/runs/hand-check-net"));
+    checks.push(ustrip::net::bench::switched_load_check(&corner.header, &runner)?);
 
     // Distributed networks of the wire run
     let pdk = pdk_root()?;

@@ -551,7 +551,7 @@ fn played_deck(name: &str, stages: &[&Stage], nets: &[StageNet], corner: &Corner
         .zip(&trees)
         .map(|(stage, tree)| {
             let (source, zero) = stage.prediction.driver.ramp.source(corner.vdd);
-            Played { tree, source, zero }
+            Played { tree, source, zero, receivers: &[] }
         })
         .collect();
     write_sources(name, &format!("ustrip stage bench, played-back model: {name}"), &cases, &corner.header)
@@ -838,7 +838,7 @@ mod tests {
         let (source, zero) = ramp.source(1.8);
         let mut timed = tree.clone();
         timed.sinks.insert(0, (PIN_SINK.to_string(), 0));
-        let deck = write_sources("flat", "ustrip stage bench, played-back model: flat", &[Played { tree: &timed, source, zero }], &header).unwrap();
+        let deck = write_sources("flat", "ustrip stage bench, played-back model: flat", &[Played { tree: &timed, source, zero, receivers: &[] }], &header).unwrap();
         assert!(deck.text.contains(" dc ") && deck.text.contains(" uic"));
 
         let reference = Measured { net: 0, edge: Edge::Rise, row: 0, variant: 0, pin_delay: prediction.driver.pin_delay * 1.02, sinks: prediction.sinks.clone() };
