@@ -793,7 +793,8 @@ fn stage_bench_command(corner_name: &str, full: bool, report: Option<&Path>, lib
             runner.workers,
             liberty.display()
         );
-        let path = stage::report::write_report(&outcome, &run, full, folder)?;
+        let loads = stage::receiver_study(&outcome, &liberty_text, &corner)?;
+        let path = stage::report::write_report(&outcome, &loads, &run, full, folder)?;
         eprintln!("report {}", path.display());
     }
     println!("stage = {:.6}", outcome.stage.figure);

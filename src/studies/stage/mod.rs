@@ -13,10 +13,11 @@ use crate::ceff::{self, ArcTables, Driver};
 use crate::cells::{Arc, Cell, Edge, DELAY_KINDS};
 use crate::characterize::stimulus::row_edge;
 use crate::layout::Case;
-use crate::liberty::pin_attribute;
+use crate::liberty::{pin_attribute, receiver_capacitance};
 use crate::model::Corner;
 use crate::net::bench::{write_sources, Deck, Played};
 use crate::net::reduce::reduce;
+use crate::net::solver;
 use crate::net::tree::{pin_load, Tree};
 use crate::net::{Levels, SinkTiming};
 use crate::spice::{load_template, Job, Runner};
@@ -689,6 +690,85 @@ pub fn run(setup: &Setup, plan: &Plan, cases: &[Case]) -> Result<Outcome> {
     })
 }
 
+// Receiver loads
+
+/// The loads of a receiver pin that the report compares: the Liberty pin
+/// capacitance of the edge (our model), C1 alone, C2 alone, and C1 until
+/// the input's delay threshold with C2 after it
+pub const LOADS: [&str; 4] = ["pin capacitance", "C1 alone", "C2 alone", "C1 then C2"];
+
+/// The far-end errors of every load on one stage, in the order of `LOADS`,
+/// and the receiver's C1 and C2 for the edge
+#[derive(Debug, Clone, PartialEq)]
+pub struct LoadErrors {
+    pub stage: usize,
+    pub pin_load: f64,
+    pub c1: f64,
+    pub c2: f64,
+    pub errors: [Errors; 4],
+}
+
+/// Our solver on `tree` with `receivers`, driven by the stage's fitted
+/// ramp, every delay from the driver's input crossing
+fn solved(name: &str, driver: &Driver, tree: &Tree, receivers: &[solver::Receiver], levels: &Levels, vdd: f64) -> Result<Vec<SinkTiming>> {
+    let (source, origin) = driver.ramp.source(vdd);
+    let solution = solver::solve_loaded(tree, &source, levels, receivers).map_err(|e| err!("{name}: {e}"))?;
+    let shift = source.input_crossing(levels) - origin;
+    Ok(solution.sinks.into_iter().map(|sink| SinkTiming { delay: sink.delay + shift, ..sink }).collect())
+}
+
+/// The stage's sinks with each load of `LOADS` past the first, the driver
+/// as our model fits it with the pin capacitance, so that only the load at
+/// the sinks differs
+pub fn receiver_loads(stage: &Stage, net: &StageNet, c1: f64, c2: f64, levels: &Levels, vdd: f64) -> Result<[Vec<SinkTiming>; 3]> {
+    let driver = &stage.prediction.driver;
+    let single = |load: f64| -> Result<Vec<SinkTiming>> {
+        let mut tree = net.bare.clone();
+        for &(_, node) in &net.bare.sinks {
+            tree.cap[node] += load;
+        }
+        solved(&stage.name, driver, &tree, &[], levels, vdd)
+    };
+    let receivers: Vec<solver::Receiver> = net.bare.sinks.iter().map(|&(_, node)| solver::Receiver { node, before: c1, after: c2 }).collect();
+    Ok([single(c1)?, single(c2)?, solved(&stage.name, driver, &net.bare, &receivers, levels, vdd)?])
+}
+
+/// Every stage on a tree judged with each load of `LOADS`. The receivers'
+/// C1 and C2 come from the Liberty's `receiver_capacitance`, which must be
+/// there.
+pub fn receiver_study(outcome: &Outcome, liberty: &str, corner: &Corner) -> Result<Vec<LoadErrors>> {
+    let mut study = Vec::new();
+    for judged in &outcome.judged {
+        let stage = &outcome.stages[judged.stage];
+        let net = &outcome.nets[stage.net];
+        if net.case.branch.is_none() {
+            continue;
+        }
+        let (c1, c2) = receiver_capacitance(liberty, &net.case.receiver.cell, &net.case.receiver.pin, stage.edge).map_err(|e| err!("{}: {e}", stage.name))?;
+        let levels = Levels::new(&corner.header, stage.edge)?;
+        let [first, second, both] = receiver_loads(stage, net, c1, c2, &levels, corner.vdd)?;
+        let pin = stage.prediction.driver.pin_delay;
+        let reference = &judged.reference;
+        let sink = net.bare.sinks[0].1;
+        study.push(LoadErrors {
+            stage: judged.stage,
+            pin_load: net.loaded(stage.edge).cap[sink] - net.bare.cap[sink],
+            c1,
+            c2,
+            errors: [
+                judged.ours,
+                judge(&format!("{} with C1", stage.name), pin, &first, reference)?,
+                judge(&format!("{} with C2", stage.name), pin, &second, reference)?,
+                judge(&format!("{} with C1 then C2", stage.name), pin, &both, reference)?,
+            ],
+        });
+    }
+    if study.is_empty() {
+        bail!("no stage of the run lies on a tree, so the receiver loads can't be compared");
+    }
+    Ok(study)
+}
+
 fn slew_text(slews: &[(Edge, f64)]) -> String {
     slews.iter().map(|(edge, slew)| format!("{} {:.1} ps", sense(*edge), slew / PS)).collect::<Vec<_>>().join(", ")
 }
@@ -906,5 +986,27 @@ mod tests {
         let eight: Vec<&StageNet> = std::iter::repeat_n(&small, 8).collect();
         let sizes: Vec<usize> = pack(&arc, &eight, &[0; 8]).iter().map(Vec::len).collect();
         assert_eq!(sizes, vec![DEVICES_PER_DECK / 39, 16 - DEVICES_PER_DECK / 39]);
+    }
+
+    #[test]
+    fn every_receiver_load_gives_the_model_back_when_c1_and_c2_are_its_pin_load() {
+        let header = test_header("tt");
+        let levels = Levels::new(&header, Edge::Rise).unwrap();
+        let pin_load = 5.0 * FF;
+        let mut net = net_of(40.0 * FF);
+        let sink = net.bare.sinks[0].1;
+        net.rise.cap[sink] += pin_load;
+        let prediction = predict("n", &gentle_tables(), &net.rise, Edge::Rise, 30.0 * PS, &levels, 1.8).unwrap();
+        let stage = Stage { name: "n".into(), arc: 0, net: 0, edge: Edge::Rise, slew: 30.0 * PS, target: 0, prediction };
+        for timings in receiver_loads(&stage, &net, pin_load, pin_load, &levels, 1.8).unwrap() {
+            let (ours, theirs) = (&stage.prediction.sinks[0], &timings[0]);
+            assert!((ours.delay - theirs.delay).abs() < 1e-15 && (ours.slew - theirs.slew).abs() < 1e-15, "{ours:?} {theirs:?}");
+        }
+
+        // A single sink reaches its delay threshold before its load changes,
+        // so the two-piece delay is C1's, and its slew lies between
+        let [first, second, both] = receiver_loads(&stage, &net, 2.0 * FF, 8.0 * FF, &levels, 1.8).unwrap();
+        assert!((both[0].delay - first[0].delay).abs() < 0.05 * PS && first[0].delay < second[0].delay, "{first:?} {both:?} {second:?}");
+        assert!(first[0].slew < both[0].slew && both[0].slew < second[0].slew, "{first:?} {both:?} {second:?}");
     }
 }

@@ -9,7 +9,7 @@ use crate::units::{FF, PS};
 use crate::wires::report::{draw_histogram, Labels};
 use crate::{bail, err, Result};
 
-use super::{error_figure, Errors, Judged, Outcome, Stage};
+use super::{error_figure, Errors, Judged, LoadErrors, Outcome, Stage, LOADS};
 
 pub const REPORT_FILE: &str = "stage.md";
 pub const FAR_END_FILE: &str = "stage_far_end.svg";
@@ -55,8 +55,9 @@ fn worst_of(errors: &Errors) -> f64 {
 }
 
 /// Writes `stage.md` and its histograms into `folder`. `run` names the
-/// command and commit that made the figures.
-pub fn write_report(outcome: &Outcome, run: &str, full: bool, folder: &Path) -> Result<PathBuf> {
+/// command and commit that made the figures, and `loads` compares the
+/// receiver loads on the trees.
+pub fn write_report(outcome: &Outcome, loads: &[LoadErrors], run: &str, full: bool, folder: &Path) -> Result<PathBuf> {
     if run.trim().is_empty() {
         bail!("the stage report needs the run that made it");
     }
@@ -146,6 +147,9 @@ pub fn write_report(outcome: &Outcome, run: &str, full: bool, folder: &Path) -> 
         text.push_str(&stage_row(&outcome.arcs[stage.arc].name, &outcome.nets[stage.net].case.name, stage, judged));
     }
 
+    text.push_str(&worst_table(outcome));
+    text.push_str(&loads_section(outcome, loads));
+
     if !outcome.skipped.is_empty() {
         text.push_str("\n## Nets an arc can't drive\n\n");
         for line in &outcome.skipped {
@@ -179,6 +183,117 @@ pub fn stage_row(arc: &str, net: &str, stage: &Stage, judged: &Judged) -> String
         errors_text(&judged.played_errors),
         errors_text(&judged.lumped),
     )
+}
+
+/// Our model's far-end figures on the trees with each receiver load
+fn loads_section(outcome: &Outcome, loads: &[LoadErrors]) -> String {
+    let mut text = String::from(
+        "\n## Receiver loads\n\n\
+         Every stage on a tree is solved again with the ramp that our model fits, and the sinks loaded in four ways: \
+         the Liberty pin capacitance of the edge (the model above), C1 alone, C2 alone, and C1 until the sink passes \
+         the input's delay threshold with C2 after it. C1 is the charge into the pin up to the threshold over the \
+         swing up to it, and C2 the charge from there until the cell settles over the rest of the swing, both from \
+         the Liberty's `receiver_capacitance`. Each figure is the worst far-end error of the stage.\n\n\
+         | load | worst delay | worst slew | mean size, delay | mean size, slew |\n|---|---|---|---|---|\n",
+    );
+    let count = loads.len().max(1) as f64;
+    let worst = |values: &[f64]| values.iter().fold(0.0_f64, |w, &v| if v.abs() > w.abs() { v } else { w });
+    let mean = |values: &[f64]| values.iter().map(|v| v.abs()).sum::<f64>() / count;
+    for (k, name) in LOADS.iter().enumerate() {
+        let delays: Vec<f64> = loads.iter().map(|l| l.errors[k].delay).collect();
+        let slews: Vec<f64> = loads.iter().map(|l| l.errors[k].slew).collect();
+        writeln!(text, "| {name} | {:+.3} | {:+.3} | {:.3} | {:.3} |", worst(&delays), worst(&slews), mean(&delays), mean(&slews)).unwrap();
+    }
+
+    text.push_str("\n| receiver | edge | pin capacitance fF | C1 fF | C2 fF |\n|---|---|---|---|---|\n");
+    let mut seen: Vec<(String, Edge)> = Vec::new();
+    for load in loads {
+        let stage = &outcome.stages[load.stage];
+        let case = &outcome.nets[stage.net].case;
+        let receiver = format!("{} {}", case.receiver.cell.strip_prefix("sky130_fd_sc_hd__").unwrap_or(&case.receiver.cell), case.receiver.pin);
+        if seen.contains(&(receiver.clone(), stage.edge)) {
+            continue;
+        }
+        writeln!(text, "| {receiver} | {} | {:.3} | {:.3} | {:.3} |", sense(stage.edge), load.pin_load / FF, load.c1 / FF, load.c2 / FF).unwrap();
+        seen.push((receiver, stage.edge));
+    }
+
+    text.push_str("\n| stage |");
+    for name in LOADS {
+        write!(text, " {name} delay | {name} slew |").unwrap();
+    }
+    text.push_str("\n|---|");
+    text.push_str(&"---|---|".repeat(LOADS.len()));
+    text.push('\n');
+    for load in loads {
+        write!(text, "| {} |", outcome.stages[load.stage].name).unwrap();
+        for errors in &load.errors {
+            write!(text, " {:+.3} | {:+.3} |", errors.delay, errors.slew).unwrap();
+        }
+        text.push('\n');
+    }
+    text
+}
+
+/// Rows in the table of the worst stages
+pub const WORST_ROWS: usize = 12;
+
+/// Our model's largest figure of one stage, with the values it compares:
+/// (figure, what, ngspice, ours, played back, lumped)
+fn largest_of(stage: &Stage, judged: &Judged) -> (f64, String, f64, f64, f64, f64) {
+    let prediction = &stage.prediction;
+    let mut best = (
+        error_figure(prediction.driver.pin_delay, judged.reference.pin_delay),
+        "driver-pin delay".to_string(),
+        judged.reference.pin_delay,
+        prediction.driver.pin_delay,
+        judged.played_pin,
+        prediction.lumped_delay,
+    );
+    for (k, measured) in judged.reference.sinks.iter().enumerate() {
+        let (ours, played) = (&prediction.sinks[k], &judged.played[k]);
+        for (what, reference, predicted, back, lumped) in [
+            ("delay", measured.delay, ours.delay, played.delay, prediction.lumped_delay),
+            ("slew", measured.slew, ours.slew, played.slew, prediction.lumped_slew),
+        ] {
+            let figure = error_figure(predicted, reference);
+            if figure.abs() > best.0.abs() {
+                best = (figure, format!("{} {what}", measured.sink), reference, predicted, back, lumped);
+            }
+        }
+    }
+    best
+}
+
+/// The stages where our model is furthest from ngspice, in picoseconds
+fn worst_table(outcome: &Outcome) -> String {
+    let mut rows: Vec<(f64, String)> = outcome
+        .judged
+        .iter()
+        .map(|judged| {
+            let stage = &outcome.stages[judged.stage];
+            let (figure, what, reference, ours, played, lumped) = largest_of(stage, judged);
+            let row = format!(
+                "| {} | {what} | {:.2} | {:.2} | {:.2} | {:.2} | {figure:+.3} |\n",
+                stage.name,
+                reference / PS,
+                ours / PS,
+                played / PS,
+                lumped / PS
+            );
+            (figure.abs(), row)
+        })
+        .collect();
+    rows.sort_by(|a, b| b.0.total_cmp(&a.0));
+    let mut text = format!(
+        "\n## Worst stages\n\nThe {} stages where our model is furthest from ngspice, each at its largest figure, in ps.\n\n\
+         | stage | where | ngspice | ours | played back | lumped | figure |\n|---|---|---|---|---|---|---|\n",
+        WORST_ROWS.min(rows.len())
+    );
+    for (_, row) in rows.iter().take(WORST_ROWS) {
+        text.push_str(row);
+    }
+    text
 }
 
 /// The stages of our model over the bound, and the arcs they belong to
