@@ -285,6 +285,7 @@ fn extract_cells(cells: &[String]) -> Result<()> {
 
 fn characterize_command(corner_name: &str, cell_names: &[String], sample_path: Option<&Path>) -> Result<()> {
     let started = Instant::now();
+    let (commit, date) = run_stamp();
     let corner = load_corner(corner_name)?;
     let runner = Runner::new(Path::new("build/runs/characterize"));
     let setup = Setup { corner: &corner, netlists: absolute("build/extracted")?, decks: PathBuf::from("decks"), runner: &runner };
@@ -440,9 +441,8 @@ fn characterize_command(corner_name: &str, cell_names: &[String], sample_path: O
     } else {
         format!("The target is {CPU_TARGET:.0} CPU s a cell, which {} missed.\n\n", over.join(", "))
     };
-    let (commit, date) = run_stamp();
     let mut report = format!(
-        "# Characterisation at {corner_name}\n\nThis report was written by `{command}` at commit {commit} on {date}, which ran on {} workers \
+        "# Characterisation at {corner_name}\n\nThis report was written by `{command}`, started at commit {commit} on {date}, which ran on {} workers \
          and took {:.0} s of wall time. CPU time counts ngspice and the program together.\n\n\
          Delay points are the grid and centre points of every delay arc, and check points the entries of \
          every check table, each its own search.\n\n\
