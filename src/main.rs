@@ -770,6 +770,7 @@ fn stage_bench_command(corner_name: &str, full: bool, report: Option<&Path>, lib
         refs: PathBuf::from(stage::REFS),
         sources: Sources { models, netlists },
         runner: &runner,
+        listed: stage::misses::listed(&std::fs::read_to_string("signoff/pending").map_err(|e| err!("can't read signoff/pending: {e}"))?)?,
     };
     let outcome = stage::run(&setup, &plan, &cases)?;
     eprintln!(

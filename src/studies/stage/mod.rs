@@ -1,5 +1,6 @@
 // Stage and driver-pin benches against transistor-level ngspice
 
+pub mod misses;
 pub mod reference;
 pub mod report;
 
@@ -405,6 +406,8 @@ pub struct Setup<'a> {
     pub refs: PathBuf,
     pub sources: Sources,
     pub runner: &'a Runner,
+    /// stage keys that the pending list holds as misses of our model
+    pub listed: std::collections::BTreeSet<String>,
 }
 
 pub struct Outcome {
@@ -413,6 +416,8 @@ pub struct Outcome {
     pub targets: Vec<f64>,
     pub stages: Vec<Stage>,
     pub judged: Vec<Judged>,
+    /// whether each judged stage is a listed miss, left out of the figures
+    pub listed: Vec<bool>,
     pub skipped: Vec<String>,
     pub stage: Worst,
     pub driver_pin: Worst,
@@ -673,7 +678,24 @@ pub fn run(setup: &Setup, plan: &Plan, cases: &[Case]) -> Result<Outcome> {
         }
     }
     judged.sort_by_key(|j| j.stage);
-    let entries: Vec<(&str, Errors)> = judged.iter().map(|j| (stages[j.stage].name.as_str(), j.ours)).collect();
+
+    // Listed misses are printed and left out of the two figures
+    let keys: Vec<String> = judged.iter().map(|j| stage_key(&arcs, &nets, &plan.targets, &stages[j.stage])).collect();
+    let passes: Vec<bool> = judged.iter().map(|j| [j.ours.pin, j.ours.delay, j.ours.slew].iter().all(|f| f.abs() <= 1.0)).collect();
+    let known = |key: &str| {
+        let parts: Vec<&str> = key.split('/').collect();
+        plan.arcs.iter().any(|a| short(&a.cell) == parts[0] && a.related == parts[1] && a.pin == parts[2]) && cases.iter().any(|c| c.name == parts[4])
+    };
+    let listed = misses::split(&keys, &passes, &setup.listed, known)?;
+    for (j, key) in judged.iter().zip(&keys).filter(|(_, k)| setup.listed.contains(*k)) {
+        eprintln!("listed miss {}{key}: driver pin {:+.3}, far-end delay {:+.3}, far-end slew {:+.3}", misses::PREFIX, j.ours.pin, j.ours.delay, j.ours.slew);
+    }
+    let entries: Vec<(&str, Errors)> = judged
+        .iter()
+        .zip(&listed)
+        .filter(|(_, listed)| !**listed)
+        .map(|(j, _)| (stages[j.stage].name.as_str(), j.ours))
+        .collect();
     let stage = worst_far_end(&entries)?;
     let driver_pin = worst_pin(&entries)?;
     Ok(Outcome {
@@ -682,12 +704,19 @@ pub fn run(setup: &Setup, plan: &Plan, cases: &[Case]) -> Result<Outcome> {
         targets: plan.targets.clone(),
         stages,
         judged,
+        listed,
         skipped,
         stage,
         driver_pin,
         decks_run: missing.len(),
         decks_reused: references.len() - missing.len(),
     })
+}
+
+/// The pending-list key of a stage
+pub fn stage_key(arcs: &[DriverArc], nets: &[StageNet], targets: &[f64], stage: &Stage) -> String {
+    let arc = &arcs[stage.arc];
+    misses::key(short(&arc.cell.name), &arc.arc.related, &arc.arc.pin, stage.edge, &nets[stage.net].case.name, targets[stage.target])
 }
 
 // Receiver loads

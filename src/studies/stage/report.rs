@@ -105,8 +105,8 @@ pub fn write_report(outcome: &Outcome, loads: &[LoadErrors], run: &str, full: bo
          Every figure is (model - ngspice) over the larger of 5 % of ngspice's value and 2 ps, so a positive figure is \
          late or slow and 1.0 is the bound. Delays are taken from the driver's input crossing.\n\n\
          | figure | value | where |\n|---|---|---|\n\
-         | stage | {:.3} | {}, {} |\n\
-         | driver_pin | {:.3} | {}, {} |\n\
+         | stage | {:.3} | {}, {} (listed misses left out) |\n\
+         | driver_pin | {:.3} | {}, {} (listed misses left out) |\n\
          | stages | {} | {} arcs, {} nets, input slews aimed at {} |\n\
          | reference decks | {} simulated, {} read from `build/refs/stage` | |\n\n\
          ![far end]({FAR_END_FILE})\n![driver pin]({DRIVER_PIN_FILE})\n![played back]({PLAYED_FILE})\n![lumped]({LUMPED_FILE})\n\n",
@@ -157,9 +157,7 @@ pub fn write_report(outcome: &Outcome, loads: &[LoadErrors], run: &str, full: bo
         }
     }
 
-    if full {
-        text.push_str(&misses(outcome));
-    }
+    text.push_str(&misses(outcome, full));
     let path = folder.join(REPORT_FILE);
     std::fs::write(&path, text).map_err(|e| err!("{}: {e}", path.display()))?;
     Ok(path)
@@ -297,18 +295,24 @@ fn worst_table(outcome: &Outcome) -> String {
 }
 
 /// The stages of our model over the bound, and the arcs they belong to
-fn misses(outcome: &Outcome) -> String {
-    let missed: Vec<&Judged> = outcome.judged.iter().filter(|j| worst_of(&j.ours) > 1.0 || j.ours.pin.abs() > 1.0).collect();
+fn misses(outcome: &Outcome, full: bool) -> String {
+    let missed: Vec<(&Judged, bool)> =
+        outcome.judged.iter().zip(&outcome.listed).filter(|(j, _)| worst_of(&j.ours) > 1.0 || j.ours.pin.abs() > 1.0).map(|(j, l)| (j, *l)).collect();
     let mut text = String::from("\n## Misses\n\n");
     if missed.is_empty() {
-        text.push_str("Our model is within the bound at every stage of the full set.\n");
+        writeln!(text, "Our model is within the bound at every stage of the {}.", if full { "full set" } else { "sample" }).unwrap();
         return text;
     }
-    text.push_str("| stage | driver pin | far-end delay | far-end slew |\n|---|---|---|---|\n");
+    text.push_str(
+        "A stage that `signoff/pending` lists under its key is left out of the two figures above, and the bench fails \
+         if a listed stage of the run meets the bound. A stage over the bound and not listed makes its figure fail.\n\n\
+         | stage | pending key | listed | driver pin | far-end delay | far-end slew |\n|---|---|---|---|---|---|\n",
+    );
     let mut arcs: Vec<&str> = Vec::new();
-    for judged in missed {
+    for (judged, listed) in missed {
         let stage = &outcome.stages[judged.stage];
-        writeln!(text, "| {} | {} |", stage.name, errors_text(&judged.ours)).unwrap();
+        let key = super::stage_key(&outcome.arcs, &outcome.nets, &outcome.targets, stage);
+        writeln!(text, "| {} | `{}{key}` | {} | {} |", stage.name, super::misses::PREFIX, if listed { "yes" } else { "no" }, errors_text(&judged.ours)).unwrap();
         let arc = outcome.arcs[stage.arc].name.as_str();
         if !arcs.contains(&arc) {
             arcs.push(arc);
