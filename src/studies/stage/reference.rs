@@ -32,8 +32,9 @@ pub const SETTLED_SHARE: f64 = 0.01;
 
 /// Run after the edge: the input ramp, a nanosecond, 30 kohm times the net's
 /// capacitance (the allowance of the characterisation's delay runs), and
-/// five times the wire's own Elmore delay, by which every node has passed
-/// 80 % of its swing (Markov's inequality, as in the solver bench).
+/// five times the wire's own Elmore delay, by which a step through the wire
+/// alone has passed 80 % of its swing at every node (Markov's inequality,
+/// as in the solver bench).
 const RUN_FLOOR: f64 = 1.0 * NS;
 const RUN_OHM: f64 = 30e3;
 const RUN_ELMORES: f64 = 5.0;
@@ -44,7 +45,7 @@ const RUN_ELMORES: f64 = 5.0;
 /// the one before, until it reaches the largest step. On a deck of
 /// nand2_1 driving three nets with 26 receiver cells, a 7 ps start gave
 /// every crossing within 0.19 ps of a run with a 0.5 ps largest step, in
-/// 1096 time points, where 600 points 7 ps apart took 2795 for 0.09 ps.
+/// 725 time points, where 600 points 7 ps apart took 2795 for 0.09 ps.
 const GRID_GROWTH: f64 = 1.015;
 
 /// A file that a deck reads. The deck names it by its path and the cache
