@@ -787,11 +787,11 @@ fn stage_bench_command(corner_name: &str, full: bool, report: Option<&Path>, lib
     if let Some(folder) = report {
         let (commit, date) = run_stamp();
         let run = format!(
-            "`ustrip stage-bench{} --report {}` on {} workers, commit {commit}, {date}, with the networks of `ustrip wires` and the tables of `{}`",
+            "`ustrip stage-bench{} --liberty {} --report {}` on {} workers, commit {commit}, {date}, with the networks of `ustrip wires`",
             if full { " --full" } else { "" },
+            liberty.display(),
             folder.display(),
-            runner.workers,
-            liberty.display()
+            runner.workers
         );
         let loads = stage::receiver_study(&outcome, &liberty_text, &corner)?;
         let path = stage::report::write_report(&outcome, &loads, &run, full, folder)?;
