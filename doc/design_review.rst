@@ -473,3 +473,77 @@ is not built yet names its pending row in ``signoff/pending``.
      - The corners stand in ``signoff/pending`` under keys of our own, ``unbuilt:corner-ss`` and
        ``unbuilt:corner-ff``, each saying why it left its signoff key.
      - ``signoff run signoff/ustrip.toml`` in CI (SIGNOFF OPEN, liberty 28 of 28).
+   * - 51
+     - On the 2000 um shielded nets the Thevenin ramp behind ``Rd`` from the slew slope makes the far-end
+       slew 10 to 16 % slow (dfrtp_4 CLK to Q fall on ``m2_min_2000_shielded``: 909 ps against 782 ps) and
+       the driver-pin delay about 5 % fast. The played-back ramp in ngspice gives our solver's figures within
+       0.03 ps, so the error is the driver model's: one resistance holds the whole edge, while the
+       transistors drive the wire's tail harder than the slope suggests.
+     - high
+     - None in this release; the current-source driver of the next release replaces the ramp. Each such
+       stage stands in ``signoff/pending`` under ``miss:stage:KEY`` with its figures and is left out of the
+       ``stage`` and ``driver_pin`` figures, and the bench fails if a listed stage of its run meets the
+       bound.
+     - ``ustrip stage-bench`` (sample in CI, ``--full`` for ``reports/stage.md``); unit tests of the
+       listed-miss rows (garbled key, a listed stage that passes, a key that names nothing)
+   * - 52
+     - On short nets where the receiver pins are a large share of the load (``clk_tree_4``,
+       ``ring_fan_8``, ``m2_2x_100_open``), falling edges are 6 to 8 % slow at the pin and the far end,
+       and the lumped table at C_total is as slow: the receivers take less charge before their threshold
+       than their pin capacitance. No load definition fixes both figures on every tree (C1 alone fixes
+       ``clk_tree_4`` and moves ``ring_fan_8``'s slew out, C1 then C2 the other way round).
+     - medium
+     - ``capacitance`` stays the model's receiver load. The two receiver capacitances of every input pin
+       and edge are characterised and written in Liberty, and the stage report compares the four loads;
+       the stages stand in ``signoff/pending``.
+     - stage report, Receiver loads; ``review:pin-capacitance-window`` closed with these figures
+   * - 53
+     - One reference deck an arc put up to 64 dfrtp_4 receivers in one circuit, and ngspice's subcircuit
+       expansion grows with the square of the transistor count (6.1 s for 16 dfrtp_4, 118 s for 64), so
+       the sample took 976 s on 3 cores.
+     - medium
+     - A reference deck holds at most 600 transistors, so a ``cg_trunk_16`` instance stands alone; the
+       sample's figures were unchanged (3.257 both ways) and it took about 300 s.
+     - stage sample in CI, its time in the closing note
+   * - 54
+     - OpenSTA and Yosys read a misnamed ``receiver_capacitance3_fall`` with no warning, so a clean read
+       says nothing about the receiver groups.
+     - low
+     - Our reader takes exactly the four names, the CI sample's rebuild fails on a pin without the group,
+       and the capacitance hand check simulates C1 and C2 of each edge in its own deck.
+     - reader unit tests; ``ustrip hand-check --check capacitance``
+   * - 55
+     - A sink behind a milliohm resistor sets a first solver step of attoseconds, and the run filled the
+       memory with the driver waveform.
+     - medium
+     - A run of more than ten million steps fails by the net's name.
+     - unit test ``a_run_of_too_many_steps_fails_by_name``
+   * - 56
+     - ngspice writes ``C = 'expression'`` as a behavioural current of the expression times dv/dt; a step
+       into 10 fF then 20 fF landed 4.1 fs from the closed form.
+     - low
+     - The switched receiver of the hand check is written as plain capacitors on a charge node, which
+       lands within 0.7 fs.
+     - unit test ``a_switched_capacitor_deck_follows_the_closed_form``; switched receiver hand check
+   * - 57
+     - A slow input into a light load gives a negative delay, so the fitted ramp starts before the
+       driver's input crossing, which a solver source can't.
+     - low
+     - The source's frame is moved so that it starts at 0, and every delay is counted from the moved
+       input crossing.
+     - unit test ``a_negative_start_moves_the_source_frame``
+   * - 58
+     - The stages that the specification names for the ``ceff_total`` and ``pi_swap`` faults
+       (clkinv_2 on ``m1_min_2000_shielded``) are listed misses, so they can't catch a fault.
+     - medium
+     - Both faults are caught on the kept stages of the sample (clkinv_2 fall on ``m1_min_500_shielded``
+       the furthest, 1.225 and 1.186), and ``rd_swap`` fails ``stage`` by a figure on every falling arc
+       whose swapped ``Rd`` leaves no ramp to fit.
+     - ``[[fault]]`` entries ``ceff_total``, ``pi_swap`` and ``rd_swap`` in the sign-off
+   * - 59
+     - The solver multiplies a measured slew by the slew derate, while the tables and the stage
+       reference divide by it.
+     - low
+     - None yet: the kit's header gives a derate of 1.0, so no figure moves, and ``Levels`` takes a
+       derate only in (0, 1].
+     - named here; no test

@@ -30,17 +30,18 @@ On a fresh machine of the project's kind, two commands set everything up and run
 
 | command | what it does |
 |---|---|
-| `scripts/main` | checks the tools, builds, extracts the cells with Magic, characterises every cell file at tt into `build/lib/tt/ustrip_tt.lib`, runs the hand checks of pin capacitance, energy, leakage and checks, maps both test designs with Yosys, reports the clock-gating check, holds the timed path to ngspice, extracts the test wires into `reports/extraction.md`, makes the net hand checks, holds the solver to ngspice into `reports/reduction.md`, and runs the sign-off |
-| `scripts/test` | the tests as CI runs them (`.ci/run` calls it): unit tests, extraction, the CI sample below, the hand checks, the review cases, the design mappings, the clock-gating check and the timed path, the test wires, the net hand checks, the solver bench, the pending-list check and the sign-off, with the time of each step |
+| `scripts/main` | checks the tools, builds, extracts the cells with Magic, characterises every cell file at tt into `build/lib/tt/ustrip_tt.lib`, runs the hand checks of pin capacitance, energy, leakage and checks, maps both test designs with Yosys, reports the clock-gating check, holds the timed path to ngspice, extracts the test wires into `reports/extraction.md`, makes the net hand checks, holds the solver to ngspice into `reports/reduction.md`, runs the full set of stages into `reports/stage.md`, and runs the sign-off |
+| `scripts/test` | the tests as CI runs them (`.ci/run` calls it): unit tests, extraction, the CI sample below, the hand checks, the review cases, the design mappings, the clock-gating check and the timed path, the test wires, the net hand checks, the solver bench, the pending-list check and the sign-off (which runs the stage sample and the planted faults), with the time of each step |
 | `ustrip characterize --corner tt --sample signoff/sample.toml` | the CI sample: characterises every table of clkinv_2, the CLK to Q, D setup and D hold tables of dfrtp_4, the GATE setup of dlclkp_2 and the D setup of dlxtp_1 afresh, reads every other table from `lib/tt/ustrip_tt.lib`, and writes the merged library to `build/lib/tt/ustrip_tt.lib` |
 | `ustrip review-cases --corner tt` | runs the clock-gate runt and latch setup cases of the review against the written limits; a case that stands in `signoff/pending` is printed as a listed miss |
 | `ustrip wires` | draws every case of `tests/cases/wires.toml`, checks it with Magic's DRC, extracts it with Magic (with the wire and with its cells alone) and with kpex, folds the cells into their pin nodes, compares R and C against kpex, makes the hand checks, and writes the report with its histograms into `build/wires/report` (`--report reports` for the committed one); a net that misses must stand in `signoff/pending`. It writes each net's distributed network to `build/wires/CASE/network.rc` |
 | `ustrip hand-check --net` | the closed forms of the Elmore delay, the moments and pi and the solver, the solver with a receiver that changes capacitance at its threshold against ngspice, and the pi of every 500 and 2000 um straight wire against a line behind its contact stack, on the networks of the last `ustrip wires` |
 | `ustrip solver-bench` | holds our solver to ngspice on every net of the last `ustrip wires`, both edges and five drivers, and prints `solver = FIGURE`, which fails above 1 (`--report reports` writes `reports/reduction.md`) |
 | `ustrip solver-speed` | times the solver on RC ladders of 10 to 10,000 nodes |
+| `ustrip stage-bench` | drives every net of the CI sample in `tests/cases/stage.toml` with every driver arc that can drive it, in our model (Thevenin ramp, Ceff, our solver) and in ngspice with the transistor driver, the full RC network and the receiver cells, and prints `stage = FIGURE` and `driver_pin = FIGURE`; stages listed as `miss:stage:` in `signoff/pending` are printed and left out of both figures. `--full` takes every arc on every net at two input slews, `--report reports` writes `reports/stage.md` |
 
 The committed `lib/tt/ustrip_tt.lib` is the output of `ustrip characterize --corner tt`, the full run
-that `scripts/main` makes, which took 13536 CPU s (3580 s on 7 workers, `reports/characterize.md`) and
+that `scripts/main` makes, which took 9099 CPU s (4540 s on 5 workers, `reports/characterize.md`) and
 which CI can't afford. Copy `build/lib/tt/ustrip_tt.lib` over it after a full run that changes it. The
 merged library of the CI sample holds the cells of the committed one in the same order, so it differs
 from it only where a fresh table does, and the sign-off holds the committed file to it. A cell that
@@ -55,7 +56,7 @@ cases and the sign-off on the CI sample's library.
 
 | figure | result |
 |---|---|
-| sign-off | SIGNOFF OPEN in the CI run of this release: lock, rebuilt, liberty, logic (8 of 8), arcs (196 of 196 items), reference and faults (2 of 2) pass, and spec is open only on the solver row, which signoff can't run and which stands in `signoff/pending` with a `tool:` reason; the ss and ff corners are listed there as not built |
+| sign-off | SIGNOFF OPEN in the CI run of this release; the closing note of the release gives the checks, and `signoff/pending` what stays open |
 | median error against the kit's tables | 5.6 % (the specification's bound is 10 %); constraints 8.5 %, which the sign-off reports and does not judge |
 | timed path of `lfsr7` | data arrival at the capture D pin 661.93 ps in OpenSTA against 655.90 ps in ngspice, +0.92 % (bound 10 %) |
 | `gated_bank` on our library | dlclkp_2, 4 dfrtp_4, edfxtp_1 and dlxtp_1 mapped by Yosys, sdfxtp_1 instantiated; OpenSTA infers one clock-gating setup and one hold check at the gate |
@@ -66,7 +67,10 @@ cases and the sign-off on the CI sample's library.
 | solver against ngspice (`reports/reduction.md`) | 0.080 of the specification's bound (1 % or 0.5 ps) over 2080 delay and slew figures of 54 nets, both edges and five drivers; signoff can't run this bench, so it stands in `signoff/pending` with a `tool:` reason and gates CI through our own step |
 | pi of the distributed networks | every 500 and 2000 um straight wire within 0.27 % of its C of a line behind its contact stack; every net has a pi |
 | wire hand checks | Magic's R within 0.04 % and C within 0.7 % of the kit's rules on six 500 um wires; the fold exact on every net |
-| CPU time of the full run | 13536 s, every cell over the target of 180 s a cell, sdfxtp_1 3327 s and dfrtp_4 4408 s (`reports/characterize.md`) |
+| CPU time of the full run | 9099 s, every cell over the target of 180 s a cell, sdfxtp_1 2445 s and dfrtp_4 2739 s (`reports/characterize.md`) |
+| Ceff and the fitted ramp (`ustrip hand-check --net`) | Ceff of a pure capacitance and of a pi with no resistance exact, of a pi of 80 fF, 1.5 kohm and 390 fF within 2e-6 of the charge our solver delivers; the fitted ramp into 47 fF within 1.1e-5 of the table's delay and slew, both edges of clkinv_2 |
+| stage and driver pin against ngspice, CI sample (`ustrip stage-bench`) | STAGE_SAMPLE |
+| stage and driver pin, full set (`reports/stage.md`) | STAGE_FULL |
 
 ## Tools
 
