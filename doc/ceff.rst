@@ -82,3 +82,53 @@ table's grid.
 
 A unit test fits a rising ramp from falling tables that differ by a fifth and sees the ramp check fail,
 and another swaps ``C_near`` and ``C_far`` and sees the charge disagree by more than ten times the bound.
+
+Stage and driver-pin benches
+----------------------------
+
+``ustrip stage-bench`` holds the whole stage to ngspice. The reference deck holds the driver's extracted
+netlist with its side pins and initial phase from the cell file, the full RC network of the net, and the
+extracted receiver cell at every sink with its other inputs held. Where a row has free side pins, every
+variant is an instance and the one slowest at the driver pin is the reference, as the characterisation
+takes the slowest. A deck holds every stage of one arc up to 600 transistors, because ngspice's
+subcircuit expansion grows with the square of the transistor count. The input slew is the geometric
+middle of a grid interval of the arc's table, so the fit never saw it. References are kept in
+``build/refs/stage`` under a hash of the deck with the model header and netlists taken by content, and
+the fitted ramp is never in them, so a fault copy reuses them.
+
+The played-back model is the fitted ramp behind ``Rd`` driving the same network in ngspice with no device
+model, and it agrees with our solver within 0.03 ps, so its error against the reference is the driver
+model's alone. The lumped table (the table at C_total, at the pin and at every sink) is what a
+lumped-load STA reports today.
+
+Each figure is the error over the larger of 5 % and 2 ps. ``stage`` is the worst far-end delay or slew
+figure and ``driver_pin`` the worst driver-pin delay figure, both over the stages that are not listed as
+misses. A stage whose model misses stands in ``signoff/pending`` as ``miss:stage:CELL/RELATED/PIN/EDGE/NET/AIM``
+with its figures, is printed and left out of both figures, and must still miss in every run that holds
+it, or the bench fails.
+
+On the CI sample (130 stages of 11 arcs on 8 nets, ``ustrip stage-bench`` at e2912f7), 17 stages miss and
+are listed, and the other 113 give ``stage`` 0.942 and ``driver_pin`` 0.901. On the full set (2100 stages
+of the 11 arcs on all 54 nets at two input slews, ``reports/stage.md``), 477 miss, every arc somewhere,
+and the other 1623 give 0.999 and 0.961. The misses fall in two classes.
+
+* On the 2000 um shielded nets the far-end slew is 10 to 16 % slow and the driver pin about 5 % fast
+  (dfrtp_4 CLK to Q fall on ``m2_min_2000_shielded``: 909 ps against 782 ps). The played-back ramp gives
+  the same far end, so one ``Rd`` for the whole edge is the limit: the transistors drive the wire's tail
+  harder than the slope of slew over load suggests. The current-source driver of the next release is the
+  fix.
+* On short nets where receiver pins are a large share of the load, falling edges are 6 to 8 % slow, and
+  the lumped table misses the same way. The receivers take less charge before their threshold than
+  their pin capacitance.
+
+Receiver loads
+--------------
+
+Every input pin carries two receiver capacitances for each edge (``receiver_capacitance1_rise`` and its
+twins): C1 is the charge up to the input's delay threshold over the swing to it, and C2 the charge from
+there until the cell settles over the rest. Our solver takes a sink load that changes from C1 to C2 at
+the threshold. The stage report solves every stage on a tree again with each stage's fitted ramp and
+four sink loads. No load wins on every tree: C1 alone brings ``clk_tree_4`` (clkbuf_4 sinks) inside the
+bound and moves the slew of ``ring_fan_8`` (clkinv_2 sinks) out, and C1 then C2 does the reverse. The
+model therefore keeps the Liberty ``capacitance`` as its receiver load, and the two figures stay in the
+Liberty for tools that take them.

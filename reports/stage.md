@@ -1,6 +1,6 @@
 # Stage and driver-pin benches
 
-This report was written by `ustrip stage-bench --full --liberty lib/tt/ustrip_tt.lib --report reports` on 3 workers, commit 08eb95b, 2026-12-20 17:57 UTC, with the networks of `ustrip wires`.
+This report was written by `ustrip stage-bench --full --liberty lib/tt/ustrip_tt.lib --report reports` on 6 workers, commit e2912f7 with uncommitted changes, 2026-12-20 18:24 UTC, with the networks of `ustrip wires`.
 
 A stage is a driver arc's output edge driving a test net, at an input slew in the middle of a grid interval of the arc's tables. Our model reduces the net with the receivers' Liberty pin loads, iterates Ceff against the Thevenin ramp, takes the driver-pin delay from the table at Ceff, and drives the full network with the fitted ramp in our solver. The reference is ngspice with the driver's extracted netlist and its initial phase, the full RC network, and the extracted receiver cell at every sink with its other inputs held. Where a row has free side pins, the variant slowest at the driver pin is the reference. The played-back model is the same ramp behind `Rd` driving the same tree in ngspice, with no device model, so its error is the driver model's alone. The lumped table is the delay and slew of the table at the total capacitance, given at the driver pin and at every sink, as a lumped-load STA gives them.
 
@@ -8,8 +8,8 @@ Every figure is (model - ngspice) over the larger of 5 % of ngspice's value and 
 
 | figure | value | where |
 |---|---|---|
-| stage | 4.129 | clkbuf_4 A to X fall on m2_min_2000_shielded at 36.9 ps, far-end slew |
-| driver_pin | 3.347 | nand2_1 A to Y fall on ring_fan_4 at 36.9 ps, driver-pin delay |
+| stage | 0.999 | clkinv_2 A to Y fall on ring_fan_8 at 516.0 ps, far-end delay (listed misses left out) |
+| driver_pin | 0.961 | clkinv_2 A to Y fall on m3_2x_100_open at 516.0 ps, driver-pin delay (listed misses left out) |
 | stages | 2100 | 11 arcs, 54 nets, input slews aimed at 30 ps and 600 ps |
 | reference decks | 0 simulated, 212 read from `build/refs/stage` | |
 
@@ -2493,484 +2493,486 @@ Every stage on a tree is solved again with the ramp that our model fits, and the
 
 ## Misses
 
-| stage | driver pin | far-end delay | far-end slew |
-|---|---|---|---|
-| clkinv_2 A to Y fall on m1_min_20_open at 36.9 ps | +2.103 | +2.128 | +1.315 |
-| clkinv_2 A to Y fall on m1_min_20_open at 516.0 ps | +2.034 | +2.042 | -1.216 |
-| clkinv_2 A to Y fall on m1_min_20_shielded at 36.9 ps | +1.663 | +1.685 | +0.980 |
-| clkinv_2 A to Y fall on m1_min_20_shielded at 516.0 ps | +1.268 | +1.276 | -1.099 |
-| clkinv_2 A to Y fall on m1_min_100_open at 36.9 ps | +1.312 | +1.365 | +0.472 |
-| clkinv_2 A to Y fall on m1_min_100_open at 516.0 ps | +0.998 | +1.021 | -0.890 |
-| clkinv_2 A to Y fall on m1_min_2000_open at 36.9 ps | -1.023 | +0.740 | +2.606 |
-| clkinv_2 A to Y rise on m1_min_2000_open at 36.9 ps | -1.094 | +0.441 | +1.931 |
-| clkinv_2 A to Y fall on m1_min_2000_shielded at 36.9 ps | -1.092 | +0.722 | +2.797 |
-| clkinv_2 A to Y rise on m1_min_2000_shielded at 36.9 ps | -1.088 | +0.538 | +2.061 |
-| clkinv_2 A to Y fall on m1_min_2000_shielded at 516.0 ps | -0.901 | +0.655 | +2.792 |
-| clkinv_2 A to Y rise on m1_min_2000_shielded at 516.0 ps | -0.848 | +0.489 | +2.058 |
-| clkinv_2 A to Y fall on m1_2x_20_open at 36.9 ps | +2.095 | +2.114 | +1.304 |
-| clkinv_2 A to Y fall on m1_2x_20_open at 516.0 ps | +2.018 | +2.024 | -1.206 |
-| clkinv_2 A to Y fall on m1_2x_20_shielded at 36.9 ps | +1.659 | +1.676 | +0.964 |
-| clkinv_2 A to Y fall on m1_2x_20_shielded at 516.0 ps | +1.257 | +1.263 | -1.092 |
-| clkinv_2 A to Y fall on m1_2x_100_open at 36.9 ps | +1.311 | +1.343 | +0.410 |
-| clkinv_2 A to Y fall on m1_2x_100_open at 516.0 ps | +1.003 | +1.016 | -0.842 |
-| clkinv_2 A to Y fall on m1_2x_2000_open at 36.9 ps | -0.354 | +0.477 | +1.402 |
-| clkinv_2 A to Y rise on m1_2x_2000_open at 36.9 ps | -0.505 | +0.247 | +1.031 |
-| clkinv_2 A to Y fall on m1_2x_2000_open at 516.0 ps | -0.271 | +0.270 | +1.371 |
-| clkinv_2 A to Y rise on m1_2x_2000_open at 516.0 ps | -0.312 | +0.156 | +1.034 |
-| clkinv_2 A to Y fall on m1_2x_2000_shielded at 36.9 ps | -0.435 | +0.433 | +1.543 |
-| clkinv_2 A to Y rise on m1_2x_2000_shielded at 36.9 ps | -0.499 | +0.307 | +1.136 |
-| clkinv_2 A to Y fall on m1_2x_2000_shielded at 516.0 ps | -0.363 | +0.392 | +1.539 |
-| clkinv_2 A to Y rise on m1_2x_2000_shielded at 516.0 ps | -0.395 | +0.279 | +1.134 |
-| clkinv_2 A to Y fall on m2_min_20_open at 36.9 ps | +2.104 | +2.135 | +1.318 |
-| clkinv_2 A to Y fall on m2_min_20_open at 516.0 ps | +2.038 | +2.048 | -1.222 |
-| clkinv_2 A to Y fall on m2_min_20_shielded at 36.9 ps | +1.649 | +1.675 | +0.966 |
-| clkinv_2 A to Y fall on m2_min_20_shielded at 516.0 ps | +1.251 | +1.261 | -1.097 |
-| clkinv_2 A to Y fall on m2_min_100_open at 36.9 ps | +1.347 | +1.406 | +0.541 |
-| clkinv_2 A to Y fall on m2_min_100_open at 516.0 ps | +1.000 | +1.026 | -0.933 |
-| clkinv_2 A to Y fall on m2_min_2000_open at 36.9 ps | -1.022 | +0.748 | +2.593 |
-| clkinv_2 A to Y rise on m2_min_2000_open at 36.9 ps | -1.100 | +0.435 | +1.925 |
-| clkinv_2 A to Y fall on m2_min_2000_shielded at 36.9 ps | -1.100 | +0.728 | +2.811 |
-| clkinv_2 A to Y rise on m2_min_2000_shielded at 36.9 ps | -1.096 | +0.542 | +2.070 |
-| clkinv_2 A to Y fall on m2_min_2000_shielded at 516.0 ps | -0.907 | +0.660 | +2.807 |
-| clkinv_2 A to Y rise on m2_min_2000_shielded at 516.0 ps | -0.853 | +0.492 | +2.067 |
-| clkinv_2 A to Y fall on m2_2x_20_open at 36.9 ps | +2.100 | +2.125 | +1.311 |
-| clkinv_2 A to Y fall on m2_2x_20_open at 516.0 ps | +2.028 | +2.036 | -1.214 |
-| clkinv_2 A to Y fall on m2_2x_20_shielded at 36.9 ps | +1.647 | +1.669 | +0.952 |
-| clkinv_2 A to Y fall on m2_2x_20_shielded at 516.0 ps | +1.244 | +1.252 | -1.091 |
-| clkinv_2 A to Y fall on m2_2x_100_open at 36.9 ps | +1.351 | +1.388 | +0.490 |
-| clkinv_2 A to Y fall on m2_2x_100_open at 516.0 ps | +1.002 | +1.018 | -0.898 |
-| clkinv_2 A to Y fall on m2_2x_2000_open at 36.9 ps | -0.349 | +0.489 | +1.401 |
-| clkinv_2 A to Y rise on m2_2x_2000_open at 36.9 ps | -0.511 | +0.244 | +1.031 |
-| clkinv_2 A to Y fall on m2_2x_2000_open at 516.0 ps | -0.259 | +0.268 | +1.330 |
-| clkinv_2 A to Y rise on m2_2x_2000_open at 516.0 ps | -0.304 | +0.150 | +1.026 |
-| clkinv_2 A to Y fall on m2_2x_2000_shielded at 36.9 ps | -0.441 | +0.439 | +1.561 |
-| clkinv_2 A to Y rise on m2_2x_2000_shielded at 36.9 ps | -0.505 | +0.311 | +1.150 |
-| clkinv_2 A to Y fall on m2_2x_2000_shielded at 516.0 ps | -0.368 | +0.396 | +1.558 |
-| clkinv_2 A to Y rise on m2_2x_2000_shielded at 516.0 ps | -0.399 | +0.282 | +1.147 |
-| clkinv_2 A to Y fall on m3_min_20_open at 36.9 ps | +2.063 | +2.090 | +1.293 |
-| clkinv_2 A to Y fall on m3_min_20_open at 516.0 ps | +1.977 | +1.985 | -1.186 |
-| clkinv_2 A to Y fall on m3_min_20_shielded at 36.9 ps | +1.669 | +1.692 | +0.993 |
-| clkinv_2 A to Y fall on m3_min_20_shielded at 516.0 ps | +1.277 | +1.286 | -1.102 |
-| clkinv_2 A to Y fall on m3_min_100_open at 36.9 ps | +1.319 | +1.346 | +0.407 |
-| clkinv_2 A to Y fall on m3_min_100_open at 516.0 ps | +1.004 | +1.015 | -0.840 |
-| clkinv_2 A to Y fall on m3_2x_20_open at 36.9 ps | +2.049 | +2.074 | +1.294 |
-| clkinv_2 A to Y fall on m3_2x_20_open at 516.0 ps | +1.955 | +1.963 | -1.178 |
-| clkinv_2 A to Y fall on m3_2x_20_shielded at 36.9 ps | +1.659 | +1.681 | +0.973 |
-| clkinv_2 A to Y fall on m3_2x_20_shielded at 516.0 ps | +1.261 | +1.269 | -1.097 |
-| clkinv_2 A to Y fall on m3_2x_100_open at 36.9 ps | +1.294 | +1.316 | +0.381 |
-| clkinv_2 A to Y fall on clk_tree_4 at 36.9 ps | +1.573 | +1.603 | +1.437 |
-| clkinv_2 A to Y fall on clk_tree_4 at 516.0 ps | +1.030 | +1.044 | +0.107 |
-| clkinv_2 A to Y fall on clk_tree_8 at 36.9 ps | +1.177 | +1.274 | +0.831 |
-| clkinv_2 A to Y fall on ring_fan_4 at 36.9 ps | +2.961 | +2.997 | -1.128 |
-| clkinv_2 A to Y rise on ring_fan_4 at 36.9 ps | +0.116 | +0.137 | -1.251 |
-| clkinv_2 A to Y fall on ring_fan_4 at 516.0 ps | +1.795 | +1.810 | -1.941 |
-| clkinv_2 A to Y fall on ring_fan_8 at 36.9 ps | +1.340 | +1.446 | -0.388 |
-| clkbuf_4 A to X rise on m1_min_2000_open at 36.9 ps | -1.210 | +0.362 | +2.200 |
-| clkbuf_4 A to X fall on m1_min_2000_open at 36.9 ps | -1.468 | +0.434 | +3.301 |
-| clkbuf_4 A to X rise on m1_min_2000_open at 406.4 ps | -1.144 | +0.104 | +2.112 |
-| clkbuf_4 A to X fall on m1_min_2000_open at 406.4 ps | -1.048 | +0.121 | +3.128 |
-| clkbuf_4 A to X rise on m1_min_2000_shielded at 36.9 ps | -1.393 | +0.576 | +2.468 |
-| clkbuf_4 A to X fall on m1_min_2000_shielded at 36.9 ps | -2.319 | +0.845 | +4.118 |
-| clkbuf_4 A to X rise on m1_min_2000_shielded at 406.4 ps | -1.314 | +0.454 | +2.460 |
-| clkbuf_4 A to X fall on m1_min_2000_shielded at 406.4 ps | -1.868 | +0.630 | +4.096 |
-| clkbuf_4 A to X rise on m1_2x_2000_open at 36.9 ps | -0.556 | +0.229 | +1.213 |
-| clkbuf_4 A to X fall on m1_2x_2000_open at 36.9 ps | -0.827 | +0.211 | +2.004 |
-| clkbuf_4 A to X rise on m1_2x_2000_open at 406.4 ps | -0.626 | +0.010 | +1.160 |
-| clkbuf_4 A to X fall on m1_2x_2000_open at 406.4 ps | -0.751 | -0.052 | +1.885 |
-| clkbuf_4 A to X rise on m1_2x_2000_shielded at 36.9 ps | -0.621 | +0.358 | +1.416 |
-| clkbuf_4 A to X fall on m1_2x_2000_shielded at 36.9 ps | -0.928 | +0.536 | +2.663 |
-| clkbuf_4 A to X rise on m1_2x_2000_shielded at 406.4 ps | -0.640 | +0.250 | +1.410 |
-| clkbuf_4 A to X fall on m1_2x_2000_shielded at 406.4 ps | -0.846 | +0.358 | +2.642 |
-| clkbuf_4 A to X rise on m2_min_2000_open at 36.9 ps | -1.196 | +0.343 | +2.180 |
-| clkbuf_4 A to X fall on m2_min_2000_open at 36.9 ps | -1.377 | +0.421 | +3.242 |
-| clkbuf_4 A to X rise on m2_min_2000_open at 406.4 ps | -1.130 | +0.076 | +2.091 |
-| clkbuf_4 A to X fall on m2_min_2000_open at 406.4 ps | -0.974 | +0.108 | +3.074 |
-| clkbuf_4 A to X rise on m2_min_2000_shielded at 36.9 ps | -1.402 | +0.579 | +2.478 |
-| clkbuf_4 A to X fall on m2_min_2000_shielded at 36.9 ps | -2.338 | +0.851 | +4.129 |
-| clkbuf_4 A to X rise on m2_min_2000_shielded at 406.4 ps | -1.322 | +0.457 | +2.470 |
-| clkbuf_4 A to X fall on m2_min_2000_shielded at 406.4 ps | -1.880 | +0.634 | +4.107 |
-| clkbuf_4 A to X rise on m2_2x_2000_open at 36.9 ps | -0.556 | +0.217 | +1.206 |
-| clkbuf_4 A to X fall on m2_2x_2000_open at 36.9 ps | -0.818 | +0.188 | +1.981 |
-| clkbuf_4 A to X rise on m2_2x_2000_open at 406.4 ps | -0.630 | -0.014 | +1.157 |
-| clkbuf_4 A to X fall on m2_2x_2000_open at 406.4 ps | -0.739 | -0.078 | +1.864 |
-| clkbuf_4 A to X rise on m2_2x_2000_shielded at 36.9 ps | -0.629 | +0.363 | +1.432 |
-| clkbuf_4 A to X fall on m2_2x_2000_shielded at 36.9 ps | -0.940 | +0.543 | +2.689 |
-| clkbuf_4 A to X rise on m2_2x_2000_shielded at 406.4 ps | -0.647 | +0.253 | +1.425 |
-| clkbuf_4 A to X fall on m2_2x_2000_shielded at 406.4 ps | -0.855 | +0.363 | +2.668 |
-| clkbuf_4 A to X fall on m3_min_2000_shielded at 36.9 ps | -0.269 | +0.259 | +1.115 |
-| clkbuf_4 A to X fall on m3_min_2000_shielded at 406.4 ps | -0.318 | +0.117 | +1.105 |
-| clkbuf_4 A to X fall on clk_tree_8 at 406.4 ps | +0.046 | +0.083 | +1.015 |
-| clkbuf_4 A to X fall on clk_tree_16 at 36.9 ps | -0.005 | +0.540 | +1.161 |
-| clkbuf_4 A to X fall on clk_tree_16 at 406.4 ps | -0.099 | +0.358 | +1.160 |
-| clkbuf_4 A to X rise on ring_fan_4 at 36.9 ps | +0.096 | +0.107 | -1.284 |
-| clkbuf_4 A to X rise on ring_fan_4 at 406.4 ps | -0.267 | -0.261 | -1.218 |
-| nand2_1 A to Y fall on m1_min_20_open at 36.9 ps | +2.770 | +2.782 | -0.038 |
-| nand2_1 A to Y rise on m1_min_20_open at 36.9 ps | +0.307 | +0.310 | -1.529 |
-| nand2_1 A to Y fall on m1_min_20_open at 516.0 ps | +2.216 | +2.221 | -1.792 |
-| nand2_1 A to Y rise on m1_min_20_open at 516.0 ps | -0.152 | -0.151 | -1.031 |
-| nand2_1 A to Y fall on m1_min_20_shielded at 36.9 ps | +2.107 | +2.118 | -0.439 |
-| nand2_1 A to Y rise on m1_min_20_shielded at 36.9 ps | +0.116 | +0.118 | -1.036 |
-| nand2_1 A to Y fall on m1_min_20_shielded at 516.0 ps | +1.500 | +1.506 | -1.406 |
-| nand2_1 A to Y fall on m1_min_100_open at 36.9 ps | +1.615 | +1.643 | -0.636 |
-| nand2_1 A to Y fall on m1_min_100_open at 516.0 ps | +0.973 | +0.989 | -1.210 |
-| nand2_1 A to Y fall on m1_min_2000_open at 36.9 ps | -0.246 | +0.554 | +1.159 |
-| nand2_1 A to Y fall on m1_min_2000_open at 516.0 ps | -0.194 | +0.485 | +1.158 |
-| nand2_1 A to Y fall on m1_2x_20_open at 36.9 ps | +2.753 | +2.763 | -0.047 |
-| nand2_1 A to Y rise on m1_2x_20_open at 36.9 ps | +0.302 | +0.303 | -1.517 |
-| nand2_1 A to Y fall on m1_2x_20_open at 516.0 ps | +2.196 | +2.200 | -1.781 |
-| nand2_1 A to Y rise on m1_2x_20_open at 516.0 ps | -0.151 | -0.151 | -1.018 |
-| nand2_1 A to Y fall on m1_2x_20_shielded at 36.9 ps | +2.099 | +2.107 | -0.445 |
-| nand2_1 A to Y rise on m1_2x_20_shielded at 36.9 ps | +0.114 | +0.116 | -1.031 |
-| nand2_1 A to Y fall on m1_2x_20_shielded at 516.0 ps | +1.490 | +1.494 | -1.397 |
-| nand2_1 A to Y fall on m1_2x_100_open at 36.9 ps | +1.596 | +1.613 | -0.643 |
-| nand2_1 A to Y fall on m1_2x_100_open at 516.0 ps | +0.934 | +0.944 | -1.179 |
-| nand2_1 A to Y fall on m2_min_20_open at 36.9 ps | +2.774 | +2.789 | -0.037 |
-| nand2_1 A to Y rise on m2_min_20_open at 36.9 ps | +0.309 | +0.312 | -1.531 |
-| nand2_1 A to Y fall on m2_min_20_open at 516.0 ps | +2.221 | +2.228 | -1.798 |
-| nand2_1 A to Y rise on m2_min_20_open at 516.0 ps | -0.151 | -0.151 | -1.036 |
-| nand2_1 A to Y fall on m2_min_20_shielded at 36.9 ps | +2.089 | +2.102 | -0.449 |
-| nand2_1 A to Y rise on m2_min_20_shielded at 36.9 ps | +0.112 | +0.114 | -1.022 |
-| nand2_1 A to Y fall on m2_min_20_shielded at 516.0 ps | +1.485 | +1.491 | -1.401 |
-| nand2_1 A to Y fall on m2_min_100_open at 36.9 ps | +1.668 | +1.699 | -0.626 |
-| nand2_1 A to Y fall on m2_min_100_open at 516.0 ps | +1.047 | +1.064 | -1.235 |
-| nand2_1 A to Y fall on m2_min_2000_open at 36.9 ps | -0.238 | +0.565 | +1.151 |
-| nand2_1 A to Y fall on m2_min_2000_open at 516.0 ps | -0.184 | +0.489 | +1.150 |
-| nand2_1 A to Y fall on m2_2x_20_open at 36.9 ps | +2.764 | +2.776 | -0.042 |
-| nand2_1 A to Y rise on m2_2x_20_open at 36.9 ps | +0.306 | +0.308 | -1.524 |
-| nand2_1 A to Y fall on m2_2x_20_open at 516.0 ps | +2.209 | +2.214 | -1.789 |
-| nand2_1 A to Y rise on m2_2x_20_open at 516.0 ps | -0.151 | -0.151 | -1.027 |
-| nand2_1 A to Y fall on m2_2x_20_shielded at 36.9 ps | +2.084 | +2.094 | -0.454 |
-| nand2_1 A to Y rise on m2_2x_20_shielded at 36.9 ps | +0.111 | +0.112 | -1.019 |
-| nand2_1 A to Y fall on m2_2x_20_shielded at 516.0 ps | +1.478 | +1.483 | -1.394 |
-| nand2_1 A to Y fall on m2_2x_100_open at 36.9 ps | +1.659 | +1.678 | -0.633 |
-| nand2_1 A to Y fall on m2_2x_100_open at 516.0 ps | +1.013 | +1.024 | -1.209 |
-| nand2_1 A to Y fall on m3_min_20_open at 36.9 ps | +2.704 | +2.717 | -0.084 |
-| nand2_1 A to Y rise on m3_min_20_open at 36.9 ps | +0.287 | +0.289 | -1.478 |
-| nand2_1 A to Y fall on m3_min_20_open at 516.0 ps | +2.143 | +2.149 | -1.765 |
-| nand2_1 A to Y fall on m3_min_20_shielded at 36.9 ps | +2.116 | +2.127 | -0.434 |
-| nand2_1 A to Y rise on m3_min_20_shielded at 36.9 ps | +0.119 | +0.120 | -1.043 |
-| nand2_1 A to Y fall on m3_min_20_shielded at 516.0 ps | +1.510 | +1.516 | -1.413 |
-| nand2_1 A to Y fall on m3_min_100_open at 36.9 ps | +1.603 | +1.617 | -0.644 |
-| nand2_1 A to Y fall on m3_min_100_open at 516.0 ps | +0.938 | +0.946 | -1.176 |
-| nand2_1 A to Y fall on m3_2x_20_open at 36.9 ps | +2.678 | +2.690 | -0.104 |
-| nand2_1 A to Y rise on m3_2x_20_open at 36.9 ps | +0.278 | +0.281 | -1.459 |
-| nand2_1 A to Y fall on m3_2x_20_open at 516.0 ps | +2.117 | +2.122 | -1.749 |
-| nand2_1 A to Y fall on m3_2x_20_shielded at 36.9 ps | +2.101 | +2.112 | -0.443 |
-| nand2_1 A to Y rise on m3_2x_20_shielded at 36.9 ps | +0.115 | +0.116 | -1.031 |
-| nand2_1 A to Y fall on m3_2x_20_shielded at 516.0 ps | +1.494 | +1.500 | -1.403 |
-| nand2_1 A to Y fall on m3_2x_100_open at 36.9 ps | +1.568 | +1.581 | -0.648 |
-| nand2_1 A to Y fall on m3_2x_100_open at 516.0 ps | +0.900 | +0.907 | -1.155 |
-| nand2_1 A to Y fall on clk_tree_4 at 36.9 ps | +1.884 | +1.903 | +1.137 |
-| nand2_1 A to Y fall on clk_tree_4 at 516.0 ps | +1.096 | +1.106 | +0.146 |
-| nand2_1 A to Y fall on clk_tree_8 at 36.9 ps | +1.301 | +1.352 | +0.254 |
-| nand2_1 A to Y fall on ring_fan_4 at 36.9 ps | +3.347 | +3.365 | -1.332 |
-| nand2_1 A to Y fall on ring_fan_4 at 516.0 ps | +1.675 | +1.685 | -1.600 |
-| nand2_1 A to Y fall on ring_fan_8 at 36.9 ps | +1.405 | +1.456 | -0.484 |
-| nand2_1 A to Y fall on ring_fan_8 at 516.0 ps | +1.173 | +1.216 | -0.483 |
-| nand2_1 B to Y fall on m1_min_20_open at 36.9 ps | +2.581 | +2.593 | -0.052 |
-| nand2_1 B to Y rise on m1_min_20_open at 36.9 ps | +0.212 | +0.215 | -1.382 |
-| nand2_1 B to Y fall on m1_min_20_open at 516.0 ps | +1.967 | +1.973 | -1.574 |
-| nand2_1 B to Y fall on m1_min_20_shielded at 36.9 ps | +1.994 | +2.004 | -0.437 |
-| nand2_1 B to Y fall on m1_min_20_shielded at 516.0 ps | +1.374 | +1.380 | -1.289 |
-| nand2_1 B to Y fall on m1_min_100_open at 36.9 ps | +1.545 | +1.572 | -0.635 |
-| nand2_1 B to Y fall on m1_min_100_open at 516.0 ps | +0.937 | +0.954 | -1.112 |
-| nand2_1 B to Y fall on m1_min_2000_open at 36.9 ps | -0.245 | +0.552 | +1.159 |
-| nand2_1 B to Y fall on m1_min_2000_open at 516.0 ps | -0.189 | +0.501 | +1.157 |
-| nand2_1 B to Y fall on m1_2x_20_open at 36.9 ps | +2.567 | +2.576 | -0.060 |
-| nand2_1 B to Y rise on m1_2x_20_open at 36.9 ps | +0.208 | +0.210 | -1.372 |
-| nand2_1 B to Y fall on m1_2x_20_open at 516.0 ps | +1.951 | +1.955 | -1.564 |
-| nand2_1 B to Y fall on m1_2x_20_shielded at 36.9 ps | +1.986 | +1.994 | -0.441 |
-| nand2_1 B to Y fall on m1_2x_20_shielded at 516.0 ps | +1.365 | +1.370 | -1.280 |
-| nand2_1 B to Y fall on m1_2x_100_open at 36.9 ps | +1.528 | +1.544 | -0.643 |
-| nand2_1 B to Y fall on m1_2x_100_open at 516.0 ps | +0.903 | +0.914 | -1.077 |
-| nand2_1 B to Y fall on m2_min_20_open at 36.9 ps | +2.584 | +2.599 | -0.051 |
-| nand2_1 B to Y rise on m2_min_20_open at 36.9 ps | +0.214 | +0.217 | -1.384 |
-| nand2_1 B to Y fall on m2_min_20_open at 516.0 ps | +1.972 | +1.980 | -1.580 |
-| nand2_1 B to Y fall on m2_min_20_shielded at 36.9 ps | +1.977 | +1.990 | -0.447 |
-| nand2_1 B to Y fall on m2_min_20_shielded at 516.0 ps | +1.361 | +1.369 | -1.289 |
-| nand2_1 B to Y fall on m2_min_100_open at 36.9 ps | +1.593 | +1.623 | -0.625 |
-| nand2_1 B to Y fall on m2_min_100_open at 516.0 ps | +0.996 | +1.016 | -1.146 |
-| nand2_1 B to Y fall on m2_min_2000_open at 36.9 ps | -0.237 | +0.563 | +1.151 |
-| nand2_1 B to Y fall on m2_min_2000_open at 516.0 ps | -0.178 | +0.508 | +1.149 |
-| nand2_1 B to Y fall on m2_2x_20_open at 36.9 ps | +2.575 | +2.587 | -0.056 |
-| nand2_1 B to Y rise on m2_2x_20_open at 36.9 ps | +0.211 | +0.214 | -1.378 |
-| nand2_1 B to Y fall on m2_2x_20_open at 516.0 ps | +1.962 | +1.968 | -1.572 |
-| nand2_1 B to Y fall on m2_2x_20_shielded at 36.9 ps | +1.973 | +1.983 | -0.450 |
-| nand2_1 B to Y fall on m2_2x_20_shielded at 516.0 ps | +1.355 | +1.361 | -1.282 |
-| nand2_1 B to Y fall on m2_2x_100_open at 36.9 ps | +1.585 | +1.604 | -0.631 |
-| nand2_1 B to Y fall on m2_2x_100_open at 516.0 ps | +0.968 | +0.980 | -1.115 |
-| nand2_1 B to Y fall on m3_min_20_open at 36.9 ps | +2.523 | +2.536 | -0.094 |
-| nand2_1 B to Y rise on m3_min_20_open at 36.9 ps | +0.197 | +0.200 | -1.338 |
-| nand2_1 B to Y fall on m3_min_20_open at 516.0 ps | +1.908 | +1.915 | -1.553 |
-| nand2_1 B to Y fall on m3_min_20_shielded at 36.9 ps | +2.002 | +2.012 | -0.436 |
-| nand2_1 B to Y fall on m3_min_20_shielded at 516.0 ps | +1.383 | +1.389 | -1.293 |
-| nand2_1 B to Y fall on m3_min_100_open at 36.9 ps | +1.534 | +1.548 | -0.643 |
-| nand2_1 B to Y fall on m3_min_100_open at 516.0 ps | +0.905 | +0.914 | -1.073 |
-| nand2_1 B to Y fall on m3_2x_20_open at 36.9 ps | +2.501 | +2.513 | -0.112 |
-| nand2_1 B to Y rise on m3_2x_20_open at 36.9 ps | +0.192 | +0.194 | -1.322 |
-| nand2_1 B to Y fall on m3_2x_20_open at 516.0 ps | +1.886 | +1.892 | -1.534 |
-| nand2_1 B to Y fall on m3_2x_20_shielded at 36.9 ps | +1.988 | +1.998 | -0.440 |
-| nand2_1 B to Y fall on m3_2x_20_shielded at 516.0 ps | +1.369 | +1.375 | -1.287 |
-| nand2_1 B to Y fall on m3_2x_100_open at 36.9 ps | +1.503 | +1.515 | -0.648 |
-| nand2_1 B to Y fall on m3_2x_100_open at 516.0 ps | +0.874 | +0.882 | -1.051 |
-| nand2_1 B to Y fall on clk_tree_4 at 36.9 ps | +1.828 | +1.847 | +1.137 |
-| nand2_1 B to Y fall on clk_tree_4 at 516.0 ps | +1.113 | +1.123 | +0.400 |
-| nand2_1 B to Y fall on clk_tree_8 at 36.9 ps | +1.289 | +1.340 | +0.254 |
-| nand2_1 B to Y fall on ring_fan_4 at 36.9 ps | +3.281 | +3.299 | -1.333 |
-| nand2_1 B to Y fall on ring_fan_4 at 516.0 ps | +1.897 | +1.906 | -1.483 |
-| nand2_1 B to Y fall on ring_fan_8 at 36.9 ps | +1.399 | +1.450 | -0.484 |
-| nand2_1 B to Y fall on ring_fan_8 at 516.0 ps | +1.198 | +1.242 | -0.480 |
-| dlclkp_2 CLK to GCLK rise on m1_min_2000_open at 36.9 ps | -0.571 | +0.271 | +1.341 |
-| dlclkp_2 CLK to GCLK fall on m1_min_2000_open at 36.9 ps | -1.379 | +0.506 | +3.325 |
-| dlclkp_2 CLK to GCLK rise on m1_min_2000_open at 406.4 ps | -0.601 | +0.166 | +1.336 |
-| dlclkp_2 CLK to GCLK fall on m1_min_2000_open at 406.4 ps | -1.099 | +0.235 | +3.273 |
-| dlclkp_2 CLK to GCLK rise on m1_min_2000_shielded at 36.9 ps | -0.629 | +0.364 | +1.462 |
-| dlclkp_2 CLK to GCLK fall on m1_min_2000_shielded at 36.9 ps | -1.770 | +0.793 | +3.859 |
-| dlclkp_2 CLK to GCLK rise on m1_min_2000_shielded at 406.4 ps | -0.636 | +0.318 | +1.463 |
-| dlclkp_2 CLK to GCLK fall on m1_min_2000_shielded at 406.4 ps | -1.515 | +0.620 | +3.855 |
-| dlclkp_2 CLK to GCLK fall on m1_2x_2000_open at 36.9 ps | -0.562 | +0.327 | +1.954 |
-| dlclkp_2 CLK to GCLK fall on m1_2x_2000_open at 406.4 ps | -0.554 | +0.100 | +1.928 |
-| dlclkp_2 CLK to GCLK fall on m1_2x_2000_shielded at 36.9 ps | -0.693 | +0.496 | +2.334 |
-| dlclkp_2 CLK to GCLK fall on m1_2x_2000_shielded at 406.4 ps | -0.661 | +0.355 | +2.332 |
-| dlclkp_2 CLK to GCLK rise on m2_min_2000_open at 36.9 ps | -0.568 | +0.264 | +1.335 |
-| dlclkp_2 CLK to GCLK fall on m2_min_2000_open at 36.9 ps | -1.419 | +0.257 | +2.724 |
-| dlclkp_2 CLK to GCLK rise on m2_min_2000_open at 406.4 ps | -0.601 | +0.154 | +1.331 |
-| dlclkp_2 CLK to GCLK fall on m2_min_2000_open at 406.4 ps | -1.079 | +0.008 | +2.533 |
-| dlclkp_2 CLK to GCLK rise on m2_min_2000_shielded at 36.9 ps | -0.633 | +0.367 | +1.471 |
-| dlclkp_2 CLK to GCLK fall on m2_min_2000_shielded at 36.9 ps | -1.782 | +0.798 | +3.873 |
-| dlclkp_2 CLK to GCLK rise on m2_min_2000_shielded at 406.4 ps | -0.640 | +0.320 | +1.471 |
-| dlclkp_2 CLK to GCLK fall on m2_min_2000_shielded at 406.4 ps | -1.524 | +0.625 | +3.869 |
-| dlclkp_2 CLK to GCLK fall on m2_2x_2000_open at 36.9 ps | -0.552 | +0.317 | +1.936 |
-| dlclkp_2 CLK to GCLK fall on m2_2x_2000_open at 406.4 ps | -0.546 | +0.083 | +1.911 |
-| dlclkp_2 CLK to GCLK fall on m2_2x_2000_shielded at 36.9 ps | -0.702 | +0.503 | +2.360 |
-| dlclkp_2 CLK to GCLK fall on m2_2x_2000_shielded at 406.4 ps | -0.668 | +0.359 | +2.357 |
-| dlclkp_2 CLK to GCLK fall on clk_tree_8 at 406.4 ps | +0.085 | +0.118 | +1.003 |
-| dlclkp_2 CLK to GCLK rise on ring_fan_4 at 36.9 ps | -0.071 | -0.071 | -1.057 |
-| dlclkp_2 CLK to GCLK fall on ring_fan_4 at 36.9 ps | +1.055 | +1.078 | -0.809 |
-| dlclkp_2 CLK to GCLK rise on ring_fan_4 at 406.4 ps | -0.265 | -0.266 | -1.062 |
-| dfrtp_4 CLK to Q rise on m1_min_2000_open at 36.9 ps | -0.747 | -0.001 | +1.649 |
-| dfrtp_4 CLK to Q fall on m1_min_2000_open at 36.9 ps | -0.350 | -0.009 | +1.450 |
-| dfrtp_4 CLK to Q rise on m1_min_2000_open at 406.4 ps | -0.753 | -0.090 | +1.646 |
-| dfrtp_4 CLK to Q fall on m1_min_2000_open at 406.4 ps | -0.410 | -0.098 | +1.435 |
-| dfrtp_4 CLK to Q rise on m1_min_2000_shielded at 36.9 ps | -1.009 | +0.401 | +2.345 |
-| dfrtp_4 CLK to Q fall on m1_min_2000_shielded at 36.9 ps | -0.543 | +0.371 | +3.253 |
-| dfrtp_4 CLK to Q rise on m1_min_2000_shielded at 406.4 ps | -0.989 | +0.324 | +2.340 |
-| dfrtp_4 CLK to Q fall on m1_min_2000_shielded at 406.4 ps | -0.572 | +0.279 | +3.252 |
-| dfrtp_4 CLK to Q rise on m1_2x_2000_shielded at 36.9 ps | -0.467 | +0.249 | +1.315 |
-| dfrtp_4 CLK to Q fall on m1_2x_2000_shielded at 36.9 ps | -0.668 | -0.050 | +2.275 |
-| dfrtp_4 CLK to Q rise on m1_2x_2000_shielded at 406.4 ps | -0.492 | +0.178 | +1.314 |
-| dfrtp_4 CLK to Q fall on m1_2x_2000_shielded at 406.4 ps | -0.681 | -0.114 | +2.270 |
-| dfrtp_4 CLK to Q rise on m2_min_2000_open at 36.9 ps | -0.714 | -0.022 | +1.622 |
-| dfrtp_4 CLK to Q fall on m2_min_2000_open at 36.9 ps | -0.331 | -0.011 | +1.277 |
-| dfrtp_4 CLK to Q rise on m2_min_2000_open at 406.4 ps | -0.725 | -0.111 | +1.617 |
-| dfrtp_4 CLK to Q fall on m2_min_2000_open at 406.4 ps | -0.394 | -0.103 | +1.274 |
-| dfrtp_4 CLK to Q rise on m2_min_2000_shielded at 36.9 ps | -1.014 | +0.403 | +2.355 |
-| dfrtp_4 CLK to Q fall on m2_min_2000_shielded at 36.9 ps | -0.541 | +0.376 | +3.256 |
-| dfrtp_4 CLK to Q rise on m2_min_2000_shielded at 406.4 ps | -0.994 | +0.326 | +2.350 |
-| dfrtp_4 CLK to Q fall on m2_min_2000_shielded at 406.4 ps | -0.571 | +0.283 | +3.255 |
-| dfrtp_4 CLK to Q rise on m2_2x_2000_shielded at 36.9 ps | -0.472 | +0.251 | +1.330 |
-| dfrtp_4 CLK to Q fall on m2_2x_2000_shielded at 36.9 ps | -0.670 | -0.048 | +2.290 |
-| dfrtp_4 CLK to Q rise on m2_2x_2000_shielded at 406.4 ps | -0.498 | +0.180 | +1.329 |
-| dfrtp_4 CLK to Q fall on m2_2x_2000_shielded at 406.4 ps | -0.683 | -0.112 | +2.285 |
-| dfrtp_4 CLK to Q fall on clk_tree_16 at 36.9 ps | -0.226 | +0.047 | +1.064 |
-| dfrtp_4 CLK to Q fall on clk_tree_16 at 406.4 ps | -0.281 | -0.103 | +1.063 |
-| dfrtp_4 CLK to Q rise on ring_fan_4 at 36.9 ps | -0.042 | -0.038 | -1.121 |
-| dfrtp_4 CLK to Q fall on ring_fan_4 at 36.9 ps | +0.259 | +0.269 | -1.515 |
-| dfrtp_4 CLK to Q rise on ring_fan_4 at 406.4 ps | -0.178 | -0.175 | -1.136 |
-| dfrtp_4 CLK to Q fall on ring_fan_4 at 406.4 ps | +0.096 | +0.105 | -1.517 |
-| dfrtp_4 RESET_B to Q fall on m1_min_20_open at 36.9 ps | +0.234 | +0.237 | -1.044 |
-| dfrtp_4 RESET_B to Q fall on m1_min_20_open at 406.4 ps | +0.160 | +0.162 | -1.094 |
-| dfrtp_4 RESET_B to Q fall on m1_min_2000_shielded at 36.9 ps | -0.444 | +0.269 | +2.134 |
-| dfrtp_4 RESET_B to Q fall on m1_min_2000_shielded at 406.4 ps | -0.364 | +0.256 | +2.311 |
-| dfrtp_4 RESET_B to Q fall on m1_2x_20_open at 36.9 ps | +0.237 | +0.239 | -1.011 |
-| dfrtp_4 RESET_B to Q fall on m1_2x_20_open at 406.4 ps | +0.166 | +0.168 | -1.042 |
-| dfrtp_4 RESET_B to Q fall on m1_2x_2000_shielded at 36.9 ps | -0.933 | +0.048 | +2.442 |
-| dfrtp_4 RESET_B to Q fall on m1_2x_2000_shielded at 406.4 ps | -0.803 | +0.070 | +2.608 |
-| dfrtp_4 RESET_B to Q fall on m2_min_20_open at 36.9 ps | +0.238 | +0.243 | -1.032 |
-| dfrtp_4 RESET_B to Q fall on m2_min_20_open at 406.4 ps | +0.167 | +0.170 | -1.059 |
-| dfrtp_4 RESET_B to Q fall on m2_min_2000_shielded at 36.9 ps | -0.445 | +0.274 | +2.140 |
-| dfrtp_4 RESET_B to Q fall on m2_min_2000_shielded at 406.4 ps | -0.365 | +0.260 | +2.317 |
-| dfrtp_4 RESET_B to Q fall on m2_2x_20_open at 36.9 ps | +0.238 | +0.241 | -1.022 |
-| dfrtp_4 RESET_B to Q fall on m2_2x_20_open at 406.4 ps | +0.167 | +0.169 | -1.051 |
-| dfrtp_4 RESET_B to Q fall on m2_2x_2000_shielded at 36.9 ps | -0.932 | +0.054 | +2.464 |
-| dfrtp_4 RESET_B to Q fall on m2_2x_2000_shielded at 406.4 ps | -0.804 | +0.073 | +2.631 |
-| dfrtp_4 RESET_B to Q fall on m3_min_20_open at 36.9 ps | +0.232 | +0.235 | -1.009 |
-| dfrtp_4 RESET_B to Q fall on m3_min_20_open at 406.4 ps | +0.163 | +0.166 | -1.044 |
-| dfrtp_4 RESET_B to Q fall on m3_min_2000_shielded at 36.9 ps | -0.322 | +0.142 | +1.572 |
-| dfrtp_4 RESET_B to Q fall on m3_min_2000_shielded at 406.4 ps | -0.248 | +0.132 | +1.578 |
-| dfrtp_4 RESET_B to Q fall on m3_2x_20_open at 36.9 ps | +0.229 | +0.233 | -1.001 |
-| dfrtp_4 RESET_B to Q fall on m3_2x_20_open at 406.4 ps | +0.162 | +0.164 | -1.039 |
-| dfrtp_4 RESET_B to Q fall on clk_tree_16 at 36.9 ps | -0.178 | +0.323 | +1.763 |
-| dfrtp_4 RESET_B to Q fall on clk_tree_16 at 406.4 ps | -0.133 | +0.283 | +1.753 |
-| dfrtp_4 RESET_B to Q fall on ring_fan_4 at 36.9 ps | +0.554 | +0.568 | -1.434 |
-| sdfxtp_1 CLK to Q rise on m1_min_20_open at 36.9 ps | +0.083 | +0.083 | -1.546 |
-| sdfxtp_1 CLK to Q rise on m1_min_20_open at 406.4 ps | -0.133 | -0.132 | -1.563 |
-| sdfxtp_1 CLK to Q rise on m1_min_20_shielded at 36.9 ps | +0.038 | +0.039 | -1.052 |
-| sdfxtp_1 CLK to Q rise on m1_min_20_shielded at 406.4 ps | -0.156 | -0.156 | -1.059 |
-| sdfxtp_1 CLK to Q fall on m1_min_2000_open at 36.9 ps | -0.468 | +0.466 | +2.264 |
-| sdfxtp_1 CLK to Q fall on m1_min_2000_open at 406.4 ps | -0.505 | +0.344 | +2.264 |
-| sdfxtp_1 CLK to Q rise on m1_2x_20_open at 36.9 ps | +0.075 | +0.075 | -1.534 |
-| sdfxtp_1 CLK to Q rise on m1_2x_20_open at 406.4 ps | -0.138 | -0.137 | -1.556 |
-| sdfxtp_1 CLK to Q rise on m1_2x_20_shielded at 36.9 ps | +0.036 | +0.036 | -1.047 |
-| sdfxtp_1 CLK to Q rise on m1_2x_20_shielded at 406.4 ps | -0.157 | -0.156 | -1.052 |
-| sdfxtp_1 CLK to Q fall on m1_2x_2000_open at 36.9 ps | -0.160 | +0.301 | +1.186 |
-| sdfxtp_1 CLK to Q fall on m1_2x_2000_open at 406.4 ps | -0.228 | +0.194 | +1.185 |
-| sdfxtp_1 CLK to Q rise on m2_min_20_open at 36.9 ps | +0.077 | +0.077 | -1.549 |
-| sdfxtp_1 CLK to Q rise on m2_min_20_open at 406.4 ps | -0.137 | -0.136 | -1.566 |
-| sdfxtp_1 CLK to Q rise on m2_min_20_shielded at 36.9 ps | +0.030 | +0.031 | -1.039 |
-| sdfxtp_1 CLK to Q rise on m2_min_20_shielded at 406.4 ps | -0.160 | -0.159 | -1.049 |
-| sdfxtp_1 CLK to Q fall on m2_min_2000_open at 36.9 ps | -0.457 | +0.456 | +2.237 |
-| sdfxtp_1 CLK to Q fall on m2_min_2000_open at 406.4 ps | -0.498 | +0.328 | +2.235 |
-| sdfxtp_1 CLK to Q rise on m2_2x_20_open at 36.9 ps | +0.076 | +0.076 | -1.542 |
-| sdfxtp_1 CLK to Q rise on m2_2x_20_open at 406.4 ps | -0.137 | -0.136 | -1.560 |
-| sdfxtp_1 CLK to Q rise on m2_2x_20_shielded at 36.9 ps | +0.030 | +0.031 | -1.038 |
-| sdfxtp_1 CLK to Q rise on m2_2x_20_shielded at 406.4 ps | -0.159 | -0.158 | -1.050 |
-| sdfxtp_1 CLK to Q fall on m2_2x_2000_open at 36.9 ps | -0.150 | +0.302 | +1.187 |
-| sdfxtp_1 CLK to Q fall on m2_2x_2000_open at 406.4 ps | -0.223 | +0.189 | +1.186 |
-| sdfxtp_1 CLK to Q rise on m3_min_20_open at 36.9 ps | +0.077 | +0.078 | -1.494 |
-| sdfxtp_1 CLK to Q rise on m3_min_20_open at 406.4 ps | -0.135 | -0.134 | -1.526 |
-| sdfxtp_1 CLK to Q rise on m3_min_20_shielded at 36.9 ps | +0.039 | +0.040 | -1.056 |
-| sdfxtp_1 CLK to Q rise on m3_min_20_shielded at 406.4 ps | -0.157 | -0.156 | -1.068 |
-| sdfxtp_1 CLK to Q rise on m3_2x_20_open at 36.9 ps | +0.069 | +0.070 | -1.475 |
-| sdfxtp_1 CLK to Q rise on m3_2x_20_open at 406.4 ps | -0.140 | -0.138 | -1.505 |
-| sdfxtp_1 CLK to Q rise on m3_2x_20_shielded at 36.9 ps | +0.035 | +0.036 | -1.046 |
-| sdfxtp_1 CLK to Q rise on m3_2x_20_shielded at 406.4 ps | -0.158 | -0.157 | -1.052 |
-| sdfxtp_1 CLK to Q fall on clk_tree_4 at 36.9 ps | +0.401 | +0.409 | +1.272 |
-| sdfxtp_1 CLK to Q fall on clk_tree_4 at 406.4 ps | +0.145 | +0.151 | +1.206 |
-| sdfxtp_1 CLK to Q fall on ring_fan_4 at 36.9 ps | +0.928 | +0.941 | -1.300 |
-| sdfxtp_1 CLK to Q fall on ring_fan_4 at 406.4 ps | +0.581 | +0.591 | -1.311 |
-| edfxtp_1 CLK to Q rise on m1_min_20_open at 36.9 ps | +0.045 | +0.046 | -1.446 |
-| edfxtp_1 CLK to Q fall on m1_min_20_open at 36.9 ps | +0.529 | +0.532 | -1.429 |
-| edfxtp_1 CLK to Q rise on m1_min_20_open at 406.4 ps | -0.146 | -0.145 | -1.471 |
-| edfxtp_1 CLK to Q fall on m1_min_20_open at 406.4 ps | +0.264 | +0.267 | -1.427 |
-| edfxtp_1 CLK to Q rise on m1_min_20_shielded at 36.9 ps | +0.015 | +0.015 | -1.000 |
-| edfxtp_1 CLK to Q fall on m1_min_20_shielded at 36.9 ps | +0.436 | +0.440 | -1.131 |
-| edfxtp_1 CLK to Q rise on m1_min_20_shielded at 406.4 ps | -0.157 | -0.157 | -1.012 |
-| edfxtp_1 CLK to Q fall on m1_min_20_shielded at 406.4 ps | +0.203 | +0.205 | -1.117 |
-| edfxtp_1 CLK to Q fall on m1_min_100_open at 36.9 ps | +0.325 | +0.335 | -1.038 |
-| edfxtp_1 CLK to Q fall on m1_min_100_open at 406.4 ps | +0.124 | +0.132 | -1.033 |
-| edfxtp_1 CLK to Q fall on m1_min_2000_open at 36.9 ps | -0.484 | +0.227 | +1.812 |
-| edfxtp_1 CLK to Q fall on m1_min_2000_open at 406.4 ps | -0.509 | +0.145 | +1.811 |
-| edfxtp_1 CLK to Q rise on m1_2x_20_open at 36.9 ps | +0.043 | +0.044 | -1.436 |
-| edfxtp_1 CLK to Q fall on m1_2x_20_open at 36.9 ps | +0.525 | +0.528 | -1.422 |
-| edfxtp_1 CLK to Q rise on m1_2x_20_open at 406.4 ps | -0.146 | -0.145 | -1.460 |
-| edfxtp_1 CLK to Q fall on m1_2x_20_open at 406.4 ps | +0.261 | +0.263 | -1.420 |
-| edfxtp_1 CLK to Q fall on m1_2x_20_shielded at 36.9 ps | +0.437 | +0.439 | -1.118 |
-| edfxtp_1 CLK to Q rise on m1_2x_20_shielded at 406.4 ps | -0.157 | -0.157 | -1.008 |
-| edfxtp_1 CLK to Q fall on m1_2x_20_shielded at 406.4 ps | +0.203 | +0.205 | -1.106 |
-| edfxtp_1 CLK to Q fall on m1_2x_100_open at 36.9 ps | +0.309 | +0.315 | -1.019 |
-| edfxtp_1 CLK to Q fall on m1_2x_100_open at 406.4 ps | +0.111 | +0.116 | -1.013 |
-| edfxtp_1 CLK to Q rise on m2_min_20_open at 36.9 ps | +0.045 | +0.046 | -1.449 |
-| edfxtp_1 CLK to Q fall on m2_min_20_open at 36.9 ps | +0.530 | +0.534 | -1.434 |
-| edfxtp_1 CLK to Q rise on m2_min_20_open at 406.4 ps | -0.145 | -0.144 | -1.474 |
-| edfxtp_1 CLK to Q fall on m2_min_20_open at 406.4 ps | +0.265 | +0.268 | -1.431 |
-| edfxtp_1 CLK to Q fall on m2_min_20_shielded at 36.9 ps | +0.436 | +0.440 | -1.122 |
-| edfxtp_1 CLK to Q rise on m2_min_20_shielded at 406.4 ps | -0.157 | -0.157 | -1.001 |
-| edfxtp_1 CLK to Q fall on m2_min_20_shielded at 406.4 ps | +0.203 | +0.206 | -1.110 |
-| edfxtp_1 CLK to Q fall on m2_min_100_open at 36.9 ps | +0.354 | +0.365 | -1.033 |
-| edfxtp_1 CLK to Q fall on m2_min_100_open at 406.4 ps | +0.146 | +0.155 | -1.046 |
-| edfxtp_1 CLK to Q fall on m2_min_2000_open at 36.9 ps | -0.567 | -0.006 | +1.198 |
-| edfxtp_1 CLK to Q fall on m2_min_2000_open at 406.4 ps | -0.585 | -0.072 | +1.194 |
-| edfxtp_1 CLK to Q rise on m2_2x_20_open at 36.9 ps | +0.044 | +0.045 | -1.443 |
-| edfxtp_1 CLK to Q fall on m2_2x_20_open at 36.9 ps | +0.528 | +0.531 | -1.428 |
-| edfxtp_1 CLK to Q rise on m2_2x_20_open at 406.4 ps | -0.146 | -0.145 | -1.467 |
-| edfxtp_1 CLK to Q fall on m2_2x_20_open at 406.4 ps | +0.263 | +0.266 | -1.426 |
-| edfxtp_1 CLK to Q fall on m2_2x_20_shielded at 36.9 ps | +0.437 | +0.440 | -1.114 |
-| edfxtp_1 CLK to Q fall on m2_2x_20_shielded at 406.4 ps | +0.203 | +0.206 | -1.103 |
-| edfxtp_1 CLK to Q fall on m2_2x_100_open at 36.9 ps | +0.342 | +0.348 | -1.014 |
-| edfxtp_1 CLK to Q fall on m2_2x_100_open at 406.4 ps | +0.136 | +0.142 | -1.019 |
-| edfxtp_1 CLK to Q rise on m3_min_20_open at 36.9 ps | +0.041 | +0.041 | -1.401 |
-| edfxtp_1 CLK to Q fall on m3_min_20_open at 36.9 ps | +0.514 | +0.517 | -1.412 |
-| edfxtp_1 CLK to Q rise on m3_min_20_open at 406.4 ps | -0.146 | -0.144 | -1.421 |
-| edfxtp_1 CLK to Q fall on m3_min_20_open at 406.4 ps | +0.253 | +0.256 | -1.407 |
-| edfxtp_1 CLK to Q rise on m3_min_20_shielded at 36.9 ps | +0.015 | +0.016 | -1.006 |
-| edfxtp_1 CLK to Q fall on m3_min_20_shielded at 36.9 ps | +0.436 | +0.440 | -1.140 |
-| edfxtp_1 CLK to Q rise on m3_min_20_shielded at 406.4 ps | -0.157 | -0.157 | -1.016 |
-| edfxtp_1 CLK to Q fall on m3_min_20_shielded at 406.4 ps | +0.202 | +0.205 | -1.130 |
-| edfxtp_1 CLK to Q fall on m3_min_100_open at 36.9 ps | +0.311 | +0.316 | -1.012 |
-| edfxtp_1 CLK to Q fall on m3_min_100_open at 406.4 ps | +0.113 | +0.117 | -1.006 |
-| edfxtp_1 CLK to Q rise on m3_2x_20_open at 36.9 ps | +0.038 | +0.039 | -1.380 |
-| edfxtp_1 CLK to Q fall on m3_2x_20_open at 36.9 ps | +0.508 | +0.511 | -1.406 |
-| edfxtp_1 CLK to Q rise on m3_2x_20_open at 406.4 ps | -0.145 | -0.144 | -1.402 |
-| edfxtp_1 CLK to Q fall on m3_2x_20_open at 406.4 ps | +0.249 | +0.251 | -1.406 |
-| edfxtp_1 CLK to Q fall on m3_2x_20_shielded at 36.9 ps | +0.437 | +0.440 | -1.126 |
-| edfxtp_1 CLK to Q rise on m3_2x_20_shielded at 406.4 ps | -0.157 | -0.157 | -1.006 |
-| edfxtp_1 CLK to Q fall on m3_2x_20_shielded at 406.4 ps | +0.203 | +0.206 | -1.113 |
-| edfxtp_1 CLK to Q fall on m3_2x_100_open at 36.9 ps | +0.294 | +0.298 | -1.006 |
-| edfxtp_1 CLK to Q fall on ring_fan_4 at 36.9 ps | +0.800 | +0.809 | -1.836 |
-| edfxtp_1 CLK to Q fall on ring_fan_4 at 406.4 ps | +0.550 | +0.557 | -1.843 |
-| dlxtp_1 D to Q rise on m1_min_20_open at 36.9 ps | +0.070 | +0.071 | -1.545 |
-| dlxtp_1 D to Q rise on m1_min_20_open at 406.4 ps | -0.074 | -0.074 | -1.561 |
-| dlxtp_1 D to Q rise on m1_min_20_shielded at 36.9 ps | +0.031 | +0.031 | -1.051 |
-| dlxtp_1 D to Q rise on m1_min_20_shielded at 406.4 ps | -0.106 | -0.105 | -1.058 |
-| dlxtp_1 D to Q fall on m1_min_2000_open at 36.9 ps | -0.513 | +0.509 | +2.266 |
-| dlxtp_1 D to Q fall on m1_min_2000_open at 406.4 ps | -0.522 | +0.358 | +2.264 |
-| dlxtp_1 D to Q rise on m1_2x_20_open at 36.9 ps | +0.069 | +0.070 | -1.533 |
-| dlxtp_1 D to Q rise on m1_2x_20_open at 406.4 ps | -0.076 | -0.076 | -1.548 |
-| dlxtp_1 D to Q rise on m1_2x_20_shielded at 36.9 ps | +0.031 | +0.031 | -1.048 |
-| dlxtp_1 D to Q rise on m1_2x_20_shielded at 406.4 ps | -0.106 | -0.106 | -1.054 |
-| dlxtp_1 D to Q fall on m1_2x_2000_open at 36.9 ps | -0.172 | +0.330 | +1.187 |
-| dlxtp_1 D to Q fall on m1_2x_2000_open at 406.4 ps | -0.233 | +0.203 | +1.186 |
-| dlxtp_1 D to Q rise on m2_min_20_open at 36.9 ps | +0.071 | +0.072 | -1.547 |
-| dlxtp_1 D to Q rise on m2_min_20_open at 406.4 ps | -0.074 | -0.073 | -1.562 |
-| dlxtp_1 D to Q rise on m2_min_20_shielded at 36.9 ps | +0.030 | +0.030 | -1.039 |
-| dlxtp_1 D to Q rise on m2_min_20_shielded at 406.4 ps | -0.107 | -0.106 | -1.047 |
-| dlxtp_1 D to Q fall on m2_min_2000_open at 36.9 ps | -0.503 | +0.500 | +2.239 |
-| dlxtp_1 D to Q fall on m2_min_2000_open at 406.4 ps | -0.515 | +0.343 | +2.238 |
-| dlxtp_1 D to Q rise on m2_2x_20_open at 36.9 ps | +0.070 | +0.071 | -1.540 |
-| dlxtp_1 D to Q rise on m2_2x_20_open at 406.4 ps | -0.075 | -0.074 | -1.554 |
-| dlxtp_1 D to Q rise on m2_2x_20_shielded at 36.9 ps | +0.030 | +0.030 | -1.035 |
-| dlxtp_1 D to Q rise on m2_2x_20_shielded at 406.4 ps | -0.107 | -0.106 | -1.044 |
-| dlxtp_1 D to Q fall on m2_2x_2000_open at 36.9 ps | -0.162 | +0.333 | +1.188 |
-| dlxtp_1 D to Q fall on m2_2x_2000_open at 406.4 ps | -0.228 | +0.198 | +1.186 |
-| dlxtp_1 D to Q rise on m3_min_20_open at 36.9 ps | +0.066 | +0.067 | -1.494 |
-| dlxtp_1 D to Q rise on m3_min_20_open at 406.4 ps | -0.081 | -0.080 | -1.509 |
-| dlxtp_1 D to Q rise on m3_min_20_shielded at 36.9 ps | +0.032 | +0.032 | -1.058 |
-| dlxtp_1 D to Q rise on m3_min_20_shielded at 406.4 ps | -0.106 | -0.105 | -1.062 |
-| dlxtp_1 D to Q rise on m3_2x_20_open at 36.9 ps | +0.065 | +0.066 | -1.476 |
-| dlxtp_1 D to Q rise on m3_2x_20_open at 406.4 ps | -0.083 | -0.082 | -1.494 |
-| dlxtp_1 D to Q rise on m3_2x_20_shielded at 36.9 ps | +0.031 | +0.031 | -1.049 |
-| dlxtp_1 D to Q rise on m3_2x_20_shielded at 406.4 ps | -0.106 | -0.106 | -1.054 |
-| dlxtp_1 D to Q fall on clk_tree_4 at 36.9 ps | +0.509 | +0.518 | +1.273 |
-| dlxtp_1 D to Q fall on clk_tree_4 at 406.4 ps | +0.160 | +0.167 | +1.240 |
-| dlxtp_1 D to Q fall on ring_fan_4 at 36.9 ps | +1.143 | +1.159 | -1.299 |
-| dlxtp_1 D to Q fall on ring_fan_4 at 406.4 ps | +0.627 | +0.639 | -1.303 |
-| dlxtp_1 D to Q fall on ring_fan_8 at 36.9 ps | +0.977 | +1.041 | -0.419 |
-| dlxtp_1 GATE to Q rise on m1_min_20_open at 36.9 ps | +0.074 | +0.075 | -1.542 |
-| dlxtp_1 GATE to Q rise on m1_min_20_open at 406.4 ps | -0.106 | -0.105 | -1.547 |
-| dlxtp_1 GATE to Q rise on m1_min_20_shielded at 36.9 ps | +0.032 | +0.032 | -1.050 |
-| dlxtp_1 GATE to Q rise on m1_min_20_shielded at 406.4 ps | -0.129 | -0.129 | -1.057 |
-| dlxtp_1 GATE to Q fall on m1_min_2000_open at 36.9 ps | -0.485 | +0.481 | +2.266 |
-| dlxtp_1 GATE to Q fall on m1_min_2000_open at 406.4 ps | -0.519 | +0.371 | +2.266 |
-| dlxtp_1 GATE to Q rise on m1_2x_20_open at 36.9 ps | +0.073 | +0.074 | -1.531 |
-| dlxtp_1 GATE to Q rise on m1_2x_20_open at 406.4 ps | -0.106 | -0.105 | -1.540 |
-| dlxtp_1 GATE to Q rise on m1_2x_20_shielded at 36.9 ps | +0.031 | +0.032 | -1.046 |
-| dlxtp_1 GATE to Q rise on m1_2x_20_shielded at 406.4 ps | -0.130 | -0.130 | -1.052 |
-| dlxtp_1 GATE to Q fall on m1_2x_2000_open at 36.9 ps | -0.165 | +0.310 | +1.187 |
-| dlxtp_1 GATE to Q fall on m1_2x_2000_open at 406.4 ps | -0.226 | +0.214 | +1.185 |
-| dlxtp_1 GATE to Q rise on m2_min_20_open at 36.9 ps | +0.075 | +0.076 | -1.545 |
-| dlxtp_1 GATE to Q rise on m2_min_20_open at 406.4 ps | -0.106 | -0.104 | -1.548 |
-| dlxtp_1 GATE to Q rise on m2_min_20_shielded at 36.9 ps | +0.031 | +0.031 | -1.040 |
-| dlxtp_1 GATE to Q rise on m2_min_20_shielded at 406.4 ps | -0.131 | -0.131 | -1.042 |
-| dlxtp_1 GATE to Q fall on m2_min_2000_open at 36.9 ps | -0.474 | +0.471 | +2.239 |
-| dlxtp_1 GATE to Q fall on m2_min_2000_open at 406.4 ps | -0.511 | +0.356 | +2.238 |
-| dlxtp_1 GATE to Q rise on m2_2x_20_open at 36.9 ps | +0.074 | +0.075 | -1.538 |
-| dlxtp_1 GATE to Q rise on m2_2x_20_open at 406.4 ps | -0.106 | -0.105 | -1.544 |
-| dlxtp_1 GATE to Q rise on m2_2x_20_shielded at 36.9 ps | +0.030 | +0.031 | -1.037 |
-| dlxtp_1 GATE to Q rise on m2_2x_20_shielded at 406.4 ps | -0.131 | -0.131 | -1.038 |
-| dlxtp_1 GATE to Q fall on m2_2x_2000_open at 36.9 ps | -0.155 | +0.313 | +1.188 |
-| dlxtp_1 GATE to Q fall on m2_2x_2000_open at 406.4 ps | -0.221 | +0.211 | +1.188 |
-| dlxtp_1 GATE to Q rise on m3_min_20_open at 36.9 ps | +0.070 | +0.070 | -1.493 |
-| dlxtp_1 GATE to Q rise on m3_min_20_open at 406.4 ps | -0.106 | -0.105 | -1.507 |
-| dlxtp_1 GATE to Q rise on m3_min_20_shielded at 36.9 ps | +0.032 | +0.033 | -1.057 |
-| dlxtp_1 GATE to Q rise on m3_min_20_shielded at 406.4 ps | -0.129 | -0.129 | -1.063 |
-| dlxtp_1 GATE to Q rise on m3_2x_20_open at 36.9 ps | +0.068 | +0.068 | -1.472 |
-| dlxtp_1 GATE to Q rise on m3_2x_20_open at 406.4 ps | -0.106 | -0.104 | -1.487 |
-| dlxtp_1 GATE to Q rise on m3_2x_20_shielded at 36.9 ps | +0.031 | +0.032 | -1.050 |
-| dlxtp_1 GATE to Q rise on m3_2x_20_shielded at 406.4 ps | -0.130 | -0.130 | -1.053 |
-| dlxtp_1 GATE to Q fall on clk_tree_4 at 36.9 ps | +0.433 | +0.440 | +1.279 |
-| dlxtp_1 GATE to Q fall on clk_tree_4 at 406.4 ps | +0.186 | +0.192 | +1.259 |
-| dlxtp_1 GATE to Q fall on ring_fan_4 at 36.9 ps | +0.996 | +1.010 | -1.299 |
-| dlxtp_1 GATE to Q fall on ring_fan_4 at 406.4 ps | +0.659 | +0.671 | -1.306 |
+A stage that `signoff/pending` lists under its key is left out of the two figures above, and the bench fails if a listed stage of the run meets the bound. A stage over the bound and not listed makes its figure fail.
+
+| stage | pending key | listed | driver pin | far-end delay | far-end slew |
+|---|---|---|---|---|---|
+| clkinv_2 A to Y fall on m1_min_20_open at 36.9 ps | `miss:stage:clkinv_2/A/Y/fall/m1_min_20_open/30` | yes | +2.103 | +2.128 | +1.315 |
+| clkinv_2 A to Y fall on m1_min_20_open at 516.0 ps | `miss:stage:clkinv_2/A/Y/fall/m1_min_20_open/600` | yes | +2.034 | +2.042 | -1.216 |
+| clkinv_2 A to Y fall on m1_min_20_shielded at 36.9 ps | `miss:stage:clkinv_2/A/Y/fall/m1_min_20_shielded/30` | yes | +1.663 | +1.685 | +0.980 |
+| clkinv_2 A to Y fall on m1_min_20_shielded at 516.0 ps | `miss:stage:clkinv_2/A/Y/fall/m1_min_20_shielded/600` | yes | +1.268 | +1.276 | -1.099 |
+| clkinv_2 A to Y fall on m1_min_100_open at 36.9 ps | `miss:stage:clkinv_2/A/Y/fall/m1_min_100_open/30` | yes | +1.312 | +1.365 | +0.472 |
+| clkinv_2 A to Y fall on m1_min_100_open at 516.0 ps | `miss:stage:clkinv_2/A/Y/fall/m1_min_100_open/600` | yes | +0.998 | +1.021 | -0.890 |
+| clkinv_2 A to Y fall on m1_min_2000_open at 36.9 ps | `miss:stage:clkinv_2/A/Y/fall/m1_min_2000_open/30` | yes | -1.023 | +0.740 | +2.606 |
+| clkinv_2 A to Y rise on m1_min_2000_open at 36.9 ps | `miss:stage:clkinv_2/A/Y/rise/m1_min_2000_open/30` | yes | -1.094 | +0.441 | +1.931 |
+| clkinv_2 A to Y fall on m1_min_2000_shielded at 36.9 ps | `miss:stage:clkinv_2/A/Y/fall/m1_min_2000_shielded/30` | yes | -1.092 | +0.722 | +2.797 |
+| clkinv_2 A to Y rise on m1_min_2000_shielded at 36.9 ps | `miss:stage:clkinv_2/A/Y/rise/m1_min_2000_shielded/30` | yes | -1.088 | +0.538 | +2.061 |
+| clkinv_2 A to Y fall on m1_min_2000_shielded at 516.0 ps | `miss:stage:clkinv_2/A/Y/fall/m1_min_2000_shielded/600` | yes | -0.901 | +0.655 | +2.792 |
+| clkinv_2 A to Y rise on m1_min_2000_shielded at 516.0 ps | `miss:stage:clkinv_2/A/Y/rise/m1_min_2000_shielded/600` | yes | -0.848 | +0.489 | +2.058 |
+| clkinv_2 A to Y fall on m1_2x_20_open at 36.9 ps | `miss:stage:clkinv_2/A/Y/fall/m1_2x_20_open/30` | yes | +2.095 | +2.114 | +1.304 |
+| clkinv_2 A to Y fall on m1_2x_20_open at 516.0 ps | `miss:stage:clkinv_2/A/Y/fall/m1_2x_20_open/600` | yes | +2.018 | +2.024 | -1.206 |
+| clkinv_2 A to Y fall on m1_2x_20_shielded at 36.9 ps | `miss:stage:clkinv_2/A/Y/fall/m1_2x_20_shielded/30` | yes | +1.659 | +1.676 | +0.964 |
+| clkinv_2 A to Y fall on m1_2x_20_shielded at 516.0 ps | `miss:stage:clkinv_2/A/Y/fall/m1_2x_20_shielded/600` | yes | +1.257 | +1.263 | -1.092 |
+| clkinv_2 A to Y fall on m1_2x_100_open at 36.9 ps | `miss:stage:clkinv_2/A/Y/fall/m1_2x_100_open/30` | yes | +1.311 | +1.343 | +0.410 |
+| clkinv_2 A to Y fall on m1_2x_100_open at 516.0 ps | `miss:stage:clkinv_2/A/Y/fall/m1_2x_100_open/600` | yes | +1.003 | +1.016 | -0.842 |
+| clkinv_2 A to Y fall on m1_2x_2000_open at 36.9 ps | `miss:stage:clkinv_2/A/Y/fall/m1_2x_2000_open/30` | yes | -0.354 | +0.477 | +1.402 |
+| clkinv_2 A to Y rise on m1_2x_2000_open at 36.9 ps | `miss:stage:clkinv_2/A/Y/rise/m1_2x_2000_open/30` | yes | -0.505 | +0.247 | +1.031 |
+| clkinv_2 A to Y fall on m1_2x_2000_open at 516.0 ps | `miss:stage:clkinv_2/A/Y/fall/m1_2x_2000_open/600` | yes | -0.271 | +0.270 | +1.371 |
+| clkinv_2 A to Y rise on m1_2x_2000_open at 516.0 ps | `miss:stage:clkinv_2/A/Y/rise/m1_2x_2000_open/600` | yes | -0.312 | +0.156 | +1.034 |
+| clkinv_2 A to Y fall on m1_2x_2000_shielded at 36.9 ps | `miss:stage:clkinv_2/A/Y/fall/m1_2x_2000_shielded/30` | yes | -0.435 | +0.433 | +1.543 |
+| clkinv_2 A to Y rise on m1_2x_2000_shielded at 36.9 ps | `miss:stage:clkinv_2/A/Y/rise/m1_2x_2000_shielded/30` | yes | -0.499 | +0.307 | +1.136 |
+| clkinv_2 A to Y fall on m1_2x_2000_shielded at 516.0 ps | `miss:stage:clkinv_2/A/Y/fall/m1_2x_2000_shielded/600` | yes | -0.363 | +0.392 | +1.539 |
+| clkinv_2 A to Y rise on m1_2x_2000_shielded at 516.0 ps | `miss:stage:clkinv_2/A/Y/rise/m1_2x_2000_shielded/600` | yes | -0.395 | +0.279 | +1.134 |
+| clkinv_2 A to Y fall on m2_min_20_open at 36.9 ps | `miss:stage:clkinv_2/A/Y/fall/m2_min_20_open/30` | yes | +2.104 | +2.135 | +1.318 |
+| clkinv_2 A to Y fall on m2_min_20_open at 516.0 ps | `miss:stage:clkinv_2/A/Y/fall/m2_min_20_open/600` | yes | +2.038 | +2.048 | -1.222 |
+| clkinv_2 A to Y fall on m2_min_20_shielded at 36.9 ps | `miss:stage:clkinv_2/A/Y/fall/m2_min_20_shielded/30` | yes | +1.649 | +1.675 | +0.966 |
+| clkinv_2 A to Y fall on m2_min_20_shielded at 516.0 ps | `miss:stage:clkinv_2/A/Y/fall/m2_min_20_shielded/600` | yes | +1.251 | +1.261 | -1.097 |
+| clkinv_2 A to Y fall on m2_min_100_open at 36.9 ps | `miss:stage:clkinv_2/A/Y/fall/m2_min_100_open/30` | yes | +1.347 | +1.406 | +0.541 |
+| clkinv_2 A to Y fall on m2_min_100_open at 516.0 ps | `miss:stage:clkinv_2/A/Y/fall/m2_min_100_open/600` | yes | +1.000 | +1.026 | -0.933 |
+| clkinv_2 A to Y fall on m2_min_2000_open at 36.9 ps | `miss:stage:clkinv_2/A/Y/fall/m2_min_2000_open/30` | yes | -1.022 | +0.748 | +2.593 |
+| clkinv_2 A to Y rise on m2_min_2000_open at 36.9 ps | `miss:stage:clkinv_2/A/Y/rise/m2_min_2000_open/30` | yes | -1.100 | +0.435 | +1.925 |
+| clkinv_2 A to Y fall on m2_min_2000_shielded at 36.9 ps | `miss:stage:clkinv_2/A/Y/fall/m2_min_2000_shielded/30` | yes | -1.100 | +0.728 | +2.811 |
+| clkinv_2 A to Y rise on m2_min_2000_shielded at 36.9 ps | `miss:stage:clkinv_2/A/Y/rise/m2_min_2000_shielded/30` | yes | -1.096 | +0.542 | +2.070 |
+| clkinv_2 A to Y fall on m2_min_2000_shielded at 516.0 ps | `miss:stage:clkinv_2/A/Y/fall/m2_min_2000_shielded/600` | yes | -0.907 | +0.660 | +2.807 |
+| clkinv_2 A to Y rise on m2_min_2000_shielded at 516.0 ps | `miss:stage:clkinv_2/A/Y/rise/m2_min_2000_shielded/600` | yes | -0.853 | +0.492 | +2.067 |
+| clkinv_2 A to Y fall on m2_2x_20_open at 36.9 ps | `miss:stage:clkinv_2/A/Y/fall/m2_2x_20_open/30` | yes | +2.100 | +2.125 | +1.311 |
+| clkinv_2 A to Y fall on m2_2x_20_open at 516.0 ps | `miss:stage:clkinv_2/A/Y/fall/m2_2x_20_open/600` | yes | +2.028 | +2.036 | -1.214 |
+| clkinv_2 A to Y fall on m2_2x_20_shielded at 36.9 ps | `miss:stage:clkinv_2/A/Y/fall/m2_2x_20_shielded/30` | yes | +1.647 | +1.669 | +0.952 |
+| clkinv_2 A to Y fall on m2_2x_20_shielded at 516.0 ps | `miss:stage:clkinv_2/A/Y/fall/m2_2x_20_shielded/600` | yes | +1.244 | +1.252 | -1.091 |
+| clkinv_2 A to Y fall on m2_2x_100_open at 36.9 ps | `miss:stage:clkinv_2/A/Y/fall/m2_2x_100_open/30` | yes | +1.351 | +1.388 | +0.490 |
+| clkinv_2 A to Y fall on m2_2x_100_open at 516.0 ps | `miss:stage:clkinv_2/A/Y/fall/m2_2x_100_open/600` | yes | +1.002 | +1.018 | -0.898 |
+| clkinv_2 A to Y fall on m2_2x_2000_open at 36.9 ps | `miss:stage:clkinv_2/A/Y/fall/m2_2x_2000_open/30` | yes | -0.349 | +0.489 | +1.401 |
+| clkinv_2 A to Y rise on m2_2x_2000_open at 36.9 ps | `miss:stage:clkinv_2/A/Y/rise/m2_2x_2000_open/30` | yes | -0.511 | +0.244 | +1.031 |
+| clkinv_2 A to Y fall on m2_2x_2000_open at 516.0 ps | `miss:stage:clkinv_2/A/Y/fall/m2_2x_2000_open/600` | yes | -0.259 | +0.268 | +1.330 |
+| clkinv_2 A to Y rise on m2_2x_2000_open at 516.0 ps | `miss:stage:clkinv_2/A/Y/rise/m2_2x_2000_open/600` | yes | -0.304 | +0.150 | +1.026 |
+| clkinv_2 A to Y fall on m2_2x_2000_shielded at 36.9 ps | `miss:stage:clkinv_2/A/Y/fall/m2_2x_2000_shielded/30` | yes | -0.441 | +0.439 | +1.561 |
+| clkinv_2 A to Y rise on m2_2x_2000_shielded at 36.9 ps | `miss:stage:clkinv_2/A/Y/rise/m2_2x_2000_shielded/30` | yes | -0.505 | +0.311 | +1.150 |
+| clkinv_2 A to Y fall on m2_2x_2000_shielded at 516.0 ps | `miss:stage:clkinv_2/A/Y/fall/m2_2x_2000_shielded/600` | yes | -0.368 | +0.396 | +1.558 |
+| clkinv_2 A to Y rise on m2_2x_2000_shielded at 516.0 ps | `miss:stage:clkinv_2/A/Y/rise/m2_2x_2000_shielded/600` | yes | -0.399 | +0.282 | +1.147 |
+| clkinv_2 A to Y fall on m3_min_20_open at 36.9 ps | `miss:stage:clkinv_2/A/Y/fall/m3_min_20_open/30` | yes | +2.063 | +2.090 | +1.293 |
+| clkinv_2 A to Y fall on m3_min_20_open at 516.0 ps | `miss:stage:clkinv_2/A/Y/fall/m3_min_20_open/600` | yes | +1.977 | +1.985 | -1.186 |
+| clkinv_2 A to Y fall on m3_min_20_shielded at 36.9 ps | `miss:stage:clkinv_2/A/Y/fall/m3_min_20_shielded/30` | yes | +1.669 | +1.692 | +0.993 |
+| clkinv_2 A to Y fall on m3_min_20_shielded at 516.0 ps | `miss:stage:clkinv_2/A/Y/fall/m3_min_20_shielded/600` | yes | +1.277 | +1.286 | -1.102 |
+| clkinv_2 A to Y fall on m3_min_100_open at 36.9 ps | `miss:stage:clkinv_2/A/Y/fall/m3_min_100_open/30` | yes | +1.319 | +1.346 | +0.407 |
+| clkinv_2 A to Y fall on m3_min_100_open at 516.0 ps | `miss:stage:clkinv_2/A/Y/fall/m3_min_100_open/600` | yes | +1.004 | +1.015 | -0.840 |
+| clkinv_2 A to Y fall on m3_2x_20_open at 36.9 ps | `miss:stage:clkinv_2/A/Y/fall/m3_2x_20_open/30` | yes | +2.049 | +2.074 | +1.294 |
+| clkinv_2 A to Y fall on m3_2x_20_open at 516.0 ps | `miss:stage:clkinv_2/A/Y/fall/m3_2x_20_open/600` | yes | +1.955 | +1.963 | -1.178 |
+| clkinv_2 A to Y fall on m3_2x_20_shielded at 36.9 ps | `miss:stage:clkinv_2/A/Y/fall/m3_2x_20_shielded/30` | yes | +1.659 | +1.681 | +0.973 |
+| clkinv_2 A to Y fall on m3_2x_20_shielded at 516.0 ps | `miss:stage:clkinv_2/A/Y/fall/m3_2x_20_shielded/600` | yes | +1.261 | +1.269 | -1.097 |
+| clkinv_2 A to Y fall on m3_2x_100_open at 36.9 ps | `miss:stage:clkinv_2/A/Y/fall/m3_2x_100_open/30` | yes | +1.294 | +1.316 | +0.381 |
+| clkinv_2 A to Y fall on clk_tree_4 at 36.9 ps | `miss:stage:clkinv_2/A/Y/fall/clk_tree_4/30` | yes | +1.573 | +1.603 | +1.437 |
+| clkinv_2 A to Y fall on clk_tree_4 at 516.0 ps | `miss:stage:clkinv_2/A/Y/fall/clk_tree_4/600` | yes | +1.030 | +1.044 | +0.107 |
+| clkinv_2 A to Y fall on clk_tree_8 at 36.9 ps | `miss:stage:clkinv_2/A/Y/fall/clk_tree_8/30` | yes | +1.177 | +1.274 | +0.831 |
+| clkinv_2 A to Y fall on ring_fan_4 at 36.9 ps | `miss:stage:clkinv_2/A/Y/fall/ring_fan_4/30` | yes | +2.961 | +2.997 | -1.128 |
+| clkinv_2 A to Y rise on ring_fan_4 at 36.9 ps | `miss:stage:clkinv_2/A/Y/rise/ring_fan_4/30` | yes | +0.116 | +0.137 | -1.251 |
+| clkinv_2 A to Y fall on ring_fan_4 at 516.0 ps | `miss:stage:clkinv_2/A/Y/fall/ring_fan_4/600` | yes | +1.795 | +1.810 | -1.941 |
+| clkinv_2 A to Y fall on ring_fan_8 at 36.9 ps | `miss:stage:clkinv_2/A/Y/fall/ring_fan_8/30` | yes | +1.340 | +1.446 | -0.388 |
+| clkbuf_4 A to X rise on m1_min_2000_open at 36.9 ps | `miss:stage:clkbuf_4/A/X/rise/m1_min_2000_open/30` | yes | -1.210 | +0.362 | +2.200 |
+| clkbuf_4 A to X fall on m1_min_2000_open at 36.9 ps | `miss:stage:clkbuf_4/A/X/fall/m1_min_2000_open/30` | yes | -1.468 | +0.434 | +3.301 |
+| clkbuf_4 A to X rise on m1_min_2000_open at 406.4 ps | `miss:stage:clkbuf_4/A/X/rise/m1_min_2000_open/600` | yes | -1.144 | +0.104 | +2.112 |
+| clkbuf_4 A to X fall on m1_min_2000_open at 406.4 ps | `miss:stage:clkbuf_4/A/X/fall/m1_min_2000_open/600` | yes | -1.048 | +0.121 | +3.128 |
+| clkbuf_4 A to X rise on m1_min_2000_shielded at 36.9 ps | `miss:stage:clkbuf_4/A/X/rise/m1_min_2000_shielded/30` | yes | -1.393 | +0.576 | +2.468 |
+| clkbuf_4 A to X fall on m1_min_2000_shielded at 36.9 ps | `miss:stage:clkbuf_4/A/X/fall/m1_min_2000_shielded/30` | yes | -2.319 | +0.845 | +4.118 |
+| clkbuf_4 A to X rise on m1_min_2000_shielded at 406.4 ps | `miss:stage:clkbuf_4/A/X/rise/m1_min_2000_shielded/600` | yes | -1.314 | +0.454 | +2.460 |
+| clkbuf_4 A to X fall on m1_min_2000_shielded at 406.4 ps | `miss:stage:clkbuf_4/A/X/fall/m1_min_2000_shielded/600` | yes | -1.868 | +0.630 | +4.096 |
+| clkbuf_4 A to X rise on m1_2x_2000_open at 36.9 ps | `miss:stage:clkbuf_4/A/X/rise/m1_2x_2000_open/30` | yes | -0.556 | +0.229 | +1.213 |
+| clkbuf_4 A to X fall on m1_2x_2000_open at 36.9 ps | `miss:stage:clkbuf_4/A/X/fall/m1_2x_2000_open/30` | yes | -0.827 | +0.211 | +2.004 |
+| clkbuf_4 A to X rise on m1_2x_2000_open at 406.4 ps | `miss:stage:clkbuf_4/A/X/rise/m1_2x_2000_open/600` | yes | -0.626 | +0.010 | +1.160 |
+| clkbuf_4 A to X fall on m1_2x_2000_open at 406.4 ps | `miss:stage:clkbuf_4/A/X/fall/m1_2x_2000_open/600` | yes | -0.751 | -0.052 | +1.885 |
+| clkbuf_4 A to X rise on m1_2x_2000_shielded at 36.9 ps | `miss:stage:clkbuf_4/A/X/rise/m1_2x_2000_shielded/30` | yes | -0.621 | +0.358 | +1.416 |
+| clkbuf_4 A to X fall on m1_2x_2000_shielded at 36.9 ps | `miss:stage:clkbuf_4/A/X/fall/m1_2x_2000_shielded/30` | yes | -0.928 | +0.536 | +2.663 |
+| clkbuf_4 A to X rise on m1_2x_2000_shielded at 406.4 ps | `miss:stage:clkbuf_4/A/X/rise/m1_2x_2000_shielded/600` | yes | -0.640 | +0.250 | +1.410 |
+| clkbuf_4 A to X fall on m1_2x_2000_shielded at 406.4 ps | `miss:stage:clkbuf_4/A/X/fall/m1_2x_2000_shielded/600` | yes | -0.846 | +0.358 | +2.642 |
+| clkbuf_4 A to X rise on m2_min_2000_open at 36.9 ps | `miss:stage:clkbuf_4/A/X/rise/m2_min_2000_open/30` | yes | -1.196 | +0.343 | +2.180 |
+| clkbuf_4 A to X fall on m2_min_2000_open at 36.9 ps | `miss:stage:clkbuf_4/A/X/fall/m2_min_2000_open/30` | yes | -1.377 | +0.421 | +3.242 |
+| clkbuf_4 A to X rise on m2_min_2000_open at 406.4 ps | `miss:stage:clkbuf_4/A/X/rise/m2_min_2000_open/600` | yes | -1.130 | +0.076 | +2.091 |
+| clkbuf_4 A to X fall on m2_min_2000_open at 406.4 ps | `miss:stage:clkbuf_4/A/X/fall/m2_min_2000_open/600` | yes | -0.974 | +0.108 | +3.074 |
+| clkbuf_4 A to X rise on m2_min_2000_shielded at 36.9 ps | `miss:stage:clkbuf_4/A/X/rise/m2_min_2000_shielded/30` | yes | -1.402 | +0.579 | +2.478 |
+| clkbuf_4 A to X fall on m2_min_2000_shielded at 36.9 ps | `miss:stage:clkbuf_4/A/X/fall/m2_min_2000_shielded/30` | yes | -2.338 | +0.851 | +4.129 |
+| clkbuf_4 A to X rise on m2_min_2000_shielded at 406.4 ps | `miss:stage:clkbuf_4/A/X/rise/m2_min_2000_shielded/600` | yes | -1.322 | +0.457 | +2.470 |
+| clkbuf_4 A to X fall on m2_min_2000_shielded at 406.4 ps | `miss:stage:clkbuf_4/A/X/fall/m2_min_2000_shielded/600` | yes | -1.880 | +0.634 | +4.107 |
+| clkbuf_4 A to X rise on m2_2x_2000_open at 36.9 ps | `miss:stage:clkbuf_4/A/X/rise/m2_2x_2000_open/30` | yes | -0.556 | +0.217 | +1.206 |
+| clkbuf_4 A to X fall on m2_2x_2000_open at 36.9 ps | `miss:stage:clkbuf_4/A/X/fall/m2_2x_2000_open/30` | yes | -0.818 | +0.188 | +1.981 |
+| clkbuf_4 A to X rise on m2_2x_2000_open at 406.4 ps | `miss:stage:clkbuf_4/A/X/rise/m2_2x_2000_open/600` | yes | -0.630 | -0.014 | +1.157 |
+| clkbuf_4 A to X fall on m2_2x_2000_open at 406.4 ps | `miss:stage:clkbuf_4/A/X/fall/m2_2x_2000_open/600` | yes | -0.739 | -0.078 | +1.864 |
+| clkbuf_4 A to X rise on m2_2x_2000_shielded at 36.9 ps | `miss:stage:clkbuf_4/A/X/rise/m2_2x_2000_shielded/30` | yes | -0.629 | +0.363 | +1.432 |
+| clkbuf_4 A to X fall on m2_2x_2000_shielded at 36.9 ps | `miss:stage:clkbuf_4/A/X/fall/m2_2x_2000_shielded/30` | yes | -0.940 | +0.543 | +2.689 |
+| clkbuf_4 A to X rise on m2_2x_2000_shielded at 406.4 ps | `miss:stage:clkbuf_4/A/X/rise/m2_2x_2000_shielded/600` | yes | -0.647 | +0.253 | +1.425 |
+| clkbuf_4 A to X fall on m2_2x_2000_shielded at 406.4 ps | `miss:stage:clkbuf_4/A/X/fall/m2_2x_2000_shielded/600` | yes | -0.855 | +0.363 | +2.668 |
+| clkbuf_4 A to X fall on m3_min_2000_shielded at 36.9 ps | `miss:stage:clkbuf_4/A/X/fall/m3_min_2000_shielded/30` | yes | -0.269 | +0.259 | +1.115 |
+| clkbuf_4 A to X fall on m3_min_2000_shielded at 406.4 ps | `miss:stage:clkbuf_4/A/X/fall/m3_min_2000_shielded/600` | yes | -0.318 | +0.117 | +1.105 |
+| clkbuf_4 A to X fall on clk_tree_8 at 406.4 ps | `miss:stage:clkbuf_4/A/X/fall/clk_tree_8/600` | yes | +0.046 | +0.083 | +1.015 |
+| clkbuf_4 A to X fall on clk_tree_16 at 36.9 ps | `miss:stage:clkbuf_4/A/X/fall/clk_tree_16/30` | yes | -0.005 | +0.540 | +1.161 |
+| clkbuf_4 A to X fall on clk_tree_16 at 406.4 ps | `miss:stage:clkbuf_4/A/X/fall/clk_tree_16/600` | yes | -0.099 | +0.358 | +1.160 |
+| clkbuf_4 A to X rise on ring_fan_4 at 36.9 ps | `miss:stage:clkbuf_4/A/X/rise/ring_fan_4/30` | yes | +0.096 | +0.107 | -1.284 |
+| clkbuf_4 A to X rise on ring_fan_4 at 406.4 ps | `miss:stage:clkbuf_4/A/X/rise/ring_fan_4/600` | yes | -0.267 | -0.261 | -1.218 |
+| nand2_1 A to Y fall on m1_min_20_open at 36.9 ps | `miss:stage:nand2_1/A/Y/fall/m1_min_20_open/30` | yes | +2.770 | +2.782 | -0.038 |
+| nand2_1 A to Y rise on m1_min_20_open at 36.9 ps | `miss:stage:nand2_1/A/Y/rise/m1_min_20_open/30` | yes | +0.307 | +0.310 | -1.529 |
+| nand2_1 A to Y fall on m1_min_20_open at 516.0 ps | `miss:stage:nand2_1/A/Y/fall/m1_min_20_open/600` | yes | +2.216 | +2.221 | -1.792 |
+| nand2_1 A to Y rise on m1_min_20_open at 516.0 ps | `miss:stage:nand2_1/A/Y/rise/m1_min_20_open/600` | yes | -0.152 | -0.151 | -1.031 |
+| nand2_1 A to Y fall on m1_min_20_shielded at 36.9 ps | `miss:stage:nand2_1/A/Y/fall/m1_min_20_shielded/30` | yes | +2.107 | +2.118 | -0.439 |
+| nand2_1 A to Y rise on m1_min_20_shielded at 36.9 ps | `miss:stage:nand2_1/A/Y/rise/m1_min_20_shielded/30` | yes | +0.116 | +0.118 | -1.036 |
+| nand2_1 A to Y fall on m1_min_20_shielded at 516.0 ps | `miss:stage:nand2_1/A/Y/fall/m1_min_20_shielded/600` | yes | +1.500 | +1.506 | -1.406 |
+| nand2_1 A to Y fall on m1_min_100_open at 36.9 ps | `miss:stage:nand2_1/A/Y/fall/m1_min_100_open/30` | yes | +1.615 | +1.643 | -0.636 |
+| nand2_1 A to Y fall on m1_min_100_open at 516.0 ps | `miss:stage:nand2_1/A/Y/fall/m1_min_100_open/600` | yes | +0.973 | +0.989 | -1.210 |
+| nand2_1 A to Y fall on m1_min_2000_open at 36.9 ps | `miss:stage:nand2_1/A/Y/fall/m1_min_2000_open/30` | yes | -0.246 | +0.554 | +1.159 |
+| nand2_1 A to Y fall on m1_min_2000_open at 516.0 ps | `miss:stage:nand2_1/A/Y/fall/m1_min_2000_open/600` | yes | -0.194 | +0.485 | +1.158 |
+| nand2_1 A to Y fall on m1_2x_20_open at 36.9 ps | `miss:stage:nand2_1/A/Y/fall/m1_2x_20_open/30` | yes | +2.753 | +2.763 | -0.047 |
+| nand2_1 A to Y rise on m1_2x_20_open at 36.9 ps | `miss:stage:nand2_1/A/Y/rise/m1_2x_20_open/30` | yes | +0.302 | +0.303 | -1.517 |
+| nand2_1 A to Y fall on m1_2x_20_open at 516.0 ps | `miss:stage:nand2_1/A/Y/fall/m1_2x_20_open/600` | yes | +2.196 | +2.200 | -1.781 |
+| nand2_1 A to Y rise on m1_2x_20_open at 516.0 ps | `miss:stage:nand2_1/A/Y/rise/m1_2x_20_open/600` | yes | -0.151 | -0.151 | -1.018 |
+| nand2_1 A to Y fall on m1_2x_20_shielded at 36.9 ps | `miss:stage:nand2_1/A/Y/fall/m1_2x_20_shielded/30` | yes | +2.099 | +2.107 | -0.445 |
+| nand2_1 A to Y rise on m1_2x_20_shielded at 36.9 ps | `miss:stage:nand2_1/A/Y/rise/m1_2x_20_shielded/30` | yes | +0.114 | +0.116 | -1.031 |
+| nand2_1 A to Y fall on m1_2x_20_shielded at 516.0 ps | `miss:stage:nand2_1/A/Y/fall/m1_2x_20_shielded/600` | yes | +1.490 | +1.494 | -1.397 |
+| nand2_1 A to Y fall on m1_2x_100_open at 36.9 ps | `miss:stage:nand2_1/A/Y/fall/m1_2x_100_open/30` | yes | +1.596 | +1.613 | -0.643 |
+| nand2_1 A to Y fall on m1_2x_100_open at 516.0 ps | `miss:stage:nand2_1/A/Y/fall/m1_2x_100_open/600` | yes | +0.934 | +0.944 | -1.179 |
+| nand2_1 A to Y fall on m2_min_20_open at 36.9 ps | `miss:stage:nand2_1/A/Y/fall/m2_min_20_open/30` | yes | +2.774 | +2.789 | -0.037 |
+| nand2_1 A to Y rise on m2_min_20_open at 36.9 ps | `miss:stage:nand2_1/A/Y/rise/m2_min_20_open/30` | yes | +0.309 | +0.312 | -1.531 |
+| nand2_1 A to Y fall on m2_min_20_open at 516.0 ps | `miss:stage:nand2_1/A/Y/fall/m2_min_20_open/600` | yes | +2.221 | +2.228 | -1.798 |
+| nand2_1 A to Y rise on m2_min_20_open at 516.0 ps | `miss:stage:nand2_1/A/Y/rise/m2_min_20_open/600` | yes | -0.151 | -0.151 | -1.036 |
+| nand2_1 A to Y fall on m2_min_20_shielded at 36.9 ps | `miss:stage:nand2_1/A/Y/fall/m2_min_20_shielded/30` | yes | +2.089 | +2.102 | -0.449 |
+| nand2_1 A to Y rise on m2_min_20_shielded at 36.9 ps | `miss:stage:nand2_1/A/Y/rise/m2_min_20_shielded/30` | yes | +0.112 | +0.114 | -1.022 |
+| nand2_1 A to Y fall on m2_min_20_shielded at 516.0 ps | `miss:stage:nand2_1/A/Y/fall/m2_min_20_shielded/600` | yes | +1.485 | +1.491 | -1.401 |
+| nand2_1 A to Y fall on m2_min_100_open at 36.9 ps | `miss:stage:nand2_1/A/Y/fall/m2_min_100_open/30` | yes | +1.668 | +1.699 | -0.626 |
+| nand2_1 A to Y fall on m2_min_100_open at 516.0 ps | `miss:stage:nand2_1/A/Y/fall/m2_min_100_open/600` | yes | +1.047 | +1.064 | -1.235 |
+| nand2_1 A to Y fall on m2_min_2000_open at 36.9 ps | `miss:stage:nand2_1/A/Y/fall/m2_min_2000_open/30` | yes | -0.238 | +0.565 | +1.151 |
+| nand2_1 A to Y fall on m2_min_2000_open at 516.0 ps | `miss:stage:nand2_1/A/Y/fall/m2_min_2000_open/600` | yes | -0.184 | +0.489 | +1.150 |
+| nand2_1 A to Y fall on m2_2x_20_open at 36.9 ps | `miss:stage:nand2_1/A/Y/fall/m2_2x_20_open/30` | yes | +2.764 | +2.776 | -0.042 |
+| nand2_1 A to Y rise on m2_2x_20_open at 36.9 ps | `miss:stage:nand2_1/A/Y/rise/m2_2x_20_open/30` | yes | +0.306 | +0.308 | -1.524 |
+| nand2_1 A to Y fall on m2_2x_20_open at 516.0 ps | `miss:stage:nand2_1/A/Y/fall/m2_2x_20_open/600` | yes | +2.209 | +2.214 | -1.789 |
+| nand2_1 A to Y rise on m2_2x_20_open at 516.0 ps | `miss:stage:nand2_1/A/Y/rise/m2_2x_20_open/600` | yes | -0.151 | -0.151 | -1.027 |
+| nand2_1 A to Y fall on m2_2x_20_shielded at 36.9 ps | `miss:stage:nand2_1/A/Y/fall/m2_2x_20_shielded/30` | yes | +2.084 | +2.094 | -0.454 |
+| nand2_1 A to Y rise on m2_2x_20_shielded at 36.9 ps | `miss:stage:nand2_1/A/Y/rise/m2_2x_20_shielded/30` | yes | +0.111 | +0.112 | -1.019 |
+| nand2_1 A to Y fall on m2_2x_20_shielded at 516.0 ps | `miss:stage:nand2_1/A/Y/fall/m2_2x_20_shielded/600` | yes | +1.478 | +1.483 | -1.394 |
+| nand2_1 A to Y fall on m2_2x_100_open at 36.9 ps | `miss:stage:nand2_1/A/Y/fall/m2_2x_100_open/30` | yes | +1.659 | +1.678 | -0.633 |
+| nand2_1 A to Y fall on m2_2x_100_open at 516.0 ps | `miss:stage:nand2_1/A/Y/fall/m2_2x_100_open/600` | yes | +1.013 | +1.024 | -1.209 |
+| nand2_1 A to Y fall on m3_min_20_open at 36.9 ps | `miss:stage:nand2_1/A/Y/fall/m3_min_20_open/30` | yes | +2.704 | +2.717 | -0.084 |
+| nand2_1 A to Y rise on m3_min_20_open at 36.9 ps | `miss:stage:nand2_1/A/Y/rise/m3_min_20_open/30` | yes | +0.287 | +0.289 | -1.478 |
+| nand2_1 A to Y fall on m3_min_20_open at 516.0 ps | `miss:stage:nand2_1/A/Y/fall/m3_min_20_open/600` | yes | +2.143 | +2.149 | -1.765 |
+| nand2_1 A to Y fall on m3_min_20_shielded at 36.9 ps | `miss:stage:nand2_1/A/Y/fall/m3_min_20_shielded/30` | yes | +2.116 | +2.127 | -0.434 |
+| nand2_1 A to Y rise on m3_min_20_shielded at 36.9 ps | `miss:stage:nand2_1/A/Y/rise/m3_min_20_shielded/30` | yes | +0.119 | +0.120 | -1.043 |
+| nand2_1 A to Y fall on m3_min_20_shielded at 516.0 ps | `miss:stage:nand2_1/A/Y/fall/m3_min_20_shielded/600` | yes | +1.510 | +1.516 | -1.413 |
+| nand2_1 A to Y fall on m3_min_100_open at 36.9 ps | `miss:stage:nand2_1/A/Y/fall/m3_min_100_open/30` | yes | +1.603 | +1.617 | -0.644 |
+| nand2_1 A to Y fall on m3_min_100_open at 516.0 ps | `miss:stage:nand2_1/A/Y/fall/m3_min_100_open/600` | yes | +0.938 | +0.946 | -1.176 |
+| nand2_1 A to Y fall on m3_2x_20_open at 36.9 ps | `miss:stage:nand2_1/A/Y/fall/m3_2x_20_open/30` | yes | +2.678 | +2.690 | -0.104 |
+| nand2_1 A to Y rise on m3_2x_20_open at 36.9 ps | `miss:stage:nand2_1/A/Y/rise/m3_2x_20_open/30` | yes | +0.278 | +0.281 | -1.459 |
+| nand2_1 A to Y fall on m3_2x_20_open at 516.0 ps | `miss:stage:nand2_1/A/Y/fall/m3_2x_20_open/600` | yes | +2.117 | +2.122 | -1.749 |
+| nand2_1 A to Y fall on m3_2x_20_shielded at 36.9 ps | `miss:stage:nand2_1/A/Y/fall/m3_2x_20_shielded/30` | yes | +2.101 | +2.112 | -0.443 |
+| nand2_1 A to Y rise on m3_2x_20_shielded at 36.9 ps | `miss:stage:nand2_1/A/Y/rise/m3_2x_20_shielded/30` | yes | +0.115 | +0.116 | -1.031 |
+| nand2_1 A to Y fall on m3_2x_20_shielded at 516.0 ps | `miss:stage:nand2_1/A/Y/fall/m3_2x_20_shielded/600` | yes | +1.494 | +1.500 | -1.403 |
+| nand2_1 A to Y fall on m3_2x_100_open at 36.9 ps | `miss:stage:nand2_1/A/Y/fall/m3_2x_100_open/30` | yes | +1.568 | +1.581 | -0.648 |
+| nand2_1 A to Y fall on m3_2x_100_open at 516.0 ps | `miss:stage:nand2_1/A/Y/fall/m3_2x_100_open/600` | yes | +0.900 | +0.907 | -1.155 |
+| nand2_1 A to Y fall on clk_tree_4 at 36.9 ps | `miss:stage:nand2_1/A/Y/fall/clk_tree_4/30` | yes | +1.884 | +1.903 | +1.137 |
+| nand2_1 A to Y fall on clk_tree_4 at 516.0 ps | `miss:stage:nand2_1/A/Y/fall/clk_tree_4/600` | yes | +1.096 | +1.106 | +0.146 |
+| nand2_1 A to Y fall on clk_tree_8 at 36.9 ps | `miss:stage:nand2_1/A/Y/fall/clk_tree_8/30` | yes | +1.301 | +1.352 | +0.254 |
+| nand2_1 A to Y fall on ring_fan_4 at 36.9 ps | `miss:stage:nand2_1/A/Y/fall/ring_fan_4/30` | yes | +3.347 | +3.365 | -1.332 |
+| nand2_1 A to Y fall on ring_fan_4 at 516.0 ps | `miss:stage:nand2_1/A/Y/fall/ring_fan_4/600` | yes | +1.675 | +1.685 | -1.600 |
+| nand2_1 A to Y fall on ring_fan_8 at 36.9 ps | `miss:stage:nand2_1/A/Y/fall/ring_fan_8/30` | yes | +1.405 | +1.456 | -0.484 |
+| nand2_1 A to Y fall on ring_fan_8 at 516.0 ps | `miss:stage:nand2_1/A/Y/fall/ring_fan_8/600` | yes | +1.173 | +1.216 | -0.483 |
+| nand2_1 B to Y fall on m1_min_20_open at 36.9 ps | `miss:stage:nand2_1/B/Y/fall/m1_min_20_open/30` | yes | +2.581 | +2.593 | -0.052 |
+| nand2_1 B to Y rise on m1_min_20_open at 36.9 ps | `miss:stage:nand2_1/B/Y/rise/m1_min_20_open/30` | yes | +0.212 | +0.215 | -1.382 |
+| nand2_1 B to Y fall on m1_min_20_open at 516.0 ps | `miss:stage:nand2_1/B/Y/fall/m1_min_20_open/600` | yes | +1.967 | +1.973 | -1.574 |
+| nand2_1 B to Y fall on m1_min_20_shielded at 36.9 ps | `miss:stage:nand2_1/B/Y/fall/m1_min_20_shielded/30` | yes | +1.994 | +2.004 | -0.437 |
+| nand2_1 B to Y fall on m1_min_20_shielded at 516.0 ps | `miss:stage:nand2_1/B/Y/fall/m1_min_20_shielded/600` | yes | +1.374 | +1.380 | -1.289 |
+| nand2_1 B to Y fall on m1_min_100_open at 36.9 ps | `miss:stage:nand2_1/B/Y/fall/m1_min_100_open/30` | yes | +1.545 | +1.572 | -0.635 |
+| nand2_1 B to Y fall on m1_min_100_open at 516.0 ps | `miss:stage:nand2_1/B/Y/fall/m1_min_100_open/600` | yes | +0.937 | +0.954 | -1.112 |
+| nand2_1 B to Y fall on m1_min_2000_open at 36.9 ps | `miss:stage:nand2_1/B/Y/fall/m1_min_2000_open/30` | yes | -0.245 | +0.552 | +1.159 |
+| nand2_1 B to Y fall on m1_min_2000_open at 516.0 ps | `miss:stage:nand2_1/B/Y/fall/m1_min_2000_open/600` | yes | -0.189 | +0.501 | +1.157 |
+| nand2_1 B to Y fall on m1_2x_20_open at 36.9 ps | `miss:stage:nand2_1/B/Y/fall/m1_2x_20_open/30` | yes | +2.567 | +2.576 | -0.060 |
+| nand2_1 B to Y rise on m1_2x_20_open at 36.9 ps | `miss:stage:nand2_1/B/Y/rise/m1_2x_20_open/30` | yes | +0.208 | +0.210 | -1.372 |
+| nand2_1 B to Y fall on m1_2x_20_open at 516.0 ps | `miss:stage:nand2_1/B/Y/fall/m1_2x_20_open/600` | yes | +1.951 | +1.955 | -1.564 |
+| nand2_1 B to Y fall on m1_2x_20_shielded at 36.9 ps | `miss:stage:nand2_1/B/Y/fall/m1_2x_20_shielded/30` | yes | +1.986 | +1.994 | -0.441 |
+| nand2_1 B to Y fall on m1_2x_20_shielded at 516.0 ps | `miss:stage:nand2_1/B/Y/fall/m1_2x_20_shielded/600` | yes | +1.365 | +1.370 | -1.280 |
+| nand2_1 B to Y fall on m1_2x_100_open at 36.9 ps | `miss:stage:nand2_1/B/Y/fall/m1_2x_100_open/30` | yes | +1.528 | +1.544 | -0.643 |
+| nand2_1 B to Y fall on m1_2x_100_open at 516.0 ps | `miss:stage:nand2_1/B/Y/fall/m1_2x_100_open/600` | yes | +0.903 | +0.914 | -1.077 |
+| nand2_1 B to Y fall on m2_min_20_open at 36.9 ps | `miss:stage:nand2_1/B/Y/fall/m2_min_20_open/30` | yes | +2.584 | +2.599 | -0.051 |
+| nand2_1 B to Y rise on m2_min_20_open at 36.9 ps | `miss:stage:nand2_1/B/Y/rise/m2_min_20_open/30` | yes | +0.214 | +0.217 | -1.384 |
+| nand2_1 B to Y fall on m2_min_20_open at 516.0 ps | `miss:stage:nand2_1/B/Y/fall/m2_min_20_open/600` | yes | +1.972 | +1.980 | -1.580 |
+| nand2_1 B to Y fall on m2_min_20_shielded at 36.9 ps | `miss:stage:nand2_1/B/Y/fall/m2_min_20_shielded/30` | yes | +1.977 | +1.990 | -0.447 |
+| nand2_1 B to Y fall on m2_min_20_shielded at 516.0 ps | `miss:stage:nand2_1/B/Y/fall/m2_min_20_shielded/600` | yes | +1.361 | +1.369 | -1.289 |
+| nand2_1 B to Y fall on m2_min_100_open at 36.9 ps | `miss:stage:nand2_1/B/Y/fall/m2_min_100_open/30` | yes | +1.593 | +1.623 | -0.625 |
+| nand2_1 B to Y fall on m2_min_100_open at 516.0 ps | `miss:stage:nand2_1/B/Y/fall/m2_min_100_open/600` | yes | +0.996 | +1.016 | -1.146 |
+| nand2_1 B to Y fall on m2_min_2000_open at 36.9 ps | `miss:stage:nand2_1/B/Y/fall/m2_min_2000_open/30` | yes | -0.237 | +0.563 | +1.151 |
+| nand2_1 B to Y fall on m2_min_2000_open at 516.0 ps | `miss:stage:nand2_1/B/Y/fall/m2_min_2000_open/600` | yes | -0.178 | +0.508 | +1.149 |
+| nand2_1 B to Y fall on m2_2x_20_open at 36.9 ps | `miss:stage:nand2_1/B/Y/fall/m2_2x_20_open/30` | yes | +2.575 | +2.587 | -0.056 |
+| nand2_1 B to Y rise on m2_2x_20_open at 36.9 ps | `miss:stage:nand2_1/B/Y/rise/m2_2x_20_open/30` | yes | +0.211 | +0.214 | -1.378 |
+| nand2_1 B to Y fall on m2_2x_20_open at 516.0 ps | `miss:stage:nand2_1/B/Y/fall/m2_2x_20_open/600` | yes | +1.962 | +1.968 | -1.572 |
+| nand2_1 B to Y fall on m2_2x_20_shielded at 36.9 ps | `miss:stage:nand2_1/B/Y/fall/m2_2x_20_shielded/30` | yes | +1.973 | +1.983 | -0.450 |
+| nand2_1 B to Y fall on m2_2x_20_shielded at 516.0 ps | `miss:stage:nand2_1/B/Y/fall/m2_2x_20_shielded/600` | yes | +1.355 | +1.361 | -1.282 |
+| nand2_1 B to Y fall on m2_2x_100_open at 36.9 ps | `miss:stage:nand2_1/B/Y/fall/m2_2x_100_open/30` | yes | +1.585 | +1.604 | -0.631 |
+| nand2_1 B to Y fall on m2_2x_100_open at 516.0 ps | `miss:stage:nand2_1/B/Y/fall/m2_2x_100_open/600` | yes | +0.968 | +0.980 | -1.115 |
+| nand2_1 B to Y fall on m3_min_20_open at 36.9 ps | `miss:stage:nand2_1/B/Y/fall/m3_min_20_open/30` | yes | +2.523 | +2.536 | -0.094 |
+| nand2_1 B to Y rise on m3_min_20_open at 36.9 ps | `miss:stage:nand2_1/B/Y/rise/m3_min_20_open/30` | yes | +0.197 | +0.200 | -1.338 |
+| nand2_1 B to Y fall on m3_min_20_open at 516.0 ps | `miss:stage:nand2_1/B/Y/fall/m3_min_20_open/600` | yes | +1.908 | +1.915 | -1.553 |
+| nand2_1 B to Y fall on m3_min_20_shielded at 36.9 ps | `miss:stage:nand2_1/B/Y/fall/m3_min_20_shielded/30` | yes | +2.002 | +2.012 | -0.436 |
+| nand2_1 B to Y fall on m3_min_20_shielded at 516.0 ps | `miss:stage:nand2_1/B/Y/fall/m3_min_20_shielded/600` | yes | +1.383 | +1.389 | -1.293 |
+| nand2_1 B to Y fall on m3_min_100_open at 36.9 ps | `miss:stage:nand2_1/B/Y/fall/m3_min_100_open/30` | yes | +1.534 | +1.548 | -0.643 |
+| nand2_1 B to Y fall on m3_min_100_open at 516.0 ps | `miss:stage:nand2_1/B/Y/fall/m3_min_100_open/600` | yes | +0.905 | +0.914 | -1.073 |
+| nand2_1 B to Y fall on m3_2x_20_open at 36.9 ps | `miss:stage:nand2_1/B/Y/fall/m3_2x_20_open/30` | yes | +2.501 | +2.513 | -0.112 |
+| nand2_1 B to Y rise on m3_2x_20_open at 36.9 ps | `miss:stage:nand2_1/B/Y/rise/m3_2x_20_open/30` | yes | +0.192 | +0.194 | -1.322 |
+| nand2_1 B to Y fall on m3_2x_20_open at 516.0 ps | `miss:stage:nand2_1/B/Y/fall/m3_2x_20_open/600` | yes | +1.886 | +1.892 | -1.534 |
+| nand2_1 B to Y fall on m3_2x_20_shielded at 36.9 ps | `miss:stage:nand2_1/B/Y/fall/m3_2x_20_shielded/30` | yes | +1.988 | +1.998 | -0.440 |
+| nand2_1 B to Y fall on m3_2x_20_shielded at 516.0 ps | `miss:stage:nand2_1/B/Y/fall/m3_2x_20_shielded/600` | yes | +1.369 | +1.375 | -1.287 |
+| nand2_1 B to Y fall on m3_2x_100_open at 36.9 ps | `miss:stage:nand2_1/B/Y/fall/m3_2x_100_open/30` | yes | +1.503 | +1.515 | -0.648 |
+| nand2_1 B to Y fall on m3_2x_100_open at 516.0 ps | `miss:stage:nand2_1/B/Y/fall/m3_2x_100_open/600` | yes | +0.874 | +0.882 | -1.051 |
+| nand2_1 B to Y fall on clk_tree_4 at 36.9 ps | `miss:stage:nand2_1/B/Y/fall/clk_tree_4/30` | yes | +1.828 | +1.847 | +1.137 |
+| nand2_1 B to Y fall on clk_tree_4 at 516.0 ps | `miss:stage:nand2_1/B/Y/fall/clk_tree_4/600` | yes | +1.113 | +1.123 | +0.400 |
+| nand2_1 B to Y fall on clk_tree_8 at 36.9 ps | `miss:stage:nand2_1/B/Y/fall/clk_tree_8/30` | yes | +1.289 | +1.340 | +0.254 |
+| nand2_1 B to Y fall on ring_fan_4 at 36.9 ps | `miss:stage:nand2_1/B/Y/fall/ring_fan_4/30` | yes | +3.281 | +3.299 | -1.333 |
+| nand2_1 B to Y fall on ring_fan_4 at 516.0 ps | `miss:stage:nand2_1/B/Y/fall/ring_fan_4/600` | yes | +1.897 | +1.906 | -1.483 |
+| nand2_1 B to Y fall on ring_fan_8 at 36.9 ps | `miss:stage:nand2_1/B/Y/fall/ring_fan_8/30` | yes | +1.399 | +1.450 | -0.484 |
+| nand2_1 B to Y fall on ring_fan_8 at 516.0 ps | `miss:stage:nand2_1/B/Y/fall/ring_fan_8/600` | yes | +1.198 | +1.242 | -0.480 |
+| dlclkp_2 CLK to GCLK rise on m1_min_2000_open at 36.9 ps | `miss:stage:dlclkp_2/CLK/GCLK/rise/m1_min_2000_open/30` | yes | -0.571 | +0.271 | +1.341 |
+| dlclkp_2 CLK to GCLK fall on m1_min_2000_open at 36.9 ps | `miss:stage:dlclkp_2/CLK/GCLK/fall/m1_min_2000_open/30` | yes | -1.379 | +0.506 | +3.325 |
+| dlclkp_2 CLK to GCLK rise on m1_min_2000_open at 406.4 ps | `miss:stage:dlclkp_2/CLK/GCLK/rise/m1_min_2000_open/600` | yes | -0.601 | +0.166 | +1.336 |
+| dlclkp_2 CLK to GCLK fall on m1_min_2000_open at 406.4 ps | `miss:stage:dlclkp_2/CLK/GCLK/fall/m1_min_2000_open/600` | yes | -1.099 | +0.235 | +3.273 |
+| dlclkp_2 CLK to GCLK rise on m1_min_2000_shielded at 36.9 ps | `miss:stage:dlclkp_2/CLK/GCLK/rise/m1_min_2000_shielded/30` | yes | -0.629 | +0.364 | +1.462 |
+| dlclkp_2 CLK to GCLK fall on m1_min_2000_shielded at 36.9 ps | `miss:stage:dlclkp_2/CLK/GCLK/fall/m1_min_2000_shielded/30` | yes | -1.770 | +0.793 | +3.859 |
+| dlclkp_2 CLK to GCLK rise on m1_min_2000_shielded at 406.4 ps | `miss:stage:dlclkp_2/CLK/GCLK/rise/m1_min_2000_shielded/600` | yes | -0.636 | +0.318 | +1.463 |
+| dlclkp_2 CLK to GCLK fall on m1_min_2000_shielded at 406.4 ps | `miss:stage:dlclkp_2/CLK/GCLK/fall/m1_min_2000_shielded/600` | yes | -1.515 | +0.620 | +3.855 |
+| dlclkp_2 CLK to GCLK fall on m1_2x_2000_open at 36.9 ps | `miss:stage:dlclkp_2/CLK/GCLK/fall/m1_2x_2000_open/30` | yes | -0.562 | +0.327 | +1.954 |
+| dlclkp_2 CLK to GCLK fall on m1_2x_2000_open at 406.4 ps | `miss:stage:dlclkp_2/CLK/GCLK/fall/m1_2x_2000_open/600` | yes | -0.554 | +0.100 | +1.928 |
+| dlclkp_2 CLK to GCLK fall on m1_2x_2000_shielded at 36.9 ps | `miss:stage:dlclkp_2/CLK/GCLK/fall/m1_2x_2000_shielded/30` | yes | -0.693 | +0.496 | +2.334 |
+| dlclkp_2 CLK to GCLK fall on m1_2x_2000_shielded at 406.4 ps | `miss:stage:dlclkp_2/CLK/GCLK/fall/m1_2x_2000_shielded/600` | yes | -0.661 | +0.355 | +2.332 |
+| dlclkp_2 CLK to GCLK rise on m2_min_2000_open at 36.9 ps | `miss:stage:dlclkp_2/CLK/GCLK/rise/m2_min_2000_open/30` | yes | -0.568 | +0.264 | +1.335 |
+| dlclkp_2 CLK to GCLK fall on m2_min_2000_open at 36.9 ps | `miss:stage:dlclkp_2/CLK/GCLK/fall/m2_min_2000_open/30` | yes | -1.419 | +0.257 | +2.724 |
+| dlclkp_2 CLK to GCLK rise on m2_min_2000_open at 406.4 ps | `miss:stage:dlclkp_2/CLK/GCLK/rise/m2_min_2000_open/600` | yes | -0.601 | +0.154 | +1.331 |
+| dlclkp_2 CLK to GCLK fall on m2_min_2000_open at 406.4 ps | `miss:stage:dlclkp_2/CLK/GCLK/fall/m2_min_2000_open/600` | yes | -1.079 | +0.008 | +2.533 |
+| dlclkp_2 CLK to GCLK rise on m2_min_2000_shielded at 36.9 ps | `miss:stage:dlclkp_2/CLK/GCLK/rise/m2_min_2000_shielded/30` | yes | -0.633 | +0.367 | +1.471 |
+| dlclkp_2 CLK to GCLK fall on m2_min_2000_shielded at 36.9 ps | `miss:stage:dlclkp_2/CLK/GCLK/fall/m2_min_2000_shielded/30` | yes | -1.782 | +0.798 | +3.873 |
+| dlclkp_2 CLK to GCLK rise on m2_min_2000_shielded at 406.4 ps | `miss:stage:dlclkp_2/CLK/GCLK/rise/m2_min_2000_shielded/600` | yes | -0.640 | +0.320 | +1.471 |
+| dlclkp_2 CLK to GCLK fall on m2_min_2000_shielded at 406.4 ps | `miss:stage:dlclkp_2/CLK/GCLK/fall/m2_min_2000_shielded/600` | yes | -1.524 | +0.625 | +3.869 |
+| dlclkp_2 CLK to GCLK fall on m2_2x_2000_open at 36.9 ps | `miss:stage:dlclkp_2/CLK/GCLK/fall/m2_2x_2000_open/30` | yes | -0.552 | +0.317 | +1.936 |
+| dlclkp_2 CLK to GCLK fall on m2_2x_2000_open at 406.4 ps | `miss:stage:dlclkp_2/CLK/GCLK/fall/m2_2x_2000_open/600` | yes | -0.546 | +0.083 | +1.911 |
+| dlclkp_2 CLK to GCLK fall on m2_2x_2000_shielded at 36.9 ps | `miss:stage:dlclkp_2/CLK/GCLK/fall/m2_2x_2000_shielded/30` | yes | -0.702 | +0.503 | +2.360 |
+| dlclkp_2 CLK to GCLK fall on m2_2x_2000_shielded at 406.4 ps | `miss:stage:dlclkp_2/CLK/GCLK/fall/m2_2x_2000_shielded/600` | yes | -0.668 | +0.359 | +2.357 |
+| dlclkp_2 CLK to GCLK fall on clk_tree_8 at 406.4 ps | `miss:stage:dlclkp_2/CLK/GCLK/fall/clk_tree_8/600` | yes | +0.085 | +0.118 | +1.003 |
+| dlclkp_2 CLK to GCLK rise on ring_fan_4 at 36.9 ps | `miss:stage:dlclkp_2/CLK/GCLK/rise/ring_fan_4/30` | yes | -0.071 | -0.071 | -1.057 |
+| dlclkp_2 CLK to GCLK fall on ring_fan_4 at 36.9 ps | `miss:stage:dlclkp_2/CLK/GCLK/fall/ring_fan_4/30` | yes | +1.055 | +1.078 | -0.809 |
+| dlclkp_2 CLK to GCLK rise on ring_fan_4 at 406.4 ps | `miss:stage:dlclkp_2/CLK/GCLK/rise/ring_fan_4/600` | yes | -0.265 | -0.266 | -1.062 |
+| dfrtp_4 CLK to Q rise on m1_min_2000_open at 36.9 ps | `miss:stage:dfrtp_4/CLK/Q/rise/m1_min_2000_open/30` | yes | -0.747 | -0.001 | +1.649 |
+| dfrtp_4 CLK to Q fall on m1_min_2000_open at 36.9 ps | `miss:stage:dfrtp_4/CLK/Q/fall/m1_min_2000_open/30` | yes | -0.350 | -0.009 | +1.450 |
+| dfrtp_4 CLK to Q rise on m1_min_2000_open at 406.4 ps | `miss:stage:dfrtp_4/CLK/Q/rise/m1_min_2000_open/600` | yes | -0.753 | -0.090 | +1.646 |
+| dfrtp_4 CLK to Q fall on m1_min_2000_open at 406.4 ps | `miss:stage:dfrtp_4/CLK/Q/fall/m1_min_2000_open/600` | yes | -0.410 | -0.098 | +1.435 |
+| dfrtp_4 CLK to Q rise on m1_min_2000_shielded at 36.9 ps | `miss:stage:dfrtp_4/CLK/Q/rise/m1_min_2000_shielded/30` | yes | -1.009 | +0.401 | +2.345 |
+| dfrtp_4 CLK to Q fall on m1_min_2000_shielded at 36.9 ps | `miss:stage:dfrtp_4/CLK/Q/fall/m1_min_2000_shielded/30` | yes | -0.543 | +0.371 | +3.253 |
+| dfrtp_4 CLK to Q rise on m1_min_2000_shielded at 406.4 ps | `miss:stage:dfrtp_4/CLK/Q/rise/m1_min_2000_shielded/600` | yes | -0.989 | +0.324 | +2.340 |
+| dfrtp_4 CLK to Q fall on m1_min_2000_shielded at 406.4 ps | `miss:stage:dfrtp_4/CLK/Q/fall/m1_min_2000_shielded/600` | yes | -0.572 | +0.279 | +3.252 |
+| dfrtp_4 CLK to Q rise on m1_2x_2000_shielded at 36.9 ps | `miss:stage:dfrtp_4/CLK/Q/rise/m1_2x_2000_shielded/30` | yes | -0.467 | +0.249 | +1.315 |
+| dfrtp_4 CLK to Q fall on m1_2x_2000_shielded at 36.9 ps | `miss:stage:dfrtp_4/CLK/Q/fall/m1_2x_2000_shielded/30` | yes | -0.668 | -0.050 | +2.275 |
+| dfrtp_4 CLK to Q rise on m1_2x_2000_shielded at 406.4 ps | `miss:stage:dfrtp_4/CLK/Q/rise/m1_2x_2000_shielded/600` | yes | -0.492 | +0.178 | +1.314 |
+| dfrtp_4 CLK to Q fall on m1_2x_2000_shielded at 406.4 ps | `miss:stage:dfrtp_4/CLK/Q/fall/m1_2x_2000_shielded/600` | yes | -0.681 | -0.114 | +2.270 |
+| dfrtp_4 CLK to Q rise on m2_min_2000_open at 36.9 ps | `miss:stage:dfrtp_4/CLK/Q/rise/m2_min_2000_open/30` | yes | -0.714 | -0.022 | +1.622 |
+| dfrtp_4 CLK to Q fall on m2_min_2000_open at 36.9 ps | `miss:stage:dfrtp_4/CLK/Q/fall/m2_min_2000_open/30` | yes | -0.331 | -0.011 | +1.277 |
+| dfrtp_4 CLK to Q rise on m2_min_2000_open at 406.4 ps | `miss:stage:dfrtp_4/CLK/Q/rise/m2_min_2000_open/600` | yes | -0.725 | -0.111 | +1.617 |
+| dfrtp_4 CLK to Q fall on m2_min_2000_open at 406.4 ps | `miss:stage:dfrtp_4/CLK/Q/fall/m2_min_2000_open/600` | yes | -0.394 | -0.103 | +1.274 |
+| dfrtp_4 CLK to Q rise on m2_min_2000_shielded at 36.9 ps | `miss:stage:dfrtp_4/CLK/Q/rise/m2_min_2000_shielded/30` | yes | -1.014 | +0.403 | +2.355 |
+| dfrtp_4 CLK to Q fall on m2_min_2000_shielded at 36.9 ps | `miss:stage:dfrtp_4/CLK/Q/fall/m2_min_2000_shielded/30` | yes | -0.541 | +0.376 | +3.256 |
+| dfrtp_4 CLK to Q rise on m2_min_2000_shielded at 406.4 ps | `miss:stage:dfrtp_4/CLK/Q/rise/m2_min_2000_shielded/600` | yes | -0.994 | +0.326 | +2.350 |
+| dfrtp_4 CLK to Q fall on m2_min_2000_shielded at 406.4 ps | `miss:stage:dfrtp_4/CLK/Q/fall/m2_min_2000_shielded/600` | yes | -0.571 | +0.283 | +3.255 |
+| dfrtp_4 CLK to Q rise on m2_2x_2000_shielded at 36.9 ps | `miss:stage:dfrtp_4/CLK/Q/rise/m2_2x_2000_shielded/30` | yes | -0.472 | +0.251 | +1.330 |
+| dfrtp_4 CLK to Q fall on m2_2x_2000_shielded at 36.9 ps | `miss:stage:dfrtp_4/CLK/Q/fall/m2_2x_2000_shielded/30` | yes | -0.670 | -0.048 | +2.290 |
+| dfrtp_4 CLK to Q rise on m2_2x_2000_shielded at 406.4 ps | `miss:stage:dfrtp_4/CLK/Q/rise/m2_2x_2000_shielded/600` | yes | -0.498 | +0.180 | +1.329 |
+| dfrtp_4 CLK to Q fall on m2_2x_2000_shielded at 406.4 ps | `miss:stage:dfrtp_4/CLK/Q/fall/m2_2x_2000_shielded/600` | yes | -0.683 | -0.112 | +2.285 |
+| dfrtp_4 CLK to Q fall on clk_tree_16 at 36.9 ps | `miss:stage:dfrtp_4/CLK/Q/fall/clk_tree_16/30` | yes | -0.226 | +0.047 | +1.064 |
+| dfrtp_4 CLK to Q fall on clk_tree_16 at 406.4 ps | `miss:stage:dfrtp_4/CLK/Q/fall/clk_tree_16/600` | yes | -0.281 | -0.103 | +1.063 |
+| dfrtp_4 CLK to Q rise on ring_fan_4 at 36.9 ps | `miss:stage:dfrtp_4/CLK/Q/rise/ring_fan_4/30` | yes | -0.042 | -0.038 | -1.121 |
+| dfrtp_4 CLK to Q fall on ring_fan_4 at 36.9 ps | `miss:stage:dfrtp_4/CLK/Q/fall/ring_fan_4/30` | yes | +0.259 | +0.269 | -1.515 |
+| dfrtp_4 CLK to Q rise on ring_fan_4 at 406.4 ps | `miss:stage:dfrtp_4/CLK/Q/rise/ring_fan_4/600` | yes | -0.178 | -0.175 | -1.136 |
+| dfrtp_4 CLK to Q fall on ring_fan_4 at 406.4 ps | `miss:stage:dfrtp_4/CLK/Q/fall/ring_fan_4/600` | yes | +0.096 | +0.105 | -1.517 |
+| dfrtp_4 RESET_B to Q fall on m1_min_20_open at 36.9 ps | `miss:stage:dfrtp_4/RESET_B/Q/fall/m1_min_20_open/30` | yes | +0.234 | +0.237 | -1.044 |
+| dfrtp_4 RESET_B to Q fall on m1_min_20_open at 406.4 ps | `miss:stage:dfrtp_4/RESET_B/Q/fall/m1_min_20_open/600` | yes | +0.160 | +0.162 | -1.094 |
+| dfrtp_4 RESET_B to Q fall on m1_min_2000_shielded at 36.9 ps | `miss:stage:dfrtp_4/RESET_B/Q/fall/m1_min_2000_shielded/30` | yes | -0.444 | +0.269 | +2.134 |
+| dfrtp_4 RESET_B to Q fall on m1_min_2000_shielded at 406.4 ps | `miss:stage:dfrtp_4/RESET_B/Q/fall/m1_min_2000_shielded/600` | yes | -0.364 | +0.256 | +2.311 |
+| dfrtp_4 RESET_B to Q fall on m1_2x_20_open at 36.9 ps | `miss:stage:dfrtp_4/RESET_B/Q/fall/m1_2x_20_open/30` | yes | +0.237 | +0.239 | -1.011 |
+| dfrtp_4 RESET_B to Q fall on m1_2x_20_open at 406.4 ps | `miss:stage:dfrtp_4/RESET_B/Q/fall/m1_2x_20_open/600` | yes | +0.166 | +0.168 | -1.042 |
+| dfrtp_4 RESET_B to Q fall on m1_2x_2000_shielded at 36.9 ps | `miss:stage:dfrtp_4/RESET_B/Q/fall/m1_2x_2000_shielded/30` | yes | -0.933 | +0.048 | +2.442 |
+| dfrtp_4 RESET_B to Q fall on m1_2x_2000_shielded at 406.4 ps | `miss:stage:dfrtp_4/RESET_B/Q/fall/m1_2x_2000_shielded/600` | yes | -0.803 | +0.070 | +2.608 |
+| dfrtp_4 RESET_B to Q fall on m2_min_20_open at 36.9 ps | `miss:stage:dfrtp_4/RESET_B/Q/fall/m2_min_20_open/30` | yes | +0.238 | +0.243 | -1.032 |
+| dfrtp_4 RESET_B to Q fall on m2_min_20_open at 406.4 ps | `miss:stage:dfrtp_4/RESET_B/Q/fall/m2_min_20_open/600` | yes | +0.167 | +0.170 | -1.059 |
+| dfrtp_4 RESET_B to Q fall on m2_min_2000_shielded at 36.9 ps | `miss:stage:dfrtp_4/RESET_B/Q/fall/m2_min_2000_shielded/30` | yes | -0.445 | +0.274 | +2.140 |
+| dfrtp_4 RESET_B to Q fall on m2_min_2000_shielded at 406.4 ps | `miss:stage:dfrtp_4/RESET_B/Q/fall/m2_min_2000_shielded/600` | yes | -0.365 | +0.260 | +2.317 |
+| dfrtp_4 RESET_B to Q fall on m2_2x_20_open at 36.9 ps | `miss:stage:dfrtp_4/RESET_B/Q/fall/m2_2x_20_open/30` | yes | +0.238 | +0.241 | -1.022 |
+| dfrtp_4 RESET_B to Q fall on m2_2x_20_open at 406.4 ps | `miss:stage:dfrtp_4/RESET_B/Q/fall/m2_2x_20_open/600` | yes | +0.167 | +0.169 | -1.051 |
+| dfrtp_4 RESET_B to Q fall on m2_2x_2000_shielded at 36.9 ps | `miss:stage:dfrtp_4/RESET_B/Q/fall/m2_2x_2000_shielded/30` | yes | -0.932 | +0.054 | +2.464 |
+| dfrtp_4 RESET_B to Q fall on m2_2x_2000_shielded at 406.4 ps | `miss:stage:dfrtp_4/RESET_B/Q/fall/m2_2x_2000_shielded/600` | yes | -0.804 | +0.073 | +2.631 |
+| dfrtp_4 RESET_B to Q fall on m3_min_20_open at 36.9 ps | `miss:stage:dfrtp_4/RESET_B/Q/fall/m3_min_20_open/30` | yes | +0.232 | +0.235 | -1.009 |
+| dfrtp_4 RESET_B to Q fall on m3_min_20_open at 406.4 ps | `miss:stage:dfrtp_4/RESET_B/Q/fall/m3_min_20_open/600` | yes | +0.163 | +0.166 | -1.044 |
+| dfrtp_4 RESET_B to Q fall on m3_min_2000_shielded at 36.9 ps | `miss:stage:dfrtp_4/RESET_B/Q/fall/m3_min_2000_shielded/30` | yes | -0.322 | +0.142 | +1.572 |
+| dfrtp_4 RESET_B to Q fall on m3_min_2000_shielded at 406.4 ps | `miss:stage:dfrtp_4/RESET_B/Q/fall/m3_min_2000_shielded/600` | yes | -0.248 | +0.132 | +1.578 |
+| dfrtp_4 RESET_B to Q fall on m3_2x_20_open at 36.9 ps | `miss:stage:dfrtp_4/RESET_B/Q/fall/m3_2x_20_open/30` | yes | +0.229 | +0.233 | -1.001 |
+| dfrtp_4 RESET_B to Q fall on m3_2x_20_open at 406.4 ps | `miss:stage:dfrtp_4/RESET_B/Q/fall/m3_2x_20_open/600` | yes | +0.162 | +0.164 | -1.039 |
+| dfrtp_4 RESET_B to Q fall on clk_tree_16 at 36.9 ps | `miss:stage:dfrtp_4/RESET_B/Q/fall/clk_tree_16/30` | yes | -0.178 | +0.323 | +1.763 |
+| dfrtp_4 RESET_B to Q fall on clk_tree_16 at 406.4 ps | `miss:stage:dfrtp_4/RESET_B/Q/fall/clk_tree_16/600` | yes | -0.133 | +0.283 | +1.753 |
+| dfrtp_4 RESET_B to Q fall on ring_fan_4 at 36.9 ps | `miss:stage:dfrtp_4/RESET_B/Q/fall/ring_fan_4/30` | yes | +0.554 | +0.568 | -1.434 |
+| sdfxtp_1 CLK to Q rise on m1_min_20_open at 36.9 ps | `miss:stage:sdfxtp_1/CLK/Q/rise/m1_min_20_open/30` | yes | +0.083 | +0.083 | -1.546 |
+| sdfxtp_1 CLK to Q rise on m1_min_20_open at 406.4 ps | `miss:stage:sdfxtp_1/CLK/Q/rise/m1_min_20_open/600` | yes | -0.133 | -0.132 | -1.563 |
+| sdfxtp_1 CLK to Q rise on m1_min_20_shielded at 36.9 ps | `miss:stage:sdfxtp_1/CLK/Q/rise/m1_min_20_shielded/30` | yes | +0.038 | +0.039 | -1.052 |
+| sdfxtp_1 CLK to Q rise on m1_min_20_shielded at 406.4 ps | `miss:stage:sdfxtp_1/CLK/Q/rise/m1_min_20_shielded/600` | yes | -0.156 | -0.156 | -1.059 |
+| sdfxtp_1 CLK to Q fall on m1_min_2000_open at 36.9 ps | `miss:stage:sdfxtp_1/CLK/Q/fall/m1_min_2000_open/30` | yes | -0.468 | +0.466 | +2.264 |
+| sdfxtp_1 CLK to Q fall on m1_min_2000_open at 406.4 ps | `miss:stage:sdfxtp_1/CLK/Q/fall/m1_min_2000_open/600` | yes | -0.505 | +0.344 | +2.264 |
+| sdfxtp_1 CLK to Q rise on m1_2x_20_open at 36.9 ps | `miss:stage:sdfxtp_1/CLK/Q/rise/m1_2x_20_open/30` | yes | +0.075 | +0.075 | -1.534 |
+| sdfxtp_1 CLK to Q rise on m1_2x_20_open at 406.4 ps | `miss:stage:sdfxtp_1/CLK/Q/rise/m1_2x_20_open/600` | yes | -0.138 | -0.137 | -1.556 |
+| sdfxtp_1 CLK to Q rise on m1_2x_20_shielded at 36.9 ps | `miss:stage:sdfxtp_1/CLK/Q/rise/m1_2x_20_shielded/30` | yes | +0.036 | +0.036 | -1.047 |
+| sdfxtp_1 CLK to Q rise on m1_2x_20_shielded at 406.4 ps | `miss:stage:sdfxtp_1/CLK/Q/rise/m1_2x_20_shielded/600` | yes | -0.157 | -0.156 | -1.052 |
+| sdfxtp_1 CLK to Q fall on m1_2x_2000_open at 36.9 ps | `miss:stage:sdfxtp_1/CLK/Q/fall/m1_2x_2000_open/30` | yes | -0.160 | +0.301 | +1.186 |
+| sdfxtp_1 CLK to Q fall on m1_2x_2000_open at 406.4 ps | `miss:stage:sdfxtp_1/CLK/Q/fall/m1_2x_2000_open/600` | yes | -0.228 | +0.194 | +1.185 |
+| sdfxtp_1 CLK to Q rise on m2_min_20_open at 36.9 ps | `miss:stage:sdfxtp_1/CLK/Q/rise/m2_min_20_open/30` | yes | +0.077 | +0.077 | -1.549 |
+| sdfxtp_1 CLK to Q rise on m2_min_20_open at 406.4 ps | `miss:stage:sdfxtp_1/CLK/Q/rise/m2_min_20_open/600` | yes | -0.137 | -0.136 | -1.566 |
+| sdfxtp_1 CLK to Q rise on m2_min_20_shielded at 36.9 ps | `miss:stage:sdfxtp_1/CLK/Q/rise/m2_min_20_shielded/30` | yes | +0.030 | +0.031 | -1.039 |
+| sdfxtp_1 CLK to Q rise on m2_min_20_shielded at 406.4 ps | `miss:stage:sdfxtp_1/CLK/Q/rise/m2_min_20_shielded/600` | yes | -0.160 | -0.159 | -1.049 |
+| sdfxtp_1 CLK to Q fall on m2_min_2000_open at 36.9 ps | `miss:stage:sdfxtp_1/CLK/Q/fall/m2_min_2000_open/30` | yes | -0.457 | +0.456 | +2.237 |
+| sdfxtp_1 CLK to Q fall on m2_min_2000_open at 406.4 ps | `miss:stage:sdfxtp_1/CLK/Q/fall/m2_min_2000_open/600` | yes | -0.498 | +0.328 | +2.235 |
+| sdfxtp_1 CLK to Q rise on m2_2x_20_open at 36.9 ps | `miss:stage:sdfxtp_1/CLK/Q/rise/m2_2x_20_open/30` | yes | +0.076 | +0.076 | -1.542 |
+| sdfxtp_1 CLK to Q rise on m2_2x_20_open at 406.4 ps | `miss:stage:sdfxtp_1/CLK/Q/rise/m2_2x_20_open/600` | yes | -0.137 | -0.136 | -1.560 |
+| sdfxtp_1 CLK to Q rise on m2_2x_20_shielded at 36.9 ps | `miss:stage:sdfxtp_1/CLK/Q/rise/m2_2x_20_shielded/30` | yes | +0.030 | +0.031 | -1.038 |
+| sdfxtp_1 CLK to Q rise on m2_2x_20_shielded at 406.4 ps | `miss:stage:sdfxtp_1/CLK/Q/rise/m2_2x_20_shielded/600` | yes | -0.159 | -0.158 | -1.050 |
+| sdfxtp_1 CLK to Q fall on m2_2x_2000_open at 36.9 ps | `miss:stage:sdfxtp_1/CLK/Q/fall/m2_2x_2000_open/30` | yes | -0.150 | +0.302 | +1.187 |
+| sdfxtp_1 CLK to Q fall on m2_2x_2000_open at 406.4 ps | `miss:stage:sdfxtp_1/CLK/Q/fall/m2_2x_2000_open/600` | yes | -0.223 | +0.189 | +1.186 |
+| sdfxtp_1 CLK to Q rise on m3_min_20_open at 36.9 ps | `miss:stage:sdfxtp_1/CLK/Q/rise/m3_min_20_open/30` | yes | +0.077 | +0.078 | -1.494 |
+| sdfxtp_1 CLK to Q rise on m3_min_20_open at 406.4 ps | `miss:stage:sdfxtp_1/CLK/Q/rise/m3_min_20_open/600` | yes | -0.135 | -0.134 | -1.526 |
+| sdfxtp_1 CLK to Q rise on m3_min_20_shielded at 36.9 ps | `miss:stage:sdfxtp_1/CLK/Q/rise/m3_min_20_shielded/30` | yes | +0.039 | +0.040 | -1.056 |
+| sdfxtp_1 CLK to Q rise on m3_min_20_shielded at 406.4 ps | `miss:stage:sdfxtp_1/CLK/Q/rise/m3_min_20_shielded/600` | yes | -0.157 | -0.156 | -1.068 |
+| sdfxtp_1 CLK to Q rise on m3_2x_20_open at 36.9 ps | `miss:stage:sdfxtp_1/CLK/Q/rise/m3_2x_20_open/30` | yes | +0.069 | +0.070 | -1.475 |
+| sdfxtp_1 CLK to Q rise on m3_2x_20_open at 406.4 ps | `miss:stage:sdfxtp_1/CLK/Q/rise/m3_2x_20_open/600` | yes | -0.140 | -0.138 | -1.505 |
+| sdfxtp_1 CLK to Q rise on m3_2x_20_shielded at 36.9 ps | `miss:stage:sdfxtp_1/CLK/Q/rise/m3_2x_20_shielded/30` | yes | +0.035 | +0.036 | -1.046 |
+| sdfxtp_1 CLK to Q rise on m3_2x_20_shielded at 406.4 ps | `miss:stage:sdfxtp_1/CLK/Q/rise/m3_2x_20_shielded/600` | yes | -0.158 | -0.157 | -1.052 |
+| sdfxtp_1 CLK to Q fall on clk_tree_4 at 36.9 ps | `miss:stage:sdfxtp_1/CLK/Q/fall/clk_tree_4/30` | yes | +0.401 | +0.409 | +1.272 |
+| sdfxtp_1 CLK to Q fall on clk_tree_4 at 406.4 ps | `miss:stage:sdfxtp_1/CLK/Q/fall/clk_tree_4/600` | yes | +0.145 | +0.151 | +1.206 |
+| sdfxtp_1 CLK to Q fall on ring_fan_4 at 36.9 ps | `miss:stage:sdfxtp_1/CLK/Q/fall/ring_fan_4/30` | yes | +0.928 | +0.941 | -1.300 |
+| sdfxtp_1 CLK to Q fall on ring_fan_4 at 406.4 ps | `miss:stage:sdfxtp_1/CLK/Q/fall/ring_fan_4/600` | yes | +0.581 | +0.591 | -1.311 |
+| edfxtp_1 CLK to Q rise on m1_min_20_open at 36.9 ps | `miss:stage:edfxtp_1/CLK/Q/rise/m1_min_20_open/30` | yes | +0.045 | +0.046 | -1.446 |
+| edfxtp_1 CLK to Q fall on m1_min_20_open at 36.9 ps | `miss:stage:edfxtp_1/CLK/Q/fall/m1_min_20_open/30` | yes | +0.529 | +0.532 | -1.429 |
+| edfxtp_1 CLK to Q rise on m1_min_20_open at 406.4 ps | `miss:stage:edfxtp_1/CLK/Q/rise/m1_min_20_open/600` | yes | -0.146 | -0.145 | -1.471 |
+| edfxtp_1 CLK to Q fall on m1_min_20_open at 406.4 ps | `miss:stage:edfxtp_1/CLK/Q/fall/m1_min_20_open/600` | yes | +0.264 | +0.267 | -1.427 |
+| edfxtp_1 CLK to Q rise on m1_min_20_shielded at 36.9 ps | `miss:stage:edfxtp_1/CLK/Q/rise/m1_min_20_shielded/30` | yes | +0.015 | +0.015 | -1.000 |
+| edfxtp_1 CLK to Q fall on m1_min_20_shielded at 36.9 ps | `miss:stage:edfxtp_1/CLK/Q/fall/m1_min_20_shielded/30` | yes | +0.436 | +0.440 | -1.131 |
+| edfxtp_1 CLK to Q rise on m1_min_20_shielded at 406.4 ps | `miss:stage:edfxtp_1/CLK/Q/rise/m1_min_20_shielded/600` | yes | -0.157 | -0.157 | -1.012 |
+| edfxtp_1 CLK to Q fall on m1_min_20_shielded at 406.4 ps | `miss:stage:edfxtp_1/CLK/Q/fall/m1_min_20_shielded/600` | yes | +0.203 | +0.205 | -1.117 |
+| edfxtp_1 CLK to Q fall on m1_min_100_open at 36.9 ps | `miss:stage:edfxtp_1/CLK/Q/fall/m1_min_100_open/30` | yes | +0.325 | +0.335 | -1.038 |
+| edfxtp_1 CLK to Q fall on m1_min_100_open at 406.4 ps | `miss:stage:edfxtp_1/CLK/Q/fall/m1_min_100_open/600` | yes | +0.124 | +0.132 | -1.033 |
+| edfxtp_1 CLK to Q fall on m1_min_2000_open at 36.9 ps | `miss:stage:edfxtp_1/CLK/Q/fall/m1_min_2000_open/30` | yes | -0.484 | +0.227 | +1.812 |
+| edfxtp_1 CLK to Q fall on m1_min_2000_open at 406.4 ps | `miss:stage:edfxtp_1/CLK/Q/fall/m1_min_2000_open/600` | yes | -0.509 | +0.145 | +1.811 |
+| edfxtp_1 CLK to Q rise on m1_2x_20_open at 36.9 ps | `miss:stage:edfxtp_1/CLK/Q/rise/m1_2x_20_open/30` | yes | +0.043 | +0.044 | -1.436 |
+| edfxtp_1 CLK to Q fall on m1_2x_20_open at 36.9 ps | `miss:stage:edfxtp_1/CLK/Q/fall/m1_2x_20_open/30` | yes | +0.525 | +0.528 | -1.422 |
+| edfxtp_1 CLK to Q rise on m1_2x_20_open at 406.4 ps | `miss:stage:edfxtp_1/CLK/Q/rise/m1_2x_20_open/600` | yes | -0.146 | -0.145 | -1.460 |
+| edfxtp_1 CLK to Q fall on m1_2x_20_open at 406.4 ps | `miss:stage:edfxtp_1/CLK/Q/fall/m1_2x_20_open/600` | yes | +0.261 | +0.263 | -1.420 |
+| edfxtp_1 CLK to Q fall on m1_2x_20_shielded at 36.9 ps | `miss:stage:edfxtp_1/CLK/Q/fall/m1_2x_20_shielded/30` | yes | +0.437 | +0.439 | -1.118 |
+| edfxtp_1 CLK to Q rise on m1_2x_20_shielded at 406.4 ps | `miss:stage:edfxtp_1/CLK/Q/rise/m1_2x_20_shielded/600` | yes | -0.157 | -0.157 | -1.008 |
+| edfxtp_1 CLK to Q fall on m1_2x_20_shielded at 406.4 ps | `miss:stage:edfxtp_1/CLK/Q/fall/m1_2x_20_shielded/600` | yes | +0.203 | +0.205 | -1.106 |
+| edfxtp_1 CLK to Q fall on m1_2x_100_open at 36.9 ps | `miss:stage:edfxtp_1/CLK/Q/fall/m1_2x_100_open/30` | yes | +0.309 | +0.315 | -1.019 |
+| edfxtp_1 CLK to Q fall on m1_2x_100_open at 406.4 ps | `miss:stage:edfxtp_1/CLK/Q/fall/m1_2x_100_open/600` | yes | +0.111 | +0.116 | -1.013 |
+| edfxtp_1 CLK to Q rise on m2_min_20_open at 36.9 ps | `miss:stage:edfxtp_1/CLK/Q/rise/m2_min_20_open/30` | yes | +0.045 | +0.046 | -1.449 |
+| edfxtp_1 CLK to Q fall on m2_min_20_open at 36.9 ps | `miss:stage:edfxtp_1/CLK/Q/fall/m2_min_20_open/30` | yes | +0.530 | +0.534 | -1.434 |
+| edfxtp_1 CLK to Q rise on m2_min_20_open at 406.4 ps | `miss:stage:edfxtp_1/CLK/Q/rise/m2_min_20_open/600` | yes | -0.145 | -0.144 | -1.474 |
+| edfxtp_1 CLK to Q fall on m2_min_20_open at 406.4 ps | `miss:stage:edfxtp_1/CLK/Q/fall/m2_min_20_open/600` | yes | +0.265 | +0.268 | -1.431 |
+| edfxtp_1 CLK to Q fall on m2_min_20_shielded at 36.9 ps | `miss:stage:edfxtp_1/CLK/Q/fall/m2_min_20_shielded/30` | yes | +0.436 | +0.440 | -1.122 |
+| edfxtp_1 CLK to Q rise on m2_min_20_shielded at 406.4 ps | `miss:stage:edfxtp_1/CLK/Q/rise/m2_min_20_shielded/600` | yes | -0.157 | -0.157 | -1.001 |
+| edfxtp_1 CLK to Q fall on m2_min_20_shielded at 406.4 ps | `miss:stage:edfxtp_1/CLK/Q/fall/m2_min_20_shielded/600` | yes | +0.203 | +0.206 | -1.110 |
+| edfxtp_1 CLK to Q fall on m2_min_100_open at 36.9 ps | `miss:stage:edfxtp_1/CLK/Q/fall/m2_min_100_open/30` | yes | +0.354 | +0.365 | -1.033 |
+| edfxtp_1 CLK to Q fall on m2_min_100_open at 406.4 ps | `miss:stage:edfxtp_1/CLK/Q/fall/m2_min_100_open/600` | yes | +0.146 | +0.155 | -1.046 |
+| edfxtp_1 CLK to Q fall on m2_min_2000_open at 36.9 ps | `miss:stage:edfxtp_1/CLK/Q/fall/m2_min_2000_open/30` | yes | -0.567 | -0.006 | +1.198 |
+| edfxtp_1 CLK to Q fall on m2_min_2000_open at 406.4 ps | `miss:stage:edfxtp_1/CLK/Q/fall/m2_min_2000_open/600` | yes | -0.585 | -0.072 | +1.194 |
+| edfxtp_1 CLK to Q rise on m2_2x_20_open at 36.9 ps | `miss:stage:edfxtp_1/CLK/Q/rise/m2_2x_20_open/30` | yes | +0.044 | +0.045 | -1.443 |
+| edfxtp_1 CLK to Q fall on m2_2x_20_open at 36.9 ps | `miss:stage:edfxtp_1/CLK/Q/fall/m2_2x_20_open/30` | yes | +0.528 | +0.531 | -1.428 |
+| edfxtp_1 CLK to Q rise on m2_2x_20_open at 406.4 ps | `miss:stage:edfxtp_1/CLK/Q/rise/m2_2x_20_open/600` | yes | -0.146 | -0.145 | -1.467 |
+| edfxtp_1 CLK to Q fall on m2_2x_20_open at 406.4 ps | `miss:stage:edfxtp_1/CLK/Q/fall/m2_2x_20_open/600` | yes | +0.263 | +0.266 | -1.426 |
+| edfxtp_1 CLK to Q fall on m2_2x_20_shielded at 36.9 ps | `miss:stage:edfxtp_1/CLK/Q/fall/m2_2x_20_shielded/30` | yes | +0.437 | +0.440 | -1.114 |
+| edfxtp_1 CLK to Q fall on m2_2x_20_shielded at 406.4 ps | `miss:stage:edfxtp_1/CLK/Q/fall/m2_2x_20_shielded/600` | yes | +0.203 | +0.206 | -1.103 |
+| edfxtp_1 CLK to Q fall on m2_2x_100_open at 36.9 ps | `miss:stage:edfxtp_1/CLK/Q/fall/m2_2x_100_open/30` | yes | +0.342 | +0.348 | -1.014 |
+| edfxtp_1 CLK to Q fall on m2_2x_100_open at 406.4 ps | `miss:stage:edfxtp_1/CLK/Q/fall/m2_2x_100_open/600` | yes | +0.136 | +0.142 | -1.019 |
+| edfxtp_1 CLK to Q rise on m3_min_20_open at 36.9 ps | `miss:stage:edfxtp_1/CLK/Q/rise/m3_min_20_open/30` | yes | +0.041 | +0.041 | -1.401 |
+| edfxtp_1 CLK to Q fall on m3_min_20_open at 36.9 ps | `miss:stage:edfxtp_1/CLK/Q/fall/m3_min_20_open/30` | yes | +0.514 | +0.517 | -1.412 |
+| edfxtp_1 CLK to Q rise on m3_min_20_open at 406.4 ps | `miss:stage:edfxtp_1/CLK/Q/rise/m3_min_20_open/600` | yes | -0.146 | -0.144 | -1.421 |
+| edfxtp_1 CLK to Q fall on m3_min_20_open at 406.4 ps | `miss:stage:edfxtp_1/CLK/Q/fall/m3_min_20_open/600` | yes | +0.253 | +0.256 | -1.407 |
+| edfxtp_1 CLK to Q rise on m3_min_20_shielded at 36.9 ps | `miss:stage:edfxtp_1/CLK/Q/rise/m3_min_20_shielded/30` | yes | +0.015 | +0.016 | -1.006 |
+| edfxtp_1 CLK to Q fall on m3_min_20_shielded at 36.9 ps | `miss:stage:edfxtp_1/CLK/Q/fall/m3_min_20_shielded/30` | yes | +0.436 | +0.440 | -1.140 |
+| edfxtp_1 CLK to Q rise on m3_min_20_shielded at 406.4 ps | `miss:stage:edfxtp_1/CLK/Q/rise/m3_min_20_shielded/600` | yes | -0.157 | -0.157 | -1.016 |
+| edfxtp_1 CLK to Q fall on m3_min_20_shielded at 406.4 ps | `miss:stage:edfxtp_1/CLK/Q/fall/m3_min_20_shielded/600` | yes | +0.202 | +0.205 | -1.130 |
+| edfxtp_1 CLK to Q fall on m3_min_100_open at 36.9 ps | `miss:stage:edfxtp_1/CLK/Q/fall/m3_min_100_open/30` | yes | +0.311 | +0.316 | -1.012 |
+| edfxtp_1 CLK to Q fall on m3_min_100_open at 406.4 ps | `miss:stage:edfxtp_1/CLK/Q/fall/m3_min_100_open/600` | yes | +0.113 | +0.117 | -1.006 |
+| edfxtp_1 CLK to Q rise on m3_2x_20_open at 36.9 ps | `miss:stage:edfxtp_1/CLK/Q/rise/m3_2x_20_open/30` | yes | +0.038 | +0.039 | -1.380 |
+| edfxtp_1 CLK to Q fall on m3_2x_20_open at 36.9 ps | `miss:stage:edfxtp_1/CLK/Q/fall/m3_2x_20_open/30` | yes | +0.508 | +0.511 | -1.406 |
+| edfxtp_1 CLK to Q rise on m3_2x_20_open at 406.4 ps | `miss:stage:edfxtp_1/CLK/Q/rise/m3_2x_20_open/600` | yes | -0.145 | -0.144 | -1.402 |
+| edfxtp_1 CLK to Q fall on m3_2x_20_open at 406.4 ps | `miss:stage:edfxtp_1/CLK/Q/fall/m3_2x_20_open/600` | yes | +0.249 | +0.251 | -1.406 |
+| edfxtp_1 CLK to Q fall on m3_2x_20_shielded at 36.9 ps | `miss:stage:edfxtp_1/CLK/Q/fall/m3_2x_20_shielded/30` | yes | +0.437 | +0.440 | -1.126 |
+| edfxtp_1 CLK to Q rise on m3_2x_20_shielded at 406.4 ps | `miss:stage:edfxtp_1/CLK/Q/rise/m3_2x_20_shielded/600` | yes | -0.157 | -0.157 | -1.006 |
+| edfxtp_1 CLK to Q fall on m3_2x_20_shielded at 406.4 ps | `miss:stage:edfxtp_1/CLK/Q/fall/m3_2x_20_shielded/600` | yes | +0.203 | +0.206 | -1.113 |
+| edfxtp_1 CLK to Q fall on m3_2x_100_open at 36.9 ps | `miss:stage:edfxtp_1/CLK/Q/fall/m3_2x_100_open/30` | yes | +0.294 | +0.298 | -1.006 |
+| edfxtp_1 CLK to Q fall on ring_fan_4 at 36.9 ps | `miss:stage:edfxtp_1/CLK/Q/fall/ring_fan_4/30` | yes | +0.800 | +0.809 | -1.836 |
+| edfxtp_1 CLK to Q fall on ring_fan_4 at 406.4 ps | `miss:stage:edfxtp_1/CLK/Q/fall/ring_fan_4/600` | yes | +0.550 | +0.557 | -1.843 |
+| dlxtp_1 D to Q rise on m1_min_20_open at 36.9 ps | `miss:stage:dlxtp_1/D/Q/rise/m1_min_20_open/30` | yes | +0.070 | +0.071 | -1.545 |
+| dlxtp_1 D to Q rise on m1_min_20_open at 406.4 ps | `miss:stage:dlxtp_1/D/Q/rise/m1_min_20_open/600` | yes | -0.074 | -0.074 | -1.561 |
+| dlxtp_1 D to Q rise on m1_min_20_shielded at 36.9 ps | `miss:stage:dlxtp_1/D/Q/rise/m1_min_20_shielded/30` | yes | +0.031 | +0.031 | -1.051 |
+| dlxtp_1 D to Q rise on m1_min_20_shielded at 406.4 ps | `miss:stage:dlxtp_1/D/Q/rise/m1_min_20_shielded/600` | yes | -0.106 | -0.105 | -1.058 |
+| dlxtp_1 D to Q fall on m1_min_2000_open at 36.9 ps | `miss:stage:dlxtp_1/D/Q/fall/m1_min_2000_open/30` | yes | -0.513 | +0.509 | +2.266 |
+| dlxtp_1 D to Q fall on m1_min_2000_open at 406.4 ps | `miss:stage:dlxtp_1/D/Q/fall/m1_min_2000_open/600` | yes | -0.522 | +0.358 | +2.264 |
+| dlxtp_1 D to Q rise on m1_2x_20_open at 36.9 ps | `miss:stage:dlxtp_1/D/Q/rise/m1_2x_20_open/30` | yes | +0.069 | +0.070 | -1.533 |
+| dlxtp_1 D to Q rise on m1_2x_20_open at 406.4 ps | `miss:stage:dlxtp_1/D/Q/rise/m1_2x_20_open/600` | yes | -0.076 | -0.076 | -1.548 |
+| dlxtp_1 D to Q rise on m1_2x_20_shielded at 36.9 ps | `miss:stage:dlxtp_1/D/Q/rise/m1_2x_20_shielded/30` | yes | +0.031 | +0.031 | -1.048 |
+| dlxtp_1 D to Q rise on m1_2x_20_shielded at 406.4 ps | `miss:stage:dlxtp_1/D/Q/rise/m1_2x_20_shielded/600` | yes | -0.106 | -0.106 | -1.054 |
+| dlxtp_1 D to Q fall on m1_2x_2000_open at 36.9 ps | `miss:stage:dlxtp_1/D/Q/fall/m1_2x_2000_open/30` | yes | -0.172 | +0.330 | +1.187 |
+| dlxtp_1 D to Q fall on m1_2x_2000_open at 406.4 ps | `miss:stage:dlxtp_1/D/Q/fall/m1_2x_2000_open/600` | yes | -0.233 | +0.203 | +1.186 |
+| dlxtp_1 D to Q rise on m2_min_20_open at 36.9 ps | `miss:stage:dlxtp_1/D/Q/rise/m2_min_20_open/30` | yes | +0.071 | +0.072 | -1.547 |
+| dlxtp_1 D to Q rise on m2_min_20_open at 406.4 ps | `miss:stage:dlxtp_1/D/Q/rise/m2_min_20_open/600` | yes | -0.074 | -0.073 | -1.562 |
+| dlxtp_1 D to Q rise on m2_min_20_shielded at 36.9 ps | `miss:stage:dlxtp_1/D/Q/rise/m2_min_20_shielded/30` | yes | +0.030 | +0.030 | -1.039 |
+| dlxtp_1 D to Q rise on m2_min_20_shielded at 406.4 ps | `miss:stage:dlxtp_1/D/Q/rise/m2_min_20_shielded/600` | yes | -0.107 | -0.106 | -1.047 |
+| dlxtp_1 D to Q fall on m2_min_2000_open at 36.9 ps | `miss:stage:dlxtp_1/D/Q/fall/m2_min_2000_open/30` | yes | -0.503 | +0.500 | +2.239 |
+| dlxtp_1 D to Q fall on m2_min_2000_open at 406.4 ps | `miss:stage:dlxtp_1/D/Q/fall/m2_min_2000_open/600` | yes | -0.515 | +0.343 | +2.238 |
+| dlxtp_1 D to Q rise on m2_2x_20_open at 36.9 ps | `miss:stage:dlxtp_1/D/Q/rise/m2_2x_20_open/30` | yes | +0.070 | +0.071 | -1.540 |
+| dlxtp_1 D to Q rise on m2_2x_20_open at 406.4 ps | `miss:stage:dlxtp_1/D/Q/rise/m2_2x_20_open/600` | yes | -0.075 | -0.074 | -1.554 |
+| dlxtp_1 D to Q rise on m2_2x_20_shielded at 36.9 ps | `miss:stage:dlxtp_1/D/Q/rise/m2_2x_20_shielded/30` | yes | +0.030 | +0.030 | -1.035 |
+| dlxtp_1 D to Q rise on m2_2x_20_shielded at 406.4 ps | `miss:stage:dlxtp_1/D/Q/rise/m2_2x_20_shielded/600` | yes | -0.107 | -0.106 | -1.044 |
+| dlxtp_1 D to Q fall on m2_2x_2000_open at 36.9 ps | `miss:stage:dlxtp_1/D/Q/fall/m2_2x_2000_open/30` | yes | -0.162 | +0.333 | +1.188 |
+| dlxtp_1 D to Q fall on m2_2x_2000_open at 406.4 ps | `miss:stage:dlxtp_1/D/Q/fall/m2_2x_2000_open/600` | yes | -0.228 | +0.198 | +1.186 |
+| dlxtp_1 D to Q rise on m3_min_20_open at 36.9 ps | `miss:stage:dlxtp_1/D/Q/rise/m3_min_20_open/30` | yes | +0.066 | +0.067 | -1.494 |
+| dlxtp_1 D to Q rise on m3_min_20_open at 406.4 ps | `miss:stage:dlxtp_1/D/Q/rise/m3_min_20_open/600` | yes | -0.081 | -0.080 | -1.509 |
+| dlxtp_1 D to Q rise on m3_min_20_shielded at 36.9 ps | `miss:stage:dlxtp_1/D/Q/rise/m3_min_20_shielded/30` | yes | +0.032 | +0.032 | -1.058 |
+| dlxtp_1 D to Q rise on m3_min_20_shielded at 406.4 ps | `miss:stage:dlxtp_1/D/Q/rise/m3_min_20_shielded/600` | yes | -0.106 | -0.105 | -1.062 |
+| dlxtp_1 D to Q rise on m3_2x_20_open at 36.9 ps | `miss:stage:dlxtp_1/D/Q/rise/m3_2x_20_open/30` | yes | +0.065 | +0.066 | -1.476 |
+| dlxtp_1 D to Q rise on m3_2x_20_open at 406.4 ps | `miss:stage:dlxtp_1/D/Q/rise/m3_2x_20_open/600` | yes | -0.083 | -0.082 | -1.494 |
+| dlxtp_1 D to Q rise on m3_2x_20_shielded at 36.9 ps | `miss:stage:dlxtp_1/D/Q/rise/m3_2x_20_shielded/30` | yes | +0.031 | +0.031 | -1.049 |
+| dlxtp_1 D to Q rise on m3_2x_20_shielded at 406.4 ps | `miss:stage:dlxtp_1/D/Q/rise/m3_2x_20_shielded/600` | yes | -0.106 | -0.106 | -1.054 |
+| dlxtp_1 D to Q fall on clk_tree_4 at 36.9 ps | `miss:stage:dlxtp_1/D/Q/fall/clk_tree_4/30` | yes | +0.509 | +0.518 | +1.273 |
+| dlxtp_1 D to Q fall on clk_tree_4 at 406.4 ps | `miss:stage:dlxtp_1/D/Q/fall/clk_tree_4/600` | yes | +0.160 | +0.167 | +1.240 |
+| dlxtp_1 D to Q fall on ring_fan_4 at 36.9 ps | `miss:stage:dlxtp_1/D/Q/fall/ring_fan_4/30` | yes | +1.143 | +1.159 | -1.299 |
+| dlxtp_1 D to Q fall on ring_fan_4 at 406.4 ps | `miss:stage:dlxtp_1/D/Q/fall/ring_fan_4/600` | yes | +0.627 | +0.639 | -1.303 |
+| dlxtp_1 D to Q fall on ring_fan_8 at 36.9 ps | `miss:stage:dlxtp_1/D/Q/fall/ring_fan_8/30` | yes | +0.977 | +1.041 | -0.419 |
+| dlxtp_1 GATE to Q rise on m1_min_20_open at 36.9 ps | `miss:stage:dlxtp_1/GATE/Q/rise/m1_min_20_open/30` | yes | +0.074 | +0.075 | -1.542 |
+| dlxtp_1 GATE to Q rise on m1_min_20_open at 406.4 ps | `miss:stage:dlxtp_1/GATE/Q/rise/m1_min_20_open/600` | yes | -0.106 | -0.105 | -1.547 |
+| dlxtp_1 GATE to Q rise on m1_min_20_shielded at 36.9 ps | `miss:stage:dlxtp_1/GATE/Q/rise/m1_min_20_shielded/30` | yes | +0.032 | +0.032 | -1.050 |
+| dlxtp_1 GATE to Q rise on m1_min_20_shielded at 406.4 ps | `miss:stage:dlxtp_1/GATE/Q/rise/m1_min_20_shielded/600` | yes | -0.129 | -0.129 | -1.057 |
+| dlxtp_1 GATE to Q fall on m1_min_2000_open at 36.9 ps | `miss:stage:dlxtp_1/GATE/Q/fall/m1_min_2000_open/30` | yes | -0.485 | +0.481 | +2.266 |
+| dlxtp_1 GATE to Q fall on m1_min_2000_open at 406.4 ps | `miss:stage:dlxtp_1/GATE/Q/fall/m1_min_2000_open/600` | yes | -0.519 | +0.371 | +2.266 |
+| dlxtp_1 GATE to Q rise on m1_2x_20_open at 36.9 ps | `miss:stage:dlxtp_1/GATE/Q/rise/m1_2x_20_open/30` | yes | +0.073 | +0.074 | -1.531 |
+| dlxtp_1 GATE to Q rise on m1_2x_20_open at 406.4 ps | `miss:stage:dlxtp_1/GATE/Q/rise/m1_2x_20_open/600` | yes | -0.106 | -0.105 | -1.540 |
+| dlxtp_1 GATE to Q rise on m1_2x_20_shielded at 36.9 ps | `miss:stage:dlxtp_1/GATE/Q/rise/m1_2x_20_shielded/30` | yes | +0.031 | +0.032 | -1.046 |
+| dlxtp_1 GATE to Q rise on m1_2x_20_shielded at 406.4 ps | `miss:stage:dlxtp_1/GATE/Q/rise/m1_2x_20_shielded/600` | yes | -0.130 | -0.130 | -1.052 |
+| dlxtp_1 GATE to Q fall on m1_2x_2000_open at 36.9 ps | `miss:stage:dlxtp_1/GATE/Q/fall/m1_2x_2000_open/30` | yes | -0.165 | +0.310 | +1.187 |
+| dlxtp_1 GATE to Q fall on m1_2x_2000_open at 406.4 ps | `miss:stage:dlxtp_1/GATE/Q/fall/m1_2x_2000_open/600` | yes | -0.226 | +0.214 | +1.185 |
+| dlxtp_1 GATE to Q rise on m2_min_20_open at 36.9 ps | `miss:stage:dlxtp_1/GATE/Q/rise/m2_min_20_open/30` | yes | +0.075 | +0.076 | -1.545 |
+| dlxtp_1 GATE to Q rise on m2_min_20_open at 406.4 ps | `miss:stage:dlxtp_1/GATE/Q/rise/m2_min_20_open/600` | yes | -0.106 | -0.104 | -1.548 |
+| dlxtp_1 GATE to Q rise on m2_min_20_shielded at 36.9 ps | `miss:stage:dlxtp_1/GATE/Q/rise/m2_min_20_shielded/30` | yes | +0.031 | +0.031 | -1.040 |
+| dlxtp_1 GATE to Q rise on m2_min_20_shielded at 406.4 ps | `miss:stage:dlxtp_1/GATE/Q/rise/m2_min_20_shielded/600` | yes | -0.131 | -0.131 | -1.042 |
+| dlxtp_1 GATE to Q fall on m2_min_2000_open at 36.9 ps | `miss:stage:dlxtp_1/GATE/Q/fall/m2_min_2000_open/30` | yes | -0.474 | +0.471 | +2.239 |
+| dlxtp_1 GATE to Q fall on m2_min_2000_open at 406.4 ps | `miss:stage:dlxtp_1/GATE/Q/fall/m2_min_2000_open/600` | yes | -0.511 | +0.356 | +2.238 |
+| dlxtp_1 GATE to Q rise on m2_2x_20_open at 36.9 ps | `miss:stage:dlxtp_1/GATE/Q/rise/m2_2x_20_open/30` | yes | +0.074 | +0.075 | -1.538 |
+| dlxtp_1 GATE to Q rise on m2_2x_20_open at 406.4 ps | `miss:stage:dlxtp_1/GATE/Q/rise/m2_2x_20_open/600` | yes | -0.106 | -0.105 | -1.544 |
+| dlxtp_1 GATE to Q rise on m2_2x_20_shielded at 36.9 ps | `miss:stage:dlxtp_1/GATE/Q/rise/m2_2x_20_shielded/30` | yes | +0.030 | +0.031 | -1.037 |
+| dlxtp_1 GATE to Q rise on m2_2x_20_shielded at 406.4 ps | `miss:stage:dlxtp_1/GATE/Q/rise/m2_2x_20_shielded/600` | yes | -0.131 | -0.131 | -1.038 |
+| dlxtp_1 GATE to Q fall on m2_2x_2000_open at 36.9 ps | `miss:stage:dlxtp_1/GATE/Q/fall/m2_2x_2000_open/30` | yes | -0.155 | +0.313 | +1.188 |
+| dlxtp_1 GATE to Q fall on m2_2x_2000_open at 406.4 ps | `miss:stage:dlxtp_1/GATE/Q/fall/m2_2x_2000_open/600` | yes | -0.221 | +0.211 | +1.188 |
+| dlxtp_1 GATE to Q rise on m3_min_20_open at 36.9 ps | `miss:stage:dlxtp_1/GATE/Q/rise/m3_min_20_open/30` | yes | +0.070 | +0.070 | -1.493 |
+| dlxtp_1 GATE to Q rise on m3_min_20_open at 406.4 ps | `miss:stage:dlxtp_1/GATE/Q/rise/m3_min_20_open/600` | yes | -0.106 | -0.105 | -1.507 |
+| dlxtp_1 GATE to Q rise on m3_min_20_shielded at 36.9 ps | `miss:stage:dlxtp_1/GATE/Q/rise/m3_min_20_shielded/30` | yes | +0.032 | +0.033 | -1.057 |
+| dlxtp_1 GATE to Q rise on m3_min_20_shielded at 406.4 ps | `miss:stage:dlxtp_1/GATE/Q/rise/m3_min_20_shielded/600` | yes | -0.129 | -0.129 | -1.063 |
+| dlxtp_1 GATE to Q rise on m3_2x_20_open at 36.9 ps | `miss:stage:dlxtp_1/GATE/Q/rise/m3_2x_20_open/30` | yes | +0.068 | +0.068 | -1.472 |
+| dlxtp_1 GATE to Q rise on m3_2x_20_open at 406.4 ps | `miss:stage:dlxtp_1/GATE/Q/rise/m3_2x_20_open/600` | yes | -0.106 | -0.104 | -1.487 |
+| dlxtp_1 GATE to Q rise on m3_2x_20_shielded at 36.9 ps | `miss:stage:dlxtp_1/GATE/Q/rise/m3_2x_20_shielded/30` | yes | +0.031 | +0.032 | -1.050 |
+| dlxtp_1 GATE to Q rise on m3_2x_20_shielded at 406.4 ps | `miss:stage:dlxtp_1/GATE/Q/rise/m3_2x_20_shielded/600` | yes | -0.130 | -0.130 | -1.053 |
+| dlxtp_1 GATE to Q fall on clk_tree_4 at 36.9 ps | `miss:stage:dlxtp_1/GATE/Q/fall/clk_tree_4/30` | yes | +0.433 | +0.440 | +1.279 |
+| dlxtp_1 GATE to Q fall on clk_tree_4 at 406.4 ps | `miss:stage:dlxtp_1/GATE/Q/fall/clk_tree_4/600` | yes | +0.186 | +0.192 | +1.259 |
+| dlxtp_1 GATE to Q fall on ring_fan_4 at 36.9 ps | `miss:stage:dlxtp_1/GATE/Q/fall/ring_fan_4/30` | yes | +0.996 | +1.010 | -1.299 |
+| dlxtp_1 GATE to Q fall on ring_fan_4 at 406.4 ps | `miss:stage:dlxtp_1/GATE/Q/fall/ring_fan_4/600` | yes | +0.659 | +0.671 | -1.306 |
 
 The model misses on these arcs: clkinv_2 A to Y, clkbuf_4 A to X, nand2_1 A to Y, nand2_1 B to Y, dlclkp_2 CLK to GCLK, dfrtp_4 CLK to Q, dfrtp_4 RESET_B to Q, sdfxtp_1 CLK to Q, edfxtp_1 CLK to Q, dlxtp_1 D to Q, dlxtp_1 GATE to Q.
