@@ -428,7 +428,7 @@ pub struct Outcome {
 /// Ports of a cell's netlist, and its transistors
 fn netlist_of(sources: &Sources, cell: &str) -> Result<(Vec<String>, usize)> {
     let path = sources.netlists.get(cell).ok_or_else(|| err!("no netlist of {cell}"))?;
-    let text = std::fs::read_to_string(path).map_err(|e| err!("{cell}: can't read {}: {e}", path.display()))?;
+    let text = reference::expanded(path).map_err(|e| err!("{cell}: {e}"))?;
     let ports = crate::extract::subckt_ports(&text, cell).map_err(|e| err!("{}: {e}", path.display()))?;
     let devices = text.lines().filter(|line| line.starts_with(['X', 'x', 'M', 'm'])).count();
     Ok((ports, devices))

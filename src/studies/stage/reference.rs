@@ -70,9 +70,42 @@ impl Include {
             Include::Lib { path, section } => (path, format!(".lib {section}")),
             Include::File(path) => (path, ".include".to_string()),
         };
-        let text = std::fs::read_to_string(path).map_err(|e| err!("can't read {}: {e}", path.display()))?;
-        Ok(format!("{head}\n{text}"))
+        Ok(format!("{head}\n{}", expanded(path)?))
     }
+}
+
+/// Most nested `.include` levels that `expanded` follows
+const INCLUDE_DEPTH: usize = 8;
+
+/// A netlist with every `.include` replaced by the file it names, a relative
+/// path taken from the including file's folder. The sign-off hands the bench
+/// cell over as a file that includes our netlist, so its ports and its
+/// content are only in the included file.
+pub fn expanded(path: &Path) -> Result<String> {
+    expand(path, 0)
+}
+
+fn expand(path: &Path, depth: usize) -> Result<String> {
+    if depth > INCLUDE_DEPTH {
+        bail!("{}: includes nest deeper than {INCLUDE_DEPTH}", path.display());
+    }
+    let text = std::fs::read_to_string(path).map_err(|e| err!("can't read {}: {e}", path.display()))?;
+    let mut out = String::with_capacity(text.len());
+    for line in text.lines() {
+        let trimmed = line.trim_start();
+        if trimmed.get(..8).is_some_and(|head| head.eq_ignore_ascii_case(".include")) {
+            let named = trimmed[8..].trim().trim_matches(|c| c == '"' || c == '\'');
+            if named.is_empty() {
+                bail!("{}: an .include names no file", path.display());
+            }
+            let target = path.parent().unwrap_or(Path::new(".")).join(named);
+            out.push_str(&expand(&target, depth + 1)?);
+        } else {
+            out.push_str(line);
+        }
+        out.push('\n');
+    }
+    Ok(out)
 }
 
 /// The device models and the netlist of every cell that the decks hold
@@ -707,5 +740,20 @@ mod tests {
         assert_eq!((measured[0].edge, measured[1].edge), (Edge::Fall, Edge::Rise));
         deck.keep(&folder.join("refs"), &output).unwrap();
         assert_eq!(deck.cached(&folder.join("refs")).unwrap(), measured);
+    }
+
+    #[test]
+    fn an_included_netlist_is_read_through() {
+        let folder = std::env::temp_dir().join(format!("ustrip-include-{}", std::process::id()));
+        std::fs::create_dir_all(folder.join("inner")).unwrap();
+        std::fs::write(folder.join("inner/cell.spice"), ".subckt inv A Y\nM1 Y A 0 0 n\n.ends\n").unwrap();
+        std::fs::write(folder.join("top.spice"), "* cells\n.include \"inner/cell.spice\"\n").unwrap();
+        let text = expanded(&folder.join("top.spice")).unwrap();
+        assert!(text.contains(".subckt inv A Y") && !text.contains(".include"), "{text}");
+        std::fs::write(folder.join("loop.spice"), ".include \"loop.spice\"\n").unwrap();
+        assert!(expanded(&folder.join("loop.spice")).is_err());
+        std::fs::write(folder.join("gone.spice"), ".INCLUDE missing.spice\n").unwrap();
+        assert!(expanded(&folder.join("gone.spice")).unwrap_err().0.contains("missing.spice"));
+        std::fs::remove_dir_all(&folder).unwrap();
     }
 }
