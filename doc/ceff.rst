@@ -104,8 +104,8 @@ lumped-load STA reports today.
 Each figure is the error over the larger of 5 % and 2 ps. ``stage`` is the worst far-end delay or slew
 figure and ``driver_pin`` the worst driver-pin delay figure, both over the stages that are not listed as
 misses. A stage whose model misses stands in ``signoff/pending`` as ``miss:stage:CELL/RELATED/PIN/EDGE/NET/AIM``
-with its figures, is printed and left out of both figures, and must still miss in every run that holds
-it, or the bench fails.
+with its figures, is printed and left out of both figures. A listed stage that meets the bound in a run
+is counted in a third figure, ``listed_passing``, which the sign-off holds at 0, so its row must go.
 
 On the CI sample (130 stages of 11 arcs on 8 nets, ``ustrip stage-bench`` at e2912f7), 17 stages miss and
 are listed, and the other 113 give ``stage`` 0.942 and ``driver_pin`` 0.901. On the full set (2100 stages

@@ -482,8 +482,8 @@ is not built yet names its pending row in ``signoff/pending``.
      - high
      - None in this release; the current-source driver of the next release replaces the ramp. Each such
        stage stands in ``signoff/pending`` under ``miss:stage:KEY`` with its figures and is left out of the
-       ``stage`` and ``driver_pin`` figures, and the bench fails if a listed stage of its run meets the
-       bound.
+       ``stage`` and ``driver_pin`` figures, and a listed stage of the run that meets the bound fails the
+       ``listed_passing`` row.
      - ``ustrip stage-bench`` (sample in CI, ``--full`` for ``reports/stage.md``); unit tests of the
        listed-miss rows (garbled key, a listed stage that passes, a key that names nothing)
    * - 52

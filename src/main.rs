@@ -800,12 +800,16 @@ fn stage_bench_command(corner_name: &str, full: bool, report: Option<&Path>, lib
     }
     println!("stage = {:.6}", outcome.stage.figure);
     println!("driver_pin = {:.6}", outcome.driver_pin.figure);
+    println!("listed_passing = {}", outcome.listed_passing.len());
     if gate {
-        let over: Vec<String> = [("stage", &outcome.stage), ("driver_pin", &outcome.driver_pin)]
+        let mut over: Vec<String> = [("stage", &outcome.stage), ("driver_pin", &outcome.driver_pin)]
             .iter()
             .filter(|(_, worst)| worst.figure > 1.0)
             .map(|(name, worst)| format!("{name} is {:.3} times the bound at {} ({})", worst.figure, worst.stage, worst.what))
             .collect();
+        if !outcome.listed_passing.is_empty() {
+            over.push(format!("{} listed misses meet the bound", outcome.listed_passing.len()));
+        }
         if !over.is_empty() {
             return Err(err!("{}", over.join("; ")));
         }

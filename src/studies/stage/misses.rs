@@ -40,22 +40,23 @@ pub fn listed(pending_text: &str) -> Result<BTreeSet<String>> {
 }
 
 /// Which stages of a run are listed misses, with `keys` and `passes` in the
-/// run's order. A listed stage that the run holds must still miss, because
-/// a row under which nothing fails must go. A listed key that the run
-/// doesn't hold must still name a stage that some run could (`known`).
-pub fn split(keys: &[String], passes: &[bool], listed: &BTreeSet<String>, known: impl Fn(&str) -> bool) -> Result<Vec<bool>> {
+/// run's order, and the listed stages of the run that meet the bound, whose
+/// rows must go. A listed key that the run doesn't hold must still name a
+/// stage that some run could (`known`).
+pub fn split(keys: &[String], passes: &[bool], listed: &BTreeSet<String>, known: impl Fn(&str) -> bool) -> Result<(Vec<bool>, Vec<String>)> {
     if keys.len() != passes.len() {
         bail!("{} stage keys for {} verdicts", keys.len(), passes.len());
     }
+    let mut passing = Vec::new();
     for key in listed {
         match keys.iter().position(|k| k == key) {
-            Some(s) if passes[s] => bail!("{PREFIX}{key} is listed, but the stage now meets the bound, so its row must go"),
+            Some(s) if passes[s] => passing.push(key.clone()),
             Some(_) => {}
             None if !known(key) => bail!("{PREFIX}{key} names no arc, edge and net of the stage bench"),
             None => {}
         }
     }
-    Ok(keys.iter().map(|k| listed.contains(k)).collect())
+    Ok((keys.iter().map(|k| listed.contains(k)).collect(), passing))
 }
 
 #[cfg(test)]
@@ -84,13 +85,13 @@ mod tests {
     }
 
     #[test]
-    fn a_listed_stage_that_passes_or_names_nothing_fails() {
+    fn a_listed_stage_that_passes_is_counted_and_one_that_names_nothing_fails() {
         let keys = vec!["a/A/Y/fall/n1/100".to_string(), "a/A/Y/rise/n1/100".to_string()];
         let listed: BTreeSet<String> = ["a/A/Y/fall/n1/100".to_string()].into();
-        assert_eq!(split(&keys, &[false, true], &listed, |_| true).unwrap(), vec![true, false]);
-        assert!(split(&keys, &[true, true], &listed, |_| true).is_err());
+        assert_eq!(split(&keys, &[false, true], &listed, |_| true).unwrap(), (vec![true, false], vec![]));
+        assert_eq!(split(&keys, &[true, true], &listed, |_| true).unwrap().1, vec!["a/A/Y/fall/n1/100".to_string()]);
         let elsewhere: BTreeSet<String> = ["a/A/Y/fall/n2/100".to_string()].into();
-        assert_eq!(split(&keys, &[true, true], &elsewhere, |_| true).unwrap(), vec![false, false]);
+        assert_eq!(split(&keys, &[true, true], &elsewhere, |_| true).unwrap(), (vec![false, false], vec![]));
         assert!(split(&keys, &[true, true], &elsewhere, |_| false).is_err());
         assert!(split(&keys, &[true], &listed, |_| true).is_err());
     }

@@ -418,6 +418,8 @@ pub struct Outcome {
     pub judged: Vec<Judged>,
     /// whether each judged stage is a listed miss, left out of the figures
     pub listed: Vec<bool>,
+    /// listed misses of the run that meet the bound
+    pub listed_passing: Vec<String>,
     pub skipped: Vec<String>,
     pub stage: Worst,
     pub driver_pin: Worst,
@@ -686,7 +688,10 @@ pub fn run(setup: &Setup, plan: &Plan, cases: &[Case]) -> Result<Outcome> {
         let parts: Vec<&str> = key.split('/').collect();
         plan.arcs.iter().any(|a| short(&a.cell) == parts[0] && a.related == parts[1] && a.pin == parts[2]) && cases.iter().any(|c| c.name == parts[4])
     };
-    let listed = misses::split(&keys, &passes, &setup.listed, known)?;
+    let (listed, listed_passing) = misses::split(&keys, &passes, &setup.listed, known)?;
+    for key in &listed_passing {
+        eprintln!("listed miss {}{key} meets the bound in this run, so its row must go", misses::PREFIX);
+    }
     for (j, key) in judged.iter().zip(&keys).filter(|(_, k)| setup.listed.contains(*k)) {
         eprintln!("listed miss {}{key}: driver pin {:+.3}, far-end delay {:+.3}, far-end slew {:+.3}", misses::PREFIX, j.ours.pin, j.ours.delay, j.ours.slew);
     }
@@ -705,6 +710,7 @@ pub fn run(setup: &Setup, plan: &Plan, cases: &[Case]) -> Result<Outcome> {
         stages,
         judged,
         listed,
+        listed_passing,
         skipped,
         stage,
         driver_pin,

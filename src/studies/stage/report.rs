@@ -304,8 +304,8 @@ fn misses(outcome: &Outcome, full: bool) -> String {
         return text;
     }
     text.push_str(
-        "A stage that `signoff/pending` lists under its key is left out of the two figures above, and the bench fails \
-         if a listed stage of the run meets the bound. A stage over the bound and not listed makes its figure fail.\n\n\
+        "A stage that `signoff/pending` lists under its key is left out of the two figures above, and a listed stage \
+         of the run that meets the bound is counted in `listed_passing`, which the sign-off holds at 0. A stage over the bound and not listed makes its figure fail.\n\n\
          | stage | pending key | listed | driver pin | far-end delay | far-end slew |\n|---|---|---|---|---|---|\n",
     );
     let mut arcs: Vec<&str> = Vec::new();
