@@ -107,8 +107,8 @@ misses. A stage whose model misses stands in ``signoff/pending`` as ``miss:stage
 with its figures, is printed and left out of both figures. A listed stage that meets the bound in a run
 is counted in a third figure, ``listed_passing``, which the sign-off holds at 0, so its row must go.
 
-On the CI sample (130 stages of 11 arcs on 8 nets, ``ustrip stage-bench`` at e2912f7), 17 stages miss and
-are listed, and the other 113 give ``stage`` 0.942 and ``driver_pin`` 0.901. On the full set (2100 stages
+On the CI sample (130 stages of 11 arcs on 8 nets, ``ustrip stage-bench`` at e2912f7, and the sign-off's
+own run in CI at c8e5f22), 17 stages miss and are listed, and the other 113 give ``stage`` 0.942 and ``driver_pin`` 0.901. On the full set (2100 stages
 of the 11 arcs on all 54 nets at two input slews, ``reports/stage.md``), 477 miss, every arc somewhere,
 and the other 1623 give 0.999 and 0.961. The misses fall in two classes.
 
