@@ -314,6 +314,13 @@ pub struct Errors {
     pub slew: f64,
 }
 
+impl Errors {
+    /// Every figure within the bound
+    pub fn within(&self) -> bool {
+        [self.pin, self.delay, self.slew].iter().all(|f| f.abs() <= 1.0)
+    }
+}
+
 /// The largest figure in size, with its sign. A value that can't be judged
 /// fails with its label.
 fn largest(figures: &[(String, f64)]) -> Result<f64> {
@@ -683,7 +690,7 @@ pub fn run(setup: &Setup, plan: &Plan, cases: &[Case]) -> Result<Outcome> {
 
     // Listed misses are printed and left out of the two figures
     let keys: Vec<String> = judged.iter().map(|j| stage_key(&arcs, &nets, &plan.targets, &stages[j.stage])).collect();
-    let passes: Vec<bool> = judged.iter().map(|j| [j.ours.pin, j.ours.delay, j.ours.slew].iter().all(|f| f.abs() <= 1.0)).collect();
+    let passes: Vec<bool> = judged.iter().map(|j| j.ours.within()).collect();
     let known = |key: &str| {
         let parts: Vec<&str> = key.split('/').collect();
         plan.arcs.iter().any(|a| short(&a.cell) == parts[0] && a.related == parts[1] && a.pin == parts[2]) && cases.iter().any(|c| c.name == parts[4])

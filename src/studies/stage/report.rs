@@ -50,10 +50,6 @@ fn errors_text(errors: &Errors) -> String {
     format!("{:+.3} | {:+.3} | {:+.3}", errors.pin, errors.delay, errors.slew)
 }
 
-fn worst_of(errors: &Errors) -> f64 {
-    errors.delay.abs().max(errors.slew.abs())
-}
-
 /// Writes `stage.md` and its histograms into `folder`. `run` names the
 /// command and commit that made the figures, and `loads` compares the
 /// receiver loads on the trees.
@@ -297,7 +293,7 @@ fn worst_table(outcome: &Outcome) -> String {
 /// The stages of our model over the bound, and the arcs they belong to
 fn misses(outcome: &Outcome, full: bool) -> String {
     let missed: Vec<(&Judged, bool)> =
-        outcome.judged.iter().zip(&outcome.listed).filter(|(j, _)| worst_of(&j.ours) > 1.0 || j.ours.pin.abs() > 1.0).map(|(j, l)| (j, *l)).collect();
+        outcome.judged.iter().zip(&outcome.listed).filter(|(j, _)| !j.ours.within()).map(|(j, l)| (j, *l)).collect();
     let mut text = String::from("\n## Misses\n\n");
     if missed.is_empty() {
         writeln!(text, "Our model is within the bound at every stage of the {}.", if full { "full set" } else { "sample" }).unwrap();
