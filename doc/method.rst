@@ -146,8 +146,8 @@ charge of each edge at the moment its linear ramp passes the threshold (``input_
 ``input_threshold_pct_fall`` of the kit's header), which the program computes and writes into the deck.
 C1 is the charge up to that moment over the swing up to the threshold, and C2 the charge from there until
 the cell settles over the rest of the swing. On a fall, the swing up to the threshold is VDD less the
-threshold voltage. For clkinv_2 A we get C1 4.58 fF and C2 6.46 fF on the rise, and 3.80 fF and 7.24 fF
-on the fall, against 5.52 fF over the whole swing. Every input pin carries both pieces of each edge in a
+threshold voltage. For clkinv_2 A the full tt run that started at d816da3 (``reports/characterize.md``) gives C1 4.58 fF
+and C2 6.46 fF on the rise, and 3.80 fF and 7.24 fF on the fall, against 5.52 fF over the whole swing. Every input pin carries both pieces of each edge in a
 ``receiver_capacitance`` group, in pF like ``capacitance``. The CI sample reads them from the committed
 library for every cell it does not characterise, and a committed pin without them fails by cell and pin.
 

@@ -233,7 +233,7 @@ reports`` at 20aa6a6 on 2 cores, with the networks of the wire run at e0a84ea na
        so the solver took 0.92 of ngspice's time
    * - solver on ladders
      - 14.4 ns a node and step from 100 to 10,000 nodes, the same number of steps at every size
-   * - solver with a switched receiver against ngspice
+   * - solver with a switched receiver against ngspice (``ustrip hand-check --net`` at 01dfdea)
      - 0.0088 of the bound at worst, the delay with 20 fF then 10 fF, 199.06 ps against 199.08 ps
        (with 10 fF then 20 fF, 177.42 ps against 177.41 ps). The kit's thresholds are the same on
        both edges, and so are the figures.
