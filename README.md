@@ -68,7 +68,7 @@ cases and the sign-off on the CI sample's library.
 | pi of the distributed networks | every 500 and 2000 um straight wire within 0.27 % of its C of a line behind its contact stack; every net has a pi |
 | wire hand checks | Magic's R within 0.04 % and C within 0.7 % of the kit's rules on six 500 um wires; the fold exact on every net |
 | CPU time of the full run | 9099 s, every cell over the target of 180 s a cell, sdfxtp_1 2445 s and dfrtp_4 2739 s (`reports/characterize.md`) |
-| Ceff and the fitted ramp (`ustrip hand-check --net`) | Ceff of a pure capacitance and of a pi with no resistance exact, of a pi of 80 fF, 1.5 kohm and 390 fF within 2e-6 of the charge our solver delivers; the fitted ramp into 47 fF within 1.1e-5 of the table's delay and slew, both edges of clkinv_2 |
+| Ceff and the fitted ramp (`ustrip hand-check --net` at 68ede04) | Ceff of a pure capacitance and of a pi with no resistance exact, of a pi of 80 fF, 1.5 kohm and 390 fF within 2e-6 of the charge our solver delivers; the fitted ramp into 47 fF within 1.1e-5 of the table's delay and slew, both edges of clkinv_2 |
 | stage and driver pin against ngspice, CI sample (`ustrip stage-bench`) | 130 stages of 11 arcs on 8 nets: 17 miss and stand in `signoff/pending` with their figures; the other 113 give `stage` 0.942 and `driver_pin` 0.901 of the specification's bound (5 % or 2 ps); the sign-off runs this bench and its three planted faults |
 | stage and driver pin, full set (`reports/stage.md`) | 2100 stages of 11 arcs on 54 nets at two input slews: 477 miss and stand in `signoff/pending` (far-end slew on the 2000 um shielded nets up to 4.13 times the bound, falling edges into short nets heavy with receiver pins up to 3.35 at the pin), and every arc misses somewhere; the other 1623 give 0.999 and 0.961 |
 
