@@ -11,6 +11,8 @@ pub mod kit;
 pub mod model;
 pub mod liberty;
 pub mod ceff;
+pub mod spef;
+pub mod sdf;
 pub mod sample;
 pub mod characterize;
 pub mod extract;

@@ -1,7 +1,7 @@
 pub mod writer;
 pub mod rebuild;
 
-use crate::cells::Edge;
+use crate::cells::{Direction, Edge};
 use crate::model::ConstraintTable;
 use crate::table::{Table1, Table2};
 use crate::units::{NS, PF, PJ};
@@ -53,12 +53,22 @@ pub fn receiver_capacitance(text: &str, cell: &str, pin: &str, edge: Edge) -> Re
     Ok((piece(1)?, piece(2)?))
 }
 
-fn cell_group<'a>(text: &'a str, cell: &str) -> Result<&'a str> {
+pub fn cell_group<'a>(text: &'a str, cell: &str) -> Result<&'a str> {
     group_body(text, "cell", cell).ok_or_else(|| err!("no cell {cell} in the Liberty"))
 }
 
-fn pin_group<'a>(text: &'a str, cell: &str, pin: &str) -> Result<&'a str> {
+pub fn pin_group<'a>(text: &'a str, cell: &str, pin: &str) -> Result<&'a str> {
     group_body(cell_group(text, cell)?, "pin", pin).ok_or_else(|| err!("{cell}: no pin {pin} in the Liberty"))
+}
+
+/// An input or output pin's direction. Any other direction fails.
+pub fn pin_direction(text: &str, cell: &str, pin: &str) -> Result<Direction> {
+    match attribute_text(pin_group(text, cell, pin)?, "direction").as_deref() {
+        Some("input") => Ok(Direction::Input),
+        Some("output") => Ok(Direction::Output),
+        Some(other) => bail!("{cell} pin {pin}: direction {other}, where input or output is written"),
+        None => bail!("{cell} pin {pin}: no direction"),
+    }
 }
 
 /// Text between the braces of `kind ("name") {`, not including them. The
@@ -384,6 +394,16 @@ mod tests {
         let leakage = leakage_values(POWER, "inv").unwrap();
         assert_eq!(leakage, vec![("!A".to_string(), 6.5), ("A".to_string(), 17.8)]);
         assert!(leakage_values(&POWER.replace("value : 6.5", "value : six"), "inv").is_err());
+    }
+
+    #[test]
+    fn reads_pin_directions() {
+        assert_eq!(pin_direction(LIB, "inv", "A").unwrap(), Direction::Input);
+        let output = LIB.replace("pin (\"Y\") {", "pin (\"Y\") {\n            direction : \"output\";");
+        assert_eq!(pin_direction(&output, "inv", "Y").unwrap(), Direction::Output);
+        assert!(pin_direction(LIB, "inv", "Y").unwrap_err().0.contains("inv pin Y: no direction"));
+        assert!(pin_direction(&LIB.replace("\"input\"", "\"internal\""), "inv", "A").unwrap_err().0.contains("direction internal"));
+        assert!(pin_direction(LIB, "inv", "Z").unwrap_err().0.contains("inv: no pin Z"));
     }
 
     #[test]
