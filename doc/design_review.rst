@@ -6,8 +6,9 @@ come from the review of the architecture, which worked the cases from the kit's 
 without simulation. Rows 10 to 14 are the cases of the second review of the plan (issue 4). Rows 15 to
 21 were found while building the first cell, rows 22 to 30 while building dfrtp_4, rows 31 to 37
 while building the scan, enable, latch and clock-gate cells, rows 38 to 42 while building the test
-wires and their extraction, and rows from 43 on while building the reduction and the solver, with the
-DRC of the test layouts and the kpex pin that came with them. A row whose part
+wires and their extraction, rows 43 to 59 while building the reduction, the solver, Ceff and the stage
+benches, with the DRC of the test layouts and the kpex pin that came with them, and rows from 60 on
+while building the SPEF and SDF writers, their OpenSTA read-back and the peer timing. A row whose part
 is not built yet names its pending row in ``signoff/pending``.
 
 .. list-table::
@@ -547,3 +548,57 @@ is not built yet names its pending row in ``signoff/pending``.
      - None yet: the kit's header gives a derate of 1.0, so no figure moves, and ``Levels`` takes a
        derate only in (0, 1].
      - named here; no test
+   * - 60
+     - OpenSTA's first ``read_liberty`` sets the command units to the library's ns and pF, so a
+       ``set_cmd_units -time ps`` before it is lost and every input slew in ps is read as ns.
+     - high
+     - ``tcl/stages.tcl`` sets the units after linking.
+     - read-back SDF session (every arrival within 0.1 ps); writer hand check
+   * - 61
+     - OpenSTA times no clear or preset arc by default, so dfrtp_4 RESET_B to Q reaches no sink.
+     - medium
+     - ``sta_preset_clear_arcs_enabled`` is set in every session.
+     - read-back on the ``dfrtp_4 RESET_B to Q`` stages of the sample
+   * - 62
+     - A flop's clock pin left open starts an unclocked CLK to Q path in OpenSTA, and its 482.5 ps
+       outran the annotated 364.9 ps of the clear arc on ``m2_2x_100_open``.
+     - high
+     - Every side pin of a driver is tied, to its row's level or low where the row leaves it free.
+     - read-back SDF session
+   * - 63
+     - OpenSTA 3.1.0 finds a latch output's slew and wire delays only from the enable arc, so behind
+       dlxtp_1's D to Q with GATE tied high it gives a slew and wire delays of 0.
+     - medium
+     - None of ours: a peer tool's limit. The SPEF wire delays are printed and not judged, the stages
+       are left out of the peer report, and ``opensta:latch-d-to-q`` stands in the pending list.
+     - ``ustrip read-back`` and ``ustrip peer-timing`` fail without the pending row
+   * - 64
+     - ``get_property`` of an arrival crashes OpenSTA 3.1.0 before timing is updated.
+     - low
+     - ``sta::find_timing_cmd 1`` runs before the first property.
+     - every session
+   * - 65
+     - Our SPEF wire delay taken as the far-end delay less the ``IOPATH`` holds the gap between the table
+       at Ceff and our solver's own driver-pin crossing, 6.4 ps on every sink of ``cg_trunk_16``, and
+       OpenSTA's wire delay looked 47 % short there.
+     - medium
+     - The wire delay is our solver's far-end crossing less its driver-pin crossing, on the same run.
+     - read-back SPEF session
+   * - 66
+     - arnoldi's wire delays run up to 28.1 % over our solver's on the 2000 um open wires at the 406 ps
+       slew, past the 25 % read-back bound, where dmp_ceff_elmore stays within -18.5 % and +2.0 %.
+     - low
+     - The read-back session uses dmp_ceff_elmore, OpenSTA's default; the peer report gives both
+       calculators against ngspice.
+     - ``ustrip read-back --full``; ``reports/peer_timing.md``
+   * - 67
+     - Two names that differ only in escapes (``clk[0]`` and ``clk\[0\]``) are one net to OpenSTA.
+     - medium
+     - A design's names are kept canonical, and two that share a canonical form fail with both names.
+     - unit test in ``src/spef.rs``
+   * - 68
+     - An ``IOPATH`` with ``()`` for the edge an arc lacks is counted as not annotated by OpenSTA's
+       ``report_annotated_delay``, although the arrival uses its value.
+     - low
+     - None needed: the read-back judges arrivals, not the annotation report.
+     - read-back SDF session on the clear arc

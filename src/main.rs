@@ -162,6 +162,34 @@ enum Command {
         #[arg(long)]
         gate: bool,
     },
+    /// Write the SPEF, SDF and Verilog of the stage set, read them back in two OpenSTA sessions, and print `sdf_arrival = FIGURE` and `spef_wire = FIGURE`
+    ReadBack {
+        #[arg(long, default_value = "tt")]
+        corner: String,
+        /// every driver arc on every net it can drive, at two input slews (default: the CI sample)
+        #[arg(long)]
+        full: bool,
+        /// our written Liberty
+        #[arg(long, default_value = "build/lib/tt/ustrip_tt.lib")]
+        liberty: PathBuf,
+        /// write read_back.md here
+        #[arg(long)]
+        report: Option<PathBuf>,
+    },
+    /// Time the stage set in OpenSTA with the kit's Liberty, lumped and with our SPEF, and with ours, against the stage bench's ngspice references
+    PeerTiming {
+        #[arg(long, default_value = "tt")]
+        corner: String,
+        /// every driver arc on every net it can drive, at two input slews (default: the CI sample)
+        #[arg(long)]
+        full: bool,
+        /// our written Liberty
+        #[arg(long, default_value = "build/lib/tt/ustrip_tt.lib")]
+        liberty: PathBuf,
+        /// write peer_timing.md here
+        #[arg(long)]
+        report: Option<PathBuf>,
+    },
     /// Fail when an accuracy gate stands in the pending list
     CheckPending {
         #[arg(default_value = "signoff/pending")]
@@ -568,6 +596,9 @@ fn hand_check_net(corner_name: &str) -> Result<()> {
     checks.extend(ustrip::ceff::hand_checks(&liberty_text, &corner.header)?);
     let runner = Runner::new(Path::new("build/runs/hand-check-net"));
     checks.push(ustrip::net::bench::switched_load_check(&corner.header, &runner)?);
+    let (_, date) = run_stamp();
+    let folder = Path::new("build/hand-check-net/writers");
+    checks.push(ustrip::studies::peer::hand_check(Path::new("sta"), (&liberty_path, &liberty_text), &writer_header_named("hand", &date), folder)?);
 
     // Distributed networks of the wire run
     let pdk = pdk_root()?;
@@ -733,19 +764,10 @@ fn solver_bench_command(corner_name: &str, liberty: &Path, report: Option<&Path>
     Ok(())
 }
 
-/// The two figures go alone to standard output, because signoff judges
-/// every `name = number` line there. Under signoff, $SIGNOFF_HEADER holds
-/// the corner's models and $SIGNOFF_NETLIST the bench cell's netlist, and
-/// the decks read both.
-fn stage_bench_command(corner_name: &str, full: bool, report: Option<&Path>, liberty: &Path, gate: bool) -> Result<()> {
+/// The stage bench's setup. Under signoff, $SIGNOFF_HEADER holds the
+/// corner's models and $SIGNOFF_NETLIST the bench cell's netlist.
+fn stage_setup<'a>(corner: &'a Corner, liberty_text: &'a str, runner: &'a Runner) -> Result<ustrip::studies::stage::Setup<'a>> {
     use ustrip::studies::stage::{self, reference::{Include, Sources}};
-
-    let started = Instant::now();
-    let corner = load_corner(corner_name)?;
-    let liberty_text = std::fs::read_to_string(liberty).map_err(|e| err!("can't read {}: {e}", liberty.display()))?;
-    let cases = ustrip::layout::read_cases(Path::new(ustrip::wires::CASES))?;
-    let plan_text = std::fs::read_to_string(stage::CASES).map_err(|e| err!("can't read {}: {e}", stage::CASES))?;
-    let plan = stage::read_plan(&plan_text, full, &cases).map_err(|e| err!("{}: {e}", stage::CASES))?;
 
     let from_signoff = |name: &str| std::env::var_os(name).filter(|v| !v.is_empty()).map(PathBuf::from);
     let models = match from_signoff("SIGNOFF_HEADER") {
@@ -760,18 +782,35 @@ fn stage_bench_command(corner_name: &str, full: bool, report: Option<&Path>, lib
     if let Some(netlist) = from_signoff("SIGNOFF_NETLIST") {
         netlists.insert(stage::BENCH_CELL.to_string(), netlist);
     }
-    let runner = Runner::new(Path::new("build/runs/stage-bench"));
-    let setup = stage::Setup {
-        corner: &corner,
-        liberty: &liberty_text,
+    Ok(stage::Setup {
+        corner,
+        liberty: liberty_text,
         cells: PathBuf::from("cells"),
         wires: PathBuf::from("build/wires"),
         decks: PathBuf::from("decks"),
         refs: PathBuf::from(stage::REFS),
         sources: Sources { models, netlists },
-        runner: &runner,
+        runner,
         listed: stage::misses::listed(&std::fs::read_to_string("signoff/pending").map_err(|e| err!("can't read signoff/pending: {e}"))?)?,
-    };
+    })
+}
+
+/// The two figures go alone to standard output, because signoff judges
+/// every `name = number` line there. Under signoff, $SIGNOFF_HEADER holds
+/// the corner's models and $SIGNOFF_NETLIST the bench cell's netlist, and
+/// the decks read both.
+fn stage_bench_command(corner_name: &str, full: bool, report: Option<&Path>, liberty: &Path, gate: bool) -> Result<()> {
+    use ustrip::studies::stage;
+
+    let started = Instant::now();
+    let corner = load_corner(corner_name)?;
+    let liberty_text = std::fs::read_to_string(liberty).map_err(|e| err!("can't read {}: {e}", liberty.display()))?;
+    let cases = ustrip::layout::read_cases(Path::new(ustrip::wires::CASES))?;
+    let plan_text = std::fs::read_to_string(stage::CASES).map_err(|e| err!("can't read {}: {e}", stage::CASES))?;
+    let plan = stage::read_plan(&plan_text, full, &cases).map_err(|e| err!("{}: {e}", stage::CASES))?;
+
+    let runner = Runner::new(Path::new("build/runs/stage-bench"));
+    let setup = stage_setup(&corner, &liberty_text, &runner)?;
     let outcome = stage::run(&setup, &plan, &cases)?;
     eprintln!(
         "stage bench: {} stages; worst far end {:.3} ({} {}), worst driver pin {:.3} ({}); {} reference decks simulated, {} reused; {:.1} s",
@@ -817,6 +856,127 @@ fn stage_bench_command(corner_name: &str, full: bool, report: Option<&Path>, lib
     Ok(())
 }
 
+/// The stage plan of a run, its cases and our Liberty's text
+fn stage_plan(full: bool, liberty: &Path) -> Result<(String, Vec<ustrip::layout::Case>, ustrip::studies::stage::Plan)> {
+    use ustrip::studies::stage;
+
+    let liberty_text = std::fs::read_to_string(liberty).map_err(|e| err!("can't read {}: {e}", liberty.display()))?;
+    let cases = ustrip::layout::read_cases(Path::new(ustrip::wires::CASES))?;
+    let plan_text = std::fs::read_to_string(stage::CASES).map_err(|e| err!("can't read {}: {e}", stage::CASES))?;
+    let plan = stage::read_plan(&plan_text, full, &cases).map_err(|e| err!("{}: {e}", stage::CASES))?;
+    Ok((liberty_text, cases, plan))
+}
+
+fn stage_networks(nets: &[ustrip::studies::stage::StageNet]) -> Result<Vec<ustrip::net::rc::Network>> {
+    nets.iter().map(|net| ustrip::studies::reduction::read_net(&net.case, Path::new("build/wires"))).collect()
+}
+
+fn writer_header_named(design: &str, date: &str) -> ustrip::spef::Header {
+    ustrip::spef::Header { design: design.to_string(), program: "ustrip".to_string(), version: env!("CARGO_PKG_VERSION").to_string(), date: date.to_string() }
+}
+
+fn writer_header(date: &str) -> ustrip::spef::Header {
+    writer_header_named("stages", date)
+}
+
+fn run_line(command: &str, full: bool, liberty: &Path, report: &Path) -> String {
+    let (commit, date) = run_stamp();
+    format!("`ustrip {command}{} --liberty {} --report {}`, commit {commit}, {date}", if full { " --full" } else { "" }, liberty.display(), report.display())
+}
+
+/// Whether signoff/pending holds a row under `key`
+fn pending_holds(key: &str) -> Result<bool> {
+    let text = std::fs::read_to_string("signoff/pending").map_err(|e| err!("can't read signoff/pending: {e}"))?;
+    Ok(text.lines().any(|line| line.split_whitespace().next() == Some(key)))
+}
+
+/// Our figures need no ngspice run, so the stage set is planned but not
+/// simulated. Both figures fail above 1.
+fn read_back_command(corner_name: &str, full: bool, liberty: &Path, report: Option<&Path>) -> Result<()> {
+    use ustrip::studies::{peer, stage};
+
+    let corner = load_corner(corner_name)?;
+    let (liberty_text, cases, plan) = stage_plan(full, liberty)?;
+    let runner = Runner::new(Path::new("build/runs/read-back"));
+    let setup = stage_setup(&corner, &liberty_text, &runner)?;
+    let planned = stage::plan_stages(&setup, &plan, &cases)?;
+    let networks = stage_networks(&planned.nets)?;
+    let (_, date) = run_stamp();
+    let header = writer_header(&date);
+    let folder = PathBuf::from(format!("build/read-back/{corner_name}"));
+    let tools = peer::Tools { sta: Path::new("sta"), folder: &folder, header: &header, corner: &corner, ours: (liberty, &liberty_text) };
+    let set = peer::StageSet { arcs: &planned.arcs, nets: &planned.nets, networks: &networks, stages: &planned.stages, targets: &plan.targets };
+    let read = peer::read_back(&tools, &set)?;
+    eprintln!(
+        "read-back: {} SDF arrivals and {} SPEF wire delays of {} stages compared, {} SPEF wire delays behind a latch's D to Q not judged, files in {}",
+        read.sdf.len(),
+        read.spef.len(),
+        planned.stages.len(),
+        read.untimed.len(),
+        folder.display()
+    );
+    if let Some(report) = report {
+        let path = peer::write_read_back(&read, &planned.stages, &run_line("read-back", full, liberty, report), report)?;
+        eprintln!("report {}", path.display());
+    }
+    println!("sdf_arrival = {:.6}", read.sdf_figure);
+    println!("spef_wire = {:.6}", read.spef_figure);
+    let mut over = Vec::new();
+    if !read.untimed.is_empty() && !pending_holds(peer::LATCH_ROW)? {
+        over.push(format!("{} SPEF wire delays behind a latch's D to Q are not judged, and signoff/pending has no row {}", read.untimed.len(), peer::LATCH_ROW));
+    }
+    if read.sdf_figure > 1.0 {
+        let (worst, figure) = peer::worst_compared(&read.sdf, peer::sdf_figure)?;
+        over.push(format!("an SDF arrival is {figure:+.3} times the tolerance at {} ({})", worst.pin, planned.stages[worst.stage].name));
+    }
+    if read.spef_figure > 1.0 {
+        let (worst, figure) = peer::worst_compared(&read.spef, peer::wire_figure)?;
+        let past: Vec<&peer::Compared> = read.spef.iter().filter(|c| peer::wire_figure(c).abs() > 1.0).collect();
+        let nets: std::collections::BTreeSet<&str> = past.iter().map(|c| planned.nets[planned.stages[c.stage].net].case.name.as_str()).collect();
+        over.push(format!(
+            "{} of {} SPEF wire delays past the bound, on {}; the worst is {figure:+.3} times the bound at {} ({}): OpenSTA {:.3} ps, ours {:.3} ps",
+            past.len(),
+            read.spef.len(),
+            nets.into_iter().collect::<Vec<_>>().join(", "),
+            worst.pin,
+            planned.stages[worst.stage].name,
+            worst.sta / PS,
+            worst.ours / PS
+        ));
+    }
+    if over.is_empty() { Ok(()) } else { Err(err!("{}", over.join("; "))) }
+}
+
+/// The stage set is run as the stage bench runs it, its ngspice references
+/// kept in build/refs/stage, and each stage timed by OpenSTA
+fn peer_timing_command(corner_name: &str, full: bool, liberty: &Path, report: Option<&Path>) -> Result<()> {
+    use ustrip::studies::{peer, stage};
+
+    let corner = load_corner(corner_name)?;
+    let (liberty_text, cases, plan) = stage_plan(full, liberty)?;
+    let runner = Runner::new(Path::new("build/runs/peer-timing"));
+    let setup = stage_setup(&corner, &liberty_text, &runner)?;
+    let outcome = stage::run(&setup, &plan, &cases)?;
+    let networks = stage_networks(&outcome.nets)?;
+    let (_, date) = run_stamp();
+    let header = writer_header(&date);
+    let folder = PathBuf::from(format!("build/peer-timing/{corner_name}"));
+    let kit = kit_liberty_path(&pdk_root()?, KIT, corner_name)?;
+    let kit_text = std::fs::read_to_string(&kit).map_err(|e| err!("can't read {}: {e}", kit.display()))?;
+    let tools = peer::Tools { sta: Path::new("sta"), folder: &folder, header: &header, corner: &corner, ours: (liberty, &liberty_text) };
+    let set = peer::StageSet { arcs: &outcome.arcs, nets: &outcome.nets, networks: &networks, stages: &outcome.stages, targets: &plan.targets };
+    let references: Vec<(usize, stage::reference::Measured)> = outcome.judged.iter().map(|j| (j.stage, j.reference.clone())).collect();
+    if outcome.stages.iter().any(|stage| peer::untimed_by_opensta(&outcome.arcs[stage.arc])) && !pending_holds(peer::LATCH_ROW)? {
+        return Err(err!("stages behind a latch's D to Q are left out of the peer timing, and signoff/pending has no row {}", peer::LATCH_ROW));
+    }
+    let timed = peer::peer_timing(&tools, (&kit, &kit_text), &set, &references)?;
+    eprintln!("peer timing: {} stages timed by {} models, files in {}", timed.len(), peer::model_names().len(), folder.display());
+    let report = report.map(Path::to_path_buf).unwrap_or_else(|| folder.clone());
+    let path = peer::write_report(&timed, &set, &run_line("peer-timing", full, liberty, &report), &report)?;
+    eprintln!("report {}", path.display());
+    Ok(())
+}
+
 fn main() -> ExitCode {
     let cli = Cli::parse();
     let result = match cli.command {
@@ -837,6 +997,8 @@ fn main() -> ExitCode {
         Command::SolverSpeed => solver_speed_command(),
         Command::SolverBench { corner, liberty, report } => solver_bench_command(&corner, &liberty, report.as_deref()),
         Command::StageBench { corner, full, report, liberty, gate } => stage_bench_command(&corner, full, report.as_deref(), &liberty, gate),
+        Command::ReadBack { corner, full, liberty, report } => read_back_command(&corner, full, &liberty, report.as_deref()),
+        Command::PeerTiming { corner, full, liberty, report } => peer_timing_command(&corner, full, &liberty, report.as_deref()),
         Command::CheckPending { path } => std::fs::read_to_string(&path)
             .map_err(|e| err!("can't read {}: {e}", path.display()))
             .and_then(|text| ustrip::pending::check(&text))

@@ -449,14 +449,14 @@ fn load_cell(folder: &Path, name: &str) -> Result<Cell> {
 
 /// The arcs and nets of a plan, and its stages, each arc on each net that
 /// it can drive. `skipped` names the pairs refused.
-struct Planned {
-    arcs: Vec<DriverArc>,
-    nets: Vec<StageNet>,
-    stages: Vec<Stage>,
-    skipped: Vec<String>,
+pub struct Planned {
+    pub arcs: Vec<DriverArc>,
+    pub nets: Vec<StageNet>,
+    pub stages: Vec<Stage>,
+    pub skipped: Vec<String>,
 }
 
-fn plan_stages(setup: &Setup, plan: &Plan, cases: &[Case]) -> Result<Planned> {
+pub fn plan_stages(setup: &Setup, plan: &Plan, cases: &[Case]) -> Result<Planned> {
     let mut arcs = Vec::new();
     for name in &plan.arcs {
         let cell = load_cell(&setup.cells, &name.cell)?;
