@@ -43,7 +43,8 @@ pub struct Placement {
     pub port: String,
     pub driver: String,
     pub wire: String,
-    /// one receiver instance a sink, in the network's sink order
+    /// the network's sinks, and the receiver instance at each
+    pub sinks: Vec<String>,
     pub receivers: Vec<String>,
     /// the stages of this arc and net, one an output edge
     pub stages: Vec<usize>,
@@ -136,6 +137,7 @@ pub fn stage_design(name: &str, arcs: &[DriverArc], nets: &[StageNet], networks:
                     net: stage.net,
                     port: format!("{prefix}_in"),
                     driver: format!("{prefix}_driver"),
+                    sinks: network.sinks.iter().map(|(sink, _)| sink.clone()).collect(),
                     receivers: network.sinks.iter().map(|(sink, _)| format!("{prefix}_{sink}")).collect(),
                     wire: prefix,
                     stages: vec![s],
@@ -390,8 +392,10 @@ fn driver_pin(placement: &Placement, arcs: &[DriverArc]) -> String {
     format!("{}/{}", placement.driver, arcs[placement.arc].arc.pin)
 }
 
-fn sink_pin(placement: &Placement, nets: &[StageNet], k: usize) -> String {
-    format!("{}/{}", placement.receivers[k], nets[placement.net].receiver.pin)
+/// The receiver pin at the network sink `sink`
+fn sink_pin(placement: &Placement, nets: &[StageNet], sink: &str) -> Result<String> {
+    let k = placement.sinks.iter().position(|s| s == sink).ok_or_else(|| err!("{}: no sink {sink}", placement.wire))?;
+    Ok(format!("{}/{}", placement.receivers[k], nets[placement.net].receiver.pin))
 }
 
 fn reading<'a>(readings: &'a BTreeMap<String, Reading>, pin: &str) -> Result<&'a Reading> {
@@ -407,8 +411,8 @@ pub fn sdf_arrivals(design: &StageDesign, arcs: &[DriverArc], nets: &[StageNet],
             let stage = &stages[s];
             let pin = driver_pin(placement, arcs);
             compared.push(Compared { stage: s, sta: reading(readings, &pin)?.arrival(stage.edge)?, ours: stage.prediction.driver.pin_delay, pin });
-            for (k, timing) in stage.prediction.sinks.iter().enumerate() {
-                let pin = sink_pin(placement, nets, k);
+            for timing in &stage.prediction.sinks {
+                let pin = sink_pin(placement, nets, &timing.sink)?;
                 compared.push(Compared { stage: s, sta: reading(readings, &pin)?.arrival(stage.edge)?, ours: timing.delay, pin });
             }
         }
@@ -436,8 +440,8 @@ pub fn spef_wire_delays(design: &StageDesign, set: &StageSet, corner: &Corner, r
         for &s in &placement.stages {
             let stage = &set.stages[s];
             let pin_delay = solver_pin_delay(stage, &set.nets[stage.net], corner)?;
-            for (k, timing) in stage.prediction.sinks.iter().enumerate() {
-                let pin = sink_pin(placement, set.nets, k);
+            for timing in &stage.prediction.sinks {
+                let pin = sink_pin(placement, set.nets, &timing.sink)?;
                 let sta = reading(readings, &pin)?.arrival(stage.edge)? - at_pin.arrival(stage.edge)?;
                 compared.push(Compared { stage: s, ours: timing.delay - pin_delay, sta, pin });
             }
@@ -490,7 +494,8 @@ pub const PEERS: [(&str, bool, bool, &str); 5] = [
 #[derive(Debug, Clone, PartialEq)]
 pub struct Timing {
     pub pin: f64,
-    pub sinks: Vec<(f64, f64)>,
+    /// sink name, delay and slew
+    pub sinks: Vec<(String, f64, f64)>,
 }
 
 /// Signed errors of a model on a stage, each a share of the ngspice value:
@@ -521,12 +526,14 @@ pub fn largest_share(label: &str, values: &[f64]) -> Result<f64> {
 /// A model's timing of a stage against the ngspice reference, which times
 /// the same sinks in the same order
 pub fn shares(label: &str, timing: &Timing, reference: &Measured) -> Result<Shares> {
-    if timing.sinks.len() != reference.sinks.len() {
-        bail!("{label}: {} sinks timed against {} in ngspice", timing.sinks.len(), reference.sinks.len());
+    let timed: Vec<&str> = timing.sinks.iter().map(|(sink, _, _)| sink.as_str()).collect();
+    let measured: Vec<&str> = reference.sinks.iter().map(|s| s.sink.as_str()).collect();
+    if timed != measured {
+        bail!("{label}: sinks {timed:?} timed against {measured:?} in ngspice");
     }
     let share = |model: f64, spice: f64| (model - spice) / spice;
-    let delays: Vec<f64> = timing.sinks.iter().zip(&reference.sinks).map(|((delay, _), r)| share(*delay, r.delay)).collect();
-    let slews: Vec<f64> = timing.sinks.iter().zip(&reference.sinks).map(|((_, slew), r)| share(*slew, r.slew)).collect();
+    let delays: Vec<f64> = timing.sinks.iter().zip(&reference.sinks).map(|((_, delay, _), r)| share(*delay, r.delay)).collect();
+    let slews: Vec<f64> = timing.sinks.iter().zip(&reference.sinks).map(|((_, _, slew), r)| share(*slew, r.slew)).collect();
     Ok(Shares {
         pin: largest_share(&format!("{label}: driver pin"), &[share(timing.pin, reference.pin_delay)])?,
         delay: largest_share(&format!("{label}: far-end delay"), &delays)?,
@@ -534,20 +541,20 @@ pub fn shares(label: &str, timing: &Timing, reference: &Measured) -> Result<Shar
     })
 }
 
-/// A session's timing of a stage
+/// A session's timing of a stage, its sinks in the order of our model's
 pub fn session_timing(placement: &Placement, stage: &Stage, arcs: &[DriverArc], nets: &[StageNet], readings: &BTreeMap<String, Reading>) -> Result<Timing> {
     let pin = reading(readings, &driver_pin(placement, arcs))?.arrival(stage.edge)?;
     let mut sinks = Vec::new();
-    for k in 0..placement.receivers.len() {
-        let at = reading(readings, &sink_pin(placement, nets, k))?;
-        sinks.push((at.arrival(stage.edge)?, at.slew(stage.edge)?));
+    for timing in &stage.prediction.sinks {
+        let at = reading(readings, &sink_pin(placement, nets, &timing.sink)?)?;
+        sinks.push((timing.sink.clone(), at.arrival(stage.edge)?, at.slew(stage.edge)?));
     }
     Ok(Timing { pin, sinks })
 }
 
 /// Our own timing of a stage
 pub fn our_timing(stage: &Stage) -> Timing {
-    Timing { pin: stage.prediction.driver.pin_delay, sinks: stage.prediction.sinks.iter().map(|s| (s.delay, s.slew)).collect() }
+    Timing { pin: stage.prediction.driver.pin_delay, sinks: stage.prediction.sinks.iter().map(|s| (s.sink.clone(), s.delay, s.slew)).collect() }
 }
 
 // Runs
@@ -752,6 +759,11 @@ fn pick_share(shares: &Shares, what: usize) -> f64 {
 
 const WHAT: [&str; 3] = ["driver-pin delay", "far-end delay", "far-end slew"];
 
+/// Places in `model_names` of the kit's lumped timing and of the kit's
+/// tables with our SPEF under dmp_ceff_elmore
+const LUMPED: usize = 1;
+const KIT_SPEF: usize = 2;
+
 fn direction(spread: &Spread) -> String {
     if spread.late == spread.count {
         "late on every stage".to_string()
@@ -787,6 +799,8 @@ pub fn write_report(peer: &[PeerStage], set: &StageSet, run: &str, folder: &Path
         "Every stage of the stage bench is timed by USTRIP and by OpenSTA in five configurations, and each is held to the same ngspice reference: \
          the extracted driver cell, the full RC network and a receiver cell at every sink. \
          Errors are signed shares of the ngspice value, positive where the model is late or slow. \
+         The kit's tables come from the kit's own characterisation and differ from our extracted cells before any wire is added, \
+         so the kit rows hold that gap as well as the load model's, while the gap between kit, lumped and kit, SPEF holds the load model's alone. \
          Made by {run}.\n"
     )
     .unwrap();
@@ -807,7 +821,11 @@ pub fn write_report(peer: &[PeerStage], set: &StageSet, run: &str, folder: &Path
         )
         .unwrap();
     }
-    text.push_str("\nWhere the kit's lumped load (the wire and the kit's pin capacitances) lies past the last load index of the kit's table, OpenSTA extrapolates the table; the nets below say on how many stages.\n");
+    text.push_str(
+        "\nWhere the kit's lumped load (the wire and the kit's pin capacitances) lies past the last load index of the kit's table, OpenSTA extrapolates the table \
+         in the lumped configuration, and the nets below say on how many stages. With our SPEF, OpenSTA looks the table up at its own Ceff, \
+         which may lie inside the table, so those rows say only where the total load lies past it.\n",
+    );
 
     // Summary
     text.push_str("\n## Summary\n\n");
@@ -825,7 +843,14 @@ pub fn write_report(peer: &[PeerStage], set: &StageSet, run: &str, folder: &Path
         for (model, name) in names.iter().enumerate() {
             writeln!(text, "- {}", summary_line(members, model, name)).unwrap();
         }
-        text.push('\n');
+        let mut parts = Vec::new();
+        for (what, label) in WHAT.iter().enumerate().skip(1) {
+            let moved: Vec<f64> = members.iter().map(|p| pick_share(&p.shares[LUMPED], what) - pick_share(&p.shares[KIT_SPEF], what)).collect();
+            if let Some(s) = spread(&moved) {
+                parts.push(format!("{label} by {} to {} of the ngspice value (median {}, {})", percent(s.least), percent(s.most), percent(s.median), direction(&s)));
+            }
+        }
+        writeln!(text, "\nWith the kit's tables held, the lumped load alone (kit, lumped less kit, SPEF, dmp_ceff_elmore, stage by stage) moves the {}.\n", parts.join(", and the ")).unwrap();
     }
 
     // Over all stages
@@ -854,24 +879,25 @@ pub fn write_report(peer: &[PeerStage], set: &StageSet, run: &str, folder: &Path
         let extrapolated = members.iter().filter(|p| p.extrapolated()).count();
         writeln!(
             text,
-            "\n### {}\n\n{:.1} fF of wire, {} sinks ({} {}), {} stages{}.\n",
+            "\n### {}\n\n{:.1} fF of wire, {} sink{} ({} {}), {} stages{}.\n",
             net.case.name,
             network.graph.total_cap() / FF,
             network.sinks.len(),
+            if network.sinks.len() == 1 { "" } else { "s" },
             short(&net.receiver.cell),
             net.receiver.pin,
             members.len(),
             if extrapolated > 0 { format!(", the kit's table extrapolated on {extrapolated}") } else { String::new() }
         )
         .unwrap();
-        text.push_str("| model | driver-pin delay | far-end delay | far-end slew |\n|---|---|---|---|\n");
+        text.push_str("| model | driver-pin delay | far-end delay | far-end slew | note |\n|---|---|---|---|---|\n");
         let range = |values: Vec<f64>| {
             let s = spread(&values).expect("the net has stages");
             format!("{:.1} to {:.1} ps", s.least / PS, s.most / PS)
         };
         writeln!(
             text,
-            "| ngspice | {} | {} | {} |",
+            "| ngspice | {} | {} | {} | |",
             range(members.iter().map(|p| p.reference.pin_delay).collect()),
             range(members.iter().flat_map(|p| p.reference.sinks.iter().map(|s| s.delay)).collect()),
             range(members.iter().flat_map(|p| p.reference.sinks.iter().map(|s| s.slew)).collect())
@@ -886,7 +912,12 @@ pub fn write_report(peer: &[PeerStage], set: &StageSet, run: &str, folder: &Path
                     format!("{} ({})", percent(worst), percent(s.median))
                 })
                 .collect();
-            writeln!(text, "| {name} | {} |", cells.join(" | ")).unwrap();
+            let note = match model.checked_sub(1).map(|p| PEERS[p]) {
+                Some((_, true, false, _)) if extrapolated > 0 => format!("the kit's table extrapolated on {extrapolated} of {} stages", members.len()),
+                Some((_, true, true, _)) if extrapolated > 0 => format!("total load past the kit's last index on {extrapolated} of {} stages", members.len()),
+                _ => String::new(),
+            };
+            writeln!(text, "| {name} | {} | {note} |", cells.join(" | ")).unwrap();
         }
     }
     std::fs::create_dir_all(folder).map_err(|e| err!("{}: {e}", folder.display()))?;
@@ -1081,6 +1112,12 @@ mod tests {
     }
 
     #[test]
+    fn the_summary_names_the_models_it_subtracts() {
+        assert_eq!(model_names()[LUMPED], "kit, lumped");
+        assert_eq!(model_names()[KIT_SPEF], "kit, SPEF, dmp_ceff_elmore");
+    }
+
+    #[test]
     fn the_sdf_tolerance_is_a_tenth_of_a_ps() {
         assert!(sdf_figure(&compared(100.0 * PS, 100.099 * PS)).abs() <= 1.0);
         assert!(sdf_figure(&compared(100.0 * PS, 100.101 * PS)).abs() > 1.0);
@@ -1132,13 +1169,15 @@ mod tests {
     #[test]
     fn shares_are_signed_against_ngspice() {
         let reference = measured(100.0, &[(200.0, 50.0), (300.0, 60.0)]);
-        let timing = Timing { pin: 110.0, sinks: vec![(190.0, 55.0), (330.0, 60.0)] };
+        let timing = Timing { pin: 110.0, sinks: vec![("r0".into(), 190.0, 55.0), ("r1".into(), 330.0, 60.0)] };
         let found = shares("stage", &timing, &reference).unwrap();
         assert!((found.pin - 0.10).abs() < 1e-12);
         assert!((found.delay - 0.10).abs() < 1e-12);
         assert!((found.slew - 0.10).abs() < 1e-12);
-        let short = Timing { pin: 110.0, sinks: vec![(190.0, 55.0)] };
+        let short = Timing { pin: 110.0, sinks: vec![("r0".into(), 190.0, 55.0)] };
         assert!(shares("stage", &short, &reference).is_err());
+        let swapped = Timing { pin: 110.0, sinks: vec![("r1".into(), 330.0, 60.0), ("r0".into(), 190.0, 55.0)] };
+        assert!(shares("stage", &swapped, &reference).unwrap_err().0.contains("r1"));
     }
 
     #[test]
