@@ -61,8 +61,8 @@ A worked net
 ------------
 
 clkinv_2 drives ``m2_2x_100_open`` (100 um of double-width met2 to one clkinv_2) from an input slew of
-104.3 ps, in the design of the CI sample (``ustrip read-back`` at 90ad61b with the changes of this
-issue, ``build/read-back/tt/100ps``). In the SPEF, the wire is ``*115``, the driver ``*504`` and the
+104.3 ps, in the design of the CI sample (``ustrip read-back`` at 231578a, in
+``build/read-back/tt/100ps``). In the SPEF, the wire is ``*115``, the driver ``*504`` and the
 receiver ``*505``:
 
 .. code-block:: text
@@ -116,19 +116,23 @@ the SPEF. Both read our Liberty and the Verilog, and a warning or error line fro
      - 25 % or 1 ps, whichever is larger (``spef_wire``)
 
 The SPEF bound is one of our own and has a measured reason. Over the full stage set
-(``ustrip read-back --full`` with the changes of this issue), dmp_ceff_elmore's wire delays lay from
--18.5 % to +2.0 % of ours where they were over 5 ps, and arnoldi's from -1.0 % to +28.1 %, so the
-session uses OpenSTA's default calculator, which users run. A wire written in kilo-ohms under the ohm
-unit comes out a thousand times too fast and lands at four times the bound: the planted fault
-``spef_kohm`` fails 498 of 593 wire delays of the CI sample, on the 500 um and 2000 um wires and the
-trees, and none on the 20 um and 100 um wires, whose wire delay is under a ps. The CI sample gives
-``sdf_arrival`` 0.009 and ``spef_wire`` 0.465 (``reports/read_back.md``).
+(``ustrip read-back --full`` at 231578a), dmp_ceff_elmore's wire delays lay from -18.5 % to +2.0 % of
+ours on the 1840 sinks whose wire delay is over 5 ps. A run of the same command with the session set
+to arnoldi, made on the working tree before 5dbbf0b and not kept, gave -1.0 % to +28.1 %, so the
+session uses OpenSTA's default calculator, which is also the one users run. A wire written in
+kilo-ohms under the ohm unit comes out a thousand times too fast and lands at four times the bound.
+The planted fault ``spef_kohm`` fails 498 of 593 wire delays of the CI sample, on the 500 um and
+2000 um wires and the trees, and none on the 20 um and 100 um wires or on ``clk_tree_4``, whose wire
+delays are under the 1 ps floor (``ustrip read-back`` with the patch applied, at 231578a). The CI
+sample gives ``sdf_arrival`` 0.009 (the worst arrival 0.0009 ps off) and ``spef_wire`` 0.733
+(``reports/read_back.md``).
 
 The hand check (``ustrip hand-check --net``) writes a made-up net of three nodes (2 fF on the driver
 pin, 400 ohm, 30 fF, 600 ohm and 3 fF at the sink) and has OpenSTA read it. The Elmore delay that
 OpenSTA finds from the SPEF is held to the closed form within 1e-4 (OpenSTA keeps single precision),
 its pi to our reduction of the same net within 1e-3 of the total capacitance, and the SDF arrivals to
-the written values and their sums within 1 fs.
+the written values and their sums within 1 fs. At e0d6265 the Elmore delay
+agrees to 3.5e-8 of itself, the pi to 2.7e-9 and the arrivals to 6e-6 ps.
 
 Four habits of OpenSTA 3.1.0 shape the script:
 
@@ -174,5 +178,15 @@ fills.
 
 Where the kit's lumped load lies past the last load index of the kit's table (about 396 fF on
 clkinv_2), OpenSTA extrapolates, and the report counts those stages net by net. The report is not
-bounded. ``reports/peer_timing.md`` is the full set's, and its summary states how far the lumped
-timing with the kit's Liberty lies from ngspice on the clock-gate trunk and on the 2000 um wires.
+bounded. ``reports/peer_timing.md`` is the full set's (``ustrip peer-timing --full`` at 1fae311,
+1912 stages).
+
+The kit's tables differ from our extracted cells before any wire is added, so the kit rows carry that
+gap too. The load model's own share shows in the gap between the lumped and the SPEF timing on the
+kit's tables. On the 2000 um wires the lumped far-end delay is early on every stage, by -19.3 % to
+-0.4 % of the ngspice value (median -4.4 %), because the lumped load leaves out the wire's own delay,
+which outweighs the slower driver edge that the whole capacitance gives. On ``cg_trunk_16`` the two
+lie within 1.7 % of each other. Against ngspice, the lumped timing with the kit's Liberty lies from
+-22.0 % to +6.2 % on the far-end delay of the 2000 um wires (median -7.8 %) and from -18.1 % to
++9.9 % on ``cg_trunk_16`` (median -4.1 %), where USTRIP lies from -1.3 % to +4.3 % and from -0.1 % to
++3.3 %.

@@ -77,6 +77,9 @@ cases and the sign-off on the CI sample's library.
 | CPU time of the full run | 9099 s, every cell over the target of 180 s a cell, sdfxtp_1 2445 s and dfrtp_4 2739 s (`reports/characterize.md`) |
 | Ceff and the fitted ramp (`ustrip hand-check --net` at 68ede04) | Ceff of a pure capacitance and of a pi with no resistance exact, of a pi of 80 fF, 1.5 kohm and 390 fF within 2e-6 of the charge our solver delivers; the fitted ramp into 47 fF within 1.1e-5 of the table's delay and slew, both edges of clkinv_2 |
 | stage and driver pin against ngspice, CI sample (`ustrip stage-bench`) | 130 stages of 11 arcs on 8 nets: 17 miss and stand in `signoff/pending` with their figures; the other 113 give `stage` 0.942 and `driver_pin` 0.901 of the specification's bound (5 % or 2 ps); the sign-off runs this bench and its three planted faults |
+| SPEF and SDF read back by OpenSTA, CI sample (`ustrip read-back`, `reports/read_back.md`) | both sessions read with no warning; the SDF arrivals of 785 driver pins and sinks within 0.0009 ps of ours (`sdf_arrival` 0.009 of the 0.1 ps tolerance); OpenSTA's wire delays from our SPEF against our solver's at 593 sinks, `spef_wire` 0.733 of 25 % or 1 ps; the 62 sinks behind dlxtp_1 D to Q are not judged, as OpenSTA gives them no wire delay (`signoff/pending`); the kilo-ohm SPEF fault fails 498 of them |
+| writers' hand check (`ustrip hand-check --net` at e0d6265) | a made-up net of three nodes read back by OpenSTA: its Elmore delay within 3.5e-8 of the closed form, its pi within 2.7e-9 of our reduction, and the SDF arrivals within 6e-6 ps of the written values |
+| peer timing, full set (`reports/peer_timing.md`) | 1912 stages against the stage bench's ngspice references: on the 2000 um wires, OpenSTA with the kit's Liberty and a lumped load gives far-end delays from -22.0 % to +6.2 % (median -7.8 %), USTRIP from -1.3 % to +4.3 %; on `cg_trunk_16` -18.1 % to +9.9 % (median -4.1 %) against -0.1 % to +3.3 %. With the kit's tables held, the lumped load alone is early on every stage of the 2000 um wires, by 0.4 % to 19.3 % of the ngspice value |
 | stage and driver pin, full set (`reports/stage.md`) | 2100 stages of 11 arcs on 54 nets at two input slews: 477 miss and stand in `signoff/pending` (far-end slew on the 2000 um shielded nets up to 4.13 times the bound, falling edges into short nets heavy with receiver pins up to 3.35 at the pin), and every arc misses somewhere; the other 1623 give 0.999 and 0.961 |
 
 ## Tools
