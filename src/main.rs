@@ -804,11 +804,7 @@ fn stage_bench_command(corner_name: &str, full: bool, report: Option<&Path>, lib
 
     let started = Instant::now();
     let corner = load_corner(corner_name)?;
-    let liberty_text = std::fs::read_to_string(liberty).map_err(|e| err!("can't read {}: {e}", liberty.display()))?;
-    let cases = ustrip::layout::read_cases(Path::new(ustrip::wires::CASES))?;
-    let plan_text = std::fs::read_to_string(stage::CASES).map_err(|e| err!("can't read {}: {e}", stage::CASES))?;
-    let plan = stage::read_plan(&plan_text, full, &cases).map_err(|e| err!("{}: {e}", stage::CASES))?;
-
+    let (liberty_text, cases, plan) = stage_plan(full, liberty)?;
     let runner = Runner::new(Path::new("build/runs/stage-bench"));
     let setup = stage_setup(&corner, &liberty_text, &runner)?;
     let outcome = stage::run(&setup, &plan, &cases)?;

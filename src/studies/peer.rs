@@ -260,7 +260,7 @@ fn word(edge: Edge) -> &'static str {
 pub fn pins(placements: &[Placement], arcs: &[DriverArc], nets: &[StageNet]) -> Vec<String> {
     let mut list = Vec::new();
     for placement in placements {
-        list.push(format!("{}/{}", placement.driver, arcs[placement.arc].arc.pin));
+        list.push(driver_pin(placement, arcs));
         list.extend(placement.receivers.iter().map(|r| format!("{r}/{}", nets[placement.net].receiver.pin)));
     }
     list
