@@ -1021,31 +1021,23 @@ pub fn hand_check(sta: &Path, liberty: (&Path, &str), header: &Header, folder: &
     use crate::net::reduce::{moments, pi_of, HandCheck, HandFigure};
     use crate::net::tree::{pin_load, Tree};
 
-    let design = hand_design()?;
     let (iopath, interconnect) = (Pair { rise: Some(123.456 * PS), fall: Some(98.765 * PS) }, Pair { rise: Some(12.345 * PS), fall: Some(23.456 * PS) });
     let timed = vec![Timed { wire: "w".to_string(), related: "A".to_string(), clock_edge: None, iopath, interconnect: vec![interconnect] }];
-    std::fs::create_dir_all(folder).map_err(|e| err!("{}: {e}", folder.display()))?;
-    let files = Files {
-        folder: folder.to_path_buf(),
-        verilog: folder.join("hand.v"),
-        spef: folder.join("hand.spef"),
-        sdf: folder.join("hand.sdf"),
-        pins: folder.join("pins.txt"),
-    };
-    let write = |path: &Path, text: String| std::fs::write(path, text).map_err(|e| err!("{}: {e}", path.display()));
-    write(&files.verilog, crate::sdf::verilog(&design, liberty.1)?)?;
-    write(&files.spef, crate::spef::write(header, &design, liberty.1)?)?;
-    write(&files.sdf, crate::sdf::write(header, &design, &timed, liberty.1)?)?;
+    let slews = vec![("in".to_string(), Edge::Rise, 100.0 * PS), ("in".to_string(), Edge::Fall, 100.0 * PS)];
+    let stage = StageDesign { design: hand_design()?, timed, placements: Vec::new(), slews, wire_caps: Vec::new() };
+    let wanted = ["drv/Y".to_string(), "rcv/A".to_string()];
+    let files = write_files(folder, header, &stage, &wanted, liberty.1)?;
 
     // SPEF: OpenSTA's reduction of the net
-    write(&files.pins, "drv/Y rcv/A\n".to_string())?;
+    let pairs = folder.join("pairs.txt");
+    std::fs::write(&pairs, "drv/Y rcv/A\n").map_err(|e| err!("{}: {e}", pairs.display()))?;
     let output = Command::new(sta)
         .args(["-no_init", "-no_splash", "-exit", "tcl/parasitics.tcl"])
         .env("USTRIP_LIBERTY", liberty.0)
         .env("USTRIP_VERILOG", &files.verilog)
-        .env("USTRIP_TOP", &design.name)
+        .env("USTRIP_TOP", &stage.design.name)
         .env("USTRIP_SPEF", &files.spef)
-        .env("USTRIP_PINS", &files.pins)
+        .env("USTRIP_PINS", &pairs)
         .stdin(Stdio::null())
         .output()
         .map_err(|e| err!("can't start {}: {e}", sta.display()))?;
@@ -1089,11 +1081,9 @@ pub fn hand_check(sta: &Path, liberty: (&Path, &str), header: &Header, folder: &
     ];
 
     // SDF: arrivals are the written values and their sums
-    write(&files.pins, "drv/Y\nrcv/A\n".to_string())?;
-    let stage = StageDesign { design, timed: Vec::new(), placements: Vec::new(), slews: vec![("in".to_string(), Edge::Rise, 100.0 * PS), ("in".to_string(), Edge::Fall, 100.0 * PS)], wire_caps: Vec::new() };
     let session = Session { name: "hand SDF".to_string(), liberty: liberty.0.to_path_buf(), spef: None, sdf: Some(files.sdf.clone()), calculator: "dmp_ceff_elmore", lumped: false };
-    let readings = run_session(sta, &files, &stage, &session, &["drv/Y".to_string(), "rcv/A".to_string()])?;
-    let (written_pin, written_wire) = (&timed[0].iopath, &timed[0].interconnect[0]);
+    let readings = run_session(sta, &files, &stage, &session, &wanted)?;
+    let (written_pin, written_wire) = (&stage.timed[0].iopath, &stage.timed[0].interconnect[0]);
     for (edge, pin, wire) in [(Edge::Rise, written_pin.rise, written_wire.rise), (Edge::Fall, written_pin.fall, written_wire.fall)] {
         let (pin, wire) = (pin.expect("written above"), wire.expect("written above"));
         figures.push(HandFigure::new(&format!("SDF arrival at the driver pin, {}", word(edge)), "s", readings["drv/Y"].arrival(edge)?, pin, PS, HAND_SDF_PS));
