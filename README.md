@@ -36,7 +36,7 @@ On a fresh machine of the project's kind, two commands set everything up and run
 | command | what it does |
 |---|---|
 | `scripts/main` | checks the tools, builds, extracts the cells with Magic, characterises every cell file at tt into `build/lib/tt/ustrip_tt.lib`, runs the hand checks of pin capacitance, energy, leakage and checks, maps both test designs with Yosys, reports the clock-gating check, holds the timed path to ngspice, extracts the test wires into `reports/extraction.md`, makes the net hand checks, holds the solver to ngspice into `reports/reduction.md`, runs the full set of stages into `reports/stage.md`, reads the sample's SPEF and SDF back into `reports/read_back.md`, times the full set in OpenSTA into `reports/peer_timing.md`, and runs the sign-off |
-| `scripts/test` | the tests as CI runs them (`.ci/run` calls it): unit tests, extraction, the CI sample below, the hand checks, the review cases, the design mappings, the clock-gating check and the timed path, the test wires, the net hand checks, the solver bench, the SPEF and SDF read-back, the peer timing of the sample, the pending-list check and the sign-off (which runs the stage sample and the planted faults), with the time of each step |
+| `scripts/test` | the tests as CI runs them (`.ci/run` calls it): unit tests, extraction, the CI sample below, the hand checks, the review cases, the design mappings, the clock-gating check and the timed path, the test wires, the net hand checks, the solver bench, the SPEF and SDF read-back, the pending-list check and the sign-off (which runs the stage sample and the planted faults), with the time of each step |
 | `ustrip characterize --corner tt --sample signoff/sample.toml` | the CI sample: characterises every table of clkinv_2, the CLK to Q, D setup and D hold tables of dfrtp_4, the GATE setup of dlclkp_2 and the D setup of dlxtp_1 afresh, reads every other table from `lib/tt/ustrip_tt.lib`, and writes the merged library to `build/lib/tt/ustrip_tt.lib` |
 | `ustrip review-cases --corner tt` | runs the clock-gate runt and latch setup cases of the review against the written limits; a case that stands in `signoff/pending` is printed as a listed miss |
 | `ustrip wires` | draws every case of `tests/cases/wires.toml`, checks it with Magic's DRC, extracts it with Magic (with the wire and with its cells alone) and with kpex, folds the cells into their pin nodes, compares R and C against kpex, makes the hand checks, and writes the report with its histograms into `build/wires/report` (`--report reports` for the committed one); a net that misses must stand in `signoff/pending`. It writes each net's distributed network to `build/wires/CASE/network.rc` |
@@ -45,7 +45,7 @@ On a fresh machine of the project's kind, two commands set everything up and run
 | `ustrip solver-speed` | times the solver on RC ladders of 10 to 10,000 nodes |
 | `ustrip stage-bench` | drives every net of the CI sample in `tests/cases/stage.toml` with every driver arc that can drive it, in our model (Thevenin ramp, Ceff, our solver) and in ngspice with the transistor driver, the full RC network and the receiver cells, and prints `stage = FIGURE` and `driver_pin = FIGURE`; stages listed as `miss:stage:` in `signoff/pending` are printed and left out of both figures. `--full` takes every arc on every net at two input slews, `--report reports` writes `reports/stage.md` |
 | `ustrip read-back` | writes the Verilog, SPEF and SDF of the CI sample's stages into `build/read-back/tt`, reads them back in two OpenSTA sessions (our Liberty with the SDF, our Liberty with the SPEF) and prints `sdf_arrival = FIGURE` (the worst arrival difference over 0.1 ps) and `spef_wire = FIGURE` (OpenSTA's wire delays against our solver's over 25 % or 1 ps); either above 1 fails. `--full` takes the full set, `--report reports` writes `reports/read_back.md` |
-| `ustrip peer-timing` | times the CI sample's stages in OpenSTA with the kit's Liberty (lumped, and with our SPEF under dmp_ceff_elmore and arnoldi) and with ours and our SPEF, and holds each, with our own model, to the stage bench's ngspice references (kept in `build/refs/stage`, simulated where missing); `--full` takes the full set, `--report reports` writes `reports/peer_timing.md` |
+| `ustrip peer-timing` | times the CI sample's stages in OpenSTA with the kit's Liberty (lumped, and with our SPEF under dmp_ceff_elmore and arnoldi) and with ours and our SPEF, and holds each, with our own model, to the stage bench's ngspice references (kept in `build/refs/stage`, simulated where missing); `--full` takes the full set, `--report reports` writes `reports/peer_timing.md`. CI does not run it: the sample's references cost 508 s on 2 cores, because the sign-off's stage bench keeps its own under another model header, and the report is not bounded; `scripts/main` runs the full set |
 
 The committed `lib/tt/ustrip_tt.lib` is the output of `ustrip characterize --corner tt`, the full run
 that `scripts/main` makes, which took 9099 CPU s (4540 s on 5 workers, `reports/characterize.md`) and
