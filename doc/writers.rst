@@ -116,14 +116,14 @@ the SPEF. Both read our Liberty and the Verilog, and a warning or error line fro
      - 25 % or 1 ps, whichever is larger (``spef_wire``)
 
 The SPEF bound is one of our own and has a measured reason. Over the full stage set
-(``ustrip read-back --full`` at 231578a), dmp_ceff_elmore's wire delays lay from -18.5 % to +2.0 % of
+(``ustrip read-back --full`` at 1fae311), dmp_ceff_elmore's wire delays lay from -18.5 % to +2.0 % of
 ours on the 1840 sinks whose wire delay is over 5 ps. A run of the same command with the session set
 to arnoldi, made on the working tree before 5dbbf0b and not kept, gave -1.0 % to +28.1 %, so the
 session uses OpenSTA's default calculator, which is also the one users run. A wire written in
 kilo-ohms under the ohm unit comes out a thousand times too fast and lands at four times the bound.
 The planted fault ``spef_kohm`` fails 498 of 593 wire delays of the CI sample, on the 500 um and
 2000 um wires and the trees, and none on the 20 um and 100 um wires or on ``clk_tree_4``, whose wire
-delays are under the 1 ps floor (``ustrip read-back`` with the patch applied, at 231578a). The CI
+delays are under the 1 ps floor (``ustrip read-back`` with the patch applied, at e0d6265). The CI
 sample gives ``sdf_arrival`` 0.009 (the worst arrival 0.0009 ps off) and ``spef_wire`` 0.733
 (``reports/read_back.md``).
 
