@@ -871,8 +871,11 @@ fn writer_header_named(design: &str, date: &str) -> ustrip::spef::Header {
     ustrip::spef::Header { design: design.to_string(), program: "ustrip".to_string(), version: env!("CARGO_PKG_VERSION").to_string(), date: date.to_string() }
 }
 
-fn writer_header(date: &str) -> ustrip::spef::Header {
-    writer_header_named("stages", date)
+/// The header of a stage design's files, and the folder that `command`
+/// writes them to
+fn stage_files(command: &str, corner_name: &str) -> (ustrip::spef::Header, PathBuf) {
+    let (_, date) = run_stamp();
+    (writer_header_named("stages", &date), PathBuf::from(format!("build/{command}/{corner_name}")))
 }
 
 fn run_line(command: &str, full: bool, liberty: &Path, report: &Path) -> String {
@@ -897,9 +900,7 @@ fn read_back_command(corner_name: &str, full: bool, liberty: &Path, report: Opti
     let setup = stage_setup(&corner, &liberty_text, &runner)?;
     let planned = stage::plan_stages(&setup, &plan, &cases)?;
     let networks = stage_networks(&planned.nets)?;
-    let (_, date) = run_stamp();
-    let header = writer_header(&date);
-    let folder = PathBuf::from(format!("build/read-back/{corner_name}"));
+    let (header, folder) = stage_files("read-back", corner_name);
     let tools = peer::Tools { sta: Path::new("sta"), folder: &folder, header: &header, corner: &corner, ours: (liberty, &liberty_text) };
     let set = peer::StageSet { arcs: &planned.arcs, nets: &planned.nets, networks: &networks, stages: &planned.stages, targets: &plan.targets };
     let read = peer::read_back(&tools, &set)?;
@@ -954,9 +955,7 @@ fn peer_timing_command(corner_name: &str, full: bool, liberty: &Path, report: Op
     let setup = stage_setup(&corner, &liberty_text, &runner)?;
     let outcome = stage::run(&setup, &plan, &cases)?;
     let networks = stage_networks(&outcome.nets)?;
-    let (_, date) = run_stamp();
-    let header = writer_header(&date);
-    let folder = PathBuf::from(format!("build/peer-timing/{corner_name}"));
+    let (header, folder) = stage_files("peer-timing", corner_name);
     let kit = kit_liberty_path(&pdk_root()?, KIT, corner_name)?;
     let kit_text = std::fs::read_to_string(&kit).map_err(|e| err!("can't read {}: {e}", kit.display()))?;
     let tools = peer::Tools { sta: Path::new("sta"), folder: &folder, header: &header, corner: &corner, ours: (liberty, &liberty_text) };
