@@ -7,8 +7,9 @@ without simulation. Rows 10 to 14 are the cases of the second review of the plan
 21 were found while building the first cell, rows 22 to 30 while building dfrtp_4, rows 31 to 37
 while building the scan, enable, latch and clock-gate cells, rows 38 to 42 while building the test
 wires and their extraction, rows 43 to 59 while building the reduction, the solver, Ceff and the stage
-benches, with the DRC of the test layouts and the kpex pin that came with them, and rows from 60 on
-while building the SPEF and SDF writers, their OpenSTA read-back and the peer timing. A row whose part
+benches, with the DRC of the test layouts and the kpex pin that came with them, rows 60 to 68 while
+building the SPEF and SDF writers, their OpenSTA read-back and the peer timing, and rows from 69 on in
+later reviews of the documents and the check tables. A row whose part
 is not built yet names its pending row in ``signoff/pending``.
 
 .. list-table::
@@ -602,3 +603,9 @@ is not built yet names its pending row in ``signoff/pending``.
      - low
      - None needed: the read-back judges arrivals, not the annotation report.
      - read-back SDF session on the clear arc
+   * - 69
+     - The method placed a pin's side pins at the first row moving it; the mux pins of edfxtp_1 and
+       sdfxtp_1 are measured deselected.
+     - low
+     - The method states the rule the code follows.
+     - none, documents only

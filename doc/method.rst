@@ -135,7 +135,11 @@ reads. A line saying that a measure failed fails the point it stands under, by n
      - hand check of a check: one offset inside and one outside the written limit
 
 Pin capacitance is the charge into the pin over its whole swing until the cell settles, divided by
-VDD, at the second index slew, with the side pins at the levels of the first row that moves the pin.
+VDD, at the second index slew. The side pins are held at the levels of the first row of the first arc in
+the cell file whose related pin is the pin, with a free pin at 0. A pin that no arc is related to, such
+as a flop's data or select pin, is measured in the cell's first leakage state. For the mux pins of
+edfxtp_1 (D, DE) and sdfxtp_1 (SCD, SCE) that is a state in which they can't move Q, and they draw more
+charge in a state where they select, so their written capacitance is not the largest over states.
 The falling edge's run raises the pin first and lets the cell settle, so that a stored state is the
 same for both edges. Because the charge is taken until the cell settles, rise and fall come out
 nearly equal. The report gives the charge over the input ramp alone beside it.

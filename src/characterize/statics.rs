@@ -14,8 +14,8 @@ use super::Setup;
 
 // Pin capacitance
 
-/// Side levels for an input pin: those of the first row that switches it,
-/// else the first leakage state.
+/// Side levels for an input pin: the first row of the first arc related to
+/// it, else the first leakage state.
 pub fn side_levels(cell: &Cell, pin: &str) -> BTreeMap<String, State> {
     let row = cell
         .arcs
