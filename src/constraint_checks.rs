@@ -1,5 +1,7 @@
-use std::collections::BTreeMap;
+use std::collections::{BTreeMap, BTreeSet};
 use std::fmt::Write as _;
+
+use serde::Deserialize;
 
 use crate::characterize::constraint::{CHECK_LOAD, GLITCH, PUSHOUT, REFERENCE_OFFSET};
 use crate::cells::{expand_free, Arc, Cell, Edge, State, CONSTRAINT_KINDS};
@@ -578,6 +580,240 @@ pub fn check_run(setup: &Setup, cell: &Cell, ports: &[String], arc: &Arc, edge: 
     Ok(CheckRun { job, kind, variants })
 }
 
+// Check points between grid slews
+
+/// Pending-list prefix of a case row whose written value misses the bound
+pub const POINT_PREFIX: &str = "miss:check-point:";
+
+const BOUND_FRACTION: f64 = 0.05;
+const BOUND_FLOOR: f64 = 2.0 * PS;
+
+/// The specification's bound on a written check value.
+pub fn bound(value: f64) -> f64 {
+    (BOUND_FRACTION * value.abs()).max(BOUND_FLOOR)
+}
+
+/// One row of the case file: a check arc whose written value is simulated
+/// at the row's slews. A row with its own initial phase and row carries an
+/// arc in which they replace the cell file's rows of that edge.
+#[derive(Debug, Clone, PartialEq)]
+pub struct CheckPoint {
+    pub name: String,
+    pub cell: String,
+    pub arc: Arc,
+    pub edge: Edge,
+    pub point: Point,
+}
+
+impl CheckPoint {
+    pub fn key(&self) -> String {
+        format!("{POINT_PREFIX}{}", self.name)
+    }
+}
+
+/// The case rows with the names that the pending list holds as misses.
+#[derive(Debug, Clone, Default)]
+pub struct CheckPoints {
+    pub points: Vec<CheckPoint>,
+    pub listed: BTreeSet<String>,
+}
+
+#[derive(Deserialize)]
+#[serde(deny_unknown_fields)]
+struct PointsFile {
+    #[serde(default)]
+    point: Vec<toml::Value>,
+}
+
+#[derive(Deserialize)]
+#[serde(deny_unknown_fields)]
+struct PointFile {
+    name: String,
+    cell: String,
+    kind: String,
+    pin: String,
+    related: String,
+    edge: String,
+    related_slew_ps: f64,
+    constrained_slew_ps: Option<f64>,
+    init: Option<BTreeMap<String, String>>,
+    row: Option<BTreeMap<String, String>>,
+}
+
+fn plain_name(name: &str) -> bool {
+    !name.is_empty() && name.chars().all(|c| c.is_ascii_alphanumeric() || matches!(c, '-' | '_' | '.'))
+}
+
+impl CheckPoints {
+    /// Reads the case file and the pending list. `cell_text` gives the text
+    /// of a cell file by cell name.
+    pub fn read(cases: &str, pending_text: &str, cell_text: impl Fn(&str) -> Result<String>) -> Result<CheckPoints> {
+        let file: PointsFile = toml::from_str(cases).map_err(|e| err!("check points: {e}"))?;
+        let mut points: Vec<CheckPoint> = Vec::new();
+        for (number, value) in file.point.into_iter().enumerate() {
+            let name = value.get("name").and_then(|v| v.as_str()).map_or_else(|| format!("row {}", number + 1), str::to_string);
+            let point = read_point(value, &cell_text).map_err(|e| err!("check point {name}: {e}"))?;
+            if points.iter().any(|p| p.name == point.name) {
+                bail!("check point {name}: the name is used twice");
+            }
+            points.push(point);
+        }
+
+        let pending = crate::pending::parse(pending_text).map_err(|e| err!("pending list: {e}"))?;
+        let mut listed = BTreeSet::new();
+        for row in pending {
+            let Some(name) = row.key.strip_prefix(POINT_PREFIX) else { continue };
+            if !points.iter().any(|p| p.name == name) {
+                bail!("pending list: {} names no check point", row.key);
+            }
+            listed.insert(name.to_string());
+        }
+        Ok(CheckPoints { points, listed })
+    }
+}
+
+fn read_point(value: toml::Value, cell_text: &impl Fn(&str) -> Result<String>) -> Result<CheckPoint> {
+    let file: PointFile = value.try_into().map_err(|e: toml::de::Error| err!("{}", e.message()))?;
+    if !plain_name(&file.name) {
+        bail!("a name is letters, digits, '-', '_' and '.'");
+    }
+    let kind = Kind::of(&file.kind)?;
+    let edge = match file.edge.as_str() {
+        "rise" => Edge::Rise,
+        "fall" => Edge::Fall,
+        other => bail!("edge '{other}' is not rise or fall"),
+    };
+
+    // slews
+    let slew = |ps: f64, which: &str| -> Result<f64> {
+        if !(ps.is_finite() && ps > 0.0) {
+            bail!("{which} of {ps} ps is not a positive number");
+        }
+        Ok(ps * PS)
+    };
+    let related = slew(file.related_slew_ps, "related_slew_ps")?;
+    let constrained = match (kind, file.constrained_slew_ps) {
+        (Kind::PulseWidth, None) => None,
+        (Kind::PulseWidth, Some(_)) => bail!("a pulse width has no constrained_slew_ps"),
+        (_, Some(ps)) => Some(slew(ps, "constrained_slew_ps")?),
+        (_, None) => bail!("a {} check needs constrained_slew_ps", file.kind),
+    };
+
+    // arc, with the row's own states in place of the cell file's
+    if !plain_name(&file.cell) {
+        bail!("'{}' is not a cell name", file.cell);
+    }
+    let text = cell_text(&file.cell)?;
+    let text = match (&file.init, &file.row) {
+        (None, None) => text,
+        (init, Some(row)) => replace_rows(&text, &file, edge, init.clone().unwrap_or_default(), row.clone())?,
+        (Some(_), None) => bail!("an init needs a row"),
+    };
+    let cell = Cell::parse(&text)?;
+    if cell.name != file.cell {
+        bail!("the cell file of {} names {}", file.cell, cell.name);
+    }
+    let arc = cell
+        .arcs
+        .iter()
+        .find(|a| a.kind == file.kind && a.pin == file.pin && a.related == file.related)
+        .ok_or_else(|| err!("{} has no {} arc of {} from {}", cell.name, file.kind, file.pin, file.related))?;
+    if !edges_of(arc).contains(&edge) {
+        bail!("no row of {} {} starts {} with a {}", arc.kind, arc.pin, arc.pin, file.edge);
+    }
+    Ok(CheckPoint { name: file.name, cell: file.cell, arc: arc.clone(), edge, point: Point { related, constrained } })
+}
+
+/// The cell file with the matching arc's rows of `edge` replaced by one
+/// row and its initial phase, the arc's other rows kept.
+fn replace_rows(text: &str, file: &PointFile, edge: Edge, init: BTreeMap<String, String>, row: BTreeMap<String, String>) -> Result<String> {
+    let starts = |row: &toml::Value| row.get(&file.pin).and_then(|s| s.as_str()).is_some_and(|s| s.starts_with(edge.letter()));
+    let to_table = |map: BTreeMap<String, String>| toml::Value::Table(map.into_iter().map(|(k, v)| (k, toml::Value::String(v))).collect());
+    let row = to_table(row);
+    if !starts(&row) {
+        bail!("the row does not start {} with a {}", file.pin, file.edge);
+    }
+
+    let mut cell: toml::Table = toml::from_str(text).map_err(|e| err!("{e}"))?;
+    let arcs = cell.get_mut("arc").and_then(|a| a.as_array_mut()).ok_or_else(|| err!("the cell file has no arcs"))?;
+    let same = |arc: &toml::Value, key: &str, value: &str| arc.get(key).and_then(|v| v.as_str()) == Some(value);
+    let mut matching = arcs.iter_mut().filter(|a| same(a, "kind", &file.kind) && same(a, "pin", &file.pin) && same(a, "related", &file.related));
+    let arc = matching.next().ok_or_else(|| err!("the cell file has no {} arc of {} from {}", file.kind, file.pin, file.related))?;
+    if matching.next().is_some() {
+        bail!("the cell file has two {} arcs of {} from {}", file.kind, file.pin, file.related);
+    }
+    let arc = arc.as_table_mut().ok_or_else(|| err!("an arc is not a table"))?;
+    let rows = arc.get("rows").and_then(|r| r.as_array()).cloned().unwrap_or_default();
+    let inits = match arc.get("init") {
+        None => vec![toml::Value::Table(toml::Table::new()); rows.len()],
+        Some(toml::Value::Array(list)) => list.clone(),
+        Some(shared) => vec![shared.clone(); rows.len()],
+    };
+    if inits.len() != rows.len() {
+        bail!("the arc has {} initial phases for {} rows", inits.len(), rows.len());
+    }
+    let (mut rows, mut inits): (Vec<toml::Value>, Vec<toml::Value>) = rows.into_iter().zip(inits).filter(|(row, _)| !starts(row)).unzip();
+    rows.push(row);
+    inits.push(to_table(init));
+    arc.insert("rows".into(), toml::Value::Array(rows));
+    arc.insert("init".into(), toml::Value::Array(inits));
+    toml::to_string(&cell).map_err(|e| err!("{e}"))
+}
+
+/// The written value at a point, interpolated as a timer reads it.
+pub fn value_at(table: &ConstraintTable, point: Point) -> Result<f64> {
+    match (table, point.constrained) {
+        (ConstraintTable::Two(t), Some(constrained)) => t.lookup(point.related, constrained),
+        (ConstraintTable::One(t), None) => t.lookup(point.related),
+        (ConstraintTable::Two(_), None) => bail!("the table has two axes, and the point one slew"),
+        (ConstraintTable::One(_), Some(_)) => bail!("the table has one axis, and the point two slews"),
+    }
+}
+
+/// The line of a case row and whether it meets the bound: the run inside
+/// it passes and the run outside fails.
+pub fn point_line(label: &str, value: f64, inside: bool, outside: bool) -> Result<(String, bool)> {
+    if !value.is_finite() {
+        bail!("{label}: the written value is {value}");
+    }
+    let distance = bound(value);
+    let word = |passes: bool| if passes { "passes" } else { "fails" };
+    let mut line = format!(
+        "{label}: written {:.2} ps, inside ({:.2} ps) {}, outside ({:.2} ps) {}",
+        value / PS,
+        (value + distance) / PS,
+        word(inside),
+        (value - distance) / PS,
+        word(outside)
+    );
+    if !inside {
+        line.push_str(", optimistic past the bound");
+    }
+    if outside {
+        line.push_str(", pessimistic past the bound");
+    }
+    Ok((line, inside && !outside))
+}
+
+/// A listed row that misses is printed and does not fail. A listed row
+/// that meets the bound fails, so that its row is taken out of the list.
+pub fn listed_point(key: &str, line: &str, met: bool, listed: bool) -> Result<String> {
+    match (met, listed) {
+        (true, false) => Ok(format!("{line}\n")),
+        (true, true) => bail!("{line}\n{key}: meets the bound, so its row in the pending list must go"),
+        (false, true) => Ok(format!("{line}\n{key}: listed miss, as the pending list says\n")),
+        (false, false) => bail!("{line}\n{key}: misses, and the pending list does not hold it"),
+    }
+}
+
+/// The swap note of a check whose rise and fall tables may have different
+/// axes: both are read at the rise table's middle point.
+pub fn swap_note_between(label: &str, rise: &ConstraintTable, fall: &ConstraintTable) -> Result<Option<String>> {
+    let (point, rise_value) = middle_point(rise);
+    let fall_value = value_at(fall, point).map_err(|e| err!("{label}: fall_constraint at the rise table's middle point {}: {e}", point.describe()))?;
+    Ok(swap_note(&format!("{label} at {}", point.describe()), rise_value, fall_value))
+}
+
 // Hand check
 
 /// The middle grid point of a written table and its value there.
@@ -600,8 +836,9 @@ pub fn edges_of(arc: &Arc) -> Vec<Edge> {
 }
 
 /// Simulates every check of a cell at the middle point of its written table,
-/// just inside and just outside the written value.
-pub fn hand_check_constraints(setup: &Setup, cell: &Cell, liberty_text: &str) -> Result<()> {
+/// just inside and just outside the written value, then the case rows of
+/// the cell at their own slews.
+pub fn hand_check_constraints(setup: &Setup, cell: &Cell, liberty_text: &str, cases: &CheckPoints) -> Result<()> {
     if !cell.arcs.iter().any(|a| CONSTRAINT_KINDS.contains(&a.kind.as_str())) {
         bail!("{} has no timing checks to hand check", cell.name);
     }
@@ -611,7 +848,7 @@ pub fn hand_check_constraints(setup: &Setup, cell: &Cell, liberty_text: &str) ->
     for arc in cell.arcs.iter().filter(|a| CONSTRAINT_KINDS.contains(&a.kind.as_str())) {
         let mut written = BTreeMap::new();
         for edge in edges_of(arc) {
-            let group = if edge == Edge::Rise { "rise_constraint" } else { "fall_constraint" };
+            let group = group_of(edge);
             let label = format!("{} {} {} from {} {group}", cell.name, arc.kind, arc.pin, arc.related);
             let table = match constraint_table(liberty_text, &cell.name, &arc.pin, &arc.related, &arc.kind, group) {
                 Ok(table) => table,
@@ -623,23 +860,43 @@ pub fn hand_check_constraints(setup: &Setup, cell: &Cell, liberty_text: &str) ->
             let (point, value) = middle_point(&table);
             let offsets = [value + margin(value), value - margin(value)];
             match check_run(setup, cell, &ports, arc, edge, point, &offsets) {
-                Ok(run) => runs.push((format!("{label} at {}", point.describe()), value, run)),
+                Ok(run) => runs.push((format!("{label} at {}", point.describe()), value, run, None)),
                 Err(e) => results.push(Err(err!("{label}: {e}"))),
             }
-            written.insert(group, (point, value));
+            written.insert(group, table);
         }
-        if let (Some((rise_point, rise)), Some((fall_point, fall))) = (written.get("rise_constraint"), written.get("fall_constraint")) {
+        if let (Some(rise), Some(fall)) = (written.get("rise_constraint"), written.get("fall_constraint")) {
             let label = format!("{} {} {} from {}", cell.name, arc.kind, arc.pin, arc.related);
-            if rise_point != fall_point {
-                results.push(Err(err!("{label}: rise_constraint and fall_constraint have different indices")));
-            } else if let Some(note) = swap_note(&label, *rise, *fall) {
-                results.push(Ok(note));
+            match swap_note_between(&label, rise, fall) {
+                Ok(Some(note)) => results.push(Ok(note)),
+                Ok(None) => {}
+                Err(e) => results.push(Err(e)),
             }
         }
     }
 
-    let jobs: Vec<Job> = runs.iter().map(|(_, _, run)| run.job.clone()).collect();
-    for ((label, value, run), output) in runs.iter().zip(setup.runner.run(&jobs)) {
+    // case rows of this cell
+    for case in cases.points.iter().filter(|p| p.cell == cell.name) {
+        let arc = &case.arc;
+        let group = group_of(case.edge);
+        let label = format!("check point {}: {} {} {} from {} {group} at {}", case.name, cell.name, arc.kind, arc.pin, arc.related, case.point.describe());
+        let run = constraint_table(liberty_text, &cell.name, &arc.pin, &arc.related, &arc.kind, group)
+            .and_then(|table| value_at(&table, case.point))
+            .and_then(|value| {
+                if !value.is_finite() {
+                    bail!("the written value is {value}");
+                }
+                let offsets = [value + bound(value), value - bound(value)];
+                Ok((value, check_run(setup, cell, &ports, arc, case.edge, case.point, &offsets)?))
+            });
+        match run {
+            Ok((value, run)) => runs.push((label, value, run, Some(case))),
+            Err(e) => results.push(Err(err!("{label}: {e}"))),
+        }
+    }
+
+    let jobs: Vec<Job> = runs.iter().map(|(_, _, run, _)| run.job.clone()).collect();
+    for ((label, value, run, case), output) in runs.iter().zip(setup.runner.run(&jobs)) {
         let result = output.and_then(|output| run.judge(&output)).and_then(|trials| match trials.as_slice() {
             [inside, outside] => {
                 let mut details = String::new();
@@ -648,7 +905,13 @@ pub fn hand_check_constraints(setup: &Setup, cell: &Cell, liberty_text: &str) ->
                         write!(details, "\n    {name}: {line}").unwrap();
                     }
                 }
-                verdict(label, *value, inside.passes, outside.passes).map(|line| format!("{}{details}\n", line.trim_end())).map_err(|e| err!("{e}{details}"))
+                match case {
+                    None => verdict(label, *value, inside.passes, outside.passes).map(|line| format!("{}{details}\n", line.trim_end())).map_err(|e| err!("{e}{details}")),
+                    Some(case) => {
+                        let (line, met) = point_line(label, *value, inside.passes, outside.passes)?;
+                        listed_point(&case.key(), &format!("{line}{details}"), met, cases.listed.contains(&case.name))
+                    }
+                }
             }
             _ => bail!("{label}: expected two runs"),
         });
@@ -657,9 +920,17 @@ pub fn hand_check_constraints(setup: &Setup, cell: &Cell, liberty_text: &str) ->
     report_or_fail(&format!("{} constraints", cell.name), results)
 }
 
+fn group_of(edge: Edge) -> &'static str {
+    match edge {
+        Edge::Rise => "rise_constraint",
+        Edge::Fall => "fall_constraint",
+    }
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::table::{Table1, Table2};
 
     const VDD: f64 = 1.8;
     const RISING: Expected = Expected { vdd: VDD, from: false, to: true };
@@ -788,7 +1059,6 @@ mod tests {
 
     #[test]
     fn the_middle_index_of_each_axis_is_read() {
-        use crate::table::{Table1, Table2};
         let axis = vec![5.0 * PS, 122.0 * PS, 3.0 * NS];
         let values = vec![vec![1.0 * PS, 2.0 * PS, 3.0 * PS], vec![4.0 * PS, 5.0 * PS, 6.0 * PS], vec![7.0 * PS, 8.0 * PS, 9.0 * PS]];
         let two = ConstraintTable::Two(Table2::new(axis.clone(), vec![10.0 * PS, 20.0 * PS], values.iter().map(|r| r[..2].to_vec()).collect()).unwrap());
@@ -875,6 +1145,145 @@ mod tests {
         assert!(crate::spice::parse_output(&text.replace("point = i0", "point = i1"), &["i0".into()]).is_err());
     }
 
+    // Check points
+
+    #[test]
+    fn bound_is_two_ps_up_to_forty_ps_and_five_percent_past_it() {
+        for sign in [1.0, -1.0] {
+            assert!((bound(sign * 39.9 * PS) - 2.0 * PS).abs() < 1e-18);
+            assert!((bound(sign * 40.1 * PS) - 2.005 * PS).abs() < 1e-18);
+            assert!((bound(sign * 300.0 * PS) - 15.0 * PS).abs() < 1e-18);
+        }
+        assert_eq!(bound(0.0), 2.0 * PS);
+    }
+
+    #[test]
+    fn a_point_line_names_the_side_that_misses() {
+        let (line, met) = point_line("p", -13.1 * PS, true, false).unwrap();
+        assert!(met && line.contains("written -13.10 ps, inside (-11.10 ps) passes, outside (-15.10 ps) fails"), "{line}");
+        let (line, met) = point_line("p", 217.5 * PS, false, false).unwrap();
+        assert!(!met && line.contains("inside (228.38 ps) fails") && line.contains("optimistic"), "{line}");
+        let (line, met) = point_line("p", 40.8 * PS, true, true).unwrap();
+        assert!(!met && line.contains("outside (38.76 ps) passes") && line.contains("pessimistic") && !line.contains("optimistic"), "{line}");
+        assert!(point_line("p", f64::INFINITY, true, false).is_err());
+    }
+
+    #[test]
+    fn listed_misses_pass_and_listed_rows_that_meet_the_bound_fail() {
+        let key = "miss:check-point:a";
+        assert!(listed_point(key, "line", true, false).is_ok());
+        assert!(listed_point(key, "line", true, true).unwrap_err().0.contains("must go"));
+        assert!(listed_point(key, "line", false, true).unwrap().contains("listed miss"));
+        assert!(listed_point(key, "line", false, false).unwrap_err().0.contains("line"));
+    }
+
+    fn cell_file(name: &str) -> Result<String> {
+        let path = PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("cells").join(format!("{name}.toml"));
+        std::fs::read_to_string(&path).map_err(|e| err!("can't read {}: {e}", path.display()))
+    }
+
+    const HOLD_POINT: &str = "[[point]]\nname = \"hold\"\ncell = \"sky130_fd_sc_hd__dfrtp_4\"\nkind = \"hold_rising\"\npin = \"D\"\n\
+                              related = \"CLK\"\nedge = \"fall\"\nrelated_slew_ps = 800\nconstrained_slew_ps = 122.5\n";
+    const PULSE_POINT: &str = "[[point]]\nname = \"pulse\"\ncell = \"sky130_fd_sc_hd__dfrtp_4\"\nkind = \"min_pulse_width\"\npin = \"CLK\"\n\
+                               related = \"CLK\"\nedge = \"fall\"\nrelated_slew_ps = 122.5\n\
+                               init = { CLK = \"R\", D = \"1\", RESET_B = \"1\", Q = \"1\" }\n\
+                               row = { CLK = \"FR\", D = \"0\", RESET_B = \"1\", Q = \"F\" }\n";
+
+    #[test]
+    fn case_rows_are_read_and_a_row_of_their_own_replaces_the_edge() {
+        let cases = CheckPoints::read(&format!("{HOLD_POINT}{PULSE_POINT}"), "", cell_file).unwrap();
+        let hold = &cases.points[0];
+        assert_eq!(hold.point, Point { related: 800.0 * PS, constrained: Some(122.5 * PS) });
+        assert_eq!(hold.edge, Edge::Fall);
+        assert_eq!(hold.key(), "miss:check-point:hold");
+
+        // the low pulse of the cell file is replaced, its high pulse kept
+        let pulse = &cases.points[1];
+        assert_eq!(pulse.point, Point { related: 122.5 * PS, constrained: None });
+        let low = rows_of(&pulse.arc, Edge::Fall);
+        assert_eq!(low.len(), 1);
+        assert_eq!(low[0].1["D"], State::Level(false));
+        assert_eq!(low[0].2["CLK"], State::Edges(vec![Edge::Rise]));
+        assert_eq!(rows_of(&pulse.arc, Edge::Rise).len(), 1);
+        assert_eq!(rows_of(&pulse.arc, Edge::Rise)[0].1["D"], State::Level(true));
+    }
+
+    #[test]
+    fn garbled_or_unknown_case_rows_fail_with_their_name() {
+        let replaced = |from: &str, to: &str| HOLD_POINT.replacen(from, to, 1);
+        for (text, says) in [
+            (replaced("pin = \"D\"", "pin = \"RESET_B\""), "no hold_rising arc"),
+            (replaced("kind = \"hold_rising\"", "kind = \"hold\""), "not a timing check"),
+            (replaced("kind = \"hold_rising\"", "kind = \"removal_falling\""), "no removal_falling arc"),
+            (replaced("edge = \"fall\"", "edge = \"down\""), "not rise or fall"),
+            (replaced("sky130_fd_sc_hd__dfrtp_4", "nokit_dff"), "can't read"),
+            (replaced("constrained_slew_ps = 122.5\n", ""), "needs constrained_slew_ps"),
+            (replaced("constrained_slew_ps = 122.5", "constrained_slew_ps = -5"), "not a positive number"),
+            (replaced("related_slew_ps = 800\n", ""), "related_slew_ps"),
+            (replaced("related_slew_ps = 800", "related_slew_ps = \"800\""), "expected f64"),
+            (replaced("edge = \"fall\"", "edge = \"fall\"\nslew = 5"), "slew"),
+            (PULSE_POINT.replacen("related_slew_ps = 122.5", "related_slew_ps = 122.5\nconstrained_slew_ps = 122.5", 1), "no constrained_slew_ps"),
+            (PULSE_POINT.replacen("row = { CLK = \"FR\"", "row = { CLK = \"RF\"", 1), "does not start CLK with a fall"),
+            (PULSE_POINT.replacen("D = \"0\", RESET_B", "D = \"z\", RESET_B", 1), "state 'z'"),
+            (PULSE_POINT.replacen("row = { CLK = \"FR\", D = \"0\", RESET_B = \"1\", Q = \"F\" }\n", "", 1), "an init needs a row"),
+            (PULSE_POINT.replacen(", Q = \"F\" }", " }", 1), "output Q has no state"),
+        ] {
+            let name = if text.contains("name = \"pulse\"") { "pulse" } else { "hold" };
+            let error = CheckPoints::read(&text, "", cell_file).unwrap_err().0;
+            assert!(error.contains(&format!("check point {name}:")) && error.contains(says), "{says}: {error}");
+        }
+        let unnamed = HOLD_POINT.replacen("name = \"hold\"\n", "", 1);
+        assert!(CheckPoints::read(&unnamed, "", cell_file).unwrap_err().0.contains("check point row 1:"));
+        let twice = format!("{HOLD_POINT}{HOLD_POINT}");
+        assert!(CheckPoints::read(&twice, "", cell_file).unwrap_err().0.contains("used twice"));
+        assert!(CheckPoints::read("[[points]]\nname = \"x\"\n", "", cell_file).is_err());
+    }
+
+    #[test]
+    fn a_pending_row_must_name_a_case_row() {
+        let listed = CheckPoints::read(HOLD_POINT, "miss:check-point:hold  misses\nmiss:stage:a/b  other\n", cell_file).unwrap();
+        assert!(listed.listed.contains("hold") && listed.listed.len() == 1);
+        let error = CheckPoints::read(HOLD_POINT, "miss:check-point:pulse  misses\n", cell_file).unwrap_err().0;
+        assert!(error.contains("miss:check-point:pulse names no check point"), "{error}");
+        assert!(CheckPoints::read(HOLD_POINT, "miss:check-point:hold\n", cell_file).is_err());
+    }
+
+    #[test]
+    fn the_case_file_and_the_pending_list_read_together() {
+        let root = PathBuf::from(env!("CARGO_MANIFEST_DIR"));
+        let cases = std::fs::read_to_string(root.join("tests/cases/check_points.toml")).unwrap();
+        let pending = std::fs::read_to_string(root.join("signoff/pending")).unwrap();
+        let read = CheckPoints::read(&cases, &pending, cell_file).unwrap();
+        assert!(!read.points.is_empty());
+    }
+
+    fn line(axis: Vec<f64>, values: Vec<f64>) -> ConstraintTable {
+        ConstraintTable::One(Table1::new(axis, values).unwrap())
+    }
+
+    #[test]
+    fn rise_and_fall_on_different_axes_are_compared_at_the_rise_middle_point() {
+        // rise at 200 ps reads 100 ps; fall, read there between 100 ps and 400 ps
+        let rise = line(vec![5.0 * PS, 200.0 * PS, 3.0 * NS], vec![90.0 * PS, 100.0 * PS, 130.0 * PS]);
+        let close = line(vec![5.0 * PS, 100.0 * PS, 400.0 * PS, 3.0 * NS], vec![0.0, 100.0 * PS, 112.0 * PS, 0.0]);
+        let apart = line(vec![5.0 * PS, 100.0 * PS, 400.0 * PS, 3.0 * NS], vec![0.0, 100.0 * PS, 145.0 * PS, 0.0]);
+        let below = line(vec![5.0 * PS, 100.0 * PS, 400.0 * PS, 3.0 * NS], vec![0.0, 96.0 * PS, 84.0 * PS, 0.0]);
+        let far_below = line(vec![5.0 * PS, 100.0 * PS, 400.0 * PS, 3.0 * NS], vec![0.0, 90.0 * PS, 75.0 * PS, 0.0]);
+
+        // fall above rise: 104 ps is close, 115 ps is not
+        let note = swap_note_between("hold", &rise, &close).unwrap().unwrap();
+        assert!(note.contains("at 200.00 ps") && note.contains("4.00 ps apart"), "{note}");
+        assert!(swap_note_between("hold", &rise, &apart).unwrap().is_none());
+        // fall below rise: 92 ps is close to 100 ps, 85 ps is not
+        assert!(swap_note_between("hold", &rise, &below).unwrap().unwrap().contains("8.00 ps apart"));
+        assert!(swap_note_between("hold", &rise, &far_below).unwrap().is_none());
+
+        let two = ConstraintTable::Two(Table2::new(vec![5.0 * PS, 3.0 * NS], vec![5.0 * PS, 3.0 * NS], vec![vec![0.0; 2]; 2]).unwrap());
+        assert!(swap_note_between("hold", &rise, &two).is_err());
+        let short = line(vec![5.0 * PS, 100.0 * PS], vec![0.0, 0.0]);
+        assert!(swap_note_between("hold", &rise, &short).unwrap_err().0.contains("outside"));
+    }
+
     // Made-up cells in ngspice
 
     use std::path::PathBuf;
@@ -926,7 +1335,7 @@ mod tests {
              [[arc]]\nkind = \"combinational\"\nrelated = \"A\"\npin = \"Y\"\nsense = \"negative_unate\"\nrows = [ { A = \"R\", Y = \"F\" } ]\n",
         )
         .unwrap();
-        let error = hand_check_constraints(&setup, &cell, "library (nokit) { }").unwrap_err().0;
+        let error = hand_check_constraints(&setup, &cell, "library (nokit) { }", &CheckPoints::default()).unwrap_err().0;
         assert!(error.contains("no timing checks"), "{error}");
     }
 

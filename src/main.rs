@@ -555,7 +555,7 @@ fn hand_check(corner_name: &str, cell_name: &str, checks: &[String]) -> Result<(
         ("capacitance", ustrip::checks::hand_check_pin_capacitance),
         ("energy", ustrip::checks::hand_check_energy),
         ("leakage", ustrip::checks::hand_check_leakage),
-        ("constraints", ustrip::constraint_checks::hand_check_constraints),
+        ("constraints", hand_check_constraints),
     ];
     let has_checks = cell.arcs.iter().any(|arc| ustrip::cells::CONSTRAINT_KINDS.contains(&arc.kind.as_str()));
     for (name, run) in runs {
@@ -573,6 +573,22 @@ fn hand_check(corner_name: &str, cell_name: &str, checks: &[String]) -> Result<(
         }
     }
     if failed.is_empty() { Ok(()) } else { Err(err!("{cell_name}: hand checks failed: {}", failed.join(", "))) }
+}
+
+/// Inputs of the check-point rows of the constraint hand check
+const CHECK_POINTS: &str = "tests/cases/check_points.toml";
+
+/// The constraint hand check, with the check-point rows and the pending list
+/// that holds their misses
+fn hand_check_constraints(setup: &Setup, cell: &Cell, lib: &str) -> Result<()> {
+    let read = |path: &str| std::fs::read_to_string(path).map_err(|e| err!("can't read {path}: {e}"));
+    let cases = read(CHECK_POINTS)
+        .and_then(|cases| {
+            let pending = read("signoff/pending")?;
+            ustrip::constraint_checks::CheckPoints::read(&cases, &pending, |name| read(&format!("cells/{name}.toml")))
+        })
+        .map_err(|e| err!("{} constraints hand check failed: {e}", cell.name))?;
+    ustrip::constraint_checks::hand_check_constraints(setup, cell, lib, &cases)
 }
 
 /// Straight test wires whose pi is held to the drawn structure

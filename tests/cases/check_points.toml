@@ -1,0 +1,160 @@
+# Check arcs judged between grid slews, where a transistor bisection found the written value off
+
+[[point]]
+name = "dfrtp_4-d-hold-fall-800-122"
+cell = "sky130_fd_sc_hd__dfrtp_4"
+kind = "hold_rising"
+pin = "D"
+related = "CLK"
+edge = "fall"
+related_slew_ps = 800
+constrained_slew_ps = 122.5
+
+[[point]]
+name = "dfrtp_4-d-hold-rise-800-122"
+cell = "sky130_fd_sc_hd__dfrtp_4"
+kind = "hold_rising"
+pin = "D"
+related = "CLK"
+edge = "rise"
+related_slew_ps = 800
+constrained_slew_ps = 122.5
+
+[[point]]
+name = "sdfxtp_1-d-hold-fall-800-122"
+cell = "sky130_fd_sc_hd__sdfxtp_1"
+kind = "hold_rising"
+pin = "D"
+related = "CLK"
+edge = "fall"
+related_slew_ps = 800
+constrained_slew_ps = 122.5
+
+[[point]]
+name = "sdfxtp_1-sce-hold-fall-800-122"
+cell = "sky130_fd_sc_hd__sdfxtp_1"
+kind = "hold_rising"
+pin = "SCE"
+related = "CLK"
+edge = "fall"
+related_slew_ps = 800
+constrained_slew_ps = 122.5
+
+[[point]]
+name = "dlclkp_2-gate-hold-fall-800-122"
+cell = "sky130_fd_sc_hd__dlclkp_2"
+kind = "hold_rising"
+pin = "GATE"
+related = "CLK"
+edge = "fall"
+related_slew_ps = 800
+constrained_slew_ps = 122.5
+
+[[point]]
+name = "dlxtp_1-d-hold-fall-800-122"
+cell = "sky130_fd_sc_hd__dlxtp_1"
+kind = "hold_falling"
+pin = "D"
+related = "GATE"
+edge = "fall"
+related_slew_ps = 800
+constrained_slew_ps = 122.5
+
+[[point]]
+name = "dlclkp_2-gate-setup-fall-122-800"
+cell = "sky130_fd_sc_hd__dlclkp_2"
+kind = "setup_rising"
+pin = "GATE"
+related = "CLK"
+edge = "fall"
+related_slew_ps = 122.5
+constrained_slew_ps = 800
+
+[[point]]
+name = "dlclkp_2-gate-setup-rise-122-800"
+cell = "sky130_fd_sc_hd__dlclkp_2"
+kind = "setup_rising"
+pin = "GATE"
+related = "CLK"
+edge = "rise"
+related_slew_ps = 122.5
+constrained_slew_ps = 800
+
+[[point]]
+name = "dfrtp_4-d-setup-rise-122-800"
+cell = "sky130_fd_sc_hd__dfrtp_4"
+kind = "setup_rising"
+pin = "D"
+related = "CLK"
+edge = "rise"
+related_slew_ps = 122.5
+constrained_slew_ps = 800
+
+[[point]]
+name = "dfrtp_4-d-setup-fall-800-122"
+cell = "sky130_fd_sc_hd__dfrtp_4"
+kind = "setup_rising"
+pin = "D"
+related = "CLK"
+edge = "fall"
+related_slew_ps = 800
+constrained_slew_ps = 122.5
+
+[[point]]
+name = "dfrtp_4-reset_b-recovery-rise-122-800"
+cell = "sky130_fd_sc_hd__dfrtp_4"
+kind = "recovery_rising"
+pin = "RESET_B"
+related = "CLK"
+edge = "rise"
+related_slew_ps = 122.5
+constrained_slew_ps = 800
+
+[[point]]
+name = "dfrtp_4-clk-pulse-rise-600"
+cell = "sky130_fd_sc_hd__dfrtp_4"
+kind = "min_pulse_width"
+pin = "CLK"
+related = "CLK"
+edge = "rise"
+related_slew_ps = 600
+
+[[point]]
+name = "sdfxtp_1-clk-pulse-rise-600"
+cell = "sky130_fd_sc_hd__sdfxtp_1"
+kind = "min_pulse_width"
+pin = "CLK"
+related = "CLK"
+edge = "rise"
+related_slew_ps = 600
+
+[[point]]
+name = "dlclkp_2-clk-pulse-fall-600"
+cell = "sky130_fd_sc_hd__dlclkp_2"
+kind = "min_pulse_width"
+pin = "CLK"
+related = "CLK"
+edge = "fall"
+related_slew_ps = 600
+
+[[point]]
+name = "dfrtp_4-clk-pulse-fall-122-d0"
+cell = "sky130_fd_sc_hd__dfrtp_4"
+kind = "min_pulse_width"
+pin = "CLK"
+related = "CLK"
+edge = "fall"
+related_slew_ps = 122.5
+init = { CLK = "R", D = "1", RESET_B = "1", Q = "1" }
+row = { CLK = "FR", D = "0", RESET_B = "1", Q = "F" }
+
+[[point]]
+name = "dfrtp_4-clk-pulse-rise-122-d0"
+cell = "sky130_fd_sc_hd__dfrtp_4"
+kind = "min_pulse_width"
+pin = "CLK"
+related = "CLK"
+edge = "rise"
+related_slew_ps = 122.5
+init = { CLK = "RF", D = "1", RESET_B = "1", Q = "1" }
+row = { CLK = "RF", D = "0", RESET_B = "1", Q = "F" }
