@@ -587,7 +587,7 @@ fn hand_check_constraints(setup: &Setup, cell: &Cell, lib: &str) -> Result<()> {
             let pending = read("signoff/pending")?;
             ustrip::constraint_checks::CheckPoints::read(&cases, &pending, |name| read(&format!("cells/{name}.toml")))
         })
-        .map_err(|e| err!("{} constraints hand check failed: {e}", cell.name))?;
+        .map_err(|e| err!("{}: the check points can't be read: {e}", cell.name))?;
     ustrip::constraint_checks::hand_check_constraints(setup, cell, lib, &cases)
 }
 
