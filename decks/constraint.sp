@@ -2,6 +2,10 @@
 * Every point is a signed bisection on the offset, run inside this one
 * process so that the models load once. A point that can't be bracketed, or
 * whose starting state or reference run is wrong, prints a failed line.
+* Each point starts from its own window (centre and half width). While both
+* ends agree the window moves past the end that agrees, twice as wide each
+* time and never below the floor, and the bracket is then halved until it
+* is no wider than the resolution.
 .lib "{models}" {section}
 .include "{netlist}"
 .option temp={temp} tnom={temp} gmin={gmin}
@@ -15,14 +19,21 @@ set numdgt=12
 set related_ramps = ( {related_ramps} )
 set constrained_ramps = ( {constrained_ramps} )
 set labels = ( {labels} )
+set centres = ( {centres} )
+set halves = ( {halves} )
+set wanted_doublings = ( {wanted_doublings} )
 foreach k {indices}
   echo "point = $labels[$k]"
   alterparam rr = $related_ramps[$k]
   alterparam rc = $constrained_ramps[$k]
   let ramps = $related_ramps[$k] + $constrained_ramps[$k]
-  let lo = {low}
-  let hi = {high}
+  let centre = $centres[$k]
+  let half = $halves[$k]
+  let lo = max(centre - half, {floor})
+  let hi = centre + half
   let plo = 0
+  let hi_passes = 0
+  let grow = 0
   let dref = 0
   let doublings = 0
   let halvings = 0
@@ -71,8 +82,17 @@ foreach k {indices}
     else
       if stage = 0
         let plo = pass
-        let stage = 1
-        let x = hi
+        if hi_passes = 1
+          if pass = 0
+            let stage = 2
+            let x = (lo + hi) / 2
+          else
+            let grow = 1
+          end
+        else
+          let stage = 1
+          let x = hi
+        end
       else
         if stage = 1
           if plo = 0 and pass = 1
@@ -83,16 +103,7 @@ foreach k {indices}
               echo "search failed: the low end passes and the high end fails"
               let stage = 4
             else
-              if doublings < {doublings}
-                let doublings = doublings + 1
-                let lo = 2 * lo
-                let hi = 2 * hi
-                let stage = 0
-                let x = lo
-              else
-                echo "search failed: not bracketed after $&doublings doublings"
-                let stage = 4
-              end
+              let grow = 1
             end
           end
         else
@@ -103,13 +114,39 @@ foreach k {indices}
               let lo = x
             end
             let halvings = halvings + 1
-            if halvings >= {halvings}
+            if hi - lo <= {resolution}
               let stage = 3
             else
               let x = (lo + hi) / 2
             end
           end
         end
+      end
+    end
+    if grow = 1
+      let grow = 0
+      let stuck = 0
+      if pass = 1 and lo <= {floor}
+        let stuck = 1
+      end
+      if doublings < $wanted_doublings[$k] and stuck = 0
+        let doublings = doublings + 1
+        let width = hi - lo
+        if pass = 1
+          let hi = lo
+          let lo = max(lo - 2 * width, {floor})
+          let hi_passes = 1
+          let stage = 0
+          let x = lo
+        else
+          let lo = hi
+          let hi = hi + 2 * width
+          let stage = 1
+          let x = hi
+        end
+      else
+        echo "search failed: not bracketed after $&doublings doublings"
+        let stage = 4
       end
     end
   end

@@ -5,6 +5,7 @@ use serde::Deserialize;
 
 use crate::characterize::constraint::{CHECK_LOAD, GLITCH, PUSHOUT, REFERENCE_OFFSET};
 use crate::cells::{expand_free, Arc, Cell, Edge, State, CONSTRAINT_KINDS};
+use crate::characterize::grid::{ARC_BOUND_FLOOR, ARC_BOUND_FRACTION};
 use crate::characterize::{base_fields, netlist_ports, port_nodes, ramp_time, Setup};
 use crate::checks::report_or_fail;
 use crate::kit::KitHeader;
@@ -585,17 +586,16 @@ pub fn check_run(setup: &Setup, cell: &Cell, ports: &[String], arc: &Arc, edge: 
 /// Pending-list prefix of a case row whose written value misses the bound
 pub const POINT_PREFIX: &str = "miss:check-point:";
 
-const BOUND_FRACTION: f64 = 0.05;
-const BOUND_FLOOR: f64 = 2.0 * PS;
 
 /// The specification's bound on a written check value.
 pub fn bound(value: f64) -> f64 {
-    (BOUND_FRACTION * value.abs()).max(BOUND_FLOOR)
+    (ARC_BOUND_FRACTION * value.abs()).max(ARC_BOUND_FLOOR)
 }
 
 /// One row of the case file: a check arc whose written value is simulated
 /// at the row's slews. A row with its own initial phase and row carries an
-/// arc in which they replace the cell file's rows of that edge.
+/// arc in which they are added to the cell file's rows of that edge, so the
+/// runs are judged on the worst of them, as the written value is.
 #[derive(Debug, Clone, PartialEq)]
 pub struct CheckPoint {
     pub name: String,
@@ -699,14 +699,14 @@ fn read_point(value: toml::Value, cell_text: &impl Fn(&str) -> Result<String>) -
         (_, None) => bail!("a {} check needs constrained_slew_ps", file.kind),
     };
 
-    // arc, with the row's own states in place of the cell file's
+    // arc, with the row's own states beside the cell file's
     if !plain_name(&file.cell) {
         bail!("'{}' is not a cell name", file.cell);
     }
     let text = cell_text(&file.cell)?;
     let text = match (&file.init, &file.row) {
         (None, None) => text,
-        (init, Some(row)) => replace_rows(&text, &file, edge, init.clone().unwrap_or_default(), row.clone())?,
+        (init, Some(row)) => add_row(&text, &file, edge, init.clone().unwrap_or_default(), row.clone())?,
         (Some(_), None) => bail!("an init needs a row"),
     };
     let cell = Cell::parse(&text)?;
@@ -724,9 +724,9 @@ fn read_point(value: toml::Value, cell_text: &impl Fn(&str) -> Result<String>) -
     Ok(CheckPoint { name: file.name, cell: file.cell, arc: arc.clone(), edge, point: Point { related, constrained } })
 }
 
-/// The cell file with the matching arc's rows of `edge` replaced by one
-/// row and its initial phase, the arc's other rows kept.
-fn replace_rows(text: &str, file: &PointFile, edge: Edge, init: BTreeMap<String, String>, row: BTreeMap<String, String>) -> Result<String> {
+/// The cell file with one row and its initial phase added to the matching
+/// arc's rows.
+fn add_row(text: &str, file: &PointFile, edge: Edge, init: BTreeMap<String, String>, row: BTreeMap<String, String>) -> Result<String> {
     let starts = |row: &toml::Value| row.get(&file.pin).and_then(|s| s.as_str()).is_some_and(|s| s.starts_with(edge.letter()));
     let to_table = |map: BTreeMap<String, String>| toml::Value::Table(map.into_iter().map(|(k, v)| (k, toml::Value::String(v))).collect());
     let row = to_table(row);
@@ -752,7 +752,7 @@ fn replace_rows(text: &str, file: &PointFile, edge: Edge, init: BTreeMap<String,
     if inits.len() != rows.len() {
         bail!("the arc has {} initial phases for {} rows", inits.len(), rows.len());
     }
-    let (mut rows, mut inits): (Vec<toml::Value>, Vec<toml::Value>) = rows.into_iter().zip(inits).filter(|(row, _)| !starts(row)).unzip();
+    let (mut rows, mut inits) = (rows, inits);
     rows.push(row);
     inits.push(to_table(init));
     arc.insert("rows".into(), toml::Value::Array(rows));
@@ -1190,22 +1190,25 @@ mod tests {
                                row = { CLK = \"FR\", D = \"0\", RESET_B = \"1\", Q = \"F\" }\n";
 
     #[test]
-    fn case_rows_are_read_and_a_row_of_their_own_replaces_the_edge() {
+    fn case_rows_are_read_and_a_row_of_their_own_joins_its_edge() {
         let cases = CheckPoints::read(&format!("{HOLD_POINT}{PULSE_POINT}"), "", cell_file).unwrap();
         let hold = &cases.points[0];
         assert_eq!(hold.point, Point { related: 800.0 * PS, constrained: Some(122.5 * PS) });
         assert_eq!(hold.edge, Edge::Fall);
         assert_eq!(hold.key(), "miss:check-point:hold");
 
-        // the low pulse of the cell file is replaced, its high pulse kept
+        // the row of its own is the last low pulse, and the cell file's rows stay
         let pulse = &cases.points[1];
         assert_eq!(pulse.point, Point { related: 122.5 * PS, constrained: None });
+        let file = Cell::parse(&cell_file("sky130_fd_sc_hd__dfrtp_4").unwrap()).unwrap();
+        let file_pulse = file.arcs.iter().find(|a| a.kind == "min_pulse_width" && a.pin == "CLK").unwrap();
         let low = rows_of(&pulse.arc, Edge::Fall);
-        assert_eq!(low.len(), 1);
-        assert_eq!(low[0].1["D"], State::Level(false));
-        assert_eq!(low[0].2["CLK"], State::Edges(vec![Edge::Rise]));
-        assert_eq!(rows_of(&pulse.arc, Edge::Rise).len(), 1);
-        assert_eq!(rows_of(&pulse.arc, Edge::Rise)[0].1["D"], State::Level(true));
+        assert_eq!(low.len(), rows_of(file_pulse, Edge::Fall).len() + 1);
+        let own = low.last().unwrap();
+        assert_eq!(own.1["D"], State::Level(false));
+        assert_eq!(own.1["Q"], State::Edges(vec![Edge::Fall]));
+        assert_eq!(own.2["CLK"], State::Edges(vec![Edge::Rise]));
+        assert_eq!(rows_of(&pulse.arc, Edge::Rise).len(), rows_of(file_pulse, Edge::Rise).len());
     }
 
     #[test]

@@ -357,6 +357,7 @@ fn characterize_command(corner_name: &str, cell_names: &[String], sample_path: O
     let mut cell_rows = Vec::new();
     let mut arc_rows = Vec::new();
     let mut miss_rows = Vec::new();
+    let mut check_rows = Vec::new();
     let mut step_rows = Vec::new();
     let mut over = Vec::new();
     let mut capacitance_rows = Vec::new();
@@ -411,6 +412,28 @@ fn characterize_command(corner_name: &str, cell_names: &[String], sample_path: O
                         let cells: Vec<String> = figures.iter().map(|c| format!("{:.3}", c / FF)).collect();
                         capacitance_rows.push(format!("| {} | {pin} | {} |", cell.name, cells.join(" | ")));
                     }
+                }
+                for grid in &model.check_grids {
+                    let worst = match &grid.worst {
+                        Some(worst) => format!(
+                            "{:+.2} at {} ({:.2} ps against {:.2} ps)",
+                            worst.bound_ratio(),
+                            worst.point.describe(),
+                            worst.interpolated / PS,
+                            worst.searched / PS
+                        ),
+                        None => "none judged".to_string(),
+                    };
+                    check_rows.push(format!(
+                        "| {} {} | {} by {} | {} | {} | {} | {worst} |",
+                        cell.name,
+                        grid.table_name(),
+                        grid.axes.0,
+                        grid.axes.1,
+                        grid.searched,
+                        grid.rounds,
+                        grid.judged
+                    ));
                 }
                 for arc in &model.arcs {
                     let r = &arc.refinement;
@@ -501,9 +524,21 @@ fn characterize_command(corner_name: &str, cell_names: &[String], sample_path: O
         over_target,
         arc_rows.join("\n")
     );
+    if !check_rows.is_empty() {
+        report.push_str(&format!(
+            "\nA check table is related by constrained slew after refinement (a pulse width has one axis). \
+             Searched points are every search of the table, grid and between, and judged points those \
+             between grid points that the final table was held to: the midpoints along each axis on every \
+             grid line and the centres of the grid cells. The worst is the judged point furthest from its \
+             searched limit, as a share of the specification's bound (5 % or 2 ps), positive where the table \
+             asks for more than the cell needs.\n\n\
+             | table | grid | searched points | rounds | judged points | worst |\n|---|---|---|---|---|---|\n{}\n",
+            check_rows.join("\n")
+        ));
+    }
     if !step_rows.is_empty() {
         report.push_str(&format!(
-            "\nCPU time of each step, ngspice included. A check's step is every search of its tables.\n\n\
+            "\nCPU time of each step, ngspice included. The timing checks of a cell are one step, because their tables are refined together.\n\n\
              | cell | step | CPU s |\n|---|---|---|\n{}\n",
             step_rows.join("\n")
         ));

@@ -125,6 +125,8 @@ pub struct CellModel {
     pub max_transition: f64,
     /// CPU seconds of each step of the characterisation, for the report
     pub steps: Vec<(String, f64)>,
+    /// how each check table characterised in this run was refined
+    pub check_grids: Vec<crate::characterize::constraint::CheckReport>,
 }
 
 /// A tt corner with the kit's usual header, for tests that write a library.

@@ -9,7 +9,7 @@ use crate::table::{Table1, Table2};
 use crate::units::{log_space, spice_number, FF, NS, PS};
 use crate::{bail, err, Result};
 
-use super::grid::{BASE_POINTS, FIRST_SLEW, LAST_SLEW};
+use super::grid::{ARC_BOUND_FLOOR, ARC_BOUND_FRACTION, BASE_POINTS, FIRST_SLEW, LAST_SLEW};
 use super::stimulus::{base_fields, port_nodes, ramp_time, waveform_at, Event, Timeline, CHECK_SETTLE};
 use super::Setup;
 
@@ -69,12 +69,6 @@ impl Rule {
     fn stays(self) -> bool {
         !matches!(self, Rule::Before)
     }
-}
-
-/// Slews of a check table: the first, fifth and last of the base grid.
-pub fn check_slews() -> [f64; 3] {
-    let base = log_space(FIRST_SLEW, LAST_SLEW, BASE_POINTS);
-    [base[0], base[4], base[BASE_POINTS - 1]]
 }
 
 fn word(edge: Edge) -> &'static str {
@@ -204,85 +198,117 @@ fn point_label(related: f64, constrained: f64) -> String {
     format!("r{:.4}ps_c{:.4}ps", related / PS, constrained / PS)
 }
 
-/// One search job for each row and related slew.
-pub fn check_jobs(setup: &Setup, cell: &Cell, ports: &[String], arc: &Arc) -> Result<Vec<(usize, f64, Job)>> {
+/// Where the search of one point starts. A search from a guess starts 512
+/// times narrower than the base window and may grow as far as a base
+/// search, and every search halves its bracket down to the same resolution.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Window {
+    pub centre: f64,
+    pub half: f64,
+    pub doublings: usize,
+}
+
+const NARROWING: usize = 9;
+
+/// Width of the last bracket: the base window halved `HALVINGS` times, 0.24 ps.
+pub const RESOLUTION: f64 = 2.0 * WINDOW / (1u64 << HALVINGS) as f64;
+
+impl Window {
+    pub fn base() -> Window {
+        Window { centre: 0.0, half: WINDOW, doublings: DOUBLINGS }
+    }
+
+    pub fn around(guess: f64) -> Window {
+        Window { centre: guess, half: WINDOW / (1u64 << NARROWING) as f64, doublings: DOUBLINGS + NARROWING }
+    }
+}
+
+/// One point of a check table to search: the related slew, the constrained
+/// slew (the related one again for a pulse width) and its window.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Search {
+    pub related: f64,
+    pub constrained: f64,
+    pub window: Window,
+}
+
+impl Search {
+    pub fn label(&self) -> String {
+        point_label(self.related, self.constrained)
+    }
+}
+
+/// One ngspice job that searches `searches` on one row of a check.
+pub fn search_job(setup: &Setup, cell: &Cell, ports: &[String], arc: &Arc, row: usize, searches: &[Search]) -> Result<Job> {
     let corner = setup.corner;
     let vdd = corner.vdd;
     let rule = Rule::of(&arc.kind)?;
     let template = load_template(&setup.decks, "constraint.sp")?;
     let thresholds = &corner.header.thresholds;
-    let slews = check_slews();
-    let mut jobs = Vec::new();
-    for row in 0..arc.rows.len() {
-        let related_edge = match &arc.rows[row][&arc.related] {
-            State::Edges(edges) => edges[0],
-            _ => bail!("related pin {} does not switch", arc.related),
-        };
-        let (start, target) = arc.output_levels(row)?;
-        let timeline = Timeline::after(std::slice::from_ref(&arc.init[row]), CHECK_SETTLE);
-        let (stay, pushout) = judge_lines(cell, arc, row, rule, vdd, thresholds, timeline.edge)?;
-        let circuit = check_circuit(cell, ports, arc, row, vdd, thresholds)?;
-        let constrained_slews: &[f64] = if rule == Rule::Pulse { &slews[..1] } else { &slews };
-        for &related in &slews {
-            let mut labels = Vec::new();
-            let mut related_ramps = Vec::new();
-            let mut constrained_ramps = Vec::new();
-            for &constrained in constrained_slews {
-                let constrained = if rule == Rule::Pulse { related } else { constrained };
-                labels.push(point_label(related, constrained));
-                related_ramps.push(spice_number(ramp_time(related, &corner.header, related_edge)));
-                constrained_ramps.push(spice_number(ramp_time(constrained, &corner.header, Edge::Rise)));
-            }
-            let mut fields = base_fields(setup, cell);
-            fields.insert("arc", format!("{} of {} to {}, row {}", arc.kind, arc.pin, arc.related, row + 1));
-            fields.insert("circuit", circuit.clone());
-            fields.insert("related_ramps", related_ramps.join(" "));
-            fields.insert("constrained_ramps", constrained_ramps.join(" "));
-            fields.insert("labels", labels.join(" "));
-            fields.insert("indices", (1..=labels.len()).map(|k| k.to_string()).collect::<Vec<_>>().join(" "));
-            let (low, first_stage) = match rule {
-                Rule::Pulse => (0.0, 0),
-                Rule::Keep => (-WINDOW, 0),
-                Rule::Before | Rule::After => (-WINDOW, -1),
-            };
-            fields.insert("low", spice_number(low));
-            fields.insert("high", spice_number(WINDOW));
-            fields.insert("first_stage", first_stage.to_string());
-            fields.insert("first_offset", spice_number(if first_stage < 0 { REFERENCE_OFFSET } else { low }));
-            fields.insert("t0", spice_number(timeline.edge));
-            fields.insert("after", spice_number(AFTER));
-            fields.insert("step", spice_number(CHECK_STEP));
-            fields.insert("out", format!("n_{}", arc.output.as_deref().unwrap_or_default()));
-            fields.insert("start_probe", spice_number(timeline.edge - 10.0 * PS));
-            fields.insert("start_level", spice_number(if start { vdd } else { 0.0 }));
-            fields.insert("target", spice_number(if target { vdd } else { 0.0 }));
-            fields.insert("band", spice_number(GLITCH * vdd));
-            fields.insert("stay", stay.clone());
-            fields.insert("pushout", pushout.clone());
-            fields.insert("doublings", DOUBLINGS.to_string());
-            fields.insert("halvings", HALVINGS.to_string());
-            let name = format!("{} {} of {} to {} row {} at {:.1} ps", cell.name, arc.kind, arc.pin, arc.related, row + 1, related / PS);
-            jobs.push((row, related, Job { name, deck: fill(&template, &fields)?, points: labels }));
-        }
+    let related_edge = match &arc.rows[row][&arc.related] {
+        State::Edges(edges) => edges[0],
+        _ => bail!("related pin {} does not switch", arc.related),
+    };
+    let Some(first) = searches.first() else { bail!("a search job needs at least one point") };
+    if rule == Rule::Pulse && searches.iter().any(|s| s.constrained != s.related) {
+        bail!("a pulse width has one slew");
     }
-    Ok(jobs)
+    let (start, target) = arc.output_levels(row)?;
+    let timeline = Timeline::after(std::slice::from_ref(&arc.init[row]), CHECK_SETTLE);
+    let (stay, pushout) = judge_lines(cell, arc, row, rule, vdd, thresholds, timeline.edge)?;
+    let circuit = check_circuit(cell, ports, arc, row, vdd, thresholds)?;
+
+    let list = |pick: &dyn Fn(&Search) -> String| searches.iter().map(pick).collect::<Vec<_>>().join(" ");
+    let labels: Vec<String> = searches.iter().map(Search::label).collect();
+    let mut fields = base_fields(setup, cell);
+    fields.insert("arc", format!("{} of {} to {}, row {}", arc.kind, arc.pin, arc.related, row + 1));
+    fields.insert("circuit", circuit);
+    fields.insert("related_ramps", list(&|s| spice_number(ramp_time(s.related, &corner.header, related_edge))));
+    fields.insert("constrained_ramps", list(&|s| spice_number(ramp_time(s.constrained, &corner.header, Edge::Rise))));
+    fields.insert("centres", list(&|s| spice_number(s.window.centre)));
+    fields.insert("halves", list(&|s| spice_number(s.window.half)));
+    fields.insert("wanted_doublings", list(&|s| s.window.doublings.to_string()));
+    fields.insert("labels", labels.join(" "));
+    fields.insert("indices", (1..=labels.len()).map(|k| k.to_string()).collect::<Vec<_>>().join(" "));
+
+    // a pulse is never narrower than nothing; other offsets take either sign
+    let floor = if rule == Rule::Pulse { 0.0 } else { -1.0 };
+    let first_stage = if rule.pushout() { -1 } else { 0 };
+    fields.insert("floor", spice_number(floor));
+    fields.insert("resolution", spice_number(RESOLUTION * (1.0 + 1e-6)));
+    fields.insert("first_stage", first_stage.to_string());
+    fields.insert("first_offset", if first_stage < 0 { spice_number(REFERENCE_OFFSET) } else { "lo".to_string() });
+    fields.insert("t0", spice_number(timeline.edge));
+    fields.insert("after", spice_number(AFTER));
+    fields.insert("step", spice_number(CHECK_STEP));
+    fields.insert("out", format!("n_{}", arc.output.as_deref().unwrap_or_default()));
+    fields.insert("start_probe", spice_number(timeline.edge - 10.0 * PS));
+    fields.insert("start_level", spice_number(if start { vdd } else { 0.0 }));
+    fields.insert("target", spice_number(if target { vdd } else { 0.0 }));
+    fields.insert("band", spice_number(GLITCH * vdd));
+    fields.insert("stay", stay);
+    fields.insert("pushout", pushout);
+    let name = format!("{} {} of {} to {} row {} from {}", cell.name, arc.kind, arc.pin, arc.related, row + 1, first.label());
+    Ok(Job { name, deck: fill(&template, &fields)?, points: labels })
 }
 
 /// The limit of one searched point: the passing end of the last bracket,
-/// which must have been halved exactly `HALVINGS` times.
-pub fn point_limit(output: &JobOutput, label: &str) -> Result<f64> {
-    let halvings = output.get(label, "halvings")?;
+/// which must be no wider than the resolution, after no more doublings of
+/// the window than it allows.
+pub fn point_limit(output: &JobOutput, label: &str, window: &Window) -> Result<f64> {
     let doublings = output.get(label, "doublings")?;
-    if halvings != HALVINGS as f64 {
-        bail!("point {label}: the search stopped after {halvings} halvings, not {HALVINGS}");
-    }
-    if !(0.0..=DOUBLINGS as f64).contains(&doublings) {
+    if !(0.0..=window.doublings as f64).contains(&doublings) || doublings.fract() != 0.0 {
         bail!("point {label}: {doublings} doublings");
     }
     let limit = output.get(label, "limit")?;
     let failing = output.get(label, "failing")?;
     if !(limit > failing) {
         bail!("point {label}: the passing offset {limit:e} s is not above the failing one {failing:e} s");
+    }
+    // ngspice prints both ends with six significant digits
+    let printing = 1e-5 * limit.abs().max(failing.abs());
+    if limit - failing > RESOLUTION * (1.0 + 1e-3) + printing {
+        bail!("point {label}: the last bracket is {:.3} ps wide, more than the resolution of {:.3} ps", (limit - failing) / PS, RESOLUTION / PS);
     }
     Ok(limit)
 }
@@ -292,44 +318,462 @@ pub fn worse(first: Option<f64>, second: f64) -> f64 {
     first.map_or(second, |f| f.max(second))
 }
 
-/// Runs the searches of one check and builds its rise and fall tables.
-pub fn characterize_check(setup: &Setup, cell: &Cell, ports: &[String], arc: &Arc) -> Result<ConstraintModel> {
-    let rule = Rule::of(&arc.kind)?;
-    let jobs = check_jobs(setup, cell, ports, arc)?;
-    let slews = check_slews();
-    let outputs = setup.runner.run(&jobs.iter().map(|(_, _, job)| job.clone()).collect::<Vec<_>>());
+// Refinement of check tables
 
-    // limits by table edge, related slew and constrained slew
-    let mut limits: BTreeMap<(bool, usize, usize), f64> = BTreeMap::new();
-    for ((row, related, job), output) in jobs.iter().zip(outputs) {
-        let output = output.map_err(|e| err!("{} {} of {}: {e}", cell.name, arc.kind, arc.pin))?;
-        let edge = arc.table_edge(&arc.rows[*row])?;
-        let i = slews.iter().position(|s| s == related).expect("related slew of the grid");
-        for (j, label) in job.points.iter().enumerate() {
-            let limit = point_limit(&output, label).map_err(|e| err!("{} {} of {} row {}: {e}", cell.name, arc.kind, arc.pin, row + 1))?;
-            let key = (edge == Edge::Rise, i, j);
-            limits.insert(key, worse(limits.get(&key).copied(), limit));
+/// Slews a check axis may take: the base slews of the delay grid and the
+/// geometric means of neighbouring ones, 17 in all. A table starts with the
+/// first, middle and last, which are the first, fifth and last base slews.
+pub fn axis_slews() -> Vec<f64> {
+    log_space(FIRST_SLEW, LAST_SLEW, 2 * BASE_POINTS - 1)
+}
+
+/// Slews of a check table before refinement.
+pub fn check_slews() -> [f64; 3] {
+    let slews = axis_slews();
+    [slews[0], slews[slews.len() / 2], slews[slews.len() - 1]]
+}
+
+/// A point of a check table: related slew, and constrained slew for a check
+/// between two pins.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct CheckPoint {
+    pub related: f64,
+    pub constrained: Option<f64>,
+}
+
+impl CheckPoint {
+    fn key(&self) -> (u64, u64) {
+        (self.related.to_bits(), self.constrained.map_or(0, f64::to_bits))
+    }
+
+    pub fn describe(&self) -> String {
+        match self.constrained {
+            Some(constrained) => format!("{:.2} ps by {:.2} ps", self.related / PS, constrained / PS),
+            None => format!("{:.2} ps", self.related / PS),
+        }
+    }
+}
+
+/// A point between grid points whose searched limit the table was judged
+/// against: the interpolated and searched limits.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Judged {
+    pub point: CheckPoint,
+    pub interpolated: f64,
+    pub searched: f64,
+}
+
+impl Judged {
+    /// Error as a share of the specification's bound, signed: above zero the
+    /// table is pessimistic (asks for more than the cell needs).
+    pub fn bound_ratio(&self) -> f64 {
+        (self.interpolated - self.searched) / (ARC_BOUND_FRACTION * self.searched.abs()).max(ARC_BOUND_FLOOR)
+    }
+}
+
+/// The point between two neighbouring slews of an axis: the slew half way
+/// between them among those an axis may take, which the axis can take, or
+/// where there is none between them, their geometric mean, which it can't.
+fn between_slews(base: &[f64], low: f64, high: f64) -> (f64, bool) {
+    let index = |slew: f64| base.iter().position(|&b| b == slew);
+    match (index(low), index(high)) {
+        (Some(i), Some(j)) if j >= i + 2 => (base[(i + j) / 2], true),
+        _ => ((low * high).sqrt(), false),
+    }
+}
+
+#[derive(Debug, Clone, Copy, PartialEq)]
+enum Phase {
+    /// points between the slews of one axis on the middle slew of the other,
+    /// and on the edges of centres that missed
+    Lines,
+    /// centres of the grid cells, off the grid in both axes
+    Centres,
+}
+
+/// The grid of one check table while it is refined. Each round searches the
+/// point half way between neighbouring slews of each axis, on the middle
+/// slew of the other axis, and a point whose bilinear value
+/// misses its searched limit by more than the specification's bound adds its
+/// slew to that axis. When no line misses, the centres of every grid cell are
+/// searched. A centre that misses has the points half way along its cell's
+/// edges searched as line points, so that only the axis that bends gains a
+/// slew. A miss that no axis can take stays, and is reported.
+#[derive(Debug, Clone)]
+pub struct CheckGrid {
+    base: Vec<f64>,
+    pub related: Vec<f64>,
+    pub constrained: Option<Vec<f64>>,
+    limits: BTreeMap<(u64, u64), f64>,
+    phase: Phase,
+    /// line points on the edges of centres that missed
+    edges: Vec<CheckPoint>,
+    last: Option<ConstraintTable>,
+    pub rounds: usize,
+    pub searched: usize,
+    /// every point between grid points judged at the end, with its figures
+    pub judged: Vec<Judged>,
+    pub done: bool,
+}
+
+impl CheckGrid {
+    pub fn new(pulse: bool) -> CheckGrid {
+        let slews = check_slews().to_vec();
+        CheckGrid {
+            base: axis_slews(),
+            related: slews.clone(),
+            constrained: (!pulse).then_some(slews),
+            limits: BTreeMap::new(),
+            phase: Phase::Lines,
+            edges: Vec::new(),
+            last: None,
+            rounds: 0,
+            searched: 0,
+            judged: Vec::new(),
+            done: false,
         }
     }
 
-    let mut model = ConstraintModel { arc: arc.clone(), rise: None, fall: None };
-    for rise in [true, false] {
-        if !limits.keys().any(|k| k.0 == rise) {
-            continue;
+    fn grid_points(&self) -> Vec<CheckPoint> {
+        match &self.constrained {
+            Some(constrained) => self.related.iter().flat_map(|&r| constrained.iter().map(move |&c| CheckPoint { related: r, constrained: Some(c) })).collect(),
+            None => self.related.iter().map(|&r| CheckPoint { related: r, constrained: None }).collect(),
         }
-        let table = if rule == Rule::Pulse {
-            ConstraintTable::One(Table1::new(slews.to_vec(), (0..3).map(|i| limits[&(rise, i, 0)]).collect())?)
-        } else {
-            let values = (0..3).map(|i| (0..3).map(|j| limits[&(rise, i, j)]).collect()).collect();
-            ConstraintTable::Two(Table2::new(slews.to_vec(), slews.to_vec(), values)?)
+    }
+
+    /// Points between grid points judged in the present phase. On the lines
+    /// of a two-axis table only the points an axis can take are searched.
+    fn between(&self) -> Vec<CheckPoint> {
+        let halves = |axis: &[f64]| -> Vec<(f64, bool)> { axis.windows(2).map(|pair| between_slews(&self.base, pair[0], pair[1])).collect() };
+        let point = |related: f64, constrained: Option<f64>| CheckPoint { related, constrained };
+        match (&self.constrained, self.phase) {
+            (None, _) => halves(&self.related).into_iter().map(|(r, _)| point(r, None)).collect(),
+            (Some(constrained), Phase::Lines) => {
+                let middle = check_slews()[1];
+                let mut points = Vec::new();
+                for &c in [middle].iter().filter(|c| constrained.contains(c)) {
+                    points.extend(halves(&self.related).into_iter().filter(|h| h.1).map(|(r, _)| point(r, Some(c))));
+                }
+                for &r in [middle].iter().filter(|r| self.related.contains(r)) {
+                    points.extend(halves(constrained).into_iter().filter(|h| h.1).map(|(c, _)| point(r, Some(c))));
+                }
+                for edge in &self.edges {
+                    let on_grid = self.related.contains(&edge.related) && edge.constrained.is_some_and(|c| constrained.contains(&c));
+                    if !on_grid && !points.contains(edge) {
+                        points.push(*edge);
+                    }
+                }
+                points
+            }
+            (Some(constrained), Phase::Centres) => {
+                let across = halves(constrained);
+                halves(&self.related).into_iter().flat_map(|(r, _)| across.iter().map(move |&(c, _)| point(r, Some(c)))).collect()
+            }
+        }
+    }
+
+    /// Points to search next with the window each starts from: the missing
+    /// grid points, and once the table has values, the missing points
+    /// between them, each from its interpolated value.
+    pub fn wanted(&self) -> Result<Vec<Search>> {
+        if self.done {
+            return Ok(Vec::new());
+        }
+        let mut points: Vec<CheckPoint> = self.grid_points().into_iter().filter(|p| !self.limits.contains_key(&p.key())).collect();
+        if self.last.is_some() {
+            points.extend(self.between().into_iter().filter(|p| !self.limits.contains_key(&p.key())));
+        }
+        points
+            .into_iter()
+            .map(|point| {
+                let window = match &self.last {
+                    Some(table) => Window::around(lookup(table, &point)?),
+                    None => Window::base(),
+                };
+                Ok(Search { related: point.related, constrained: point.constrained.unwrap_or(point.related), window })
+            })
+            .collect()
+    }
+
+    pub fn record(&mut self, search: &Search, limit: f64) {
+        let constrained = self.constrained.as_ref().map(|_| search.constrained);
+        let point = CheckPoint { related: search.related, constrained };
+        if self.limits.insert(point.key(), limit).is_none() {
+            self.searched += 1;
+        }
+    }
+
+    pub fn table(&self) -> Result<ConstraintTable> {
+        let value = |point: CheckPoint| self.limits.get(&point.key()).copied().ok_or_else(|| err!("point {} was not searched", point.describe()));
+        match &self.constrained {
+            Some(constrained) => {
+                let mut values = Vec::new();
+                for &r in &self.related {
+                    values.push(constrained.iter().map(|&c| value(CheckPoint { related: r, constrained: Some(c) })).collect::<Result<Vec<f64>>>()?);
+                }
+                Ok(ConstraintTable::Two(Table2::new(self.related.clone(), constrained.clone(), values)?))
+            }
+            None => {
+                let values = self.related.iter().map(|&r| value(CheckPoint { related: r, constrained: None })).collect::<Result<Vec<f64>>>()?;
+                Ok(ConstraintTable::One(Table1::new(self.related.clone(), values)?))
+            }
+        }
+    }
+
+    /// Ends a round. Once every point of the phase has been searched, the
+    /// points between grid points are judged, and the slews of those that
+    /// miss are added where the axes can take them.
+    pub fn advance(&mut self) -> Result<()> {
+        self.rounds += 1;
+        let table = self.table()?;
+        self.last = Some(table.clone());
+        let between = self.between();
+        if between.iter().any(|p| !self.limits.contains_key(&p.key())) {
+            return Ok(());
+        }
+        let mut judged = Vec::new();
+        for point in between {
+            judged.push(Judged { point, interpolated: lookup(&table, &point)?, searched: self.limits[&point.key()] });
+        }
+
+        let missed: Vec<Judged> = judged.iter().copied().filter(|j| j.bound_ratio().abs() > 1.0).collect();
+        match (self.phase, self.constrained.clone()) {
+            // a miss between the slews of one axis adds its slew to that axis
+            (Phase::Lines, constrained) => {
+                let mut added = false;
+                for miss in &missed {
+                    let along_related = constrained.as_ref().is_none_or(|axis| axis.contains(&miss.point.constrained.unwrap_or(0.0)));
+                    if along_related {
+                        added |= self.take(miss.point.related, true);
+                    } else if let Some(c) = miss.point.constrained {
+                        added |= self.take(c, false);
+                    }
+                }
+                if added {
+                    return Ok(());
+                }
+                if constrained.is_some() {
+                    self.judged = judged;
+                    self.phase = Phase::Centres;
+                } else {
+                    self.judged = judged;
+                    self.done = true;
+                }
+            }
+
+            // a centre that misses has its cell's edges searched next
+            (Phase::Centres, Some(constrained)) => {
+                let mut edges = Vec::new();
+                for miss in &missed {
+                    let (r, c) = (miss.point.related, miss.point.constrained.unwrap_or(0.0));
+                    let related_side = self.related.iter().rposition(|&x| x < r).map(|i| [self.related[i], self.related[i + 1]]);
+                    let constrained_side = constrained.iter().rposition(|&x| x < c).map(|j| [constrained[j], constrained[j + 1]]);
+                    let (Some(rs), Some(cs)) = (related_side, constrained_side) else { bail!("centre {} lies outside the grid", miss.point.describe()) };
+                    if between_slews(&self.base, rs[0], rs[1]).1 {
+                        edges.extend(cs.map(|c| CheckPoint { related: r, constrained: Some(c) }));
+                    }
+                    if between_slews(&self.base, cs[0], cs[1]).1 {
+                        edges.extend(rs.map(|r| CheckPoint { related: r, constrained: Some(c) }));
+                    }
+                }
+                edges.retain(|p| !self.limits.contains_key(&p.key()));
+                self.judged.extend(judged);
+                if edges.is_empty() {
+                    self.done = true;
+                } else {
+                    self.edges.extend(edges);
+                    self.phase = Phase::Lines;
+                }
+            }
+            (Phase::Centres, None) => bail!("a one-axis table has no centres"),
+        }
+        Ok(())
+    }
+
+    /// Adds a slew to the related or constrained axis if it may take it.
+    fn take(&mut self, slew: f64, related: bool) -> bool {
+        let base = &self.base;
+        let axis = if related { &mut self.related } else { self.constrained.as_mut().expect("a constrained axis") };
+        if !base.contains(&slew) || axis.contains(&slew) {
+            return false;
+        }
+        axis.push(slew);
+        axis.sort_by(f64::total_cmp);
+        true
+    }
+
+    /// Judged points that still miss the specification's bound.
+    pub fn remaining(&self) -> Vec<Judged> {
+        self.judged.iter().copied().filter(|j| j.bound_ratio().abs() > 1.0).collect()
+    }
+
+    /// The judged point furthest from its searched limit against the
+    /// specification's bound.
+    pub fn worst(&self) -> Option<Judged> {
+        self.judged.iter().copied().max_by(|a, b| a.bound_ratio().abs().total_cmp(&b.bound_ratio().abs()))
+    }
+}
+
+fn lookup(table: &ConstraintTable, point: &CheckPoint) -> Result<f64> {
+    match (table, point.constrained) {
+        (ConstraintTable::Two(t), Some(c)) => t.lookup(point.related, c),
+        (ConstraintTable::One(t), None) => t.lookup(point.related),
+        _ => bail!("point {} does not fit the table's axes", point.describe()),
+    }
+}
+
+/// How one check table was refined, for the report.
+#[derive(Debug, Clone)]
+pub struct CheckReport {
+    pub arc: Arc,
+    pub edge: Edge,
+    pub axes: (usize, usize),
+    pub rounds: usize,
+    pub searched: usize,
+    pub judged: usize,
+    pub remaining: Vec<Judged>,
+    pub worst: Option<Judged>,
+}
+
+impl CheckReport {
+    pub fn table_name(&self) -> String {
+        let group = if self.edge == Edge::Rise { "rise_constraint" } else { "fall_constraint" };
+        format!("{} of {} to {} {group}", self.arc.kind, self.arc.pin, self.arc.related)
+    }
+}
+
+/// Points of one search job. Loading the kit's models takes about 10 CPU s,
+/// as long as a search.
+const POINTS_A_JOB: usize = 6;
+
+/// A table under refinement and the rows of its edge that fill it.
+struct TableRun<'a> {
+    arc: &'a Arc,
+    edge: Edge,
+    rows: Vec<usize>,
+    grid: CheckGrid,
+}
+
+/// Runs the searches of every given check of a cell, refining all their
+/// tables together so that each round fills the workers, and builds the
+/// rise and fall tables. A table whose judged points still miss the
+/// specification's bound when its axes are full fails the cell.
+pub fn characterize_checks(setup: &Setup, cell: &Cell, ports: &[String], arcs: &[&Arc]) -> Result<(Vec<ConstraintModel>, Vec<CheckReport>)> {
+    let mut runs = Vec::new();
+    for &arc in arcs {
+        let rule = Rule::of(&arc.kind)?;
+        for edge in [Edge::Rise, Edge::Fall] {
+            let mut rows = Vec::new();
+            for (number, row) in arc.rows.iter().enumerate() {
+                if arc.table_edge(row)? == edge {
+                    rows.push(number);
+                }
+            }
+            if !rows.is_empty() {
+                runs.push(TableRun { arc, edge, rows, grid: CheckGrid::new(rule == Rule::Pulse) });
+            }
+        }
+    }
+
+    loop {
+        // jobs of every unfinished table, a few points of one row each, so
+        // that a round ends soon after its last job starts
+        let mut jobs = Vec::new();
+        let mut plans: Vec<(usize, Vec<Search>)> = Vec::new();
+        for (index, run) in runs.iter().enumerate() {
+            let wanted = run.grid.wanted()?;
+            for &row in &run.rows {
+                for searches in wanted.chunks(POINTS_A_JOB) {
+                    jobs.push(search_job(setup, cell, ports, run.arc, row, searches)?);
+                    plans.push((index, searches.to_vec()));
+                }
+            }
+        }
+        if jobs.is_empty() {
+            break;
+        }
+
+        let outputs = setup.runner.run(&jobs);
+        let mut found: BTreeMap<(usize, u64, u64), (Search, f64)> = BTreeMap::new();
+        for ((index, searches), (job, output)) in plans.iter().zip(jobs.iter().zip(outputs)) {
+            let output = output.map_err(|e| err!("{}: {e}", job.name))?;
+            for search in searches {
+                let limit = point_limit(&output, &search.label(), &search.window).map_err(|e| err!("{}: {e}", job.name))?;
+                let key = (*index, search.related.to_bits(), search.constrained.to_bits());
+                let kept = worse(found.get(&key).map(|(_, l)| *l), limit);
+                found.insert(key, (*search, kept));
+            }
+        }
+        for ((index, _, _), (search, limit)) in found {
+            runs[index].grid.record(&search, limit);
+        }
+        for run in runs.iter_mut().filter(|r| !r.grid.done) {
+            run.grid.advance().map_err(|e| err!("{} {} of {}: {e}", cell.name, run.arc.kind, run.arc.pin))?;
+        }
+    }
+
+    // tables and their reports
+    let mut models: Vec<ConstraintModel> = Vec::new();
+    let mut reports = Vec::new();
+    for run in &runs {
+        let table = run.grid.table()?;
+        let report = CheckReport {
+            arc: run.arc.clone(),
+            edge: run.edge,
+            axes: (run.grid.related.len(), run.grid.constrained.as_ref().map_or(1, Vec::len)),
+            rounds: run.grid.rounds,
+            searched: run.grid.searched,
+            judged: run.grid.judged.len(),
+            remaining: run.grid.remaining(),
+            worst: run.grid.worst(),
         };
-        if rise {
-            model.rise = Some(table);
-        } else {
-            model.fall = Some(table);
+        eprintln!(
+            "note: {} {}: {} by {} after {} rounds, {} points searched, worst between points {}",
+            cell.name,
+            report.table_name(),
+            report.axes.0,
+            report.axes.1,
+            report.rounds,
+            report.searched,
+            report.worst.map_or("none".to_string(), |w| format!("{:+.2} of the bound at {}", w.bound_ratio(), w.point.describe()))
+        );
+        reports.push(report);
+        let position = match models.iter().position(|m| m.arc == *run.arc) {
+            Some(position) => position,
+            None => {
+                models.push(ConstraintModel { arc: run.arc.clone(), rise: None, fall: None });
+                models.len() - 1
+            }
+        };
+        match run.edge {
+            Edge::Rise => models[position].rise = Some(table),
+            Edge::Fall => models[position].fall = Some(table),
         }
     }
-    Ok(model)
+    check_bound(&cell.name, &reports)?;
+    Ok((models, reports))
+}
+
+/// Fails where a refined table's worst judged point misses the
+/// specification's bound, naming each such table.
+pub fn check_bound(cell: &str, reports: &[CheckReport]) -> Result<()> {
+    let mut over = Vec::new();
+    for report in reports {
+        if let Some(worst) = report.worst.filter(|w| w.bound_ratio().abs() > 1.0) {
+            over.push(format!(
+                "{cell} {} at {}: written {:.2} ps, searched {:.2} ps, {:+.2} of the bound",
+                report.table_name(),
+                worst.point.describe(),
+                worst.interpolated / PS,
+                worst.searched / PS,
+                worst.bound_ratio()
+            ));
+        }
+    }
+    if !over.is_empty() {
+        bail!("check tables miss the specification's bound between grid points with full axes: {}", over.join("; "));
+    }
+    Ok(())
 }
 
 #[cfg(test)]
@@ -340,6 +784,156 @@ mod tests {
     use crate::kit::{kit_liberty_path, read_kit_header};
     use crate::model::Corner;
     use crate::spice::Runner;
+
+    /// Refines a grid on a law of the slews in picoseconds, as the searches
+    /// would give it, and counts the searches.
+    fn refined(pulse: bool, law: impl Fn(f64, f64) -> f64) -> CheckGrid {
+        let mut grid = CheckGrid::new(pulse);
+        while !grid.done {
+            let wanted = grid.wanted().unwrap();
+            for search in &wanted {
+                grid.record(search, law(search.related / PS, search.constrained / PS) * PS);
+            }
+            grid.advance().unwrap();
+            assert!(grid.rounds < 40, "refinement does not end");
+        }
+        grid
+    }
+
+    #[test]
+    fn a_bend_along_one_axis_adds_slews_to_that_axis_only() {
+        // a hold limit that falls steeply up to about 600 ps of related slew and then flattens
+        let grid = refined(false, |related, constrained| -140.0 + 90.0 * (1.0 - (-related / 250.0).exp()) + 0.01 * constrained);
+        assert_eq!(grid.constrained.as_ref().unwrap().len(), 3, "{:?}", grid.constrained);
+        assert!(grid.related.len() > 3 && grid.related.iter().all(|r| axis_slews().contains(r)), "{:?}", grid.related);
+        assert!(grid.remaining().is_empty());
+        let worst = grid.worst().unwrap();
+        assert!(worst.bound_ratio().abs() <= 1.0, "{worst:?}");
+
+        // the same law over the constrained slew
+        let grid = refined(false, |related, constrained| -140.0 + 90.0 * (1.0 - (-constrained / 250.0).exp()) + 0.01 * related);
+        assert_eq!(grid.related.len(), 3);
+        assert!(grid.constrained.as_ref().unwrap().len() > 3);
+    }
+
+    #[test]
+    fn judged_points_lie_off_the_grid_in_both_axes_and_in_the_last_interval() {
+        let grid = refined(false, |related, constrained| 100.0 + 0.02 * related - 0.01 * constrained);
+        let (related, constrained) = (&grid.related, grid.constrained.as_ref().unwrap());
+        let centres: Vec<&Judged> = grid.judged.iter().filter(|j| !related.contains(&j.point.related) && !constrained.contains(&j.point.constrained.unwrap())).collect();
+        assert_eq!(centres.len(), 4, "{:?}", grid.judged);
+        let last = |axis: &[f64], value: f64| value > axis[axis.len() - 2] && value < axis[axis.len() - 1];
+        assert!(centres.iter().any(|j| last(related, j.point.related) && last(constrained, j.point.constrained.unwrap())));
+        // a plane is exact: only the base grid, the points between it on the middle lines and the centres are searched
+        assert_eq!(grid.searched, 9 + 4 + 4);
+        assert!(grid.worst().unwrap().bound_ratio().abs() < 1e-9);
+    }
+
+    #[test]
+    fn a_centre_that_misses_adds_both_slews() {
+        // a saddle is exact along every grid line and wrong only off it
+        let grid = refined(false, |related, constrained| 0.0004 * (related - 122.5) * (constrained - 122.5) * ((related * constrained).sqrt() / 600.0).sin());
+        assert!(grid.related.len() > 3 && grid.constrained.as_ref().unwrap().len() > 3, "{:?} {:?}", grid.related, grid.constrained);
+    }
+
+    #[test]
+    fn a_pulse_width_refines_its_one_axis() {
+        let grid = refined(true, |related, _| 300.0 + 200.0 * (1.0 - (-related / 300.0).exp()));
+        assert!(grid.constrained.is_none());
+        assert!(grid.related.len() > 3);
+        assert!(grid.remaining().is_empty());
+        assert!(grid.judged.iter().all(|j| j.point.constrained.is_none()));
+        let table = grid.table().unwrap();
+        assert!(matches!(table, ConstraintTable::One(ref t) if t.index_1.len() == grid.related.len()));
+    }
+
+    #[test]
+    fn a_law_too_sharp_for_the_axis_stays_as_a_remaining_miss() {
+        // a step at 700 ps, between two neighbouring slews of the axis
+        let grid = refined(true, |related, _| if related < 700.0 { 200.0 } else { 400.0 });
+        let slews = axis_slews();
+        assert!(grid.related.contains(&slews[12]) && grid.related.contains(&slews[13]), "{:?}", grid.related);
+        let remaining = grid.remaining();
+        assert_eq!(remaining.len(), 1, "{remaining:?}");
+        assert!((remaining[0].point.related - (slews[12] * slews[13]).sqrt()).abs() < 1e-18);
+        let report = CheckReport {
+            arc: Cell::parse(include_str!("../../cells/sky130_fd_sc_hd__dfrtp_4.toml")).unwrap().arcs[6].clone(),
+            edge: Edge::Rise,
+            axes: (grid.related.len(), 1),
+            rounds: grid.rounds,
+            searched: grid.searched,
+            judged: grid.judged.len(),
+            remaining,
+            worst: grid.worst(),
+        };
+        let error = check_bound("dfrtp_4", &[report.clone()]).unwrap_err().0;
+        assert!(error.contains("min_pulse_width of CLK to CLK rise_constraint"), "{error}");
+        let tame = CheckReport { worst: Some(Judged { point: CheckPoint { related: 700.0 * PS, constrained: None }, interpolated: 21.9 * PS, searched: 20.0 * PS }), ..report };
+        assert!(check_bound("dfrtp_4", &[tame.clone()]).is_ok());
+        let past = CheckReport { worst: Some(Judged { interpolated: 18.0 * PS - 1e-15, ..tame.worst.unwrap() }), ..tame };
+        assert!(check_bound("dfrtp_4", &[past]).is_err());
+    }
+
+    #[test]
+    fn bound_ratios_take_the_larger_of_five_percent_and_two_picoseconds() {
+        let at = |interpolated: f64, searched: f64| Judged { point: CheckPoint { related: 1.0, constrained: None }, interpolated: interpolated * PS, searched: searched * PS };
+        assert!((at(42.0, 40.0).bound_ratio() - 1.0).abs() < 1e-9);
+        assert!((at(-63.0, -60.0).bound_ratio() + 1.0).abs() < 1e-9);
+        assert!((at(57.0, 60.0).bound_ratio() + 1.0).abs() < 1e-9);
+        assert!(at(42.0 + 1e-6, 40.0).bound_ratio() > 1.0);
+        assert!(at(1.0, 3.0 + 1e-6).bound_ratio() < -1.0);
+        assert!(at(1.0, 3.0 - 1e-6).bound_ratio() > -1.0);
+    }
+
+    #[test]
+    fn the_worst_judged_point_is_found_in_either_order() {
+        let point = CheckPoint { related: 1.0, constrained: None };
+        let small = Judged { point, interpolated: 10.0 * PS, searched: 11.0 * PS };
+        let large = Judged { point, interpolated: 10.0 * PS, searched: 7.0 * PS };
+        for judged in [vec![small, large], vec![large, small]] {
+            let mut grid = CheckGrid::new(true);
+            grid.judged = judged;
+            assert_eq!(grid.worst(), Some(large));
+        }
+    }
+
+    #[test]
+    fn a_slew_between_base_neighbours_is_judged_and_never_added() {
+        let slews = axis_slews();
+        assert_eq!(slews.len(), 17);
+        assert_eq!(check_slews(), [slews[0], slews[8], slews[16]]);
+        assert!((slews[8] - 122.47e-12).abs() < 0.01e-12);
+        assert_eq!(between_slews(&slews, slews[0], slews[8]), (slews[4], true));
+        assert_eq!(between_slews(&slews, slews[14], slews[16]), (slews[15], true));
+        let (slew, takes) = between_slews(&slews, slews[15], slews[16]);
+        assert!(!takes && slew > slews[15] && slew < slews[16]);
+    }
+
+    #[test]
+    fn a_missing_point_fails_the_round() {
+        let mut grid = CheckGrid::new(false);
+        let wanted = grid.wanted().unwrap();
+        assert_eq!(wanted.len(), 9);
+        assert!(wanted.iter().all(|s| s.window == Window::base()));
+        for search in &wanted[1..] {
+            grid.record(search, 50.0 * PS);
+        }
+        assert!(grid.advance().unwrap_err().0.contains("was not searched"));
+        grid.record(&wanted[0], 50.0 * PS);
+        grid.advance().unwrap();
+        // the points between start from their interpolated value
+        let between = grid.wanted().unwrap();
+        assert_eq!(between.len(), 4);
+        assert!(between.iter().all(|s| s.window == Window::around(50.0 * PS)));
+    }
+
+    #[test]
+    fn a_guessed_window_grows_as_far_as_the_base_one() {
+        let (base, guessed) = (Window::base(), Window::around(1e-10));
+        assert_eq!(base.half * (1u64 << base.doublings) as f64, guessed.half * (1u64 << guessed.doublings) as f64);
+        assert!((RESOLUTION - 0.244140625e-12).abs() < 1e-21);
+        assert!(guessed.half < 4.0e-12 && guessed.half > 2.0 * RESOLUTION);
+    }
 
     #[test]
     fn the_larger_limit_is_kept_in_either_order() {
@@ -354,22 +948,32 @@ mod tests {
     }
 
     #[test]
-    fn a_limit_needs_exactly_fourteen_halvings_and_a_bracket() {
-        let good = [("halvings", 14.0), ("doublings", 1.0), ("limit", 71.3e-12), ("failing", 71.0e-12)];
-        assert_eq!(point_limit(&searched(&good), "p").unwrap(), 71.3e-12);
-        let mut thirteen = good;
-        thirteen[0].1 = 13.0;
-        assert!(point_limit(&searched(&thirteen), "p").unwrap_err().0.contains("13 halvings"));
-        let mut fifteen = good;
-        fifteen[0].1 = 15.0;
-        assert!(point_limit(&searched(&fifteen), "p").is_err());
+    fn a_limit_needs_a_bracket_no_wider_than_the_resolution() {
+        let base = Window::base();
+        let good = [("halvings", 14.0), ("doublings", 1.0), ("limit", 71.2e-12), ("failing", 71.0e-12)];
+        assert_eq!(point_limit(&searched(&good), "p", &base).unwrap(), 71.2e-12);
+        let mut wide = good;
+        wide[2].1 = 71.0e-12 + RESOLUTION * 1.01;
+        assert!(point_limit(&searched(&wide), "p", &base).unwrap_err().0.contains("wide"));
+        wide[2].1 = 71.0e-12 + RESOLUTION;
+        assert!(point_limit(&searched(&wide), "p", &base).is_ok());
         let mut four = good;
         four[1].1 = 4.0;
-        assert!(point_limit(&searched(&four), "p").is_err());
+        assert!(point_limit(&searched(&four), "p", &base).is_err());
         let mut crossed = good;
         crossed[3].1 = 71.5e-12;
-        assert!(point_limit(&searched(&crossed), "p").is_err());
-        assert!(point_limit(&searched(&good[..3]), "p").unwrap_err().0.contains("failing"));
+        assert!(point_limit(&searched(&crossed), "p", &base).is_err());
+        assert!(point_limit(&searched(&good[..3]), "p", &base).unwrap_err().0.contains("failing"));
+
+        // a search from a guess may double 12 times
+        let guessed = Window::around(60e-12);
+        let mut grown = good;
+        grown[1].1 = 12.0;
+        assert_eq!(point_limit(&searched(&grown), "p", &guessed).unwrap(), 71.2e-12);
+        grown[1].1 = 13.0;
+        assert!(point_limit(&searched(&grown), "p", &guessed).is_err());
+        grown[1].1 = 1.5;
+        assert!(point_limit(&searched(&grown), "p", &guessed).is_err());
     }
 
     #[test]
@@ -385,7 +989,8 @@ mod tests {
         assert_eq!(hold.table_edge(&hold.rows[0]).unwrap(), Edge::Rise);
         assert_eq!(hold.table_edge(&hold.rows[1]).unwrap(), Edge::Fall);
         let clock_pulse = &cell.arcs[6];
-        assert_eq!(clock_pulse.table_edge(&clock_pulse.rows[1]).unwrap(), Edge::Fall);
+        assert_eq!(clock_pulse.table_edge(&clock_pulse.rows[1]).unwrap(), Edge::Rise);
+        assert_eq!(clock_pulse.table_edge(&clock_pulse.rows[2]).unwrap(), Edge::Fall);
     }
 
     /// A made-up register whose Q follows a law of the deck's offset, so
@@ -447,10 +1052,11 @@ mod tests {
         let setup = Setup { corner: &corner, netlists: work.join("netlists"), decks, runner: &runner };
         let cell = Cell::parse(cell_text).unwrap();
         let ports: Vec<String> = ports.iter().map(|s| s.to_string()).collect();
-        let (_, _, job) = check_jobs(&setup, &cell, &ports, &cell.arcs[0]).unwrap().remove(0);
-        let job = Job { points: job.points[..1].to_vec(), ..job };
+        let slew = check_slews()[0];
+        let search = Search { related: slew, constrained: slew, window: Window::base() };
+        let job = search_job(&setup, &cell, &ports, &cell.arcs[0], 0, &[search]).unwrap();
         let output = runner.run(std::slice::from_ref(&job)).remove(0)?;
-        job.points.iter().map(|label| Ok((label.clone(), point_limit(&output, label)?))).collect()
+        Ok(vec![(search.label(), point_limit(&output, &search.label(), &search.window)?)])
     }
 
     fn shift() -> f64 {

@@ -16,6 +16,11 @@ pub const MAX_AXIS_POINTS: usize = 14;
 pub const REFINE_FRACTION: f64 = 0.025;
 pub const REFINE_FLOOR: f64 = 1.0 * PS;
 
+/// The specification's bound on a written value against a direct run: 5 %
+/// or 2 ps, whichever is larger.
+pub const ARC_BOUND_FRACTION: f64 = 0.05;
+pub const ARC_BOUND_FLOOR: f64 = 2.0 * PS;
+
 /// Whether an interpolated value misses a simulated one by more than the
 /// refinement tolerance.
 pub fn misses(interpolated: f64, simulated: f64) -> bool {

@@ -115,22 +115,30 @@ pub fn characterize_cell(setup: &Setup, cell: &Cell, lef_text: &str, part: Optio
 
     let leakage_by_state: BTreeMap<String, f64> = leakage.iter().cloned().collect();
     let mut arcs = Vec::new();
-    let mut constraints = Vec::new();
+    let mut checks = Vec::new();
     for arc in cell.arcs.iter().filter(|arc| part.is_none_or(|p| p.arcs.contains(arc))) {
         if DELAY_KINDS.contains(&arc.kind.as_str()) {
             arcs.push(characterize_arc(setup, cell, &ports, arc, &leakage_by_state, None)?);
             lap(format!("{} {} to {}", arc.kind, arc.related, arc.pin), &mut steps);
         } else {
-            constraints.push(constraint::characterize_check(setup, cell, &ports, arc)?);
-            lap(format!("{} of {} to {}", arc.kind, arc.pin, arc.related), &mut steps);
+            checks.push(arc);
         }
     }
+
+    // every check table of the cell is refined in the same rounds
+    let (constraints, check_grids) = if checks.is_empty() {
+        (Vec::new(), Vec::new())
+    } else {
+        let refined = constraint::characterize_checks(setup, cell, &ports, &checks)?;
+        lap(format!("{} timing checks", checks.len()), &mut steps);
+        refined
+    };
     let mut pin_power = Vec::new();
     for rows in cell.power.iter().filter(|_| part.is_none()) {
         pin_power.push(power::characterize_pin_power(setup, cell, &ports, rows, &leakage_by_state)?);
         lap(format!("energy of {} with the outputs holding", rows.pin), &mut steps);
     }
-    Ok(CellModel { cell: cell.clone(), area, ports, pin_caps, transition_caps, receiver_caps, leakage, arcs, constraints, pin_power, max_transition: LAST_SLEW, steps })
+    Ok(CellModel { cell: cell.clone(), area, ports, pin_caps, transition_caps, receiver_caps, leakage, arcs, constraints, check_grids, pin_power, max_transition: LAST_SLEW, steps })
 }
 
 #[cfg(test)]

@@ -25,6 +25,7 @@ pub fn model_from_liberty(text: &str, cell: &Cell, ports: &[String]) -> Result<C
         pin_power: Vec::new(),
         max_transition: max_transition(text, cell)?,
         steps: Vec::new(),
+            check_grids: Vec::new(),
     };
     complete_from_liberty(empty, text)
 }
@@ -264,6 +265,7 @@ mod tests {
                 ("D".to_string(), ReceiverCaps { rise: (1.8 * FF, 2.2 * FF), fall: (1.7 * FF, 2.3 * FF) }),
             ]),
             steps: Vec::new(),
+            check_grids: Vec::new(),
             leakage: vec![("!CLK&!D&!Q".into(), 3.125 * NW), ("!CLK&D&Q".into(), 4.7 * NW), ("CLK&D&Q".into(), 6.5 * NW)],
             arcs: vec![ArcModel { arc: cell.arcs[0].clone(), rise: Some(edge(1.0)), fall: Some(edge(1.2)), refinement: Refinement::default() }],
             constraints: vec![
@@ -334,6 +336,7 @@ mod tests {
             transition_caps: BTreeMap::new(),
             receiver_caps: BTreeMap::new(),
             steps: Vec::new(),
+            check_grids: Vec::new(),
             leakage: leakage_from_liberty(text, &cell).unwrap(),
             arcs,
             constraints,
