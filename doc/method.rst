@@ -206,13 +206,16 @@ Checks
 
 A check is found by a signed bisection on the offset between the input-threshold crossings of the two
 edges, as Liberty reads it, or on the width of a pulse between its crossings. Every larger offset is
-easier, so a search looks for the smallest offset that passes. It starts from -2 to +2 ns (0 to 2 ns for
-a pulse width), simulates both ends, doubles the window up to 3 times while both ends give the same
-outcome, and then halves the bracket 14 times (0.24 ps for 4 ns). A point that is never bracketed, whose
-low end passes while its high end fails, whose initial phase leaves the output away from its level, or
-whose reference run fails prints a failed line and fails by name. The whole search runs inside one
-ngspice process (``constraint.sp``), so the models load once for a row and a related slew, not once a
-step. The written limit is the passing end of the last bracket.
+easier, so a search looks for the smallest offset that passes. A search on the starting grid simulates
+both ends of -2 to +2 ns (0 to 2 ns for a pulse width). While both ends give the same outcome, the window
+moves past the end that agrees and doubles, up to 3 times, at one run a step. The bracket is then halved
+until it is no wider than 0.24 ps (4 ns halved 14 times). A search between grid points starts instead
+from its interpolated value with a window of 7.8 ps, which may double 12 times and so reach as far. A
+point that is never bracketed, whose low end passes while its high end fails, whose initial phase leaves
+the output away from its level, or whose reference run fails prints a failed line and fails by name.
+The searches of a job run inside one ngspice process (``constraint.sp``), up to six points of one row,
+because loading the kit's models takes about as long as a search. The written limit is the passing end
+of the last bracket.
 
 .. list-table::
    :header-rows: 1
@@ -237,16 +240,35 @@ step. The written limit is the passing end of the last bracket.
    * - pulse width
      - the output reaches its new value and stays within 10 % of VDD of it
 
-Tables are 3 by 3, related slew by constrained slew, on the first, fifth and last base slews (5, 122.5
-and 3000 ps); a pulse width is one axis of related slews. Every output carries 2 fF. A pulse narrower
-than its ramp is cut to a triangle that keeps its width between the crossings, so a search can narrow it
-to nothing. Where two rows fill the same table, the larger limit is kept.
+Every output carries 2 fF. A pulse narrower than its ramp is cut to a triangle that keeps its width
+between the crossings, so a search can narrow it to nothing. Where two rows fill the same table, the
+larger limit is kept. A flop's pulse width therefore has a row for each value that Q takes, because the
+high pulse must pass D to Q and the low pulse must let the master take D, and either can take longer
+when D is 0 than when it is 1.
+
+A table is related slew by constrained slew, and a pulse width has one axis of related slews. It starts
+on the first, fifth and last base slews (5, 122.5 and 3000 ps) and is then refined, because the limits
+bend sharply between about 100 ps and 1 ns of slew and a straight line between those grid slews misses by
+tens of picoseconds. An axis can take 17 slews, the 9 base slews and the geometric means of neighbouring
+ones. Each round searches the slew half way (in that list) between neighbouring slews of an axis, on the
+middle slew of the other axis, and a point whose bilinear value misses its search by more than the
+specification's bound (5 % or 2 ps) adds its slew to the axis. When no such point misses, the centre of
+every grid cell is searched. A centre that misses has the points half way along its cell's edges searched
+as line points in the next round, so that only an axis that bends gains a slew. The table is judged on
+the points between grid points of its last round, the centres among them, which lie off the grid in both
+axes and in the last interval of each. A table whose worst judged point misses the bound fails the cell.
+The check tables of a cell are refined in the same rounds, so that each round keeps the workers busy.
 
 Each check kind and edge is then checked at the middle point of its table by ``ustrip hand-check``,
 in a deck written separately (``constraint_check.sp``, with its own stimulus): the written value 5 ps or
 5 % (whichever is larger) inside the limit must pass, and the same distance outside must fail. Two
 planted faults in the sign-off (a swap of the rise and fall setup tables, a doubled pulse width in the
-built Liberty) must fail that check.
+built Liberty) must fail that check. The same hand check runs the rows of
+``tests/cases/check_points.toml``, each a check, an edge and slews between the starting grid slews. A row
+may add a row of pin states of its own to the cell file's rows of that edge. The written value is read
+there by bilinear interpolation, as a timer reads it, and must pass at the specification's bound inside
+and fail at the same distance outside. A row that misses stands in ``signoff/pending`` as
+``miss:check-point:NAME``, and a listed row that meets the bound fails the hand check.
 
 Mapping and the timed path
 --------------------------

@@ -586,7 +586,6 @@ pub fn check_run(setup: &Setup, cell: &Cell, ports: &[String], arc: &Arc, edge: 
 /// Pending-list prefix of a case row whose written value misses the bound
 pub const POINT_PREFIX: &str = "miss:check-point:";
 
-
 /// The specification's bound on a written check value.
 pub fn bound(value: f64) -> f64 {
     (ARC_BOUND_FRACTION * value.abs()).max(ARC_BOUND_FLOOR)

@@ -398,7 +398,8 @@ enum Phase {
 /// slew to that axis. When no line misses, the centres of every grid cell are
 /// searched. A centre that misses has the points half way along its cell's
 /// edges searched as line points, so that only the axis that bends gains a
-/// slew. A miss that no axis can take stays, and is reported.
+/// slew, and where none of those misses, it adds both of its slews. A miss
+/// that no axis can take stays, and fails the table.
 #[derive(Debug, Clone)]
 pub struct CheckGrid {
     base: Vec<f64>,
@@ -561,24 +562,37 @@ impl CheckGrid {
                 }
             }
 
-            // a centre that misses has its cell's edges searched next
+            // A centre that misses has its cell's edges searched next. Where
+            // they have been and none missed, the bend is in both axes at
+            // once, and the centre adds both of its slews.
             (Phase::Centres, Some(constrained)) => {
                 let mut edges = Vec::new();
+                let mut both = Vec::new();
                 for miss in &missed {
                     let (r, c) = (miss.point.related, miss.point.constrained.unwrap_or(0.0));
                     let related_side = self.related.iter().rposition(|&x| x < r).map(|i| [self.related[i], self.related[i + 1]]);
                     let constrained_side = constrained.iter().rposition(|&x| x < c).map(|j| [constrained[j], constrained[j + 1]]);
                     let (Some(rs), Some(cs)) = (related_side, constrained_side) else { bail!("centre {} lies outside the grid", miss.point.describe()) };
+                    let mut own = Vec::new();
                     if between_slews(&self.base, rs[0], rs[1]).1 {
-                        edges.extend(cs.map(|c| CheckPoint { related: r, constrained: Some(c) }));
+                        own.extend(cs.map(|c| CheckPoint { related: r, constrained: Some(c) }));
                     }
                     if between_slews(&self.base, cs[0], cs[1]).1 {
-                        edges.extend(rs.map(|r| CheckPoint { related: r, constrained: Some(c) }));
+                        own.extend(rs.map(|r| CheckPoint { related: r, constrained: Some(c) }));
+                    }
+                    if own.iter().all(|p| self.limits.contains_key(&p.key())) {
+                        both.push(miss.point);
+                    } else {
+                        edges.extend(own.into_iter().filter(|p| !self.limits.contains_key(&p.key())));
                     }
                 }
-                edges.retain(|p| !self.limits.contains_key(&p.key()));
+                let mut added = false;
+                for point in both {
+                    added |= self.take(point.related, true);
+                    added |= self.take(point.constrained.unwrap_or(0.0), false);
+                }
                 self.judged.extend(judged);
-                if edges.is_empty() {
+                if edges.is_empty() && !added {
                     self.done = true;
                 } else {
                     self.edges.extend(edges);
@@ -827,6 +841,19 @@ mod tests {
         // a plane is exact: only the base grid, the points between it on the middle lines and the centres are searched
         assert_eq!(grid.searched, 9 + 4 + 4);
         assert!(grid.worst().unwrap().bound_ratio().abs() < 1e-9);
+    }
+
+    #[test]
+    fn a_centre_that_misses_off_its_edges_adds_both_slews() {
+        // a bump inside the cell of slow related and fast constrained slews, nothing on its edges
+        let slews = axis_slews();
+        let (r0, r1, c0, c1) = (slews[8] / PS, slews[16] / PS, slews[0] / PS, slews[8] / PS);
+        let bump = move |r: f64, c: f64| {
+            let tent = |x: f64, low: f64, high: f64| ((x - low) / (high - low)).clamp(0.0, 1.0) * ((high - x) / (high - low)).clamp(0.0, 1.0);
+            400.0 * tent(r, r0, r1) * tent(c, c0, c1)
+        };
+        let grid = refined(false, bump);
+        assert!(grid.related.contains(&slews[12]) && grid.constrained.as_ref().unwrap().contains(&slews[4]), "{:?} {:?}", grid.related, grid.constrained);
     }
 
     #[test]
