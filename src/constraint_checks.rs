@@ -3,7 +3,7 @@ use std::fmt::Write as _;
 
 use serde::Deserialize;
 
-use crate::characterize::constraint::{CHECK_LOAD, GLITCH, PUSHOUT, REFERENCE_OFFSET};
+use crate::characterize::constraint::{left_out_key, CHECK_LOAD, GLITCH, PUSHOUT, REFERENCE_OFFSET};
 use crate::cells::{expand_free, Arc, Cell, Edge, State, CONSTRAINT_KINDS};
 use crate::characterize::grid::{ARC_BOUND_FLOOR, ARC_BOUND_FRACTION};
 use crate::characterize::{base_fields, netlist_ports, port_nodes, ramp_time, Setup};
@@ -586,6 +586,9 @@ pub fn check_run(setup: &Setup, cell: &Cell, ports: &[String], arc: &Arc, edge: 
 /// Pending-list prefix of a case row whose written value misses the bound
 pub const POINT_PREFIX: &str = "miss:check-point:";
 
+/// Pending-list prefix of a check table left out of the library
+const TABLE_PREFIX: &str = "miss:check-table:";
+
 /// The specification's bound on a written check value.
 pub fn bound(value: f64) -> f64 {
     (ARC_BOUND_FRACTION * value.abs()).max(ARC_BOUND_FLOOR)
@@ -615,6 +618,8 @@ impl CheckPoint {
 pub struct CheckPoints {
     pub points: Vec<CheckPoint>,
     pub listed: BTreeSet<String>,
+    /// pending keys of check tables left out of the library
+    pub left_out: BTreeSet<String>,
 }
 
 #[derive(Deserialize)]
@@ -660,14 +665,18 @@ impl CheckPoints {
 
         let pending = crate::pending::parse(pending_text).map_err(|e| err!("pending list: {e}"))?;
         let mut listed = BTreeSet::new();
+        let mut left_out = BTreeSet::new();
         for row in pending {
+            if row.key.starts_with(TABLE_PREFIX) {
+                left_out.insert(row.key.clone());
+            }
             let Some(name) = row.key.strip_prefix(POINT_PREFIX) else { continue };
             if !points.iter().any(|p| p.name == name) {
                 bail!("pending list: {} names no check point", row.key);
             }
             listed.insert(name.to_string());
         }
-        Ok(CheckPoints { points, listed })
+        Ok(CheckPoints { points, listed, left_out })
     }
 }
 
@@ -849,8 +858,18 @@ pub fn hand_check_constraints(setup: &Setup, cell: &Cell, liberty_text: &str, ca
         for edge in edges_of(arc) {
             let group = group_of(edge);
             let label = format!("{} {} {} from {} {group}", cell.name, arc.kind, arc.pin, arc.related);
+            let key = left_out_key(&cell.name, arc, edge);
+            let listed = cases.left_out.contains(&key);
             let table = match constraint_table(liberty_text, &cell.name, &arc.pin, &arc.related, &arc.kind, group) {
+                Ok(_) if listed => {
+                    results.push(Err(err!("{label}: the table is written, so {key} must leave the pending list")));
+                    continue;
+                }
                 Ok(table) => table,
+                Err(_) if listed => {
+                    results.push(Ok(format!("{label}: left out of the library, as {key} lists\n")));
+                    continue;
+                }
                 Err(e) => {
                     results.push(Err(e));
                     continue;
@@ -879,6 +898,15 @@ pub fn hand_check_constraints(setup: &Setup, cell: &Cell, liberty_text: &str, ca
         let arc = &case.arc;
         let group = group_of(case.edge);
         let label = format!("check point {}: {} {} {} from {} {group} at {}", case.name, cell.name, arc.kind, arc.pin, arc.related, case.point.describe());
+        let key = left_out_key(&cell.name, arc, case.edge);
+        if cases.left_out.contains(&key) {
+            if cases.listed.contains(&case.name) {
+                results.push(Err(err!("{label}: its table is left out ({key}), so nothing is judged and {} must leave the pending list", case.key())));
+            } else {
+                results.push(Ok(format!("{label}: not judged, as its table is left out ({key})\n")));
+            }
+            continue;
+        }
         let run = constraint_table(liberty_text, &cell.name, &arc.pin, &arc.related, &arc.kind, group)
             .and_then(|table| value_at(&table, case.point))
             .and_then(|value| {
@@ -1248,6 +1276,18 @@ mod tests {
         let error = CheckPoints::read(HOLD_POINT, "miss:check-point:pulse  misses\n", cell_file).unwrap_err().0;
         assert!(error.contains("miss:check-point:pulse names no check point"), "{error}");
         assert!(CheckPoints::read(HOLD_POINT, "miss:check-point:hold\n", cell_file).is_err());
+    }
+
+    #[test]
+    fn left_out_tables_are_read_from_the_pending_list() {
+        let pending = "miss:check-table:sky130_fd_sc_hd__dfrtp_4/recovery_rising/RESET_B/rise  misses\nmiss:check-point:hold  misses\n";
+        let read = CheckPoints::read(HOLD_POINT, pending, cell_file).unwrap();
+        assert_eq!(read.left_out.len(), 1);
+        let cell = Cell::parse(&cell_file("sky130_fd_sc_hd__dfrtp_4").unwrap()).unwrap();
+        let recovery = cell.arcs.iter().find(|a| a.kind == "recovery_rising").unwrap();
+        assert!(read.left_out.contains(&left_out_key(&cell.name, recovery, Edge::Rise)));
+        assert!(!read.left_out.contains(&left_out_key(&cell.name, recovery, Edge::Fall)));
+        assert!(read.listed.contains("hold"));
     }
 
     #[test]

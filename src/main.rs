@@ -358,6 +358,7 @@ fn characterize_command(corner_name: &str, cell_names: &[String], sample_path: O
     let mut arc_rows = Vec::new();
     let mut miss_rows = Vec::new();
     let mut check_rows = Vec::new();
+    let mut left_out = Vec::new();
     let mut step_rows = Vec::new();
     let mut over = Vec::new();
     let mut capacitance_rows = Vec::new();
@@ -413,6 +414,9 @@ fn characterize_command(corner_name: &str, cell_names: &[String], sample_path: O
                         capacitance_rows.push(format!("| {} | {pin} | {} |", cell.name, cells.join(" | ")));
                     }
                 }
+                for grid in model.check_grids.iter().filter(|g| g.left_out) {
+                    left_out.push(ustrip::characterize::constraint::left_out_key(&cell.name, &grid.arc, grid.edge));
+                }
                 for grid in &model.check_grids {
                     let worst = match &grid.worst {
                         Some(worst) => format!(
@@ -424,6 +428,7 @@ fn characterize_command(corner_name: &str, cell_names: &[String], sample_path: O
                         ),
                         None => "none judged".to_string(),
                     };
+                    let worst = if grid.left_out { format!("{worst}, left out") } else { worst };
                     check_rows.push(format!(
                         "| {} {} | {} by {} | {} | {} | {} | {worst} |",
                         cell.name,
@@ -459,7 +464,11 @@ fn characterize_command(corner_name: &str, cell_names: &[String], sample_path: O
                 }
                 let merged = if matches!(source, Source::Part(_)) { complete_from_liberty(model, &committed) } else { Ok(model) };
                 match merged {
-                    Ok(model) => models.push(model),
+                    Ok(mut model) => {
+                        // a check whose tables were both left out is not written
+                        model.constraints.retain(|c| c.rise.is_some() || c.fall.is_some());
+                        models.push(model)
+                    }
                     Err(e) => {
                         eprintln!("error: {e}");
                         failed.push(cell.name.clone());
@@ -563,11 +572,29 @@ fn characterize_command(corner_name: &str, cell_names: &[String], sample_path: O
         ));
     }
     report.push_str(&sample_note);
+    if !left_out.is_empty() {
+        report.push_str(&format!(
+            "\nThese check tables miss the specification's bound at a point between grid points that no axis can take, \
+             and are left out of the library: {}.\n",
+            left_out.join(", ")
+        ));
+    }
     if !failed.is_empty() {
         report.push_str(&format!("\nFailed and left out of the library: {}.\n", failed.join(", ")));
     }
     std::fs::create_dir_all("build/reports")?;
     std::fs::write(format!("build/reports/characterize_{corner_name}.md"), report)?;
+
+    // a table left out must stand in the pending list
+    let pending = std::fs::read_to_string("signoff/pending").map_err(|e| err!("can't read signoff/pending: {e}"))?;
+    let listed: Vec<String> = ustrip::pending::parse(&pending)?.into_iter().map(|row| row.key).collect();
+    for key in &left_out {
+        eprintln!("left out of the library: {key}{}", if listed.contains(key) { ", listed in signoff/pending" } else { "" });
+    }
+    let unlisted: Vec<&String> = left_out.iter().filter(|key| !listed.contains(key)).collect();
+    if !unlisted.is_empty() {
+        failed.push(format!("check tables left out and not listed in signoff/pending ({})", unlisted.iter().map(|k| k.as_str()).collect::<Vec<_>>().join(", ")));
+    }
 
     if failed.is_empty() { Ok(()) } else { Err(err!("characterisation failed for {}", failed.join(", "))) }
 }

@@ -647,6 +647,8 @@ pub struct CheckReport {
     pub judged: usize,
     pub remaining: Vec<Judged>,
     pub worst: Option<Judged>,
+    /// the worst judged point misses the bound, so the table is not written
+    pub left_out: bool,
 }
 
 impl CheckReport {
@@ -726,11 +728,13 @@ pub fn characterize_checks(setup: &Setup, cell: &Cell, ports: &[String], arcs: &
         }
     }
 
-    // tables and their reports
+    // tables and their reports; a table whose worst judged point misses the
+    // bound is left out, and its check keeps a place with that edge empty
     let mut models: Vec<ConstraintModel> = Vec::new();
     let mut reports = Vec::new();
     for run in &runs {
         let table = run.grid.table()?;
+        let worst = run.grid.worst();
         let report = CheckReport {
             arc: run.arc.clone(),
             edge: run.edge,
@@ -739,19 +743,20 @@ pub fn characterize_checks(setup: &Setup, cell: &Cell, ports: &[String], arcs: &
             searched: run.grid.searched,
             judged: run.grid.judged.len(),
             remaining: run.grid.remaining(),
-            worst: run.grid.worst(),
+            worst,
+            left_out: misses_bound(worst),
         };
         eprintln!(
-            "note: {} {}: {} by {} after {} rounds, {} points searched, worst between points {}",
+            "note: {} {}: {} by {} after {} rounds, {} points searched, worst between points {}{}",
             cell.name,
             report.table_name(),
             report.axes.0,
             report.axes.1,
             report.rounds,
             report.searched,
-            report.worst.map_or("none".to_string(), |w| format!("{:+.2} of the bound at {}", w.bound_ratio(), w.point.describe()))
+            report.worst.map_or("none".to_string(), |w| format!("{:+.2} of the bound at {}", w.bound_ratio(), w.point.describe())),
+            if report.left_out { ", so the table is left out" } else { "" }
         );
-        reports.push(report);
         let position = match models.iter().position(|m| m.arc == *run.arc) {
             Some(position) => position,
             None => {
@@ -759,35 +764,24 @@ pub fn characterize_checks(setup: &Setup, cell: &Cell, ports: &[String], arcs: &
                 models.len() - 1
             }
         };
+        let kept = (!report.left_out).then_some(table);
         match run.edge {
-            Edge::Rise => models[position].rise = Some(table),
-            Edge::Fall => models[position].fall = Some(table),
+            Edge::Rise => models[position].rise = kept,
+            Edge::Fall => models[position].fall = kept,
         }
+        reports.push(report);
     }
-    check_bound(&cell.name, &reports)?;
     Ok((models, reports))
 }
 
-/// Fails where a refined table's worst judged point misses the
-/// specification's bound, naming each such table.
-pub fn check_bound(cell: &str, reports: &[CheckReport]) -> Result<()> {
-    let mut over = Vec::new();
-    for report in reports {
-        if let Some(worst) = report.worst.filter(|w| w.bound_ratio().abs() > 1.0) {
-            over.push(format!(
-                "{cell} {} at {}: written {:.2} ps, searched {:.2} ps, {:+.2} of the bound",
-                report.table_name(),
-                worst.point.describe(),
-                worst.interpolated / PS,
-                worst.searched / PS,
-                worst.bound_ratio()
-            ));
-        }
-    }
-    if !over.is_empty() {
-        bail!("check tables miss the specification's bound between grid points with full axes: {}", over.join("; "));
-    }
-    Ok(())
+/// Whether a table's worst judged point misses the specification's bound.
+pub fn misses_bound(worst: Option<Judged>) -> bool {
+    worst.is_some_and(|w| w.bound_ratio().abs() > 1.0)
+}
+
+/// Pending-list key of a check table left out of the library.
+pub fn left_out_key(cell: &str, arc: &Arc, edge: Edge) -> String {
+    format!("miss:check-table:{cell}/{}/{}/{}", arc.kind, arc.pin, word(edge))
 }
 
 #[cfg(test)]
@@ -883,22 +877,14 @@ mod tests {
         let remaining = grid.remaining();
         assert_eq!(remaining.len(), 1, "{remaining:?}");
         assert!((remaining[0].point.related - (slews[12] * slews[13]).sqrt()).abs() < 1e-18);
-        let report = CheckReport {
-            arc: Cell::parse(include_str!("../../cells/sky130_fd_sc_hd__dfrtp_4.toml")).unwrap().arcs[6].clone(),
-            edge: Edge::Rise,
-            axes: (grid.related.len(), 1),
-            rounds: grid.rounds,
-            searched: grid.searched,
-            judged: grid.judged.len(),
-            remaining,
-            worst: grid.worst(),
-        };
-        let error = check_bound("dfrtp_4", &[report.clone()]).unwrap_err().0;
-        assert!(error.contains("min_pulse_width of CLK to CLK rise_constraint"), "{error}");
-        let tame = CheckReport { worst: Some(Judged { point: CheckPoint { related: 700.0 * PS, constrained: None }, interpolated: 21.9 * PS, searched: 20.0 * PS }), ..report };
-        assert!(check_bound("dfrtp_4", &[tame.clone()]).is_ok());
-        let past = CheckReport { worst: Some(Judged { interpolated: 18.0 * PS - 1e-15, ..tame.worst.unwrap() }), ..tame };
-        assert!(check_bound("dfrtp_4", &[past]).is_err());
+        assert!(misses_bound(grid.worst()));
+        let tame = Judged { point: CheckPoint { related: 700.0 * PS, constrained: None }, interpolated: 21.9 * PS, searched: 20.0 * PS };
+        assert!(!misses_bound(Some(tame)));
+        assert!(misses_bound(Some(Judged { interpolated: 18.0 * PS - 1e-15, ..tame })));
+        assert!(misses_bound(Some(Judged { interpolated: 22.0 * PS + 1e-15, ..tame })));
+        assert!(!misses_bound(None));
+        let arc = &Cell::parse(include_str!("../../cells/sky130_fd_sc_hd__dfrtp_4.toml")).unwrap().arcs[4];
+        assert_eq!(left_out_key("sky130_fd_sc_hd__dfrtp_4", arc, Edge::Rise), "miss:check-table:sky130_fd_sc_hd__dfrtp_4/recovery_rising/RESET_B/rise");
     }
 
     #[test]
