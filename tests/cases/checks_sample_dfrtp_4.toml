@@ -1,7 +1,12 @@
-# Every table of dfrtp_4 characterised afresh, every other cell read from the library of the run over the
-# check tables (tests/cases/checks_sample.toml), which left dfrtp_4 out when one of its tables failed the cell
-committed = "build/lib/checks/ustrip_tt.lib"
+# The timing checks of dfrtp_4 characterised afresh, every other table read from the committed library; the
+# run over every check (tests/cases/checks_sample.toml) left dfrtp_4 out when one of its tables failed the cell
+committed = "lib/tt/ustrip_tt.lib"
 
 [[cell]]
 name = "sky130_fd_sc_hd__dfrtp_4"
-every_table = true
+arcs = [ { kind = "setup_rising", related = "CLK", pin = "D" },
+         { kind = "hold_rising", related = "CLK", pin = "D" },
+         { kind = "recovery_rising", related = "CLK", pin = "RESET_B" },
+         { kind = "removal_rising", related = "CLK", pin = "RESET_B" },
+         { kind = "min_pulse_width", related = "CLK", pin = "CLK" },
+         { kind = "min_pulse_width", related = "RESET_B", pin = "RESET_B" } ]
