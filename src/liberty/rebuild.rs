@@ -1,6 +1,6 @@
 // Cell models read back from a Liberty that we wrote
 
-use std::collections::BTreeMap;
+use std::collections::{BTreeMap, BTreeSet};
 
 use crate::cells::{when_of, Arc, Cell, Edge, DELAY_KINDS};
 use crate::model::{ArcModel, CellModel, ConstraintModel, ConstraintTable, EdgeTables, PinPower, ReceiverCaps, Refinement};
@@ -12,6 +12,12 @@ use super::{cell_area, constraint_table, delay_table, energy_table, leakage_valu
 /// The whole model of a cell, read back from a Liberty that we wrote. Its
 /// arcs carry no refinement figures, because the Liberty holds none.
 pub fn model_from_liberty(text: &str, cell: &Cell, ports: &[String]) -> Result<CellModel> {
+    model_leaving_out(text, cell, ports, &BTreeSet::new())
+}
+
+/// As `model_from_liberty`, where the check tables whose pending keys
+/// `left_out` holds were left out of the Liberty and are not read.
+pub fn model_leaving_out(text: &str, cell: &Cell, ports: &[String], left_out: &BTreeSet<String>) -> Result<CellModel> {
     let empty = CellModel {
         cell: cell.clone(),
         area: cell_area(text, &cell.name)?,
@@ -25,9 +31,9 @@ pub fn model_from_liberty(text: &str, cell: &Cell, ports: &[String]) -> Result<C
         pin_power: Vec::new(),
         max_transition: max_transition(text, cell)?,
         steps: Vec::new(),
-            check_grids: Vec::new(),
+        check_grids: Vec::new(),
     };
-    complete_from_liberty(empty, text)
+    complete_leaving_out(empty, text, left_out)
 }
 
 /// A model of part of a cell, completed from a Liberty. Every arc, check,
@@ -36,6 +42,13 @@ pub fn model_from_liberty(text: &str, cell: &Cell, ports: &[String]) -> Result<C
 /// result keeps the cell file's order, so that it writes as a full run
 /// would.
 pub fn complete_from_liberty(fresh: CellModel, text: &str) -> Result<CellModel> {
+    complete_leaving_out(fresh, text, &BTreeSet::new())
+}
+
+/// As `complete_from_liberty`, where the check tables whose pending keys
+/// `left_out` holds were left out of the Liberty and are not read. A check
+/// left with neither table is dropped.
+pub fn complete_leaving_out(fresh: CellModel, text: &str, left_out: &BTreeSet<String>) -> Result<CellModel> {
     let cell = &fresh.cell;
     check_identities(cell)?;
     for arc in fresh.arcs.iter().map(|a| &a.arc).chain(fresh.constraints.iter().map(|c| &c.arc)) {
@@ -56,7 +69,7 @@ pub fn complete_from_liberty(fresh: CellModel, text: &str) -> Result<CellModel> 
         } else {
             match fresh.constraints.iter().find(|c| c.arc.same_place(arc)) {
                 Some(model) => constraints.push(model.clone()),
-                None => constraints.push(read_check(text, cell, arc)?),
+                None => constraints.push(read_check(text, cell, arc, left_out)?),
             }
         }
     }
@@ -103,6 +116,7 @@ pub fn complete_from_liberty(fresh: CellModel, text: &str) -> Result<CellModel> 
         receiver_caps.insert(pin.name.clone(), caps);
     }
 
+    constraints.retain(|c| c.rise.is_some() || c.fall.is_some());
     Ok(CellModel { arcs, constraints, pin_power, leakage, pin_caps, receiver_caps, ..fresh })
 }
 
@@ -198,10 +212,13 @@ fn read_arc(text: &str, cell: &Cell, arc: &Arc) -> Result<ArcModel> {
     Ok(model)
 }
 
-fn read_check(text: &str, cell: &Cell, arc: &Arc) -> Result<ConstraintModel> {
+fn read_check(text: &str, cell: &Cell, arc: &Arc, left_out: &BTreeSet<String>) -> Result<ConstraintModel> {
     let mut model = ConstraintModel { arc: arc.clone(), rise: None, fall: None };
     let pulse = arc.kind == "min_pulse_width";
     for edge in table_edges(cell, arc)? {
+        if left_out.contains(&crate::characterize::constraint::left_out_key(&cell.name, arc, edge)) {
+            continue;
+        }
         let group = if edge == Edge::Rise { "rise_constraint" } else { "fall_constraint" };
         let table = constraint_table(text, &cell.name, &arc.pin, &arc.related, &arc.kind, group)?;
         if pulse != matches!(table, ConstraintTable::One(_)) {
@@ -300,6 +317,28 @@ mod tests {
 
     fn write(models: &[CellModel]) -> String {
         write_library(&corner(), models, "ustrip characterize --corner tt", "test").unwrap()
+    }
+
+    #[test]
+    fn a_listed_check_table_left_out_is_not_read_and_an_unlisted_one_fails() {
+        let mut model = full_model();
+        model.constraints[0].fall = None;
+        let text = write(std::slice::from_ref(&model));
+        let key = crate::characterize::constraint::left_out_key("nokit_dff", &model.cell.arcs[1], Edge::Fall);
+        assert!(model_from_liberty(&text, &model.cell, &ports()).is_err());
+        let read = model_leaving_out(&text, &model.cell, &ports(), &BTreeSet::from([key.clone()])).unwrap();
+        assert!(read.constraints[0].rise.is_some() && read.constraints[0].fall.is_none());
+        assert_same_text(&write(std::slice::from_ref(&read)), &text);
+
+        // with both tables of the check left out, the check is dropped
+        model.constraints[0].rise = None;
+        let models = [CellModel { constraints: model.constraints[1..].to_vec(), ..model.clone() }];
+        let text = write(&models);
+        let rise = crate::characterize::constraint::left_out_key("nokit_dff", &model.cell.arcs[1], Edge::Rise);
+        assert!(model_leaving_out(&text, &model.cell, &ports(), &BTreeSet::from([key.clone()])).is_err());
+        let read = model_leaving_out(&text, &model.cell, &ports(), &BTreeSet::from([key, rise])).unwrap();
+        assert_eq!(read.constraints.len(), 1);
+        assert_eq!(read.constraints[0].arc, model.cell.arcs[2]);
     }
 
     #[test]

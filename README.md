@@ -37,7 +37,7 @@ On a fresh machine of the project's kind, two commands set everything up and run
 |---|---|
 | `scripts/main` | checks the tools, builds, extracts the cells with Magic, characterises every cell file at tt into `build/lib/tt/ustrip_tt.lib`, runs the hand checks of pin capacitance, energy, leakage and checks, maps both test designs with Yosys, reports the clock-gating check, holds the timed path to ngspice, extracts the test wires into `reports/extraction.md`, makes the net hand checks, holds the solver to ngspice into `reports/reduction.md`, runs the full set of stages into `reports/stage.md`, reads the sample's SPEF and SDF back into `reports/read_back.md`, times the full set in OpenSTA into `reports/peer_timing.md`, and runs the sign-off |
 | `scripts/test` | the tests as CI runs them (`.ci/run` calls it): unit tests, extraction, the CI sample below, the hand checks, the review cases, the design mappings, the clock-gating check and the timed path, the test wires, the net hand checks, the solver bench, the SPEF and SDF read-back, the pending-list check and the sign-off (which runs the stage sample and the planted faults), with the time of each step |
-| `ustrip characterize --corner tt --sample signoff/sample.toml` | the CI sample: characterises every table of clkinv_2, the CLK to Q, D setup and D hold tables of dfrtp_4, the GATE setup of dlclkp_2 and the D setup of dlxtp_1 afresh, reads every other table from `lib/tt/ustrip_tt.lib`, and writes the merged library to `build/lib/tt/ustrip_tt.lib` |
+| `ustrip characterize --corner tt --sample signoff/sample.toml` | the CI sample: characterises every table of clkinv_2, the CLK to Q and D hold tables of dfrtp_4, the GATE setup of dlclkp_2 and the D setup of dlxtp_1 afresh, check tables refined between grid points as the full run does, reads every other table from `lib/tt/ustrip_tt.lib`, and writes the merged library to `build/lib/tt/ustrip_tt.lib` |
 | `ustrip review-cases --corner tt` | runs the clock-gate runt and latch setup cases of the review against the written limits; a case that stands in `signoff/pending` is printed as a listed miss |
 | `ustrip wires` | draws every case of `tests/cases/wires.toml`, checks it with Magic's DRC, extracts it with Magic (with the wire and with its cells alone) and with kpex, folds the cells into their pin nodes, compares R and C against kpex, makes the hand checks, and writes the report with its histograms into `build/wires/report` (`--report reports` for the committed one); a net that misses must stand in `signoff/pending`. It writes each net's distributed network to `build/wires/CASE/network.rc` |
 | `ustrip hand-check --net` | the closed forms of the Elmore delay, the moments and pi and the solver, the solver with a receiver that changes capacitance at its threshold against ngspice, the SPEF and SDF of a made-up net of three nodes read back by OpenSTA, and the pi of every 500 and 2000 um straight wire against a line behind its contact stack, on the networks of the last `ustrip wires` |
