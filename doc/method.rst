@@ -254,10 +254,14 @@ ones. Each round searches the slew half way (in that list) between neighbouring 
 middle slew of the other axis, and a point whose bilinear value misses its search by more than the
 specification's bound (5 % or 2 ps) adds its slew to the axis. When no such point misses, the centre of
 every grid cell is searched. A centre that misses has the points half way along its cell's edges searched
-as line points in the next round, so that only an axis that bends gains a slew. The table is judged on
+as line points in the next round, so that only an axis that bends gains a slew. Where none of them
+misses, the bend lies in both axes at once and the centre adds both of its slews. The table is judged on
 the points between grid points of its last round, the centres among them, which lie off the grid in both
-axes and in the last interval of each. A table whose worst judged point misses the bound fails the cell.
-The check tables of a cell are refined in the same rounds, so that each round keeps the workers busy.
+axes and in the last interval of each. The check tables of a cell are refined in the same rounds, so that each round keeps the workers busy.
+A table whose worst judged point misses the bound at slews that no axis can take is left out of the
+library and must stand in ``signoff/pending`` as ``miss:check-table:CELL/KIND/PIN/EDGE``, or the run
+fails. In the committed library the check tables of sdfxtp_1 and edfxtp_1 are still the 3 by 3 tables of
+the full run at d816da3, because their refined run did not fit this release (``signoff/pending``).
 
 Each check kind and edge is then checked at the middle point of its table by ``ustrip hand-check``,
 in a deck written separately (``constraint_check.sp``, with its own stimulus): the written value 5 ps or

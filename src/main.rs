@@ -126,16 +126,6 @@ enum Command {
         clock: String,
     },
     /// Run the review's GCLK runt and latch setup cases and judge them against the written limits
-    /// Write one library of the cell files' cells, each read from the first library given that holds it
-    MergeLibrary {
-        #[arg(long)]
-        corner: String,
-        /// libraries to take cells from, in order of preference
-        #[arg(long = "from", required = true)]
-        sources: Vec<PathBuf>,
-        #[arg(long)]
-        out: PathBuf,
-    },
     ReviewCases {
         #[arg(long)]
         corner: String,
@@ -612,56 +602,6 @@ fn characterize_command(corner_name: &str, cell_names: &[String], sample_path: O
     if failed.is_empty() { Ok(()) } else { Err(err!("characterisation failed for {}", failed.join(", "))) }
 }
 
-/// The cells of every cell file, each read back from the first of `sources`
-/// that holds it and written into one library, so that two runs over
-/// different cells give one library without a third simulation.
-fn merge_library_command(corner_name: &str, sources: &[PathBuf], out: &Path) -> Result<()> {
-    let corner = load_corner(corner_name)?;
-    let runner = Runner::new(Path::new("build/runs/merge"));
-    let setup = Setup { corner: &corner, netlists: absolute("build/extracted")?, decks: PathBuf::from("decks"), runner: &runner };
-    let pending = std::fs::read_to_string("signoff/pending").map_err(|e| err!("can't read signoff/pending: {e}"))?;
-    let left_out = ustrip::pending::parse(&pending)?.into_iter().map(|row| row.key).filter(|key| key.starts_with("miss:check-table:")).collect();
-    let mut libraries = Vec::new();
-    for path in sources {
-        let text = committed_library(path, corner_name)?;
-        let held = mapping::liberty_cells(&text).map_err(|e| err!("{}: {e}", path.display()))?;
-        libraries.push((path, text, held));
-    }
-
-    let mut models = Vec::new();
-    let mut taken: Vec<String> = Vec::new();
-    for file in cell_files(&[])? {
-        let cell = Cell::load(&file)?;
-        let Some((path, text, _)) = libraries.iter().find(|(_, _, held)| held.contains(&cell.name)) else {
-            return Err(err!("no library given holds {}", cell.name));
-        };
-        let ports = characterize::netlist_ports(&setup, &cell)?;
-        models.push(model_leaving_out(text, &cell, &ports, &left_out).map_err(|e| err!("{}: {e}", path.display()))?);
-        taken.push(format!("{} from {}", cell.name, path.display()));
-    }
-    let command = format!(
-        "ustrip merge-library --corner {corner_name}{} --out {}",
-        sources.iter().map(|s| format!(" --from {}", s.display())).collect::<String>(),
-        out.display()
-    );
-    let headers: Vec<String> = libraries
-        .iter()
-        .map(|(path, text, _)| {
-            let first = text.lines().next().unwrap_or("");
-            let inner = first.trim().trim_start_matches("/*").trim_end_matches("*/").trim();
-            format!("{}: {inner}", path.display())
-        })
-        .collect();
-    let note = format!("Cells read back from the libraries of earlier runs: {}. Their headers said: {}", taken.join(", "), headers.join(" "));
-    let text = liberty::writer::write_library(&corner, &models, &command, &note)?;
-    if let Some(folder) = out.parent() {
-        std::fs::create_dir_all(folder)?;
-    }
-    std::fs::write(out, text)?;
-    eprintln!("wrote {} with {} cells", out.display(), models.len());
-    Ok(())
-}
-
 const HAND_CHECKS: &[&str] = &["capacitance", "energy", "leakage", "constraints"];
 
 fn hand_check(corner_name: &str, cell_name: &str, checks: &[String]) -> Result<()> {
@@ -1130,7 +1070,6 @@ fn main() -> ExitCode {
         Command::PathCheck { corner, liberty, top, clock } => path_check_command(&corner, &liberty, &top, &clock),
         Command::GatingCheck { liberty, top, clock } => gating_check_command(&liberty, &top, &clock),
         Command::ReviewCases { corner, liberty } => review_cases_command(&corner, &liberty),
-        Command::MergeLibrary { corner, sources, out } => merge_library_command(&corner, &sources, &out),
         Command::SolverSpeed => solver_speed_command(),
         Command::SolverBench { corner, liberty, report } => solver_bench_command(&corner, &liberty, report.as_deref()),
         Command::StageBench { corner, full, report, liberty, gate } => stage_bench_command(&corner, full, report.as_deref(), &liberty, gate),

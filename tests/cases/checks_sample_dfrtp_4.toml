@@ -1,5 +1,4 @@
-# The timing checks of dfrtp_4 characterised afresh, every other table read from the committed library; the
-# run over every check (tests/cases/checks_sample.toml) left dfrtp_4 out when one of its tables failed the cell
+# The timing checks of dfrtp_4 characterised afresh, every other table read from the committed library
 committed = "lib/tt/ustrip_tt.lib"
 
 [[cell]]
