@@ -705,8 +705,17 @@ pub fn characterize_checks(setup: &Setup, cell: &Cell, ports: &[String], arcs: &
                 }
             }
         }
+        // A table can have nothing left to search and still be unfinished:
+        // the centres of a grid whose edges were just searched are judged
+        // again without a new run.
         if jobs.is_empty() {
-            break;
+            if runs.iter().all(|r| r.grid.done) {
+                break;
+            }
+            for run in runs.iter_mut().filter(|r| !r.grid.done) {
+                run.grid.advance().map_err(|e| err!("{} {} of {}: {e}", cell.name, run.arc.kind, run.arc.pin))?;
+            }
+            continue;
         }
 
         let outputs = setup.runner.run(&jobs);

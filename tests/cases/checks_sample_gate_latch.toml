@@ -1,6 +1,12 @@
-# The timing checks of the clock gate and the latch characterised afresh, every other table read from the
-# library of the dfrtp_4 check run (tests/cases/checks_sample_dfrtp_4.toml), copied to the path below
+# The timing checks of the clock gate and the latch, and dfrtp_4's D setup again, characterised afresh,
+# every other table read from the library of the dfrtp_4 check run (tests/cases/checks_sample_dfrtp_4.toml),
+# copied to the path below. That run stopped refining dfrtp_4's D setup fall table before judging the
+# centres of its last grid.
 committed = "build/lib/checks-dfrtp_4/ustrip_tt.lib"
+
+[[cell]]
+name = "sky130_fd_sc_hd__dfrtp_4"
+arcs = [ { kind = "setup_rising", related = "CLK", pin = "D" } ]
 
 [[cell]]
 name = "sky130_fd_sc_hd__dlclkp_2"
