@@ -121,7 +121,7 @@ is not built yet names its pending row in ``signoff/pending``.
        passes, just outside fails. Pulse width the same.
      - ``ustrip hand-check``: pin capacitance against a separately written pulse deck (3 %, unit test
        ``swapped_edges_and_a_factor_of_two_fail``); every dfrtp_4 check kind and edge against
-       ``constraint_check.sp`` in CI. The sign-off's faults ``setup_tables_swapped`` and
+       ``constraint_check.sp`` in CI. The sign-off's faults ``hold_tables_swapped`` and
        ``pulse_width_doubled`` must fail that check. At the middle point the check can see a swap of
        two tables only where they differ by more than twice its margin, and says so where they don't.
        The same check runs on every kind and edge of sdfxtp_1, edfxtp_1, dlxtp_1 and dlclkp_2.

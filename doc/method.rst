@@ -260,13 +260,14 @@ the points between grid points of its last round, the centres among them, which 
 axes and in the last interval of each. The check tables of a cell are refined in the same rounds, so that each round keeps the workers busy.
 A table whose worst judged point misses the bound at slews that no axis can take is left out of the
 library and must stand in ``signoff/pending`` as ``miss:check-table:CELL/KIND/PIN/EDGE``, or the run
-fails. In the committed library the check tables of sdfxtp_1 and edfxtp_1 are still the 3 by 3 tables of
-the full run at d816da3, because their refined run did not fit this release (``signoff/pending``).
+fails. Two tables of dfrtp_4 are left out so (its D setup fall and its RESET_B recovery). In the
+committed library the check tables of sdfxtp_1 and edfxtp_1 are still the 3 by 3 tables of the full run at
+d816da3, because their refined run did not fit this release (``signoff/pending``).
 
 Each check kind and edge is then checked at the middle point of its table by ``ustrip hand-check``,
 in a deck written separately (``constraint_check.sp``, with its own stimulus): the written value 5 ps or
 5 % (whichever is larger) inside the limit must pass, and the same distance outside must fail. Two
-planted faults in the sign-off (a swap of the rise and fall setup tables, a doubled pulse width in the
+planted faults in the sign-off (a swap of the rise and fall hold tables, a doubled pulse width in the
 built Liberty) must fail that check. The same hand check runs the rows of
 ``tests/cases/check_points.toml``, each a check, an edge and slews between the starting grid slews. A row
 may add a row of pin states of its own to the cell file's rows of that edge. The written value is read

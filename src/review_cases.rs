@@ -458,6 +458,15 @@ pub fn assess_latch(label: &str, limit: f64, reference: &LatchRun, runs: &[Latch
     Ok(Verdict { report, breaks })
 }
 
+/// A case on a table left out of the library is not judged, and may not
+/// stand in the pending list as a miss.
+fn not_judged(check: &Check, key: &str, table: String, pending: &[Row]) -> Result<String> {
+    if pending.iter().any(|row| row.key == key) {
+        bail!("{}: its table is left out ({table}), so nothing is judged and {key} must be removed", check.label());
+    }
+    Ok(format!("{}: not judged, as its table is left out ({table})\n", check.label()))
+}
+
 /// A case whose key stands in the pending list is a listed miss: it is
 /// printed and does not fail, but it fails once it passes, so that the row
 /// is taken out. A case that could not be judged fails either way.
@@ -572,9 +581,18 @@ pub fn review_cases(setup: &Setup, cells: &Path, studies: &Path, liberty_text: &
     let pending = crate::pending::parse(pending_text).map_err(|e| err!("pending list: {e}"))?;
     let corner = setup.corner;
     check_library(liberty_text, &corner.name)?;
-    let setup_limit = GATE_SETUP.limit(liberty_text, &corner.header, RAMP)?;
-    let hold_limit = GATE_HOLD.limit(liberty_text, &corner.header, RAMP)?;
-    let latch_limit = LATCH_SETUP.limit(liberty_text, &corner.header, RAMP)?;
+    // a check table left out of the library is not read, and its case not judged
+    let left_out = |check: &Check| {
+        let edge = if check.group == "rise_constraint" { "rise" } else { "fall" };
+        let key = format!("miss:check-table:{}/{}/{}/{edge}", check.cell, check.timing_type, check.pin);
+        pending.iter().any(|row| row.key == key).then_some(key)
+    };
+    let limit_of = |check: &Check| -> Result<Option<f64>> {
+        if left_out(check).is_some() { Ok(None) } else { check.limit(liberty_text, &corner.header, RAMP).map(Some) }
+    };
+    let setup_limit = limit_of(&GATE_SETUP)?;
+    let hold_limit = limit_of(&GATE_HOLD)?;
+    let latch_limit = limit_of(&LATCH_SETUP)?;
 
     // sweeps of the study decks
     let offsets = read_study(studies, GATE_DECK, "offsets")?;
@@ -602,18 +620,25 @@ pub fn review_cases(setup: &Setup, cells: &Path, studies: &Path, liberty_text: &
     let mut verdicts = Vec::new();
     match runt_output.and_then(|output| read_runt(&output, &offsets)) {
         Ok((setup_side, hold_side)) => {
-            let setup_verdict = assess_runt(&GATE_SETUP.label(), setup_limit, &setup_side, corner.vdd);
-            verdicts.push(listed_outcome(GATE_SETUP_KEY, setup_verdict, &pending));
-            let hold_verdict = assess_runt(&GATE_HOLD.label(), hold_limit, &hold_side, corner.vdd);
-            verdicts.push(listed_outcome(GATE_HOLD_KEY, hold_verdict, &pending));
+            for (check, key, limit, side) in [(&GATE_SETUP, GATE_SETUP_KEY, setup_limit, &setup_side), (&GATE_HOLD, GATE_HOLD_KEY, hold_limit, &hold_side)] {
+                verdicts.push(match limit {
+                    Some(limit) => listed_outcome(key, assess_runt(&check.label(), limit, side, corner.vdd), &pending),
+                    None => not_judged(check, key, left_out(check).unwrap_or_default(), &pending),
+                });
+            }
         }
         Err(e) => verdicts.push(Err(err!("GCLK runt: {e}"))),
     }
-    let latch_verdict = latch_output.and_then(|output| read_latch(&output, &setups)).and_then(|mut runs| {
-        let reference = runs.remove(references[0]);
-        assess_latch(&LATCH_SETUP.label(), latch_limit, &reference, &runs, corner.vdd)
-    });
-    verdicts.push(listed_outcome(LATCH_SETUP_KEY, latch_verdict, &pending));
+    match latch_limit {
+        Some(latch_limit) => {
+            let latch_verdict = latch_output.and_then(|output| read_latch(&output, &setups)).and_then(|mut runs| {
+                let reference = runs.remove(references[0]);
+                assess_latch(&LATCH_SETUP.label(), latch_limit, &reference, &runs, corner.vdd)
+            });
+            verdicts.push(listed_outcome(LATCH_SETUP_KEY, latch_verdict, &pending));
+        }
+        None => verdicts.push(not_judged(&LATCH_SETUP, LATCH_SETUP_KEY, left_out(&LATCH_SETUP).unwrap_or_default(), &pending)),
+    }
 
     let mut failed = Vec::new();
     for verdict in verdicts {
@@ -664,6 +689,11 @@ mod tests {
 
     #[test]
     fn a_listed_miss_is_printed_and_a_listed_pass_fails() {
+        let quiet = not_judged(&GATE_SETUP, GATE_SETUP_KEY, "miss:check-table:x".into(), &[]).unwrap();
+        assert!(quiet.contains("not judged") && quiet.contains("miss:check-table:x"), "{quiet}");
+        let listed = crate::pending::parse("miss:review-gclk-setup  a known miss\n").unwrap();
+        assert!(not_judged(&GATE_SETUP, GATE_SETUP_KEY, "miss:check-table:x".into(), &listed).unwrap_err().0.contains("must be removed"));
+
         let pending = crate::pending::parse("miss:review-gclk-setup  a known miss\n").unwrap();
         let missed = || assess_runt("gate setup", 150.0 * PS, &runt_sweep(0.1801), VDD);
         let kept = || assess_runt("gate setup", 150.0 * PS, &runt_sweep(0.1799), VDD);

@@ -37,7 +37,7 @@ On a fresh machine of the project's kind, two commands set everything up and run
 |---|---|
 | `scripts/main` | checks the tools, builds, extracts the cells with Magic, characterises every cell file at tt into `build/lib/tt/ustrip_tt.lib`, runs the hand checks of pin capacitance, energy, leakage and checks, maps both test designs with Yosys, reports the clock-gating check, holds the timed path to ngspice, extracts the test wires into `reports/extraction.md`, makes the net hand checks, holds the solver to ngspice into `reports/reduction.md`, runs the full set of stages into `reports/stage.md`, reads the sample's SPEF and SDF back into `reports/read_back.md`, times the full set in OpenSTA into `reports/peer_timing.md`, and runs the sign-off |
 | `scripts/test` | the tests as CI runs them (`.ci/run` calls it): unit tests, extraction, the CI sample below, the hand checks, the review cases, the design mappings, the clock-gating check and the timed path, the test wires, the net hand checks, the solver bench, the SPEF and SDF read-back, the pending-list check and the sign-off (which runs the stage sample and the planted faults), with the time of each step |
-| `ustrip characterize --corner tt --sample signoff/sample.toml` | the CI sample: characterises every table of clkinv_2, the CLK to Q and D hold tables of dfrtp_4, the GATE setup of dlclkp_2 and the D setup of dlxtp_1 afresh, check tables refined between grid points as the full run does, reads every other table from `lib/tt/ustrip_tt.lib`, and writes the merged library to `build/lib/tt/ustrip_tt.lib` |
+| `ustrip characterize --corner tt --sample signoff/sample.toml` | the CI sample: characterises every table of clkinv_2, the CLK to Q and D hold tables of dfrtp_4 and the GATE setup of dlclkp_2 afresh, check tables refined between grid points as the check runs do, reads every other table from `lib/tt/ustrip_tt.lib`, and writes the merged library to `build/lib/tt/ustrip_tt.lib` |
 | `ustrip review-cases --corner tt` | runs the clock-gate runt and latch setup cases of the review against the written limits; a case that stands in `signoff/pending` is printed as a listed miss |
 | `ustrip wires` | draws every case of `tests/cases/wires.toml`, checks it with Magic's DRC, extracts it with Magic (with the wire and with its cells alone) and with kpex, folds the cells into their pin nodes, compares R and C against kpex, makes the hand checks, and writes the report with its histograms into `build/wires/report` (`--report reports` for the committed one); a net that misses must stand in `signoff/pending`. It writes each net's distributed network to `build/wires/CASE/network.rc` |
 | `ustrip hand-check --net` | the closed forms of the Elmore delay, the moments and pi and the solver, the solver with a receiver that changes capacitance at its threshold against ngspice, the SPEF and SDF of a made-up net of three nodes read back by OpenSTA, and the pi of every 500 and 2000 um straight wire against a line behind its contact stack, on the networks of the last `ustrip wires` |
@@ -57,9 +57,13 @@ lacks, fails the sample run.
 
 ## Results
 
-These figures come from the full run named in the library's header, and from the hand checks, review
-cases and sign-off run on its library before it was committed. CI repeats the hand checks, the review
-cases and the sign-off on the CI sample's library.
+The committed library comes from three runs, each reading every table it does not characterise from the
+one before. The full run at d816da3 (`reports/characterize.md`) made every table. The check run of
+dfrtp_4 at 9b70d8f (`reports/checks_dfrtp_4.md`) refined dfrtp_4's checks, and the run at 9882209
+(`reports/checks_gate_latch.md`) refined those of dlclkp_2 and dlxtp_1 and dfrtp_4's D setup again. The
+check tables of sdfxtp_1 and edfxtp_1 are still those of the full run (`signoff/pending`). These figures
+come from those runs, and from the hand checks, review cases and sign-off run on the library before it
+was committed. CI repeats the hand checks, the review cases and the sign-off on the CI sample's library.
 
 | figure | result |
 |---|---|
@@ -67,14 +71,16 @@ cases and the sign-off on the CI sample's library.
 | median error against the kit's tables | 5.6 % (the specification's bound is 10 %); constraints 8.5 %, which the sign-off reports and does not judge |
 | timed path of `lfsr7` | data arrival at the capture D pin 661.93 ps in OpenSTA against 655.90 ps in ngspice, +0.92 % (bound 10 %) |
 | `gated_bank` on our library | dlclkp_2, 4 dfrtp_4, edfxtp_1 and dlxtp_1 mapped by Yosys, sdfxtp_1 instantiated; OpenSTA infers one clock-gating setup and one hold check at the gate |
+| refined check tables (`reports/checks_dfrtp_4.md`, `reports/checks_gate_latch.md`) | 19 tables of dfrtp_4, dlclkp_2 and dlxtp_1: 15, of up to 11 by 7 and 10 by 10 slews (64 to 216 searches a two-axis table), are within the specification's bound (5 % or 2 ps) at every judged point between grid points; four miss at slews no axis can take, by 1.34 to 2.32 of the bound, and are left out and listed in `signoff/pending`; sdfxtp_1 and edfxtp_1 keep 3 by 3 tables |
 | one-point checks | every check kind and edge of the five sequential cells passes 5 ps or 5 % inside the written limit and fails the same distance outside |
+| check points between grid slews (`tests/cases/check_points.toml`) | of 16 rows, 9 meet the bound on both sides (dfrtp_4 D hold fall at 800 by 122.5 ps reads 48.45 ps, -13.1 ps before), 4 lie on left-out tables and are not judged, and the 3 rows of sdfxtp_1 miss and stand in `signoff/pending` |
 | review cases | the clock-gate runt on the setup side passes; the hold side between grid points and the latch setup at the case's 5 fF miss by a few ps and stand in `signoff/pending` |
 | hand checks | pin capacitance, internal energy and leakage of all eight cells within their bounds of 3 %, 10 % and 10 % (leakage within -0.4 % to +1.9 %) |
 | test wires, Magic against kpex 0.4.2 (`reports/extraction.md`) | 54 nets, every layout clean in Magic's DRC; R of every sink within 5 % (worst +4.33 %); C of every net within 15 % (worst -11.2 %, a 20 um open wire) |
 | solver against ngspice (`reports/reduction.md`) | 0.080 of the specification's bound (1 % or 0.5 ps) over 2080 delay and slew figures of 54 nets, both edges and five drivers; signoff can't run this bench, so it stands in `signoff/pending` with a `tool:` reason and gates CI through our own step |
 | pi of the distributed networks | every 500 and 2000 um straight wire within 0.27 % of its C of a line behind its contact stack; every net has a pi |
 | wire hand checks | Magic's R within 0.04 % and C within 0.7 % of the kit's rules on six 500 um wires; the fold exact on every net |
-| CPU time of the full run | 9099 s, every cell over the target of 180 s a cell, sdfxtp_1 2445 s and dfrtp_4 2739 s (`reports/characterize.md`) |
+| CPU time of the runs | the full run at d816da3 9099 s, every cell over the target of 180 s a cell, sdfxtp_1 2445 s and dfrtp_4 2739 s (`reports/characterize.md`); the refined checks of dfrtp_4 7555 s (`reports/checks_dfrtp_4.md`), and of dlclkp_2, dlxtp_1 and dfrtp_4's D setup again 7522 s (`reports/checks_gate_latch.md`) |
 | Ceff and the fitted ramp (`ustrip hand-check --net` at 68ede04) | Ceff of a pure capacitance and of a pi with no resistance exact, of a pi of 80 fF, 1.5 kohm and 390 fF within 2e-6 of the charge our solver delivers; the fitted ramp into 47 fF within 1.1e-5 of the table's delay and slew, both edges of clkinv_2 |
 | stage and driver pin against ngspice, CI sample (`ustrip stage-bench`) | 130 stages of 11 arcs on 8 nets: 17 miss and stand in `signoff/pending` with their figures; the other 113 give `stage` 0.942 and `driver_pin` 0.901 of the specification's bound (5 % or 2 ps); the sign-off runs this bench and its three planted faults |
 | SPEF and SDF read back by OpenSTA, CI sample (`ustrip read-back`, `reports/read_back.md`) | both sessions read with no warning; the SDF arrivals of 785 driver pins and sinks within 0.0009 ps of ours (`sdf_arrival` 0.009 of the 0.1 ps tolerance); OpenSTA's wire delays from our SPEF against our solver's at 593 sinks, `spef_wire` 0.733 of 25 % or 1 ps; the 62 sinks behind dlxtp_1 D to Q are not judged, as OpenSTA gives them no wire delay (`signoff/pending`); the kilo-ohm SPEF fault fails 498 of them |
