@@ -3,7 +3,7 @@ use std::fmt::Write as _;
 
 use serde::Deserialize;
 
-use crate::characterize::constraint::{left_out_key, CHECK_LOAD, GLITCH, PUSHOUT, REFERENCE_OFFSET};
+use crate::characterize::constraint::{left_out_key, CHECK_LOAD, GLITCH, LEFT_OUT_PREFIX, PUSHOUT, REFERENCE_OFFSET};
 use crate::cells::{expand_free, Arc, Cell, Edge, State, CONSTRAINT_KINDS};
 use crate::characterize::grid::{ARC_BOUND_FLOOR, ARC_BOUND_FRACTION};
 use crate::characterize::{base_fields, netlist_ports, port_nodes, ramp_time, Setup};
@@ -586,9 +586,6 @@ pub fn check_run(setup: &Setup, cell: &Cell, ports: &[String], arc: &Arc, edge: 
 /// Pending-list prefix of a case row whose written value misses the bound
 pub const POINT_PREFIX: &str = "miss:check-point:";
 
-/// Pending-list prefix of a check table left out of the library
-const TABLE_PREFIX: &str = "miss:check-table:";
-
 /// The specification's bound on a written check value.
 pub fn bound(value: f64) -> f64 {
     (ARC_BOUND_FRACTION * value.abs()).max(ARC_BOUND_FLOOR)
@@ -667,7 +664,7 @@ impl CheckPoints {
         let mut listed = BTreeSet::new();
         let mut left_out = BTreeSet::new();
         for row in pending {
-            if row.key.starts_with(TABLE_PREFIX) {
+            if row.key.starts_with(LEFT_OUT_PREFIX) {
                 left_out.insert(row.key.clone());
             }
             let Some(name) = row.key.strip_prefix(POINT_PREFIX) else { continue };

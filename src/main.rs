@@ -355,7 +355,7 @@ fn characterize_command(corner_name: &str, cell_names: &[String], sample_path: O
     // check tables left out of the committed library, which it does not hold
     let pending = std::fs::read_to_string("signoff/pending").map_err(|e| err!("can't read signoff/pending: {e}"))?;
     let listed: Vec<String> = ustrip::pending::parse(&pending)?.into_iter().map(|row| row.key).collect();
-    let listed_tables: std::collections::BTreeSet<String> = listed.iter().filter(|key| key.starts_with("miss:check-table:")).cloned().collect();
+    let listed_tables: std::collections::BTreeSet<String> = listed.iter().filter(|key| key.starts_with(ustrip::characterize::constraint::LEFT_OUT_PREFIX)).cloned().collect();
 
     let mut models: Vec<CellModel> = Vec::new();
     let mut failed = Vec::new();
@@ -542,8 +542,9 @@ fn characterize_command(corner_name: &str, cell_names: &[String], sample_path: O
         report.push_str(&format!(
             "\nA check table is related by constrained slew after refinement (a pulse width has one axis). \
              Searched points are every search of the table, grid and between, and judged points those \
-             between grid points that the final table was held to: the midpoints along each axis on every \
-             grid line and the centres of the grid cells. The worst is the judged point furthest from its \
+             between grid points that the final table was held to: the points half way between neighbouring \
+             slews on the middle slew of the other axis and on the edges of missed centres, and the centres \
+             of the grid cells. The worst is the judged point furthest from its \
              searched limit, as a share of the specification's bound (5 % or 2 ps), positive where the table \
              asks for more than the cell needs.\n\n\
              | table | grid | searched points | rounds | judged points | worst |\n|---|---|---|---|---|---|\n{}\n",

@@ -583,8 +583,8 @@ pub fn review_cases(setup: &Setup, cells: &Path, studies: &Path, liberty_text: &
     check_library(liberty_text, &corner.name)?;
     // a check table left out of the library is not read, and its case not judged
     let left_out = |check: &Check| {
-        let edge = if check.group == "rise_constraint" { "rise" } else { "fall" };
-        let key = format!("miss:check-table:{}/{}/{}/{edge}", check.cell, check.timing_type, check.pin);
+        let edge = if check.group == "rise_constraint" { Edge::Rise } else { Edge::Fall };
+        let key = crate::characterize::constraint::table_key(check.cell, check.timing_type, check.pin, edge);
         pending.iter().any(|row| row.key == key).then_some(key)
     };
     let limit_of = |check: &Check| -> Result<Option<f64>> {

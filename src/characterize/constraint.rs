@@ -788,9 +788,17 @@ pub fn misses_bound(worst: Option<Judged>) -> bool {
     worst.is_some_and(|w| w.bound_ratio().abs() > 1.0)
 }
 
+/// Pending-list prefix of a check table left out of the library
+pub const LEFT_OUT_PREFIX: &str = "miss:check-table:";
+
 /// Pending-list key of a check table left out of the library.
 pub fn left_out_key(cell: &str, arc: &Arc, edge: Edge) -> String {
-    format!("miss:check-table:{cell}/{}/{}/{}", arc.kind, arc.pin, word(edge))
+    table_key(cell, &arc.kind, &arc.pin, edge)
+}
+
+/// The same key from the names a Liberty gives the table.
+pub fn table_key(cell: &str, kind: &str, pin: &str, edge: Edge) -> String {
+    format!("{LEFT_OUT_PREFIX}{cell}/{kind}/{pin}/{}", word(edge))
 }
 
 #[cfg(test)]

@@ -16,7 +16,7 @@ A grid is slews by loads after refinement. Centre points are the runs at the mid
 |---|---|---|---|---|---|
 
 
-A check table is related by constrained slew after refinement (a pulse width has one axis). Searched points are every search of the table, grid and between, and judged points those between grid points that the final table was held to: the midpoints along each axis on every grid line and the centres of the grid cells. The worst is the judged point furthest from its searched limit, as a share of the specification's bound (5 % or 2 ps), positive where the table asks for more than the cell needs.
+A check table is related by constrained slew after refinement (a pulse width has one axis). Searched points are every search of the table, grid and between, and judged points those between grid points that the final table was held to: the points half way between neighbouring slews on the middle slew of the other axis and on the edges of missed centres, and the centres of the grid cells. The worst is the judged point furthest from its searched limit, as a share of the specification's bound (5 % or 2 ps), positive where the table asks for more than the cell needs.
 
 | table | grid | searched points | rounds | judged points | worst |
 |---|---|---|---|---|---|
