@@ -74,7 +74,7 @@ was committed. CI repeats the hand checks, the review cases and the sign-off on 
 | refined check tables (`reports/checks_dfrtp_4.md`, `reports/checks_gate_latch.md`) | 19 tables of dfrtp_4, dlclkp_2 and dlxtp_1: 15, of up to 11 by 7 and 10 by 10 slews (64 to 216 searches a two-axis table), are within the specification's bound (5 % or 2 ps) at every judged point between grid points; four miss at slews no axis can take, by 1.34 to 2.32 of the bound, and are left out and listed in `signoff/pending`; sdfxtp_1 and edfxtp_1 keep 3 by 3 tables |
 | one-point checks | every check kind and edge of the five sequential cells passes 5 ps or 5 % inside the written limit and fails the same distance outside |
 | check points between grid slews (`tests/cases/check_points.toml`) | of 16 rows, 9 meet the bound on both sides (dfrtp_4 D hold fall at 800 by 122.5 ps reads 48.45 ps, -13.1 ps before), 4 lie on left-out tables and are not judged, and the 3 rows of sdfxtp_1 miss and stand in `signoff/pending` |
-| review cases | the clock-gate runt on the setup side passes; the hold side between grid points and the latch setup at the case's 5 fF miss by a few ps and stand in `signoff/pending` |
+| review cases | the clock-gate runt on the setup side is not judged, as dlclkp_2's GATE setup fall table is left out; the hold side between grid points and the latch setup at the case's 5 fF miss by a few ps and stand in `signoff/pending` |
 | hand checks | pin capacitance, internal energy and leakage of all eight cells within their bounds of 3 %, 10 % and 10 % (leakage within -0.4 % to +1.9 %) |
 | test wires, Magic against kpex 0.4.2 (`reports/extraction.md`) | 54 nets, every layout clean in Magic's DRC; R of every sink within 5 % (worst +4.33 %); C of every net within 15 % (worst -11.2 %, a 20 um open wire) |
 | solver against ngspice (`reports/reduction.md`) | 0.080 of the specification's bound (1 % or 0.5 ps) over 2080 delay and slew figures of 54 nets, both edges and five drivers; signoff can't run this bench, so it stands in `signoff/pending` with a `tool:` reason and gates CI through our own step |
