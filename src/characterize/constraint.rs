@@ -320,11 +320,23 @@ pub fn worse(first: Option<f64>, second: f64) -> f64 {
 
 // Refinement of check tables
 
-/// Slews a check axis may take: the base slews of the delay grid and the
-/// geometric means of neighbouring ones, 17 in all. A table starts with the
-/// first, middle and last, which are the first, fifth and last base slews.
+/// Finest level of a check axis. At level 1 an axis may take the 9 base
+/// slews of the delay grid and the geometric means of neighbouring ones, 17
+/// in all; each level further takes the means of neighbours of the one
+/// before, so level 2 has 33. Every slew of a level is a slew of the next,
+/// bit for bit.
+pub const FINEST_LEVEL: u32 = 2;
+
+/// Slews a check axis may take at a level.
+pub fn axis_slews_at(level: u32) -> Vec<f64> {
+    log_space(FIRST_SLEW, LAST_SLEW, ((BASE_POINTS - 1) << level) + 1)
+}
+
+/// Slews a check axis may take at the first level, 17 in all. A table
+/// starts with the first, middle and last, which are the first, fifth and
+/// last base slews.
 pub fn axis_slews() -> Vec<f64> {
-    log_space(FIRST_SLEW, LAST_SLEW, 2 * BASE_POINTS - 1)
+    axis_slews_at(1)
 }
 
 /// Slews of a check table before refinement.
@@ -372,12 +384,16 @@ impl Judged {
 }
 
 /// The point between two neighbouring slews of an axis: the slew half way
-/// between them among those an axis may take, which the axis can take, or
-/// where there is none between them, their geometric mean, which it can't.
-fn between_slews(base: &[f64], low: f64, high: f64) -> (f64, bool) {
-    let index = |slew: f64| base.iter().position(|&b| b == slew);
+/// between them among those of the finest level, and whether the axis can
+/// take it at its present level (`base`). Where the finest level has none
+/// between them, the point is their geometric mean, which no axis can take.
+fn between_slews(finest: &[f64], base: &[f64], low: f64, high: f64) -> (f64, bool) {
+    let index = |slew: f64| finest.iter().position(|&b| b == slew);
     match (index(low), index(high)) {
-        (Some(i), Some(j)) if j >= i + 2 => (base[(i + j) / 2], true),
+        (Some(i), Some(j)) if j >= i + 2 => {
+            let slew = finest[(i + j) / 2];
+            (slew, base.contains(&slew))
+        }
         _ => ((low * high).sqrt(), false),
     }
 }
@@ -399,10 +415,15 @@ enum Phase {
 /// searched. A centre that misses has the points half way along its cell's
 /// edges searched as line points, so that only the axis that bends gains a
 /// slew, and where none of those misses, it adds both of its slews. A miss
-/// that no axis can take stays, and fails the table.
+/// that the axes can't take at their level, when nothing else can be added,
+/// moves the table to the next level, where it can; at the finest level it
+/// stays, and fails the table.
 #[derive(Debug, Clone)]
 pub struct CheckGrid {
+    /// the level of both axes and the slews they may take at it
+    pub level: u32,
     base: Vec<f64>,
+    finest: Vec<f64>,
     pub related: Vec<f64>,
     pub constrained: Option<Vec<f64>>,
     limits: BTreeMap<(u64, u64), f64>,
@@ -421,7 +442,9 @@ impl CheckGrid {
     pub fn new(pulse: bool) -> CheckGrid {
         let slews = check_slews().to_vec();
         CheckGrid {
+            level: 1,
             base: axis_slews(),
+            finest: axis_slews_at(FINEST_LEVEL),
             related: slews.clone(),
             constrained: (!pulse).then_some(slews),
             limits: BTreeMap::new(),
@@ -445,7 +468,7 @@ impl CheckGrid {
     /// Points between grid points judged in the present phase. On the lines
     /// of a two-axis table only the points an axis can take are searched.
     fn between(&self) -> Vec<CheckPoint> {
-        let halves = |axis: &[f64]| -> Vec<(f64, bool)> { axis.windows(2).map(|pair| between_slews(&self.base, pair[0], pair[1])).collect() };
+        let halves = |axis: &[f64]| -> Vec<(f64, bool)> { axis.windows(2).map(|pair| self.between_slews(pair[0], pair[1])).collect() };
         let point = |related: f64, constrained: Option<f64>| CheckPoint { related, constrained };
         match (&self.constrained, self.phase) {
             (None, _) => halves(&self.related).into_iter().map(|(r, _)| point(r, None)).collect(),
@@ -539,57 +562,34 @@ impl CheckGrid {
 
         let missed: Vec<Judged> = judged.iter().copied().filter(|j| j.bound_ratio().abs() > 1.0).collect();
         match (self.phase, self.constrained.clone()) {
-            // a miss between the slews of one axis adds its slew to that axis
+            // a miss between the slews of one axis adds its slew to that
+            // axis, at the next level if the present one can't take it
             (Phase::Lines, constrained) => {
-                let mut added = false;
-                for miss in &missed {
-                    let along_related = constrained.as_ref().is_none_or(|axis| axis.contains(&miss.point.constrained.unwrap_or(0.0)));
-                    if along_related {
-                        added |= self.take(miss.point.related, true);
-                    } else if let Some(c) = miss.point.constrained {
-                        added |= self.take(c, false);
-                    }
+                let mut added = self.take_line_misses(&missed, constrained.as_deref());
+                if !added && !missed.is_empty() && self.deepen() {
+                    added = self.take_line_misses(&missed, constrained.as_deref());
                 }
                 if added {
                     return Ok(());
                 }
+                self.judged = judged;
                 if constrained.is_some() {
-                    self.judged = judged;
                     self.phase = Phase::Centres;
                 } else {
-                    self.judged = judged;
                     self.done = true;
                 }
             }
 
             // A centre that misses has its cell's edges searched next. Where
             // they have been and none missed, the bend is in both axes at
-            // once, and the centre adds both of its slews.
+            // once, and the centre adds both of its slews. Where nothing can
+            // be searched or added at this level, the next level is taken.
             (Phase::Centres, Some(constrained)) => {
-                let mut edges = Vec::new();
-                let mut both = Vec::new();
-                for miss in &missed {
-                    let (r, c) = (miss.point.related, miss.point.constrained.unwrap_or(0.0));
-                    let related_side = self.related.iter().rposition(|&x| x < r).map(|i| [self.related[i], self.related[i + 1]]);
-                    let constrained_side = constrained.iter().rposition(|&x| x < c).map(|j| [constrained[j], constrained[j + 1]]);
-                    let (Some(rs), Some(cs)) = (related_side, constrained_side) else { bail!("centre {} lies outside the grid", miss.point.describe()) };
-                    let mut own = Vec::new();
-                    if between_slews(&self.base, rs[0], rs[1]).1 {
-                        own.extend(cs.map(|c| CheckPoint { related: r, constrained: Some(c) }));
-                    }
-                    if between_slews(&self.base, cs[0], cs[1]).1 {
-                        own.extend(rs.map(|r| CheckPoint { related: r, constrained: Some(c) }));
-                    }
-                    if own.iter().all(|p| self.limits.contains_key(&p.key())) {
-                        both.push(miss.point);
-                    } else {
-                        edges.extend(own.into_iter().filter(|p| !self.limits.contains_key(&p.key())));
-                    }
-                }
-                let mut added = false;
-                for point in both {
-                    added |= self.take(point.related, true);
-                    added |= self.take(point.constrained.unwrap_or(0.0), false);
+                let (mut edges, mut both) = self.centre_misses(&missed, &constrained)?;
+                let mut added = self.take_both(&both);
+                if edges.is_empty() && !added && !missed.is_empty() && self.deepen() {
+                    (edges, both) = self.centre_misses(&missed, &constrained)?;
+                    added = self.take_both(&both);
                 }
                 self.judged.extend(judged);
                 if edges.is_empty() && !added {
@@ -602,6 +602,74 @@ impl CheckGrid {
             (Phase::Centres, None) => bail!("a one-axis table has no centres"),
         }
         Ok(())
+    }
+
+    /// The point between two neighbouring slews, and whether the axes can
+    /// take it at their level.
+    fn between_slews(&self, low: f64, high: f64) -> (f64, bool) {
+        between_slews(&self.finest, &self.base, low, high)
+    }
+
+    /// Moves both axes to the next level, unless they are at the finest.
+    fn deepen(&mut self) -> bool {
+        if self.level >= FINEST_LEVEL {
+            return false;
+        }
+        self.level += 1;
+        self.base = axis_slews_at(self.level);
+        true
+    }
+
+    /// Adds the slews of line points that missed to the axis they lie
+    /// between, where it can take them.
+    fn take_line_misses(&mut self, missed: &[Judged], constrained: Option<&[f64]>) -> bool {
+        let mut added = false;
+        for miss in missed {
+            let along_related = constrained.is_none_or(|axis| axis.contains(&miss.point.constrained.unwrap_or(0.0)));
+            if along_related {
+                added |= self.take(miss.point.related, true);
+            } else if let Some(c) = miss.point.constrained {
+                added |= self.take(c, false);
+            }
+        }
+        added
+    }
+
+    /// For centres that missed: the points half way along their cells'
+    /// edges that the axes can take and that have not been searched, and the
+    /// centres whose such edges have all been searched.
+    fn centre_misses(&self, missed: &[Judged], constrained: &[f64]) -> Result<(Vec<CheckPoint>, Vec<CheckPoint>)> {
+        let mut edges = Vec::new();
+        let mut both = Vec::new();
+        for miss in missed {
+            let (r, c) = (miss.point.related, miss.point.constrained.unwrap_or(0.0));
+            let related_side = self.related.iter().rposition(|&x| x < r).map(|i| [self.related[i], self.related[i + 1]]);
+            let constrained_side = constrained.iter().rposition(|&x| x < c).map(|j| [constrained[j], constrained[j + 1]]);
+            let (Some(rs), Some(cs)) = (related_side, constrained_side) else { bail!("centre {} lies outside the grid", miss.point.describe()) };
+            let mut own = Vec::new();
+            if self.between_slews(rs[0], rs[1]).1 {
+                own.extend(cs.map(|c| CheckPoint { related: r, constrained: Some(c) }));
+            }
+            if self.between_slews(cs[0], cs[1]).1 {
+                own.extend(rs.map(|r| CheckPoint { related: r, constrained: Some(c) }));
+            }
+            if own.iter().all(|p| self.limits.contains_key(&p.key())) {
+                both.push(miss.point);
+            } else {
+                edges.extend(own.into_iter().filter(|p| !self.limits.contains_key(&p.key())));
+            }
+        }
+        Ok((edges, both))
+    }
+
+    /// Adds both slews of each centre, where the axes can take them.
+    fn take_both(&mut self, centres: &[CheckPoint]) -> bool {
+        let mut added = false;
+        for point in centres {
+            added |= self.take(point.related, true);
+            added |= self.take(point.constrained.unwrap_or(0.0), false);
+        }
+        added
     }
 
     /// Adds a slew to the related or constrained axis if it may take it.
@@ -886,14 +954,16 @@ mod tests {
     }
 
     #[test]
-    fn a_law_too_sharp_for_the_axis_stays_as_a_remaining_miss() {
-        // a step at 700 ps, between two neighbouring slews of the axis
+    fn a_law_too_sharp_for_the_finest_axis_stays_as_a_remaining_miss() {
+        // a step at 700 ps, between two neighbouring slews of the finest level
         let grid = refined(true, |related, _| if related < 700.0 { 200.0 } else { 400.0 });
-        let slews = axis_slews();
-        assert!(grid.related.contains(&slews[12]) && grid.related.contains(&slews[13]), "{:?}", grid.related);
+        let slews = axis_slews_at(FINEST_LEVEL);
+        assert_eq!(grid.level, FINEST_LEVEL);
+        assert!(grid.related.contains(&slews[24]) && grid.related.contains(&slews[25]), "{:?}", grid.related);
+        assert!(slews[24] < 700.0 * PS && slews[25] > 700.0 * PS);
         let remaining = grid.remaining();
         assert_eq!(remaining.len(), 1, "{remaining:?}");
-        assert!((remaining[0].point.related - (slews[12] * slews[13]).sqrt()).abs() < 1e-18);
+        assert!((remaining[0].point.related - (slews[24] * slews[25]).sqrt()).abs() < 1e-18);
         assert!(misses_bound(grid.worst()));
         let tame = Judged { point: CheckPoint { related: 700.0 * PS, constrained: None }, interpolated: 21.9 * PS, searched: 20.0 * PS };
         assert!(!misses_bound(Some(tame)));
@@ -902,6 +972,34 @@ mod tests {
         assert!(!misses_bound(None));
         let arc = &Cell::parse(include_str!("../../cells/sky130_fd_sc_hd__dfrtp_4.toml")).unwrap().arcs[4];
         assert_eq!(left_out_key("sky130_fd_sc_hd__dfrtp_4", arc, Edge::Rise), "miss:check-table:sky130_fd_sc_hd__dfrtp_4/recovery_rising/RESET_B/rise");
+    }
+
+    /// A limit with a kink at a slew of the second level only: straight
+    /// before it and rising at half a picosecond a picosecond after it.
+    fn kinked(related: f64) -> f64 {
+        let kink = axis_slews_at(2)[25] / PS;
+        100.0 + 0.5 * (related - kink).max(0.0)
+    }
+
+    #[test]
+    fn a_miss_between_first_level_neighbours_takes_the_second_level() {
+        let kink = axis_slews_at(2)[25];
+        assert!(!axis_slews().contains(&kink));
+        // one axis
+        let grid = refined(true, |related, _| kinked(related));
+        assert_eq!(grid.level, 2);
+        assert!(grid.related.contains(&kink), "{:?}", grid.related);
+        assert!(grid.remaining().is_empty(), "{:?}", grid.remaining());
+        // two axes, the kink along the related one: only that axis goes past the first level's slews
+        let grid = refined(false, |related, constrained| kinked(related) + 0.01 * constrained);
+        assert_eq!(grid.level, 2);
+        assert!(grid.related.contains(&kink), "{:?}", grid.related);
+        let first = axis_slews();
+        assert!(grid.constrained.as_ref().unwrap().iter().all(|c| first.contains(c)));
+        assert!(grid.remaining().is_empty(), "{:?}", grid.remaining());
+        // a law the first level meets stays there
+        let grid = refined(false, |related, constrained| 100.0 + 0.01 * related + 0.02 * constrained);
+        assert_eq!(grid.level, 1);
     }
 
     #[test]
@@ -928,15 +1026,23 @@ mod tests {
     }
 
     #[test]
-    fn a_slew_between_base_neighbours_is_judged_and_never_added() {
+    fn a_slew_between_neighbours_of_the_finest_level_is_judged_and_never_added() {
         let slews = axis_slews();
-        assert_eq!(slews.len(), 17);
+        let finest = axis_slews_at(FINEST_LEVEL);
+        assert_eq!((slews.len(), finest.len()), (17, 33));
         assert_eq!(check_slews(), [slews[0], slews[8], slews[16]]);
         assert!((slews[8] - 122.47e-12).abs() < 0.01e-12);
-        assert_eq!(between_slews(&slews, slews[0], slews[8]), (slews[4], true));
-        assert_eq!(between_slews(&slews, slews[14], slews[16]), (slews[15], true));
-        let (slew, takes) = between_slews(&slews, slews[15], slews[16]);
-        assert!(!takes && slew > slews[15] && slew < slews[16]);
+        // every slew of a level is one of the next, bit for bit
+        for (k, slew) in slews.iter().enumerate() {
+            assert_eq!(slew.to_bits(), finest[2 * k].to_bits(), "slew {k}");
+        }
+        assert_eq!(between_slews(&finest, &slews, slews[0], slews[8]), (slews[4], true));
+        assert_eq!(between_slews(&finest, &slews, slews[14], slews[16]), (slews[15], true));
+        // neighbours of the first level: the point is the second level's slew
+        assert_eq!(between_slews(&finest, &slews, slews[15], slews[16]), (finest[31], false));
+        assert_eq!(between_slews(&finest, &finest, slews[15], slews[16]), (finest[31], true));
+        let (slew, takes) = between_slews(&finest, &finest, finest[31], finest[32]);
+        assert!(!takes && slew > finest[31] && slew < finest[32]);
     }
 
     #[test]
