@@ -339,17 +339,30 @@ fn characterize_command(corner_name: &str, cell_names: &[String], sample_path: O
 
     // sample and committed library
     let sample = sample_path.map(Sample::load).transpose()?;
-    let committed = match &sample {
-        Some(sample) => committed_library(&sample.committed, corner_name)?,
-        None => String::new(),
-    };
+    // every library the sample reads, the committed one first, and the cells each holds
+    let mut libraries: Vec<(PathBuf, String)> = Vec::new();
+    if let Some(sample) = &sample {
+        for path in sample.libraries() {
+            libraries.push((path.to_path_buf(), committed_library(path, corner_name)?));
+        }
+    }
     let cells = cell_files(cell_names)?.iter().map(|file| Cell::load(file)).collect::<Result<Vec<Cell>>>()?;
     let sources = match &sample {
         Some(sample) => {
-            let held = mapping::liberty_cells(&committed).map_err(|e| err!("{}: {e}", sample.committed.display()))?;
+            let mut held = Vec::new();
+            for (path, text) in &libraries {
+                held.push((path.clone(), mapping::liberty_cells(text).map_err(|e| err!("{}: {e}", path.display()))?));
+            }
             sample.sources(&cells, &held)?
         }
         None => vec![Source::Fresh; cells.len()],
+    };
+    // the text that a cell's tables that are not fresh are read from
+    let library_of = |cell: &Cell| -> &str {
+        match &sample {
+            Some(sample) => libraries.iter().find(|(path, _)| path == sample.library_of(&cell.name)).map_or("", |(_, text)| text.as_str()),
+            None => "",
+        }
     };
 
     // check tables left out of the committed library, which it does not hold
@@ -369,7 +382,7 @@ fn characterize_command(corner_name: &str, cell_names: &[String], sample_path: O
     let mut capacitance_rows = Vec::new();
     for (cell, source) in cells.iter().zip(&sources) {
         if *source == Source::Committed {
-            match characterize::netlist_ports(&setup, cell).and_then(|ports| model_leaving_out(&committed, cell, &ports, &listed_tables)) {
+            match characterize::netlist_ports(&setup, cell).and_then(|ports| model_leaving_out(library_of(cell), cell, &ports, &listed_tables)) {
                 Ok(model) => models.push(model),
                 Err(e) => {
                     eprintln!("error: {e}");
@@ -381,7 +394,7 @@ fn characterize_command(corner_name: &str, cell_names: &[String], sample_path: O
         let cpu_before = ustrip::spice::cpu_seconds();
         let wall_before = Instant::now();
         let fresh = match source {
-            Source::Part(arcs) => leakage_from_liberty(&committed, cell).and_then(|leakage| {
+            Source::Part(arcs) => leakage_from_liberty(library_of(cell), cell).and_then(|leakage| {
                 let part = Part { arcs: arcs.clone(), leakage };
                 characterize::characterize_cell(&setup, cell, &lef, Some(&part))
             }),
@@ -467,7 +480,7 @@ fn characterize_command(corner_name: &str, cell_names: &[String], sample_path: O
                         miss_rows.push(format!("| {name} | {:.2} | {:.3} | {figure} | {ratio:.2} |", slew / PS, load / FF));
                     }
                 }
-                let merged = if matches!(source, Source::Part(_)) { complete_leaving_out(model, &committed, &listed_tables) } else { Ok(model) };
+                let merged = if matches!(source, Source::Part(_)) { complete_leaving_out(model, library_of(cell), &listed_tables) } else { Ok(model) };
                 match merged {
                     Ok(mut model) => {
                         // a check whose tables were both left out is not written
@@ -498,17 +511,21 @@ fn characterize_command(corner_name: &str, cell_names: &[String], sample_path: O
         let fresh: Vec<String> = sample
             .cells
             .iter()
-            .map(|cell| match &cell.arcs {
-                None => format!("every table of {}", cell.name),
-                Some(arcs) => format!("{} of {}", arcs.iter().map(|a| a.to_string()).collect::<Vec<_>>().join(", "), cell.name),
+            .filter_map(|cell| match &cell.arcs {
+                None => Some(format!("every table of {}", cell.name)),
+                Some(arcs) if arcs.is_empty() => None,
+                Some(arcs) => Some(format!("{} of {}", arcs.iter().map(|a| a.to_string()).collect::<Vec<_>>().join(", "), cell.name)),
             })
             .collect();
-        note.push_str(&format!(" Fresh tables are {}. Every other table is read from {}.", fresh.join("; "), sample.committed.display()));
+        let fresh = if fresh.is_empty() { "none".to_string() } else { fresh.join("; ") };
+        let own: Vec<String> = sample.cells.iter().filter_map(|cell| cell.from.as_ref().map(|from| format!("those of {} from {}", cell.name, from.display()))).collect();
+        let own = if own.is_empty() { String::new() } else { format!(", except {}", own.join(" and ")) };
+        note.push_str(&format!(" Fresh tables are {fresh}. Every other table is read from {}{own}.", sample.committed.display()));
         sample_note = format!(
-            "\nOnly the sample's tables ({}) were characterised. Every other table was read from `{}`, \
-             which holds no refinement figures, so its arcs are not listed above.\n",
-            fresh.join("; "),
-            sample.committed.display()
+            "\nOnly the sample's tables ({fresh}) were characterised. Every other table was read from `{}`{own}, \
+             which {} no refinement figures, so their arcs are not listed above.\n",
+            sample.committed.display(),
+            if own.is_empty() { "holds" } else { "hold" }
         );
     }
     let text = liberty::writer::write_library(&corner, &models, &command, &note)?;

@@ -22,6 +22,7 @@ struct CellFile {
     #[serde(default)]
     every_table: bool,
     arcs: Option<Vec<ArcName>>,
+    from: Option<PathBuf>,
 }
 
 /// An arc as a Liberty tells it apart: timing_type, related pin and the pin
@@ -49,8 +50,12 @@ impl std::fmt::Display for ArcName {
 #[derive(Debug, Clone, PartialEq)]
 pub struct SampleCell {
     pub name: String,
-    /// the arcs characterised afresh, or None for every table of the cell
+    /// the arcs characterised afresh, or None for every table of the cell;
+    /// none at all for a cell read whole from its own library
     pub arcs: Option<Vec<ArcName>>,
+    /// the library that the cell's other tables are read from, where it is
+    /// not the committed one
+    pub from: Option<PathBuf>,
 }
 
 #[derive(Debug, Clone, PartialEq)]
@@ -81,9 +86,10 @@ impl Sample {
             if cells.iter().any(|c| c.name == cell.name) {
                 bail!("cell {} is listed twice", cell.name);
             }
-            let arcs = match (cell.every_table, cell.arcs) {
-                (true, None) => None,
-                (false, Some(arcs)) if !arcs.is_empty() => {
+            let arcs = match (cell.every_table, cell.arcs, &cell.from) {
+                (true, None, None) => None,
+                (true, _, Some(_)) => bail!("{}: a cell with every table fresh reads nothing from another library", cell.name),
+                (false, Some(arcs), _) if !arcs.is_empty() => {
                     for (number, arc) in arcs.iter().enumerate() {
                         if arcs[..number].contains(arc) {
                             bail!("{}: {arc} is listed twice", cell.name);
@@ -91,10 +97,11 @@ impl Sample {
                     }
                     Some(arcs)
                 }
-                (false, Some(_)) => bail!("{}: the list of arcs is empty", cell.name),
-                _ => bail!("{}: give either every_table = true or a list of arcs", cell.name),
+                (false, Some(_), _) => bail!("{}: the list of arcs is empty", cell.name),
+                (false, None, Some(_)) => Some(Vec::new()),
+                _ => bail!("{}: give every_table = true, a list of arcs, or a library to read it from", cell.name),
             };
-            cells.push(SampleCell { name: cell.name, arcs });
+            cells.push(SampleCell { name: cell.name, arcs, from: cell.from });
         }
         if cells.is_empty() {
             bail!("the sample names no cell");
@@ -102,28 +109,54 @@ impl Sample {
         Ok(Sample { committed: file.committed, cells })
     }
 
+    /// The library that a cell's tables that are not fresh are read from.
+    pub fn library_of(&self, cell: &str) -> &Path {
+        self.cells.iter().find(|c| c.name == cell).and_then(|c| c.from.as_deref()).unwrap_or(&self.committed)
+    }
+
+    /// Every library the sample reads, the committed one first.
+    pub fn libraries(&self) -> Vec<&Path> {
+        let mut libraries = vec![self.committed.as_path()];
+        for from in self.cells.iter().filter_map(|c| c.from.as_deref()) {
+            if !libraries.contains(&from) {
+                libraries.push(from);
+            }
+        }
+        libraries
+    }
+
     /// What each cell file takes, for cell files in the order given and the
-    /// cells that the committed library holds. Every committed cell needs its
-    /// cell file, and every cell that is not wholly fresh needs its committed
-    /// tables.
-    pub fn sources(&self, cells: &[Cell], committed: &[String]) -> Result<Vec<Source>> {
-        let library = self.committed.display();
+    /// cells that each library holds. Every cell of the committed library
+    /// needs its cell file, and every cell that is not wholly fresh needs
+    /// its tables in the library it is read from.
+    pub fn sources(&self, cells: &[Cell], held: &[(PathBuf, Vec<String>)]) -> Result<Vec<Source>> {
+        let held_by = |library: &Path| -> Result<&Vec<String>> {
+            held.iter().find(|(path, _)| path == library).map(|(_, names)| names).ok_or_else(|| err!("the cells of {} were not read", library.display()))
+        };
         for name in self.cells.iter().map(|c| &c.name) {
             if !cells.iter().any(|c| c.name == *name) {
                 bail!("sample cell {name} has no cell file");
             }
         }
-        for name in committed {
+        for name in held_by(&self.committed)? {
             if !cells.iter().any(|c| c.name == *name) {
-                bail!("{library} holds {name}, which has no cell file");
+                bail!("{} holds {name}, which has no cell file", self.committed.display());
             }
         }
 
         let mut sources = Vec::new();
         for cell in cells {
-            let held = committed.contains(&cell.name);
+            let library = self.library_of(&cell.name);
+            let held = held_by(library)?.contains(&cell.name);
+            let library = library.display();
             let source = match self.cells.iter().find(|c| c.name == cell.name) {
                 Some(SampleCell { arcs: None, .. }) => Source::Fresh,
+                Some(SampleCell { arcs: Some(names), .. }) if names.is_empty() => {
+                    if !held {
+                        bail!("{library} lacks {}, which the sample reads from it", cell.name);
+                    }
+                    Source::Committed
+                }
                 Some(SampleCell { arcs: Some(names), .. }) => {
                     let mut arcs = Vec::new();
                     for name in names {
@@ -170,8 +203,9 @@ arcs = [ { kind = "rising_edge", related = "CLK", pin = "Q" },
         vec![Cell::parse(INVERTER).unwrap(), Cell::parse(FLOP).unwrap()]
     }
 
-    fn names(list: &[&str]) -> Vec<String> {
-        list.iter().map(|s| s.to_string()).collect()
+    /// The committed library of SAMPLE holding these cells.
+    fn names(list: &[&str]) -> Vec<(PathBuf, Vec<String>)> {
+        vec![(PathBuf::from("lib/tt/ustrip_tt.lib"), list.iter().map(|s| s.to_string()).collect())]
     }
 
     #[test]
@@ -191,6 +225,33 @@ arcs = [ { kind = "rising_edge", related = "CLK", pin = "Q" },
     }
 
     #[test]
+    fn a_cell_is_read_from_its_own_library() {
+        let whole = SAMPLE.replace("every_table = true", "from = \"build/lib/other/ustrip_tt.lib\"");
+        let sample = Sample::parse(&whole).unwrap();
+        assert_eq!(sample.library_of("sky130_fd_sc_hd__clkinv_2"), Path::new("build/lib/other/ustrip_tt.lib"));
+        assert_eq!(sample.library_of("sky130_fd_sc_hd__dfrtp_4"), Path::new("lib/tt/ustrip_tt.lib"));
+        assert_eq!(sample.libraries(), [Path::new("lib/tt/ustrip_tt.lib"), Path::new("build/lib/other/ustrip_tt.lib")]);
+        let mut held = names(&["sky130_fd_sc_hd__dfrtp_4"]);
+        held.push((PathBuf::from("build/lib/other/ustrip_tt.lib"), vec!["sky130_fd_sc_hd__clkinv_2".to_string()]));
+        let sources = sample.sources(&cells(), &held).unwrap();
+        assert_eq!(sources[0], Source::Committed);
+        assert!(matches!(sources[1], Source::Part(_)));
+        // the cell must be in its own library, whatever the committed one holds
+        held[1].1.clear();
+        held[0].1.push("sky130_fd_sc_hd__clkinv_2".to_string());
+        let error = sample.sources(&cells(), &held).unwrap_err().0;
+        assert!(error.contains("build/lib/other/ustrip_tt.lib lacks sky130_fd_sc_hd__clkinv_2, which the sample reads from it"), "{error}");
+        // a library whose cells were not read fails
+        let error = sample.sources(&cells(), &held[..1]).unwrap_err().0;
+        assert!(error.contains("the cells of build/lib/other/ustrip_tt.lib were not read"), "{error}");
+        // the rest of a part is read from its own library too
+        let part = SAMPLE.replace("name = \"sky130_fd_sc_hd__dfrtp_4\"", "name = \"sky130_fd_sc_hd__dfrtp_4\"\nfrom = \"build/lib/other/ustrip_tt.lib\"");
+        let sample = Sample::parse(&part).unwrap();
+        let held = vec![(PathBuf::from("lib/tt/ustrip_tt.lib"), Vec::new()), (PathBuf::from("build/lib/other/ustrip_tt.lib"), vec!["sky130_fd_sc_hd__dfrtp_4".to_string()])];
+        assert!(matches!(sample.sources(&cells(), &held).unwrap()[1], Source::Part(_)));
+    }
+
+    #[test]
     fn an_arc_the_cell_file_lacks_fails() {
         let sample = Sample::parse(&SAMPLE.replace("\"setup_rising\"", "\"setup_falling\"")).unwrap();
         let error = sample.sources(&cells(), &names(&["sky130_fd_sc_hd__dfrtp_4"])).unwrap_err().0;
@@ -206,9 +267,9 @@ arcs = [ { kind = "rising_edge", related = "CLK", pin = "Q" },
         assert!(error.contains("lib/tt/ustrip_tt.lib lacks sky130_fd_sc_hd__dfrtp_4"), "{error}");
 
         let inverter_only = Sample::parse(&SAMPLE[..SAMPLE.rfind("[[cell]]").unwrap()]).unwrap();
-        let error = inverter_only.sources(&cells(), &[]).unwrap_err().0;
+        let error = inverter_only.sources(&cells(), &names(&[])).unwrap_err().0;
         assert!(error.contains("lacks sky130_fd_sc_hd__dfrtp_4, and the sample does not characterise it"), "{error}");
-        assert_eq!(inverter_only.sources(&cells()[..1], &[]).unwrap(), vec![Source::Fresh]);
+        assert_eq!(inverter_only.sources(&cells()[..1], &names(&[])).unwrap(), vec![Source::Fresh]);
 
         let error = sample.sources(&cells(), &names(&["sky130_fd_sc_hd__dfrtp_4", "nokit_inv"])).unwrap_err().0;
         assert!(error.contains("holds nokit_inv, which has no cell file"), "{error}");
@@ -218,7 +279,8 @@ arcs = [ { kind = "rising_edge", related = "CLK", pin = "Q" },
 
     #[test]
     fn malformed_samples_fail() {
-        assert!(Sample::parse(&SAMPLE.replace("every_table = true", "")).unwrap_err().0.contains("either every_table"));
+        assert!(Sample::parse(&SAMPLE.replace("every_table = true", "")).unwrap_err().0.contains("give every_table = true, a list of arcs, or a library"));
+        assert!(Sample::parse(&SAMPLE.replace("every_table = true", "every_table = true\nfrom = \"build/lib/x.lib\"")).unwrap_err().0.contains("reads nothing from another library"));
         assert!(Sample::parse(&SAMPLE.replace("every_table = true", "every_table = true\narcs = []")).is_err());
         let empty = SAMPLE.replace(
             "[ { kind = \"rising_edge\", related = \"CLK\", pin = \"Q\" },\n         { kind = \"setup_rising\", related = \"CLK\", pin = \"D\" } ]",
