@@ -3,7 +3,7 @@ use std::fmt::Write as _;
 
 use serde::Deserialize;
 
-use crate::characterize::constraint::{left_out_key, CHECK_LOAD, GLITCH, LEFT_OUT_PREFIX, PUSHOUT, REFERENCE_OFFSET};
+use crate::characterize::constraint::{left_out_key, CHECK_LOAD, GLITCH, PUSHOUT, REFERENCE_OFFSET};
 use crate::cells::{expand_free, Arc, Cell, Edge, State, CONSTRAINT_KINDS};
 use crate::characterize::grid::{ARC_BOUND_FLOOR, ARC_BOUND_FRACTION};
 use crate::characterize::{base_fields, netlist_ports, port_nodes, ramp_time, Setup};
@@ -662,11 +662,8 @@ impl CheckPoints {
 
         let pending = crate::pending::parse(pending_text).map_err(|e| err!("pending list: {e}"))?;
         let mut listed = BTreeSet::new();
-        let mut left_out = BTreeSet::new();
+        let left_out = crate::pending::left_out_tables(&pending);
         for row in pending {
-            if row.key.starts_with(LEFT_OUT_PREFIX) {
-                left_out.insert(row.key.clone());
-            }
             let Some(name) = row.key.strip_prefix(POINT_PREFIX) else { continue };
             if !points.iter().any(|p| p.name == name) {
                 bail!("pending list: {} names no check point", row.key);

@@ -367,8 +367,9 @@ fn characterize_command(corner_name: &str, cell_names: &[String], sample_path: O
 
     // check tables left out of the committed library, which it does not hold
     let pending = std::fs::read_to_string("signoff/pending").map_err(|e| err!("can't read signoff/pending: {e}"))?;
-    let listed: Vec<String> = ustrip::pending::parse(&pending)?.into_iter().map(|row| row.key).collect();
-    let listed_tables: std::collections::BTreeSet<String> = listed.iter().filter(|key| key.starts_with(ustrip::characterize::constraint::LEFT_OUT_PREFIX)).cloned().collect();
+    let rows = ustrip::pending::parse(&pending)?;
+    let listed_tables = ustrip::pending::left_out_tables(&rows);
+    let listed: Vec<String> = rows.into_iter().map(|row| row.key).collect();
 
     let mut models: Vec<CellModel> = Vec::new();
     let mut failed = Vec::new();
@@ -447,8 +448,9 @@ fn characterize_command(corner_name: &str, cell_names: &[String], sample_path: O
                         None => "none judged".to_string(),
                     };
                     let worst = if grid.left_out { format!("{worst}, left out") } else { worst };
+                    let level = if grid.level > 1 { format!(", level {}", grid.level) } else { String::new() };
                     check_rows.push(format!(
-                        "| {} {} | {} by {} | {} | {} | {} | {worst} |",
+                        "| {} {} | {} by {}{level} | {} | {} | {} | {worst} |",
                         cell.name,
                         grid.table_name(),
                         grid.axes.0,
@@ -558,7 +560,8 @@ fn characterize_command(corner_name: &str, cell_names: &[String], sample_path: O
     if !check_rows.is_empty() {
         report.push_str(&format!(
             "\nA check table is related by constrained slew after refinement (a pulse width has one axis). \
-             Searched points are every search of the table, grid and between, and judged points those \
+             A grid whose axes went on to the second level, where an axis may take 33 slews rather than 17, \
+             says so. Searched points are every search of the table, grid and between, and judged points those \
              between grid points that the final table was held to: the points half way between neighbouring \
              slews on the middle slew of the other axis and on the edges of missed centres, and the centres \
              of the grid cells. The worst is the judged point furthest from its \

@@ -38,6 +38,11 @@ pub fn parse(text: &str) -> Result<Vec<Row>> {
     Ok(rows)
 }
 
+/// Keys of the check tables that the list says are left out of the library.
+pub fn left_out_tables(rows: &[Row]) -> std::collections::BTreeSet<String> {
+    rows.iter().filter(|row| row.key.starts_with(crate::characterize::constraint::LEFT_OUT_PREFIX)).map(|row| row.key.clone()).collect()
+}
+
 /// Whether a row would hold an accuracy gate open. A wildcard that could
 /// cover one counts as well.
 pub fn is_accuracy_row(key: &str) -> bool {
@@ -117,6 +122,14 @@ mod tests {
         assert!(check("ustrip:arcs  tool: arcs\n").is_err());
         assert!(check("ustrip:reference  tool: reference\n").is_err());
         assert!(check("ustrip:*  tool: everything\n").is_err());
+    }
+
+    #[test]
+    fn left_out_tables_are_the_rows_under_their_prefix() {
+        let rows = parse("miss:check-table:nokit_dff/setup_rising/D/fall  left out\nmiss:check-point:d-hold  misses\nmiss:check-tables:x  another key\n").unwrap();
+        let tables: Vec<String> = left_out_tables(&rows).into_iter().collect();
+        assert_eq!(tables, ["miss:check-table:nokit_dff/setup_rising/D/fall"]);
+        assert!(left_out_tables(&[]).is_empty());
     }
 
     #[test]

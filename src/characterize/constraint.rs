@@ -710,6 +710,8 @@ pub struct CheckReport {
     pub arc: Arc,
     pub edge: Edge,
     pub axes: (usize, usize),
+    /// the level the axes ended at
+    pub level: u32,
     pub rounds: usize,
     pub searched: usize,
     pub judged: usize,
@@ -736,6 +738,14 @@ struct TableRun<'a> {
     edge: Edge,
     rows: Vec<usize>,
     grid: CheckGrid,
+}
+
+/// Ends the round of every unfinished table.
+fn advance_all(runs: &mut [TableRun], cell: &Cell) -> Result<()> {
+    for run in runs.iter_mut().filter(|r| !r.grid.done) {
+        run.grid.advance().map_err(|e| err!("{} {} of {}: {e}", cell.name, run.arc.kind, run.arc.pin))?;
+    }
+    Ok(())
 }
 
 /// Runs the searches of every given check of a cell, refining all their
@@ -780,9 +790,7 @@ pub fn characterize_checks(setup: &Setup, cell: &Cell, ports: &[String], arcs: &
             if runs.iter().all(|r| r.grid.done) {
                 break;
             }
-            for run in runs.iter_mut().filter(|r| !r.grid.done) {
-                run.grid.advance().map_err(|e| err!("{} {} of {}: {e}", cell.name, run.arc.kind, run.arc.pin))?;
-            }
+            advance_all(&mut runs, cell)?;
             continue;
         }
 
@@ -800,9 +808,7 @@ pub fn characterize_checks(setup: &Setup, cell: &Cell, ports: &[String], arcs: &
         for ((index, _, _), (search, limit)) in found {
             runs[index].grid.record(&search, limit);
         }
-        for run in runs.iter_mut().filter(|r| !r.grid.done) {
-            run.grid.advance().map_err(|e| err!("{} {} of {}: {e}", cell.name, run.arc.kind, run.arc.pin))?;
-        }
+        advance_all(&mut runs, cell)?;
     }
 
     // tables and their reports; a table whose worst judged point misses the
@@ -816,6 +822,7 @@ pub fn characterize_checks(setup: &Setup, cell: &Cell, ports: &[String], arcs: &
             arc: run.arc.clone(),
             edge: run.edge,
             axes: (run.grid.related.len(), run.grid.constrained.as_ref().map_or(1, Vec::len)),
+            level: run.grid.level,
             rounds: run.grid.rounds,
             searched: run.grid.searched,
             judged: run.grid.judged.len(),
