@@ -1,4 +1,6 @@
-# Check arcs judged between grid slews, where a transistor bisection found the written value off
+# Check arcs judged between grid slews. The first 16 are points where a transistor bisection found the
+# written value of the 3 by 3 tables off; the two edfxtp_1 rows at the end take the same slews on that
+# cell, and were written before its refined run ended.
 
 [[point]]
 name = "dfrtp_4-d-hold-fall-800-122"
@@ -158,3 +160,23 @@ edge = "rise"
 related_slew_ps = 122.5
 init = { CLK = "RF", D = "1", RESET_B = "1", Q = "1" }
 row = { CLK = "RF", D = "0", RESET_B = "1", Q = "F" }
+
+[[point]]
+name = "edfxtp_1-d-hold-fall-800-122"
+cell = "sky130_fd_sc_hd__edfxtp_1"
+kind = "hold_rising"
+pin = "D"
+related = "CLK"
+edge = "fall"
+related_slew_ps = 800
+constrained_slew_ps = 122.5
+
+[[point]]
+name = "edfxtp_1-de-setup-rise-122-800"
+cell = "sky130_fd_sc_hd__edfxtp_1"
+kind = "setup_rising"
+pin = "DE"
+related = "CLK"
+edge = "rise"
+related_slew_ps = 122.5
+constrained_slew_ps = 800
