@@ -613,10 +613,15 @@ is not built yet names its pending row in ``signoff/pending``.
      - 3 by 3 check tables missed the transistors between grid slews by up to 25 bounds, -13.1 ps
        written against +48.8 ps at dfrtp_4 D hold fall.
      - high
-     - Axes gain slews where searches between them miss.
+     - Axes gain slews where searches between them miss, 17 an axis and then 33.
      - check points
    * - 71
      - dfrtp_4 clock pulse rows held D = 1 only; with D = 0 the low pulse needs 263.5 ps, not 239.9 ps.
      - high
      - Rows with D = 0 for both pulses.
      - check point ``dfrtp_4-clk-pulse-fall-122-d0``
+   * - 72
+     - Two characterisation runs at once in one tree write the same ``build/runs`` folders.
+     - medium
+     - Each runs in a tree of its own; a sample cell read ``from`` a library merges their libraries.
+     - unit test in ``src/sample.rs``

@@ -249,20 +249,23 @@ when D is 0 than when it is 1.
 A table is related slew by constrained slew, and a pulse width has one axis of related slews. It starts
 on the first, fifth and last base slews (5, 122.5 and 3000 ps) and is then refined, because the limits
 bend sharply between about 100 ps and 1 ns of slew and a straight line between those grid slews misses by
-tens of picoseconds. An axis can take 17 slews, the 9 base slews and the geometric means of neighbouring
-ones. Each round searches the slew half way (in that list) between neighbouring slews of an axis, on the
-middle slew of the other axis, and a point whose bilinear value misses its search by more than the
-specification's bound (5 % or 2 ps) adds its slew to the axis. When no such point misses, the centre of
-every grid cell is searched. A centre that misses has the points half way along its cell's edges searched
-as line points in the next round, so that only an axis that bends gains a slew. Where none of them
-misses, the bend lies in both axes at once and the centre adds both of its slews. The table is judged on
-the points between grid points of its last round, the centres among them, which lie off the grid in both
-axes and in the last interval of each. The check tables of a cell are refined in the same rounds, so that each round keeps the workers busy.
-A table whose worst judged point misses the bound at slews that no axis can take is left out of the
-library and must stand in ``signoff/pending`` as ``miss:check-table:CELL/KIND/PIN/EDGE``, or the run
-fails. Two tables of dfrtp_4 are left out so (its D setup fall and its RESET_B recovery). In the
-committed library the check tables of sdfxtp_1 and edfxtp_1 are still the 3 by 3 tables of the full run at
-d816da3, because their refined run did not fit this release (``signoff/pending``).
+tens of picoseconds. At the first level an axis can take 17 slews, the 9 base slews and the geometric
+means of neighbouring ones. Each round searches the slew half way (in that list) between neighbouring
+slews of an axis, on the middle slew of the other axis, and a point whose bilinear value misses its
+search by more than the specification's bound (5 % or 2 ps) adds its slew to the axis. When no such point
+misses, the centre of every grid cell is searched. A centre that misses has the points half way along its
+cell's edges searched as line points in the next round, so that only an axis that bends gains a slew.
+Where none of them misses, the bend lies in both axes at once and the centre adds both of its slews. The
+table is judged on the points between grid points of its last round, the centres among them, which lie
+off the grid in both axes and in the last interval of each. A table that still has a judged point missing
+the bound when nothing more can be searched or added at 17 slews goes on to the second level, where an
+axis can take 33 (the means of neighbours again, 1.22 times apart), and is refined there in the same way.
+A table that meets the bound at the first level never reaches the second, so its slews and searches are
+those a first-level run gives. The check tables of a cell are refined in the same rounds, so that each
+round keeps the workers busy. A table whose worst judged point misses the bound at slews that no axis can
+take at the second level is left out of the library and must stand in ``signoff/pending`` as
+``miss:check-table:CELL/KIND/PIN/EDGE``, or the run fails. The README's results give the tables that went
+on to the second level and those left out.
 
 Each check kind and edge is then checked at the middle point of its table by ``ustrip hand-check``,
 in a deck written separately (``constraint_check.sp``, with its own stimulus): the written value 5 ps or

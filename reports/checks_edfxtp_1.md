@@ -1,0 +1,42 @@
+# Characterisation at tt
+
+This report was written by `ustrip characterize --corner tt --sample tests/cases/checks_sample.toml`, started at commit e328bb3 on 2026-12-21 13:00 UTC, which ran on 8 workers and took 4439 s of wall time. CPU time counts ngspice and the program together.
+
+Delay points are the grid and centre points of every delay arc, and check points the entries of every check table, each its own search.
+
+| cell | CPU s | wall s | delay points | check points |
+|---|---|---|---|---|
+| sky130_fd_sc_hd__edfxtp_1 | 15607 | 4439 | 0 | 529 |
+
+The target is 180 CPU s a cell, which sky130_fd_sc_hd__edfxtp_1 (15607 s) missed.
+
+A grid is slews by loads after refinement. Centre points are the runs at the middle of each grid cell, which decide the refinement and are not in the tables.
+
+| arc | grid | grid points | centre points | rounds | centres still missing |
+|---|---|---|---|---|---|
+
+
+A check table is related by constrained slew after refinement (a pulse width has one axis). Searched points are every search of the table, grid and between, and judged points those between grid points that the final table was held to: the points half way between neighbouring slews on the middle slew of the other axis and on the edges of missed centres, and the centres of the grid cells. The worst is the judged point furthest from its searched limit, as a share of the specification's bound (5 % or 2 ps), positive where the table asks for more than the cell needs.
+
+| table | grid | searched points | rounds | judged points | worst |
+|---|---|---|---|---|---|
+| sky130_fd_sc_hd__edfxtp_1 setup_rising of D to CLK rise_constraint | 8 by 6 | 98 | 9 | 45 | -0.68 at 122.47 ps by 2011.35 ps (379.45 ps against 392.80 ps) |
+| sky130_fd_sc_hd__edfxtp_1 setup_rising of D to CLK fall_constraint | 7 by 6 | 88 | 10 | 39 | +0.79 at 904.10 ps by 11.12 ps (160.16 ps against 154.06 ps) |
+| sky130_fd_sc_hd__edfxtp_1 hold_rising of D to CLK rise_constraint | 8 by 6 | 98 | 9 | 45 | +0.76 at 740.29 ps by 2011.35 ps (-309.41 ps against -321.62 ps) |
+| sky130_fd_sc_hd__edfxtp_1 hold_rising of D to CLK fall_constraint | 10 by 12 | 318 | 22 | 135 | -0.72 at 1104.17 ps by 9.11 ps (-56.48 ps against -54.52 ps) |
+| sky130_fd_sc_hd__edfxtp_1 setup_rising of DE to CLK rise_constraint | 7 by 6 | 92 | 13 | 39 | +0.95 at 1646.91 ps by 904.10 ps (257.34 ps against 245.62 ps) |
+| sky130_fd_sc_hd__edfxtp_1 setup_rising of DE to CLK fall_constraint | 8 by 6 | 99 | 10 | 43 | -0.87 at 1646.91 ps by 272.47 ps (220.13 ps against 230.14 ps) |
+| sky130_fd_sc_hd__edfxtp_1 hold_rising of DE to CLK rise_constraint | 7 by 9 | 137 | 13 | 56 | -0.97 at 904.10 ps by 24.75 ps (-63.24 ps against -60.31 ps) |
+| sky130_fd_sc_hd__edfxtp_1 hold_rising of DE to CLK fall_constraint | 9 by 12 | 259 | 24 | 103 | +0.96 at 2714.64 ps by 2011.35 ps (-592.28 ps against -622.07 ps) |
+| sky130_fd_sc_hd__edfxtp_1 min_pulse_width of CLK to CLK rise_constraint | 5 by 1 | 9 | 4 | 4 | -0.70 at 2011.35 ps (453.64 ps against 470.21 ps) |
+| sky130_fd_sc_hd__edfxtp_1 min_pulse_width of CLK to CLK fall_constraint | 5 by 1 | 9 | 4 | 4 | -0.37 at 272.47 ps (384.93 ps against 392.21 ps) |
+
+CPU time of each step, ngspice included. The timing checks of a cell are one step, because their tables are refined together.
+
+| cell | step | CPU s |
+|---|---|---|
+| sky130_fd_sc_hd__edfxtp_1 | 5 timing checks | 15607 |
+
+Only the sample's tables (setup_rising CLK to D, hold_rising CLK to D, setup_rising CLK to SCD, hold_rising CLK to SCD, setup_rising CLK to SCE, hold_rising CLK to SCE, min_pulse_width CLK to CLK of sky130_fd_sc_hd__sdfxtp_1; setup_rising CLK to D, hold_rising CLK to D, setup_rising CLK to DE, hold_rising CLK to DE, min_pulse_width CLK to CLK of sky130_fd_sc_hd__edfxtp_1) were characterised. Every other table was read from `lib/tt/ustrip_tt.lib`, which holds no refinement figures, so its arcs are not listed above.
+
+Failed and left out of the library: sky130_fd_sc_hd__sdfxtp_1.
