@@ -76,7 +76,7 @@ was committed. CI repeats the hand checks, the review cases and the sign-off on 
 | figure | result |
 |---|---|
 | sign-off | SIGNOFF OPEN in the CI run of this release; the closing note of the release gives the checks, and `signoff/pending` what stays open |
-| median error against the kit's tables | 5.6 % (the specification's bound is 10 %); constraints 8.5 %, which the sign-off reports and does not judge |
+| median error against the kit's tables | 5.6 % (the specification's bound is 10 %); constraints 16 % in the CI run of 56a5a2d, which the sign-off reports and does not judge |
 | timed path of `lfsr7` | data arrival at the capture D pin 661.93 ps in OpenSTA against 655.90 ps in ngspice, +0.92 % (bound 10 %) |
 | `gated_bank` on our library | dlclkp_2, 4 dfrtp_4, edfxtp_1 and dlxtp_1 mapped by Yosys, sdfxtp_1 instantiated; OpenSTA infers one clock-gating setup and one hold check at the gate |
 | refined check tables (`reports/checks_*.md`) | all 43 check tables of dfrtp_4, dlclkp_2, dlxtp_1, edfxtp_1 and sdfxtp_1 are refined: 42, of up to 14 by 9, 13 by 10 and 10 by 12 slews (57 to 331 searches a two-axis table), are within the specification's bound (5 % or 2 ps) at every judged point between grid points; ten of them went on to the second level, among them the four left out at 17 slews before. sdfxtp_1's SCE hold rise, at 11 by 22 slews of the second level, misses by +1.22 of the bound on the safe side at 999.14 by 5.53 ps, and is left out and listed in `signoff/pending`. Tables that met the bound at 17 slews came out of the later run unchanged (dfrtp_4's D setup rise and dlclkp_2's GATE setup and hold rise, `reports/checks_left_out.md`) |
