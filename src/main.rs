@@ -358,11 +358,10 @@ fn characterize_command(corner_name: &str, cell_names: &[String], sample_path: O
         None => vec![Source::Fresh; cells.len()],
     };
     // the text that a cell's tables that are not fresh are read from
-    let library_of = |cell: &Cell| -> &str {
-        match &sample {
-            Some(sample) => libraries.iter().find(|(path, _)| path == sample.library_of(&cell.name)).map_or("", |(_, text)| text.as_str()),
-            None => "",
-        }
+    let library_of = |cell: &Cell| -> Result<&str> {
+        let sample = sample.as_ref().ok_or_else(|| err!("{}: no sample names a library to read it from", cell.name))?;
+        let path = sample.library_of(&cell.name);
+        libraries.iter().find(|(p, _)| p == path).map(|(_, text)| text.as_str()).ok_or_else(|| err!("{}: {} was not read", cell.name, path.display()))
     };
 
     // check tables left out of the committed library, which it does not hold
@@ -383,7 +382,7 @@ fn characterize_command(corner_name: &str, cell_names: &[String], sample_path: O
     let mut capacitance_rows = Vec::new();
     for (cell, source) in cells.iter().zip(&sources) {
         if *source == Source::Committed {
-            match characterize::netlist_ports(&setup, cell).and_then(|ports| model_leaving_out(library_of(cell), cell, &ports, &listed_tables)) {
+            match characterize::netlist_ports(&setup, cell).and_then(|ports| model_leaving_out(library_of(cell)?, cell, &ports, &listed_tables)) {
                 Ok(model) => models.push(model),
                 Err(e) => {
                     eprintln!("error: {e}");
@@ -395,7 +394,7 @@ fn characterize_command(corner_name: &str, cell_names: &[String], sample_path: O
         let cpu_before = ustrip::spice::cpu_seconds();
         let wall_before = Instant::now();
         let fresh = match source {
-            Source::Part(arcs) => leakage_from_liberty(library_of(cell), cell).and_then(|leakage| {
+            Source::Part(arcs) => library_of(cell).and_then(|text| leakage_from_liberty(text, cell)).and_then(|leakage| {
                 let part = Part { arcs: arcs.clone(), leakage };
                 characterize::characterize_cell(&setup, cell, &lef, Some(&part))
             }),
@@ -482,7 +481,7 @@ fn characterize_command(corner_name: &str, cell_names: &[String], sample_path: O
                         miss_rows.push(format!("| {name} | {:.2} | {:.3} | {figure} | {ratio:.2} |", slew / PS, load / FF));
                     }
                 }
-                let merged = if matches!(source, Source::Part(_)) { complete_leaving_out(model, library_of(cell), &listed_tables) } else { Ok(model) };
+                let merged = if matches!(source, Source::Part(_)) { library_of(cell).and_then(|text| complete_leaving_out(model, text, &listed_tables)) } else { Ok(model) };
                 match merged {
                     Ok(mut model) => {
                         // a check whose tables were both left out is not written
