@@ -81,8 +81,8 @@ was committed. CI repeats the hand checks, the review cases and the sign-off on 
 | `gated_bank` on our library | dlclkp_2, 4 dfrtp_4, edfxtp_1 and dlxtp_1 mapped by Yosys, sdfxtp_1 instantiated; OpenSTA infers one clock-gating setup and one hold check at the gate |
 | refined check tables (`reports/checks_*.md`) | all 43 check tables of dfrtp_4, dlclkp_2, dlxtp_1, edfxtp_1 and sdfxtp_1 are refined: 42, of up to 14 by 9, 13 by 10 and 10 by 12 slews (57 to 331 searches a two-axis table), are within the specification's bound (5 % or 2 ps) at every judged point between grid points; ten of them went on to the second level, among them the four left out at 17 slews before. sdfxtp_1's SCE hold rise, at 11 by 22 slews of the second level, misses by +1.22 of the bound on the safe side at 999.14 by 5.53 ps, and is left out and listed in `signoff/pending`. Tables that met the bound at 17 slews came out of the later run unchanged (dfrtp_4's D setup rise and dlclkp_2's GATE setup and hold rise, `reports/checks_left_out.md`) |
 | one-point checks | every check kind and edge of the five sequential cells passes 5 ps or 5 % inside the written limit and fails the same distance outside, but sdfxtp_1's SCE hold rise, whose table is left out |
-| check points between grid slews (`tests/cases/check_points.toml`) | all 18 rows meet the bound on both sides: the issue's 16 (dfrtp_4 D hold fall at 800 by 122.5 ps reads 48.45 ps, -13.1 ps on the 3 by 3 table; sdfxtp_1 D hold fall -26.41 ps, -76.7 ps before) and two of edfxtp_1, which missed on the 3 by 3 tables of 14e22fa |
-| review cases | the clock-gate runt on the setup side passes (written 156.72 ps at the case's slews, GCLK below 10 % of VDD from 154 ps up); the hold side between grid points and the latch setup at the case's 5 fF miss by a few ps and stand in `signoff/pending` |
+| check points between grid slews (`tests/cases/check_points.toml`, `ustrip hand-check` in the CI run of 56a5a2d) | all 18 rows meet the bound on both sides: the issue's 16 (dfrtp_4 D hold fall at 800 by 122.5 ps reads 48.45 ps, -13.1 ps on the 3 by 3 table; sdfxtp_1 D hold fall -26.41 ps, -76.7 ps before) and two of edfxtp_1, which missed on the 3 by 3 tables of 14e22fa |
+| review cases (`ustrip review-cases`, CI run of 56a5a2d) | the clock-gate runt on the setup side passes (written 156.72 ps at the case's slews, GCLK below 10 % of VDD from 154 ps up); the hold side between grid points and the latch setup at the case's 5 fF miss by a few ps and stand in `signoff/pending` |
 | hand checks | pin capacitance, internal energy and leakage of all eight cells within their bounds of 3 %, 10 % and 10 % (leakage within -0.4 % to +1.9 %) |
 | test wires, Magic against kpex 0.4.2 (`reports/extraction.md`) | 54 nets, every layout clean in Magic's DRC; R of every sink within 5 % (worst +4.33 %); C of every net within 15 % (worst -11.2 %, a 20 um open wire) |
 | solver against ngspice (`reports/reduction.md`) | 0.080 of the specification's bound (1 % or 0.5 ps) over 2080 delay and slew figures of 54 nets, both edges and five drivers; signoff can't run this bench, so it stands in `signoff/pending` with a `tool:` reason and gates CI through our own step |
