@@ -323,9 +323,9 @@ pub fn worse(first: Option<f64>, second: f64) -> f64 {
 /// Finest level of a check axis. At level 1 an axis may take the 9 base
 /// slews of the delay grid and the geometric means of neighbouring ones, 17
 /// in all; each level further takes the means of neighbours of the one
-/// before, so level 2 has 33. Every slew of a level is a slew of the next,
-/// bit for bit.
-pub const FINEST_LEVEL: u32 = 2;
+/// before, so level 2 has 33 and level 3 has 65. Every slew of a level is a
+/// slew of the next, bit for bit.
+pub const FINEST_LEVEL: u32 = 3;
 
 /// Slews a check axis may take at a level.
 pub fn axis_slews_at(level: u32) -> Vec<f64> {
@@ -398,6 +398,32 @@ fn between_slews(finest: &[f64], base: &[f64], low: f64, high: f64) -> (f64, boo
     }
 }
 
+/// Neighbouring slews more than this many times apart are judged near their
+/// arithmetic mean as well. A bilinear reading of a smooth bend errs most
+/// half way between two slews in linear measure, and at their geometric mean
+/// by 4 sqrt(q) / (1 + sqrt(q))^2 of that for neighbours q times apart: 0.86
+/// for neighbours 5 times apart, 0.75 at 9 and 0.56 for the first and
+/// middle slews of a table before refinement, 24.5 times apart.
+pub const MIDDLE_RATIO: f64 = 9.0;
+
+/// The points judged between two neighbouring slews of an axis, each with
+/// whether the axis can take it at its present level: the point half way
+/// between them in the finest level, and where they are more than
+/// `MIDDLE_RATIO` times apart, the present level's slew nearest their
+/// arithmetic mean, if it differs from the first.
+fn between_points(finest: &[f64], base: &[f64], low: f64, high: f64) -> Vec<(f64, bool)> {
+    let mut points = vec![between_slews(finest, base, low, high)];
+    if high > MIDDLE_RATIO * low {
+        let mean = 0.5 * (low + high);
+        let distance = |slew: f64| (slew / mean).ln().abs();
+        let nearest = base.iter().copied().filter(|&s| s > low && s < high).min_by(|a, b| distance(*a).total_cmp(&distance(*b)));
+        if let Some(slew) = nearest.filter(|&s| s != points[0].0) {
+            points.push((slew, true));
+        }
+    }
+    points
+}
+
 #[derive(Debug, Clone, Copy, PartialEq)]
 enum Phase {
     /// points between the slews of one axis on the middle slew of the other,
@@ -408,12 +434,13 @@ enum Phase {
 }
 
 /// The grid of one check table while it is refined. Each round searches the
-/// point half way between neighbouring slews of each axis, on the middle
-/// slew of the other axis, and a point whose bilinear value
+/// points between neighbouring slews of each axis (`between_points`), on the
+/// middle slew of the other axis, and a point whose bilinear value
 /// misses its searched limit by more than the specification's bound adds its
 /// slew to that axis. When no line misses, the centres of every grid cell are
-/// searched. A centre that misses has the points half way along its cell's
-/// edges searched as line points, so that only the axis that bends gains a
+/// searched, at every pair of its two axes' points between. A centre that
+/// misses has the points with its slews on its cell's edges searched as line
+/// points, so that only the axis that bends gains a
 /// slew, and where none of those misses, it adds both of its slews. A miss
 /// that the axes can't take at their level, when nothing else can be added,
 /// moves the table to the next level, where it can; at the finest level it
@@ -468,7 +495,7 @@ impl CheckGrid {
     /// Points between grid points judged in the present phase. On the lines
     /// of a two-axis table only the points an axis can take are searched.
     fn between(&self) -> Vec<CheckPoint> {
-        let halves = |axis: &[f64]| -> Vec<(f64, bool)> { axis.windows(2).map(|pair| self.between_slews(pair[0], pair[1])).collect() };
+        let halves = |axis: &[f64]| -> Vec<(f64, bool)> { axis.windows(2).flat_map(|pair| between_points(&self.finest, &self.base, pair[0], pair[1])).collect() };
         let point = |related: f64, constrained: Option<f64>| CheckPoint { related, constrained };
         match (&self.constrained, self.phase) {
             (None, _) => halves(&self.related).into_iter().map(|(r, _)| point(r, None)).collect(),
@@ -604,12 +631,6 @@ impl CheckGrid {
         Ok(())
     }
 
-    /// The point between two neighbouring slews, and whether the axes can
-    /// take it at their level.
-    fn between_slews(&self, low: f64, high: f64) -> (f64, bool) {
-        between_slews(&self.finest, &self.base, low, high)
-    }
-
     /// Moves both axes to the next level, unless they are at the finest.
     fn deepen(&mut self) -> bool {
         if self.level >= FINEST_LEVEL {
@@ -635,7 +656,7 @@ impl CheckGrid {
         added
     }
 
-    /// For centres that missed: the points half way along their cells'
+    /// For centres that missed: the points with their slews on their cells'
     /// edges that the axes can take and that have not been searched, and the
     /// centres whose such edges have all been searched.
     fn centre_misses(&self, missed: &[Judged], constrained: &[f64]) -> Result<(Vec<CheckPoint>, Vec<CheckPoint>)> {
@@ -647,10 +668,10 @@ impl CheckGrid {
             let constrained_side = constrained.iter().rposition(|&x| x < c).map(|j| [constrained[j], constrained[j + 1]]);
             let (Some(rs), Some(cs)) = (related_side, constrained_side) else { bail!("centre {} lies outside the grid", miss.point.describe()) };
             let mut own = Vec::new();
-            if self.between_slews(rs[0], rs[1]).1 {
+            if self.base.contains(&r) {
                 own.extend(cs.map(|c| CheckPoint { related: r, constrained: Some(c) }));
             }
-            if self.between_slews(cs[0], cs[1]).1 {
+            if self.base.contains(&c) {
                 own.extend(rs.map(|r| CheckPoint { related: r, constrained: Some(c) }));
             }
             if own.iter().all(|p| self.limits.contains_key(&p.key())) {
@@ -921,11 +942,12 @@ mod tests {
         let grid = refined(false, |related, constrained| 100.0 + 0.02 * related - 0.01 * constrained);
         let (related, constrained) = (&grid.related, grid.constrained.as_ref().unwrap());
         let centres: Vec<&Judged> = grid.judged.iter().filter(|j| !related.contains(&j.point.related) && !constrained.contains(&j.point.constrained.unwrap())).collect();
-        assert_eq!(centres.len(), 4, "{:?}", grid.judged);
+        // each axis is judged at two points between its first and middle slews and two between its middle and last
+        assert_eq!(centres.len(), 16, "{:?}", grid.judged);
         let last = |axis: &[f64], value: f64| value > axis[axis.len() - 2] && value < axis[axis.len() - 1];
         assert!(centres.iter().any(|j| last(related, j.point.related) && last(constrained, j.point.constrained.unwrap())));
         // a plane is exact: only the base grid, the points between it on the middle lines and the centres are searched
-        assert_eq!(grid.searched, 9 + 4 + 4);
+        assert_eq!(grid.searched, 9 + 8 + 16);
         assert!(grid.worst().unwrap().bound_ratio().abs() < 1e-9);
     }
 
@@ -965,12 +987,12 @@ mod tests {
         // a step at 700 ps, between two neighbouring slews of the finest level
         let grid = refined(true, |related, _| if related < 700.0 { 200.0 } else { 400.0 });
         let slews = axis_slews_at(FINEST_LEVEL);
+        let above = slews.iter().position(|&s| s > 700.0 * PS).unwrap();
         assert_eq!(grid.level, FINEST_LEVEL);
-        assert!(grid.related.contains(&slews[24]) && grid.related.contains(&slews[25]), "{:?}", grid.related);
-        assert!(slews[24] < 700.0 * PS && slews[25] > 700.0 * PS);
+        assert!(grid.related.contains(&slews[above - 1]) && grid.related.contains(&slews[above]), "{:?}", grid.related);
         let remaining = grid.remaining();
         assert_eq!(remaining.len(), 1, "{remaining:?}");
-        assert!((remaining[0].point.related - (slews[24] * slews[25]).sqrt()).abs() < 1e-18);
+        assert!((remaining[0].point.related - (slews[above - 1] * slews[above]).sqrt()).abs() < 1e-18);
         assert!(misses_bound(grid.worst()));
         let tame = Judged { point: CheckPoint { related: 700.0 * PS, constrained: None }, interpolated: 21.9 * PS, searched: 20.0 * PS };
         assert!(!misses_bound(Some(tame)));
@@ -1009,6 +1031,51 @@ mod tests {
         assert_eq!(grid.level, 1);
     }
 
+    /// A limit that bows by `depth` ps half way across the first interval of
+    /// the table before refinement, 5 to 122.5 ps, and is flat elsewhere: a
+    /// bilinear reading there errs most near 64 ps, and at the geometric mean,
+    /// 24.7 ps, by 0.56 of that.
+    fn bowed(slew: f64, depth: f64) -> f64 {
+        let (low, high) = (axis_slews()[0] / PS, axis_slews()[8] / PS);
+        depth * ((slew - low) * (high - slew)).max(0.0) / (0.5 * (high - low)).powi(2)
+    }
+
+    #[test]
+    fn a_wide_interval_is_judged_near_its_middle_as_well() {
+        let slews = axis_slews();
+        // 2.8 ps of bow: 1.6 ps at the geometric mean, inside the 2 ps floor, and 2.7 ps at 55.1 ps
+        let grid = refined(true, |related, _| 10.0 + bowed(related, 2.8));
+        assert!(grid.related.contains(&slews[6]), "{:?}", grid.related);
+        assert!(grid.remaining().is_empty(), "{:?}", grid.remaining());
+        // the bow along the diagonal of the first cell only, nothing on its edges: a centre at the two middles finds it
+        let grid = refined(false, |related, constrained| 10.0 + bowed(related, 2.8) * bowed(constrained, 2.8) / 2.8);
+        assert!(grid.related.contains(&slews[6]) && grid.constrained.as_ref().unwrap().contains(&slews[6]), "{:?} {:?}", grid.related, grid.constrained);
+        assert!(grid.remaining().is_empty(), "{:?}", grid.remaining());
+        // a bow that the middle sees inside the bound adds no slew
+        let grid = refined(true, |related, _| 10.0 + bowed(related, 1.9));
+        assert!(!grid.related.contains(&slews[6]), "{:?}", grid.related);
+    }
+
+    #[test]
+    fn only_neighbours_more_than_nine_times_apart_are_judged_at_their_middle() {
+        let (finest, base) = (axis_slews_at(FINEST_LEVEL), axis_slews());
+        let low = 10.0 * PS;
+        let at = |high: f64| between_points(&finest, &base, low, high);
+        assert_eq!(at(MIDDLE_RATIO * low).len(), 1);
+        let past = at(MIDDLE_RATIO * low * (1.0 + 1e-9));
+        assert_eq!(past.len(), 2, "{past:?}");
+        // the mean of 10 and 90 ps is 50 ps, nearest 55.1 ps of the first level
+        assert_eq!(past[1], (base[6], true));
+        // the first and middle slews before refinement: 24.7 ps half way in the finest level, 55.1 ps near the mean
+        assert_eq!(between_points(&finest, &base, base[0], base[8]), vec![(base[4], true), (base[6], true)]);
+        // the middle and last: 606 and 1349 ps
+        assert_eq!(between_points(&finest, &base, base[8], base[16]), vec![(base[12], true), (base[14], true)]);
+        assert_eq!(between_points(&finest, &base, base[8], base[12]), vec![(base[10], true)]);
+        // at the second level the middle is the second level's slew nearest the mean
+        let second = axis_slews_at(2);
+        assert_eq!(between_points(&finest, &second, base[0], base[8]), vec![(second[8], true), (second[13], true)]);
+    }
+
     #[test]
     fn bound_ratios_take_the_larger_of_five_percent_and_two_picoseconds() {
         let at = |interpolated: f64, searched: f64| Judged { point: CheckPoint { related: 1.0, constrained: None }, interpolated: interpolated * PS, searched: searched * PS };
@@ -1036,20 +1103,27 @@ mod tests {
     fn a_slew_between_neighbours_of_the_finest_level_is_judged_and_never_added() {
         let slews = axis_slews();
         let finest = axis_slews_at(FINEST_LEVEL);
-        assert_eq!((slews.len(), finest.len()), (17, 33));
+        assert_eq!((slews.len(), finest.len()), (17, 65));
         assert_eq!(check_slews(), [slews[0], slews[8], slews[16]]);
         assert!((slews[8] - 122.47e-12).abs() < 0.01e-12);
         // every slew of a level is one of the next, bit for bit
+        let second = axis_slews_at(2);
         for (k, slew) in slews.iter().enumerate() {
-            assert_eq!(slew.to_bits(), finest[2 * k].to_bits(), "slew {k}");
+            assert_eq!(slew.to_bits(), second[2 * k].to_bits(), "slew {k}");
+        }
+        for (k, slew) in second.iter().enumerate() {
+            assert_eq!(slew.to_bits(), finest[2 * k].to_bits(), "second-level slew {k}");
         }
         assert_eq!(between_slews(&finest, &slews, slews[0], slews[8]), (slews[4], true));
         assert_eq!(between_slews(&finest, &slews, slews[14], slews[16]), (slews[15], true));
         // neighbours of the first level: the point is the second level's slew
-        assert_eq!(between_slews(&finest, &slews, slews[15], slews[16]), (finest[31], false));
-        assert_eq!(between_slews(&finest, &finest, slews[15], slews[16]), (finest[31], true));
-        let (slew, takes) = between_slews(&finest, &finest, finest[31], finest[32]);
-        assert!(!takes && slew > finest[31] && slew < finest[32]);
+        assert_eq!(between_slews(&finest, &slews, slews[15], slews[16]), (second[31], false));
+        assert_eq!(between_slews(&finest, &second, slews[15], slews[16]), (second[31], true));
+        // neighbours of the second level: the third level's slew
+        assert_eq!(between_slews(&finest, &second, second[31], second[32]), (finest[63], false));
+        assert_eq!(between_slews(&finest, &finest, second[31], second[32]), (finest[63], true));
+        let (slew, takes) = between_slews(&finest, &finest, finest[63], finest[64]);
+        assert!(!takes && slew > finest[63] && slew < finest[64]);
     }
 
     #[test]
@@ -1066,8 +1140,9 @@ mod tests {
         grid.advance().unwrap();
         // the points between start from their interpolated value
         let between = grid.wanted().unwrap();
-        assert_eq!(between.len(), 4);
-        assert!(between.iter().all(|s| s.window == Window::around(50.0 * PS)));
+        assert_eq!(between.len(), 8);
+        let around = Window::around(50.0 * PS);
+        assert!(between.iter().all(|s| (s.window.centre - around.centre).abs() < 1e-24 && Window { centre: around.centre, ..s.window } == around), "{between:?}");
     }
 
     #[test]
