@@ -559,11 +559,12 @@ fn characterize_command(corner_name: &str, cell_names: &[String], sample_path: O
     if !check_rows.is_empty() {
         report.push_str(&format!(
             "\nA check table is related by constrained slew after refinement (a pulse width has one axis). \
-             A grid whose axes went on to the second level, where an axis may take 33 slews rather than 17, \
-             says so. Searched points are every search of the table, grid and between, and judged points those \
-             between grid points that the final table was held to: the points half way between neighbouring \
-             slews on the middle slew of the other axis and on the edges of missed centres, and the centres \
-             of the grid cells. The worst is the judged point furthest from its \
+             A grid whose axes went on to the second or third level, where an axis may take 33 or 65 slews \
+             rather than 17, says so. Searched points are every search of the table, grid and between, and \
+             judged points those between grid points that the final table was held to: the points half way \
+             between neighbouring slews, and for neighbours more than 9 times apart the slew nearest their \
+             arithmetic mean as well, on the middle slew of the other axis and on the edges of missed centres, \
+             and the centres of the grid cells at every pair of such points. The worst is the judged point furthest from its \
              searched limit, as a share of the specification's bound (5 % or 2 ps), positive where the table \
              asks for more than the cell needs.\n\n\
              | table | grid | searched points | rounds | judged points | worst |\n|---|---|---|---|---|---|\n{}\n",

@@ -1,6 +1,8 @@
 # Check arcs judged between grid slews. The first 16 are points where a transistor bisection found the
-# written value of the 3 by 3 tables off; the two edfxtp_1 rows at the end take the same slews on that
-# cell, and were written before its refined run ended.
+# written value of the 3 by 3 tables off; the two edfxtp_1 rows after them take the same slews on that
+# cell, and were written before its refined run ended. The last row is dlclkp_2's GATE hold rise at
+# 63.7 by 63.7 ps, half way across the first interval of both axes of a table before refinement, where
+# a bisection found the refined 6 by 6 table optimistic.
 
 [[point]]
 name = "dfrtp_4-d-hold-fall-800-122"
@@ -180,3 +182,13 @@ related = "CLK"
 edge = "rise"
 related_slew_ps = 122.5
 constrained_slew_ps = 800
+
+[[point]]
+name = "dlclkp_2-gate-hold-rise-64-64"
+cell = "sky130_fd_sc_hd__dlclkp_2"
+kind = "hold_rising"
+pin = "GATE"
+related = "CLK"
+edge = "rise"
+related_slew_ps = 63.7
+constrained_slew_ps = 63.7
