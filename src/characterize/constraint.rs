@@ -406,11 +406,11 @@ fn between_slews(finest: &[f64], base: &[f64], low: f64, high: f64) -> (f64, boo
 /// middle slews of a table before refinement, 24.5 times apart.
 pub const MIDDLE_RATIO: f64 = 9.0;
 
-/// The points judged between two neighbouring slews of an axis, each with
-/// whether the axis can take it at its present level: the point half way
-/// between them in the finest level, and where they are more than
-/// `MIDDLE_RATIO` times apart, the present level's slew nearest their
-/// arithmetic mean, if it differs from the first.
+/// The points judged between two neighbouring slews of an axis once a
+/// table's middles are judged, each with whether the axis can take it at its
+/// present level: the point half way between them in the finest level, and
+/// where they are more than `MIDDLE_RATIO` times apart, the present level's
+/// slew nearest their arithmetic mean, if it differs from the first.
 fn between_points(finest: &[f64], base: &[f64], low: f64, high: f64) -> Vec<(f64, bool)> {
     let mut points = vec![between_slews(finest, base, low, high)];
     if high > MIDDLE_RATIO * low {
@@ -444,7 +444,11 @@ enum Phase {
 /// slew, and where none of those misses, it adds both of its slews. A miss
 /// that the axes can't take at their level, when nothing else can be added,
 /// moves the table to the next level, where it can; at the finest level it
-/// stays, and fails the table.
+/// stays, and fails the table. When nothing misses, the table's middles are
+/// judged: from then on every round also takes the slew nearest the
+/// arithmetic mean of neighbours more than `MIDDLE_RATIO` times apart, by
+/// the same rules, and the table is done when nothing misses again. A table
+/// whose middles meet the bound so keeps the grid it had without them.
 #[derive(Debug, Clone)]
 pub struct CheckGrid {
     /// the level of both axes and the slews they may take at it
@@ -455,6 +459,8 @@ pub struct CheckGrid {
     pub constrained: Option<Vec<f64>>,
     limits: BTreeMap<(u64, u64), f64>,
     phase: Phase,
+    /// whether wide intervals are judged near their arithmetic mean as well
+    pub middles: bool,
     /// line points on the edges of centres that missed
     edges: Vec<CheckPoint>,
     last: Option<ConstraintTable>,
@@ -476,6 +482,7 @@ impl CheckGrid {
             constrained: (!pulse).then_some(slews),
             limits: BTreeMap::new(),
             phase: Phase::Lines,
+            middles: false,
             edges: Vec::new(),
             last: None,
             rounds: 0,
@@ -495,7 +502,11 @@ impl CheckGrid {
     /// Points between grid points judged in the present phase. On the lines
     /// of a two-axis table only the points an axis can take are searched.
     fn between(&self) -> Vec<CheckPoint> {
-        let halves = |axis: &[f64]| -> Vec<(f64, bool)> { axis.windows(2).flat_map(|pair| between_points(&self.finest, &self.base, pair[0], pair[1])).collect() };
+        let between = |low: f64, high: f64| match self.middles {
+            true => between_points(&self.finest, &self.base, low, high),
+            false => vec![between_slews(&self.finest, &self.base, low, high)],
+        };
+        let halves = |axis: &[f64]| -> Vec<(f64, bool)> { axis.windows(2).flat_map(|pair| between(pair[0], pair[1])).collect() };
         let point = |related: f64, constrained: Option<f64>| CheckPoint { related, constrained };
         match (&self.constrained, self.phase) {
             (None, _) => halves(&self.related).into_iter().map(|(r, _)| point(r, None)).collect(),
@@ -603,7 +614,7 @@ impl CheckGrid {
                 if constrained.is_some() {
                     self.phase = Phase::Centres;
                 } else {
-                    self.done = true;
+                    self.finish();
                 }
             }
 
@@ -620,7 +631,7 @@ impl CheckGrid {
                 }
                 self.judged.extend(judged);
                 if edges.is_empty() && !added {
-                    self.done = true;
+                    self.finish();
                 } else {
                     self.edges.extend(edges);
                     self.phase = Phase::Lines;
@@ -629,6 +640,17 @@ impl CheckGrid {
             (Phase::Centres, None) => bail!("a one-axis table has no centres"),
         }
         Ok(())
+    }
+
+    /// Ends a refinement in which nothing more misses or can be added: the
+    /// first time, the middles are judged next, from the lines on.
+    fn finish(&mut self) {
+        if self.middles {
+            self.done = true;
+        } else {
+            self.middles = true;
+            self.phase = Phase::Lines;
+        }
     }
 
     /// Moves both axes to the next level, unless they are at the finest.
@@ -1040,6 +1062,39 @@ mod tests {
         depth * ((slew - low) * (high - slew)).max(0.0) / (0.5 * (high - low)).powi(2)
     }
 
+    /// The axes of a refined grid when its middles are first judged, and at
+    /// its end.
+    fn axes_before_and_after_the_middles(pulse: bool, law: impl Fn(f64, f64) -> f64) -> (Vec<Vec<f64>>, CheckGrid) {
+        let mut grid = CheckGrid::new(pulse);
+        let mut before = None;
+        while !grid.done {
+            for search in &grid.wanted().unwrap() {
+                grid.record(search, law(search.related / PS, search.constrained / PS) * PS);
+            }
+            grid.advance().unwrap();
+            if grid.middles && before.is_none() {
+                before = Some(vec![grid.related.clone(), grid.constrained.clone().unwrap_or_default()]);
+            }
+            assert!(grid.rounds < 40, "refinement does not end");
+        }
+        (before.unwrap(), grid)
+    }
+
+    #[test]
+    fn middles_are_judged_last_and_keep_a_grid_that_meets_them() {
+        let slews = axis_slews();
+        // the first interval kept whole, and the middle inside the bound: the grid stays as it was
+        let (before, grid) = axes_before_and_after_the_middles(true, |related, _| 10.0 + bowed(related, 1.9));
+        assert_eq!(before, vec![grid.related.clone(), vec![]]);
+        assert!(grid.judged.iter().any(|j| j.point.related == slews[6]), "{:?}", grid.judged);
+        // the middle out of the bound: the first interval gains it
+        let (before, grid) = axes_before_and_after_the_middles(true, |related, _| 10.0 + bowed(related, 2.8));
+        assert!(!before[0].contains(&slews[6]) && grid.related.contains(&slews[6]), "{before:?} {:?}", grid.related);
+        // a plane: the same grid, with every middle judged
+        let (before, grid) = axes_before_and_after_the_middles(false, |related, constrained| 100.0 + 0.02 * related - 0.01 * constrained);
+        assert_eq!(before, vec![grid.related.clone(), grid.constrained.clone().unwrap()]);
+    }
+
     #[test]
     fn a_wide_interval_is_judged_near_its_middle_as_well() {
         let slews = axis_slews();
@@ -1140,7 +1195,7 @@ mod tests {
         grid.advance().unwrap();
         // the points between start from their interpolated value
         let between = grid.wanted().unwrap();
-        assert_eq!(between.len(), 8);
+        assert_eq!(between.len(), 4);
         let around = Window::around(50.0 * PS);
         assert!(between.iter().all(|s| (s.window.centre - around.centre).abs() < 1e-24 && Window { centre: around.centre, ..s.window } == around), "{between:?}");
     }
