@@ -1,0 +1,13 @@
+# The timing checks of the scan flop but its SCE hold (tests/cases/checks_sample_sce_hold.toml)
+# characterised afresh with the middles of wide intervals judged, to see whether its tables, refined
+# before that rule, come out the same; every other table is read from the committed library.
+committed = "lib/tt/ustrip_tt.lib"
+
+[[cell]]
+name = "sky130_fd_sc_hd__sdfxtp_1"
+arcs = [ { kind = "setup_rising", related = "CLK", pin = "D" },
+         { kind = "hold_rising", related = "CLK", pin = "D" },
+         { kind = "setup_rising", related = "CLK", pin = "SCD" },
+         { kind = "hold_rising", related = "CLK", pin = "SCD" },
+         { kind = "setup_rising", related = "CLK", pin = "SCE" },
+         { kind = "min_pulse_width", related = "CLK", pin = "CLK" } ]
