@@ -259,13 +259,23 @@ Where none of them misses, the bend lies in both axes at once and the centre add
 table is judged on the points between grid points of its last round, the centres among them, which lie
 off the grid in both axes and in the last interval of each. A table that still has a judged point missing
 the bound when nothing more can be searched or added at 17 slews goes on to the second level, where an
-axis can take 33 (the means of neighbours again, 1.22 times apart), and is refined there in the same way.
-A table that meets the bound at the first level never reaches the second, so its slews and searches are
-those a first-level run gives. The check tables of a cell are refined in the same rounds, so that each
-round keeps the workers busy. A table whose worst judged point misses the bound at slews that no axis can
-take at the second level is left out of the library and must stand in ``signoff/pending`` as
+axis can take 33 (the means of neighbours again, 1.22 times apart), and then to the third, where it can
+take 65 (1.11 times apart), and is refined there in the same way. A table that meets the bound at one
+level never reaches the next, so its slews and searches are those a run that stops there gives.
+
+The point half way between neighbours in that list is their geometric mean. A bilinear reading of a
+smooth bend errs most half way between them in linear measure, and at the geometric mean of neighbours
+q times apart by 4 sqrt(q) / (1 + sqrt(q))^2 of that: 0.86 for neighbours 5 times apart, but 0.56 for the
+first and middle slews of the starting grid, 24.5 times apart. So once a table meets the bound, its
+middles are judged: every round from then on also searches, between neighbours more than 9 times apart
+(where the mean would see under three quarters of the error), the slew of the present level nearest
+their arithmetic mean, on the lines and in the centres, by the same rules. Between 5 and 122.5 ps that is
+55.1 ps, where the geometric mean is 24.7 ps. A table whose middles meet the bound keeps the grid it had
+without them. The check tables of a cell are refined in the same rounds, so that each round keeps the
+workers busy. A table whose worst judged point misses the bound at slews that no axis can take at the
+third level is left out of the library and must stand in ``signoff/pending`` as
 ``miss:check-table:CELL/KIND/PIN/EDGE``, or the run fails. The README's results give the tables that went
-on to the second level and those left out.
+on past the first level and those left out.
 
 Each check kind and edge is then checked at the middle point of its table by ``ustrip hand-check``,
 in a deck written separately (``constraint_check.sp``, with its own stimulus): the written value 5 ps or
