@@ -625,3 +625,9 @@ is not built yet names its pending row in ``signoff/pending``.
      - medium
      - Each runs in a tree of its own; a sample cell read ``from`` a library merges their libraries.
      - unit test in ``src/sample.rs``
+   * - 73
+     - dlclkp_2 GATE hold rise wrote -62.31 ps at 63.7 ps slews, passing a GCLK pulse; 5 to
+       122.5 ps was judged at 24.7 ps.
+     - high
+     - Neighbours over 9 times apart are also judged near their arithmetic mean.
+     - check point ``dlclkp_2-gate-hold-rise-64-64``
