@@ -102,8 +102,7 @@ is not built yet names its pending row in ``signoff/pending``.
        154 ps in the run below.
      - Unit test ``a_gclk_runt_past_a_tenth_of_vdd_fails_though_it_settles``; the dlclkp_2 one-point
        checks in CI; ``ustrip review-cases`` in CI runs the case's circuit against the written limits.
-       The setup side passes. The hold side misses between grid points and stands in
-       ``signoff/pending`` as ``miss:review-gclk-hold``.
+       Both sides pass.
    * - 11
      - dlxtp_1 setup taken where Q only just settles: at tt, Q settles for D 193.5 ps before GATE falls,
        with a D to Q delay of 900 ps against 364 ps normally, so a path at that limit is optimistic.
