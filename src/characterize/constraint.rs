@@ -444,8 +444,8 @@ enum Phase {
 /// slew, and where none of those misses, it adds both of its slews. A miss
 /// that the axes can't take at their level, when nothing else can be added,
 /// moves the table to the next level, where it can; at the finest level it
-/// stays, and fails the table. When nothing misses, the table's middles are
-/// judged: from then on every round also takes the slew nearest the
+/// stays, and fails the table. When nothing more can be searched or added,
+/// the table's middles are judged: from then on every round also takes the slew nearest the
 /// arithmetic mean of neighbours more than `MIDDLE_RATIO` times apart, by
 /// the same rules, and the table is done when nothing misses again. A table
 /// whose middles meet the bound so keeps the grid it had without them.
