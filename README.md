@@ -60,21 +60,22 @@ merged by a run with no fresh table (`tests/cases/checks_merge.toml`).
 ## Results
 
 The committed library comes from a chain of runs, each reading every table it does not characterise from
-the library before. The full run at d816da3 (`reports/characterize.md`) made every table. The check run of
-dfrtp_4 at 9b70d8f (`reports/checks_dfrtp_4.md`) refined dfrtp_4's checks, and the run at 9882209
-(`reports/checks_gate_latch.md`) refined those of dlclkp_2 and dlxtp_1 and dfrtp_4's D setup again, both
-with axes of up to 17 slews. Three runs made at once in separate trees, on the library of 14e22fa, refined
-the rest with axes that may go on to 33 slews: dfrtp_4's D setup and RESET_B recovery and dlclkp_2's GATE
-setup and hold, four of whose tables had been left out at 17 slews (`reports/checks_left_out.md`, at
-e328bb3); edfxtp_1's checks (`reports/checks_edfxtp_1.md`, at e328bb3, whose sample names sdfxtp_1 too;
-its netlist was taken out of that tree, so the run failed sdfxtp_1 and left it to the third run); and
-sdfxtp_1's (`reports/checks_sdfxtp_1.md`, at 161d6fe). `ustrip characterize --corner tt --sample
-tests/cases/checks_merge.toml` then merged their libraries and characterised nothing. Once every table
-met the bound, two runs at once at 408641d, on the library of d0d582d, judged the middles of wide
-intervals (`doc/method.rst`, Checks) and let axes go on to 65 slews: dfrtp_4's D hold and dlclkp_2's GATE
-setup and hold (`reports/checks_gate_hold.md`), and sdfxtp_1's SCE hold (`reports/checks_sce_hold.md`),
-merged in the same way. These figures come from those runs, and from the hand checks, review cases and
-sign-off run on the library before it was committed. CI repeats the hand checks, the review cases and the sign-off on the CI sample's library.
+the library before. The full run at d816da3 (`reports/characterize.md`) made every table. Check runs then
+refined the check tables, with axes of up to 17 slews at 9b70d8f and 9882209
+(`reports/checks_dfrtp_4.md`, `reports/checks_gate_latch.md`) and of up to 33 at e328bb3 and 161d6fe
+(`reports/checks_left_out.md`, `reports/checks_edfxtp_1.md`, `reports/checks_sdfxtp_1.md`). At last five
+runs at 408641d, made at once in separate trees on the library of d0d582d, made every check table again
+with the middles of wide intervals judged and axes that may go on to 65 slews (`doc/method.rst`, Checks):
+dfrtp_4's D hold with dlclkp_2's GATE setup and hold (`reports/checks_gate_hold.md`), sdfxtp_1's SCE hold
+(`reports/checks_sce_hold.md`), sdfxtp_1's other checks (`reports/checks_rerun_sdfxtp_1.md`), edfxtp_1's
+(`reports/checks_rerun_edfxtp_1.md`), and the rest of dfrtp_4's, dlclkp_2's and dlxtp_1's
+(`reports/checks_rerun_rest.md`). dfrtp_4's D hold was made again on the last one's library
+(`reports/checks_merge_hold.md`; its sample was copied into that tree before it was committed, hence
+"uncommitted changes" in the report), so that one library holds both of dfrtp_4's changed tables, and
+`ustrip characterize --corner tt --sample tests/cases/checks_merge.toml` merged the libraries and
+characterised nothing. These figures come from those runs, and from the hand checks, review cases and
+sign-off run on the library before it was committed. CI repeats the hand checks, the review cases and the
+sign-off on the CI sample's library.
 
 | figure | result |
 |---|---|
@@ -82,7 +83,7 @@ sign-off run on the library before it was committed. CI repeats the hand checks,
 | median error against the kit's tables | 5.6 % (the specification's bound is 10 %); constraints 16 % in the CI run of 56a5a2d, which the sign-off reports and does not judge |
 | timed path of `lfsr7` | data arrival at the capture D pin 661.93 ps in OpenSTA against 655.90 ps in ngspice, +0.92 % (bound 10 %) |
 | `gated_bank` on our library | dlclkp_2, 4 dfrtp_4, edfxtp_1 and dlxtp_1 mapped by Yosys, sdfxtp_1 instantiated; OpenSTA infers one clock-gating setup and one hold check at the gate |
-| refined check tables (`reports/checks_*.md`) | all 43 check tables of dfrtp_4, dlclkp_2, dlxtp_1, edfxtp_1 and sdfxtp_1 are refined and within the specification's bound (5 % or 2 ps) at every judged point between grid points, of up to 14 by 9, 13 by 10 and 12 by 22 slews (57 to 701 searches a two-axis table); ten went on to the second level and sdfxtp_1's SCE hold rise to the third (12 by 22 slews, worst -0.98 of the bound). The 8 tables of the last two runs had their middles judged: dfrtp_4's D hold rise and dlclkp_2's GATE hold rise each gained 55.1 ps on the related axis, and the other five came out byte for byte as before. The other 35 tables were refined before the middle rule, and their middles were not judged |
+| refined check tables (the runs at 408641d) | all 43 check tables of dfrtp_4, dlclkp_2, dlxtp_1, edfxtp_1 and sdfxtp_1 are refined, with their middles judged, and within the specification's bound (5 % or 2 ps) at every judged point between grid points, of up to 14 by 9, 13 by 10 and 12 by 22 slews (69 to 701 searches a two-axis table); ten went on to the second level, and sdfxtp_1's SCE hold rise, left out before, to the third (12 by 22 slews, worst -0.98 of the bound). Against the library of d0d582d, dfrtp_4's D setup rise and D hold rise and dlclkp_2's GATE hold rise each gained 55.1 ps on the CLK axis, where a middle missed; the other 39 tables came out byte for byte as they were |
 | one-point checks | every check kind and edge of the five sequential cells passes 5 ps or 5 % inside the written limit and fails the same distance outside |
 | check points between grid slews (`tests/cases/check_points.toml`, `ustrip hand-check`) | all 19 rows meet the bound on both sides: the issue's 16 (dfrtp_4 D hold fall at 800 by 122.5 ps reads 48.45 ps, -13.1 ps on the 3 by 3 table; sdfxtp_1 D hold fall -26.41 ps, -76.7 ps before), two of edfxtp_1, which missed on the 3 by 3 tables of 14e22fa, and dlclkp_2's GATE hold rise at 63.7 by 63.7 ps, which reads -58.27 ps where the 6 by 6 table of d0d582d read -62.31 ps and let a GCLK pulse through at the bound |
 | review cases (`ustrip review-cases`) | the clock-gate runt passes on both sides: setup written 156.72 ps at the case's slews, GCLK below 10 % of VDD from 154 ps up; hold written -57.67 ps, GCLK below 10 % from -57.93 ps up (-61.98 ps written before). The latch setup at the case's 5 fF misses by a few ps and stands in `signoff/pending` |
@@ -91,7 +92,7 @@ sign-off run on the library before it was committed. CI repeats the hand checks,
 | solver against ngspice (`reports/reduction.md`) | 0.080 of the specification's bound (1 % or 0.5 ps) over 2080 delay and slew figures of 54 nets, both edges and five drivers; signoff can't run this bench, so it stands in `signoff/pending` with a `tool:` reason and gates CI through our own step |
 | pi of the distributed networks | every 500 and 2000 um straight wire within 0.27 % of its C of a line behind its contact stack; every net has a pi |
 | wire hand checks | Magic's R within 0.04 % and C within 0.7 % of the kit's rules on six 500 um wires; the fold exact on every net |
-| CPU time of the runs | the full run at d816da3 9099 s, every cell over the target of 180 s a cell, sdfxtp_1 2445 s and dfrtp_4 2739 s (`reports/characterize.md`); the refined checks of dfrtp_4 7555 s (`reports/checks_dfrtp_4.md`), of dlclkp_2, dlxtp_1 and dfrtp_4's D setup again 7522 s (`reports/checks_gate_latch.md`); then, in three runs at once on 8 cores, dfrtp_4's and dlclkp_2's four arcs again 8719 s (3295 s of wall time), edfxtp_1's checks 15607 s (4439 s) and sdfxtp_1's 24696 s (4725 s); at 408641d, dfrtp_4's D hold and dlclkp_2's GATE setup and hold 5261 s (1616 s) and sdfxtp_1's SCE hold 9984 s (2347 s), beside three other runs |
+| CPU time of the runs | the full run at d816da3 9099 s, every cell over the target of 180 s a cell, sdfxtp_1 2445 s and dfrtp_4 2739 s (`reports/characterize.md`); the refined checks of dfrtp_4 7555 s (`reports/checks_dfrtp_4.md`), of dlclkp_2, dlxtp_1 and dfrtp_4's D setup again 7522 s (`reports/checks_gate_latch.md`); then, in three runs at once on 8 cores, dfrtp_4's and dlclkp_2's four arcs again 8719 s (3295 s of wall time), edfxtp_1's checks 15607 s (4439 s) and sdfxtp_1's 24696 s (4725 s); then, in five runs at once at 408641d, dfrtp_4's D hold and dlclkp_2's GATE setup and hold 5261 s (1616 s), sdfxtp_1's SCE hold 9984 s (2347 s), sdfxtp_1's other checks 15670 s (8335 s), edfxtp_1's 15014 s (8293 s) and the rest of dfrtp_4's, dlclkp_2's and dlxtp_1's 8725 s (7122 s); the last three ran at nice 19, and a CI run went beside them for 36 minutes; dfrtp_4's D hold again 1951 s (420 s) |
 | Ceff and the fitted ramp (`ustrip hand-check --net` at 68ede04) | Ceff of a pure capacitance and of a pi with no resistance exact, of a pi of 80 fF, 1.5 kohm and 390 fF within 2e-6 of the charge our solver delivers; the fitted ramp into 47 fF within 1.1e-5 of the table's delay and slew, both edges of clkinv_2 |
 | stage and driver pin against ngspice, CI sample (`ustrip stage-bench`) | 130 stages of 11 arcs on 8 nets: 17 miss and stand in `signoff/pending` with their figures; the other 113 give `stage` 0.942 and `driver_pin` 0.901 of the specification's bound (5 % or 2 ps); the sign-off runs this bench and its three planted faults |
 | SPEF and SDF read back by OpenSTA, CI sample (`ustrip read-back`, `reports/read_back.md`) | both sessions read with no warning; the SDF arrivals of 785 driver pins and sinks within 0.0009 ps of ours (`sdf_arrival` 0.009 of the 0.1 ps tolerance); OpenSTA's wire delays from our SPEF against our solver's at 593 sinks, `spef_wire` 0.733 of 25 % or 1 ps; the 62 sinks behind dlxtp_1 D to Q are not judged, as OpenSTA gives them no wire delay (`signoff/pending`); the kilo-ohm SPEF fault fails 498 of them |
