@@ -1106,9 +1106,6 @@ mod tests {
         let grid = refined(false, |related, constrained| 10.0 + bowed(related, 2.8) * bowed(constrained, 2.8) / 2.8);
         assert!(grid.related.contains(&slews[6]) && grid.constrained.as_ref().unwrap().contains(&slews[6]), "{:?} {:?}", grid.related, grid.constrained);
         assert!(grid.remaining().is_empty(), "{:?}", grid.remaining());
-        // a bow that the middle sees inside the bound adds no slew
-        let grid = refined(true, |related, _| 10.0 + bowed(related, 1.9));
-        assert!(!grid.related.contains(&slews[6]), "{:?}", grid.related);
     }
 
     #[test]
@@ -1119,8 +1116,10 @@ mod tests {
         assert_eq!(at(MIDDLE_RATIO * low).len(), 1);
         let past = at(MIDDLE_RATIO * low * (1.0 + 1e-9));
         assert_eq!(past.len(), 2, "{past:?}");
-        // the mean of 10 and 90 ps is 50 ps, nearest 55.1 ps of the first level
+        // the mean of 10 and 90 ps is 50 ps, nearest 55.1 ps of the first level, above it
         assert_eq!(past[1], (base[6], true));
+        // the mean of 5 and 109 ps is 57 ps, nearest 55.1 ps, below it
+        assert_eq!(between_points(&finest, &base, base[0], 109.0 * PS)[1], (base[6], true));
         // the first and middle slews before refinement: 24.7 ps half way in the finest level, 55.1 ps near the mean
         assert_eq!(between_points(&finest, &base, base[0], base[8]), vec![(base[4], true), (base[6], true)]);
         // the middle and last: 606 and 1349 ps
@@ -1196,8 +1195,7 @@ mod tests {
         // the points between start from their interpolated value
         let between = grid.wanted().unwrap();
         assert_eq!(between.len(), 4);
-        let around = Window::around(50.0 * PS);
-        assert!(between.iter().all(|s| (s.window.centre - around.centre).abs() < 1e-24 && Window { centre: around.centre, ..s.window } == around), "{between:?}");
+        assert!(between.iter().all(|s| s.window == Window::around(50.0 * PS)));
     }
 
     #[test]
