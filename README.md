@@ -80,13 +80,13 @@ sign-off on the CI sample's library.
 | figure | result |
 |---|---|
 | sign-off | SIGNOFF OPEN in the CI run of this release; the closing note of the release gives the checks, and `signoff/pending` what stays open |
-| median error against the kit's tables | 5.6 % (the specification's bound is 10 %); constraints 16 % in the CI run of 56a5a2d, which the sign-off reports and does not judge |
+| median error against the kit's tables | 5.6 % (the specification's bound is 10 %); constraints 16 % in the CI run of 43970c8, which the sign-off reports and does not judge |
 | timed path of `lfsr7` | data arrival at the capture D pin 661.93 ps in OpenSTA against 655.90 ps in ngspice, +0.92 % (bound 10 %) |
 | `gated_bank` on our library | dlclkp_2, 4 dfrtp_4, edfxtp_1 and dlxtp_1 mapped by Yosys, sdfxtp_1 instantiated; OpenSTA infers one clock-gating setup and one hold check at the gate |
 | refined check tables (the runs at 408641d) | all 43 check tables of dfrtp_4, dlclkp_2, dlxtp_1, edfxtp_1 and sdfxtp_1 are refined, with their middles judged, and within the specification's bound (5 % or 2 ps) at every judged point between grid points, of up to 14 by 9, 13 by 10 and 12 by 22 slews (69 to 701 searches a two-axis table); ten went on to the second level, and sdfxtp_1's SCE hold rise, left out before, to the third (12 by 22 slews, worst -0.98 of the bound). Against the library of d0d582d, dfrtp_4's D setup rise and D hold rise and dlclkp_2's GATE hold rise each gained 55.1 ps on the CLK axis, where a middle missed; the other 39 tables came out byte for byte as they were |
 | one-point checks | every check kind and edge of the five sequential cells passes 5 ps or 5 % inside the written limit and fails the same distance outside |
-| check points between grid slews (`tests/cases/check_points.toml`, `ustrip hand-check`) | all 19 rows meet the bound on both sides: the issue's 16 (dfrtp_4 D hold fall at 800 by 122.5 ps reads 48.45 ps, -13.1 ps on the 3 by 3 table; sdfxtp_1 D hold fall -26.41 ps, -76.7 ps before), two of edfxtp_1, which missed on the 3 by 3 tables of 14e22fa, and dlclkp_2's GATE hold rise at 63.7 by 63.7 ps, which reads -58.27 ps where the 6 by 6 table of d0d582d read -62.31 ps and let a GCLK pulse through at the bound |
-| review cases (`ustrip review-cases`) | the clock-gate runt passes on both sides: setup written 156.72 ps at the case's slews, GCLK below 10 % of VDD from 154 ps up; hold written -57.67 ps, GCLK below 10 % from -57.93 ps up (-61.98 ps written before). The latch setup at the case's 5 fF misses by a few ps and stands in `signoff/pending` |
+| check points between grid slews (`tests/cases/check_points.toml`, `ustrip hand-check` in the CI run of 43970c8) | all 19 rows meet the bound on both sides: the issue's 16 (dfrtp_4 D hold fall at 800 by 122.5 ps reads 48.45 ps, -13.1 ps on the 3 by 3 table; sdfxtp_1 D hold fall -26.41 ps, -76.7 ps before), two of edfxtp_1, which missed on the 3 by 3 tables of 14e22fa, and dlclkp_2's GATE hold rise at 63.7 by 63.7 ps, which reads -58.27 ps where the 6 by 6 table of d0d582d read -62.31 ps and let a GCLK pulse through at the bound |
+| review cases (`ustrip review-cases`, CI run of 43970c8) | the clock-gate runt passes on both sides: setup written 156.72 ps at the case's slews, GCLK below 10 % of VDD from 154 ps up; hold written -57.67 ps, GCLK below 10 % from -57.93 ps up (-61.98 ps written before). The latch setup at the case's 5 fF misses by a few ps and stands in `signoff/pending` |
 | hand checks | pin capacitance, internal energy and leakage of all eight cells within their bounds of 3 %, 10 % and 10 % (leakage within -0.4 % to +1.9 %) |
 | test wires, Magic against kpex 0.4.2 (`reports/extraction.md`) | 54 nets, every layout clean in Magic's DRC; R of every sink within 5 % (worst +4.33 %); C of every net within 15 % (worst -11.2 %, a 20 um open wire) |
 | solver against ngspice (`reports/reduction.md`) | 0.080 of the specification's bound (1 % or 0.5 ps) over 2080 delay and slew figures of 54 nets, both edges and five drivers; signoff can't run this bench, so it stands in `signoff/pending` with a `tool:` reason and gates CI through our own step |
