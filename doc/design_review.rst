@@ -612,7 +612,7 @@ is not built yet names its pending row in ``signoff/pending``.
      - 3 by 3 check tables missed the transistors between grid slews by up to 25 bounds, -13.1 ps
        written against +48.8 ps at dfrtp_4 D hold fall.
      - high
-     - Axes gain slews where searches between them miss, 17 an axis and then 33.
+     - Axes gain slews where searches between them miss, 17 an axis, then 33 and 65.
      - check points
    * - 71
      - dfrtp_4 clock pulse rows held D = 1 only; with D = 0 the low pulse needs 263.5 ps, not 239.9 ps.

@@ -269,9 +269,9 @@ q times apart by 4 sqrt(q) / (1 + sqrt(q))^2 of that: 0.86 for neighbours 5 time
 first and middle slews of the starting grid, 24.5 times apart. So once nothing more can be searched or
 added, a table's middles are judged: every round from then on also searches, between neighbours more
 than 9 times apart (where the mean would see under three quarters of the error), the slew of the present
-level nearest their arithmetic mean, on the lines and in the centres, by the same rules. Between 5 and 122.5 ps that is
-55.1 ps, where the geometric mean is 24.7 ps. A table whose middles meet the bound keeps the grid it had
-without them. The check tables of a cell are refined in the same rounds, so that each round keeps the
+level nearest their arithmetic mean, on the lines and in the centres, by the same rules. Between 5 and
+122.5 ps that is 55.1 ps, where the geometric mean is 24.7 ps. A table whose middles meet the bound keeps
+the grid it had without them. The check tables of a cell are refined in the same rounds, so that each round keeps the
 workers busy. A table whose worst judged point misses the bound at slews that no axis can take at the
 third level is left out of the library and must stand in ``signoff/pending`` as
 ``miss:check-table:CELL/KIND/PIN/EDGE``, or the run fails. The README's results give the tables that went
